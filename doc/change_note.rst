@@ -1,0 +1,42 @@
+Change note
+===========
+
+Pyrstep's interpolator departs from the 65 nm design of "A 0.5GHz 0.35mW LDO-Powered Constant-Slope
+Phase Interpolator with 0.22% INL" (Elnaqib, Okuhara, Jang, Rossi, Benini), Section II. The table lists
+each departure, its reason and where it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Departure
+     - Reason
+     - Where
+   * - One muxed unit cell
+     - The reference design places one constant-slope cell on each ring phase. Pyrstep selects phases
+       k, k+2, k+3 and k+5 through a phase mux into a single cell, so every code shares one slope, one
+       threshold and one current source, and the ring's phases see equal load.
+     - spice/phase_mux.sp, spice/interpolator.sp
+   * - Start-voltage window under 0.7 V
+     - At 0.7 V the window runs from 0.30 to 0.55 V (tap 0 to tap 16, 15.6 mV a tap) and scales with the
+       supply, because the regulator's reference is a resistor divider of vdd. The detector trips below
+       the window, and slope trim absorbs the supply's share.
+     - spice/start_reg.sp
+   * - Slope bank
+     - A 6-bit binary output-capacitor bank sets the slope, so that tap 16 lands exactly one sextant
+       after tap 0 from 4.0 GHz at ss to 2.0 GHz at ff. The reference design has a fixed capacitor.
+     - spice/interpolator.sp
+   * - Divide-by-4 of a ring phase
+     - A fixed TSPC divide-by-4 of p0 gives ckd, which clocks the frequency counter and the sigma-delta,
+       so counts resolve twice as finely at N = 8 and the sigma-delta's quantisation jitter stays near
+       0.5 ps.
+     - spice/divider.sp, rtl/pyrstep_sigma_delta.sv
+   * - Divider restart
+     - The divider is held by restart and released on a reference edge when the loop closes, so
+       acquisition starts with fb near the reference edge rather than anywhere within 2 ns of it.
+     - spice/divider.sp, rtl/pyrstep_restart.sv
+   * - Released toggle reset, fixed polarity
+     - The toggle flip-flops' reset is released by a flop clocked from the ring so half-cell A toggles
+       first. In addition, half-cell B's flop takes A's state rather than toggling on its own and the two
+       recombine in an XNOR, so the output rises on half-cell A's edge whatever the start state.
+     - spice/interpolator.sp

@@ -1,0 +1,41 @@
+Design failures
+===============
+
+Each failure met while the loop was built, with its cause and fix. Failures inside one block are on
+that block's page under doc/blocks/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - No DC operating point for decks with kit flip-flops, TSPC stages or a stopped ring
+     - Dynamic nodes of the TSPC flip-flops, the off-switch plates of the stopped oscillator and the
+       extracted kit flip-flops have no defined DC state, so gmin and source stepping fail (after about
+       500 CPU seconds for the whole IP).
+     - Every transient deck starts with `uic` from all nodes at 0 V and ramps its supply, and the
+       oscillator stays stopped by en until the logic releases it.
+   * - Transients abort with 'timestep too small' around edges
+     - With the extracted kit cells on ASAP7 a step of more than about 2 ps across an edge aborts the
+       run. A fixed 2 ps step over the whole settling run costs ten times as long.
+     - The lock decks hold the step near each reference edge with the corners of a dead PWL source, and
+       the transistor run uses a 2 ps maximum step.
+   * - The whole IP ran at about 95 CPU seconds a nanosecond
+     - ngspice's default sparse solver on the roughly 22,000 extracted resistors and capacitors of the
+       kit cells.
+     - The KLU solver (`.options klu`) runs the same deck four times as fast. KLU is not used for .noise.
+   * - d_cosim read ports wider than 32 bits garbled
+     - ivlng packs each port into one 32-bit VPI word.
+     - The wrapper splits its input and output vectors into ports of at most 32 bits, in one fixed bit
+       order (doc/blocks/logic.rst).
+   * - Kit flip-flops too slow for the phase-select window and too costly to simulate
+     - DFFHQNx1 takes 56 ps from clock to output at tt, more than a sextant at 4.0 GHz (41.7 ps), and
+       each kit flip-flop brings about 400 extracted resistors and capacitors.
+     - The phase mux, the interpolator and the TDC sample with their own flip-flops. The kit's buffer
+       and inverter cells stay on the logic inputs.
+   * - The TDC showed bubbles and missing codes with a plain inverter chain
+     - The kit flip-flop samples a falling D about 8 ps later than a rising one, so alternate taps were
+       skewed by more than a step.
+     - Two inverters a stage, so every tap carries the same edge (doc/blocks/tdc.rst).

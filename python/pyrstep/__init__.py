@@ -1,0 +1,1 @@
+"""Pyrstep measurements, bench runs and fits."""

@@ -1,0 +1,1 @@
+"""Block runs that preset and fit the loop at a corner."""

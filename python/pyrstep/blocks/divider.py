@@ -1,0 +1,180 @@
+"""Divider runs: the count, restart latency, fb delay, divide-by-4 and supply power."""
+
+import pathlib
+
+import numpy as np
+
+from pyrstep import spice
+
+BENCH = pathlib.Path(__file__).resolve().parents[3] / "benches" / "divider_tb.sp"
+
+RATIOS = range(8, 17)
+BITS = 5
+
+# interpolator output and ring phase, each from its driver's resistance
+SOURCE_OHMS = 100.0
+EDGE_FRACTION = 0.12
+MAX_EDGE_S = 25e-12
+
+# tdc delay-chain input and adc bridge
+FB_LOAD_F = 1.0e-15
+CKD_LOAD_F = 1.0e-15
+
+# restart falls between in edges, late enough for the operating point to settle
+RESTART_PERIODS = 4.37
+RESTART_EDGE_S = 20e-12
+P0_OFFSET = 0.31
+MAX_STEP_S = 1.5e-12
+RETRY_STEP_S = 1e-12
+STEPS_PER_PERIOD = 125
+
+
+def bits(n):
+    if n not in RATIOS:
+        raise spice.SimulationError(f"ratio {n} outside {RATIOS.start}..{RATIOS.stop - 1}")
+    lines = []
+    for i in range(BITS):
+        level = "{vdd}" if n >> i & 1 else "0"
+        lines.append(f"Vn{i} n{i}_source 0 {level}")
+        lines.append(f"Rn{i} n{i}_source n{i} {SOURCE_OHMS:g}")
+    return "\n".join(lines)
+
+
+def timing(freq_hz, n):
+    period = 1.0 / freq_hz
+    edge = min(MAX_EDGE_S, EDGE_FRACTION * period)
+    restart = RESTART_PERIODS * period
+    first = restart + n * period
+    power_from = first + n * period
+    power_to = power_from + 2 * n * period
+    stop = power_to + 0.5 * period
+    return {
+        "period": period,
+        "edge": edge,
+        "restart": restart,
+        "power_from": power_from,
+        "power_to": power_to,
+        "stop": stop,
+    }
+
+
+def deck(freq_hz, n, data_name, max_step=MAX_STEP_S):
+    times = timing(freq_hz, n)
+    period, edge = times["period"], times["edge"]
+    fields = {
+        "IN_DELAY": f"{period / 2:.6g}",
+        "P0_DELAY": f"{period * (0.5 + P0_OFFSET):.6g}",
+        "EDGE": f"{edge:.4g}",
+        "LOW": f"{period / 2 - edge:.6g}",
+        "PERIOD": f"{period:.6g}",
+        "SOURCE_OHMS": f"{SOURCE_OHMS:g}",
+        "BITS": bits(n),
+        "RESTART_AT": f"{times['restart']:.6g}",
+        "RESTART_END": f"{times['restart'] + RESTART_EDGE_S:.6g}",
+        "FB_LOAD": f"{FB_LOAD_F:.3g}",
+        "CKD_LOAD": f"{CKD_LOAD_F:.3g}",
+        "STEP": f"{min(max_step, period / STEPS_PER_PERIOD):.4g}",
+        "STOP": f"{times['stop']:.6g}",
+        "POWER_FROM": f"{times['power_from']:.6g}",
+        "POWER_TO": f"{times['power_to']:.6g}",
+        "DATA": data_name,
+    }
+    text = BENCH.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if "@" in text:
+        raise spice.SimulationError("divider bench template has an unfilled field")
+    return text
+
+
+def crossings(time, wave, level, rising=True):
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def completing(clock, edges):
+    """Index of the clock edge that each output edge follows."""
+    index = np.searchsorted(clock, edges) - 1
+    if np.any(index < 0):
+        raise spice.SimulationError("an output edge comes before the first clock edge")
+    return index
+
+
+def check(folder, header, netlist, freq_hz, n):
+    folder = pathlib.Path(folder)
+    spice.prepare(folder, header, netlist)
+    data_name = "divider_tb.data"
+    # asap7 sometimes aborts on a step it cannot shrink; one rerun at a finer step clears it
+    try:
+        found = spice.run(folder, "divider_tb.sp", text=deck(freq_hz, n, data_name))
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        found = spice.run(
+            folder, "divider_tb.sp", text=deck(freq_hz, n, data_name, RETRY_STEP_S)
+        )
+    current, supply, fb_high, in_current, p0_current = spice.require(
+        found,
+        "divider.supply_current",
+        "divider.supply",
+        "divider.fb_high",
+        "divider.in_current",
+        "divider.p0_current",
+    )
+
+    table = np.loadtxt(folder / data_name, skiprows=1)
+    time, clock, phase, restart, fb, ckd = table.T
+    level = supply / 2
+    if fb_high < level:
+        raise spice.SimulationError(f"fb never rose (peak {fb_high:.3f} V)")
+
+    in_edges = crossings(time, clock, level)
+    p0_edges = crossings(time, phase, level)
+    fb_edges = crossings(time, fb, level)
+    ckd_edges = crossings(time, ckd, level)
+    released = crossings(time, restart, level, rising=False)
+    if len(released) != 1:
+        raise spice.SimulationError(f"restart fell {len(released)} times")
+    fb_edges = fb_edges[fb_edges > released[0]]
+    if len(fb_edges) < 3:
+        raise spice.SimulationError(f"only {len(fb_edges)} fb rising edges after restart")
+    if len(ckd_edges) < 4:
+        raise spice.SimulationError(f"only {len(ckd_edges)} ckd rising edges")
+
+    fb_index = completing(in_edges, fb_edges)
+    counts = np.diff(fb_index)
+    first_edges = int(np.count_nonzero(
+        (in_edges > released[0]) & (in_edges <= in_edges[fb_index[0]])
+    ))
+
+    ckd_edges = ckd_edges[ckd_edges > p0_edges[2]]
+    ckd_index = completing(p0_edges, ckd_edges)
+    ratios = np.diff(ckd_index)
+
+    # the static fb level between pulses shows any dip or glitch reaching the output
+    period = 1.0 / freq_hz
+    quiet = np.ones_like(time, dtype=bool)
+    for edge in fb_edges:
+        quiet &= ~((time > edge - 0.2 * period) & (time < edge + 1.3 * period))
+    quiet &= time > released[0] + period
+    fb_low_max = float(np.max(fb[quiet])) if np.any(quiet) else float("nan")
+
+    return {
+        "count_ok": bool(np.all(counts == n)) and len(counts) >= 2,
+        "counts": counts.tolist(),
+        "first_edges": first_edges,
+        "t_in_to_fb_s": float(np.mean(fb_edges - in_edges[fb_index])),
+        "t_p0_to_ckd_s": float(np.mean(ckd_edges - p0_edges[ckd_index])),
+        "ckd_ratio": float(np.mean(ratios)) if len(ratios) else float("nan"),
+        "power_w": float(-current * supply),
+        "fb_low_max_v": fb_low_max,
+        # a source charges and discharges its load once a cycle, so twice C V flows each cycle
+        "in_load_f": in_current / (2 * supply * freq_hz),
+        "p0_load_f": p0_current / (2 * supply * freq_hz),
+    }

@@ -1,0 +1,103 @@
+"""ngspice runs, each in a folder of its own."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+OSDI = "asap7/models/osdi/bsimcmg.osdi"
+
+FAILURES = (
+    "error",
+    "aborted",
+    "timestep too small",
+    "singular matrix",
+    "no convergence",
+    "fatal",
+    "measure failed",
+    "failed",
+)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+(?:[-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def osdi_path():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = pathlib.Path(root) / OSDI
+    if not path.is_file():
+        raise SimulationError(f"BSIM-CMG model library not found at {path}")
+    return path
+
+
+def prepare(folder, header, netlist, extra_init=()):
+    """Make a run folder with the corner header, the cells and a .spiceinit."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        source = pathlib.Path(source)
+        if not source.is_file():
+            raise SimulationError(f"missing {name} source: {source}")
+        shutil.copyfile(source, folder / name)
+    lines = ["set num_threads=1", "set ngbehavior=hsa", f"osdi {osdi_path()}"]
+    lines.extend(extra_init)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(folder, deck, text=None, timeout=None):
+    """Run one deck in batch mode and return the figures it printed.
+
+    A deck is judged failed on a non-zero exit, on any error line in its log
+    and on a missing figure, because ngspice can abort a transient and still
+    exit 0.
+    """
+    folder = pathlib.Path(folder)
+    deck = pathlib.Path(deck)
+    if text is not None:
+        (folder / deck.name).write_text(text)
+    elif deck.resolve() != (folder / deck.name).resolve():
+        shutil.copyfile(deck, folder / deck.name)
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            stdout=out,
+            stderr=subprocess.STDOUT,
+            timeout=timeout,
+        )
+    body = log.read_text(errors="replace")
+    bad = [line for line in body.splitlines() if _is_failure(line)]
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"exit {result.returncode}"
+        raise SimulationError(f"{deck.name}: {detail} (log {log})")
+    return figures(body)
+
+
+def _is_failure(line):
+    low = line.lower()
+    if low.startswith(("warning", "note")) or "reference value" in low:
+        return False
+    return any(word in low for word in FAILURES)
+
+
+def figures(text):
+    """Lines of the form 'name = number', as printed by echo, print and meas."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def require(found, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError("figures not printed: " + ", ".join(missing))
+    return [found[name] for name in names]
