@@ -4,11 +4,11 @@ interpolator bench, six ring phases through the phase mux into the interpolator
 
 .param freq=4e9 sel0=1 sel1=0 sel2=0 sel3=0 sel4=0 sel5=0
 .param tap_voltage=0.30 trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
-.param periods=6 release=2
+.param periods=8 release=2
 .param period={1/freq} edge=15p start=200p
 
 * supplies, the blocks alone on vdd
-* the dynamic flops give no operating point, so the run starts from a supply ramp
+* the kit flops give no operating point, so the run starts from a supply ramp
 Vsupply vdd_src 0 pwl(0 0 100p {vdd})
 Vblocks vdd_src vdd 0
 Vss vss 0 0
@@ -54,7 +54,7 @@ Xint a ar b br vstart trim0 trim1 trim2 trim3 trim4 trim5 rst_n out vdd vss inte
 Xload vss vdd_src out out_load INVx1_ASAP7_75t_R
 
 .options method=trap klu
-.tran 1p {start+periods*period} 0 2p uic
+.tran 0.5p {start+periods*period} 0 1p uic
 
 .control
 run

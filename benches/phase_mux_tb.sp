@@ -4,11 +4,11 @@ phase mux bench, select moves up and down with the interpolator behind it
 
 .param freq=4e9 offset=0.37 tap_voltage=0.30 trim0=0 trim1=0 trim2=0 trim3=0 trim4=1 trim5=0
 .param period={1/freq} edge=15p start=200p step=30p
-.param move1={start+4*period+offset*period} move2={move1+4*period} move3={move2+4*period} move4={move3+4*period}
-.param stop={move4+4*period}
+.param move1={start+6*period+offset*period} move2={move1+5*period} move3={move2+5*period} move4={move3+5*period}
+.param stop={move4+5*period}
 
 * supplies, the blocks alone on vdd
-* the dynamic flops give no operating point, so the run starts from a supply ramp
+* the kit flops give no operating point, so the run starts from a supply ramp
 Vsupply vdd_src 0 pwl(0 0 100p {vdd})
 Vblocks vdd_src vdd 0
 Vss vss 0 0
@@ -54,12 +54,12 @@ Xint a ar b br vstart trim0 trim1 trim2 trim3 trim4 trim5 rst_n out vdd vss inte
 Xload vss vdd_src out out_load INVx1_ASAP7_75t_R
 
 .options method=trap klu
-.tran 1p {stop} 0 2p uic
+.tran 0.5p {stop} 0 1p uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata phase_mux_tb.data v(p0) v(p1) v(p5) v(a) v(ar) v(b) v(br) v(out) v(xmux.connect0) v(xmux.connect1) v(xmux.connect5) i(vblocks)
+wrdata phase_mux_tb.data v(p0) v(p1) v(p5) v(a) v(ar) v(b) v(br) v(out) v(xmux.on0) v(xmux.on1) v(xmux.on5)
 .endc
 .end

@@ -26,13 +26,13 @@ Cw_bias bias vss {cwire}
 Xhalf_a a ar vstart bias trim0_n trim1_n trim2_n trim3_n trim4_n trim5_n fire_a vdd vss interpolator_half
 Xhalf_b b br vstart bias trim0_n trim1_n trim2_n trim3_n trim4_n trim5_n fire_b vdd vss interpolator_half
 
-* reset release on the rise of a, while half-cell a's clock is low
-Xrelease reset a vdd release vdd vss interpolator_flop
+* reset release on the rise of br, between the fires of b and a
+Xrelease vss vdd br reset release DFFHQNx1_ASAP7_75t_R $ kit flop, ring clocked
 Cw_release release vss {cwire}
 
 * toggle on a, b copies it, so out rises on a's fire whatever the start state
-Xtoggle_a toggle_a fire_a release toggle_a vdd vss interpolator_flop
-Xfollow_b toggle_a fire_b vdd follow_b vdd vss interpolator_flop
+Xtoggle_a vss vdd fire_a toggle_a release vdd toggle_a DFFASRHQNx1_ASAP7_75t_R $ kit flop with reset
+Xfollow_b vss vdd fire_b toggle_a follow_b DFFHQNx1_ASAP7_75t_R $ kit flop
 Xout vss vdd toggle_a follow_b out XNOR2xp5_ASAP7_75t_R $ drives the divider input
 Cw_toggle_a toggle_a vss {cwire}
 Cw_follow_b follow_b vss {cwire}
@@ -90,31 +90,3 @@ Nhold_n fire precharge vss vss nmos_lvt l=20n nfin=1 $ holds the clock low while
 Cw_detect_mid detect_mid vss {cwire}
 Cw_fire fire vss {cwire}
 .ends interpolator_half
-
-.subckt interpolator_flop d clock run q vdd vss
-Nclock_p clock_n clock vdd vdd pmos_lvt l=20n nfin=1 $ squares the slow detector edge
-Nclock_n clock_n clock vss vss nmos_lvt l=20n nfin=1 $ squares the slow detector edge
-Nsharp_p clock_sharp clock_n vdd vdd pmos_lvt l=20n nfin=1 $ second clock phase, one gate delay of overlap
-Nsharp_n clock_sharp clock_n vss vss nmos_lvt l=20n nfin=1 $ second clock phase
-Nmaster_p1 master_p d vdd vdd pmos_lvt l=20n nfin=2 $ series pair, master settles while the clock is low
-Nmaster_p2 master clock_sharp master_p vdd pmos_lvt l=20n nfin=2 $ series pair
-Nmaster_n2 master clock_n master_n vss nmos_lvt l=20n nfin=1 $ series pair
-Nmaster_n1 master_n d vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nslave_p1 slave_p master vdd vdd pmos_lvt l=20n nfin=2 $ series pair
-Nslave_p2 slave clock_n slave_p vdd pmos_lvt l=20n nfin=2 $ series pair
-Nslave_n3 slave clock_sharp slave_m vss nmos_lvt l=20n nfin=2 $ series stack, fast fall
-Nslave_n2 slave_m run slave_n vss nmos_lvt l=20n nfin=2 $ series stack, open while held
-Nslave_n1 slave_n master vss vss nmos_lvt l=20n nfin=2 $ series stack
-Nhold slave run vdd vdd pmos_lvt l=20n nfin=1 $ holds q low while run is low
-Nout_p q slave vdd vdd pmos_lvt l=20n nfin=2 $ drives the xnor and the feedback
-Nout_n q slave vss vss nmos_lvt l=20n nfin=1 $ drives the xnor and the feedback
-Cw_clock_n clock_n vss {cwire}
-Cw_clock_sharp clock_sharp vss {cwire}
-Cw_master_p master_p vss {cwire}
-Cw_master master vss {cwire}
-Cw_master_n master_n vss {cwire}
-Cw_slave_p slave_p vss {cwire}
-Cw_slave slave vss {cwire}
-Cw_slave_m slave_m vss {cwire}
-Cw_slave_n slave_n vss {cwire}
-.ends interpolator_flop

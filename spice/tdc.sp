@@ -66,7 +66,7 @@ Nbp b fb vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: resets the chain between cycle
 Cw_b b vss {cwire}
 
 * delay chain
-* every tap falls as fb rises, so all flops see one d polarity and qn is the code bit
+* every tap falls as fb rises, so all flops see one d polarity and their inverting output is the code bit
 Xd0 b t0 m0 vdd vss tdc_stage
 Xd1 t0 t1 m1 vdd vss tdc_stage
 Xd2 t1 t2 m2 vdd vss tdc_stage

@@ -3,10 +3,10 @@ TDC
 
 The TDC compares the rising edge of the divided feedback ``fb`` with the
 rising edge of the reference ``ref`` once a reference cycle. A delay line of
-16 stages carries ``fb`` and 16 kit flip-flops, clocked by the received
-reference, record how far the edge has travelled. The number of ones in
-``q[15:0]`` minus 8 is the timing error in TDC steps, positive when ``fb`` is
-early.
+16 stages carries ``fb`` and 16 true single-phase clock (TSPC) flip-flops,
+clocked by the received reference, record how far the edge has travelled. The
+number of ones in ``q[15:0]`` minus 8 is the timing error in TDC steps,
+positive when ``fb`` is early. The block holds no kit cells.
 
 Ports
 -----
@@ -46,25 +46,36 @@ Ports
 Circuit
 -------
 
-The reference receiver is four inverters. The first is a 1-fin inverter that
+The reference receiver is eight inverters. The first is a 1-fin inverter that
 loads the pad lightly, and the last drives the 16 flip-flop clocks and the
-arbiter as ``rz``. Its delay places the zero in the middle of the line, so
-``fb`` and ``ref`` arriving together read 8 ones. ``ckr`` is taken from the
-receiver's second stage through two more inverters. It rises before ``q``
-moves, so ``q`` holds until the next rise of ``ckr``.
+arbiter as ``rz``. Four 1-fin inverters in the middle set the receiver's delay
+so that the zero sits in the middle of the line, and ``fb`` and ``ref``
+arriving together read 8 ones. ``ckr`` is taken from the receiver's second
+stage through two more inverters. It rises before ``q`` moves, so ``q`` holds
+until the next rise of ``ckr``.
 
-Each delay stage is two inverters, so every tap falls when ``fb`` rises. The
-kit flip-flop samples a falling input about 8 ps later than a rising one,
-which is more than a TDC step. With one polarity at every tap all flip-flops
-share the same aperture, and the inverted output ``QN`` is already the code
-bit. The stages are skewed. The edge that is timed, rising inside the stage
-and falling at the tap, has the wide devices, and the opposite edge only
+Each delay stage is two skewed inverters, so every tap falls when ``fb``
+rises. The edge that is timed has the wide devices, and the opposite edge only
 resets the line before the next cycle. A dummy stage after tap 15 gives the
 last tap the same load as the others.
 
-``fz`` is the internal node of stage 6. It rises with ``fb``. It is taken
-ahead of the middle tap because the arbiter decides almost at the edge of
-``rz``, while the flip-flops sample a falling tap about 17 ps after it.
+The samplers are TSPC flip-flops of 10 transistors, built in the block. They
+replace the kit flip-flop DFFHQNx1 for two reasons. The kit flip-flop brings
+its extracted parasitic network, about 6,000 resistors and 6,000 capacitors
+for the 16 samplers and 7,300 equations in all, and one reference cycle of the
+TDC then cost about 24 CPU seconds, too much for the closed-loop runs. The kit
+flip-flop also samples a falling input about 8 ps later than a rising one,
+more than a TDC step. The TSPC flip-flop inverts, so with every tap falling its
+output is the code bit directly. A weak keeper on the second stage, driven by
+the output, closes a loop through the output stage, so a sample that lands in
+the aperture regenerates to a full level instead of drifting. The output is
+dynamic while the clock is low, which holds for the 2 ns of a 250 MHz
+reference.
+
+``fz`` is the internal node of stage 11. It rises with ``fb``. It is taken past
+the middle tap because the arbiter evaluates early on the rising edge of
+``rz``, while the flip-flops' aperture is set by the input pair of their first
+stage.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -73,8 +84,8 @@ ahead of the middle tap because the arbiter decides almost at the edge of
      - Devices
      - Sizes
    * - Receiver
-     - 8
-     - 1, 1, 2 and 6 fins, LVT
+     - 16
+     - 1, 1, four of 1 (two RVT), 2 and 6 fins, LVT
    * - ``ckr`` buffer
      - 4
      - 1 and 3 fins, LVT
@@ -84,11 +95,12 @@ ahead of the middle tap because the arbiter decides almost at the edge of
    * - Delay stages, 16 and one dummy
      - 68
      - first inverter PMOS 3 and NMOS 2 fins, second NMOS 4 and PMOS 2 fins, SLVT
-   * - Flip-flops, DFFHQNx1
-     - 384
-     - 16 kit cells of 24 transistors
+   * - TSPC flip-flops, 16
+     - 160
+     - input PMOS pair 2 fins SLVT, evaluate pair 2 fins, keeper 1 fin RVT,
+       others 1 fin, LVT
    * - Total
-     - 466
+     - 250
      -
 
 Bench
@@ -102,60 +114,52 @@ arrival of ``fb`` moves by one step each cycle. The arbiter is connected to
 ``rz`` and ``fz`` as in the IP. Each ``q`` carries 1 fF and ``ckr`` 5 fF, an
 estimate of the logic's inputs and clock root.
 
-``characterise(folder, header, netlist)`` sweeps ``fb`` from 52 ps early to
-52 ps late in 2 ps steps, 53 cycles in one transient. It reads the code at the
-falling edge of ``ckr``, checks that the code does not change between 1 ns
-after the rise of ``ckr`` and the next rise, and returns the step, the zero,
-the codes and whether the transfer is monotonic. The step is the slope of a
-straight line fitted to the codes between 1 and 15. The zero is the ``fb``
-minus ``ref`` arrival offset at the riser between codes 8 and 9. The netlist
-must hold the kit cells, ``tdc`` and ``arbiter``.
+The supply ramps up in 200 ps and the transient starts from ``uic``, because
+the block has no DC operating point. The deck uses KLU and the trapezoidal
+method. A dead PWL source puts a breakpoint every 5 ps around each edge, which
+holds the step near 1 ps there and lets it grow between edges.
+
+``characterise(folder, header, netlist)`` sweeps ``fb`` from 33 ps early to
+33 ps late in 3 ps steps, 23 cycles in one transient after one warm-up cycle
+that is dropped. It reads the code at the falling edge of ``ckr``, checks that
+the code does not change between 1 ns after the rise of ``ckr`` and the next
+rise, and returns the step, the zero, the codes and whether the transfer is
+monotonic. The step is the slope of a straight line fitted to the codes
+between 1 and 15. The zero is the ``fb`` minus ``ref`` arrival offset at the
+riser between codes 8 and 9, resolved to the sweep step. The netlist must hold
+``tdc`` and ``arbiter``.
 
 Results
 -------
 
-The figures are from the schematic at tt. The full 53-cycle sweep of
-``characterise`` has not completed at the present sizes, so the table gives
-the figures that single runs of the same deck produced. Each row names its
-run.
+The figures are from the schematic at tt, run by ``characterise`` with
+``tdc_tb.sp``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-     - Run
-   * - Step, mean of 15 stages
-     - 5.93 ps
-     - ``tdc_tb.sp`` with a fixed offset, tap crossings, tt
-   * - Step of stage 6, loaded by the arbiter
-     - 6.4 ps
-     - as above
-   * - Code risers 16/15 to 10/9
-     - 6.0 ps apart, monotonic, no bubbles
-     - ``tdc_tb.sp`` sweep in 2 ps steps, tt, earlier sizing (``rz`` driver
-       5 fins, ``fz`` at stage 7)
-   * - Code at an offset of +0.4 ps and +3.4 ps
-     - 8 and 7
-     - ``tdc_tb.sp`` with a fixed offset, tt
-   * - Riser 8/9, estimated from the 7/8 riser and the step
-     - about -4.5 ps
-     - derived from the two rows above
-   * - ``ckr`` after ``ref``
-     - 43 ps
-     - ``tdc_tb.sp``, tt
+   * - Step, fit over codes 1 to 14
+     - 5.05 ps
+   * - Riser 8/9
+     - -1.1 ps, between -2.6 ps and +0.4 ps
+   * - Riser 7/8
+     - between +0.4 ps and +3.4 ps
+   * - Monotonic, no bubbles
+     - yes, codes 14 to 1 over -33 ps to +33 ps
    * - Code stable from 1 ns after ``ckr`` to the next rise
      - yes, every cycle
-     - ``tdc_tb.sp`` sweep, tt
+   * - ``ckr`` after ``ref``
+     - 41 ps
+   * - ``rz`` after ``ref``
+     - 54 ps
    * - Power of TDC and arbiter at 250 MHz
-     - 14 uW
-     - ``tdc_tb.sp`` sweep, tt, earlier sizing
+     - 8.0 uW
    * - Devices, TDC
-     - 466, of which 384 in kit flip-flops
-     -
+     - 250
    * - CPU time
-     - about 24 s a reference cycle, about 21 min for the 53-cycle sweep
-     -
+     - about 5.5 s a reference cycle, 126 s for ``characterise``
 
 The ss and ff corners have not been run.
 
@@ -194,5 +198,16 @@ Design failures
      - ``ckr`` leaves the receiver two stages earlier, and the bench compares
        the bits after a threshold.
    * - The run aborted in the cycle where ``fb`` met the arbiter's threshold.
-     - The arbiter resolved late, outside the fine-step window.
-     - The fine-step window reaches 400 ps after the reference edge.
+     - The arbiter's sense amplifier stalled with one side floating once
+       its input device turned off (see the arbiter page).
+     - A bridge device in the arbiter. The fine-step window now ends 150 ps
+       after the later edge.
+   * - The code read 4 at zero offset with the TSPC samplers.
+     - The TSPC flip-flop's aperture lies before the clock edge, while the
+       kit flip-flop sampled a falling tap about 17 ps after it.
+     - Four more inverters in the receiver delay ``rz`` by 24 ps.
+   * - A sample in the aperture could leave the second stage of a TSPC
+       flip-flop at a partial level that drifts for nanoseconds.
+     - The plain TSPC second stage has no positive feedback.
+     - A keeper on the second stage, driven by the output, makes it
+       regenerate.

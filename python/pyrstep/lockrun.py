@@ -12,7 +12,7 @@ TREF = 4e-9
 TARGET_HZ = 4.0e9
 N_DIV = 16
 HOLD_CYCLES = 32
-SETTLE_CYCLES = 110
+SETTLE_CYCLES = 72
 TRANSISTOR_CYCLES = 10
 START_ERROR_S = 40e-12
 RESET_RELEASE_S = 1.0e-9
@@ -133,14 +133,14 @@ def reference_source(vdd, t0):
     )
 
 
-def breakpoints(t0, tstop, before=60e-12, after=200e-12, step=2e-12):
+def breakpoints(t0, tstop, before=150e-12, after=450e-12, step=4e-12, ramp=400e-12):
     """A dead source whose corners hold the time step near each reference edge.
 
     The extracted kit cells abort a transient with 'timestep too small' when a
     step across an edge is longer than about 2 ps, while a fixed 2 ps step
     over the whole run costs ten times as long.
     """
-    points = []
+    points = [i * step for i in range(int(round(ramp / step)) + 1)]
     edge = t0
     while edge < tstop:
         for centre in (edge, edge + TREF / 2):
@@ -169,7 +169,8 @@ def settling_deck(presets, model_card, t0, tstop):
 .include header.spice
 .include cells.spice
 
-Vdd vdd 0 {vdd}
+* no DC operating point with the dynamic stages, so the run starts from a supply ramp
+Vdd vdd 0 pwl(0 0 200p {vdd})
 Vss vss 0 0
 {reference_source(vdd, t0)}
 
@@ -199,7 +200,7 @@ Cw_fb fb 0 {{cwire}}
 
 .ic v(phase)=0
 .options method=trap klu
-.tran 2p {tstop:.6e} 0 10p
+.tran 2p {tstop:.6e} 0 10p uic
 .control
 run
 set wr_singlescale
@@ -226,7 +227,7 @@ def transistor_deck(presets, model_card, t0, tstop, ring_ic):
 .include pyrstep.sp
 
 * no DC operating point with the dynamic stages, so the run starts from a supply ramp
-Vdd vdd 0 pwl(0 0 50p {vdd})
+Vdd vdd 0 pwl(0 0 200p {vdd})
 Vss vss 0 0
 {reference_source(vdd, t0)}
 

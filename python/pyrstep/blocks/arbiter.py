@@ -12,9 +12,11 @@ BENCH = pathlib.Path(__file__).resolve().parents[3] / "benches" / "arbiter_tb.sp
 
 def sweep(folder, header, netlist, start, step, cycles):
     spice.prepare(folder, header, netlist)
-    found = spice.run(folder, "arbiter_tb.sp", text=tdc.sweep_deck(start, step, cycles, bench=BENCH))
+
+    # the first cycle after the supply ramp is dropped, its latch starts from no history
+    found = spice.run(folder, "arbiter_tb.sp", text=tdc.sweep_deck(start - step, step, cycles + 1, bench=BENCH))
     rows = []
-    for k in range(cycles):
+    for k in range(1, cycles + 1):
         offset, sign, later = spice.require(
             found, f"arbiter.offset{k}", f"arbiter.sign{k}", f"arbiter.signnext{k}"
         )

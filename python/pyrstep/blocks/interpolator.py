@@ -141,15 +141,13 @@ MUX_BENCH = BENCH.with_name("phase_mux_tb.sp")
 MUX_DATA = "phase_mux_tb.data"
 # moves of the mux bench: (old phase, new phase)
 MOVES = ((0, 1), (1, 0), (0, 5), (5, 0))
-MOVE_START = 4
-MOVE_SPACING = 4
 
 
 def select_moves(folder, header, netlist, freq_hz, offset=0.37, vstart=0.30, trim=16):
     """Four select moves, up and down, with the interpolator behind the mux.
 
-    Returns where each move connected the new phase and released the old one
-    (degrees after the rise of the earlier phase), the narrowest pulse on a, ar, b and br, and out's rising-edge
+    Returns where each change landed (degrees after the rise of the earlier
+    phase), the narrowest pulse on a, ar, b and br, and out's rising-edge
     spacings, which should be one period, or one period and a sextant either
     way across a move.
     """
@@ -175,7 +173,7 @@ def select_moves(folder, header, netlist, freq_hz, offset=0.37, vstart=0.30, tri
         falls = {name: measure.edges(t, columns[f"v({name})"], vdd / 2, "fall", vdd / 5)
                  for name in ("a", "ar", "b", "br")}
         changes = {k: np.sort(np.concatenate([
-            measure.edges(t, columns[f"v(xmux.connect{k})"], vdd / 2, direction, vdd / 5, minimum=0)
+            measure.edges(t, columns[f"v(xmux.on{k})"], vdd / 2, direction, vdd / 5, minimum=0)
             for direction in ("rise", "fall")])) for k in (0, 1, 5)}
     except ValueError as error:
         raise spice.SimulationError(f"edges: {error}") from None
@@ -183,20 +181,16 @@ def select_moves(folder, header, netlist, freq_hz, offset=0.37, vstart=0.30, tri
     found = re.search(r"\sstart=(\d+(?:\.\d+)?)p\b", text)
     if not found:
         raise spice.SimulationError(f"{MUX_BENCH.name}: start time not found")
-    settled = t[0] + 3 * period
-    landing, release = [], []
+    settled = t[0] + 4 * period
+    landing = []
     for index, (old, new) in enumerate(MOVES):
-        request = float(found.group(1)) * 1e-12 + (MOVE_START + offset + MOVE_SPACING * index) * period
+        request = float(found.group(1)) * 1e-12 + (6 + offset + 5 * index) * period
         earlier = new if (old - new) % 6 == 1 else old
-        angles = []
-        for bit in (new, old):
-            moved = changes[bit][changes[bit] > request]
-            if not len(moved) or moved[0] > request + 2 * period:
-                raise spice.SimulationError(f"select {old} to {new}: bit {bit} did not change within two periods")
-            before = rises[f"p{earlier}"][rises[f"p{earlier}"] <= moved[0]]
-            angles.append(float((moved[0] - before[-1]) / period * 360.0))
-        landing.append(angles[0])
-        release.append(angles[1])
+        moved = changes[new][changes[new] > request]
+        if not len(moved) or moved[0] > request + 2 * period:
+            raise spice.SimulationError(f"select {old} to {new} did not land within two periods")
+        before = rises[f"p{earlier}"][rises[f"p{earlier}"] <= moved[0]]
+        landing.append(float((moved[0] - before[-1]) / period * 360.0))
 
     narrowest = {}
     for name in ("a", "ar", "b", "br"):
@@ -207,11 +201,8 @@ def select_moves(folder, header, netlist, freq_hz, offset=0.37, vstart=0.30, tri
         narrowest[name] = float(min(widths)) if widths else float("nan")
 
     out = rises["out"][rises["out"] > settled]
-    mask = t >= settled
     return {
         "landing_deg": landing,
-        "release_deg": release,
-        "power_w": measure.power(t[mask], columns["i(vblocks)"][mask], vdd),
         "narrowest_pulse_s": narrowest,
         "out_spacing_s": np.diff(out),
         "period_s": period,

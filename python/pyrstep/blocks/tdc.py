@@ -55,9 +55,11 @@ def _window(begin, end):
 
 def run_sweep(folder, header, netlist, start, step, cycles):
     spice.prepare(folder, header, netlist)
-    found = spice.run(folder, "tdc_tb.sp", text=sweep_deck(start, step, cycles))
+
+    # the first cycle after the supply ramp is dropped, its chain starts from no history
+    found = spice.run(folder, "tdc_tb.sp", text=sweep_deck(start - step, step, cycles + 1))
     rows = []
-    for k in range(cycles):
+    for k in range(1, cycles + 1):
         names = [f"tdc.{name}{k}" for name in ("offset", "ones", "sign", "held", "ckrdelay")]
         rows.append(spice.require(found, *names))
     (power,) = spice.require(found, "tdc.power")
