@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pyrstep.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup lock test signoff gains plot lock-full clean
+.PHONY: setup lock lock-corners test signoff gains plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
@@ -23,8 +23,9 @@ gains:
 plot:
 	$(PYTHON) -m pyrstep.plots doc/lock_transient.png
 
-lock-full:
-	PYRSTEP_FULL=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt
+lock-corners:
+	PYRSTEP_LOCK_CORNERS=ss,ff $(SIGNOFF) sim $(CONFIG) loop --corner ss
+	PYRSTEP_LOCK_CORNERS=ss,ff $(SIGNOFF) sim $(CONFIG) loop --corner ff
 
 clean:
 	rm -rf build

@@ -216,8 +216,10 @@ Gains
 
 ``pyrstep.cosim.gains(kdco_hz, step_s, n, g, ratio)`` computes Kp = G N step / (Kdco Tref^2) and Ki = ratio Kp
 and rounds both to codes. ``pyrstep.cosim.write_gains(path, ...)`` writes rtl/pyrstep_gains.svh. It refuses a
-code outside 20 bits and an integral gain more than 2% off its value. The defaults are Kdco = 10 MHz per fine
-LSB, a 6 ps TDC step, N = 16 and Tref = 4 ns.
+code outside 20 bits and an integral gain more than 2% off its value. The committed include is preset for the
+typical corner: it was written from Kdco = 18.227 MHz per fine LSB (the lock run's dco preset at tt, band 54)
+and a TDC step of 5.05 ps (the tdc block's characterisation at tt), with N = 16 and Tref = 4 ns. `make gains`
+rewrites it from the figures loop.kdco_mhz and loop.tdc_step_ps of the last tt lock run.
 
 .. list-table::
    :header-rows: 1
@@ -233,19 +235,19 @@ LSB, a 6 ps TDC step, N = 16 and Tref = 4 ns.
    * - narrow
      - 0.13
      - 1/48
-     - 0.0780
-     - 10224
-     - 0.001625
-     - 213
-     - +0.004%
+     - 0.0360
+     - 4721
+     - 0.000750
+     - 98
+     - -0.36%
    * - wide
      - 0.39
      - 1/12
-     - 0.2340
-     - 30671
-     - 0.01950
-     - 2556
-     - +0.004%
+     - 0.1081
+     - 14163
+     - 0.00900
+     - 1180
+     - -0.02%
 
 Start-up timing
 ---------------

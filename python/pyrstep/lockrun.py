@@ -14,7 +14,7 @@ N_DIV = 16
 HOLD_CYCLES = 32
 SETTLE_CYCLES = 72
 TRANSISTOR_CYCLES = 10
-START_ERROR_S = 40e-12
+START_ERROR_S = 60e-12
 RESET_RELEASE_S = 1.0e-9
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -80,6 +80,8 @@ def logic_block(model_card, preset_values, vdd, reset_node="rst_src"):
             nets = [f"pre_{net}" for net in nets]
         elif name == "rst_n":
             nets = [reset_node]
+        elif name not in ("ckr", "ckd"):
+            lines += [f"Clogic_{net} {net} 0 1f" for net in nets]
         analog_in += nets
         digital_in += [f"d_{net}" for net in nets]
     analog_out, digital_out = [], []
@@ -148,8 +150,8 @@ def breakpoints(t0, tstop, before=150e-12, after=450e-12, step=4e-12, ramp=400e-
             count = int(round((before + after) / step))
             points.extend(start + i * step for i in range(count + 1))
         edge += TREF
-    points = sorted(set(round(p, 15) for p in points if p < tstop))
-    rows = [f"{p:.6e} 0" for p in points]
+    points = sorted(set(round(p, 14) for p in points if p < tstop))
+    rows = [f"{p:.9e} 0" for p in points]
     lines = ["Vbreak break 0 pwl(0 0"]
     for i in range(0, len(rows), 8):
         lines.append("+ " + " ".join(rows[i:i + 8]))
@@ -182,11 +184,11 @@ Cw_fz fz 0 {{cwire}}
 
 {logic_block(model_card, preset_values(presets), vdd)}
 
-* stand-in oscillator, fitted: f = {presets.f_fine2:.6e} + {slope:.6e} (ones - 2)
+* stand-in oscillator, fitted: f = {presets.f_fine2:.6e} + {slope:.6e} (ones - 2), at the preset until restart falls
 Bones ones 0 V = ({ones}) / {vdd}
-Bphase 0 phase I = {presets.f_fine2:.9e} + {slope:.9e} * (v(ones) - 2) - {TARGET_HZ:.9e}
-Cphase phase 0 1
-Rphase phase 0 1e12
+Bphase 0 phase I = 1e-9 * (v(restart) > {vdd / 2} ? {presets.frequency(presets.fine) - TARGET_HZ:.9e} : {presets.f_fine2 - TARGET_HZ:.9e} + {slope:.9e} * (v(ones) - 2))
+Cphase phase 0 1n
+Rphase phase 0 1e21
 Bckd ckd_src 0 V = {vdd / 2} * (1 + tanh(20 * sin(2 * pi * ({TARGET_HZ:.9e} * time + v(phase)) / 4)))
 Rckd ckd_src ckd 200
 Cckd ckd 0 1f
@@ -263,25 +265,35 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def parallel(*calls):
+    """Run independent block runs at once, one ngspice each, and return their results in order."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def block_presets(work, header, netlist, vdd, log):
     """Presets and fits from block runs at this corner, each in a folder of its own."""
     from pyrstep.blocks import dco, divider, interpolator, start_reg, tdc
 
-    start = cpu_seconds()
-    oscillator = dco.preset(work / "dco", header, netlist, TARGET_HZ)
+    oscillator, taps, count, detector = parallel(
+        lambda: dco.preset(work / "dco", header, netlist, TARGET_HZ),
+        lambda: start_reg.taps(work / "start_reg", header, netlist),
+        lambda: divider.check(work / "divider", header, netlist, TARGET_HZ, N_DIV),
+        lambda: tdc.characterise(work / "tdc", header, netlist),
+    )
     log(f"dco preset band {oscillator['band']} fine {oscillator['fine']:.3f} "
         f"kdco {oscillator['kdco_hz'] / 1e6:.3f} MHz")
-    taps = start_reg.taps(work / "start_reg", header, netlist)
     log(f"start_reg tap0 {taps[0]:.4f} V tap16 {taps[16]:.4f} V")
-    trim = interpolator.trim_fit(work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16])
-    log(f"slope trim {trim['trim']} tap0 delay {trim['delay_tap0_s'] * 1e12:.2f} ps")
-    count = divider.check(work / "divider", header, netlist, TARGET_HZ, N_DIV)
     if not count["count_ok"]:
         raise spice.SimulationError(f"divider block run miscounts: {count['counts']}")
     log(f"divider in-to-fb {count['t_in_to_fb_s'] * 1e12:.2f} ps, first fb after {count['first_edges']} edges")
-    detector = tdc.characterise(work / "tdc", header, netlist)
     log(f"tdc step {detector['step_s'] * 1e12:.3f} ps zero {detector['zero_s'] * 1e12:.2f} ps")
-    presets = Presets(
+    trim = interpolator.trim_fit(work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16])
+    log(f"slope trim {trim['trim']} tap0 delay {trim['delay_tap0_s'] * 1e12:.2f} ps")
+    return Presets(
         vdd=vdd,
         band=oscillator["band"],
         fine=oscillator["fine"],
@@ -296,7 +308,6 @@ def block_presets(work, header, netlist, vdd, log):
         tdc_step_s=detector["step_s"],
         tdc_zero_s=detector["zero_s"],
     )
-    return presets, cpu_seconds() - start
 
 
 def sample_times(t, ckr, vdd, first=None):
@@ -435,24 +446,29 @@ def run(environment, log=print):
     figures = {}
 
     logic = cosim.build(work / "logic", name="loop_logic")
-    presets, figures["cpu_blocks_s"] = block_presets(work, header, netlist, vdd, log)
+    start = cpu_seconds()
+    presets = block_presets(work, header, netlist, vdd, log)
+    figures["cpu_blocks_s"] = cpu_seconds() - start
 
+    # the settling run and the transistor run share nothing, so they run at once
     t0 = RESET_RELEASE_S + 0.5e-9
-    start = cpu_seconds()
-    folder = spice.prepare(work / "settle", header, netlist)
-    tstop = t0 + SETTLE_CYCLES * TREF
-    spice.run(folder, "settle.sp", text=settling_deck(presets, logic["card"], t0, tstop))
-    figures["cpu_settle_s"] = cpu_seconds() - start
-    settle = analyse_settling(folder, presets)
-    log(f"settling run: locked {settle['locked']}, start error {settle['start_error_s'] * 1e12:.1f} ps")
+    settle_folder = spice.prepare(work / "settle", header, netlist)
+    transistor_folder = spice.prepare(work / "transistor", header, netlist)
+    (transistor_folder / "pyrstep.sp").write_text((ROOT / "spice" / "pyrstep.sp").read_text())
+    settle_text = settling_deck(presets, logic["card"], t0, t0 + SETTLE_CYCLES * TREF)
+    transistor_text = transistor_deck(presets, logic["card"], t0, t0 + (4 + TRANSISTOR_CYCLES) * TREF, {})
+    settle_run, transistor_run = parallel(
+        lambda: spice.run(settle_folder, "settle.sp", text=settle_text),
+        lambda: spice.run(transistor_folder, "transistor.sp", text=transistor_text),
+    )
+    figures["cpu_settle_s"] = settle_run[spice.CPU]
+    figures["cpu_transistor_s"] = transistor_run[spice.CPU]
 
-    start = cpu_seconds()
-    folder = spice.prepare(work / "transistor", header, netlist)
-    (folder / "pyrstep.sp").write_text((ROOT / "spice" / "pyrstep.sp").read_text())
-    tstop = t0 + (4 + TRANSISTOR_CYCLES) * TREF
-    spice.run(folder, "transistor.sp", text=transistor_deck(presets, logic["card"], t0, tstop, {}))
-    figures["cpu_transistor_s"] = cpu_seconds() - start
-    transistor = analyse_transistor(folder, presets)
+    settle = analyse_settling(settle_folder, presets)
+    log(f"settling run: locked {settle['locked']}, start error {settle['start_error_s'] * 1e12:.1f} ps")
+    transistor = analyse_transistor(transistor_folder, presets)
+    log(f"transistor run: counts {transistor['counts']}, error {transistor['first_error_steps']:+.1f} "
+        f"to {transistor['last_error_steps']:+.1f} steps, word moved {transistor['word_moved']:+.3f}")
 
     figures.update(
         settle_locked=settle["locked"],
@@ -473,7 +489,7 @@ def run(environment, log=print):
     )
     if settle["locked"]:
         hold_start = settle["close_s"] + settle["settle_s"]
-        spur, _ = oscillator_spur(work / "settle", hold_start, hold_start + HOLD_CYCLES * TREF)
+        spur, _ = oscillator_spur(settle_folder, hold_start, hold_start + HOLD_CYCLES * TREF)
         figures.update(
             settle_ns=settle["settle_s"] * 1e9,
             spur_dbc=spur,
@@ -481,6 +497,7 @@ def run(environment, log=print):
             hold_ppm=settle["hold_ppm"],
         )
     figures["cpu_s"] = figures["cpu_blocks_s"] + figures["cpu_settle_s"] + figures["cpu_transistor_s"]
-    np.savez(work / "lock.npz", **{f"settle_{k}": v for k, v in settle.items() if isinstance(v, np.ndarray)},
-             **{f"transistor_{k}": v for k, v in transistor.items() if isinstance(v, np.ndarray)})
+    arrays = {f"settle_{k}": v for k, v in settle.items() if isinstance(v, np.ndarray)}
+    arrays.update({f"transistor_{k}": v for k, v in transistor.items() if isinstance(v, np.ndarray)})
+    np.savez(work / "lock.npz", **arrays)
     return figures

@@ -22,6 +22,9 @@ FAILURES = (
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+(?:[-+]?\d+)?)\s*$")
 
 
+CPU = "ngspice.cpu_s"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -49,7 +52,7 @@ def prepare(folder, header, netlist, extra_init=()):
     return folder
 
 
-def run(folder, deck, text=None, timeout=None):
+def run(folder, deck, text=None):
     """Run one deck in batch mode and return the figures it printed.
 
     A deck is judged failed on a non-zero exit, on any error line in its log
@@ -64,19 +67,17 @@ def run(folder, deck, text=None, timeout=None):
         shutil.copyfile(deck, folder / deck.name)
     log = folder / (deck.stem + ".log")
     with open(log, "w") as out:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder,
-            stdout=out,
-            stderr=subprocess.STDOUT,
-            timeout=timeout,
-        )
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
     body = log.read_text(errors="replace")
     bad = [line for line in body.splitlines() if _is_failure(line)]
-    if result.returncode != 0 or bad:
-        detail = "; ".join(bad[:3]) or f"exit {result.returncode}"
+    if returncode != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"exit {returncode}"
         raise SimulationError(f"{deck.name}: {detail} (log {log})")
-    return figures(body)
+    found = figures(body)
+    found[CPU] = usage.ru_utime + usage.ru_stime
+    return found
 
 
 def _is_failure(line):

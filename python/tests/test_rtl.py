@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -21,9 +22,12 @@ def test_garbled_sign_fails(tmp_path):
 
 
 def test_gains_header_matches_generator(tmp_path):
+    committed = (cosim.RTL / "pyrstep_gains.svh").read_text()
+    found = re.search(r"kdco ([0-9.]+) MHz per lsb, step ([0-9.]+) ps", committed)
+    assert found, "the gain include does not state the Kdco and step it came from"
     header = tmp_path / "gains.svh"
-    values = cosim.write_gains(header)
-    assert header.read_text() == (cosim.RTL / "pyrstep_gains.svh").read_text()
+    values = cosim.write_gains(header, kdco_hz=float(found.group(1)) * 1e6, step_s=float(found.group(2)) * 1e-12)
+    assert header.read_text() == committed
     assert abs(values["narrow"]["ki_error"]) < 0.01
     assert values["narrow"]["ki_code"] * 48 == pytest.approx(values["narrow"]["kp_code"], rel=0.01)
 

@@ -220,7 +220,7 @@ module pyrstep_loop_tb;
     ones_set = 10;
     cycles(FIRST_UPDATE);
     #10;
-    if (word !== 13'd4096 - 13'((2 * 2 * 30671) >> 10) - 13'd1 && word !== 13'd4096 - 13'((2 * 2 * 30671) >> 10))
+    if (word !== 13'd4096 - 13'((2 * 2 * `PYRSTEP_KP_WIDE) >> 10) - 13'd1 && word !== 13'd4096 - 13'((2 * 2 * `PYRSTEP_KP_WIDE) >> 10))
       fail($sformatf("first update %0d, expected the wide proportional step below 4096", word));
     previous = word;
     for (int k = 1; k < WIDE_CYCLES; k++) begin

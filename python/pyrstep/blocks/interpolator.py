@@ -219,12 +219,17 @@ def trim_fit(folder, header, netlist, freq_hz, vstart_tap0, vstart_tap16, k=0, c
     period = 1.0 / freq_hz
     sextant = period / 6.0
     folder = pathlib.Path(folder)
-    spans, lows = [], []
-    for code in codes:
-        low = delay(folder / f"trim{code}_tap0", header, netlist, freq_hz, k, vstart_tap0, code)
-        high = delay(folder / f"trim{code}_tap16", header, netlist, freq_hz, k, vstart_tap16, code)
-        spans.append((high - low + period / 2) % period - period / 2)
-        lows.append(low)
+    from concurrent.futures import ThreadPoolExecutor
+
+    runs = [(code, tap, vstart) for code in codes for tap, vstart in ((0, vstart_tap0), (16, vstart_tap16))]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [
+            pool.submit(delay, folder / f"trim{code}_tap{tap}", header, netlist, freq_hz, k, vstart, code)
+            for code, tap, vstart in runs
+        ]
+        delays = [future.result() for future in futures]
+    lows = delays[0::2]
+    spans = [(high - low + period / 2) % period - period / 2 for low, high in zip(lows, delays[1::2])]
     slope = (spans[1] - spans[0]) / (codes[1] - codes[0])
     if slope <= 0:
         raise spice.SimulationError(f"span does not grow with the slope code: {spans}")
