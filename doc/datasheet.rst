@@ -53,17 +53,81 @@ the IP itself (band search, Kdco, slope trim, loop gain) is not built yet.
 Lock run
 --------
 
-LOCK_RUN_TEXT
+The closed loop on every block as transistors would take far longer than 30 minutes a corner on one
+core, so the lock run uses the specification's two-run method, and every figure below names its run.
+Both runs are written and measured by python/pyrstep/lockrun.py, run by the bench loop of
+signoff/pyrstep.toml (`make lock` at tt).
+
+* The settling run (`settle.sp`) puts behavioural stand-ins for the oscillator and the dividers (the phase
+  mux, interpolator and divider are folded into one fitted delay) around the TDC and the arbiter on
+  transistors and the logic in d_cosim. The stand-in's frequency against the fine code is fitted to the
+  oscillator's block runs at the corner (fine codes 2 and 30 of the preset band), and it runs at the
+  preset frequency until restart falls. fb starts behind the reference by the preset error. The run lasts
+  72 reference cycles, enough to settle and then hold 32 cycles.
+* The transistor run (`transistor.sp`) has every analog block on transistors through the top level
+  spice/pyrstep.sp, the logic in d_cosim and the clock spine on clk_out. It starts from the preset codes
+  with the regulator and the ring stopped, releases restart on the third ckr edge after the reset
+  release, and runs 10 reference cycles after that. It shows the count of every fb period and a
+  correction of the right sign.
+
+loop.locked is 1 only when the settling run holds every TDC reading within one step of zero and the mean
+frequency within 100 ppm of 4.0 GHz over 32 cycles after settling, and the transistor run counts N = 16
+ring periods in every fb period and moves the fine word against the sign of its first TDC error.
+
+LOCK_TABLE
+
+Simulation time
+---------------
+
+CPU_TEXT
 
 Blocks at tt
 ------------
 
-BLOCK_TABLE
+Figures from each block's own bench at tt (schematic, no mismatch), as reported on the block pages under
+doc/blocks/, and from the block runs of the tt lock run where it says so. These runs are not the
+specification's oscillator, buffer and interpolator benches, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Block
+     - Figures at tt
+     - Run
+   * - dco
+     - 1.009 to 7.71 GHz over the bands; band step 208 MHz near 4 GHz; fine span 3.1 band steps; least
+       band overlap 172%; 4.0 GHz at band 54, fine 19.04 ones; Kdco 18.23 MHz per fine one; 2.15 mW
+       near 4 GHz; 218 transistors
+     - benches/dco_tb.sp (range table); band, fine and Kdco also from the lock run's preset runs
+   * - outbuf
+     - duty 49.92% at the receiver at 4.0 GHz; 0.37 mW; 28 transistors
+     - benches/outbuf_tb.sp, no mismatch
+   * - start_reg
+     - tap 0 0.3045 V, tap 16 0.5476 V, 15.19 mV a tap; full-window step settles to 1 mV in 3.55 ns
+       (down) and 2.67 ns (up); ripple 0.77 mV; 98 uW; 73 transistors
+     - benches/start_reg_tb.sp
+   * - phase_mux, interpolator
+     - p0 to out 152.0 ps at tap 0 and 192.7 ps at tap 16 (trim 9); slope 6.1 V/ns; 104.5 uW;
+       384 transistors; in the lock run the trim fit gives code 6 and 160.3 ps at tap 0
+     - benches/interpolator_tb.sp; the lock run's trim runs
+   * - divider
+     - every N from 8 to 16 counts; in to fb 18.5 ps; p0 to ckd 32.2 ps; works to 13 GHz; 12.6 uW at
+       4 GHz; 144 transistors
+     - benches/divider_tb.sp
+   * - tdc
+     - step 4.96 ps, zero -1.1 ps, 14 codes monotonic with no bubble; ckr 41 ps after ref; 250
+       transistors
+     - benches/tdc_tb.sp through the lock run's characterisation
+   * - arbiter
+     - threshold between -2.6 and +0.4 ps of fb against ref, at the TDC's 8/9 boundary; 22 transistors;
+       its offset run does not finish yet (pending)
+     - benches/arbiter_tb.sp
 
 Budgets
 -------
 
-BUDGET_TABLE
+POWER_TABLE
 
 Margins with doubled wire load
 ------------------------------

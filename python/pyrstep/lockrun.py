@@ -391,12 +391,13 @@ def analyse_transistor(folder, presets):
     if not mon["closed"].any():
         raise spice.SimulationError("the loop never closed in the transistor run")
     close = times[np.argmax(mon["closed"])]
-    after = times > close + TREF
+    after = times >= close
     err, word = mon["err_steps"][after], mon["word"][after]
     if len(err) < 3:
         raise spice.SimulationError("too few closed cycles in the transistor run")
+    # the first reading that sees fb moves the word on the next update
     first = err[0]
-    moved = word[-1] - word[0]
+    moved = word[1] - word[0]
     sign_ok = bool(first != 0 and moved != 0 and np.sign(moved) == -np.sign(first))
 
     ref_edges = measure.edges(t, columns["v(ref)"], vdd / 2)
@@ -410,7 +411,9 @@ def analyse_transistor(folder, presets):
     offsets = [((clock[clock >= r][0] - r) if np.any(clock >= r) else np.nan) for r in late_refs]
     period = 1.0 / TARGET_HZ
     phase = float(np.nanmean(np.mod(offsets, period)))
+    ring = p0_edges[p0_edges > restart]
     return {
+        "ring_ppm": (measure.frequency(ring) / TARGET_HZ - 1) * 1e6,
         "count_ok": int(bool(counts) and all(c == N_DIV for c in counts)),
         "counts": counts,
         "sign_ok": int(sign_ok),
@@ -481,6 +484,7 @@ def run(environment, log=print):
         clk_phase_deg=transistor["clk_phase_s"] * TARGET_HZ * 360,
         transistor_first_error_steps=transistor["first_error_steps"],
         transistor_last_error_steps=transistor["last_error_steps"],
+        transistor_ring_ppm=transistor["ring_ppm"],
         band=presets.band,
         fine_preset=presets.fine,
         trim=presets.trim,

@@ -1,0 +1,44 @@
+Loop bring-up
+=============
+
+The loop was first closed with behavioural stand-ins for the oscillator, the phase mux, the interpolator,
+the start regulator and the divider (benches only, in the settling deck written by
+python/pyrstep/lockrun.py), with the TDC and the arbiter on transistors and the logic in d_cosim. The
+remaining blocks then went onto transistors together in the transistor run. The table lists every
+closed-loop run at tt, 4.0 GHz, in order. A swap of one block at a time between those two steps was not
+run, because each closed-loop run with the oscillator on transistors costs about 30 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 12 30
+
+   * - Blocks on transistors
+     - Outcome
+     - Settling
+     - CPU
+     - Failure, cause and fix
+   * - TDC (16 kit flip-flops) and arbiter
+     - aborted
+     - none
+     - 68 s for 3.7 ns
+     - 'timestep too small' where a step grew past about 2 ps beside an edge, at 24 CPU seconds a
+       reference cycle. The TDC moved to its own TSPC flip-flops and the deck holds the step near
+       every reference edge.
+   * - TDC (own flip-flops) and arbiter
+     - aborted at 62.8 ns
+     - none
+     - about 190 s
+     - The stand-in oscillator ran at the reset fine word until the logic took its preset, so fb
+       drifted 195 ps late before the loop closed. The TDC's q outputs drove only the bridges, so a
+       stored q floated and the matrix went singular. The stand-in now runs at the preset frequency
+       until restart falls, and every logic input carries 1 fF, the logic's input load.
+   * - TDC (own flip-flops) and arbiter
+     - locked
+     - 80 ns after close
+     - 940 s
+     - none; start error 27 ps late, within one step over the 32-cycle hold, 9.4 ppm
+   * - every analog block (transistor run, 10 reference cycles after restart)
+     - TRANSISTOR_OUTCOME
+     - not a settling run
+     - TRANSISTOR_CPU
+     - TRANSISTOR_NOTE
