@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 .PHONY: setup lock lock-corners test signoff gains plot clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 lock:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt

@@ -17,7 +17,7 @@ def main():
         sys.exit(1)
     figures = lockrun.run(os.environ, log=lambda text: print(text, flush=True))
     for name, value in figures.items():
-        print(f"loop.{name} = {float(value):.6g}")
+        print(f"{name} = {float(value):.6g}")
 
 
 if __name__ == "__main__":

@@ -39,3 +39,17 @@ that block's page under doc/blocks/.
      - The kit flip-flop samples a falling D about 8 ps later than a rising one, so alternate taps were
        skewed by more than a step.
      - Two inverters a stage, so every tap carries the same edge (doc/blocks/tdc.rst).
+   * - A TDC output floated and the settling run stopped on a singular matrix
+     - The TDC's q outputs drove only the d_cosim bridges, which load nothing, so a stored q had no
+       path while its flip-flop held it.
+     - Every logic input from the TDC carries 1 fF, the logic's input load.
+   * - With 1 fF also on ckr and ckd the logic left reset early and the sigma-delta kept its reset word
+     - Not understood. The same deck without those two capacitors restarts on the third ckr edge and
+       the fine code follows the word.
+     - ckr and ckd carry no added load in the lock decks. This stays open for the logic bench.
+   * - The stand-in oscillator drifted 195 ps before the loop closed
+     - It followed the fine code from time zero, while the sigma-delta still gave its reset word.
+     - The stand-in runs at the preset frequency until restart falls.
+   * - The loop hunted by two TDC steps and never held within one step
+     - The settling run ended inside the 64 wide-gain updates.
+     - The settling run lasts 130 reference cycles, so the hold falls at the narrow gain.

@@ -62,7 +62,8 @@ Review of the plan
      - Select changes land only between 240 and 300 degrees of phase k, and the toggle reset is released
        from the ring so half-cell A toggles first. The interpolator also derives half-cell B's flop from
        A's state and recombines with an XNOR, so out rises on A's edge from any start state.
-     - The lock run prints clk_out's phase at code 0 from the transistors. The select-move run of the
+     - The lock run prints clk_out's phase at code 0 from the transistors (107.7 ps, 155 degrees after
+       ref at tt in CI's lock run); the model's figure to compare it with is not built yet. The select-move run of the
        phase mux (doc/blocks/phase_mux.rst) lost no edge, but the retiming misses the window for upward
        moves (see C2). The interpolator bench that steps every code both ways is not built yet.
    * - R6

@@ -32,13 +32,34 @@ run, because each closed-loop run with the oscillator on transistors costs about
        drifted 195 ps late before the loop closed. The TDC's q outputs drove only the bridges, so a
        stored q floated and the matrix went singular. The stand-in now runs at the preset frequency
        until restart falls, and every logic input carries 1 fF, the logic's input load.
-   * - TDC (own flip-flops) and arbiter
+   * - TDC (own flip-flops) and arbiter, 72 cycles, 40 ps preset start error
      - locked
      - 80 ns after close
      - 940 s
-     - none; start error 27 ps late, within one step over the 32-cycle hold, 9.4 ppm
+     - none; start error 27 ps late (TDC-referred), within one step over the 32-cycle hold, 9.4 ppm.
+       The start error was under the 30 ps asked for, so the preset error was raised to 60 ps.
    * - every analog block (transistor run, 10 reference cycles after restart)
-     - TRANSISTOR_OUTCOME
+     - count right, first correction right, no pull-in
      - not a settling run
-     - TRANSISTOR_CPU
-     - TRANSISTOR_NOTE
+     - 2075 s
+     - 16 ring periods in each of 9 fb periods. The first reading (+7 steps, fb early) moved the fine
+       word down by 0.76 LSB. The ring ran 1.3% fast against its preset, and with fb one ring period wide
+       an early error past about 150 ps read as late, so the loop ran away. On the pending list
+       (transistor_start).
+   * - TDC (own flip-flops) and arbiter, 72 cycles, 60 ps preset start error
+     - not locked
+     - none within the run
+     - about 1200 s
+     - start error 47 ps late. The filter was at the wide gain for the whole run and hunted by up to two
+       TDC steps, so it never held within one step for 32 cycles. The run was lengthened to 130 cycles so
+       the hold falls at the narrow gain.
+   * - TDC (own flip-flops) and arbiter, 130 cycles (the lock run in CI)
+     - locked
+     - 200 ns after close
+     - 1971 s
+     - start error 47 ps late (TDC-referred); within one step over the 32-cycle hold at the narrow gain; -20.8 ppm; spur -47.3 dBc
+   * - every analog block (the lock run in CI)
+     - count right, first correction right, no pull-in
+     - not a settling run
+     - 2204 s
+     - 16 ring periods in each of 9 fb periods; the first reading (+7 steps) moved the fine word down by 0.76 LSB; the ring ran 1.33% fast and the loop ran away as before (transistor_start)

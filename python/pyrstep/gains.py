@@ -1,7 +1,7 @@
 """Filter gains for the typical corner, from the tt lock run's block runs.
 
 Usage: python3 -m pyrstep.gains OUT.svh [LOG]
-LOG is the tt lock run's command log, which prints loop.kdco_mhz and loop.tdc_step_ps.
+LOG is the tt lock run's command log, which prints kdco_mhz and tdc_step_ps.
 """
 
 import pathlib
@@ -17,7 +17,7 @@ def from_log(path):
     if not path.is_file():
         raise FileNotFoundError(f"{path}: run 'make lock' first")
     found = spice.figures(path.read_text())
-    kdco_mhz, step_ps = spice.require(found, "loop.kdco_mhz", "loop.tdc_step_ps")
+    kdco_mhz, step_ps = spice.require(found, "kdco_mhz", "tdc_step_ps")
     return kdco_mhz * 1e6, step_ps * 1e-12
 
 
