@@ -43,6 +43,12 @@ whole loop on transistors takes longer than 30 minutes a corner (doc/datasheet.r
 | CPU of the lock run at tt | blocks 688 s, settling 1971 s, transistor 2204 s | | lock run at tt | |
 | CI elapsed on 8 cores | 2538 s | aim 1800 s | .ci/run on a clean clone | |
 
+The lock run's figures come from that .ci/run, whose signoff run ended SIGNOFF FAIL only because the
+bench printed each figure with the prefix "loop.", so signoff read none of them. The bench now prints
+them under their own names. That was checked by replaying the same figure lines through signoff,
+which then read lock_typical and power as met and ended SIGNOFF OPEN. The whole .ci/run has not been
+repeated since.
+
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer, interpolator, model, logic and flow benches, the lock run at ss and ff, and the
 faults are not built yet. Block figures at tt are in doc/datasheet.rst.
