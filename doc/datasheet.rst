@@ -59,7 +59,7 @@ Both runs are written and measured by python/pyrstep/lockrun.py, run by the benc
 signoff/pyrstep.toml (`make lock` at tt).
 
 * The settling run (`settle.sp`) puts behavioural stand-ins for the oscillator and the dividers (the phase
-  mux, interpolator and divider are folded into one fitted delay) around the TDC and the arbiter on
+  mux, interpolator and divider become one fb edge every N ring cycles) around the TDC and the arbiter on
   transistors and the logic in d_cosim. The stand-in's frequency against the fine code is fitted to the
   oscillator's block runs at the corner (fine codes 2 and 30 of the preset band), and it runs at the
   preset frequency until restart falls. fb starts behind the reference by the preset error. The run lasts

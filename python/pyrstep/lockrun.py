@@ -34,13 +34,8 @@ class Presets:
     f_fine2: float
     f_fine30: float
     trim: int
-    vstart_tap0: float
-    delay_interp_s: float
-    delay_divider_s: float
-    first_edges: int
     tdc_step_s: float
     tdc_zero_s: float
-    p0_first_rise_s: float = 0.0
 
     def frequency(self, ones):
         return self.f_fine2 + (self.f_fine30 - self.f_fine2) * (ones - 2) / 28
@@ -193,7 +188,7 @@ Bckd ckd_src 0 V = {vdd / 2} * (1 + tanh(20 * sin(2 * pi * ({TARGET_HZ:.9e} * ti
 Rckd ckd_src ckd 200
 Cckd ckd 0 1f
 
-* stand-in interpolator and divider, fitted delay folded into the phase
+* stand-in interpolator and divider, fb placed at the preset start error
 Bfb fb_src 0 V = {vdd / 2} * (1 + tanh(60 * sin(2 * pi * ({TARGET_HZ:.9e} * time + v(phase) - {phase0:.9f}) / {N_DIV})))
 Rfb fb_src fb 200
 Cw_fb fb 0 {{cwire}}
@@ -214,15 +209,13 @@ rusage totcputime
 """
 
 
-def transistor_deck(presets, model_card, t0, tstop, ring_ic):
+def transistor_deck(presets, model_card, t0, tstop):
     """Every analog block on transistors through the IP's top level."""
     vdd = presets.vdd
 
     def bus(name, width):
         return " ".join(f"{name}{i}" for i in range(width))
 
-    ic = " ".join(f"v(xip.{net})={value:.4f}" for net, value in ring_ic.items())
-    ic = f".ic {ic}" if ic else ""
     return f"""transistor run: every analog block on transistors
 .include header.spice
 .include cells.spice
@@ -244,7 +237,6 @@ Creceiver spine_end 0 {{20f*cfac}}
 
 {logic_block(model_card, preset_values(presets), vdd)}
 
-{ic}
 .options method=trap klu
 .tran 1p {tstop:.6e} 0 2p uic
 .control
@@ -301,10 +293,6 @@ def block_presets(work, header, netlist, vdd, log):
         f_fine2=oscillator["f_fine2"],
         f_fine30=oscillator["f_fine30"],
         trim=trim["trim"],
-        vstart_tap0=taps[0],
-        delay_interp_s=trim["delay_tap0_s"],
-        delay_divider_s=count["t_in_to_fb_s"],
-        first_edges=count["first_edges"],
         tdc_step_s=detector["step_s"],
         tdc_zero_s=detector["zero_s"],
     )
@@ -459,7 +447,7 @@ def run(environment, log=print):
     transistor_folder = spice.prepare(work / "transistor", header, netlist)
     (transistor_folder / "pyrstep.sp").write_text((ROOT / "spice" / "pyrstep.sp").read_text())
     settle_text = settling_deck(presets, logic["card"], t0, t0 + SETTLE_CYCLES * TREF)
-    transistor_text = transistor_deck(presets, logic["card"], t0, t0 + (4 + TRANSISTOR_CYCLES) * TREF, {})
+    transistor_text = transistor_deck(presets, logic["card"], t0, t0 + (4 + TRANSISTOR_CYCLES) * TREF)
     settle_run, transistor_run = parallel(
         lambda: spice.run(settle_folder, "settle.sp", text=settle_text),
         lambda: spice.run(transistor_folder, "transistor.sp", text=transistor_text),

@@ -41,6 +41,6 @@ def test_breakpoints_increase_and_cover_edges():
 
 
 def test_fine_preset_outside_bank_fails():
-    presets = lockrun.Presets(0.7, 54, 33.0, 18e6, 3.7e9, 4.2e9, 6, 0.3, 150e-12, 18e-12, 16, 5e-12, 0.0)
+    presets = lockrun.Presets(0.7, 54, 33.0, 18e6, 3.7e9, 4.2e9, 6, 5e-12, 0.0)
     with pytest.raises(Exception):
         presets.fine_word
