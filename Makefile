@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pyrstep.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup lock lock-corners test signoff gains plot clean
+.PHONY: setup lock lock-corners test signoff plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
@@ -17,15 +17,11 @@ test:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-gains:
-	$(PYTHON) -m pyrstep.gains rtl/pyrstep_gains.svh
-
 plot:
-	$(PYTHON) -m pyrstep.plots doc/lock_transient.png
+	$(PYTHON) -m pyrstep.plots doc/lock_transient.png $(or $(RUNS),build/signoff/pyrstep/spec/loop)
 
 lock-corners:
-	PYRSTEP_LOCK_CORNERS=ss,ff $(SIGNOFF) sim $(CONFIG) loop --corner ss
-	PYRSTEP_LOCK_CORNERS=ss,ff $(SIGNOFF) sim $(CONFIG) loop --corner ff
+	$(SIGNOFF) sim $(CONFIG) loop
 
 clean:
 	rm -rf build

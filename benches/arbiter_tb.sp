@@ -1,4 +1,4 @@
-arbiter bench: fb swept across ref at the tdc's middle tap
+arbiter bench: fb placed against ref cycle by cycle at the tdc's middle tap
 .include header.spice
 .include cells.spice
 .options klu method=trap
@@ -9,7 +9,7 @@ Vss vss 0 0
 * ref from the pad, fb from an estimate of the divider output stage
 Vref refsource 0 pulse(0 {vdd} @REF_DELAY@ 30p 30p @REF_HIGH@ @PERIOD@)
 Rref refsource ref 100
-Vfb fbsource 0 pulse(0 {vdd} @FB_DELAY@ 15p 15p @FB_HIGH@ @FB_PERIOD@)
+Vfb fbsource 0 pwl(@FB_PWL@)
 Rfb fbsource fb 1k
 
 * ngspice steps only up to each breakpoint, so this dead source keeps the
@@ -40,26 +40,48 @@ Cq15 q15 0 1f
 Cckr ckr 0 5f
 Csign sign 0 1f
 
-.tran 50p @STOP@ 0 50p uic
+* step held short: a tdc flop can resolve late at ss
+.tran 50p @STOP@ 0 10p uic
 
 .control
 set num_threads=1
 run
 meas tran vsupply find v(vdd) at=@REF_DELAY@
 let half = 0.5*vsupply
+let ones = (v(q0)+v(q1)+v(q2)+v(q3)+v(q4)+v(q5)+v(q6)+v(q7)+v(q8)+v(q9)+v(q10)+v(q11)+v(q12)+v(q13)+v(q14)+v(q15))/vsupply
+echo "arbiter.vdd = $&vsupply"
 let k = 0
 while k < @CYCLES@
   let tfrom = @REF_DELAY@ + k*@PERIOD@ - 200p
   meas tran tref when v(ref)=half rise=1 td=$&tfrom
   meas tran tfb when v(fb)=half rise=1 td=$&tfrom
-  let tfall = tref + @HALF_PERIOD@
+  meas tran trz when v(rz)=half rise=1 td=$&tfrom
+  meas tran tfz when v(fz)=half rise=1 td=$&tfrom
+  let tlate = tref + 1n
+  meas tran tckrfall when v(ckr)=half fall=1 td=$&tlate
+  let tvalid = tref + @VALID@
   let tnext = tref + @PERIOD@ - 1p
-  meas tran signfall find v(sign) at=$&tfall
+  meas tran signvalid find v(sign) at=$&tvalid
+  meas tran signfall find v(sign) at=$&tckrfall
   meas tran signnext find v(sign) at=$&tnext
+  meas tran signlow min v(sign) from=$&tvalid to=$&tnext
+  meas tran signhigh max v(sign) from=$&tvalid to=$&tnext
+  let miss = abs(v(sign) - signnext)/vsupply
+  meas tran lag integ miss from=$&tref to=$&tnext
+  meas tran onesfall find ones at=$&tckrfall
   let offset = tfb - tref
+  let ckrfall = tckrfall - tref
+  let inputs = tfz - trz
   echo "arbiter.offset$&k = $&offset"
+  echo "arbiter.ckrfall$&k = $&ckrfall"
+  echo "arbiter.valid$&k = $&signvalid"
   echo "arbiter.sign$&k = $&signfall"
   echo "arbiter.signnext$&k = $&signnext"
+  echo "arbiter.low$&k = $&signlow"
+  echo "arbiter.high$&k = $&signhigh"
+  echo "arbiter.ones$&k = $&onesfall"
+  echo "arbiter.lag$&k = $&lag"
+  echo "arbiter.inputs$&k = $&inputs"
   let k = k + 1
 end
 .endc

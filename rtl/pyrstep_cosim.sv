@@ -2,8 +2,14 @@
 
 // ivlng takes each port as one 32-bit word, most significant bit first, so the
 // ports are ascending and at most 32 bits, and node k of the instance is bit k of
-// the flat vectors below.
+// the flat vectors below. The gain registers are loaded from parameters, in place
+// of the calibration, when the model is built for a run.
 module pyrstep_cosim #(
+  parameter int KP_NARROW       = 0,
+  parameter int KI_NARROW       = 0,
+  parameter int KP_WIDE         = 0,
+  parameter int KI_WIDE         = 0,
+  parameter bit SKIP_WIDE       = 1'b0,
   parameter int INTERP_RELEASE  = 2,
   parameter int RESTART_RELEASE = 3,
   parameter int CLOSE_CYCLES    = 2,
@@ -59,9 +65,15 @@ module pyrstep_cosim #(
     .ckr(inputs[0]), .ckd(inputs[1]), .rst_n(inputs[2]), .crossing(inputs[3]), .q(q), .sign(inputs[20]),
     .band_preset(band_preset), .fine_preset(fine_preset), .trim_preset(trim_preset),
     .phase_code(phase_code), .n_div(n_div),
+    .kp_narrow(20'(KP_NARROW)), .ki_narrow(20'(KI_NARROW)),
+    .kp_wide(20'(KP_WIDE)), .ki_wide(20'(KI_WIDE)), .skip_wide(SKIP_WIDE),
+    .run(1'b1), .hold(1'b0), .sign_error(1'b0), .offset(14'sd0),
     .fine(fine), .band(band), .trim(trim), .tap(tap), .sel(sel), .n(n),
     .restart(restart), .interp_rst_n(interp_rst_n), .en(en),
-    .err(err), .word(word), .closed(closed), .wide(wide)
+    .err(err), .word(word), .closed(closed), .wide(wide),
+    /* verilator lint_off PINCONNECTEMPTY */
+    .arbiter()
+    /* verilator lint_on PINCONNECTEMPTY */
   );
 
   // output map

@@ -1,18 +1,18 @@
-`include "pyrstep_gains.svh"
-
 module pyrstep_filter #(
-  parameter logic [`PYRSTEP_GAIN_WIDTH-1:0] KP_NARROW = `PYRSTEP_KP_NARROW,
-  parameter logic [`PYRSTEP_GAIN_WIDTH-1:0] KI_NARROW = `PYRSTEP_KI_NARROW,
-  parameter logic [`PYRSTEP_GAIN_WIDTH-1:0] KP_WIDE   = `PYRSTEP_KP_WIDE,
-  parameter logic [`PYRSTEP_GAIN_WIDTH-1:0] KI_WIDE   = `PYRSTEP_KI_WIDE,
   parameter int WIDE_CYCLES  = 64,
   parameter int BLANK_CYCLES = 3
 ) (
   input  logic              ckr,
   input  logic              rst_n,
   input  logic              closed,
+  input  logic [19:0]       kp_narrow,
+  input  logic [19:0]       ki_narrow,
+  input  logic [19:0]       kp_wide,
+  input  logic [19:0]       ki_wide,
+  input  logic              skip_wide,
   input  logic              crossing,
   input  logic signed [5:0] err,
+  input  logic signed [13:0] offset,
   input  logic [12:0]       fine_preset,
   output logic [12:0]       word,
   output logic              wide,
@@ -21,9 +21,10 @@ module pyrstep_filter #(
   output logic [12:0]       word_odd
 );
 
-  // the integral keeps one more fraction bit than the gains because err counts half steps
-  localparam int GW       = `PYRSTEP_GAIN_WIDTH;
-  localparam int FRACTION = `PYRSTEP_GAIN_FRACTION + 1;
+  // gain codes are fine lsb per tdc step times 2^17; the integral keeps one more
+  // fraction bit than the gains because err counts half steps
+  localparam int GW       = 20;
+  localparam int FRACTION = 18;
   localparam int WIDTH    = FRACTION + GW;
   localparam int SHIFT    = FRACTION - 8;
   localparam logic signed [WIDTH-1:0] TOP = (WIDTH'(32) <<< FRACTION) - WIDTH'(1);
@@ -52,13 +53,13 @@ module pyrstep_filter #(
 
   // error and gains
   assign error        = (blank == 4'd0) ? err : 6'sd0;
-  assign kp           = wide ? KP_WIDE : KP_NARROW;
-  assign ki           = wide ? KI_WIDE : KI_NARROW;
+  assign kp           = wide ? kp_wide : kp_narrow;
+  assign ki           = wide ? ki_wide : ki_narrow;
   assign proportional = $signed({1'b0, kp}) * error;
   assign step         = $signed({1'b0, ki}) * error;
 
-  // fine word falls when fb is early
-  assign word_full     = clamp(integral - proportional);
+  // fine word falls when fb is early; offset in word units
+  assign word_full     = clamp(integral - proportional + (WIDTH'(offset) <<< SHIFT));
   assign integral_next = clamp(integral - step);
   assign word_next     = closed ? word_full[SHIFT +: 13] : fine_preset;
 
@@ -74,16 +75,16 @@ module pyrstep_filter #(
         blank <= blank - 4'd1;
     end
 
-  // wide gains for the first WIDE_CYCLES updates after the loop closes
+  // wide gains for the first WIDE_CYCLES updates after the loop closes, unless skipped
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n)
       wide_count <= 8'd0;
     else if (!closed)
       wide_count <= 8'd0;
-    else if (wide)
+    else if (wide_count != 8'(WIDE_CYCLES))
       wide_count <= wide_count + 8'd1;
 
-  assign wide = closed && wide_count != 8'(WIDE_CYCLES);
+  assign wide = closed && !skip_wide && wide_count != 8'(WIDE_CYCLES);
 
   // ping-pong buffers hold each word still for two ckr cycles, so ckd at 500 MHz still reads it whole
   always_ff @(posedge ckr or negedge rst_n)

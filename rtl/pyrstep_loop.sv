@@ -16,6 +16,15 @@ module pyrstep_loop #(
   input  logic [5:0]        trim_preset,
   input  logic [4:0]        phase_code,
   input  logic [4:0]        n_div,
+  input  logic [19:0]       kp_narrow,
+  input  logic [19:0]       ki_narrow,
+  input  logic [19:0]       kp_wide,
+  input  logic [19:0]       ki_wide,
+  input  logic              skip_wide,
+  input  logic              run        = 1'b1,
+  input  logic              hold       = 1'b0,
+  input  logic              sign_error = 1'b0,
+  input  logic signed [13:0] offset    = 14'sd0,
   output logic [31:0]       fine,
   output logic [5:0]        band,
   output logic [5:0]        trim,
@@ -28,7 +37,8 @@ module pyrstep_loop #(
   output logic signed [5:0] err,
   output logic [12:0]       word,
   output logic              closed,
-  output logic              wide
+  output logic              wide,
+  output logic              arbiter
 );
 
   logic        ckr_rst_n;
@@ -38,6 +48,7 @@ module pyrstep_loop #(
   logic        toggle;
   logic [12:0] word_even;
   logic [12:0] word_odd;
+  logic signed [5:0] err_filter;
 
   pyrstep_reset_sync ckr_reset (.clk(ckr), .rst_n(rst_n), .sync_rst_n(ckr_rst_n));
   pyrstep_reset_sync ckd_reset (.clk(ckd), .rst_n(rst_n), .sync_rst_n(ckd_rst_n));
@@ -52,7 +63,18 @@ module pyrstep_loop #(
       sign_sample <= sign;
     end
 
-  pyrstep_tdc_decode decode (.q(q_sample), .sign(sign_sample), .err(err));
+  pyrstep_tdc_decode decode (.q(q_sample), .err(err));
+
+  // held filter takes no error; slope trim takes the arbiter's sign alone
+  always_comb
+    if (hold)
+      err_filter = 6'sd0;
+    else if (sign_error)
+      err_filter = sign_sample ? 6'sd1 : -6'sd1;
+    else
+      err_filter = err;
+
+  assign arbiter = sign_sample;
 
   pyrstep_settings settings (
     .ckr(ckr), .rst_n(ckr_rst_n),
@@ -63,13 +85,14 @@ module pyrstep_loop #(
   pyrstep_restart #(
     .INTERP_RELEASE(INTERP_RELEASE), .RESTART_RELEASE(RESTART_RELEASE), .CLOSE_CYCLES(CLOSE_CYCLES)
   ) start (
-    .ckr(ckr), .rst_n(ckr_rst_n),
+    .ckr(ckr), .rst_n(ckr_rst_n), .run(run),
     .en(en), .interp_rst_n(interp_rst_n), .restart(restart), .closed(closed)
   );
 
   pyrstep_filter #(.WIDE_CYCLES(WIDE_CYCLES), .BLANK_CYCLES(BLANK_CYCLES)) filter (
     .ckr(ckr), .rst_n(ckr_rst_n),
-    .closed(closed), .crossing(crossing), .err(err), .fine_preset(fine_preset),
+    .closed(closed), .kp_narrow(kp_narrow), .ki_narrow(ki_narrow), .kp_wide(kp_wide), .ki_wide(ki_wide),
+    .skip_wide(skip_wide), .crossing(crossing), .err(err_filter), .offset(offset), .fine_preset(fine_preset),
     .word(word), .wide(wide), .toggle(toggle), .word_even(word_even), .word_odd(word_odd)
   );
 

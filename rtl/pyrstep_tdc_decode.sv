@@ -1,10 +1,10 @@
 module pyrstep_tdc_decode (
   input  logic [15:0]       q,
-  input  logic              sign,
   output logic signed [5:0] err
 );
 
-  // err counts half tdc steps so the arbiter's half step stays exact
+  // err counts half tdc steps: each code reads the middle of its step, so the
+  // 8/9 riser is the zero and a held loop reads plus or minus half a step
   logic [4:0] ones;
 
   always_comb begin
@@ -13,10 +13,6 @@ module pyrstep_tdc_decode (
       ones = ones + {4'd0, q[i]};
   end
 
-  always_comb
-    if (ones == 5'd8)
-      err = sign ? 6'sd1 : -6'sd1;
-    else
-      err = 6'($signed({1'b0, ones, 1'b0}) - 7'sd16);
+  assign err = 6'($signed({1'b0, ones, 1'b0}) - 7'sd17);
 
 endmodule

@@ -6,7 +6,7 @@ Nip fbb fb vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: light load on the middle tap
 Cw_fbb fbb vss {cwire}
 
 * sense amplifier
-Ntail tail ref vss vss nmos_rvt l=20n nfin=4 $ 4 fins: fast regeneration, rvt: evaluates later on the rz edge, centring the threshold in code 8
+Ntail tail ref vss vss nmos_rvt l=20n nfin=4 $ 4 fins: fast regeneration, rvt: evaluates later on the rz edge, threshold at the tdc's zero
 Nd1 x1 fb tail vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the middle tap
 Nd2 x2 fbb tail vss nmos_lvt l=20n nfin=1 $ 1 fin: mirror of the fb side
 Nbridge x1 vdd x2 vss nmos_lvt l=20n nfin=1 $ 1 fin: keeps both latch sides on the tail once an input turns off, so the latch always regenerates
@@ -24,15 +24,23 @@ Cw_x2 x2 vss {cwire}
 Cw_setn setn vss {cwire}
 Cw_resetn resetn vss {cwire}
 
-* set-reset latch
-Ns1 sign setn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: nand pull-up
-Ns2 sign signb vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: nand pull-up
-Ns3 sign setn s3 vss nmos_rvt l=20n nfin=2 $ 2 fins: series pair
-Ns4 s3 signb vss vss nmos_rvt l=20n nfin=2 $ 2 fins: series pair
-Nr1 signb resetn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: nand pull-up
-Nr2 signb sign vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: nand pull-up
-Nr3 signb resetn r3 vss nmos_rvt l=20n nfin=2 $ 2 fins: series pair
-Nr4 r3 sign vss vss nmos_rvt l=20n nfin=2 $ 2 fins: series pair
+* buffers: the latch state never loads the sense amplifier
+Nbs1 s setn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: same load on both sides in every state
+Nbs2 s setn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin rvt: low threshold, ignores the loser's dip
+Nbr1 r resetn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: same load on both sides in every state
+Nbr2 r resetn vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin rvt: low threshold, ignores the loser's dip
+Cw_s s vss {cwire}
+Cw_r r vss {cwire}
+
+* set-reset latch, inputs low while ref is low
+Ns1 sign r vss vss nmos_rvt l=20n nfin=1 $ 1 fin: nor pull-down
+Ns2 sign signb vss vss nmos_rvt l=20n nfin=1 $ 1 fin: nor pull-down
+Ns3 s3 r vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: series pair
+Ns4 sign signb s3 vdd pmos_rvt l=20n nfin=2 $ 2 fins: series pair
+Nr1 signb s vss vss nmos_rvt l=20n nfin=1 $ 1 fin: nor pull-down
+Nr2 signb sign vss vss nmos_rvt l=20n nfin=1 $ 1 fin: nor pull-down
+Nr3 r3 s vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: series pair
+Nr4 signb sign r3 vdd pmos_rvt l=20n nfin=2 $ 2 fins: series pair
 Cw_s3 s3 vss {cwire}
 Cw_r3 r3 vss {cwire}
 Cw_signb signb vss {cwire}

@@ -3,7 +3,8 @@ Arbiter
 
 The arbiter decides which came first at the TDC's zero, the received
 reference or the feedback in the middle of the TDC's delay line. It breaks the
-TDC's dead zone in code 8, and slope trim uses its sign.
+TDC's dead zone at the 8/9 boundary, and slope trim sums its sign. Its
+decision carries no memory of the previous one.
 
 Ports
 -----
@@ -22,7 +23,9 @@ Ports
      - Feedback, connected to the TDC's ``fz``.
    * - ``sign``
      - out
-     - 1 when ``fb`` rose before ``ref``. Held until the next rise of ``ref``.
+     - 1 when ``fb`` rose before ``ref``. Switches within 0.18 ns of the
+       rise of the TDC's ``ref`` and holds until the next rise, through the
+       falling edge of ``ckr``.
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V.
@@ -30,17 +33,23 @@ Ports
 Circuit
 -------
 
-A sense-amplifier flip-flop. A 1-fin inverter makes the complement of ``fb``,
-and the sense amplifier compares ``fb`` with it when ``ref`` rises. The
-amplifier's internal nodes are precharged while ``ref`` is low, so no decision
-carries over to the next cycle. An always-on NMOS bridges the drains of the
-two input devices. Without it, the side whose input device has turned off
-floats, and the latch can stall at partial levels for hundreds of
-picoseconds. With it, both sides of the latch keep a path to the tail and the
-latch always regenerates. The tail device is RVT so that the amplifier
-evaluates later on the edge of ``rz``. A set-reset latch of two NAND gates
-holds the result while the amplifier precharges. The input devices are 1 fin
-each, so the tap of the delay line carries little extra load.
+A sense-amplifier flip-flop in three parts.
+
+- Sense amplifier. A 1-fin inverter makes the complement of ``fb``, and the
+  amplifier compares ``fb`` with it when ``ref`` rises. While ``ref`` is low,
+  both outputs ``setn`` and ``resetn`` and both input drains ``x1`` and
+  ``x2`` are precharged to ``vdd``. An always-on NMOS bridges the two input
+  drains, so that the side whose input device has turned off does not float
+  and the latch always regenerates. The tail device is RVT so that the
+  amplifier evaluates later on the edge of ``rz``, which puts the threshold at
+  the TDC's zero.
+- Buffers. One inverter on each output, the same on both sides. Both see a
+  high input and give a low output at every decision, so the load on the
+  amplifier's outputs is the same whatever the latch holds. The PMOS is RVT
+  and the NMOS LVT, so the switching point sits low and the losing side's dip
+  during regeneration does not pass.
+- Set-reset latch. Two NOR gates. Its inputs are the buffer outputs, which
+  are low while ``ref`` is low, so it holds ``sign`` through the precharge.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -55,50 +64,147 @@ each, so the tap of the delay line carries little extra load.
      - 12
      - tail 4 fins RVT, inputs and bridge 1 fin, latch NMOS 2 fins, PMOS
        1 fin, LVT
+   * - Buffers
+     - 4
+     - NMOS 1 fin LVT, PMOS 1 fin RVT
    * - Set-reset latch
      - 8
-     - NMOS 2 fins, PMOS 1 fin, RVT
+     - NMOS 1 fin, PMOS 2 fins in series, RVT
    * - Total
-     - 22
+     - 26
      -
+
+Memory of the previous decision
+-------------------------------
+
+The first circuit drove a NAND set-reset latch directly from ``setn`` and
+``resetn``. The load of a NAND input depends on the latch state. On the side
+whose output is low, the input NMOS sits on a conducting series device, so its
+channel is inverted and it shows its full gate capacitance. On the other side
+the series device is off, the shared node floats near ``vdd`` less a
+threshold, and the input NMOS is off. An AC analysis of that latch alone
+(schematic, tt, 1 GHz), with both inputs at ``vdd`` and ``sign`` at 1, gives
+0.056 fF on ``setn`` and 0.154 fF on ``resetn``. The side that lost the last decision carries 0.1 fF
+more, falls later, and the last winner wins again: the threshold moved 1.23 ps
+toward repeating the last decision. The internal nodes of the sense amplifier
+were already precharged every cycle and were not the cause.
+
+The buffers take the latch off the amplifier. The same AC analysis of the
+buffered latch gives 0.0893 fF on both inputs with ``sign`` at 1, equal to
+six digits.
 
 Bench
 -----
 
 ``benches/arbiter_tb.sp`` holds the TDC and the arbiter wired as in the IP,
-with the TDC bench's sources, loads, supply ramp and time-step grid.
-``offset(folder, header, netlist)`` runs a coarse sweep of ``fb`` in 3 ps
-steps, then a fine sweep in 0.5 ps steps across the bracket the coarse sweep
-found. Each sweep drops its first cycle after the supply ramp. It returns the
-``fb`` minus ``ref`` arrival offset at which ``sign`` flips and the fine step
-as the resolution. The netlist must hold ``tdc`` and ``arbiter``.
+with the TDC bench's sources, loads and supply ramp. ``fb`` is a piecewise
+linear source placed cycle by cycle against ``ref``, and a dead source holds
+the time step near 1 ps around each edge. The step is held to 10 ps or less
+elsewhere too, because a TDC flip-flop sampled in its aperture can resolve
+late (see the failures below). For each cycle the bench prints the ``fb``
+minus ``ref`` offset, ``fz`` minus ``rz``, ``sign`` 300 ps after ``ref``, at
+the falling edge of ``ckr`` and 1 ps before the next ``ref``, its lowest and
+highest value from 300 ps to the next ``ref``, the time it takes to switch
+(the time integral of its distance from the held value over the supply), and
+the TDC's ones at the falling edge of ``ckr``.
+
+``memory(folder, header, netlist)`` finds the threshold after a 0 and after a
+1 by bisection. Its first run reads both forcing offsets, 8 ps either side,
+after each previous decision, so both brackets are measured. Each later run
+has four cycles: a forcing cycle at -8 ps, a test at the middle of the
+bracket after a 1, a forcing cycle at +8 ps and a test after a 0. It stops
+when both brackets are 0.15 ps or narrower, and fails after 8 runs. It returns
+the two thresholds, their difference (after a 1 less after a 0), the same
+thresholds at the arbiter's own inputs (``fz`` minus ``rz``), the wider
+bracket, the codes read in the test cycles, the longest switching time, and
+whether the difference is under 0.5 ps. It raises ``SimulationError`` when a
+figure is missing, ``sign`` leaves a logic level or changes between 300 ps
+after ``ref`` and the next ``ref``, a forcing cycle decides the other way, a
+decision contradicts an earlier one in the same bracket, the measured offsets
+stray from the placed ones, or the brackets are still open after 8 runs. The
+netlist must hold ``tdc`` and ``arbiter``.
 
 Results
 -------
 
-The figures are from the schematic at tt, run with ``arbiter_tb.sp``.
-``offset`` does not complete yet, because the fine sweep does not reproduce
-the coarse bracket (see below).
+The figures are from the schematic, run by ``memory`` with ``arbiter_tb.sp``
+at each corner. Offsets are ``fb`` minus ``ref`` at the TDC's pins.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Threshold, coarse sweep from the early side
-     - between -2.6 ps and +0.4 ps
-   * - TDC riser 8/9 and 7/8 in the same deck
-     - -2.6 to +0.4 ps and +0.4 to +3.4 ps
-   * - Decision after ``rz`` at an offset of -1.6 ps
-     - about 40 ps to full levels
-   * - Fine sweep, -3.2 ps to +1.3 ps, entered from ``sign`` low
-     - ``sign`` low in every cycle
+     - tt
+     - ss
+     - ff
+   * - Threshold after a 0
+     - -2.66 ps
+     - +0.03 ps
+     - -4.08 ps
+   * - Threshold after a 1
+     - -2.67 ps
+     - -0.10 ps
+     - -4.32 ps
+   * - Difference, after a 1 less after a 0
+     - -0.01 ps
+     - -0.13 ps
+     - -0.25 ps
+   * - Bracket, wider of the two
+     - 0.13 ps
+     - 0.12 ps
+     - 0.13 ps
+   * - Difference at the arbiter's inputs (``fz`` minus ``rz``)
+     - +0.05 ps
+     - -0.04 ps
+     - +0.16 ps
+   * - TDC riser 8/9 after a low code (6), test cycles of the same runs
+     - -3.59 to -3.09 ps
+     - none, 11.25 to 11.84 ones read
+     - -4.01 to -3.51 ps
+   * - TDC riser 8/9 after a high code (9)
+     - -2.60 to -1.61 ps
+     - none, 11.25 to 11.84 ones read
+     - -3.51 to +0.50 ps
+   * - Longest time for ``sign`` to switch after ``ref``
+     - 123 ps
+     - 171 ps
+     - 90 ps
+   * - ``sign`` held from 300 ps after ``ref`` to the next ``ref``
+     - yes, every cycle
+     - yes, every cycle
+     - yes, every cycle
+   * - Runs
+     - 8
+     - 8
+     - 8
    * - CPU time
-     - about 75 s for both sweeps
-   * - Devices
-     - 22
+     - 252 s
+     - 263 s
+     - 260 s
 
-The ss and ff corners have not been run.
+The first circuit, run the same way at tt, read -3.03 ps after a 0 and
+-1.80 ps after a 1, a difference of +1.23 ps (239 CPU seconds). It was not
+run at ss or ff.
+
+Part of the remaining difference comes from the TDC. Between ``fb`` and
+``fz`` and between ``ref`` and ``rz`` its delays differ after a high code and
+after a low one: by 0.06 ps at tt, 0.09 ps at ss and 0.41 ps at ff, in the
+direction that moves the threshold earlier after a 1. At the arbiter's own
+inputs the difference is 0.16 ps or less at every corner.
+
+Against the TDC's zero
+----------------------
+
+At tt the threshold moved from -3.03 ps (after a 0) and -1.80 ps (after a 1)
+to -2.66 ps after either. The TDC's own riser 8/9 moves with its previous
+code: the test cycles of the same runs place it between -3.59 ps and -3.09 ps
+after a cycle that read 6 and between -2.60 ps and -1.61 ps after one that
+read 9. The threshold lies between the two, within about 1 ps of the riser in
+either case. At ff the threshold lies 0.1 to 0.6 ps before the riser after a
+low code, and at least 0.8 ps before it after a high code, inside code 9. At
+ss the TDC read between 11.25 and 11.84 ones at the falling edge of ``ckr`` in
+every test cycle from -3.7 ps to +0.3 ps, 10.0 to 10.1 at +8.3 ps and 12.3 at
+-7.7 ps, so no zero could be read there.
 
 Design failures
 ---------------
@@ -124,9 +230,15 @@ Design failures
        moved.
      - An always-on bridge between the input drains. The same cycle now
        resolves to full levels in about 40 ps.
-   * - The fine sweep reads ``sign`` low at -3.2 ps, where the coarse sweep
-       read it high at -2.6 ps.
-     - The threshold appears to depend on the previous decision. Unequal
-       loading of the sense amplifier's outputs by the set-reset latch in
-       its two states is the suspected cause.
-     - Open.
+   * - The threshold after a 1 lay 1.23 ps later than after a 0 at tt, and
+       the offset sweep did not finish.
+     - The NAND latch on the sense amplifier's outputs loaded the side that
+       lost the last decision with 0.1 fF more (0.154 fF against 0.056 fF).
+     - An inverter on each output, the same on both sides, into a NOR latch.
+       The bench now forces the previous decision and bisects, bounded by
+       runs. The difference is 0.25 ps or less at every corner.
+   * - At ss the first run aborted with "timestep too small" 0.9 ns after
+       ``ref``, in no edge window.
+     - A TDC flip-flop sampled in its aperture resolved 0.95 ns after
+       ``ref`` at 125 C, inside a 50 ps step.
+     - The bench holds the step to 10 ps or less.

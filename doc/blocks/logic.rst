@@ -1,13 +1,13 @@
 Loop logic
 ==========
 
-The loop logic is synthesisable SystemVerilog in rtl/. Its top, ``pyrstep_loop``, decodes the TDC, runs the
-type-II loop filter in the ckr domain and turns the filter's fine word into the DCO's thermometer code with a
-first-order sigma-delta in the ckd domain. It also releases the divider, closes the loop, and passes the band,
-trim, divide ratio and phase code to the analog blocks. In this issue the band, fine preset, trim, phase code and
-divide ratio are inputs that the lock bench drives as constants from the block runs. The start-up sequencer, the
-calibrations, the register block and lock detection come later and take the place of these preset inputs and of
-``pyrstep_restart``.
+The logic is synthesisable SystemVerilog in rtl/, one module a file. Its top, ``pyrstep_logic``, holds the
+start-up sequencer with the band, Kdco, slope-trim and loop-gain calibrations, the register block, the phase
+ramp, lock detection and the reference watchdog around the loop core ``pyrstep_loop``. The core decodes the
+TDC, runs the type-II loop filter in the ckr domain and turns the filter's fine word into the DCO's thermometer
+code with a first-order sigma-delta in the ckd domain. The lock bench runs the core alone through
+``pyrstep_cosim`` with its band, fine, trim, phase and divide-ratio presets driven as constants from the block
+runs.
 
 Modules
 -------
@@ -45,6 +45,34 @@ Modules
    * - pyrstep_cosim
      - both
      - d_cosim wrapper of pyrstep_loop with input and output ports of at most 32 bits.
+   * - pyrstep_logic
+     - both
+     - Top of the IP logic. Input sampling, n_div refusal, count and watchdog crossings, sel and tap with the
+       slope-trim positions, loss_of_lock, and the blocks below around pyrstep_loop.
+   * - pyrstep_sequencer
+     - ckr
+     - Start-up steps 1 to 8: band search, Kdco and fine preset, acquisition, slope trim, loop gain, gains.
+   * - pyrstep_muldiv
+     - ckr
+     - a b / d with a 16 by 24-bit product and 20 quotient bits, two a cycle, saturating.
+   * - pyrstep_regs
+     - ckr
+     - Register block: control, status, the four gains, band and trim read-back.
+   * - pyrstep_ramp
+     - ckr
+     - Steps the applied phase code to phase_code, one step every 8 cycles, with crossing strobe, kick and mask.
+   * - pyrstep_lock_detect
+     - ckr
+     - Lock after 64 cycles within one step, loss after 4 cycles at 4 steps or more outside the mask.
+   * - pyrstep_gray_count
+     - ckd
+     - 13-bit count of ckd edges, Gray coded.
+   * - pyrstep_watchdog
+     - ckd
+     - Flags 64 ckd edges with no ckr edge; the flag holds until the ckr domain acknowledges it.
+   * - pyrstep_sync
+     - either
+     - Two-flop synchroniser of any width.
 
 Ports of pyrstep_loop
 ---------------------
@@ -95,11 +123,37 @@ Ports of pyrstep_loop
    * - phase_code
      - in
      - 5
-     - Output phase in 11.25 degree steps, static in this issue.
+     - Output phase in 11.25 degree steps for the core's own sel and tap; pyrstep_logic ties it to 0 and
+       drives sel and tap itself.
    * - n_div
      - in
      - 5
      - Divide ratio. Values outside 8 to 16 are refused and the last valid one is kept.
+   * - kp_narrow, ki_narrow, kp_wide, ki_wide
+     - in
+     - 20 each
+     - Gain codes, fine LSB per TDC step times 2^17.
+   * - skip_wide
+     - in
+     - 1
+     - 1 closes the loop at the narrow gains at once.
+   * - run
+     - in
+     - 1
+     - Default 1. 0 holds restart high and the loop open; each rise repeats the restart sequence below, so the
+       divider restarts on a ckr edge. The cosim wrapper ties it to 1.
+   * - hold
+     - in
+     - 1
+     - Default 0. 1 gives the filter a zero error, so the integral holds and the word is the integral plus offset.
+   * - sign_error
+     - in
+     - 1
+     - Default 0. 1 gives the filter the arbiter's sign alone, +1 when fb came first and -1 otherwise.
+   * - offset
+     - in
+     - 14
+     - Default 0. Signed fine-word offset in 1/256 LSB added to the word while the loop is closed.
    * - fine
      - out
      - 32
@@ -148,6 +202,10 @@ Ports of pyrstep_loop
      - out
      - 1
      - Monitor. High while the wide gains are in use.
+   * - arbiter
+     - out
+     - 1
+     - The captured arbiter sign, for slope trim.
 
 Parameters
 ----------
@@ -174,7 +232,9 @@ Parameters
      - 3
      - Number of filter updates that take a zero error after a crossing strobe.
 
-The gains are parameters of pyrstep_filter whose defaults come from rtl/pyrstep_gains.svh.
+The gains are input ports, driven by the register block in pyrstep_logic and by parameters of the cosim wrapper.
+The four control inputs added for the sequencer (run, hold, sign_error, offset) have default values that keep the
+core's behaviour of the lock bench, and the cosim wrapper ties them to those values.
 
 TDC decoding
 ------------
@@ -215,39 +275,10 @@ Gains
 -----
 
 ``pyrstep.cosim.gains(kdco_hz, step_s, n, g, ratio)`` computes Kp = G N step / (Kdco Tref^2) and Ki = ratio Kp
-and rounds both to codes. ``pyrstep.cosim.write_gains(path, ...)`` writes rtl/pyrstep_gains.svh. It refuses a
-code outside 20 bits and an integral gain more than 2% off its value. The committed include is preset for the
-typical corner: it was written from Kdco = 18.227 MHz per fine LSB (the lock run's dco preset at tt, band 54)
-and a TDC step of 5.05 ps (the tdc block's characterisation at tt), with N = 16 and Tref = 4 ns. `make gains`
-rewrites it from the figures loop.kdco_mhz and loop.tdc_step_ps of the last tt lock run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Set
-     - G
-     - Ki/Kp
-     - Kp (LSB/step)
-     - Kp code
-     - Ki (LSB/step)
-     - Ki code
-     - Ki error
-   * - narrow
-     - 0.13
-     - 1/48
-     - 0.0360
-     - 4721
-     - 0.000750
-     - 98
-     - -0.36%
-   * - wide
-     - 0.39
-     - 1/12
-     - 0.1081
-     - 14163
-     - 0.00900
-     - 1180
-     - -0.02%
+and rounds both to codes; ``pyrstep.cosim.loop_gains`` gives both gears for an N, with the narrow target G by N
+from the latency table of the architecture (Logic) and the wide gear at G = 0.20, Ki/Kp = 1/32. They refuse a
+code outside 20 bits and an integral gain more than 2% off its value. The lock bench passes them to the cosim
+wrapper as parameters; in the IP the calibration computes them (Calibration arithmetic below).
 
 Start-up timing
 ---------------
@@ -273,6 +304,10 @@ after rst_n rises.
      - First filter update with the TDC error.
    * - 5 to 68
      - Wide gains.
+
+With run tied high, as in the lock bench, the table counts from the reset release. In pyrstep_logic run stays low
+through band search and the Kdco counts, so en and interp_rst_n follow the table while restart stays high and the
+loop open; the restart and closing edges (3 to 68) then count from the first ckr edge that sees run high.
 
 Hand-over and sigma-delta
 -------------------------
@@ -310,6 +345,333 @@ Phase code
      - as codes 0 to 15
 
 sel and tap follow phase_code one ckr cycle later. Reset gives phase 0 and tap 0.
+
+IP logic: pyrstep_logic
+-----------------------
+
+``pyrstep_logic`` is the logic of the IP. It has the IP's logic ports of the architecture (IP ports) and the
+analog-facing ports of the loop core. rd_data is added to them, since the register block needs a read path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Width
+     - Description
+   * - ckr, ckd
+     - in
+     - 1, 1
+     - Received reference (250 MHz) and DCO divided by 4.
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, low active, released through a synchroniser in each domain.
+   * - n_div
+     - in
+     - 5
+     - Divide ratio 8 to 16, sampled on ckr and taken when two samples agree. Another value is refused, flagged
+       in the status register and the last valid one kept. A new valid value restarts calibration.
+   * - phase_code
+     - in
+     - 5
+     - Output phase in 11.25 degree steps, sampled on ckr and taken when two samples agree.
+   * - wr_en, wr_addr, wr_data
+     - in
+     - 1, 4, 8
+     - Register write, synchronous to ckr.
+   * - q, sign
+     - in
+     - 16, 1
+     - TDC thermometer and arbiter decision.
+   * - lock
+     - out
+     - 1
+     - Lock. Falls at once when the watchdog flags a stopped reference.
+   * - loss_of_lock
+     - out
+     - 1
+     - Sticky until a write of 1 to status bit 0; also high while the watchdog flag is up.
+   * - cal_status
+     - out
+     - 4
+     - Bit 3 busy, bit 2 band done, bit 1 trim done, bit 0 fail. 0000 during reset.
+   * - rd_data
+     - out
+     - 8
+     - The register at wr_addr, from flops.
+   * - fine, band, trim, tap, sel, n, restart, interp_rst_n, en
+     - out
+     - 32, 6, 6, 5, 6, 5, 1, 1, 1
+     - To the DCO, interpolator, start regulator and divider, as for pyrstep_loop. sel and tap come from the
+       applied phase code, or from the slope-trim positions during calibration.
+
+Register map
+~~~~~~~~~~~~
+
+All 16 addresses are mapped. A write to a read-only address is ignored and sets status bit 2 (bad_write).
+A 20-bit gain is written low byte first: bytes 0 and 1 go to a staging register shared by the four gains, and
+the write of byte 2 commits all 20 bits at once, so the filter never sees a half-written gain. Calibration loads
+the four gains when it computes them, unless manual_gains is set; a write in the same cycle wins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0x0
+     - control
+     - read, write
+     - 0 skip_wide (close at the narrow gains), 1 manual_gains (calibration leaves the gains alone), 2 recal
+       (write 1 to restart calibration, reads 0), 7:3 read 0
+     - 0x00
+   * - 0x1
+     - status
+     - read, write 1 to clear
+     - 0 loss_of_lock, 1 n_refused, 2 bad_write, 3 lock (read only), 7:4 cal_status (read only). Writing 1 to
+       bit 0, 1 or 2 clears that flag; a flag whose cause persists sets again.
+     - 0x00
+   * - 0x2, 0x3, 0x4
+     - kp_narrow
+     - read, write
+     - bits 7:0, 15:8, 19:16 (in 3:0)
+     - 4539
+   * - 0x5, 0x6, 0x7
+     - ki_narrow
+     - read, write
+     - as kp_narrow
+     - 95
+   * - 0x8, 0x9, 0xa
+     - kp_wide
+     - read, write
+     - as kp_narrow
+     - 7263
+   * - 0xb, 0xc, 0xd
+     - ki_wide
+     - read, write
+     - as kp_narrow
+     - 227
+   * - 0xe
+     - band
+     - read only
+     - 5:0 band code
+     - 32
+   * - 0xf
+     - trim
+     - read only
+     - 5:0 slope trim code
+     - 0
+
+The reset gains are the narrow and wide sets at N = 16 and the typical corner; they serve only with
+manual_gains set before calibration loads its own.
+
+Start-up sequence
+~~~~~~~~~~~~~~~~~
+
+Cycles are ckr cycles from the reset release, from the self-checking bench (Verification) at N = 8, 12 and 16 with
+phase codes 0, 9 and 21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - Cycles at N = 8, 12, 16
+     - Budget
+   * - 1 start
+     - Reset synchronisers, en, interp_rst_n; 32 cycles for the ring and regulator. Tap 0 on phase 1, trim 0
+       (least slope capacitance), fine at 16.0, band 32, loop open.
+     - 37, 37, 34
+     - 32
+   * - 2 band search
+     - Six decisions of 4 settling and 64 counting cycles
+     - 408
+     - 408
+   * - 3 Kdco
+     - Counts at fine 2.0 and 30.0, 4 plus 256 cycles each
+     - 520
+     - 520
+   * - 3 arithmetic
+     - Fine preset, kick and four gains by N and Kdco, 13 cycles each
+     - 78
+     - in Kdco
+   * - 4 acquisition
+     - Restart on a ckr edge, 64 wide cycles, then 32 successive cycles within one step at the narrow gains
+     - 102, 120, 102
+     - 250
+   * - 5 slope trim
+     - Six decisions of 16 centring and 48 scoring cycles
+     - 384
+     - 416
+   * - 6 loop gain
+     - 32 centring cycles, 8 ramps with the filter held, return to zero
+     - 251, 288, 231
+     - 200
+   * - 6 arithmetic
+     - Four gains from the ramps
+     - 52
+     - in loop gain
+   * - 7, 8 ramp and lock
+     - From code 6 to phase_code, then 64 cycles within one step
+     - 116, 91, 184
+     - 228
+   * - total
+     - reset release to lock
+     - 1948, 1978, 1993 (7.8 to 8.0 us)
+     - 2054 (10 us allowed)
+
+Band search
+~~~~~~~~~~~
+
+With the loop open and the fine word at 16.0, each decision sets the band bit under test, waits 4 cycles, and
+counts ckd over 64 reference cycles against 16 N, the count at N x 250 MHz. A count at or above 16 N clears the
+bit (a set band bit raises the frequency). The result is the highest band whose mid-scale frequency lies below
+the target, so the fine code that meets it lies above 16 and within the bank. A result of 0 or 63 means every
+decision went one way: the fail bit sets and the loop stays open.
+
+Kdco, fine preset and first gains
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counts C2 and C30 of ckd over 256 cycles at fine 2.0 and 30.0 give, with Ct = 64 N the count at the target
+and the period linear in the fine code,
+
+    preset = 2 + 28 C30 (Ct - C2) / (Ct (C30 - C2)) LSB,
+
+computed as 512 +/- C30 x 112 abs(Ct - C2) / (N (C30 - C2)) in the word's units of 1/256 LSB, clamped to the bank.
+pyrstep_muldiv forms the 40-bit product and divides it by restoring division, two quotient bits a cycle,
+truncating; the arithmetic resolves 1/256 LSB. The counts limit the result: one count in C2 or C30 moves the
+preset by about 28 / (C30 - C2) LSB, 0.2 LSB at 4.0 GHz and 0.9 LSB at 2.0 GHz with the fine bank's 1.14 ps a
+code. The bench's presets lay within 0.33 LSB of the plant's true code. C30 at or below C2 sets the fail bit.
+
+Kdco Tref = (C30 - C2) / 1792, since a count is f x 256 Tref / 4. The kick worth T/32 is then 56 / (C30 - C2) LSB,
+kick = 14336 / (C30 - C2) in 1/256 LSB. The first gains, scaled by N and this Kdco, take the TDC step at its
+nominal 5.0 ps (Tref / 800): Kp = G 2^17 x 56 N / (25 (C30 - C2)), with the divisor 25 x 48 for the narrow Ki and
+25 x 32 for the wide Ki. They serve acquisition and slope trim; step 6 replaces them.
+
+Acquisition
+~~~~~~~~~~~
+
+run rises with the preset on fine_preset. The core's restart falls on the third ckr edge after it and the
+loop closes one edge later at the wide gains for 64 updates, then narrows. Acquisition ends after 32 successive
+cycles with an error of one step or less after the wide gear; 1023 cycles without them set the fail bit.
+
+Slope trim
+~~~~~~~~~~
+
+The code alternates every 4 cycles between tap 0 on phase 1 and tap 16 on phase 0 (k = 0). For each bank value
+the alternation runs 16 cycles with the filter on the TDC error at the narrow gains, which centres the loop
+between the two positions, then 48 cycles with the filter on the arbiter's sign at a quarter of the bandwidth
+(Kp / 4, Ki / 16). sel and tap follow the sequencer one edge later, fb reflects them at the next reference edge,
+and the regulator settles 8 ns after the change; the sequencer therefore sums the signs read 3 and 4 edges after
+each change, 24 a decision, each +1 when fb came first at tap 16 or last at phase 1 and -1 otherwise. A positive
+sum means tap 16 lands early, the slope is fast, and the bank bit is kept. A result of 0 or 63 sets the fail bit
+and opens the loop.
+
+Loop gain
+~~~~~~~~~
+
+After 32 centring cycles at the trimmed slope the filter is held (zero error) and the fine word is offset by
+-X until the error reaches -7 steps. Eight ramps follow, rising with +X and falling with -X, each turned at
++/-7 steps; each ramp is timed from the first reading past -6 (or +6) steps to the first past +6 (or -6), 12
+steps. X is 1/2 LSB below N = 12 and 1/4 LSB from 12, so a ramp takes 10 to 20 cycles at every N. After the eighth
+ramp +X runs until the error reaches zero, and the filter is released. With T the summed ramp time, the plant
+gain is 96 / (T X) steps a cycle per LSB, so
+
+    Kp = G 2^17 X T / 96 = G 2^17 T / 384 (X = 1/4) or G 2^17 T / 192 (X = 1/2),
+
+with G by N from the latency table for the narrow gear and 0.20 for the wide; the divisor is multiplied by 48 for
+the narrow Ki and by 32 for the wide Ki. Alternating the ramps cancels the held integral's residual frequency
+to first order. 2047 cycles without the eight ramps set the fail bit.
+
+.. list-table:: Narrow G from the loop-gain calibration, plant in the self-checking bench
+   :header-rows: 1
+
+   * - N
+     - Target G
+     - G set (nominal plant)
+     - Range over 7 plant variations
+   * - 8
+     - 0.1160
+     - 0.1161
+     - 0.1124 to 0.1188
+   * - 12
+     - 0.1205
+     - 0.1196
+     - 0.1180 to 0.1226
+   * - 16
+     - 0.1250
+     - 0.1272
+     - 0.1198 to 0.1283
+
+The variations were TDC steps of 4.5, 5.6 and 6.5 ps, fine codes of 0.9, 1.14 and 1.4 ps, TDC noise of 0.6 and
+2 ps peak and four noise seeds (+step=, +tfine=, +noise=, +seed= of the bench); all passed.
+
+Phase ramp and lock
+~~~~~~~~~~~~~~~~~~~
+
+pyrstep_ramp starts at code 6 (tap 2 on phase 1, next to the calibration position) and steps the applied code
+towards phase_code, the shorter way round the 32 codes, one step every 8 cycles. Each step lands with a
+one-cycle fine-word kick of the step's sign, and a step that changes the ring phase raises the crossing strobe,
+so the filter ignores the TDC for 3 updates. Loss detection is masked while the code moves and for 64 cycles
+after its last step.
+
+Lock rises after 64 successive cycles with an error of one step or less and no move in progress, and then holds
+through phase moves. Outside the mask, 4 successive cycles at 4 steps or more drop lock and set loss_of_lock.
+
+Reference watchdog
+~~~~~~~~~~~~~~~~~~
+
+A ckr-domain flop toggles every ckr edge; the ckd domain synchronises it and counts ckd edges since its last
+change. The count arms at the first change, and 64 ckd edges without one raise the flag lost, which drops lock
+and raises loss_of_lock at once, with ckr stopped. When ckr returns, the ckr domain sees lost through a
+synchroniser, sets the sticky loss_of_lock, acknowledges (lost clears on the acknowledge), and, if the loop was
+locked, repeats acquisition from the calibrated presets and gains, then the ramp and lock. A loss during
+calibration restarts calibration.
+
+Clock-domain crossings
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From, to
+     - Method
+   * - ckd count
+     - ckd, ckr
+     - 13-bit Gray count, two-flop synchroniser, Gray to binary; one bit moves an edge, so a sample reads one
+       of two neighbours. Window counts are differences of samples.
+   * - fine word
+     - ckr, ckd
+     - Ping-pong buffers and a synchronised toggle (Hand-over and sigma-delta).
+   * - ckr toggle
+     - ckr, ckd
+     - Two-flop synchroniser and an edge detector.
+   * - lost, acknowledge
+     - ckd, ckr and back
+     - Two-flop synchronisers, four-phase handshake.
+   * - rst_n
+     - pin, both
+     - Asynchronous assertion, release through two flops in each domain.
+
+Fail
+~~~~
+
+The fail bit sets, with the loop open (restart high, fine at 16.0) and lock low, when band search or slope trim
+ends at either end of its bank, when C30 is not above C2, when acquisition finds no 32 settled cycles within 1023,
+or when the loop-gain ramps do not finish within 2047 cycles. It clears with a new n_div, a recal write or reset.
+
+Synthesis
+~~~~~~~~~
+
+``yosys -p "read_slang rtl/*.sv --top pyrstep_logic; synth -top pyrstep_logic; select -assert-none t:$dlatch
+t:$_DLATCH_*; stat"`` (Yosys 0.69 with the slang front end) reads the design (slang: 0 errors, 0 warnings) and infers
+no latch: 8439 cells, of which 769 flip-flops, every one with an asynchronous reset. It took 14 CPU seconds.
+Yosys's own read_verilog -sv does not parse the filter's '0 function return, so the slang front end is used.
+The multiplier of pyrstep_muldiv and the operand products of the sequencer are most of the combinational cells.
 
 Cosimulation in ngspice
 -----------------------
@@ -438,6 +800,70 @@ sign on its way in and must fail.
 
 The bench takes 5.2 CPU seconds including its compile.
 
+IP logic benches
+~~~~~~~~~~~~~~~~
+
+tests/rtl/pyrstep_logic_tb.sv is a self-checking Icarus bench of pyrstep_logic around a behavioural plant in the
+bench file: an oscillator whose period is 900 ps - 11 ps a band code - 1.14 ps a fine one, ckd at a quarter of
+it, an interpolator whose delay is 30 ps + k T/6 + tap (T/96) times the slope error of the trim code (bank
+capacitance 1 + 2.3 code / 63 against a need that rises with the period), the divider with its restart, and a
+TDC quantiser of 5.6 ps steps with 0.6 ps of fixed-seed noise and the arbiter at its zero. Every check prints
+ERROR on failure and the bench ends with PASS or FAIL. ``+garble`` reads the TDC with the wrong sign and must
+fail; ``+first`` stops after the first cold start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Result
+   * - Cold start at N = 8, 12, 16 (codes 0, 9, 21)
+     - lock within 2500 cycles; cal_status 0110; loss_of_lock low; the band's fine need inside 1 to 31 and the
+       preset within 1 LSB of it; trim within 3 of the plant's ideal; narrow G within 9% of the target; sel
+       for the code; kp_narrow read back as loaded; lock held 100 cycles
+     - pass; lock at 1948, 1978, 1993 cycles
+   * - n_div 20 and 7 at N = 12
+     - n kept at 12, no restart, lock held, status bit 1 set and cleared by a write; back to 12 restarts nothing;
+       16 restarts calibration
+     - pass
+   * - Registers
+     - a write to band ignored and flagged; ki_narrow unchanged until its top byte, then read back
+     - pass
+   * - Calibration that can't succeed
+     - oscillator 2000 ps at band 0: band search ends at 63, cal_status 0001, lock low, restart high
+     - pass
+   * - Slope out of reach
+     - slope need three times the model's: trim ends at 63, cal_status 0101, lock low, restart high
+     - pass
+   * - Reset in mid-calibration
+     - reset during the Kdco counts: every output at its reset value, then lock within 2500 cycles
+     - pass, 1923 cycles
+   * - Reference stopped
+     - lock low and loss_of_lock high within 68 ckd edges of the last ckr edge (66 seen); both held while
+       stopped; relock without recalibration after the reference returns (245 cycles) with loss_of_lock held;
+       cleared by a write
+     - pass
+   * - 16-code move at N = 8
+     - loss_of_lock low and lock high throughout; sel and tap at code 16; the DCO edge moves half a period
+       within 2 ps (250.3 ps of 500)
+     - pass
+   * - +garble
+     - no lock at N = 8, the trim ends at its bank's end
+     - fails, as it must
+
+tests/rtl/pyrstep_logic_reset_tb.sv runs pyrstep_logic with both clocks, asserts reset between clock edges from
+the unknown start, and samples the 77 output bits 100 ps after the assertion, after 4 ckr edges in reset and
+after 8 ckr edges from the release. It prints ``reset_unknowns`` (output bits ever X or Z): 0. ``+noreset`` never
+asserts reset and gives 59.
+
+benches/logic.py [folder] [--reset-only] builds and runs both benches with Icarus and prints reset_unknowns,
+plant_bench_errors, plant_bench_pass, lock_cycles_n8, lock_cycles_n12, lock_cycles_n16, plant_cal_fail_flagged and
+cpu_seconds as name = value lines; it exits 1 when a bench can't be built (missing source, an iverilog warning
+or error) or run (a vvp error, a FATAL line, no PASS or FAIL). It has no corners. The last run printed
+reset_unknowns = 0, plant_bench_errors = 0, plant_bench_pass = 1, lock cycles 1948, 1978 and 1993,
+plant_cal_fail_flagged = 1, in 10.2 CPU seconds. python/tests/test_logic.py runs both benches, the reset test without
+reset, the garbled bench, a missing source, the figure parser and the script.
+
 benches/cosim_smoke.sp runs the cosim model in ngspice 45 with analog clocks through adc_bridge (2 ps delay),
 outputs through dac_bridge (5 ps edges) and constant inputs from d_pullup and d_pulldown. q holds 10 ones until
 119 ns and 6 ones after. ``pyrstep.cosim.run_smoke(folder)`` builds the model into the folder and runs the deck
@@ -483,3 +909,14 @@ Design failures
    * - Reading the stale ping-pong buffer passed the first bench.
      - The check accepted either of the last two words.
      - Each load is checked against the word sent with the toggle it sees.
+   * - Slope trim settled at 32 or 33 at N = 12 and 16, against 25 and 12.
+     - The loop was centred on tap 0 of phase 1 alone; its hunt left fb about 1.5 ps late there, so both
+       positions read the same sign and the sums cancelled.
+     - The alternation runs through the re-centring, so the TDC loop centres between the two positions before
+       the signs are summed.
+   * - Lock took 2100 to 2250 cycles.
+     - The arithmetic took one quotient bit a cycle, and the 1/4 LSB loop-gain ramps at N = 8 took 30 cycles.
+     - Two quotient bits a cycle, and ramps at 1/2 LSB below N = 12: 1950 to 2000 cycles.
+   * - The core's new inputs broke the loop bench's hierarchical references in a wrapper module.
+     - The loop bench reads signals inside pyrstep_loop by name.
+     - The inputs are ports of pyrstep_loop itself with default values, tied in the cosim wrapper.

@@ -211,6 +211,42 @@ def spur_dbc(t, v, carrier_hz, offset_hz):
     return float(level[worst]), detail
 
 
+def edge_spur_dbc(edge_times, carrier_hz, offset_hz, cycles):
+    """Spur at carrier +- offset in dBc from the phase of a clock's edges.
+
+    The edges over the last `cycles` periods of the offset are compared with a
+    quadratic fit, which takes out the frequency offset and a slow settling
+    drift. The residual's component at the offset is phase modulation of
+    amplitude A seconds, whose sidebands stand at 20 log10(pi f A) dBc each.
+    Returns the level and the amplitude in seconds.
+    """
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.ndim != 1 or not np.all(np.isfinite(edge_times)) or np.any(np.diff(edge_times) <= 0):
+        raise ValueError("edges must be a 1-D increasing list of times")
+    if not (carrier_hz > 0 and 0 < offset_hz < carrier_hz / 2):
+        raise ValueError(f"need 0 < offset < carrier / 2, got {offset_hz} and {carrier_hz}")
+    if not (isinstance(cycles, int) and cycles >= 2):
+        raise ValueError(f"need at least 2 whole offset periods, got {cycles}")
+    per_cycle = carrier_hz / offset_hz
+    count = int(round(per_cycle * cycles))
+    if abs(per_cycle * cycles - count) > 1e-6 or len(edge_times) < count + 1:
+        raise ValueError(f"need {count + 1} edges for {cycles} whole offset periods, got {len(edge_times)}")
+    window = edge_times[-count - 1:-1]
+    spacing = np.diff(edge_times[-count - 1:])
+    if np.any(np.abs(spacing * carrier_hz - 1) > 0.25):
+        raise ValueError("edge spacing is more than a quarter period off the carrier: a lost or extra edge")
+
+    index = np.arange(count)
+    drift = np.polyval(np.polyfit(index, window, 2), index)
+    residual = window - drift
+    angle = 2 * np.pi * index / per_cycle
+    in_phase = 2 * np.mean(residual * np.cos(angle))
+    quadrature = 2 * np.mean(residual * np.sin(angle))
+    amplitude = float(np.hypot(in_phase, quadrature))
+    level = 20 * np.log10(max(np.pi * carrier_hz * amplitude, 1e-15))
+    return float(level), amplitude
+
+
 def power(t, i_supply, vdd):
     """Mean power from a supply current record.
 

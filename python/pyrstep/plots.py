@@ -1,7 +1,8 @@
-"""Lock transient plot from the tt lock run.
+"""Lock transient plot from the lock runs at tt, ss and ff.
 
-Usage: python3 -m pyrstep.plots OUT.png [RUN_FOLDER]
-RUN_FOLDER is the tt lock run's folder, which holds lock.npz.
+Usage: python3 -m pyrstep.plots OUT.png [RUNS_FOLDER]
+RUNS_FOLDER holds one folder a corner, each with the lock run's lock.npz
+(build/signoff/pyrstep/spec/loop after `make signoff`).
 """
 
 import pathlib
@@ -9,35 +10,52 @@ import sys
 
 import numpy as np
 
-RUN = pathlib.Path("build/signoff/pyrstep.sim.loop/spec/loop/tt")
+RUNS = pathlib.Path("build/signoff/pyrstep/spec/loop")
+CORNERS = ("tt", "ss", "ff")
 
 
-def lock_transient(run, out):
+def load(runs):
+    data = {}
+    for corner in CORNERS:
+        path = pathlib.Path(runs) / corner / "lock.npz"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: run the lock bench at {corner} first")
+        data[corner] = np.load(path)
+    return data
+
+
+def lock_transient(runs, out):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    path = pathlib.Path(run) / "lock.npz"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: run 'make lock' first")
-    data = np.load(path)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=False)
-    top.plot(data["settle_ref_times"] * 1e9, data["settle_analog_error"] * 1e12, ".-", ms=3,
-             label="settling run, fb at the TDC input")
-    top.step(data["settle_times"] * 1e9, data["settle_err"], where="post", label="TDC reading (steps)")
-    top.set_ylabel("error (ps, steps)")
-    top.set_title("lock transient at tt, 4.0 GHz: behavioural oscillator and dividers", fontsize=9)
-    top.legend(fontsize=7)
-    top.grid(alpha=0.3)
-    bottom.plot(data["transistor_ref_times"] * 1e9, data["transistor_analog_error"] * 1e12, ".-", ms=3,
-                label="transistor run, fb at the TDC input")
-    bottom.step(data["transistor_times"] * 1e9, data["transistor_err"], where="post", label="TDC reading (steps)")
-    bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("error (ps, steps)")
-    bottom.set_title("every analog block on transistors", fontsize=9)
-    bottom.legend(fontsize=7)
-    bottom.grid(alpha=0.3)
+    data = load(runs)
+    figure, axes = plt.subplots(2, 3, figsize=(9.6, 4.8), sharey="row")
+    for column, corner in enumerate(CORNERS):
+        run = data[corner]
+        step_ps = float(run["tdc_step_s"]) * 1e12
+        zero_ps = float(run["tdc_zero_s"]) * 1e12
+        top, bottom = axes[0, column], axes[1, column]
+        top.plot(run["settle_ref_times"] * 1e9, (run["settle_analog_error"] * 1e12 + zero_ps) / step_ps, ".-",
+                 ms=2, lw=0.8, label="edges")
+        top.step(run["settle_times"] * 1e9, run["settle_err"], where="post", lw=0.8, label="TDC reading")
+        top.set_title(f"{corner}: settling run", fontsize=9)
+        bottom.plot(run["transistor_ref_times"] * 1e9,
+                    (run["transistor_analog_error"] * 1e12 + zero_ps) / step_ps, ".-", ms=3, lw=0.8,
+                    label="edges")
+        bottom.step(run["transistor_times"] * 1e9, run["transistor_err"], where="post", lw=0.8,
+                    label="TDC reading")
+        bottom.set_title(f"{corner}: transistor run", fontsize=9)
+        bottom.set_xlabel("time (ns)")
+        for axis in (top, bottom):
+            axis.grid(alpha=0.3)
+            axis.tick_params(labelsize=7)
+    axes[0, 0].set_ylabel("fb early (TDC steps)")
+    axes[1, 0].set_ylabel("fb early (TDC steps)")
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle("lock transient at 4.0 GHz, N = 16: settling run (behavioural oscillator and dividers) "
+                    "and transistor run (every analog block)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -45,7 +63,7 @@ def lock_transient(run, out):
 def main(argv):
     if len(argv) not in (2, 3):
         raise SystemExit(__doc__)
-    lock_transient(argv[2] if len(argv) == 3 else RUN, argv[1])
+    lock_transient(argv[2] if len(argv) == 3 else RUNS, argv[1])
 
 
 if __name__ == "__main__":

@@ -1,32 +1,7 @@
 import numpy as np
 import pytest
 
-from pyrstep import lockrun
-
-
-def write_phase(folder, phase_of_time, stop=200e-9, step=20e-12):
-    time = np.arange(0.0, stop, step)
-    lines = [" time v(phase)"]
-    lines += [f" {t:.12e} {p:.12e}" for t, p in zip(time, phase_of_time(time))]
-    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
-
-
-@pytest.mark.parametrize("beta", [0.02, 0.04])
-def test_oscillator_spur_reads_phase_modulation(tmp_path, beta):
-    write_phase(tmp_path, lambda t: beta / (2 * np.pi) * np.sin(2 * np.pi * 250e6 * t))
-    spur, detail = lockrun.oscillator_spur(tmp_path, 20e-9, 148e-9)
-    assert spur == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
-
-
-def test_oscillator_spur_clean_phase_is_low(tmp_path):
-    write_phase(tmp_path, lambda t: 1e-3 * t / 200e-9)
-    spur, _ = lockrun.oscillator_spur(tmp_path, 20e-9, 148e-9)
-    assert spur < -80
-
-
-def test_oscillator_spur_missing_record_fails(tmp_path):
-    with pytest.raises(ValueError):
-        lockrun.oscillator_spur(tmp_path, 20e-9, 148e-9)
+from pyrstep import lockrun, spice
 
 
 def test_breakpoints_increase_and_cover_edges():
@@ -41,6 +16,137 @@ def test_breakpoints_increase_and_cover_edges():
 
 
 def test_fine_preset_outside_bank_fails():
-    presets = lockrun.Presets(0.7, 54, 33.0, 18e6, 3.7e9, 4.2e9, 6, 5e-12, 0.0)
-    with pytest.raises(Exception):
+    presets = lockrun.Presets(0.7, 54, 33.0, 262e-12, 236e-12, 6, 5e-12, 0.0)
+    with pytest.raises(spice.SimulationError):
         presets.fine_word
+
+
+def period_law(ones, top=265e-12, per_code=1.14e-12):
+    return top - per_code * ones
+
+
+def test_fine_in_period_known_answer():
+    fine = lockrun.fine_in_period(period_law(2), period_law(30), 1 / period_law(17.3))
+    assert fine == pytest.approx(17.3, abs=1e-9)
+
+
+def test_fine_in_period_differs_from_frequency_interpolation():
+    # interpolating in frequency lands off the code whose period is the target's
+    f2, f30 = 1 / period_law(2), 1 / period_law(30)
+    target = 1 / period_law(16)
+    in_frequency = 2 + 28 * (target - f2) / (f30 - f2)
+    assert lockrun.fine_in_period(period_law(2), period_law(30), target) == pytest.approx(16)
+    assert abs(in_frequency - 16) > 0.1
+
+
+def test_fine_in_period_wrong_way_fails():
+    with pytest.raises(spice.SimulationError):
+        lockrun.fine_in_period(period_law(30), period_law(2))
+
+
+def test_residual_reads_a_known_offset_with_sign():
+    presets = lockrun.Presets(0.7, 54, 16.0, period_law(2), period_law(30), 6, 5e-12, 0.0)
+    assert lockrun.residual_lsb(presets, period_law(16), 16) == pytest.approx(0.0, abs=1e-9)
+    assert lockrun.residual_lsb(presets, period_law(16.2), 16) == pytest.approx(0.2)
+    assert lockrun.residual_lsb(presets, period_law(15.9), 16) == pytest.approx(-0.1)
+
+
+def test_kdco_grows_as_frequency_squared():
+    presets = lockrun.Presets(0.7, 54, 16.0, period_law(2), period_law(30), 6, 5e-12, 0.0)
+    expected = 1.14e-12 / period_law(16) ** 2
+    assert presets.kdco_hz == pytest.approx(expected)
+
+
+def test_reference_phase_step_moves_later_edges_only():
+    edges = lockrun.reference_edges(8, 120e-12, 5)
+    plain = lockrun.reference_edges(8)
+    assert np.allclose(edges[:5], plain[:5])
+    assert np.allclose(edges[5:] - plain[5:], 120e-12)
+
+
+def test_reference_source_refuses_overlapping_edges():
+    edges = lockrun.reference_edges(4, -3.0e-9, 2)
+    with pytest.raises(spice.SimulationError):
+        lockrun.reference_source(0.7, edges)
+
+
+def decision(**change):
+    case = dict(
+        counts=[16] * 9,
+        err_half=[11, 7, 5, 3, 1, 1, 1, -1, 1, -1],
+        word=[16.0, 15.5, 15.2, 15.1, 15.05, 15.0, 15.0, 15.0, 15.0, 15.0],
+        analog_steps=[5.6, 4.1, 2.9, 1.8, 1.1, 0.6, 0.3, 0.2, 0.1, 0.05],
+        delay_error_s=2e-12,
+    )
+    case.update(change)
+    return lockrun.transistor_decision(**case)
+
+
+def test_transistor_decision_passes_a_clean_run():
+    assert all(decision().values())
+
+
+@pytest.mark.parametrize("change, failed", [
+    ({"counts": [16, 16, 15, 16]}, "count_ok"),
+    ({"word": [16.0, 16.5, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6]}, "sign_ok"),
+    ({"err_half": [11, 15, 5, 3, 1, 1, 1, -1, 1, -1]}, "range_ok"),
+    ({"err_half": [11, 7, 5, 3, 1, 1, 1, -1, 1, -17]}, "range_ok"),
+    ({"analog_steps": [5.6, 4.1, 2.9, 1.8, 1.1, 0.6, 0.3, 2.2, 4.1, 6.0]}, "shrink_ok"),
+    ({"delay_error_s": 125e-12}, "delay_ok"),
+    ({"delay_error_s": -11e-12}, "delay_ok"),
+])
+def test_transistor_decision_catches_each_fault(change, failed):
+    checks = decision(**change)
+    assert checks[failed] == 0
+    assert sum(1 for value in checks.values() if not value) == 1
+
+
+def test_transistor_decision_garbled_input_fails():
+    with pytest.raises(ValueError):
+        decision(err_half=[11, float("nan"), 5])
+    with pytest.raises(ValueError):
+        decision(word=[16.0, 15.5])
+    with pytest.raises(ValueError):
+        decision(delay_error_s=float("nan"))
+
+
+def test_wrapped_delay_error_across_the_period():
+    assert lockrun.wrapped(248e-12 - 2e-12, 250e-12) == pytest.approx(-4e-12)
+    assert lockrun.wrapped(125e-12 + 3e-12, 250e-12) == pytest.approx(-122e-12)
+
+
+def test_slow_clock_edge_counts_once(tmp_path):
+    """ckr and ckd with 50 ps edges through the lock decks' bridges: closed rises on the sixth ckr edge
+    after the reset release and the sigma-delta dithers the preset 16.5 between 16 and 17 ones."""
+    from pyrstep import cosim
+
+    built = cosim.build(tmp_path, parameters=cosim.gain_parameters(cosim.loop_gains(**cosim.SMOKE_GAINS)),
+                        name="loop_logic")
+    vdd = 0.7
+    presets = {"band": 21, "fine_preset": 4224, "trim": 9, "phase_code": 0, "n_div": 16, "crossing": 0}
+    ones = " + ".join(f"v(fine{i})" for i in range(32))
+    deck = f"""slow clock edges into the loop logic
+Vckr ckr_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+Rckr ckr_src ckr 100
+Vckd ckd_src 0 pulse(0 {vdd} 0.3n 50p 50p 0.45n 1n)
+Rckd ckd_src ckd 100
+Vrst rst_src 0 pwl(0 0 11n 0 11.03n {vdd})
+{lockrun.logic_block(built["card"], presets, vdd)}
+.options method=trap
+.tran 1p 36n 0 1p
+.control
+run
+let ones = ({ones}) / {vdd}
+meas tran closed_at when v(mon_closed)={vdd / 2} rise=1
+meas tran fine_mean avg ones from=24.3n to=32.3n
+echo "edge.closed_at = $&closed_at"
+echo "edge.fine_mean = $&fine_mean"
+.endc
+.end
+"""
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    found = spice.run(tmp_path, "edge.sp", text=deck)
+    closed_at, fine_mean = spice.require(found, "edge.closed_at", "edge.fine_mean")
+    # ckr edges at 2 + 4k ns, the sixth after the release at 11 ns is at 34 ns
+    assert 34.0e-9 < closed_at < 34.2e-9
+    assert fine_mean == pytest.approx(16.5, abs=0.1)

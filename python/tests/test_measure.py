@@ -258,3 +258,51 @@ def test_power_with_swapped_sign_raises():
         measure.power(t, np.full_like(t, -5e-3), VDD)
     with pytest.raises(ValueError, match="supply voltage"):
         measure.power(t, np.full_like(t, 5e-3), -VDD)
+
+
+def modulated_edges(carrier, amplitude, offset=250e6, cycles=8, start=3e-9, drift=0.0):
+    index = np.arange(int(carrier / offset * cycles) + 1)
+    times = start + index / carrier
+    return times + amplitude * np.sin(2 * np.pi * offset * (times - start) + 0.3) + drift * times**2
+
+
+@pytest.mark.parametrize("amplitude", [0.1e-12, 0.2e-12])
+def test_edge_spur_known_answer(amplitude):
+    level, found = measure.edge_spur_dbc(modulated_edges(4.0e9, amplitude), 4.0e9, 250e6, 8)
+    assert found == pytest.approx(amplitude, rel=0.03)
+    assert level == pytest.approx(20 * np.log10(np.pi * 4.0e9 * amplitude), abs=0.3)
+
+
+def test_edge_spur_doubled_reads_6db_higher():
+    single, _ = measure.edge_spur_dbc(modulated_edges(4.0e9, 0.1e-12), 4.0e9, 250e6, 8)
+    double, _ = measure.edge_spur_dbc(modulated_edges(4.0e9, 0.2e-12), 4.0e9, 250e6, 8)
+    assert double - single == pytest.approx(6.02, abs=0.2)
+
+
+def test_edge_spur_ignores_slow_drift():
+    clean, _ = measure.edge_spur_dbc(modulated_edges(4.0e9, 0.0, drift=2e5), 4.0e9, 250e6, 8)
+    assert clean < -100
+
+
+def test_edge_spur_agrees_with_waveform_spur():
+    carrier, beta = 4.0e9, 0.02
+    amplitude = beta / (2 * np.pi * carrier)
+    edges_level, _ = measure.edge_spur_dbc(modulated_edges(carrier, amplitude, cycles=8), carrier, 250e6, 8)
+    wave_level, _ = measure.spur_dbc(*modulated(carrier, beta), carrier, 250e6)
+    assert edges_level == pytest.approx(wave_level, abs=0.5)
+
+
+def test_edge_spur_lost_edge_fails():
+    times = modulated_edges(4.0e9, 0.1e-12, cycles=10)
+    with pytest.raises(ValueError, match="lost or extra"):
+        measure.edge_spur_dbc(np.delete(times, 100), 4.0e9, 250e6, 8)
+
+
+def test_edge_spur_short_or_garbled_fails():
+    times = modulated_edges(4.0e9, 0.1e-12)
+    with pytest.raises(ValueError):
+        measure.edge_spur_dbc(times[:100], 4.0e9, 250e6, 8)
+    garbled = times.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.edge_spur_dbc(garbled, 4.0e9, 250e6, 8)

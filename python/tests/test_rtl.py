@@ -21,15 +21,46 @@ def test_garbled_sign_fails(tmp_path):
         cosim.check_logic(tmp_path, plusargs=("+garble",))
 
 
-def test_gains_header_matches_generator(tmp_path):
-    committed = (cosim.RTL / "pyrstep_gains.svh").read_text()
-    found = re.search(r"kdco ([0-9.]+) MHz per lsb, step ([0-9.]+) ps", committed)
-    assert found, "the gain include does not state the Kdco and step it came from"
-    header = tmp_path / "gains.svh"
-    values = cosim.write_gains(header, kdco_hz=float(found.group(1)) * 1e6, step_s=float(found.group(2)) * 1e-12)
-    assert header.read_text() == committed
-    assert abs(values["narrow"]["ki_error"]) < 0.01
-    assert values["narrow"]["ki_code"] * 48 == pytest.approx(values["narrow"]["kp_code"], rel=0.01)
+def test_gains_known_answer():
+    # G = Kp Kdco Tref^2 / (N step): 0.125 * 16 * 5 ps / (20 MHz * 16 ns^2) = 0.03125 LSB a step
+    values = cosim.gains(20e6, 5e-12, 16, 0.125, 1 / 32)
+    assert values["kp"] == pytest.approx(0.03125)
+    assert values["kp_code"] == 4096
+    assert values["ki_code"] == 128
+    doubled = cosim.gains(20e6, 10e-12, 16, 0.125, 1 / 32)
+    assert doubled["kp_code"] == 8192
+
+
+def test_target_g_follows_latency():
+    assert cosim.target_g(16) == pytest.approx(0.125)
+    assert cosim.target_g(8) == pytest.approx(0.116)
+    assert cosim.target_g(8) < cosim.target_g(12) < cosim.target_g(16)
+    with pytest.raises(ValueError):
+        cosim.target_g(7)
+    with pytest.raises(ValueError):
+        cosim.target_g(17)
+
+
+def test_loop_gains_both_gears():
+    loop = cosim.loop_gains(18.227e6, 5.05e-12, 16)
+    assert loop["wide"]["kp_code"] / loop["narrow"]["kp_code"] == pytest.approx(0.20 / 0.125, rel=0.01)
+    assert loop["narrow"]["kp_code"] / loop["narrow"]["ki_code"] == pytest.approx(48, rel=0.02)
+    assert loop["wide"]["kp_code"] / loop["wide"]["ki_code"] == pytest.approx(32, rel=0.02)
+    parameters = cosim.gain_parameters(loop, skip_wide=True)
+    assert parameters["SKIP_WIDE"] == 1
+    assert parameters["KP_NARROW"] == loop["narrow"]["kp_code"]
+
+
+def test_gains_refuse_bad_input():
+    with pytest.raises(ValueError):
+        cosim.gains(0, 5e-12, 16, 0.125, 1 / 48)
+    with pytest.raises(ValueError):
+        cosim.gains(18e6, -5e-12, 16, 0.125, 1 / 48)
+
+
+def test_build_needs_gains(tmp_path):
+    with pytest.raises(cosim.BuildError, match="gain registers not given"):
+        cosim.build(tmp_path)
 
 
 def test_bit_map_fills_ports():
@@ -58,7 +89,7 @@ def test_bit_map_matches_wrapper():
 
 
 def test_cosim_model_builds(tmp_path):
-    built = cosim.build(tmp_path)
+    built = cosim.build(tmp_path, parameters=cosim.gain_parameters(cosim.loop_gains(**cosim.SMOKE_GAINS)))
     assert built["model"].is_file()
     assert 'simulation="ivlng"' in built["card"]
 

@@ -1,5 +1,4 @@
 `timescale 1ps/1ps
-`include "pyrstep_gains.svh"
 
 module pyrstep_loop_tb;
 
@@ -12,6 +11,10 @@ module pyrstep_loop_tb;
   localparam int BLANK_CYCLES    = 3;
   localparam int FIRST_UPDATE    = SYNC + RESTART_RELEASE + CLOSE_CYCLES;
   localparam longint TOP         = (longint'(32) << 18) - 1;
+  localparam int KP_NARROW       = 4539;
+  localparam int KI_NARROW       = 95;
+  localparam int KP_WIDE         = 7263;
+  localparam int KI_WIDE         = 227;
 
   logic              ckr = 1'b0;
   logic              ckd = 1'b0;
@@ -38,11 +41,14 @@ module pyrstep_loop_tb;
   logic [12:0]       word;
   logic              closed;
   logic              wide;
+  logic              skip_wide = 1'b0;
 
   pyrstep_loop dut (
     .ckr(ckr), .ckd(ckd), .rst_n(rst_n), .q(q), .sign(sign), .crossing(crossing),
     .band_preset(band_preset), .fine_preset(fine_preset), .trim_preset(trim_preset),
     .phase_code(phase_code), .n_div(n_div),
+    .kp_narrow(20'(KP_NARROW)), .ki_narrow(20'(KI_NARROW)), .kp_wide(20'(KP_WIDE)), .ki_wide(20'(KI_WIDE)),
+    .skip_wide(skip_wide),
     .fine(fine), .band(band), .trim(trim), .tap(tap), .sel(sel), .n(n),
     .restart(restart), .interp_rst_n(interp_rst_n), .en(en),
     .err(err), .word(word), .closed(closed), .wide(wide)
@@ -59,6 +65,7 @@ module pyrstep_loop_tb;
   int ones_applied = 8;
   bit sign_applied = 1'b0;
   bit crossing_applied = 1'b0;
+  bit sign_sampled = 1'b0;
 
   // reference model
   int edge_count = 0;
@@ -95,10 +102,9 @@ module pyrstep_loop_tb;
         thermometer[i] = 1'b1;
   endfunction
 
+  // mid-riser decode: the arbiter's sign takes no part in the loop error
   function automatic int half_steps(input int ones, input bit early);
-    if (ones == 8)
-      return early ? 1 : -1;
-    return 2 * (ones - 8);
+    return 2 * ones - 17;
   endfunction
 
   function automatic longint limit(input longint value);
@@ -125,8 +131,10 @@ module pyrstep_loop_tb;
     crossing_applied = crossing_set;
   end
 
-  always @(negedge ckr)
-    e_model = half_steps(ones_applied, sign_applied);
+  always @(negedge ckr) begin
+    e_model      = half_steps(ones_applied, sign_applied);
+    sign_sampled = sign_applied;
+  end
 
   // model update and checks just after each ckr rise
   always @(posedge ckr) begin
@@ -142,8 +150,8 @@ module pyrstep_loop_tb;
         word_model     = fine_preset;
       end else begin
         e              = (blank_model == 0) ? e_model : 0;
-        kp             = (updates < WIDE_CYCLES) ? `PYRSTEP_KP_WIDE : `PYRSTEP_KP_NARROW;
-        ki             = (updates < WIDE_CYCLES) ? `PYRSTEP_KI_WIDE : `PYRSTEP_KI_NARROW;
+        kp             = (updates < WIDE_CYCLES && !skip_wide) ? KP_WIDE : KP_NARROW;
+        ki             = (updates < WIDE_CYCLES && !skip_wide) ? KI_WIDE : KI_NARROW;
         word_full      = limit(integral_model - kp * e);
         integral_model = limit(integral_model - ki * e);
         word_model     = int'(word_full >> 10);
@@ -161,6 +169,8 @@ module pyrstep_loop_tb;
         fail($sformatf("word %0d, model %0d (edge %0d)", word, word_model, edge_count));
       if (err !== 6'(e_model))
         fail($sformatf("err %0d, expected %0d half steps", err, e_model));
+      if (dut.arbiter !== sign_sampled)
+        fail($sformatf("arbiter %b, sign sampled %b", dut.arbiter, sign_sampled));
       if (en !== (edge_count >= SYNC + 1))
         fail($sformatf("en %b on edge %0d", en, edge_count));
       if (interp_rst_n !== (edge_count >= SYNC + INTERP_RELEASE))
@@ -169,7 +179,7 @@ module pyrstep_loop_tb;
         fail($sformatf("restart %b on edge %0d", restart, edge_count));
       if (closed !== (edge_count >= FIRST_UPDATE - 1))
         fail($sformatf("closed %b on edge %0d", closed, edge_count));
-      if (wide !== (edge_count >= FIRST_UPDATE - 1 && updates < WIDE_CYCLES))
+      if (wide !== (edge_count >= FIRST_UPDATE - 1 && updates < WIDE_CYCLES && !skip_wide))
         fail($sformatf("wide %b after %0d updates", wide, updates));
     end
     history[1] = history[0];
@@ -220,16 +230,20 @@ module pyrstep_loop_tb;
     ones_set = 10;
     cycles(FIRST_UPDATE);
     #10;
-    if (word !== 13'd4096 - 13'((2 * 2 * `PYRSTEP_KP_WIDE) >> 10) - 13'd1 && word !== 13'd4096 - 13'((2 * 2 * `PYRSTEP_KP_WIDE) >> 10))
+    if (word !== 13'd4096 - 13'((3 * KP_WIDE) >> 10) - 13'd1 && word !== 13'd4096 - 13'((3 * KP_WIDE) >> 10))
       fail($sformatf("first update %0d, expected the wide proportional step below 4096", word));
+    // the wide integral step is under one word lsb, so the word falls or holds
     previous = word;
+    start_word = word;
     for (int k = 1; k < WIDE_CYCLES; k++) begin
       cycles(1);
       #10;
-      if (word >= previous)
-        fail($sformatf("word %0d did not fall in wide update %0d", word, k + 1));
+      if (word > previous)
+        fail($sformatf("word %0d rose in wide update %0d with fb early", word, k + 1));
       previous = word;
     end
+    if (start_word - word < (WIDE_CYCLES - 1) * 3 * KI_WIDE / 1024 - 1)
+      fail($sformatf("word fell %0d in the wide gear, integral expects more", start_word - word));
     // the proportional term shrinks once when the gains narrow
     cycles(1);
     #10;
@@ -274,41 +288,72 @@ module pyrstep_loop_tb;
       fail("word did not recover with fb late");
   endtask
 
-  task automatic arbiter_half_step;
+  // with the wide gear skipped the first update is the narrow proportional step
+  task automatic narrow_only;
+    skip_wide = 1'b1;
+    restart_loop(4096);
+    ones_set = 10;
+    cycles(FIRST_UPDATE);
+    #10;
+    if (wide !== 1'b0)
+      fail("wide gear used with skip_wide set");
+    if (word !== 13'd4096 - 13'((3 * KP_NARROW) >> 10) - 13'd1 && word !== 13'd4096 - 13'((3 * KP_NARROW) >> 10))
+      fail($sformatf("first update %0d, expected the narrow proportional step below 4096", word));
+    cycles(10);
+    #100;
+    skip_wide = 1'b0;
+  endtask
+
+  // narrow gear only, so a change of gear does not move the proportional term;
+  // either sign from the arbiter leaves the half-step readings of codes 9 and 8
+  task automatic mid_riser;
     int previous;
+    int start_word;
+    skip_wide = 1'b1;
     restart_loop(4096);
     for (int ones = 0; ones <= 16; ones++) begin
       ones_set = ones;
       sign_set = ones[0];
       cycles(2);
     end
+    ones_set = 9;
+    sign_set = 1'b0;
+    cycles(3);
+    #10;
+    previous = word;
+    start_word = word;
+    for (int k = 0; k < 24; k++) begin
+      sign_set = k[0];
+      cycles(1);
+      #10;
+      if (err !== 6'sd1)
+        fail($sformatf("err %0d with 9 ones, expected +1 half step (fb early)", err));
+      if (word > previous)
+        fail("word rose with fb half a step early");
+      previous = word;
+    end
+    if (word >= start_word)
+      fail("word did not fall with fb half a step early");
     ones_set = 8;
     sign_set = 1'b1;
     cycles(3);
     #10;
     previous = word;
-    for (int k = 0; k < 6; k++) begin
-      cycles(1);
-      #10;
-      if (err !== 6'sd1)
-        fail($sformatf("err %0d with 8 ones and fb early, expected +1 half step", err));
-      if (word >= previous)
-        fail("word did not fall on the arbiter's early half step");
-      previous = word;
-    end
-    sign_set = 1'b0;
-    cycles(3);
-    #10;
-    previous = word;
-    for (int k = 0; k < 6; k++) begin
+    start_word = word;
+    for (int k = 0; k < 24; k++) begin
+      sign_set = !k[0];
       cycles(1);
       #10;
       if (err !== -6'sd1)
-        fail($sformatf("err %0d with 8 ones and fb late, expected -1 half step", err));
-      if (word <= previous)
-        fail("word did not rise on the arbiter's late half step");
+        fail($sformatf("err %0d with 8 ones, expected -1 half step (fb late)", err));
+      if (word < previous)
+        fail("word fell with fb half a step late");
       previous = word;
     end
+    if (word <= start_word)
+      fail("word did not rise with fb half a step late");
+    #100;
+    skip_wide = 1'b0;
   endtask
 
   task automatic modulator_mean(input int preset, input int half_period);
@@ -340,7 +385,7 @@ module pyrstep_loop_tb;
   task automatic clamp_ends;
     restart_loop(128);
     ones_set = 16;
-    cycles(FIRST_UPDATE + 4);
+    cycles(FIRST_UPDATE + 8);
     #10;
     if (word !== 13'd0)
       fail($sformatf("word %0d not clamped at 0", word));
@@ -424,8 +469,10 @@ module pyrstep_loop_tb;
     cycles(2);
     step_response;
     $display("step response done, %0d errors", errors);
-    arbiter_half_step;
-    $display("arbiter half step done, %0d errors", errors);
+    narrow_only;
+    $display("narrow only done, %0d errors", errors);
+    mid_riser;
+    $display("mid riser done, %0d errors", errors);
     ckd_half = 995;
     step_response;
     ckd_half = 468;

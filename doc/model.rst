@@ -1,0 +1,361 @@
+Real-number model
+=================
+
+The model closes the real loop logic in rtl/ around real-number SystemVerilog models of the analog blocks
+and runs in Verilator 5.046 (``--binary --timing``). Each block model in model/ is one file that states the
+block's law with its fitted constants named. The top, ``pyrstep_model_top``, instantiates ``pyrstep_loop``
+from rtl/ itself, never a copy, with the gain registers on its kp and ki ports and the presets on its preset
+ports. Every fitted constant and every case setting reaches the model as a plusarg written by
+``pyrstep.model``, so one build serves every corner and case. A missing or unreadable plusarg stops the run
+with a fatal error that names it.
+
+Every figure on this page is from the model fitted to the tt figures below. No figure here is from the
+schematic or an extracted layout, and no ss or ff fit was run.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Model
+     - Law
+     - Fitted constants (plusargs)
+   * - pyrstep_dco_model
+     - T = T2(b) + (T30(b) - T2(b)) (ones - 2) / 28, with T2(b) = T2 + step (b_fit - b) and T30(b) likewise.
+       Six phases a sixth of the period apart; the period is read from the fine count at every sixth.
+     - dco_period_fine2_ps, dco_period_fine30_ps, dco_band_fitted, dco_band_step_ps, dco_start_ps
+   * - pyrstep_phase_mux_model
+     - Passes phases k, k + 2, k + 3 and k + 5. A select change is retimed from the rise of phase k + 4
+       and lands one retiming delay later.
+     - mux_retime_ps
+   * - pyrstep_interpolator_model
+     - Each half-cell fires the code-0 delay plus tap x T/96 plus INL(code) after its phase rises, so code c
+       sits c T/32 after code 0. Toggles and an XOR rebuild the clock, half-cell A first after reset.
+     - interp_delay_code0_ps, interp_tap_step_ps, interp_inl0_ps to interp_inl31_ps (zero unless given)
+   * - pyrstep_divider_model
+     - fb rises a fitted delay after the N-th interpolator edge and falls N/2 edges later. Restart holds
+       the count at zero and is released on a ckr edge. ckd is p0 divided by 4.
+     - divider_delay_ps, divider_ckd_delay_ps
+   * - pyrstep_tdc_model
+     - ones = 9 + floor((zero - x) / step), clamped to 0 to 16, with x the time of fb's rise after ref's.
+       fb high at ref reads early and fb still low once q settles reads late, so beyond the chain the
+       code is full scale with the sign of the error. ckr is ref delayed.
+     - tdc_step_ps, tdc_zero_ps, tdc_ckr_delay_ps, tdc_settle_ps
+   * - pyrstep_arbiter_model
+     - sign = 1 when x is below the threshold, with no memory of the last cycle.
+     - arbiter_threshold_ps
+   * - pyrstep_reference_model
+     - Edge k at start + k Tref + deviation(k): a phase step from a given cycle on, and a train of
+       sinusoidal phase modulation tones.
+     - ref_period_ps, ref_start_ps, ref_step_cycle, ref_step_ps, tone_*
+
+Verilator runs each delayed edge as its own forked event, because the interpolator's delay is longer than
+half a ring period. The configuration file model/pyrstep_model.vlt waives three style rules for the models
+alone, and the build raises on any other warning.
+
+Assertions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - Assertion
+   * - dco
+     - The fine word is a thermometer code, and the period stays positive.
+   * - top
+     - The filter's word never sits at either end of the bank (0 or 8191) while the loop is closed.
+   * - top
+     - Every fb period after restart holds exactly the divider's modulus of p0 periods. The two fb periods
+       after a phase move are exempt, because an edge already inside the interpolator when sel lands is
+       counted in the next one.
+   * - phase_mux
+     - sel is one-hot. A select change lands 240 to 300 degrees after the rise of the old phase k, and
+       the old and new phases (k and k + 3) are at the same level when it lands, so no edge is made.
+   * - interpolator
+     - tap is 16 or less. Half-cell A fires only with the output low and B only with it high, so the
+       toggle parity holds.
+   * - divider
+     - The modulus taken at each terminal count is 8 to 16.
+   * - tdc
+     - q settles after fb can have crossed the whole chain.
+   * - reference
+     - Every edge leaves a low phase, so a step or tone never folds two edges together.
+
+Fit
+---
+
+``pyrstep.model.fit(figures, blocks=None)`` takes the fields of the lock run's presets (band, fine, kdco_hz,
+f_fine2, f_fine30, trim, tdc_step_s, tdc_zero_s), from a mapping or an object, and returns the named
+``Parameters``. The ring is fitted in period, T2 = 1/f(2) and T30 = 1/f(30) in the preset band, because the
+fine bank adds capacitance. A missing, non-numeric or non-finite figure, a Kdco that disagrees with
+(f30 - f2)/28 by more than 1%, or a preset band that cannot reach 4.0 GHz inside the bank raises
+``ModelError``. ``operating_point(parameters, n)`` finds the band for N x 250 MHz as the logic does (a binary
+search at 16 fine ones), the fine preset interpolated in period, the two-count Kdco that the Kdco calibration
+measures (the secant between fine 2 and 30), and the local slope at the target that the loop sees.
+
+The tt fit uses the lock run's block figures in the datasheet (Lock run, Blocks at tt): band 54, Kdco
+18.227 MHz per LSB and a preset of 19.037, which was interpolated in frequency, so f(2) = 3.6895 GHz and
+f(30) = 4.1998 GHz. The block figures that the presets do not carry take their tt values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - tt value
+     - Source
+   * - T2, T30 at band 54
+     - 271.04 ps, 238.11 ps (-1.176 ps a fine LSB)
+     - lock run presets
+   * - band step
+     - 13.3 ps
+     - dco range table (band step 208 MHz near 4 GHz, fmin at band 0)
+   * - interpolator code-0 delay
+     - 160.3 ps, p0 to out at trim 6
+     - lock run trim fit
+   * - divider delay, p0 to ckd
+     - 18.5 ps, 32.2 ps
+     - divider bench
+   * - TDC step, zero, ckr delay
+     - 4.96 ps, -1.1 ps, 41 ps
+     - tdc characterisation of the lock run
+   * - arbiter threshold
+     - at the TDC zero
+     - arbiter bench (threshold in the same bracket as the 8/9 riser)
+   * - select retiming, q settling, ring start
+     - 20 ps, 300 ps, 20 ps
+     - assumed, no block figure yet
+   * - INL table
+     - zero at every code
+     - not fitted
+
+Interpolated in period, the preset for 4.0 GHz is 19.888 ones, 0.85 LSB above the frequency-interpolated
+19.037. At 19.037 the model's ring runs 16 MHz slow, 16 ps of drift a reference cycle. The secant Kdco is
+4.58 MHz per LSB at N = 8 (band 35) and 18.23 MHz at N = 16 (band 54). The local slope is 3 to 6% higher
+(18.82 MHz at 4.0 GHz), so gains built from the secant give a loop gain G 3 to 6% above its target.
+
+Jitter transfer
+---------------
+
+``pyrstep.model.transfer(binary, parameters, n, gear, folder)`` measures the closed-loop transfer from the
+reference's phase to fb's phase. The gains are ``cosim.loop_gains``' targets built from the secant Kdco and
+the TDC step. The narrow gear runs with the wide gear skipped, and the wide gear runs with its gains on both
+gain ports. A short run first finds the first fb edge, and the reference is stepped from the closing cycle on
+so that fb lands on the TDC's zero. After 300 cycles the reference carries 16 tones in turn at 0.1 to 2 times
+the linear bandwidth, 3 TDC steps in amplitude, each for 512 settling and 1024 recorded cycles. The lock-in
+ratio of fb's edge deviations to the reference's over the record gives H at each tone. The bandwidth is the
+first fall through half power, interpolated in log frequency, and the peaking is the largest |H|.
+
+The linear prediction is the discrete loop y[k+1] = y[k] + G((1 - f) u[k-m] + f u[k-m-1]), with
+u[k] = e[k] + (Ki/Kp) sum(e[j], j < k) and e = x - y. That is e[k+1] = e[k] - (Tref^2/N) Kdco c[k-d] with the
+latency d = m + f. G uses the ring's local slope at the target. The latency is measured in each run as the
+time from a TDC sample to the ckd edge on which the sigma-delta loads the new word, plus the ckr delay and
+half a ring sixth.
+
+.. list-table:: Model jitter transfer at tt, run ``build/dev/model/table`` (pyrstep.model.transfer_table)
+   :header-rows: 1
+
+   * - N
+     - Band, fine
+     - Gear
+     - G
+     - Latency (cycles)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Linear (MHz, dB)
+     - CPU (s)
+   * - 8
+     - 35, 22.18
+     - narrow / wide
+     - 0.119 / 0.206
+     - 2.10
+     - 8.29 / 18.98
+     - 0.92 / 1.42
+     - 8.34, 1.22 / 18.99, 1.50
+     - 3.9 / 3.8
+   * - 9
+     - 39, 24.19
+     - narrow / wide
+     - 0.122 / 0.208
+     - 2.14
+     - 9.04 / 19.51
+     - 0.90 / 1.66
+     - 8.69, 1.20 / 19.32, 1.55
+     - 3.5 / 3.6
+   * - 10
+     - 43, 16.74
+     - narrow / wide
+     - 0.119 / 0.201
+     - 1.97
+     - 8.09 / 18.08
+     - 0.88 / 1.32
+     - 8.08, 1.21 / 18.20, 1.40
+     - 4.2 / 5.0
+   * - 11
+     - 45, 25.04
+     - narrow / wide
+     - 0.126 / 0.211
+     - 1.93
+     - 8.80 / 19.56
+     - 1.03 / 1.22
+     - 8.72, 1.15 / 19.32, 1.38
+     - 4.9 / 4.5
+   * - 12
+     - 48, 16.88
+     - narrow / wide
+     - 0.121 / 0.201
+     - 1.72
+     - 7.90 / 17.20
+     - 0.79 / 1.20
+     - 7.86, 1.16 / 16.87, 1.29
+     - 5.3 / 6.0
+   * - 13
+     - 50, 16.07
+     - narrow / wide
+     - 0.121 / 0.200
+     - 1.78
+     - 7.97 / 17.35
+     - 0.93 / 1.28
+     - 7.98, 1.16 / 17.02, 1.31
+     - 5.7 / 6.3
+   * - 14
+     - 51, 23.45
+     - narrow / wide
+     - 0.130 / 0.212
+     - 1.76
+     - 8.77 / 18.51
+     - 0.84 / 1.19
+     - 8.72, 1.11 / 18.43, 1.28
+     - 6.0 / 5.3
+   * - 15
+     - 53, 17.03
+     - narrow / wide
+     - 0.125 / 0.201
+     - 1.67
+     - 8.10 / 17.15
+     - 0.99 / 1.16
+     - 8.08, 1.13 / 16.64, 1.26
+     - 6.4 / 6.1
+   * - 16
+     - 54, 19.89
+     - narrow / wide
+     - 0.129 / 0.207
+     - 1.59
+     - 8.46 / 16.76
+     - 0.85 / 1.05
+     - 8.33, 1.09 / 16.92, 1.23
+     - 7.0 / 7.1
+
+Each measurement runs 24,883 reference cycles. The CPU seconds are Verilator's alone, four runs side by side
+on a shared machine, 95 s for all 18; the build takes 27 CPU seconds. The narrow gear stays inside 7.9 to
+9.1 MHz and the wide gear inside 16.8 to 19.6 MHz, with at most 1.66 dB of peaking. The model's bandwidth
+lies within 4% of the linear prediction at every N. Its peaking is 0.1 to 0.4 dB lower in the narrow gear,
+because near the peak the error is under a TDC step and the quantiser's gain differs from a step's. The
+measured latency is 2.10 cycles at N = 8 and 1.59 at N = 16, against the 2.25 and 1.75 that the narrow
+targets assume.
+
+Phase step
+----------
+
+``pyrstep.model.phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_word=None,
+gear="narrow")`` starts from a stated state: the fine word (the period-interpolated preset unless given),
+the filter in one gear from its first update, and the first fb edge start_error_s later than the TDC's zero
+at the first sample. It returns, for every reference cycle from that sample, error_s = t_ref - t_fb
+(positive when fb is early, as ``measure.phase_error`` gives it), the TDC reading in steps and the word, so
+the lock bench can compare it with the transistor run's edges.
+
+Hold hunt
+---------
+
+The settling run at tt held with a worst reading of exactly one TDC step, the lock threshold, so the hold had
+no margin. The model shows the cause. The arbiter sits on the TDC's 8/9 riser (its threshold and that riser
+fall in the same bracket on the arbiter bench), so with 8 ones the arbiter always reads fb late. The decode
+then gives -0.5 step for the whole of code 8 and +1.0 step for code 9, and no reading of +0.5 can occur. In
+lock the loop dithers across the riser, and every cycle with fb just early reads +1.0 step. The hunt itself
+is one to one and a half steps peak to peak in time.
+
+``pyrstep.model.hold`` repeats the settling run's decision on the model: wide gear for 64 updates, then
+narrow, settled when every reading stays within one step, then the worst reading and the frequency from the
+end fb edges over 32 cycles. It also takes the worst reading and frequency over every 32-cycle window of the
+narrow gear in a 1000-cycle run. The table is from run ``build/dev/model/l8`` at N = 16 and N = 8 with start
+errors of 60 and 40 ps, both alike.
+
+.. list-table:: Hold over the narrow gear, model at tt
+   :header-rows: 1
+
+   * - Change
+     - Readings in the hold (steps)
+     - Worst reading
+     - Hunt in time (ps peak to peak)
+   * - none
+     - +1.0 (a third), -0.5
+     - 1.0
+     - 5.2 to 7.2
+   * - sigma-delta quantum divided by 4
+     - +1.0, -0.5
+     - 1.0
+     - 3.4 to 4.2
+   * - proportional and integral gains halved
+     - +1.0, -0.5
+     - 1.0
+     - 5.6 to 7.7
+   * - TDC step halved, gains rebuilt for it
+     - +1.0, -0.5, -1.0
+     - 1.0
+     - 5.4 to 5.9
+   * - one more cycle of latency
+     - +1.0, -0.5
+     - 1.0
+     - 6.3 to 7.7
+   * - arbiter moved to the middle of code 8
+     - +0.5, -0.5, a few of 1.0
+     - 1.0
+     - 4.9 to 5.6
+   * - decode err = 2 ones - 17 (half steps)
+     - +0.5, -0.5
+     - 0.5
+     - 5.0 to 6.1
+
+The sigma-delta's quantum sets part of the hunt in time but not the reading, and the gains, the TDC step and
+the latency change neither. The fix is in the logic: while the arbiter sits on the 8/9 riser, the riser is
+the zero, and pyrstep_tdc_decode should read every code at its centre, err = 2 ones - 17 half steps
+(+0.5 step for 9 ones, -0.5 for 8, up to +7.5 and down to -8.5 steps), leaving the arbiter's sign to slope
+trim, which takes it directly. With that decode every reading over every hold window is 0.5 step, half a step
+inside the unchanged one-step threshold, at both N and both start errors. The gains need no change. The decode
+moves the mean lock point from 0.8 ps after the riser onto it and leaves the bandwidth as it was (8.41 MHz and
+1.11 dB at N = 16 in the narrow gear). This run used a patched copy of the rtl files in the run folder. The
+logic in rtl/ is unchanged.
+
+The frequency over a 32-cycle hold, taken from the end edges, reads a one-step difference between them as
+40 ppm at 4.0 GHz. The model reads at most 49 ppm over any narrow-gear window with the present decode and
+38 ppm with the proposed one, so it does not reproduce the settling run's 89 ppm. A least-squares slope over
+the hold would be less sensitive to where the hunt puts the two end edges.
+
+Build and runs
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Result
+   * - build(folder, rtl=rtl/)
+     - Verilates model/ with the logic into folder/obj. Raises ``ModelError`` on any error or warning.
+       Returns the binary, the rtl files Verilator read and the CPU seconds.
+   * - run(binary, plusargs, folder, name)
+     - Runs one case. Raises on a failed assertion, a fatal error, a non-zero exit, a garbled record or a
+       missing end record. Returns the records and the run's CPU seconds.
+   * - plusargs(parameters, n, gains, cycles, ...)
+     - The command line of one case, with an optional reference step, tones and phase-code change.
+   * - transfer, transfer_table
+     - Jitter transfer at one N and gear, or at every N in both gears.
+   * - linear_transfer, linear_figures
+     - The discrete loop's H and its bandwidth and peaking.
+   * - phase_step, hold, hunt_windows
+     - The phase step from a stated state and the settling run's hold decision.
+
+The records file holds one line for each ref edge (R), fb edge (F), logic sample after ckr's fall (L: error
+in half steps, word, closed, wide, fine count), the loop's closing (C) and the end of the run (E, with the
+sigma-delta load latency). python/tests/test_model.py builds the model once and runs in about 25 s.
