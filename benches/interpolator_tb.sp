@@ -4,11 +4,11 @@ interpolator bench, six ring phases through the phase mux into the interpolator
 
 .param freq=4e9 sel0=1 sel1=0 sel2=0 sel3=0 sel4=0 sel5=0
 .param tap_voltage=0.30 trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
-.param periods=8 release=2
+.param periods=8 release=2 tmax=3p
 .param period={1/freq} edge=15p start=200p
 
 * supplies, the blocks alone on vdd
-* the kit flops give no operating point, so the run starts from a supply ramp
+* tspc flops give no operating point, so the run starts from a supply ramp
 Vsupply vdd_src 0 pwl(0 0 100p {vdd})
 Vblocks vdd_src vdd 0
 Vss vss 0 0
@@ -50,16 +50,24 @@ Cdecouple vstart 0 300f
 Xmux p0 p1 p2 p3 p4 p5 sel0 sel1 sel2 sel3 sel4 sel5 a ar b br vdd vss phase_mux
 Xint a ar b br vstart trim0 trim1 trim2 trim3 trim4 trim5 rst_n out vdd vss interpolator
 
-* divider input
-Xload vss vdd_src out out_load INVx1_ASAP7_75t_R
+* the divider as out's load, ratio 16, outside the measured supply
+Vn0 n0 0 0
+Vn1 n1 0 0
+Vn2 n2 0 0
+Vn3 n3 0 0
+Vn4 n4 0 {vdd}
+Vrestart restart 0 0
+Xload out p0 n0 n1 n2 n3 n4 restart fb ckd vdd_src vss divider
 
 .options method=trap klu
-.tran 0.5p {start+periods*period} 0 1p uic
+.tran 0.5p {start+periods*period} 0 {tmax} uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata interpolator_tb.data v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(out) i(vblocks) i(vtap)
+set numdgt=12
+wrdata interpolator_tb.data v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(out) v(xint.fire_a) v(xint.fire_b) i(vblocks) i(vtap)
+rusage totcputime
 .endc
 .end

@@ -71,16 +71,47 @@ therefore gives one full clock pulse, even at tap 0 where the ramp starts only
 Output
 ------
 
-Half-cell A clocks a kit toggle flip-flop with reset (DFFASRHQNx1). Half-cell
-B clocks a plain kit flip-flop that copies A's state, and an XNOR of the two
-gives out. After a fire of A the two flops differ in the sense that makes out
-high, and after a fire of B they agree and out is low. Out therefore rises on
-A's fire from any starting state, and a lost or extra fire of either half-cell
+Half-cell A and half-cell B each drive a two-inverter clock buffer (1 fin,
+then 3 fins up and 2 down), which turns the detector's slow rise into a sharp
+clock edge. Buffer A clocks the toggle flip-flop ``interpolator_toggle``,
+whose complement is fed back to its input. Buffer B clocks a plain flip-flop
+``interpolator_flop`` that copies the toggle's state. An XNOR of the two gives
+out. After a fire of A the two flops agree in the sense that makes out high,
+and after a fire of B they differ and out is low. Out therefore rises on A's
+fire from any starting state, and a lost or extra fire of either half-cell
 disturbs one edge but cannot invert out for good.
 
-rst_n enters through a kit inverter and a kit flip-flop clocked on the rise of
-br, which releases the toggle flip-flop's reset between the fires of B and A.
-While rst_n is low out stays low.
+Both flip-flops are true single-phase clock (TSPC) stages of nine devices. The
+output is the complement of the input at the clock's rise. A weak keeper
+(two stacked 1-fin rvt PMOS) holds the dynamic node through a clock-high time
+of up to 280 degrees at 2.0 GHz. The toggle adds a hold input: while hold is
+high a 1-fin NMOS pulls the dynamic node low and a series PMOS cuts its
+precharge, so the toggle's output is held high with no device in its timed
+pull-down path.
+
+The XNOR is an AOI22 of the two flop outputs and their complements, followed
+by an inverter of 4 fins up and 3 down that drives the divider's clock pins.
+Each rise of out is two stages after the toggle's clock in both directions
+of the toggle: a rising toggle output (precharged node falls, output PMOS
+rises) pulls the AOI low through the true pair, and a falling toggle output
+(series NMOS, then a 1-fin-up inverter) pulls it low through the complement
+pair. Both paths pass NMOS, PMOS, NMOS and PMOS in that order, so they track
+over corners. The 1-fin PMOS of the complement inverter matches the two
+delays; with 2 fins out's rising-edge spacings were 245.0 and 255.7 ps at
+4.0 GHz, tt, and with 1 fin 248.4 and 252.3 ps.
+
+rst_n enters through two kit inverters and a third TSPC flop clocked on the
+rise of br (300 degrees after the rise of phase k). Its output is the hold
+input of the toggle, high while rst_n is low. The release therefore lands
+after B's fire (which comes at most 120 degrees after the rise of phase
+k+3, 300 degrees in all) and before A's next fire, so after every release
+the first fire is A's and out's first rise follows it. While rst_n is low the
+toggle stays high, B's fires keep out low and out does not move.
+
+The release flop holds its output low once rst_n is high, which is the state
+in which a TSPC stage shows no output dip at its clock edge. While rst_n is
+low its output dips for a few ps at each rise of br. The toggle's clock does
+not rise then (A fires 60 degrees or more later), so the dip cannot toggle it.
 
 Device sizes
 ------------
@@ -106,100 +137,247 @@ Device sizes
    * - Detector
      - 1 fin rvt up, 2 fins slvt down
      - Trip near 0.24 V, 30 mV out at 0.30 V in
+   * - Clock buffer
+     - 1 fin, then 3 fins up and 2 down
+     - Light load on the detector, sharp edge into 8 fins of flop clock
+   * - Flop evaluate pair
+     - 3 fins lvt each
+     - Beats the keeper; with 2 fins the toggle's rise took 25 ps
+   * - Flop keeper
+     - two 1-fin rvt PMOS in series
+     - A third of the evaluate pair, holds the node through a long clock high
+   * - Toggle output PMOS
+     - 3 fins lvt
+     - The timed rise into the XNOR and two flop inputs
+   * - Toggle hold devices
+     - 1 fin down, 2 fins in series with the precharge
+     - Hold is not timed; the series PMOS keeps the precharge fast
+   * - XNOR complement inverters
+     - 1 fin up, 1 fin down
+     - Matches the two directions of the toggle (see Output)
+   * - AOI22
+     - 2 fins each
+     - Two-high stacks into the output inverter
+   * - Output inverter
+     - 4 fins up, 3 fins down
+     - Drives the divider's five clock pins
+
+The interpolator holds 100 transistors of its own and eight kit inverters on
+its static inputs (trim and rst_n). The first version held 148 devices, 81
+of them in three extracted kit flip-flops, with an extracted kit XNOR.
 
 Results
 -------
 
-All figures are from the schematic, deck ``benches/interpolator_tb.sp`` run by
-``run``, ``delay`` and ``trim_preset`` in
-``python/pyrstep/blocks/interpolator.py``, with the phase mux in front at
-phase 0. The deck drives six ring phases from pulse sources with 15 ps edges
-through 300 Ohm. vstart comes from a source through 20 Ohm with 300 fF on the
-node. out drives a kit INVx1 as the divider's input. Each delay is the mean of
-four periods after the reset release, from the rise of p0 to the rise of out.
+All figures are from the schematic. Benches: ``benches/interpolator_tb.sp``
+(six ring phases from pulse sources with 15 ps edges through 300 Ohm, the
+phase mux at phase 0, vstart from a source through 20 Ohm with 300 fF, out
+loaded by the divider at a ratio of 16) and ``benches/interpolator_reset_tb.sp``
+(phases k, k+2, k+3 and k+5 straight from pulse sources through 300 Ohm, out
+loaded by 2 fF). The runs are made by ``run``, ``trim_fit`` and ``reset_case``
+in ``python/pyrstep/blocks/interpolator.py``. The taps were the nominal 0.30
+and 0.55 V scaled with the corner's supply, not the regulator's block run.
+The phase mux in these runs was the version under redesign at the time, with
+its own flip-flops.
+
+Slope trim and code-0 delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``trim_fit`` at 4.0 GHz, phase 0, codes 4 and 12, then tap 0 and tap 16
+at the fitted code; schematic. The code-0 delay runs from the rise of p0 to
+out's rise at the divider's input, tap 0, the fitted code, averaged over four
+periods after the reset release.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, 4.0 GHz, tt
-     - Value
-   * - Slope code from ``trim_preset``
-     - 9, that is 9 codes above the bottom and 54 below the top
-   * - Delay at tap 0 (0.30 V), code 9
-     - 152.0 ps
-   * - Delay at tap 16 (0.55 V), code 9
-     - 192.7 ps
+   * - Figure, 4.0 GHz
+     - tt
+     - ss
+     - ff
+   * - Slope code (exact)
+     - 10 (9.58)
+     - 8 (8.44)
+     - 13 (12.91)
+   * - Span per code near the fit
+     - 3.07 ps
+     - 2.52 ps
+     - 2.47 ps
+   * - Code-0 delay, p0 rise to out rise
+     - 105.5 ps
+     - 132.2 ps
+     - 83.9 ps
+   * - Alternation of that delay (peak to peak)
+     - 2.0 ps
+     - 1.8 ps
+     - 2.0 ps
+   * - Delay at tap 16, same code
+     - 149.2 ps
+     - 175.9 ps
+     - 125.6 ps
    * - Span against the sextant of 41.7 ps
-     - 40.7 ps, error -0.95 ps
-   * - Slope
-     - 6.1 V/ns
-   * - Spacing of out's rising edges
-     - 247.7 and 252.3 ps, alternating
-   * - Power from vdd, mux and interpolator
-     - 104.5 uW at tap 0, 104.8 uW at tap 16
-   * - Current from vstart
-     - 24.8 uA at tap 0, 42.5 uA at tap 16
-   * - Devices, kit cells included
-     - 148, of which 81 in three kit flops
-   * - CPU time
-     - about 95 s a run, 1113 s for the 12 runs of ``trim_preset``
+     - +2.1 ps
+     - +2.1 ps
+     - +0.1 ps
+   * - Maximum time step
+     - 5 ps
+     - 5 ps
+     - 3 ps
+   * - CPU time, six runs
+     - 158 s
+     - 143 s
+     - 307 s
 
-The bank's ends were checked at the corners that bound it.
+In the same bench at tt, code 9 and tap 0, the first version's kit flip-flops
+and kit XNOR gave 162.9 ps from p0 to out, and the new flip-flops 104.1 to
+105.7 ps: the flops and gate save about 58 ps.
+
+The first fit used codes 16 and 40. At 4.0 GHz the tap-16 crossing at those
+codes comes after the rise of phase k+2, whose reset device then ends the
+discharge, so the span grows by 1.0 ps a code instead of about 3 and the fit
+gave code 4 at tt where the spans place 10. Codes 4 and 12 keep both runs
+inside the discharge phase at every corner at 4.0 GHz.
+
+Reset release
+~~~~~~~~~~~~~
+
+Run: ``reset_case``, rst_n released at the middle of each sextant after the
+rise of a (six runs), tap 16 and code 9, where B's fire comes nearest the
+release edge; schematic, maximum step 4 ps. Each run checks that out did not
+rise in the two periods before the release, that out's first rise after it
+follows a fire of A (the latest fire before it, within half a period), that
+the toggle changes before the follower, and takes out's steady phase as the
+mean delay from a to out over its last four rises.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Delay at tap 0
-     - Delay at tap 16
-     - Span
-     - Needed
-   * - ss, 4.0 GHz, code 0
-     - 189.9 ps
-     - 204.6 ps
-     - 14.7 ps
-     - at most 41.7 ps
-   * - ff, 2.0 GHz, code 63
-     - 157.6 ps
-     - 285.6 ps
-     - 128.0 ps
-     - at least 83.3 ps
+   * - Corner, frequency
+     - A first, out held, all six
+     - Steady phase from a
+     - Spread over the six
+     - A's fire to out
+     - CPU time, six runs
+   * - tt, 4.0 GHz
+     - yes
+     - 131.10 ps
+     - 0.003 ps
+     - 46.5 ps
+     - 43 s
+   * - ss, 4.0 GHz
+     - yes
+     - 161.12 ps
+     - 0.024 ps
+     - 61.9 ps
+     - 36 s
+   * - ff, 4.0 GHz
+     - yes
+     - 100.24 ps
+     - 0.001 ps
+     - 35.3 ps
+     - 40 s
+   * - tt, 2.0 GHz
+     - yes
+     - 133.70 ps
+     - 0.003 ps
+     - 46.8 ps
+     - 61 s
+   * - ss, 2.0 GHz
+     - yes
+     - 179.18 ps
+     - 0.000 ps
+     - 63.3 ps
+     - 63 s
+   * - ff, 2.0 GHz
+     - yes
+     - 100.98 ps
+     - 0.000 ps
+     - 35.8 ps
+     - 51 s
 
-The taps in these runs were scaled with the corner's supply. The span grows
-with the code by about 2.4 ps a code near code 9 at 4.0 GHz, so the least
-slope capacitance, parasitics included, is about 8 units of 0.8 fF and the
-bank spans about 8.9 to 1. The span bends over above about code 12 at
-4.0 GHz, where the crossing at tap 16 comes near the end of the 83 ps
-discharge phase. The search stays monotonic, and the trimmed code always places
-tap 16 a sextant after tap 0, inside the 120-degree discharge.
+A's fire is taken at the detector output's half-supply crossing, which
+comes late on its slow rise; the clock buffer, flop and XNOR then take the
+rest.
 
-At 2.0 GHz and the typical corner a single code was run rather than the
-search. Code 27 gave 178.9 ps at tap 0 and 281.5 ps at tap 16, a span of
-102.6 ps against a sextant of 83.3 ps and a slope of 2.4 V/ns, so the trimmed
-code there lies near 20. Each run took about 160 s of CPU time.
+At tap 0 and code 0, the start-up setting, two releases (first and fourth
+sextant) also passed at 6.0 GHz on ff (steady phase 60.9 ps, 7 s) and at
+5.0 GHz on ss (103.9 ps, 9 s), so the flops follow the ring above its
+highest band at both corners.
 
-Power was 90 uW (ss, 4.0 GHz), 73 uW (ff, 2.0 GHz) and 59 uW (tt, 2.0 GHz).
+Simulation cost
+~~~~~~~~~~~~~~~
+
+Run: tt, 4.0 GHz, code 9, tap 0; schematic; the machine was loaded with
+about 9 processes on 8 cores, so the times compare with each other only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and netlist
+     - Maximum step
+     - CPU time
+     - CPU seconds a simulated ns
+   * - interpolator bench, first version (kit flops)
+     - 1 ps
+     - 115.9 s
+     - 52.7
+   * - interpolator bench, first version (kit flops)
+     - 2 ps
+     - 77.9 s
+     - 35.4
+   * - interpolator bench, first version (kit flops)
+     - 5 ps
+     - 37.1 s
+     - 16.9
+   * - interpolator bench, own flops
+     - 3 ps
+     - 51.3 s
+     - 23.3
+   * - interpolator bench, own flops
+     - 5 ps
+     - 30.3 s
+     - 13.8
+   * - reset bench, own flops
+     - 4 ps
+     - 8.6 s
+     - 3.2
+   * - reset bench, own flops
+     - 5 ps
+     - 8.4 s
+     - 3.1
+   * - reset bench, first version (kit flops)
+     - 1 ps and 5 ps
+     - stopped after 140 and 152 s
+     - reached 0.28 and 0.30 ns of 2.7 ns, over 500
+
+The interpolator bench also carries the phase mux and the divider, which
+set most of its cost once the kit flops are gone. At 5 ps the delay reads
+about 1 ps longer than at 2 ps (103.7 against 102.6 ps at tt).
 
 Limitations
 -----------
 
-Out's period alternates by 4.6 ps at 4.0 GHz. The toggle flip-flop's output
-rises and falls on alternate fires, and the flop and the XNOR have different
-delays for the two directions. With an odd divide ratio fb then alternates
-between the two, a 2.3 ps error that the TDC sees at half the reference rate.
+The maximum time step that converges is 5 ps at tt and ss and 3 ps at ff.
+At ff both decks abort with 'timestep too small' at 5 and 4 ps (the reset
+bench runs at 4 ps), at the first rise of br after the supply ramp in the
+interpolator bench and at the fire of B in the reset bench at 2.0 GHz; the
+cause was not found. The interpolator bench's default step is therefore
+3 ps.
 
-The delay from p(k) to out is 150 to 190 ps at 4.0 GHz, of which about 60 ps
-is the kit flop. It is a common offset of every code and moves with corner and
-supply.
+Out's rising-edge spacing alternates by about 4 ps at 4.0 GHz (248.4 and
+252.3 ps at tt; twice the code-0 delay's peak to peak above), against 4.6 ps
+in the first version. The toggle's two directions reach out through matched
+but not equal paths, and with an odd divide ratio fb alternates by about
+2 ps.
 
-The three kit flops hold 81 of the 148 devices. With the mux the two blocks
-hold 384 devices, against a target of about 150.
+The delay from p(k) to out is 84 to 132 ps over corners at code 0, and is a
+common offset of every code that moves with corner and supply.
 
 Precharge settling to 1 mV was not measured on the final netlist. An
 incomplete precharge scales every tap by the same factor, so the slope trim
 absorbs it, and only the switch's change of resistance across the window
-reaches the INL. The search at 2.0 GHz, the search at the ss and ff corners, and INL over the
-32 codes were not run.
+reaches the INL. The trim at 2.0 GHz and INL over the 32 codes were not run
+with the new flip-flops.
 
 Design failures
 ---------------
@@ -220,5 +398,19 @@ The first bank of 0.4 fF units spanned 3.65 to 1 at 4.0 GHz, tt, which would
 not have reached 2.0 GHz at ff. The unit was doubled and the fixed capacitor
 of 2 fF removed.
 
-The deck had no operating point with the kit flops, as for the phase mux. The
-deck starts from a supply ramp with ``uic``.
+The kit flip-flops cost 56 to 64 ps of the delay and most of the simulation
+time. They were replaced by the block's own TSPC flip-flops and an AOI22
+XNOR.
+
+The first own toggle had a 2-fin evaluate pair against a 1-fin rvt keeper;
+its output rose 25 ps after the clock and fell in 8 ps, so out's period
+alternated by 32 ps. The evaluate pair went to 3 fins, the keeper to two
+devices in series, and the XNOR takes the toggle's complement through an
+inverter, so both directions pass two stages.
+
+A release flop whose output is high in normal running dips at every clock
+edge, which would have pulsed the toggle's hold. The release flop's output
+is therefore active high (hold), low in normal running.
+
+The decks have no operating point with TSPC flops. They start from a supply
+ramp with ``uic``.

@@ -636,6 +636,51 @@ def analyse_transistor(folder, presets, expected_delay_s):
     }
 
 
+def model_difference_pct(model_error_s, transistor_error_s, step_s):
+    """Largest difference of the model's per-cycle fb-to-ref error from the transistors', as a share of the step."""
+    model_error_s = np.asarray(model_error_s, dtype=float)
+    transistor_error_s = np.asarray(transistor_error_s, dtype=float)
+    if model_error_s.ndim != 1 or model_error_s.shape != transistor_error_s.shape or len(model_error_s) < 2:
+        raise ValueError("the model and the transistors need the same number of cycles, two or more")
+    if not (np.all(np.isfinite(model_error_s)) and np.all(np.isfinite(transistor_error_s))):
+        raise ValueError("a cycle has no fb edge in the model or the transistor run")
+    if not abs(step_s) > 0:
+        raise ValueError("the phase step is zero")
+    return float(100 * np.max(np.abs(model_error_s - transistor_error_s)) / abs(step_s))
+
+
+def model_comparison(work, presets, blocks, transistor, step_edge_s, log):
+    """The fitted model runs the transistor run's phase step from the same state.
+
+    Both errors are t_ref - t_fb of each reference cycle from the first sample on;
+    the step is that first error taken from the TDC's zero.
+    """
+    from pyrstep import model
+
+    figures = {
+        "band": presets.band,
+        "fine": presets.fine,
+        "kdco_hz": (1 / presets.period_fine30_s - 1 / presets.period_fine2_s) / 28,
+        "f_fine2": 1 / presets.period_fine2_s,
+        "f_fine30": 1 / presets.period_fine30_s,
+        "trim": presets.trim,
+        "tdc_step_s": presets.tdc_step_s,
+        "tdc_zero_s": presets.tdc_zero_s,
+    }
+    parameters = model.fit(figures, blocks)
+    built = model.build(work / "model", jobs=1)
+    sampled = transistor["ref_times"] >= step_edge_s - TREF / 4
+    measured = transistor["analog_error"][sampled][:TRANSISTOR_CYCLES]
+    start_error_s = -(measured[0] + presets.tdc_zero_s)
+    result = model.phase_step(parameters, start_error_s, len(measured), built["binary"], work / "model",
+                              n=N_DIV, fine_word=presets.fine_word, gear="narrow")
+    pct = model_difference_pct(result["error_s"], measured, measured[0] + presets.tdc_zero_s)
+    log(f"model: phase step {start_error_s * 1e12:+.1f} ps from the TDC's zero, largest difference {pct:.1f}% "
+        f"of the step over {len(measured)} cycles")
+    return {"model_error_pct": pct, "cpu_model_s": built["cpu_s"] + result["cpu_s"],
+            "model_error_s": result["error_s"], "measured_error_s": measured}
+
+
 def run(environment, log=print):
     """The whole lock run at one corner; returns the figures to print."""
     from pyrstep.blocks import interpolator
@@ -652,7 +697,7 @@ def run(environment, log=print):
     oscillator, taps, counted, detector = block_runs(work, header, netlist, log)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         trim_future = pool.submit(
-            interpolator.trim_fit, work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16])
+            interpolator.trim_fit, work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16], workers=2)
         band, fine, period2, period30, cpu_counts = ip_presets(
             work, header, netlist, vdd, oscillator["band"], 32, log)
         trim = trim_future.result()
@@ -713,6 +758,14 @@ def run(environment, log=print):
         f"{transistor['last_edge_error_steps']:+.2f} steps, word moved {transistor['word_moved']:+.3f}, "
         f"delay error {transistor['delay_error_s'] * 1e12:+.1f} ps")
 
+    blocks = {
+        "interp_delay_code0_s": trim["delay_tap0_s"],
+        "divider_delay_s": counted["t_in_to_fb_s"],
+        "ckr_delay_s": detector["ckr_delay_s"],
+    }
+    compared = model_comparison(work, presets, blocks, transistor, ref_edges[CLOSE_EDGE], log)
+    figures["cpu_model_s"] = compared["cpu_model_s"]
+
     preset_ok = int(abs(residual) < RESIDUAL_LIMIT_LSB)
     transistor_ok = all(transistor[key] for key in ("count_ok", "sign_ok", "range_ok", "shrink_ok", "delay_ok"))
     figures.update(
@@ -725,6 +778,7 @@ def run(environment, log=print):
         shrink_ok=transistor["shrink_ok"],
         delay_ok=transistor["delay_ok"],
         spur_dbc=transistor["spur_dbc"],
+        model_error_pct=compared["model_error_pct"],
         power_mw=transistor["power_w"] * 1e3,
         residual_lsb=residual,
         start_error_ps=settle["start_error_s"] * 1e12,
@@ -753,9 +807,12 @@ def run(environment, log=print):
             hold_ppm=settle["hold_ppm"],
         )
     figures["cpu_s"] = sum(figures[key] for key in
-                           ("cpu_blocks_s", "cpu_counts_s", "cpu_prerun_s", "cpu_settle_s", "cpu_transistor_s"))
+                           ("cpu_blocks_s", "cpu_counts_s", "cpu_prerun_s", "cpu_settle_s", "cpu_transistor_s",
+                            "cpu_model_s"))
     arrays = {f"settle_{k}": v for k, v in settle.items() if isinstance(v, np.ndarray)}
     arrays.update({f"transistor_{k}": v for k, v in transistor.items() if isinstance(v, np.ndarray)})
+    arrays["model_error_s"] = compared["model_error_s"]
+    arrays["measured_error_s"] = compared["measured_error_s"]
     arrays["tdc_step_s"] = np.array(presets.tdc_step_s)
     arrays["tdc_zero_s"] = np.array(presets.tdc_zero_s)
     np.savez(work / "lock.npz", **arrays)

@@ -150,3 +150,21 @@ echo "edge.fine_mean = $&fine_mean"
     # ckr edges at 2 + 4k ns, the sixth after the release at 11 ns is at 34 ns
     assert 34.0e-9 < closed_at < 34.2e-9
     assert fine_mean == pytest.approx(16.5, abs=0.1)
+
+
+def test_model_difference_known_answer():
+    measured = np.array([27e-12, 20e-12, 12e-12, 6e-12])
+    model = measured + np.array([0.0, 1e-12, -2.7e-12, 0.5e-12])
+    assert lockrun.model_difference_pct(model, measured, 27e-12) == pytest.approx(10.0)
+    assert lockrun.model_difference_pct(measured, model, -27e-12) == pytest.approx(10.0)
+    assert lockrun.model_difference_pct(model, measured, 13.5e-12) == pytest.approx(20.0)
+
+
+def test_model_difference_garbled_fails():
+    measured = np.array([27e-12, 20e-12, 12e-12])
+    with pytest.raises(ValueError):
+        lockrun.model_difference_pct(measured[:2], measured, 27e-12)
+    with pytest.raises(ValueError):
+        lockrun.model_difference_pct(np.array([27e-12, np.nan, 12e-12]), measured, 27e-12)
+    with pytest.raises(ValueError):
+        lockrun.model_difference_pct(measured, measured, 0.0)
