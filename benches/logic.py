@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test and the self-checking bench of pyrstep_logic.
+"""Logic bench: the Icarus reset test, the self-checking Verilator bench of pyrstep_logic around the
+model at every corner's committed parameter set, and the Icarus bench around its behavioural plant.
 
-Usage: benches/logic.py [folder] [--reset-only]
+Usage: benches/logic.py [folder] [--reset-only] [--jobs=N]
 
-Prints reset_unknowns and the self-checking bench's figures as name = value lines.
+Prints reset_unknowns, failures, cal_fail_flagged and the plant bench's figures as name = value lines.
 Exits non-zero when a bench can't be built or run.
 """
+import math
+import os
 import pathlib
 import re
 import resource
@@ -13,10 +16,17 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "rtl"
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "python"))
+
+from pyrstep import model  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
 
 LOGIC_SOURCES = (
     "pyrstep_reset_sync.sv",
@@ -108,7 +118,7 @@ def logic_bench(folder, plusargs=()):
     for n in LOCK_RATIOS:
         value = figure(log, f"lock_cycles_n{n}")
         if value is not None:
-            figures[f"lock_cycles_n{n}"] = value
+            figures[f"plant_lock_cycles_n{n}"] = value
     failed = re.search(r"^cal_fail: .* cal_status (\d{4}), loop open (\d)", log, flags=re.MULTILINE)
     if failed:
         figures["plant_cal_fail_flagged"] = int(failed.group(1) == "0001" and failed.group(2) == "1")
@@ -122,13 +132,117 @@ def check(result):
     return result
 
 
+# the model bench's cases: name, bench case, N, phase code, variant of the parameters
+MODEL_CASES = tuple(
+    [(f"cold_n{n}", "cold_start", n, (7 * n) % 32, None) for n in range(8, 17)]
+    + [("moves_n8", "phase_moves", 8, 0, None), ("moves_n16", "phase_moves", 16, 0, None),
+       ("ndiv_change", "ndiv_change", 12, 9, None), ("ndiv_refused", "ndiv_refused", 12, 0, None),
+       ("reset_mid", "reset_mid", 16, 3, None), ("band_fail", "band_fail", 16, 0, "ring_too_slow"),
+       ("trim_fail", "trim_fail", 16, 0, "slope_too_slow"), ("reference_stop", "reference_stop", 12, 5, None),
+       ("registers", "registers", 10, 0, None)]
+)
+
+
+def start_phase(n):
+    """Reference start phase of a case, spread over a reference period with N."""
+    return 1.5e-9 + (n - 8) * 0.45e-9
+
+
+def variant(parameters, name):
+    """Parameters of a case whose calibration can't succeed."""
+    if name is None:
+        return parameters
+    if name == "ring_too_slow":
+        # band 63 at mid-scale runs at 3.6 GHz, below N = 16's 4.0 GHz
+        shift = 1 / 3.6e9 - parameters.period(63, 16)
+        return parameters.replace(dco_period_fine2_s=parameters.dco_period_fine2_s + shift,
+                                  dco_period_fine30_s=parameters.dco_period_fine30_s + shift)
+    if name == "slope_too_slow":
+        # the least slope capacitance already spans 1.5 sextants at 4.0 GHz
+        return parameters.replace(interp_span_trim0_s=1.5 * 250e-12 / 6)
+    raise BenchError(f"no parameter variant {name}")
+
+
+def corner_set(corner, cases=CASES):
+    """A corner's committed parameter set; a missing or garbled file, or one for another corner, fails."""
+    try:
+        found, parameters = model.read_parameters(pathlib.Path(cases) / f"logic_{corner}.params")
+    except model.ModelError as error:
+        raise BenchError(str(error)) from error
+    if found != corner:
+        raise BenchError(f"logic_{corner}.params holds the {found} set")
+    return parameters
+
+
+def model_bench(folder, corners=CORNERS, cases=MODEL_CASES, jobs=4, binary=None, faults=None, case_folder=CASES):
+    """Every case at every corner's committed set; returns the failures, cal_fail_flagged and each case's result.
+
+    A case that can't run, a missing parameter set or a failed build raises BenchError.
+    """
+    folder = pathlib.Path(folder).resolve()
+    sets = {corner: corner_set(corner, case_folder) for corner in corners}
+    try:
+        if binary is None:
+            built = model.build_ip(folder / "verilator", jobs=jobs)
+            binary = built["binary"]
+            build_cpu = built["cpu_s"]
+        else:
+            build_cpu = 0.0
+        runs = [(corner, case) for corner in corners for case in cases]
+
+        def one(run):
+            corner, (name, case, n, code, change) = run
+            return model.run_case(binary, variant(sets[corner], change), case, folder / corner, name=name, n=n,
+                                  phase_code=code, start_phase_s=start_phase(n), faults=faults)
+
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            outcomes = list(pool.map(one, runs))
+    except model.ModelError as error:
+        raise BenchError(str(error)) from error
+    rows = []
+    for (corner, case), outcome in zip(runs, outcomes):
+        rows.append(dict(outcome, corner=corner))
+    if len(rows) != len(corners) * len(cases) or not all(row["checks"] or row["assertion"] for row in rows):
+        raise BenchError("the model bench did not run every case")
+    flagged = [row for row in rows if row["name"] == "band_fail"]
+    cal_fail = int(len(flagged) == len(corners) and all(
+        row["failures"] == 0 and any(check["name"] == "band_fail" and check["ok"] for check in row["checks"])
+        for row in flagged))
+    starts = [row for row in rows if row["case"] == "cold_start"]
+    lock_times = [row["results"]["lock_time_s"] for row in starts if row["results"].get("lock_time_s", -1) > 0]
+    return {
+        "failures": sum(row["failures"] for row in rows),
+        "cal_fail_flagged": cal_fail,
+        "rows": rows,
+        "cold_starts": len(starts),
+        "cold_starts_locked": len(lock_times),
+        "lock_time_max_s": max(lock_times) if lock_times else math.nan,
+        "cpu_s": build_cpu + sum(row["cpu_s"] for row in rows),
+    }
+
+
 def main(argv):
     reset_only = "--reset-only" in argv
+    jobs = next((int(arg.split("=", 1)[1]) for arg in argv if arg.startswith("--jobs=")), min(4, os.cpu_count() or 1))
     names = [arg for arg in argv if not arg.startswith("--")]
     folder = pathlib.Path(names[0]) if names else pathlib.Path(tempfile.mkdtemp(prefix="pyrstep_logic_"))
     try:
         print(f"reset_unknowns = {reset_test(folder)}", flush=True)
         if not reset_only:
+            bench = model_bench(folder / "model", jobs=jobs)
+            for row in bench["rows"]:
+                missed = [check["name"] for check in row["checks"] if not check["ok"]]
+                if row["assertion"]:
+                    missed.append(row["assertion"])
+                print(f"# {row['corner']} {row['name']}: {len(row['checks'])} checks, {row['failures']} failed"
+                      + (f" ({'; '.join(missed)})" if missed else ""), flush=True)
+            print(f"failures = {bench['failures']}", flush=True)
+            print(f"cal_fail_flagged = {bench['cal_fail_flagged']}", flush=True)
+            print(f"model_cold_starts = {bench['cold_starts']}", flush=True)
+            print(f"model_cold_starts_locked = {bench['cold_starts_locked']}", flush=True)
+            if bench["cold_starts_locked"]:
+                print(f"model_lock_time_max_us = {bench['lock_time_max_s'] * 1e6:.3f}", flush=True)
+            print(f"model_bench_cpu_seconds = {bench['cpu_s']:.1f}", flush=True)
             for name, value in logic_bench(folder)["figures"].items():
                 print(f"{name} = {value}", flush=True)
     except BenchError as error:

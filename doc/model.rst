@@ -9,8 +9,10 @@ ports. Every fitted constant and every case setting reaches the model as a plusa
 ``pyrstep.model``, so one build serves every corner and case. A missing or unreadable plusarg stops the run
 with a fatal error that names it.
 
-Every figure on this page is from the model fitted to the tt figures below. No figure here is from the
-schematic or an extracted layout, and no ss or ff fit was run.
+The jitter-transfer, phase-step and hold figures on this page are from the model fitted to the tt figures
+below. No figure here is from the schematic or an extracted layout. The ss and ff parameter sets of the logic
+bench (Model of the IP) come from the block pages' corner figures and estimates, not from a fit to fresh block
+runs.
 
 Blocks
 ------
@@ -23,17 +25,24 @@ Blocks
      - Law
      - Fitted constants (plusargs)
    * - pyrstep_dco_model
-     - T = T2(b) + (T30(b) - T2(b)) (ones - 2) / 28, with T2(b) = T2 + step (b_fit - b) and T30(b) likewise.
-       Six phases a sixth of the period apart; the period is read from the fine count at every sixth.
-     - dco_period_fine2_ps, dco_period_fine30_ps, dco_band_fitted, dco_band_step_ps, dco_start_ps
+     - T = T2(b) + (T30(b) - T2(b)) (ones - 2) / 28, with T2(b) = T2 + step d + bow d^2, d = b_fit - b, and
+       T30(b) likewise. Six phases a sixth of the period apart; the period is read from the fine count at every
+       sixth.
+     - dco_period_fine2_ps, dco_period_fine30_ps, dco_band_fitted, dco_band_step_ps, dco_band_bow_ps (zero
+       unless given), dco_start_ps
    * - pyrstep_phase_mux_model
      - Passes phases k, k + 2, k + 3 and k + 5. A select change is retimed from the rise of phase k + 4
-       and lands one retiming delay later.
+       and lands one retiming delay later. A ring that stops, or stood still for a period, starts its window
+       measurement afresh.
      - mux_retime_ps
    * - pyrstep_interpolator_model
      - Each half-cell fires the code-0 delay plus tap x T/96 plus INL(code) after its phase rises, so code c
        sits c T/32 after code 0. Toggles and an XOR rebuild the clock, half-cell A first after reset.
-     - interp_delay_code0_ps, interp_tap_step_ps, interp_inl0_ps to interp_inl31_ps (zero unless given)
+       With the slope bank given, the delay is fixed + min((discharge + tap) span(trim) / 16, window) + INL,
+       with span(trim) = span0 + trim x span_code the time of 16 taps and window the time from the rise of
+       phase k to the rise of k + 2, which resets the ramp.
+     - interp_delay_code0_ps and interp_tap_step_ps, or interp_delay_fixed_ps, interp_span_trim0_ps,
+       interp_span_code_ps and interp_discharge_taps; interp_inl0_ps to interp_inl31_ps (zero unless given)
    * - pyrstep_divider_model
      - fb rises a fitted delay after the N-th interpolator edge and falls N/2 edges later. Restart holds
        the count at zero and is released on a ckr edge. ckd is p0 divided by 4.
@@ -48,7 +57,8 @@ Blocks
      - arbiter_threshold_ps
    * - pyrstep_reference_model
      - Edge k at start + k Tref + deviation(k): a phase step from a given cycle on, and a train of
-       sinusoidal phase modulation tones.
+       sinusoidal phase modulation tones. The stop input holds the reference low; it resumes whole periods
+       later.
      - ref_period_ps, ref_start_ps, ref_step_cycle, ref_step_ps, tone_*
 
 Verilator runs each delayed edge as its own forked event, because the interpolator's delay is longer than
@@ -71,6 +81,11 @@ Assertions
      - Every fb period after restart holds exactly the divider's modulus of p0 periods. The two fb periods
        after a phase move are exempt, because an edge already inside the interpolator when sel lands is
        counted in the next one.
+   * - IP top
+     - The same two, with pyrstep_logic's own word. The fb period is timed against the last ring period and
+       must hold the modulus within half a ring period, because an fb edge next to a p0 rise counts one more
+       or less with the ring's dither. The fb period in which the tap, the slope code or the ring phase
+       changes and the two after it are exempt.
    * - phase_mux
      - sel is one-hot. A select change lands 240 to 300 degrees after the rise of the old phase k, and
        the old and new phases (k and k + 3) are at the same level when it lands, so no edge is made.
@@ -355,7 +370,109 @@ Build and runs
      - The discrete loop's H and its bandwidth and peaking.
    * - phase_step, hold, hunt_windows
      - The phase step from a stated state and the settling run's hold decision.
+   * - build_ip(folder)
+     - Verilates the logic bench (the IP top and the block models with pyrstep_logic from rtl/) into folder/obj.
+   * - run_case(binary, parameters, case, folder, name, n, phase_code, start_phase_s, faults)
+     - Runs one logic bench case. Returns its checks, failures, results and CPU seconds. A model assertion
+       that stops the run counts as one more failure. A fatal error, a missing DONE line or counts that
+       disagree with the CHECK lines raise.
+   * - cold_start(parameters, n, start_phase_s, folder, binary=None, phase_code=0)
+     - The IP's cold start at N (Model of the IP). Returns lock, lock_time_s from the reset release,
+       cal_status, the four loaded gains, the fine preset against the model's true code, band, trim against
+       the ideal trim, G against its target, the checks and the CPU seconds. Builds into folder unless a
+       binary is given.
+   * - corner_parameters, write_parameters, read_parameters
+     - A corner's parameter set from its block figures, and the committed file of it.
 
 The records file holds one line for each ref edge (R), fb edge (F), logic sample after ckr's fall (L: error
 in half steps, word, closed, wide, fine count), the loop's closing (C) and the end of the run (E, with the
 sigma-delta load latency). python/tests/test_model.py builds the model once and runs in about 25 s.
+
+Model of the IP
+---------------
+
+``pyrstep_model_ip`` (model/pyrstep_model_ip.sv) closes ``pyrstep_logic`` from rtl/, never a copy, around the
+same block models, so the whole start-up runs on the model: reset, band search, Kdco, acquisition, slope trim,
+loop gain, ramp and lock. Its ports are the IP's logic ports (rst_n, n_div, phase_code and the register port)
+with the reference's stop, and it gives lock, loss_of_lock, cal_status, rd_data, the reference, ckr, ckd, fb
+and clk_out, which is ring phase 0 because the output buffer is not modelled. The slope-trim positions and the
+trim code reach the interpolator model, whose slope-bank law makes slope trim a real search, and the arbiter
+sits on the TDC's 8/9 riser. The plusarg ``fault_tdc_inverted=1`` makes the chain read the error with the wrong
+sign, for the bench's own tests.
+
+The self-checking bench that drives it, ``pyrstep_logic_bench`` (model/pyrstep_logic_bench.sv), is kept in
+model/ beside the IP top, because ``cold_start`` and the logic bench run the same binary and the same checks.
+The cold-start figures of the model bench then come from runs the logic bench checks. Its cases are given in
+Loop logic (IP logic benches).
+
+The four new laws are these. The band law adds a bow to the period step, so that band 0 with no fine ones
+falls on the oscillator's measured fmin and the law spans all 64 bands. The slope bank's capacitance is linear
+in its code, so 16 taps take span0 + trim x span_code. The ramp starts a fixed number of taps above the
+detector's trip (tap 0 at 0.30 V, trip near 0.24 V, 15.19 mV a tap: 3.95 taps), so tap 0's delay grows with
+the slope capacitance too. The ramp is reset at the rise of phase k + 2, so a cell whose ramp outlasts
+that window fires at the reset. The interpolator's bank bends over the same way above code 12 at
+4.0 GHz.
+
+Parameter sets by corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make -C tests/cases -f Makefile.params`` writes one set a corner, tests/cases/logic_tt.params, logic_ss.params
+and logic_ff.params, with ``python3 -m pyrstep.model params OUT CORNER``. The first line of each says so, the
+second names the estimates. ``read_parameters`` refuses a file without that first line, or with a field that is
+missing, unknown, given twice or not a finite number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 26 26
+
+   * - Constant
+     - tt
+     - ss
+     - ff
+   * - preset band, fine ones, Kdco (MHz a one)
+     - 54, 19.037, 18.227 (lock run)
+     - 61, 19.83, 28.2 (oscillator range table)
+     - 42, 22.98, 10.6 (oscillator range table)
+   * - band step near 4.0 GHz, fmin at band 0
+     - 13.3 ps, 1.009 GHz
+     - 278 MHz (17.4 ps), 0.608 GHz
+     - 125 MHz (7.8 ps), 1.679 GHz
+   * - span of 16 taps, 4.0 GHz slope-trim fit
+     - 12.26 + 3.07 trim ps (a sextant at code 9.58)
+     - 20.40 + 2.52 trim ps (code 8.44)
+     - 9.78 + 2.47 trim ps (code 12.91)
+   * - code-0 delay
+     - 160.3 ps at trim 6 (lock run)
+     - 132.2 ps at code 8
+     - 83.9 ps at code 13
+   * - divider in to fb, p0 to ckd
+     - 18.5 ps, 32.2 ps
+     - 24.7 ps, 43.1 ps
+     - 13.9 ps, 24.5 ps
+   * - TDC step, zero, ckr delay
+     - 4.96 ps, -1.1 ps, 41 ps
+     - 6.62 ps, -1.47 ps, 54.7 ps, estimates
+     - 3.73 ps, -0.83 ps, 30.8 ps, estimates
+   * - select retiming
+     - 20 ps, assumed
+     - 26.7 ps, estimate
+     - 15.0 ps, estimate
+   * - ramp start above the trip, q settling, ring start
+     - 3.95 taps, 300 ps, 20 ps, assumed at every corner
+     -
+     -
+
+The tt set takes the lock run's presets and code-0 delay (datasheet, Lock run and Blocks at tt) and the start
+regulator's taps. The ss and ff sets take the oscillator's range table and the divider's corner rows from the
+block pages. The slope law at every corner is the interpolator page's slope-trim fit at 4.0 GHz (the exact code
+and the span a code near it), taken as linear over the whole bank, and the code-0 delays at ss and ff are that
+page's at the fitted code. The TDC was characterised at tt alone, so its ss and ff figures, the ckr delay and the
+select retiming are tt's scaled by the divider's delay ratio (1.335 at ss, 0.751 at ff), and the ramp's start
+above the trip is tt's at every corner. These are estimates, not block figures, and each file names them. The
+sets were not compared with a fresh fit at each corner. That comparison belongs to the model bench.
+
+Slope trim's first decision is at code 32. It stays right while 16 taps at code 32 take less than about four
+sextants (169 ps at 4.0 GHz). Beyond that the tap-16 position fires at the reset while tap 0 on phase k + 1
+still discharges 3.95 taps of the slow slope, so the arbiter reads the slope as fast and the search climbs to
+63 and fails. The three sets have 110.5, 101.0 and 88.8 ps there. An earlier ss set with 5.19 ps a code
+(181 ps at code 32) failed this way at N = 15 and 16.

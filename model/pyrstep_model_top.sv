@@ -63,7 +63,7 @@ module pyrstep_model_top;
   int    moved_recent;
 
   // blocks
-  pyrstep_reference_model source (.reference(reference), .cycle(cycle));
+  pyrstep_reference_model source (.stop(1'b0), .reference(reference), .cycle(cycle));
 
   pyrstep_tdc_model tdc (.reference(reference), .fb(fb), .q(q), .ckr(ckr));
 
@@ -89,7 +89,8 @@ module pyrstep_model_top;
   );
 
   pyrstep_interpolator_model interpolator (
-    .a(a), .ar(ar), .b(b), .br(br), .tap(tap), .phase(phase), .rst_n(interp_rst_n), .out(interpolated)
+    .a(a), .ar(ar), .b(b), .br(br), .tap(tap), .phase(phase), .trim(trim), .rst_n(interp_rst_n),
+    .out(interpolated)
   );
 
   pyrstep_divider_model divider (

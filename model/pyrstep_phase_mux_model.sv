@@ -17,6 +17,7 @@ module pyrstep_phase_mux_model (
   real        retime_ps = 1.0;
   real        rise_ps [6];
   real        period_ps;
+  real        last_rise_ps;
   logic [5:0] p_last;
   logic [2:0] request;
 
@@ -36,6 +37,7 @@ module pyrstep_phase_mux_model (
     phase     = 3'd0;
     moved     = 1'b0;
     period_ps = 0.0;
+    last_rise_ps = 0.0;
     p_last    = 6'b111000;
     for (int i = 0; i < 6; i++)
       rise_ps[i] = -1.0;
@@ -48,13 +50,21 @@ module pyrstep_phase_mux_model (
     request = index(sel);
   end
 
-  // retiming and the select window
+  // retiming and the select window; a ring that stops or stood for a period forgets its edges,
+  // and the jump to its rest state is no ring edge
   always @(p) begin
+    automatic bit running = p == {p_last[4:0], p_last[5]};
+    if (!running || (period_ps > 0.0 && $realtime - last_rise_ps > period_ps)) begin
+      period_ps = 0.0;
+      for (int i = 0; i < 6; i++)
+        rise_ps[i] = -1.0;
+    end
     for (int i = 0; i < 6; i++)
-      if (p[i] && !p_last[i]) begin
+      if (running && p[i] && !p_last[i]) begin
         if (i == int'(phase) && rise_ps[i] >= 0.0)
           period_ps = $realtime - rise_ps[i];
-        rise_ps[i] = $realtime;
+        rise_ps[i]   = $realtime;
+        last_rise_ps = $realtime;
         if (request != phase && 3'(i) == after(phase, 4)) begin
           automatic logic [2:0] next = request;
           automatic logic [2:0] was  = phase;

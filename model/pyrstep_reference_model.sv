@@ -2,8 +2,10 @@
 
 // edge k at start + k T + deviation(k): a phase step from one cycle on, and a
 // train of sinusoidal phase modulation tones, each settle + record cycles long
-// at record / bin cycles a period
+// at record / bin cycles a period; stop holds the reference low, and it resumes
+// whole periods later
 module pyrstep_reference_model (
+  input  logic stop,
   output logic reference,
   output int   cycle
 );
@@ -52,9 +54,15 @@ module pyrstep_reference_model (
     last_edge_ps = -period_ps;
     forever begin
       edge_ps = start_ps + real'(cycle) * period_ps + deviation_ps(cycle);
+      #(edge_ps - $realtime);
+      if (stop) begin
+        wait (!stop);
+        start_ps += $ceil(($realtime - edge_ps) / period_ps) * period_ps;
+        edge_ps = start_ps + real'(cycle) * period_ps + deviation_ps(cycle);
+        #(edge_ps - $realtime);
+      end
       assert (edge_ps > last_edge_ps + 0.5 * period_ps + 1.0)
         else $error("reference: edge %0d at %g ps leaves no low phase", cycle, edge_ps);
-      #(edge_ps - $realtime);
       reference    = 1'b1;
       last_edge_ps = edge_ps;
       #(0.5 * period_ps);

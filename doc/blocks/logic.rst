@@ -856,13 +856,130 @@ the unknown start, and samples the 77 output bits 100 ps after the assertion, af
 after 8 ckr edges from the release. It prints ``reset_unknowns`` (output bits ever X or Z): 0. ``+noreset`` never
 asserts reset and gives 59.
 
-benches/logic.py [folder] [--reset-only] builds and runs both benches with Icarus and prints reset_unknowns,
-plant_bench_errors, plant_bench_pass, lock_cycles_n8, lock_cycles_n12, lock_cycles_n16, plant_cal_fail_flagged and
-cpu_seconds as name = value lines; it exits 1 when a bench can't be built (missing source, an iverilog warning
-or error) or run (a vvp error, a FATAL line, no PASS or FAIL). It has no corners. The last run printed
-reset_unknowns = 0, plant_bench_errors = 0, plant_bench_pass = 1, lock cycles 1948, 1978 and 1993,
-plant_cal_fail_flagged = 1, in 10.2 CPU seconds. python/tests/test_logic.py runs both benches, the reset test without
-reset, the garbled bench, a missing source, the figure parser and the script.
+The Verilator bench closes pyrstep_logic around the real-number model of the analog blocks (Real-number model,
+Model of the IP) instead of a plant in the bench file: the ring's period law over all 64 bands, the phase mux
+with its select window, the interpolator with its slope bank and reset window, the divider, the TDC and the
+arbiter on its 8/9 riser. Its bench, model/pyrstep_logic_bench.sv, runs one case a run and prints a CHECK line
+for every check and a DONE line with the counts. A model assertion that stops a run is one failure more. The
+bench sits in model/ because ``pyrstep.model.cold_start`` runs the same binary and case, so the model bench's
+cold starts carry these checks.
+
+Every case runs at each corner's committed parameter set (tests/cases/logic_tt.params, logic_ss.params and
+logic_ff.params, made by ``make -C tests/cases -f Makefile.params``; Real-number model, Parameter sets by
+corner). A cold start checks, against the model's own laws, that lock comes within 2500 cycles (10 us) of the
+reset release, cal_status reads 0110 and loss_of_lock stays low, the chosen band's true fine code lies inside
+1 to 31 and the preset within 1 LSB of it, the trim within 2 codes of the ideal trim, the narrow G within 9% of
+its target by N, sel matches the code, kp_narrow reads back as loaded, and lock holds for 100 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 64 12
+
+   * - Case
+     - Checks beyond the cold start's
+     - tt, ss, ff
+   * - cold start, N = 8 to 16 (codes 7 N mod 32, start phase 1.5 ns + 0.45 ns (N - 8))
+     - as above, 10 checks each
+     - pass
+   * - phase moves at N = 8 and 16
+     - code 0 to 16 over 428 cycles and 16 to 20 over 232 with loss_of_lock low and lock high; clk_out moves
+       half a period, then T/8 earlier, within a TDC step plus a bank code's span
+     - pass
+   * - n_div changed while locked
+     - 12 to 16: busy within 4 cycles with lock and loss_of_lock low, then n = 16 and a full cold start's
+       checks from the change
+     - pass
+   * - n_div out of range
+     - 20, then 7, at N = 12: n kept, no restart, lock held, status bit 1 set, then cleared by a write
+     - pass
+   * - reset in mid-calibration
+     - reset 700 cycles in (Kdco, cal_status 1100): every output at its reset value 500 ps after the assertion,
+       then a cold start's checks at N = 16
+     - pass
+   * - calibration that can't succeed
+     - ring 10% too slow (band 63 at mid-scale runs at 3.6 GHz): cal_status 0001, lock low for 200 cycles,
+       restart high, loop open, fine at 16 ones
+     - pass
+   * - slope out of reach
+     - 16 taps span 1.5 sextants at code 0: cal_status 0101, lock low, loop open
+     - pass
+   * - reference stopped at N = 12
+     - lock low and loss_of_lock high within 68 ckd edges of the last ckr edge; both held 400 ns; relock
+       within 1500 cycles with band done and trim done held and loss_of_lock held; cleared by a write
+     - pass
+   * - writes to the read-only and reserved bits at N = 10
+     - every address is mapped. Writes to band (0xe) and trim (0xf) are ignored and set bad_write, which a
+       write clears; 0xf8 to control (reserved bits only) reads back 0 and leaves lock, busy and gains alone
+     - pass
+
+.. list-table:: Cold starts on the model, run build/dev/logicbench/run6
+   :header-rows: 1
+
+   * - N
+     - tt: lock (us), trim/ideal, G/target
+     - ss: lock (us), trim/ideal, G/target
+     - ff: lock (us), trim/ideal, G/target
+   * - 8
+     - 8.20, 23/23.2, 0.117/0.116
+     - 8.08, 25/25.0, 0.114/0.116
+     - 8.59, 29/29.8, 0.116/0.116
+   * - 9
+     - 8.12, 20/20.1, 0.121/0.117
+     - 7.61, 21/21.3, 0.112/0.117
+     - 8.06, 26/26.0, 0.117/0.117
+   * - 10
+     - 7.82, 17/17.7, 0.123/0.118
+     - 7.39, 18/18.4, 0.119/0.118
+     - 7.90, 23/23.0, 0.122/0.118
+   * - 11
+     - 7.64, 16/15.7, 0.118/0.119
+     - 7.55, 16/16.0, 0.118/0.119
+     - 7.76, 20/20.6, 0.120/0.119
+   * - 12
+     - 8.30, 13/14.1, 0.124/0.121
+     - 8.19, 12/14.0, 0.119/0.121
+     - 8.34, 18/18.5, 0.121/0.121
+   * - 13
+     - 8.12, 12/12.7, 0.123/0.122
+     - 7.87, 12/12.3, 0.123/0.122
+     - 8.15, 16/16.8, 0.120/0.122
+   * - 14
+     - 7.87, 11/11.5, 0.124/0.123
+     - 7.59, 11/10.8, 0.119/0.123
+     - 7.99, 16/15.3, 0.120/0.123
+   * - 15
+     - 7.68, 10/10.5, 0.124/0.124
+     - 7.65, 9/9.5, 0.124/0.124
+     - 7.94, 13/14.0, 0.125/0.124
+   * - 16
+     - 7.80, 9/9.6, 0.121/0.125
+     - 7.81, 8/8.4, 0.127/0.125
+     - 8.08, 12/12.9, 0.126/0.125
+
+Lock came 7.39 to 8.59 us after the reset release. Every preset lay within 0.46 LSB of the model's true code,
+and G within 4.2% of its target. The trim search keeps a bank bit while tap 16 lands early, so it ends at or
+below the ideal code, at most 1.95 codes below it (ss, N = 12). For 16 codes clk_out moved 249.9 and 125.2 ps
+(tt), 249.8 and 124.8 ps (ss) and 250.0 and 125.1 ps (ff) at N = 8 and 16, and for the next 4 codes 29.5 to
+62.7 ps, against T/8 of 31.25 and 62.5 ps. The stopped reference was flagged after 67 ckd edges at every
+corner, and the loop relocked 180 cycles after it returned.
+
+benches/logic.py [folder] [--reset-only] [--jobs=N] runs the reset test, the Verilator bench (every case at every
+corner, four runs at once) and the Icarus plant bench, and prints reset_unknowns, failures (failed checks of the
+Verilator bench over every case and corner), cal_fail_flagged (1 only when the ring that misses its target ends
+with cal_status 0001, lock low and the loop open at every corner), model_cold_starts, model_cold_starts_locked,
+model_lock_time_max_us, model_bench_cpu_seconds, plant_bench_errors, plant_bench_pass, plant_lock_cycles_n8,
+plant_lock_cycles_n12, plant_lock_cycles_n16, plant_cal_fail_flagged and cpu_seconds as name = value lines, with
+one comment line for each case. It exits 1 when a bench can't be built (a missing source or parameter set, an
+iverilog or Verilator warning or error) or run (a fatal error, a run without its DONE line, counts that disagree,
+a case missing). It has no corners of its own. Run build/dev/logicbench/run6 printed reset_unknowns = 0, failures = 0,
+cal_fail_flagged = 1, 27 of 27 cold starts locked, the slowest in 8.59 us, plant_bench_errors = 0,
+plant_bench_pass = 1, plant lock cycles 1965, 2022 and 2008, plant_cal_fail_flagged = 1, in 79.7 CPU seconds
+(the Verilator bench 69.9, of which about 44 its build) and 40 seconds on the clock. python/tests/test_logic.py
+runs both Icarus benches, the reset test without reset, the garbled plant bench, a missing source, the figure
+parser and the script, and on the model three cases at tt, a cold start through ``cold_start``, the TDC read with
+the wrong sign (``fault_tdc_inverted``, which must count failures), the failing calibration without its slow ring
+(which must count one), missing, garbled and mislabelled parameter sets, a case that can't run, the committed sets
+against the generator, and the corner laws against their block figures.
 
 benches/cosim_smoke.sp runs the cosim model in ngspice 45 with analog clocks through adc_bridge (2 ps delay),
 outputs through dac_bridge (5 ps edges) and constant inputs from d_pullup and d_pulldown. q holds 10 ones until

@@ -410,22 +410,35 @@ def parallel(*calls):
 
 
 def block_runs(work, header, netlist, log):
-    """Band, tap voltages, divider and TDC figures from block runs at this corner."""
-    from pyrstep.blocks import dco, divider, start_reg, tdc
+    """Band, tap voltages, divider and TDC figures from block runs at this corner, with the
+    interpolator's reset case and the arbiter's memory case beside them."""
+    from pyrstep.blocks import arbiter, dco, divider, interpolator, start_reg, tdc
 
-    oscillator, taps, counted, detector = parallel(
+    oscillator, taps, counted, detector, reset, memory = parallel(
         lambda: dco.preset(work / "dco", header, netlist, TARGET_HZ),
         lambda: start_reg.taps(work / "start_reg", header, netlist),
         lambda: divider.check(work / "divider", header, netlist, TARGET_HZ, N_DIV),
         lambda: tdc.characterise(work / "tdc", header, netlist),
+        lambda: interpolator.reset_case(work / "interp_reset", header, netlist, TARGET_HZ, workers=1),
+        lambda: arbiter.memory(work / "arbiter", header, netlist),
     )
+    log(f"interpolator reset case: {'half-cell A first at all six releases' if reset['pass'] else 'FAILED'}, "
+        f"steady phase spread {reset['phase_spread_s'] * 1e12:.3f} ps")
+    log(f"arbiter threshold after a 0 {memory['after0_s'] * 1e12:+.2f} ps, after a 1 "
+        f"{memory['after1_s'] * 1e12:+.2f} ps")
     log(f"dco block run: band {oscillator['band']} (fine {oscillator['fine']:.3f} with estimated loads)")
     log(f"start_reg tap0 {taps[0]:.4f} V tap16 {taps[16]:.4f} V")
     if not counted["count_ok"]:
         raise spice.SimulationError(f"divider block run miscounts: {counted['counts']}")
     log(f"divider in-to-fb {counted['t_in_to_fb_s'] * 1e12:.2f} ps, first fb after {counted['first_edges']} edges")
     log(f"tdc step {detector['step_s'] * 1e12:.3f} ps zero {detector['zero_s'] * 1e12:.2f} ps")
-    return oscillator, taps, counted, detector
+    cases = {
+        "interp_reset_ok": int(bool(reset["pass"])),
+        "interp_reset_spread_ps": reset["phase_spread_s"] * 1e12,
+        "arbiter_memory_ps": memory["difference_s"] * 1e12,
+        "arbiter_memory_ok": int(bool(memory["memory_ok"])),
+    }
+    return oscillator, taps, counted, detector, cases
 
 
 def ip_presets(work, header, netlist, vdd, band, trim, log):
@@ -694,7 +707,8 @@ def run(environment, log=print):
     # block runs, then slope trim beside the IP deck's counts, which take a mid-bank
     # trim because the mux's phase inverters keep the slope bank off the ring
     start = cpu_seconds()
-    oscillator, taps, counted, detector = block_runs(work, header, netlist, log)
+    oscillator, taps, counted, detector, cases = block_runs(work, header, netlist, log)
+    figures.update(cases)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         trim_future = pool.submit(
             interpolator.trim_fit, work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16], workers=2)

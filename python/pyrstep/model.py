@@ -1,4 +1,5 @@
-"""The fitted real-number model: fit, Verilator build, runs, jitter transfer and phase step."""
+"""The fitted real-number model: fit, Verilator build, runs, jitter transfer, phase step, and the
+IP's own logic on the model (cold start and the logic bench's cases)."""
 
 import dataclasses
 import math
@@ -7,6 +8,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 
@@ -29,6 +31,9 @@ MODEL_SOURCES = (
     "pyrstep_divider_model.sv",
     "pyrstep_model_top.sv",
 )
+IP_TOP = "pyrstep_logic_bench"
+IP_BINARY = "pyrstep_logic_bench"
+IP_SOURCES = MODEL_SOURCES[:-1] + ("pyrstep_model_ip.sv", "pyrstep_logic_bench.sv")
 
 TREF = cosim.REFERENCE_PERIOD
 FINE_CODES = 32
@@ -61,6 +66,10 @@ BLOCK_DEFAULTS = {
     "mux_retime_s": 20.0e-12,
     "tdc_settle_s": 300.0e-12,
     "dco_start_s": 20.0e-12,
+    "band_bow_s": 0.0,
+    "interp_span_trim0_s": 1 / 4.0e9 / 6 - 9.58 * 3.07e-12,
+    "interp_span_code_s": 3.07e-12,
+    "interp_discharge_taps": 3.95,
 }
 REQUIRED = ("band", "fine", "kdco_hz", "f_fine2", "f_fine30", "trim", "tdc_step_s", "tdc_zero_s")
 
@@ -92,13 +101,22 @@ class Parameters:
     fine_frequency_preset: float
     fine_period_preset: float
     dco_fine_delay_s: float = 0.0
+    dco_band_bow_s: float = 0.0
+    interp_span_trim0_s: float = 0.0
+    interp_span_code_s: float = 0.0
+    interp_discharge_taps: float = 0.0
 
     def period(self, band, ones):
-        """Ring period: linear in the fine count within a band, bands a fixed period step apart."""
-        shift = self.dco_band_step_s * (self.dco_band_fitted - band)
+        """Ring period: linear in the fine count within a band, bands a period step apart with a bow."""
+        below = self.dco_band_fitted - band
+        shift = self.dco_band_step_s * below + self.dco_band_bow_s * below**2
         fine2 = self.dco_period_fine2_s + shift
         fine30 = self.dco_period_fine30_s + shift
         return fine2 + (fine30 - fine2) * (ones - 2) / 28
+
+    def span(self, trim):
+        """Time of 16 taps at a slope-bank code: the bank's capacitance is linear in the code."""
+        return self.interp_span_trim0_s + trim * self.interp_span_code_s
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -149,7 +167,8 @@ def fit(figures, blocks=None, target_hz=4.0e9, inl_s=None):
     if abs(zero) > 8 * step:
         raise ModelError(f"TDC zero {zero:.3g} s is beyond the chain")
     for name in ("band_step_s", "interp_delay_code0_s", "divider_delay_s", "ckd_delay_s", "ckr_delay_s",
-                 "mux_retime_s", "tdc_settle_s", "dco_start_s"):
+                 "mux_retime_s", "tdc_settle_s", "dco_start_s", "interp_span_trim0_s", "interp_span_code_s",
+                 "interp_discharge_taps"):
         if extra[name] < 0:
             raise ModelError(f"{name} {extra[name]:.3g} s is negative")
     inl = tuple(float(v) for v in (inl_s if inl_s is not None else [0.0] * FINE_CODES))
@@ -179,6 +198,10 @@ def fit(figures, blocks=None, target_hz=4.0e9, inl_s=None):
         trim=int(values["trim"]),
         fine_frequency_preset=values["fine"],
         fine_period_preset=fine_period,
+        dco_band_bow_s=extra["band_bow_s"],
+        interp_span_trim0_s=extra["interp_span_trim0_s"],
+        interp_span_code_s=extra["interp_span_code_s"],
+        interp_discharge_taps=extra["interp_discharge_taps"],
     )
 
 
@@ -255,12 +278,21 @@ def build(folder, jobs=4, rtl=RTL):
 
     Returns the binary, the rtl files Verilator read and the CPU seconds.
     """
+    return _verilate(folder, TOP, MODEL_SOURCES, BINARY, jobs, rtl)
+
+
+def build_ip(folder, jobs=4, rtl=RTL):
+    """Verilate the logic bench, pyrstep_logic itself around the block models, into folder."""
+    return _verilate(folder, IP_TOP, IP_SOURCES, IP_BINARY, jobs, rtl)
+
+
+def _verilate(folder, top, sources, binary_name, jobs, rtl):
     rtl = pathlib.Path(rtl).resolve()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("verilator") is None:
         raise ModelError("verilator not found on PATH")
-    for name in MODEL_SOURCES:
+    for name in sources:
         if not (MODEL / name).is_file():
             raise ModelError(f"model source {name} missing")
     objects = folder / "obj"
@@ -269,9 +301,9 @@ def build(folder, jobs=4, rtl=RTL):
     command = [
         "verilator", "--binary", "--timing", "--assert", "-Wno-ZERODLY",
         "-Wall", "-Wno-DECLFILENAME", "--timescale", "1ps/1fs",
-        "-y", str(rtl), "--top-module", TOP, "-Mdir", str(objects), "-o", BINARY,
+        "-y", str(rtl), "--top-module", top, "-Mdir", str(objects), "-o", binary_name,
         "-j", str(jobs),
-    ] + [str(MODEL / name) for name in MODEL_SOURCES]
+    ] + [str(MODEL / name) for name in sources]
     started = _children_cpu()
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -280,7 +312,7 @@ def build(folder, jobs=4, rtl=RTL):
     if result.returncode != 0 or problems:
         detail = "\n".join(problems[:20]) or log[-2000:]
         raise ModelError(f"verilator failed (exit {result.returncode}):\n{detail}")
-    binary = objects / BINARY
+    binary = objects / binary_name
     if not binary.is_file():
         raise ModelError(f"verilator wrote no {binary}")
     return {"binary": binary, "rtl": _rtl_read(objects, rtl), "cpu_s": _children_cpu() - started}
@@ -340,6 +372,8 @@ def plusargs(parameters, n, gains, cycles, fine_word=None, band=None, step=None,
         "tdc_settle_ps": parameters.tdc_settle_s * PS,
         "arbiter_threshold_ps": parameters.arbiter_threshold_s * PS,
     }
+    if parameters.dco_band_bow_s:
+        values["dco_band_bow_ps"] = parameters.dco_band_bow_s * PS
     values.update(gains)
     for code, inl in enumerate(parameters.interp_inl_s):
         if inl:
@@ -770,3 +804,287 @@ def transfer_table(binary, parameters, folder, ns=range(8, 17), gears=("narrow",
         futures = [pool.submit(transfer, binary, parameters, n, gear, folder / f"n{n}_{gear}", **options)
                    for n, gear in cases]
         return [future.result() for future in futures]
+
+
+# the IP's logic on the model
+
+# ratio of gate delay to tt, from the divider's in-to-fb delay at N = 16 and 4 GHz (18.5, 24.7, 13.9 ps)
+DELAY_SCALE = {"tt": 1.0, "ss": 24.7 / 18.5, "ff": 13.9 / 18.5}
+
+# each corner's figures: the dco range table, the interpolator's slope-trim fit at 4.0 GHz (the code that
+# spans a sextant and the span a code near it), the divider's delays. Names in "estimates" have no block
+# figure at that corner and are scaled from tt or assumed.
+CORNERS = {
+    "tt": {
+        "dco": {"band": 54, "fine": 19.037, "kdco_hz": 18.227e6, "fmin_hz": 1.009e9},
+        "trim": 6,
+        "tdc_step_s": 4.96e-12,
+        "tdc_zero_s": -1.1e-12,
+        "blocks": {},
+        "slope": {"sextant_code": 9.58, "span_code_s": 3.07e-12},
+        "estimates": ("mux_retime_s", "tdc_settle_s", "dco_start_s"),
+    },
+    "ss": {
+        "dco": {"band": 61, "fine": 19.83, "kdco_hz": 28.2e6, "fmin_hz": 0.608e9, "band_step_hz": 278e6},
+        "trim": 8,
+        "tdc_step_s": 4.96e-12 * DELAY_SCALE["ss"],
+        "tdc_zero_s": -1.1e-12 * DELAY_SCALE["ss"],
+        "blocks": {"divider_delay_s": 24.7e-12, "ckd_delay_s": 43.1e-12, "interp_delay_code0_s": 132.2e-12,
+                   "ckr_delay_s": 41.0e-12 * DELAY_SCALE["ss"], "mux_retime_s": 20.0e-12 * DELAY_SCALE["ss"]},
+        "slope": {"sextant_code": 8.44, "span_code_s": 2.52e-12},
+        "estimates": ("tdc_step_s", "tdc_zero_s", "ckr_delay_s", "mux_retime_s", "tdc_settle_s", "dco_start_s",
+                      "interp_discharge_taps"),
+    },
+    "ff": {
+        "dco": {"band": 42, "fine": 22.98, "kdco_hz": 10.6e6, "fmin_hz": 1.679e9, "band_step_hz": 125e6},
+        "trim": 13,
+        "tdc_step_s": 4.96e-12 * DELAY_SCALE["ff"],
+        "tdc_zero_s": -1.1e-12 * DELAY_SCALE["ff"],
+        "blocks": {"divider_delay_s": 13.9e-12, "ckd_delay_s": 24.5e-12, "interp_delay_code0_s": 83.9e-12,
+                   "ckr_delay_s": 41.0e-12 * DELAY_SCALE["ff"], "mux_retime_s": 20.0e-12 * DELAY_SCALE["ff"]},
+        "slope": {"sextant_code": 12.91, "span_code_s": 2.47e-12},
+        "estimates": ("tdc_step_s", "tdc_zero_s", "ckr_delay_s", "mux_retime_s", "tdc_settle_s", "dco_start_s",
+                      "interp_discharge_taps"),
+    },
+}
+
+
+def corner_parameters(corner):
+    """Model parameters at a corner from its block figures; the ring's bow puts band 0 with no
+    fine ones at the range table's fmin."""
+    if corner not in CORNERS:
+        raise ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    data = CORNERS[corner]
+    dco = data["dco"]
+    band, fine, kdco = dco["band"], dco["fine"], dco["kdco_hz"]
+    figures = {"band": band, "fine": fine, "kdco_hz": kdco,
+               "f_fine2": 4.0e9 - (fine - 2) * kdco, "f_fine30": 4.0e9 + (30 - fine) * kdco,
+               "trim": 0, "tdc_step_s": data["tdc_step_s"], "tdc_zero_s": data["tdc_zero_s"]}
+    blocks = dict(data["blocks"])
+    if "band_step_hz" in dco:
+        blocks["band_step_s"] = dco["band_step_hz"] / 4.0e9**2
+    slope = data["slope"]
+    blocks["interp_span_code_s"] = slope["span_code_s"]
+    blocks["interp_span_trim0_s"] = 1 / 4.0e9 / 6 - slope["sextant_code"] * slope["span_code_s"]
+    figures["trim"] = data["trim"]
+    parameters = fit(figures, blocks)
+    straight = parameters.period(0, 0)
+    bow = (1.0 / dco["fmin_hz"] - straight) / band**2
+    return parameters.replace(dco_band_bow_s=bow)
+
+
+PARAMETER_FIELDS = tuple(field.name for field in dataclasses.fields(Parameters))
+INTEGER_FIELDS = ("dco_band_fitted", "trim")
+GENERATED = "# generated by make -C tests/cases -f Makefile.params"
+
+
+def write_parameters(path, parameters, corner):
+    """One parameter set as 'name = value' lines (seconds and codes), first line saying how it is made."""
+    estimates = CORNERS[corner]["estimates"]
+    lines = [f"{GENERATED} (python3 -m pyrstep.model params OUT {corner}); do not edit",
+             f"# model parameters at {corner}; estimates, not block figures at {corner}: {', '.join(estimates)}",
+             f"corner = {corner}"]
+    for name in PARAMETER_FIELDS:
+        value = getattr(parameters, name)
+        if name == "interp_inl_s":
+            lines.append(f"{name} = " + " ".join(repr(float(v)) for v in value))
+        elif name in INTEGER_FIELDS:
+            lines.append(f"{name} = {int(value)}")
+        else:
+            lines.append(f"{name} = {float(value)!r}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """A parameter set written by write_parameters; a missing file, field or number raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"parameter file {path} not found")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith(GENERATED):
+        raise ModelError(f"{path.name}: the first line does not say that the file is generated")
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, equals, text = (part.strip() for part in line.partition("="))
+        if not equals or not text:
+            raise ModelError(f"{path.name} line {number} garbled: {line[:60]!r}")
+        if name in values:
+            raise ModelError(f"{path.name}: {name} given twice")
+        values[name] = text
+    corner = values.pop("corner", None)
+    if corner not in CORNERS:
+        raise ModelError(f"{path.name}: corner {corner!r} is not one of {', '.join(CORNERS)}")
+    unknown = sorted(set(values) - set(PARAMETER_FIELDS))
+    missing = [name for name in PARAMETER_FIELDS if name not in values]
+    if unknown or missing:
+        raise ModelError(f"{path.name}: unknown {unknown}, missing {missing}")
+    fields = {}
+    for name in PARAMETER_FIELDS:
+        try:
+            if name == "interp_inl_s":
+                value = tuple(float(v) for v in values[name].split())
+                if len(value) != FINE_CODES:
+                    raise ValueError
+            elif name in INTEGER_FIELDS:
+                value = int(values[name])
+            else:
+                value = float(values[name])
+        except ValueError as bad:
+            raise ModelError(f"{path.name}: {name} = {values[name]!r} is not a number") from bad
+        if not all(math.isfinite(v) for v in (value if isinstance(value, tuple) else (value,))):
+            raise ModelError(f"{path.name}: {name} is not finite")
+        fields[name] = value
+    return corner, Parameters(**fields)
+
+
+def ip_plusargs(parameters, case, n=16, phase_code=0, start_phase_s=REFERENCE_START_S, faults=None):
+    """Command line of one logic bench case: the block models' constants and the case.
+
+    The interpolator runs on its slope-bank law; its fixed delay keeps the fitted code-0 delay at the
+    fitted trim.
+    """
+    if not 8 <= n <= 16 or not 0 <= phase_code <= 31:
+        raise ModelError(f"N {n} or phase code {phase_code} out of range")
+    if not 0 <= start_phase_s < 100e-9:
+        raise ModelError(f"reference start {start_phase_s:.3g} s outside 0 to 100 ns")
+    if parameters.interp_span_code_s <= 0:
+        raise ModelError("the parameters carry no slope-bank law")
+    fixed = parameters.interp_delay_code0_s - parameters.interp_discharge_taps * parameters.span(parameters.trim) / 16
+    values = {
+        "case": case,
+        "n_div": n,
+        "phase_code": phase_code,
+        "ref_period_ps": TREF * PS,
+        "ref_start_ps": start_phase_s * PS,
+        "dco_period_fine2_ps": parameters.dco_period_fine2_s * PS,
+        "dco_period_fine30_ps": parameters.dco_period_fine30_s * PS,
+        "dco_band_fitted": parameters.dco_band_fitted,
+        "dco_band_step_ps": parameters.dco_band_step_s * PS,
+        "dco_band_bow_ps": parameters.dco_band_bow_s * PS,
+        "dco_start_ps": parameters.dco_start_s * PS,
+        "dco_fine_delay_ps": parameters.dco_fine_delay_s * PS,
+        "mux_retime_ps": parameters.mux_retime_s * PS,
+        "interp_delay_fixed_ps": fixed * PS,
+        "interp_span_trim0_ps": parameters.interp_span_trim0_s * PS,
+        "interp_span_code_ps": parameters.interp_span_code_s * PS,
+        "interp_discharge_taps": parameters.interp_discharge_taps,
+        "divider_delay_ps": parameters.divider_delay_s * PS,
+        "divider_ckd_delay_ps": parameters.divider_ckd_delay_s * PS,
+        "tdc_step_ps": parameters.tdc_step_s * PS,
+        "tdc_zero_ps": parameters.tdc_zero_s * PS,
+        "tdc_ckr_delay_ps": parameters.tdc_ckr_delay_s * PS,
+        "tdc_settle_ps": parameters.tdc_settle_s * PS,
+        "arbiter_threshold_ps": parameters.arbiter_threshold_s * PS,
+    }
+    for code, inl in enumerate(parameters.interp_inl_s):
+        if inl:
+            values[f"interp_inl{code}_ps"] = inl * PS
+    values.update(faults or {})
+    return [f"+{name}={value if isinstance(value, str) else _text(value)}" for name, value in values.items()]
+
+
+CHECK = re.compile(r"^CHECK (pass|FAIL) (\w+) ?(.*)$")
+RESULT = re.compile(r"^RESULT (\w+) (\S+)$")
+DONE = re.compile(r"^DONE (\w+) checks (\d+) failures (\d+)$")
+
+
+def run_case(binary, parameters, case, folder, name=None, **options):
+    """Run one logic bench case; returns its checks, failures, results and CPU seconds.
+
+    A model assertion that stops the run counts as one failure more than the checks that failed
+    before it; a run that stops for any other reason, or leaves no DONE line, raises.
+    """
+    name = name or case
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(pathlib.Path(binary).resolve()), *ip_plusargs(parameters, case, **options)]
+    (folder / f"{name}.args").write_text("\n".join(command) + "\n")
+    log = folder / f"{name}.log"
+    try:
+        with open(log, "w") as handle:
+            process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+    except OSError as missing:
+        raise ModelError(f"cannot start {binary}: {missing}") from missing
+    code = os.waitstatus_to_exitcode(status)
+    output = log.read_text()
+    checks, results, done, assertion = [], {}, None, None
+    for line in output.splitlines():
+        line = line.strip()
+        if match := CHECK.match(line):
+            checks.append({"name": match.group(2), "ok": match.group(1) == "pass", "detail": match.group(3)})
+        elif match := RESULT.match(line):
+            try:
+                results[match.group(1)] = float(match.group(2))
+            except ValueError as bad:
+                raise ModelError(f"case {name}: garbled result {line!r}") from bad
+        elif match := DONE.match(line):
+            done = match
+        elif assertion is None and re.search(r"%Error", line):
+            assertion = line
+        elif re.search(r"%(Fatal|Warning)", line):
+            raise ModelError(f"case {name} could not run: {line}")
+    failed = sum(not check["ok"] for check in checks)
+    if assertion is not None:
+        if code == 0:
+            raise ModelError(f"case {name}: an error line with exit 0: {assertion}")
+        failed += 1
+    elif code != 0 or done is None:
+        raise ModelError(f"case {name} stopped without a verdict (exit {code})")
+    elif int(done.group(2)) != len(checks) or int(done.group(3)) != failed:
+        raise ModelError(f"case {name}: DONE counts disagree with its CHECK lines")
+    elif not checks:
+        raise ModelError(f"case {name} made no check")
+    return {"case": case, "name": name, "checks": checks, "failures": failed, "results": results,
+            "assertion": assertion, "cpu_s": usage.ru_utime + usage.ru_stime}
+
+
+def cold_start(parameters, n, start_phase_s, folder, binary=None, phase_code=0, faults=None):
+    """Cold start of the IP's logic on the model at N: reset, band search, Kdco, acquisition, slope trim,
+    loop gain, ramp and lock, with the logic bench's checks.
+
+    Returns lock, lock_time_s (from the reset release), cal_status, the loaded gains, the fine preset
+    against the model's true code in the chosen band, band, trim against the model's ideal trim, G against
+    its target, the checks and failures, and the CPU seconds. Builds the bench into folder unless given.
+    """
+    folder = pathlib.Path(folder)
+    if binary is None:
+        binary = build_ip(folder / "build")["binary"]
+    outcome = run_case(binary, parameters, "cold_start", folder, name=f"cold_n{n}", n=n,
+                       phase_code=phase_code, start_phase_s=start_phase_s, faults=faults)
+    results = outcome["results"]
+    if "lock" not in results:
+        raise ModelError(f"cold start at N = {n} reported no result")
+    summary = {key: results.get(key, float("nan")) for key in (
+        "lock_time_s", "band", "trim", "trim_ideal", "fine_preset", "fine_true", "kp_narrow", "ki_narrow",
+        "kp_wide", "ki_wide", "g", "g_target", "hold_worst_steps")}
+    summary.update(
+        n=n,
+        lock=bool(results["lock"]),
+        cal_status=int(results.get("cal_status", -1)),
+        checks=outcome["checks"],
+        failures=outcome["failures"],
+        cpu_s=outcome["cpu_s"],
+    )
+    if not summary["lock"]:
+        summary["lock_time_s"] = float("nan")
+    return summary
+
+
+def main(argv):
+    """python3 -m pyrstep.model params OUT CORNER writes the logic bench's parameter set at a corner."""
+    if len(argv) != 3 or argv[0] != "params":
+        print("usage: python3 -m pyrstep.model params OUT CORNER", file=sys.stderr)
+        return 2
+    try:
+        write_parameters(argv[1], corner_parameters(argv[2]), argv[2])
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

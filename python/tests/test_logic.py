@@ -1,9 +1,12 @@
 import importlib.util
+import math
 import pathlib
 import subprocess
 import sys
 
 import pytest
+
+from pyrstep import model
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -31,7 +34,7 @@ def test_logic_bench_passes(bench):
     assert figures["plant_bench_errors"] == 0
     assert figures["plant_cal_fail_flagged"] == 1
     for n in logic.LOCK_RATIOS:
-        assert 1000 < figures[f"lock_cycles_n{n}"] <= 2500
+        assert 1000 < figures[f"plant_lock_cycles_n{n}"] <= 2500
 
 
 def test_garbled_tdc_fails(tmp_path):
@@ -39,7 +42,7 @@ def test_garbled_tdc_fails(tmp_path):
     result = logic.logic_bench(tmp_path, plusargs=("+garble", "+first"))
     with pytest.raises(logic.BenchError, match="logic bench failed"):
         logic.check(result)
-    assert result["figures"]["lock_cycles_n8"] == -1
+    assert result["figures"]["plant_lock_cycles_n8"] == -1
 
 
 def test_missing_source_fails(tmp_path):
@@ -61,3 +64,104 @@ def test_script_prints_reset_unknowns(tmp_path):
     )
     assert result.returncode == 0, result.stderr
     assert "reset_unknowns = 0" in result.stdout.splitlines()
+
+
+# the Verilator bench around the model
+
+@pytest.fixture(scope="module")
+def ip_binary(tmp_path_factory):
+    return model.build_ip(tmp_path_factory.mktemp("ip_build"))["binary"]
+
+
+def cases(*names):
+    return tuple(case for case in logic.MODEL_CASES if case[0] in names)
+
+
+def test_model_bench_passes_at_tt(ip_binary, tmp_path):
+    bench = logic.model_bench(tmp_path, corners=("tt",), cases=cases("cold_n8", "band_fail", "registers"),
+                              binary=ip_binary)
+    assert bench["failures"] == 0, [c for row in bench["rows"] for c in row["checks"] if not c["ok"]]
+    assert bench["cal_fail_flagged"] == 1
+    assert {row["name"]: len(row["checks"]) for row in bench["rows"]} == {"cold_n8": 10, "band_fail": 2,
+                                                                          "registers": 14}
+
+
+def test_cold_start_reports_against_the_model(ip_binary, tmp_path):
+    _, tt = model.read_parameters(logic.CASES / "logic_tt.params")
+    result = model.cold_start(tt, 16, 2.0e-9, tmp_path, binary=ip_binary, phase_code=3)
+    assert result["lock"] and result["failures"] == 0
+    assert 5e-6 < result["lock_time_s"] <= 10e-6
+    assert result["cal_status"] == 0b0110
+    assert result["band"] == model.operating_point(tt, 16)["band"]
+    assert abs(result["fine_preset"] - model.operating_point(tt, 16)["fine"]) < 1.0
+    assert abs(result["g"] / result["g_target"] - 1) < 0.09
+    assert result["kp_narrow"] > 0
+
+
+def test_inverted_tdc_counts_failures(ip_binary, tmp_path):
+    # the TDC reads the error with the wrong sign, so calibration must not end in lock
+    bench = logic.model_bench(tmp_path, corners=("tt",), cases=cases("cold_n16"), binary=ip_binary,
+                              faults={"fault_tdc_inverted": 1})
+    assert bench["failures"] >= 1
+    assert not bench["rows"][0]["results"]["lock"]
+
+
+def test_band_fail_not_flagged_when_the_ring_reaches(ip_binary, tmp_path):
+    # without the slow ring, band search succeeds and the fail case must count it
+    reaching = tuple((name, case, n, code, None) for name, case, n, code, _ in cases("band_fail"))
+    bench = logic.model_bench(tmp_path, corners=("tt",), cases=reaching, binary=ip_binary)
+    assert bench["failures"] >= 1 and bench["cal_fail_flagged"] == 0
+
+
+def test_missing_or_garbled_parameter_file_fails(ip_binary, tmp_path):
+    with pytest.raises(logic.BenchError, match="not found"):
+        logic.model_bench(tmp_path, corners=("tt",), cases=cases("cold_n8"), binary=ip_binary,
+                          case_folder=tmp_path)
+    text = (logic.CASES / "logic_ss.params").read_text()
+    (tmp_path / "logic_tt.params").write_text(text)
+    with pytest.raises(logic.BenchError, match="holds the ss set"):
+        logic.model_bench(tmp_path, corners=("tt",), cases=cases("cold_n8"), binary=ip_binary,
+                          case_folder=tmp_path)
+    (tmp_path / "logic_tt.params").write_text(text.replace("tdc_step_s = ", "tdc_step_s = 6.6 ps #"))
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.read_parameters(tmp_path / "logic_tt.params")
+    (tmp_path / "logic_tt.params").write_text("\n".join(text.splitlines()[1:]))
+    with pytest.raises(model.ModelError, match="generated"):
+        model.read_parameters(tmp_path / "logic_tt.params")
+
+
+def test_case_that_cannot_run_raises(ip_binary, tmp_path):
+    _, tt = model.read_parameters(logic.CASES / "logic_tt.params")
+    with pytest.raises(model.ModelError, match="could not run"):
+        model.run_case(ip_binary, tt, "no_such_case", tmp_path)
+    arguments = [a for a in model.ip_plusargs(tt, "cold_start") if not a.startswith("+tdc_step_ps=")]
+    log = tmp_path / "missing.log"
+    with open(log, "w") as handle:
+        subprocess.run([str(ip_binary), *arguments], stdout=handle, stderr=subprocess.STDOUT)
+    assert "tdc_step_ps not given" in log.read_text()
+
+
+def test_committed_sets_match_the_generator(tmp_path):
+    for corner in logic.CORNERS:
+        found, committed = model.read_parameters(logic.CASES / f"logic_{corner}.params")
+        assert found == corner
+        assert committed == model.corner_parameters(corner)
+        model.write_parameters(tmp_path / "again.params", committed, corner)
+        assert model.read_parameters(tmp_path / "again.params") == (corner, committed)
+    with pytest.raises(model.ModelError, match="corner"):
+        model.corner_parameters("sf")
+
+
+def test_corner_laws_known_answers():
+    for corner, fmin in (("tt", 1.009e9), ("ss", 0.608e9), ("ff", 1.679e9)):
+        parameters = model.corner_parameters(corner)
+        assert 1 / parameters.period(0, 0) == pytest.approx(fmin, rel=1e-9)
+        assert 1 / parameters.period(parameters.dco_band_fitted, parameters.fine_period_preset) == \
+            pytest.approx(4.0e9, rel=1e-9)
+    # the slope-trim fits at 4.0 GHz: the code that spans a sextant and the span a code near it
+    for corner, code, step in (("tt", 9.58, 3.07e-12), ("ss", 8.44, 2.52e-12), ("ff", 12.91, 2.47e-12)):
+        parameters = model.corner_parameters(corner)
+        assert parameters.span(code) == pytest.approx(250e-12 / 6, rel=1e-9)
+        assert parameters.span(code + 1) - parameters.span(code) == pytest.approx(step, rel=1e-9)
+    tt = model.corner_parameters("tt")
+    assert not math.isclose(model.corner_parameters("ss").tdc_step_s, tt.tdc_step_s)
