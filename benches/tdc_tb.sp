@@ -6,10 +6,10 @@ tdc bench: fb swept across ref, one step a cycle
 Vdd vdd 0 pwl(0 0 200p {vdd})
 Vss vss 0 0
 
-* ref from the pad, fb from an estimate of the divider output stage
+* ref from the pad, fb with the divider's measured edges and high time
 Vref refsource 0 pulse(0 {vdd} @REF_DELAY@ 30p 30p @REF_HIGH@ @PERIOD@)
 Rref refsource ref 100
-Vfb fbsource 0 pulse(0 {vdd} @FB_DELAY@ 15p 15p @FB_HIGH@ @FB_PERIOD@)
+Vfb fbsource 0 pulse(0 {vdd} @FB_DELAY@ @FB_RISE@ @FB_FALL@ @FB_HIGH@ @FB_PERIOD@)
 Rfb fbsource fb 1k
 
 * ngspice steps only up to each breakpoint, so this dead source keeps the

@@ -33,8 +33,8 @@ that block's page under doc/blocks/.
    * - Kit flip-flops too slow for the phase-select window and too costly to simulate
      - DFFHQNx1 takes 56 ps from clock to output at tt, more than a sextant at 4.0 GHz (41.7 ps), and
        each kit flip-flop brings about 400 extracted resistors and capacitors.
-     - The phase mux, the interpolator and the TDC sample with their own flip-flops. The kit's buffer
-       and inverter cells stay on the logic inputs.
+     - The TDC, the divider, the interpolator and the phase mux clock the ring with their own
+       flip-flops (doc/blocks/). The kit's buffer and inverter cells stay on the static logic inputs.
    * - The TDC showed bubbles and missing codes with a plain inverter chain
      - The kit flip-flop samples a falling D about 8 ps later than a rising one, so alternate taps were
        skewed by more than a step.
@@ -44,9 +44,23 @@ that block's page under doc/blocks/.
        path while its flip-flop held it.
      - Every logic input from the TDC carries 1 fF, the logic's input load.
    * - With 1 fF also on ckr and ckd the logic left reset early and the sigma-delta kept its reset word
-     - Not understood. The same deck without those two capacitors restarts on the third ckr edge and
-       the fine code follows the word.
-     - ckr and ckd carry no added load in the lock decks. This stays open for the logic bench.
+     - The clock bridges read 0.45 to 0.55 vdd as unknown, and in Verilog both 0 to x and x to 1 are
+       rising edges, so an edge that spends more than one time step in that band clocks the logic twice.
+       A deck with 50 ps clock edges showed it: the loop closed on the third ckr edge after the reset
+       release instead of the sixth, and the fine code stayed at its reset value of 16 ones.
+     - Every bridge into the logic has one threshold at vdd/2, and ckr and ckd carry the logic's 1 fF
+       again. python/tests/test_lockrun.py keeps the 50 ps case.
+   * - The transistor run walked out of the TDC's range
+     - The preset came from the oscillator bench with estimated phase loads (the ring ran 1.33% fast in
+       the IP), and fb one ring period wide let the TDC read an early fb as late.
+     - The preset comes from open-loop counts of the IP's own deck, interpolated in period, with a residual
+       under 0.1 LSB; fb stays high for about half the count; the transistor run starts with fb 5.5 steps
+       early through a reference phase step found by a pre-run.
+   * - The narrow gear hunted by a full TDC step in the hold
+     - The arbiter's threshold lies on the TDC's 8/9 riser, so the decode's half step in code 8 was never
+       used from the early side and code 9 read +1.0 step, the lock threshold.
+     - The decode reads 2 ones - 17 half steps, the middle of each code, and leaves the arbiter to slope
+       trim (doc/model.rst).
    * - The stand-in oscillator drifted 195 ps before the loop closed
      - It followed the fine code from time zero, while the sigma-delta still gave its reset word.
      - The stand-in runs at the preset frequency until restart falls.

@@ -131,3 +131,141 @@ Second review of the plan
        downward moves at 274 degrees. The kit flip-flops' 56 to 64 ps clock-to-output delay is longer
        than a sextant, so upward moves land at 329 degrees and the window is not held over frequency and
        corner. Listed as select_window on the pending list.
+
+Review of the first loop
+------------------------
+
+The landed loop was read as a designer reads it at a review: every netlist, the lock run's decks and
+waveforms at tt and CI's log. "Built" means the fix is in the design and the named test or run exists and
+runs in CI unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The loop had not locked on transistors. The ring ran 1.33% fast against a preset from estimated
+       phase loads, fb was one ring period wide, so once fb was more than about 150 ps early the TDC read
+       it as late and the error grew from 180 to 590 ps while the lock decision accepted the first
+       correction's sign.
+     - high
+     - fb stays high for about half the count. Band, fine preset and Kdco come from open-loop counts of
+       the IP's own deck at fine codes 2 and 30, interpolated in period. The transistor run starts in lock:
+       a pre-run of the same deck finds the first fb edge and a reference phase step puts fb 5.5 TDC steps
+       early at the first sample. loop.locked needs the count, the sign, every reading inside the chain,
+       a shrinking error and the ring-to-fb delay.
+     - Built. The lock bench at tt, ss and ff (lock_typical, lock_corners); the TDC range case from
+       plus to minus 2 ns (doc/blocks/tdc.rst).
+   * - L2
+     - The reference spur came from the settling run's stand-in oscillator, not from transistors.
+     - high
+     - The spur is taken from the phase of clk_out's edges at the spine's end over the transistor run's
+       last 8 reference cycles (pyrstep.measure.edge_spur_dbc).
+     - Built. The lock bench at every corner (ref_spur).
+   * - L3
+     - The lock bench at tt took 81 CPU minutes with a 2 ps step forced by the extracted kit flip-flops on
+       ring-clocked paths, so three corners and the other benches would not fit CI.
+     - high
+     - The phase mux and the interpolator clock the ring with their own flip-flops; each part of the lock
+       run prints its CPU seconds; the pre-run, the transistor run and the settling run go side by side.
+     - Built. The lock bench prints cpu_blocks_s, cpu_counts_s, cpu_prerun_s, cpu_settle_s,
+       cpu_transistor_s and cpu_model_s; CI prints its elapsed time (doc/datasheet.rst).
+   * - L4
+     - With 1 fF on ckr and ckd the logic left reset early and the sigma-delta kept its reset word.
+     - medium
+     - Cause confirmed: the bridges' band from 0.45 to 0.55 vdd reads as unknown, and 0 to x and x to 1
+       are both rising edges, so a slow edge clocks the logic twice. With 50 ps edges and the old band the
+       loop closed on the third ckr edge instead of the sixth and the fine code stayed at 16 ones. The
+       bridges now have one threshold at vdd/2 and the 1 fF loads are back on ckr and ckd.
+     - Built. python/tests/test_lockrun.py, test_slow_clock_edge_counts_once (50 ps edges through the lock
+       decks' bridges: loop closed on the sixth edge, the preset 16.5 dithered between 16 and 17 ones).
+   * - L5
+     - The filter's gains were compile-time constants for tt at N = 16.
+     - medium
+     - Kp and Ki of both gears are registers, with a bit that skips the wide gear. The calibration in
+       the start-up logic loads them; the lock bench loads them from the in-situ Kdco and TDC step at the
+       corner.
+     - Built. The Icarus loop bench (narrow-only case), the Verilator logic bench at each corner's
+       parameter set (logic_bench); the model bench's bandwidth rows are not in CI yet (pending).
+   * - L6
+     - The arbiter's threshold depended on its previous decision.
+     - medium
+     - Cause: the NAND latch loaded the sense amplifier's two outputs unequally by the state it held
+       (0.154 against 0.056 fF). Each output now drives an identical inverter into a NOR latch, so both see
+       0.089 fF whatever is stored.
+     - Built. The arbiter memory case in the lock bench's block runs at every corner (arbiter_memory_ps):
+       -0.01, -0.13 and -0.25 ps at tt, ss and ff in its own runs (doc/blocks/arbiter.rst).
+   * - L7
+     - The kit flip-flops' 56 to 64 ps made an upward select move land 329 degrees after the new phase.
+     - medium
+     - The phase mux retimes with its own flip-flops from the earlier of the old and new phase.
+     - See doc/blocks/phase_mux.rst for the window at each corner. The interpolator bench that steps every
+       code both ways is not built (pending, interpolator_bench).
+   * - L8
+     - At the narrow gain the settling run hunted by one TDC step, the lock threshold.
+     - medium
+     - Cause, found in the model: the arbiter sits on the TDC's 8/9 riser, so code 9 read +1.0 step and
+       +0.5 could never occur, and every cycle with fb just early read the threshold. The decode now reads
+       each code at the middle of its step (2 ones - 17 half steps), so a held loop reads plus or minus
+       half a step; the arbiter's sign serves slope trim alone.
+     - Built. The model's hold study (doc/model.rst); the settling run's worst hold reading at every
+       corner (hold_worst_steps).
+
+The revised plan, reviewed again
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - Interpolating the fine preset in frequency lands 0.9 LSB off at 4.0 GHz, 3.3 TDC steps of drift a
+       cycle.
+     - high
+     - Interpolation in period in the lock bench's presets, the Kdco calibration, the settling run's
+       stand-in and the model; one more count at the preset's nearest whole code must leave under 0.1 LSB.
+     - Built. python/tests/test_lockrun.py (period against frequency interpolation); the lock bench prints
+       residual_lsb at every corner and loop.locked needs it; the Verilator logic bench checks the
+       preset against the model's true code.
+   * - D2
+     - The lock bench's first budget could not close.
+     - high
+     - Budgets from measured parts, runs side by side, CPU printed by part.
+     - Built. CPU figures of the lock bench and CI's elapsed time (doc/datasheet.rst).
+   * - D3
+     - Starting the transistor run in lock hid a toggle parity flipped at reset.
+     - high
+     - The transistor run releases the interpolator's reset as the IP does and checks the ring-to-fb delay
+       against the interpolator and divider block runs' code-0 delay within 10 ps; the interpolator's reset
+       case releases rst_n at six points across a ring period.
+     - Built. delay_ok in the lock bench at every corner; interp_reset_ok from the block runs at every
+       corner.
+   * - D4
+     - The first work order's parts depended on later ones.
+     - medium
+     - Gain registers first, then the lock repairs, then the start-up logic, then the model.
+     - The order was followed.
+   * - D5
+     - The logic bench could run on stale model parameters.
+     - medium
+     - The model bench prints how far its fresh fit lies from the committed set of its corner; the sets
+       are regenerated by a make target and say so in their first line.
+     - Partly built. The sets and their make target exist (tests/cases/logic_*.params); the model bench
+       that compares a fresh fit with them is not in CI yet (pending, model_bench).
+   * - D6
+     - The first loop's wide gear reached 33 to 38 MHz with 6 to 15 dB of peaking.
+     - medium
+     - Wide gear G = 0.20 with Ki/Kp = 1/32; narrow target G by the latency at each N.
+     - Built in the logic and pyrstep.cosim.loop_gains. The model at the tt fit gives 7.9 to 9.0 MHz
+       (narrow) and 16.8 to 19.6 MHz (wide) over N = 8 to 16 (doc/model.rst); the model bench's rows are
+       pending.

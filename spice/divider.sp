@@ -27,16 +27,21 @@ Xn0 vss vdd n0 load0 INVx1_ASAP7_75t_R
 Xn1 vss vdd n1 load1 INVx1_ASAP7_75t_R
 Xn2 vss vdd n2 load2 INVx1_ASAP7_75t_R
 Xn3 vss vdd n3 load3 INVx1_ASAP7_75t_R
+Xn4 vss vdd n4 load4 INVx1_ASAP7_75t_R
 Xrestart vss vdd restart restartb INVx1_ASAP7_75t_R
 Cw_load0 load0 vss {cwire}
 Cw_load1 load1 vss {cwire}
 Cw_load2 load2 vss {cwire}
 Cw_load3 load3 vss {cwire}
+Cw_load4 load4 vss {cwire}
 Cw_restartb restartb vss {cwire}
 
 * restart synchroniser
 Xsync restartb in held vdd vss divider_flop
+Nh1 heldb held vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static, pass gates and nands
+Nh2 heldb held vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: balances the single nmos fin
 Cw_held held vss {cwire}
+Cw_heldb heldb vss {cwire}
 
 * counter state, flops hold the complement
 Xbit0 next0 in bitb0 vdd vss divider_flop
@@ -91,11 +96,25 @@ Cw_count1 count1 vss {cwire}
 Cw_count2 count2 vss {cwire}
 Cw_count3 count3 vss {cwire}
 
+* load value, 15 - n after restart, 15 - floor(n/2) for each half
+Xfull0 load0 value0 held heldb vdd vss divider_pass
+Xfull1 load1 value1 held heldb vdd vss divider_pass
+Xfull2 load2 value2 held heldb vdd vss divider_pass
+Xfull3 load3 value3 held heldb vdd vss divider_pass
+Xhalf0 load1 value0 heldb held vdd vss divider_pass
+Xhalf1 load2 value1 heldb held vdd vss divider_pass
+Xhalf2 load3 value2 heldb held vdd vss divider_pass
+Xhalf3 load4 value3 heldb held vdd vss divider_pass
+Cw_value0 value0 vss {cwire}
+Cw_value1 value1 vss {cwire}
+Cw_value2 value2 vss {cwire}
+Cw_value3 value3 vss {cwire}
+
 * load or count
-Xload0 load0 next0 select selectb vdd vss divider_pass
-Xload1 load1 next1 select selectb vdd vss divider_pass
-Xload2 load2 next2 select selectb vdd vss divider_pass
-Xload3 load3 next3 select selectb vdd vss divider_pass
+Xload0 value0 next0 select selectb vdd vss divider_pass
+Xload1 value1 next1 select selectb vdd vss divider_pass
+Xload2 value2 next2 select selectb vdd vss divider_pass
+Xload3 value3 next3 select selectb vdd vss divider_pass
 Xcount0 bitb0 next0 selectb select vdd vss divider_pass
 Xcount1 count1 next1 selectb select vdd vss divider_pass
 Xcount2 count2 next2 selectb select vdd vss divider_pass
@@ -119,20 +138,89 @@ Cw_early1 early1 vss {cwire}
 Cw_early2 early2 vss {cwire}
 Cw_early3 early3 vss {cwire}
 
-* output flop, fb is low between pulses so the flop's output dip never reaches it
-Xterminal early in fb vdd vss divider_flop
+* terminal pulse, one in cycle at the end of each half
+Xterminal early in term vdd vss divider_flop
+Cw_term term vss {cwire}
+
+* one more count in the high half of an odd ratio
+Ne1 ext_en_stack stateb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
+Ne2 ext_en load0 ext_en_stack vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
+Ne3 ext_en stateb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
+Ne4 ext_en load0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
+Ne5 ext_d term vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: nand pull-up
+Ne6 ext_d ext_en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: nand pull-up
+Ne7 ext_d term ext_stack vss nmos_lvt l=20n nfin=2 $ 2 fins: series nand pull-down
+Ne8 ext_stack ext_en vss vss nmos_lvt l=20n nfin=2 $ 2 fins: series nand pull-down
+Xext ext_d in ext vdd vss divider_flop
+Cw_ext_en ext_en vss {cwire}
+Cw_ext_en_stack ext_en_stack vss {cwire}
+Cw_ext_d ext_d vss {cwire}
+Cw_ext_stack ext_stack vss {cwire}
+Cw_ext ext vss {cwire}
+
+* state toggles at each terminal count, low while restart is held
+Ni1 earlyb early vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives two pass gates
+Ni2 earlyb early vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: balances the single nmos fin
+Nf1 keep state vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: nand pull-up
+Nf2 keep heldb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: nand pull-up
+Nf3 keep state keep_stack vss nmos_lvt l=20n nfin=2 $ 2 fins: series nand pull-down
+Nf4 keep_stack heldb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: series nand pull-down
+Nf5 flip stateb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: nand pull-up
+Nf6 flip heldb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: nand pull-up
+Nf7 flip stateb flip_stack vss nmos_lvt l=20n nfin=2 $ 2 fins: series nand pull-down
+Nf8 flip_stack heldb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: series nand pull-down
+Xkeep keep fb_d early earlyb vdd vss divider_pass
+Xflip flip fb_d earlyb early vdd vss divider_pass
+Xstate fb_d in state vdd vss divider_flop
+Nq1 stateb state vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives three gates
+Nq2 stateb state vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: balances the single nmos fin
+Cw_earlyb earlyb vss {cwire}
+Cw_keep keep vss {cwire}
+Cw_keep_stack keep_stack vss {cwire}
+Cw_flip flip vss {cwire}
+Cw_flip_stack flip_stack vss {cwire}
+Cw_fb_d fb_d vss {cwire}
+Cw_state state vss {cwire}
+Cw_stateb stateb vss {cwire}
+
+* output flop, same input as the state, keeper holds fb while in is low
+Xoutput fb_d in fb vdd vss divider_flop
+Nb1 fbb fb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on fb
+Nb2 fbb fb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on fb
+Nk fb fbb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: keeper, the flop still pulls fb low
+Cw_fbb fbb vss {cwire}
+Cw_fb fb vss {cwire}
+
+* odd ratio, fb falls on the fall of in, half a period early
+Nm1 kill_stack1 stateb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
+Nm2 kill_stack2 load0 kill_stack1 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
+Nm3 kill early kill_stack2 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
+Nm4 kill stateb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
+Nm5 kill load0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
+Nm6 kill early vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
+Nm7 inb in vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on in
+Nm8 inb in vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on in
+Nm9 fb kill kill_fb vss nmos_lvt l=20n nfin=2 $ 2 fins: beats the keeper, static gate on fb
+Nm10 kill_fb inb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: series pull-down, clock kept off fb
+Cw_kill_stack1 kill_stack1 vss {cwire}
+Cw_kill_stack2 kill_stack2 vss {cwire}
+Cw_kill kill vss {cwire}
+Cw_inb inb vss {cwire}
+Cw_kill_fb kill_fb vss {cwire}
 
 * load select
-Ns1 select_stack fb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
-Ns2 selectb held select_stack vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
-Ns3 selectb fb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
-Ns4 selectb held vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
-Ns5 select selectb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: eight pass gates
-Ns6 select selectb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: eight pass gates
-Cw_selectp select_stack vss {cwire}
+Ns1 select_stack1 term vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
+Ns2 select_stack2 ext select_stack1 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
+Ns3 selectb held select_stack2 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series nor pull-up
+Ns4 selectb term vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
+Ns5 selectb ext vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
+Ns6 selectb held vss vss nmos_lvt l=20n nfin=1 $ 1 fin: nor pull-down
+Ns7 select selectb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: eight pass gates
+Ns8 select selectb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: eight pass gates
+Cw_select_stack1 select_stack1 vss {cwire}
+Cw_select_stack2 select_stack2 vss {cwire}
 Cw_selectb selectb vss {cwire}
 Cw_select select vss {cwire}
-Cw_fb fb vss {cwire}
 
 * divide p0 by 4
 Xhalf half p0 half vdd vss divider_flop

@@ -1,8 +1,8 @@
 divider
 =======
 
-The divider gives fb, one rising edge every N rising edges of in for N = 8 to 16, and ckd, the ring phase p0
-divided by 4. Both are built from true single-phase clock (TSPC) flip-flops.
+The divider gives fb, one rising edge every N rising edges of in for N = 8 to 16, high for N/2 periods of in, and
+ckd, the ring phase p0 divided by 4. Both are built from true single-phase clock (TSPC) flip-flops.
 
 Circuit
 -------
@@ -12,15 +12,29 @@ flip-flop, whose output is the complement of the sampled input, so each counter 
 its bit and an inverter gives the true bit. The sum of each bit is formed by a pair of pass gates steered by the
 carry into it. A second pair of pass gates on each bit selects between that sum and the load value.
 
-The load value is the complement of n[3:0], taken straight from the kit inverters on the ratio inputs, so the count
-starts at 15 - n and the terminal count is 14 for every ratio. N = 16 loads 15, because n[3:0] is zero. A NAND
-gate decodes count 13 one cycle ahead, and the output flip-flop registers it, so fb is high for the one in cycle in
-which the count is 14. At the next in edge the counter loads again. The load select is the OR of fb and the
-synchronised restart, so while restart is high the counter loads on every in edge and fb stays low.
+The counter counts each half of the fb period. A NAND gate decodes count 13 one cycle ahead, the terminal flip-flop
+registers it, and the counter loads at the next in edge, so the terminal count is 14 for every load value. Two pass
+gates on each bit choose the load value: the complement of n[3:0] while the synchronised restart is high, and the
+complement of n[4:1] after it. The first count after restart therefore runs N edges (N = 16 loads 15, because
+n[3:0] is zero), and every later count runs floor(N/2) edges. For an odd ratio the high half gets one more count:
+a flip-flop registers the terminal pulse while fb is high and n0 is 1, and holds the load select for one more edge.
+The load select is the NOR of that flip-flop, the terminal pulse and the synchronised restart.
 
-fb is the output flip-flop itself. A TSPC output that stays high dips at each clock edge, but fb is low between its
-pulses, so no dip reaches it. Its rising edge follows the in edge that completes the count by one clock-to-output
-delay.
+A state flip-flop toggles at each terminal count. Its input comes from two pass gates steered by the decode: they
+pass the state's complement to hold it, or the state to toggle it, each through a NAND with the synchronised
+restart's complement, so while restart is high the state and fb stay low. fb is a second flip-flop on the same
+input, so it rises one clock-to-output delay after the in edge that completes the count, the same timing as the
+state, and it carries only the TDC, an inverter and a keeper. fb floats while in is low, so the 1-fin keeper,
+driven by the inverter, holds it high. A TSPC output that stays high also dips at each rising clock edge, because
+its pull-down turns on before the second stage has discharged; the dip is listed in the results. While fb is low,
+no dip reaches it.
+
+For an odd ratio fb would be high for one more in period than it is low. A two-transistor stack, gated by the
+inverted in and by the decode of count 13 in the high half of an odd ratio, pulls fb low at the falling edge of in
+half a period before the flip-flop would. fb floats there, held only by the keeper, so the stack wins, and at the
+next in edge the flip-flop drives the same low level. fb is then high for N/2 periods of in at every ratio. When the
+decode reaches the stack after in has fallen, fb falls as it arrives, still before the next in edge; the high share
+of N = 15 stays between 50.4% and 50.9% in every frequency run, from 5.2 GHz at ss to 16 GHz at ff.
 
 restart enters through a kit inverter and is sampled by a TSPC flip-flop on in. When restart falls, the first fb
 rising edge comes at the N-th rising edge of in after the fall, counting the first edge after the fall as edge 1.
@@ -42,20 +56,21 @@ Ports
      - Description
    * - in
      - in
-     - clock to divide, the interpolator output. It clocks six flip-flops and loads its driver with 1.7 fF.
+     - clock to divide, the interpolator output. It clocks nine flip-flops and one inverter and loads its driver
+       with 2.7 fF.
    * - p0
      - in
      - ring phase 0. It clocks one flip-flop and loads the ring with 0.3 fF.
    * - n0 .. n4
      - in
-     - ratio N = 8 to 16, LSB first. Each of n0 to n3 enters through a kit INVx1. n4 has no connection inside,
-       because N = 16 is the only valid ratio with n[3:0] = 0.
+     - ratio N = 8 to 16, LSB first. Each enters through a kit INVx1. n[3:0] sets the first count after restart,
+       n[4:1] the half counts, n0 the odd ratio's extra count.
    * - restart
      - in
      - high holds the counter loaded with fb low. It enters through a kit INVx1.
    * - fb
      - out
-     - divided clock, high for one in period in every N.
+     - divided clock, rising every N in edges and high for N/2 of them.
    * - ckd
      - out
      - p0 divided by 4.
@@ -66,7 +81,7 @@ Ports
 Devices
 -------
 
-The block holds 144 transistors, the 10 in its five kit inverters included.
+The block holds 230 transistors, the 12 in its six kit inverters included.
 
 .. list-table::
    :header-rows: 1
@@ -74,234 +89,399 @@ The block holds 144 transistors, the 10 in its five kit inverters included.
    * - Group
      - Transistors
      - Sizes and reason
-   * - TSPC flip-flops (8)
-     - 72
+   * - TSPC flip-flops (11)
+     - 99
      - lvt, 1 or 2 fins. Two-fin input stage so it rises within half a 6 GHz cycle, two-fin evaluate stack so the
        output dip stays short.
-   * - pass gates (14 pairs)
-     - 28
+   * - pass gates (24 pairs)
+     - 48
      - lvt, 1 fin each. Each drives only a flip-flop input or another pass gate.
-   * - carry and decode gates, inverters
-     - 34
+   * - carry, decode and select gates, inverters
+     - 68
      - lvt, 1 or 2 fins. Series stacks have 2 fins so rise and fall are similar.
-   * - kit INVx1 (5)
-     - 10
-     - input cells for n0 to n3 and restart.
+   * - fb keeper and odd-ratio pull-down
+     - 3
+     - lvt. Keeper 1 fin, so the flip-flop's 2-fin stack still pulls fb low; pull-down stack 2 fins, so it beats
+       the keeper.
+   * - kit INVx1 (6)
+     - 12
+     - input cells for n0 to n4 and restart.
 
 Results
 -------
 
-All figures are from the schematic, deck benches/divider_tb.sp, run by pyrstep.blocks.divider.check. in and p0 come
-from pulse sources through 100 ohm with edges of 12% of the period (at most 25 ps), fb and ckd each drive 1 fF,
-restart falls 0.37 of a period after an in edge, and the time step is at most 1.5 ps. The transient starts every
-node at 0 V with the supply on. Power is the supply's average over two fb periods and excludes the charge that the
-in and p0 drivers put into the clock inputs.
+All figures are from the schematic, deck benches/divider_tb.sp, run by pyrstep.blocks.divider.check in the run folder
+build/dev/divider/runs. in and p0 come from pulse sources through 100 ohm with edges of 12% of the period (at most
+25 ps), fb and ckd each drive 1 fF, restart falls 0.37 of a period after an in edge, and the time step is at most
+1.5 ps. The transient starts every node at 0 V with the supply on and runs three fb periods after the first. Power
+is the supply's average over two fb periods and excludes the charge that the in and p0 drivers put into the clock
+inputs. The high share is the time from each fb rise to its fall over the fb period, at half the supply. The dip is
+the lowest fb level while it is high and the bump the highest while it is low, both away from its edges.
 
-.. list-table:: Typical corner, each ratio at N x 250 MHz
-   :header-rows: 1
-
-   * - N
-     - in (GHz)
-     - count
-     - first fb edge (in edges)
-     - in to fb (ps)
-     - p0 to ckd (ps)
-     - ckd ratio
-     - power (uW)
-   * - 8
-     - 2
-     - N
-     - 8
-     - 18.6
-     - 32.4
-     - 4
-     - 6.3
-   * - 9
-     - 2.25
-     - N
-     - 9
-     - 18.6
-     - 32.4
-     - 4
-     - 6.8
-   * - 10
-     - 2.5
-     - N
-     - 10
-     - 18.6
-     - 32.3
-     - 4
-     - 7.7
-   * - 11
-     - 2.75
-     - N
-     - 11
-     - 18.6
-     - 32.3
-     - 4
-     - 8.3
-   * - 12
-     - 3
-     - N
-     - 12
-     - 18.5
-     - 32.3
-     - 4
-     - 9.5
-   * - 13
-     - 3.25
-     - N
-     - 13
-     - 18.5
-     - 32.3
-     - 4
-     - 10.1
-   * - 14
-     - 3.5
-     - N
-     - 14
-     - 18.5
-     - 32.2
-     - 4
-     - 11.1
-   * - 15
-     - 3.75
-     - N
-     - 15
-     - 18.5
-     - 32.2
-     - 4
-     - 11.8
-   * - 16
-     - 4
-     - N
-     - 16
-     - 18.5
-     - 32.2
-     - 4
-     - 12.6
-
-.. list-table:: Frequency limits and corners
+.. list-table:: Each ratio at N x 250 MHz
    :header-rows: 1
 
    * - corner
      - N
-     - in and p0 (GHz)
+     - in (GHz)
      - count
      - first fb edge (in edges)
      - in to fb (ps)
+     - high share (%)
      - p0 to ckd (ps)
      - power (uW)
+     - fb while high, lowest (mV)
+     - CPU (s)
    * - tt
-     - 16
-     - 6
+     - 8
+     - 2
      - N
-     - 16
-     - 18.0
-     - 31.6
-     - 18.8
+     - 8
+     - 18.5
+     - 50.1
+     - 32.4
+     - 8.5
+     - 605
+     - 102
    * - tt
-     - 15
+     - 9
+     - 2.25
+     - N
+     - 9
+     - 18.5
+     - 50.3
+     - 32.4
+     - 9.6
+     - 605
+     - 98
+   * - tt
+     - 10
+     - 2.5
+     - N
+     - 10
+     - 18.4
+     - 50.1
+     - 32.3
+     - 9.9
+     - 605
+     - 100
+   * - tt
+     - 11
+     - 2.75
+     - N
+     - 11
+     - 18.4
+     - 50.3
+     - 32.3
+     - 11.1
+     - 605
+     - 86
+   * - tt
+     - 12
+     - 3
+     - N
+     - 12
+     - 18.4
+     - 50.1
+     - 32.3
+     - 11.9
+     - 605
+     - 83
+   * - tt
      - 13
+     - 3.25
      - N
-     - 15
-     - 16.7
-     - 30.2
-     - 40.9
+     - 13
+     - 18.4
+     - 50.3
+     - 32.3
+     - 13.1
+     - 606
+     - 89
+   * - tt
+     - 14
+     - 3.5
+     - N
+     - 14
+     - 18.4
+     - 50.1
+     - 32.2
+     - 13.4
+     - 606
+     - 88
    * - tt
      - 15
+     - 3.75
+     - N
+     - 15
+     - 18.4
+     - 50.3
+     - 32.2
+     - 14.8
+     - 606
+     - 67
+   * - tt
+     - 16
+     - 4
+     - N
+     - 16
+     - 18.4
+     - 50.1
+     - 32.2
+     - 15.9
+     - 606
+     - 107
+   * - ss
+     - 8
+     - 2
+     - N
+     - 8
+     - 24.7
+     - 50.1
+     - 43.4
+     - 7.9
+     - 565
+     - 81
+   * - ss
+     - 9
+     - 2.25
+     - N
+     - 9
+     - 24.7
+     - 50.3
+     - 43.3
+     - 8.8
+     - 565
+     - 98
+   * - ss
+     - 10
+     - 2.5
+     - N
+     - 10
+     - 24.7
+     - 50.1
+     - 43.3
+     - 9.1
+     - 565
+     - 90
+   * - ss
+     - 11
+     - 2.75
+     - N
+     - 11
+     - 24.7
+     - 50.3
+     - 43.3
+     - 10.2
+     - 566
+     - 88
+   * - ss
+     - 12
+     - 3
+     - N
+     - 12
+     - 24.7
+     - 50.1
+     - 43.2
+     - 10.9
+     - 566
+     - 103
+   * - ss
+     - 13
+     - 3.25
+     - N
+     - 13
+     - 24.6
+     - 50.3
+     - 43.2
+     - 12.0
+     - 566
+     - 102
+   * - ss
      - 14
-     - fails, no fb edge
-     - -
-     - -
-     - -
-     - -
+     - 3.5
+     - N
+     - 14
+     - 24.6
+     - 50.1
+     - 43.2
+     - 12.3
+     - 566
+     - 83
+   * - ss
+     - 15
+     - 3.75
+     - N
+     - 15
+     - 24.6
+     - 50.3
+     - 43.1
+     - 13.5
+     - 566
+     - 68
    * - ss
      - 16
      - 4
      - N
      - 16
-     - 24.7
-     - 43.1
-     - 11.4
-   * - ss
-     - 16
-     - 5
-     - N
-     - 16
      - 24.6
-     - 42.9
-     - 14.2
-   * - ss
-     - 15
-     - 8
-     - N
-     - 15
-     - 23.5
-     - 41.7
-     - 22.6
-   * - ss
-     - 15
-     - 9
-     - N
-     - 15
-     - 23.2
-     - 41.4
-     - 25.3
-   * - ss
-     - 15
-     - 10
-     - fails, no fb edge
-     - -
-     - -
-     - -
-     - -
+     - 50.1
+     - 43.1
+     - 14.5
+     - 567
+     - 69
    * - ff
      - 8
      - 2
      - N
      - 8
-     - 14.0
+     - 13.9
+     - 50.1
      - 24.6
-     - 7.3
+     - 9.8
+     - 643
+     - 74
+   * - ff
+     - 9
+     - 2.25
+     - N
+     - 9
+     - 13.9
+     - 50.2
+     - 24.5
+     - 11.1
+     - 643
+     - 71
+   * - ff
+     - 10
+     - 2.5
+     - N
+     - 10
+     - 13.9
+     - 50.1
+     - 24.5
+     - 11.4
+     - 643
+     - 78
+   * - ff
+     - 11
+     - 2.75
+     - N
+     - 11
+     - 13.8
+     - 50.2
+     - 24.5
+     - 12.9
+     - 644
+     - 82
+   * - ff
+     - 12
+     - 3
+     - N
+     - 12
+     - 13.8
+     - 50.1
+     - 24.5
+     - 13.8
+     - 644
+     - 82
+   * - ff
+     - 13
+     - 3.25
+     - N
+     - 13
+     - 13.8
+     - 50.2
+     - 24.5
+     - 15.2
+     - 644
+     - 67
+   * - ff
+     - 14
+     - 3.5
+     - N
+     - 14
+     - 13.8
+     - 50.1
+     - 24.5
+     - 15.6
+     - 643
+     - 71
+   * - ff
+     - 15
+     - 3.75
+     - N
+     - 15
+     - 13.8
+     - 50.2
+     - 24.5
+     - 17.2
+     - 644
+     - 77
    * - ff
      - 16
      - 4
      - N
      - 16
-     - 13.9
+     - 13.8
+     - 50.1
      - 24.5
-     - 14.5
-   * - ff
-     - 15
-     - 6
-     - N
-     - 15
-     - 13.6
-     - 24.2
-     - 21.9
-   * - ff
-     - 15
-     - 8
-     - N
-     - 15
-     - 13.2
-     - 23.7
-     - 29.4
+     - 18.5
+     - 644
+     - 87
 
-At tt the divider counts correctly up to 13 GHz and fails at 14 GHz, where fb never rises. At ss it counts up to
-9 GHz and fails at 10 GHz. At ff it was run up to 8 GHz and not searched further. The two failing runs
-stop at the missing fb edge, so they give no figure for the divide-by-4.
+Every run counts N in each of its three fb periods, gives the first fb edge at the N-th in edge after restart and
+divides p0 by 4. fb is high for floor(N/2) rising edges of in at every ratio and corner; at an odd ratio it falls on
+the falling edge of in that follows, 30 ps after it at tt and N = 9. The high share is 50.1% at even ratios and
+50.2 to 50.3% at odd ones, the fall's clock-to-output delay being a little longer than the rise's. The delay from
+in to fb's rise is 18.4 ps at tt, 24.6 ps at ss and 13.9 ps at ff, within 0.1 ps over the ratios; the divider
+before this change gave 18.5 ps at tt. Power at 4 GHz and N = 16 is 15.9 uW at tt, against 12.6 uW before, from the
+three added flip-flops.
 
-At tt and 4 GHz, N = 16, the 20% to 80% rise of fb into 1 fF takes 12.8 ps, and fb stays below 11 mV between its
-pulses. ckd is high for 49% of its period at 4 and 6 GHz. The clock inputs load their drivers with 1.7 fF on in and
-0.31 fF on p0 at tt, 1.55 and 0.28 fF at ss, and 2.0 and 0.36 fF at ff, read from the average magnitude of each
-source's current.
+.. list-table:: Highest input frequency, N = 15 stepped up until a run fails, and N = 16 at the ring's highest frequency
+   :header-rows: 1
+
+   * - corner
+     - ring's highest (GHz)
+     - N = 15 works up to (GHz)
+     - first failing (GHz) and how
+     - N = 16 at the ring's highest
+     - CPU (s)
+   * - tt
+     - 7.71
+     - 13
+     - 14: only 0 fb rising edges after restart
+     - works, in to fb 17.4 ps, high 50.1%
+     - 295
+   * - ss
+     - 5.14
+     - 9
+     - 10: only 0 fb rising edges after restart
+     - works, in to fb 24.4 ps, high 50.1%
+     - 293
+   * - ff
+     - 11.07
+     - 16
+     - none up to the last step
+     - works, in to fb 12.7 ps, high 50.2%
+     - 300
+
+The highest working frequency is the last one at which every count, the high time, the first edge after restart
+and the divide-by-4 are right. At tt N = 15 works up to 13 GHz and fails at 14 GHz, where fb never rises. At ss it
+works up to 9 GHz and fails at 10 GHz. At ff it works at the highest step run, 16 GHz. Each corner's limit is above
+the ring's highest frequency there, from the dco page, by 1.7 times at tt and ss and at least 1.4 times at ff.
+
+At tt and 4 GHz, N = 16, the 20% to 80% rise of fb into 1 fF takes 12.2 ps and the fall 26.7 ps, and fb is high for
+2.004 ns. While high, fb dips at each rising in edge to 605 mV at tt, 565 mV at ss and 643 mV at ff, about 95 mV
+below the supply and at least 0.23 V above half of it; while low it stays below 12 mV at every corner. The clock inputs load
+their drivers with 2.7 fF on in and 0.32 fF on p0 at tt, 2.4 and 0.29 fF at ss, and 3.1 and 0.36 fF at ff, read from
+the average magnitude of each source's current.
 
 A sweep of restart's fall against in, at tt, 6 GHz and N = 8, gave the first fb edge at edge 8 when restart fell
-5.2 ps or more before an in edge, and at edge 9 when it fell 1.9 ps before one.
+5.2 ps or more before an in edge, and at edge 9 when it fell 1.9 ps before one. That sweep was made on the divider
+before this change, whose restart synchroniser is unchanged; it has not been repeated.
 
-Each run takes 30 to 70 CPU seconds of ngspice on one thread.
+Each run takes 55 to 107 CPU seconds of ngspice on one thread; the 27 ratio runs took 2290 CPU seconds in all.
 
 Design failures
 ---------------
@@ -322,3 +502,12 @@ with 1 ps steps. The bench now uses 1.5 ps at most and reruns once at 1 ps when 
 The clock input load was first read as the average power that the in source delivers. That reads almost nothing,
 because a source with slow edges takes back on its falling edge the energy it gave on its rising edge. The bench
 now reads the average magnitude of the source current, which is twice the load's charge per cycle.
+
+The first version of the half count gave an odd ratio's extra count to the high half, so fb was high for (N + 1)/2
+periods of in, 55.6% of the period at N = 9 (run at tt, 2.25 GHz). At N = 9 and 4 ns, that leaves 1.78 ns low, so a
+late fb would have wrapped 0.2 ns sooner than at even ratios. The pull-down on the fall of in now takes half a
+period off the high half, and fb is high for N/2 periods at every ratio.
+
+That pull-down first had the inverted in on the transistor next to fb. Its gate-to-drain charge lifted the
+floating fb by 93 mV after each falling edge at tt, 4 GHz. The stack now has the static decode next to fb and the
+inverted in next to ground, and fb stays below 11 mV while low.

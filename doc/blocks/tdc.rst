@@ -108,7 +108,9 @@ Bench
 
 ``benches/tdc_tb.sp`` is a template that ``pyrstep.blocks.tdc`` fills in. It
 drives ``ref`` from 100 ohm with 30 ps edges at 250 MHz, and ``fb`` from
-1 kohm with 15 ps edges, an estimate of the divider's output stage. The
+1 kohm with the divider's edges at tt, 4 GHz and N = 16: a 20.3 ps rising
+ramp and a 44.5 ps falling ramp, which give the divider's 12.2 ps and 26.7 ps
+between 20% and 80%, and 2.004 ns high between the 50% points. The
 period of ``fb`` is longer than the reference period by the sweep step, so the
 arrival of ``fb`` moves by one step each cycle. The arbiter is connected to
 ``rz`` and ``fz`` as in the IP. Each ``q`` carries 1 fF and ``ckr`` 5 fF, an
@@ -129,39 +131,130 @@ between 1 and 15. The zero is the ``fb`` minus ``ref`` arrival offset at the
 riser between codes 8 and 9, resolved to the sweep step. The netlist must hold
 ``tdc`` and ``arbiter``.
 
+``benches/tdc_range_tb.sp`` is the range case. ``fb`` has the same edges and
+high time, from a PWL source, with one offset from ``ref`` in each cycle.
+``range_check(folder, header, netlist)`` sweeps the offset from 1.95 ns late
+to 1.95 ns early, every 100 ps outside the chain and every 10 ps from
+-60 ps to +60 ps, 53 readings. The first reading and every reading 1.5 ns or
+more late follow a warm-up cycle at the same offset, so the ``fb`` pulse
+before each reading falls where it does in steady state; the other readings
+follow a cycle 100 ps or 10 ps later, whose pulse fell at least 0.5 ns before
+``ref``. Each reading is the code and the arbiter's ``sign`` at the falling
+edge of ``ckr``. ``classify`` passes a reading when the code is a thermometer
+code at logic levels, the ones do not increase as ``fb`` moves later, the sign
+is 1 more than 15 ps early and 0 more than 15 ps late, and beyond 100 ps the
+code is full scale, 16 ones early and none late. A missing, garbled or
+misplaced reading raises. It returns the pass flag, each failure, the
+readings, and the earliest and latest offsets reached from zero through
+passing readings only.
+
 Results
 -------
 
 The figures are from the schematic at tt, run by ``characterise`` with
-``tdc_tb.sp``.
+``tdc_tb.sp``: an earlier run with 15 ps ``fb`` edges, and the present run
+with the divider's edges.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Step, fit over codes 1 to 14
-     - 5.05 ps
+     - earlier run, 15 ps ``fb`` edges
+     - divider's ``fb`` edges
+   * - Step, fit over the unsaturated codes
+     - 5.05 ps (codes 1 to 14)
+     - 4.96 ps (codes 1 to 15)
    * - Riser 8/9
      - -1.1 ps, between -2.6 ps and +0.4 ps
+     - -1.07 ps, between -2.57 ps and +0.43 ps
    * - Riser 7/8
      - between +0.4 ps and +3.4 ps
+     - between +0.43 ps and +3.44 ps
    * - Monotonic, no bubbles
      - yes, codes 14 to 1 over -33 ps to +33 ps
+     - yes, codes 15 to 1 over -33 ps to +33 ps
    * - Code stable from 1 ns after ``ckr`` to the next rise
+     - yes, every cycle
      - yes, every cycle
    * - ``ckr`` after ``ref``
      - 41 ps
+     - 41.3 ps
    * - ``rz`` after ``ref``
      - 54 ps
+     - not measured
    * - Power of TDC and arbiter at 250 MHz
      - 8.0 uW
-   * - Devices, TDC
-     - 250
-   * - CPU time
-     - about 5.5 s a reference cycle, 126 s for ``characterise``
+     - 7.8 uW
+   * - CPU time for ``characterise``
+     - 126 s
+     - 91 s, 3.8 s a reference cycle
 
-The ss and ff corners have not been run.
+The block has 250 devices. The present run is in
+build/dev/divider/runs/chr2_tt. The two runs differ by 0.03 ps in the zero and
+0.09 ps in the step, less than the sweep's 3 ps resolution. ss and ff have not
+been run with ``characterise``.
+
+
+Range
+~~~~~
+
+The range figures are from the schematic, run by ``range_check`` with
+``tdc_range_tb.sp`` in build/dev/divider/runs/rng3_tt, rng3_ss and rng3_ff.
+The span is the set of offsets reached from zero through readings with the
+right sign, saturation and a thermometer code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span with the right sign and code
+     - Readings outside it
+     - Code bits within 10% of a rail
+     - CPU time
+   * - tt
+     - -1.95 ns to +1.90 ns
+     - +1.95 ns: word 0xf000, sign 1
+     - every reading, worst 0.2%
+     - 561 s
+   * - ss
+     - -1.95 ns to +1.80 ns
+     - +1.90 ns: 0xe000, sign 0; +1.95 ns: 0xf800, sign 1
+     - not in 9 of the 13 readings from -20 ps to +60 ps, worst 48%
+     - about 620 s
+   * - ff
+     - -1.95 ns to +1.90 ns
+     - +1.95 ns: 0xe000, sign 0
+     - every reading, worst 0.3%
+     - 407 s
+
+At every corner each early reading from -100 ps to -1.95 ns reads 16 ones
+with sign 1, and each late reading from +100 ps to the end of the span reads
+none with sign 0. Inside the chain at tt the code falls by 2 every 10 ps, from 16 at
+-40 ps to 8 at 0 and 0 at +40 ps, and the sign changes between 0 and -10 ps.
+At ss the codes sit about 15 ps later: 8 at +20 ps, 16 from -30 ps and 2 at
++60 ps. At ff they sit about 5 ps earlier: 7 at 0, 16 from -40 ps and 0 from
++30 ps. At every corner the sign is 0 at 0 and 1 at -10 ps.
+
+At the late end the ``fb`` pulse before the reading falls less than 0.15 ns
+before ``ref``: at +1.95 ns it falls 46 ps before, at +1.90 ns 96 ps before.
+The chain resets at about 9 ps a stage at tt, slower at ss, so when ``rz``
+samples, the last taps still hold the old pulse. The code then has ones in
+its top 3 to 5 bits only, never a thermometer code, and at tt and ss ``fz`` is
+still high at +1.95 ns, so the sign says early. ``fb`` high for 2.004 ns puts
+this band at the late end; a shorter high time would move it to the early
+end, where a reading fails once ``fb`` falls before ``rz`` samples.
+
+At ss and 125 C, in 9 of the 13 readings from -20 ps to +60 ps, a code bit is
+still between levels when ``ckr`` falls, 2 ns after the sample; the coarse
+readings, whose taps did not move near ``rz``, stay within 10% of a rail. The
+bit is most likely the one sampled in the aperture. A likely cause, not yet
+traced on a waveform: with ``fb`` high through the clock's high phase each tap
+stays low, and the off input PMOS of the flip-flop's first stage, SLVT with
+2 fins, leaks into the floating node that holds the decision. With the
+one-period ``fb`` of the first loop the taps rose again 250 ps after the edge
+and held that node low. The thresholded word is a thermometer code in every
+reading, so the code is right, but a logic input can sit near half the
+supply.
 
 Design failures
 ---------------
@@ -211,3 +304,22 @@ Design failures
      - The plain TSPC second stage has no positive feedback.
      - A keeper on the second stage, driven by the output, makes it
        regenerate.
+   * - The range run at ss stopped with a time step too small at a time
+       with no edge near it, 155 ps before the falling edge of ``fb``.
+     - The dead PWL source leaves the step free to reach 50 ps between its
+       windows.
+     - The range run reruns once with a 10 ps longest step when ngspice
+       reports that error.
+   * - With ``fb`` 1.95 ns late, the code read ones in its top bits only and
+       the sign read early (tt, ss).
+     - The ``fb`` pulse before the reading fell 46 ps before ``ref``, and the
+       chain's reset, about 9 ps a stage, had not reached the last taps.
+     - Open. Faster reset devices in the stages, or logic that reads a word
+       with q0 low and q15 high as late full scale, would close it; the
+       sign would still need the same care.
+   * - At ss a code bit near the chain's edge position sat up to 48% of the
+       supply from its rail when ``ckr`` fell, in 9 readings from -20 ps to
+       +60 ps.
+     - Not yet traced. Likely the input PMOS leaking into the first stage
+       while the tap stays low under the 2 ns ``fb``.
+     - Open. The thresholded words are thermometer codes.

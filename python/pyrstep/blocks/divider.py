@@ -1,4 +1,4 @@
-"""Divider runs: the count, restart latency, fb delay, divide-by-4 and supply power."""
+"""Divider runs: the count, fb high time, restart latency, fb delay, divide-by-4, highest frequency and power."""
 
 import pathlib
 
@@ -153,28 +153,116 @@ def check(folder, header, netlist, freq_hz, n):
         (in_edges > released[0]) & (in_edges <= in_edges[fb_index[0]])
     ))
 
+    # high time: each fb rise with the fall that follows it before the next rise
+    fb_falls = crossings(time, fb, level, rising=False)
+    high = high_times(fb_edges, fb_falls)
+    fall_index = completing(in_edges, fb_edges[: len(high)] + high)
+    high_counts = fall_index - fb_index[: len(high)]
+    share = high_share(fb_edges, high)
+
     ckd_edges = ckd_edges[ckd_edges > p0_edges[2]]
     ckd_index = completing(p0_edges, ckd_edges)
     ratios = np.diff(ckd_index)
 
-    # the static fb level between pulses shows any dip or glitch reaching the output
+    # the static fb level away from its edges shows any dip or glitch reaching the output
     period = 1.0 / freq_hz
-    quiet = np.ones_like(time, dtype=bool)
-    for edge in fb_edges:
-        quiet &= ~((time > edge - 0.2 * period) & (time < edge + 1.3 * period))
-    quiet &= time > released[0] + period
-    fb_low_max = float(np.max(fb[quiet])) if np.any(quiet) else float("nan")
+    near_edge = np.zeros_like(time, dtype=bool)
+    for edge in np.concatenate([fb_edges, fb_falls]):
+        near_edge |= (time > edge - 0.2 * period) & (time < edge + 0.5 * period)
+    settled = (time > released[0] + period) & ~near_edge & (time < fb_edges[len(high) - 1] + high[-1] + period)
+    is_high = np.zeros_like(time, dtype=bool)
+    for rise, length in zip(fb_edges, high):
+        is_high |= (time > rise) & (time < rise + length)
+    low_part, high_part = settled & ~is_high, settled & is_high
+    fb_low_max = float(np.max(fb[low_part])) if np.any(low_part) else float("nan")
+    fb_high_min = float(np.min(fb[high_part])) if np.any(high_part) else float("nan")
 
     return {
         "count_ok": bool(np.all(counts == n)) and len(counts) >= 2,
         "counts": counts.tolist(),
         "first_edges": first_edges,
         "t_in_to_fb_s": float(np.mean(fb_edges - in_edges[fb_index])),
+        "high_counts": high_counts.tolist(),
+        "high_ok": bool(len(high_counts) >= 2 and np.all(high_counts == high_edges(n))),
+        "high_share": share,
         "t_p0_to_ckd_s": float(np.mean(ckd_edges - p0_edges[ckd_index])),
         "ckd_ratio": float(np.mean(ratios)) if len(ratios) else float("nan"),
         "power_w": float(-current * supply),
         "fb_low_max_v": fb_low_max,
+        "fb_high_min_v": fb_high_min,
+        "cpu_s": float(found[spice.CPU]),
         # a source charges and discharges its load once a cycle, so twice C V flows each cycle
         "in_load_f": in_current / (2 * supply * freq_hz),
         "p0_load_f": p0_current / (2 * supply * freq_hz),
     }
+
+
+def high_edges(n):
+    """Rising in edges after fb's rise up to its fall; an odd ratio's fb falls half an in period after the last."""
+    if n not in RATIOS:
+        raise spice.SimulationError(f"ratio {n} outside {RATIOS.start}..{RATIOS.stop - 1}")
+    return n // 2
+
+
+def high_times(rises, falls):
+    """Time from each fb rise to the first fall after it, for rises followed by a fall before the next rise."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.ndim != 1 or falls.ndim != 1 or len(rises) < 2:
+        raise spice.SimulationError("fb high time needs at least two rising edges")
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise spice.SimulationError("fb edges hold non-finite times")
+    if np.any(np.diff(rises) <= 0) or np.any(np.diff(falls) <= 0):
+        raise spice.SimulationError("fb edge times do not increase")
+    position = np.searchsorted(falls, rises)
+    if np.any(position[:-1] >= len(falls)) or np.any(falls[position[:-1]] >= rises[1:]):
+        raise spice.SimulationError("an fb period has no falling edge")
+    whole = position < len(falls)
+    return falls[position[whole]] - rises[whole]
+
+
+def high_share(rises, high):
+    """Mean high time as a share of the mean fb period, over whole periods."""
+    rises = np.asarray(rises, dtype=float)
+    high = np.asarray(high, dtype=float)
+    periods = np.diff(rises)
+    if len(periods) == 0 or len(high) == 0 or np.any(periods <= 0) or np.any(high <= 0):
+        raise spice.SimulationError("fb high share needs a whole period with a positive high time")
+    count = min(len(periods), len(high))
+    return float(np.sum(high[:count]) / np.sum(periods[:count]))
+
+
+def working(result, n):
+    """A run works when every count, high time, first edge and the divide-by-4 are right."""
+    return bool(
+        result["count_ok"]
+        and result["high_ok"]
+        and result["first_edges"] == n
+        and result["ckd_ratio"] == 4
+    )
+
+
+def highest(folder, header, netlist, n, frequencies_hz):
+    """Step up through the frequencies and stop at the first that fails.
+
+    Returns the highest working frequency, the first failing one (or None)
+    and each run's result or error. A failure at the lowest frequency raises.
+    """
+    folder = pathlib.Path(folder)
+    frequencies_hz = sorted(frequencies_hz)
+    runs = {}
+    best, failed = None, None
+    for freq in frequencies_hz:
+        try:
+            result = check(folder / f"f{freq / 1e9:g}g", header, netlist, freq, n)
+            ok = working(result, n)
+        except spice.SimulationError as error:
+            result, ok = str(error), False
+        runs[freq] = result
+        if not ok:
+            failed = freq
+            break
+        best = freq
+    if best is None:
+        raise spice.SimulationError(f"divider fails at the lowest frequency {frequencies_hz[0]:g} Hz: {runs}")
+    return {"highest_hz": best, "failed_hz": failed, "runs": runs}
