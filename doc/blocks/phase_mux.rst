@@ -3,7 +3,9 @@ Phase mux
 
 The phase mux passes four of the ring's six phases to the interpolator. With
 select bit k set it gives a = p(k), ar = p(k+2), b = p(k+3) and br = p(k+5).
-The subcircuit is ``phase_mux`` in ``spice/phase_mux.sp``.
+The subcircuit is ``phase_mux`` in ``spice/phase_mux.sp``, with its own
+flip-flop ``phase_mux_flop`` in the same file. The only kit cells are the six
+INVx1 input buffers on the select lines.
 
 Ports
 -----
@@ -19,7 +21,7 @@ Ports
      - Ring phases, p(j+1) rising a sixth of a period after p(j)
    * - sel0 to sel5
      - in
-     - One-hot phase select from the logic, asynchronous to the ring
+     - One-hot phase select from the logic, asynchronous to the ring, one step at a time
    * - a, ar, b, br
      - out
      - Phases k, k+2, k+3 and k+5 for the interpolator's two half-cells
@@ -27,129 +29,275 @@ Ports
      - supply
      - 0.7 V
 
+Select window
+-------------
+
+A select change is glitch-free for both half-cells in both directions only
+between 240 and 300 degrees after the rise of the earlier of the old and the
+new phase (Pyrstep architecture, Interpolator coding). Over that stretch the
+old and the new phase agree on every output: a and br low, ar and b high.
+For bit j the window opens 240 degrees after p(j) when it clears on an upward
+move or sets on a downward one, and 180 degrees after p(j) in the other two
+cases. In both
+cases the change must follow the rise of p(e+4), where e is the earlier phase,
+by less than a sextant (41.7 ps at 4.0 GHz).
+
 Circuit
 -------
 
-Every phase drives one inverter of the same size, and the transmission gates
-and retiming clocks hang on the inverter outputs. The ring therefore sees the
-same load on every phase whichever phase is selected.
+.. list-table::
+   :header-rows: 1
 
-Two transmission-gate trees of six gates each pick the inverted phases k and
-k+2, and an inverter behind each tree restores a and ar. The outputs b and br
-are a and ar inverted once more. The half-cell on b and br only has to fire
-between the fires of the half-cell on a, so the extra inverter delay on b and
-br does not reach the rising edge of out.
+   * - Stage
+     - Devices
+     - Function
+   * - Phase inputs
+     - one inverter a phase (3 and 2 fins)
+     - Drive the transmission gates. Every phase sees the same inverter, two
+       retiming-clock gate inputs and one tap, whichever phase is selected.
+   * - Select inputs
+     - kit INVx1, then a 1-fin inverter
+     - Give each sample flop the true select level.
+   * - Sample flops
+     - six ``phase_mux_flop`` (2-fin evaluate, 1-fin precharge)
+     - Sample the whole select word at once, on the rise of p0 through a tap
+       and a driver. Each phase carries an identical tap and driver; only the
+       one on p0 drives the flops.
+   * - Retiming clocks
+     - one AOI21 and one NAND2 a bit
+     - Clock bit j on the rise of p(j+3) while bit j+1 is neither on nor
+       wanted, else on the rise of p(j+4). The AOI takes the ring phases
+       directly, so the retiming edge is one gate after the ring edge.
+   * - Hold flops
+     - six ``phase_mux_flop`` (3-fin evaluate and precharge)
+     - Drive the gates of the bit's two transmission gates, on and off.
+   * - Trees and outputs
+     - two trees of six transmission gates, four output inverters
+     - Pick the inverted phases k and k+2; a and ar restore them, b and br
+       are a and ar inverted.
 
-Each select bit enters through a kit inverter and is retimed by a kit
-flip-flop (DFFHQNx1) whose output drives the gates of its two transmission
-gates. The flop's clock is chosen by its own state. While bit j is set the
-flop is clocked on the rise of p(j+2), so a clearing bit changes there. While
-it is clear the flop is clocked on the rise of p(j+3), so a setting bit
-changes there. The clock switches only while both candidate clocks are high or
-as the chosen one falls, so the flop never sees a spurious rising edge. The
-clocks come from the ring itself, so the retiming starts whatever state the
-flops power up in.
+The retiming clock of bit j is NOT(p(j) OR (p(j+1) AND s)), with s high while
+bit j+1 is on or wanted. With s low it rises with p(j+3), with s high with
+p(j+4). A change of s can only end a high clock pulse early, never start one,
+so the choice adds no capture. In each move both changing bits are clocked by
+the same ring edge, the rise of p(e+4):
 
-In a downward move both bits are clocked by the same edge and change
-together. In an upward move the old bit is clocked two sextants before the new
-one, so the old phases are released first when the request arrives in the
-right two thirds of the period. The transmission-gate nodes float
-in between and hold a low, ar high, b high and br low, which are the values of
-the old and the new phases over that interval.
+.. list-table::
+   :header-rows: 1
+
+   * - Move
+     - Old bit k, clock
+     - New bit, clock
+   * - Up, k to k+1
+     - s high (k+1 wanted): rise of p(k+4)
+     - s low: rise of p(k+1+3) = p(k+4)
+   * - Down, k to k-1
+     - s low: rise of p(k+3)
+     - s high (k still on): rise of p(k-1+4) = p(k+3)
+
+``phase_mux_flop`` is the TDC's true single-phase clock flip-flop with a
+static output: q takes the inverse of d at the rise of clk, an inverter gives
+qb, and a weak rvt keeper at 40 nm feeds qb back to q, so the transmission
+gates never sit on a floating gate through the clock's low phase. The
+precharge of y has 3 fins in the hold flops so that a clock low pulse of about
+10 ps, left when s changes late in a pulse, still precharges it. The sample
+flops drive the hold flops' d with the inverse select, and a hold flop's q is
+on.
+
+A select request is sampled into all six bits by one edge. A clearing bit's
+input falls and sets up through two 1-fin pmos in series, later than a
+setting bit's input, which rises and sets up through one 1-fin nmos. A
+request on the sampling edge can therefore give two bits for one period,
+never none. The
+retiming clocks come from the ring alone, so the mux starts whatever state
+its flops power up in, with every select bit set or clear.
 
 Timing
 ------
 
-The kit flop takes 56 ps from clock to output at the typical corner with a
-1 fF load, more than a sextant at 4.0 GHz. The clocks were chosen so that a
-downward move lands inside the window of 240 to 300 degrees after the new
-phase at 4.0 GHz and the typical corner.
+Landing angles from the schematic, each in degrees after the rise of the
+earlier phase at the mux input, over twelve moves: 0 to 1, 1 to 2, 2 to 3, 3
+to 4, 4 to 5, 5 to 0, 0 to 5, 5 to 4, 4 to 3, 3 to 2, 2 to 1, 1 to 0, each
+requested 150 degrees later in the ring's cycle than the one before. The
+window is 240 to 300 degrees. Runs: ``phase_mux.window`` on
+``benches/phase_mux_tb.sp`` with the interpolator's input gates as the load
+(``interpolator=False``), maximum step 4 ps (3 ps at ff), one run for each
+row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Move, 4.0 GHz, tt
-     - Old bit changes
-     - New bit changes
-   * - Down, 1 to 0 and 0 to 5
-     - 274 degrees after the new phase
-     - 274 degrees after the new phase
-   * - Up, 0 to 1 and 5 to 0
-     - 213 degrees after the old phase
-     - 329 degrees after the old phase
+   * - Corner, frequency, step
+     - Up moves, old bit, new bit
+     - Down moves, old bit, new bit
+     - Two bits on for a period
+     - Narrowest pulse on a, ar, b, br
+     - Edges lost or added
+   * - tt, 4.0 GHz, 4 ps
+     - 262 to 263, 280 to 281
+     - 268, 274 to 276
+     - 3 to 4, 5 to 4
+     - 81.7 ps
+     - none
+   * - ss, 4.0 GHz, 4 ps
+     - 268, 291 to 292
+     - 276 to 277, 284 to 291
+     - 3 to 4, 5 to 4
+     - 81.6 ps
+     - none
+   * - ff, 4.0 GHz, 3 ps
+     - 258 to 259, 273
+     - 262 to 263, 269 to 270
+     - 5 to 4
+     - 81.7 ps
+     - none
+   * - tt, 2.0 GHz, 4 ps
+     - 251, 260 to 261
+     - 254, 258
+     - 5 to 4
+     - 165.0 ps
+     - none
+   * - ss, 2.0 GHz, 4 ps
+     - 254, 266
+     - 258, 262 to 263
+     - 5 to 4
+     - 164.9 ps
+     - none
+   * - ff, 2.0 GHz, 3 ps
+     - 249, 257
+     - 251, 255
+     - 5 to 4
+     - 165.0 ps
+     - none
 
-When the old bit clears first, an upward move holds the outputs from
-213 degrees and connects the new phases at 329 degrees, 29 degrees after the
-window of the interface. In the run below both upward requests fell in the
-other third of the period, so the new bit changed at 329 degrees and the old
-one at 213 degrees of the following period (see Limitations). The landing
-angle follows the flop delay measured in degrees of the period, so it moves
-with frequency and corner. At 2.0 GHz a downward move is expected about
-50 degrees after the clock, about 10 degrees before the window. This was not simulated.
+Every spacing of rising edges on a, ar, b and br is one period, or a sixth
+less (downward move) or more (upward move) across a move. The narrowest pulse
+is the expected 120 degrees of a downward move.
+
+With the interpolator itself behind the mux (``interpolator=True``, 4.0 GHz,
+schematic, one run at each of tt and ss at 4 ps and ff at 3 ps) the landings
+span 262 to 281, 268 to 292 and 258 to 273 degrees, within 0.1 degree of the
+runs above, and the rising edges of out are spaced 0.83 to 1.17 periods
+apart: none lost or added. These runs took 168, 163 and 203 CPU seconds.
+
+The landing is the retiming edge, one gate and the flop's delay, so it is
+fixed in picoseconds, 13 to 36 ps after the ring edge, and sits nearer 240
+degrees at 2.0 GHz. An upward move clears the old bit 10 to 17 ps before it
+sets the new one; the trees float for that time, inside the window, holding
+the level both phases share. Each ring phase sees 0.9 fF at tt (0.3 fF with
+the kit flip-flops), the same on every phase whichever is selected.
 
 Limitations
 -----------
 
-This is a first cut of the direction-aware retiming and does not hold the
-window of the interface across 2.0 to 4.0 GHz and the corners. A flop fast
-against a sixth of the period (41.7 ps at 4.0 GHz) would be needed for that.
+In one of the twelve moves (two at tt and ss, 4.0 GHz) the old bit clears
+one period after the new bit sets, still inside the window, so both phases drive the trees for
+one period and out moves in two half steps. No edge is lost or added. One
+case is a request on the sampling edge (5 to 4 above). The other is an upward
+move whose retiming edge, the rise of p(k+4), follows the sampling edge by
+about 60 degrees (3 to 4 above): the old bit's choice of clock changes as its
+first clock pulse ends and the pulse gives no capture. A choice retimed by
+its own flop would remove the second case.
 
-An upward move requested between the rise of p(k+2) and the rise of p(k+4),
-about a third of all request phases, sets the new bit before the old one
-clears. Both phases then drive the trees for up to two thirds of a period. The
-run below had that case: the trees averaged the two phases, out moved in two
-steps of 30 and 12 ps, and no edge was lost or added, but the two inverters
-fight through the gates for that time.
+Only moves of one phase are timed. A jump of two or more phases clocks the
+two bits on different edges and can leave no bit on for part of a period.
 
-Only moves of one phase were checked. A jump of two or more phases can connect
-two phases at once for part of a period.
+Convergence and cost
+--------------------
 
-The interpolator tolerates a landing outside the window better than the
-original design, because its detector gives one clock per precharge and its
-output cannot invert (see the interpolator page). A misplaced landing costs
-the delay of one period, which the loop ignores for 3 cycles after a sextant
-crossing.
-
-Results
--------
-
-From the schematic, deck ``benches/phase_mux_tb.sp`` run by
-``select_moves`` in ``python/pyrstep/blocks/interpolator.py``, corner tt,
-4.0 GHz, interpolator at trim 9 and vstart 0.30 V, request 0.37 of a period
-after the rise of p0.
+ngspice runs the bench with the trap method and the default sparse solver.
+A dead PWL source puts a breakpoint every 1 ps for 60 ps after each select
+request, while the kit input buffers switch. The coarsest maximum step that
+converges at every corner is 3 ps: 4 ps converges at tt and ss and aborts at
+ff, and 5 ps aborts at tt. At 4 ps the bench costs 8.2 CPU seconds a
+simulated nanosecond at tt and 4.0 GHz, a third of the 24.9 it costs with the
+old mux at 1 ps. Runs: ``phase_mux.window`` with ``interpolator=False``, one
+for each row, schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - Narrowest pulse on a, ar, b and br across the four moves
-     - 81.5 ps, the expected 120-degree pulse of a move
-   * - Spacing of out's rising edges away from a move
-     - 247.7 and 252.3 ps, alternating
-   * - Spacing across an upward move
-     - 279.9 then 261.8 ps, a sextant later over two periods
-   * - Spacing across a downward move
-     - 210.6 ps, a sextant earlier
-   * - Edges of out lost or added
+   * - Deck, corner
+     - Maximum step
+     - Result
+     - CPU seconds a simulated ns
+   * - This bench, new mux, tt 4.0 GHz
+     - 4 ps
+     - converges
+     - 8.2 (99.9 s for 12.1 ns)
+   * - This bench, new mux, ss 4.0 GHz
+     - 4 ps
+     - converges
+     - 8.4 (101.8 s)
+   * - This bench, new mux, ff 4.0 GHz
+     - 4 ps
+     - aborts at 2.76 ns, 'timestep too small'
      - none
-   * - Devices, kit cells included
-     - 236, of which 144 in the six kit flops
-   * - CPU time of the run
-     - 310 s
+   * - This bench, new mux, ff 4.0 GHz
+     - 3 ps
+     - converges
+     - 7.9 (96.0 s)
+   * - This bench, new mux, tt 2.0 GHz
+     - 4 ps
+     - converges
+     - 3.8 (91.9 s for 24.0 ns)
+   * - This bench, new mux, ss 2.0 GHz
+     - 4 ps
+     - converges
+     - 4.1 (98.9 s)
+   * - This bench, new mux, ff 2.0 GHz
+     - 4 ps
+     - aborts at 5.30 ns, 'timestep too small'
+     - none
+   * - This bench, new mux, ff 2.0 GHz
+     - 3 ps
+     - converges
+     - 4.4 (106.0 s)
+   * - This bench, new mux, tt 4.0 GHz
+     - 5 ps
+     - aborts at 0.47 ns, 'timestep too small'
+     - none
+   * - This bench with the interpolator, new mux, tt 4.0 GHz
+     - 4 ps
+     - converges
+     - 13.9 (168.0 s)
+   * - This bench, old mux with kit flip-flops, tt 4.0 GHz
+     - 1 ps
+     - converges; up moves land at 213 and 329 degrees, down moves at 274 to 288
+     - 24.9 (301.6 s for 12.1 ns)
+   * - Previous bench, old mux with the interpolator behind it, tt 4.0 GHz
+     - 1 ps
+     - converges
+     - 24.7 (168.0 s for 6.8 ns)
 
 Design failures
 ---------------
 
-The deck had no operating point. A kit flip-flop with its clock low holds its
-state in a loop that Newton cannot settle, and ngspice ended with NaN on every
-node. The benches now start from a supply ramp with ``uic``.
+The deck had no operating point. A flip-flop with its clock low holds its
+state in a loop that Newton cannot settle. The bench starts from a supply
+ramp with ``uic``.
 
-The first clocks were the rise of p(k+3) and p(k+4), chosen for a flop of
-about 20 ps. The kit flop's 56 ps would have landed a downward move about
-40 degrees after the window at 4.0 GHz. Both clocks moved one sextant earlier.
+The kit flip-flop took 56 to 64 ps from clock to output, so an upward move
+landed 329 degrees after the earlier phase at tt and 4.0 GHz, and its
+extracted netlist held the step to 2 ps. The mux now uses its own flip-flop
+and clocks each bit from a retiming edge that depends on the direction.
 
-A single clock for all six flops, the rise of ar, was tried to make every
-move simultaneous. It deadlocked at start-up. The flops came up with every bit
-set, the trees shorted all six phases, ar never rose and the flops were never
-clocked again. The per-bit ring clocks were restored.
+In the first design with its own flip-flops the sample flops took the
+inverted select level, so a clearing bit set up faster than a setting one. A
+request near the sampling edge (0 to 5 at tt, 4.0 GHz) cleared the old bit one
+period before the new one set, no bit was on for a period, and a, ar, b and br
+lost an edge. The sample flops now take the true select level.
+
+The output nodes a, ar, b and br carried no linear capacitance in the bench,
+and every transient aborted with 'timestep too small' above a 2 ps step. The
+bench gives them and the phases the top level's wire capacitance.
+
+With the KLU solver and the default absolute tolerance the steps fell to
+about 10 fs while the circuit sat still after the supply ramp, and the run
+stalled. With abstol 1e-10 it ran, at about 2.8 times the CPU time of the default
+solver, which the bench now uses.
+
+With the select flops sampled 30 ps after the ring edge, the request reached
+the hold flops of the pair 3 and 4 too close to their clock at ss, and both
+3-to-4 and 4-to-3 left no bit on for a period. A 1-fin-precharge, 2-fin
+sample flop and a stronger driver moved the sampling 10 ps earlier.

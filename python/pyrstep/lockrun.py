@@ -33,7 +33,10 @@ TDC_HALF_STEPS_LOW = 17
 TDC_HALF_STEPS_HIGH = 15
 RESIDUAL_LIMIT_LSB = 0.1
 DELAY_TOLERANCE_S = 10e-12
-MAX_STEP_S = 2e-12
+# every ring-clocked flip-flop is the blocks' own, so the whole IP converges at a
+# 3 ps step; a run that still aborts is repeated once at the 2 ps the kit cells needed
+MAX_STEP_S = 3e-12
+RETRY_STEP_S = 2e-12
 SPUR_CYCLES = 8
 
 # open-loop counts of the ring in the IP's own deck
@@ -240,7 +243,25 @@ Cspine_far spine_end 0 {{50f*cfac}}
 Creceiver spine_end 0 {{20f*cfac}}"""
 
 
-def count_deck(vdd, band, ones, trim):
+def run_stepped(folder, name, deck_of_step, max_step_s=MAX_STEP_S):
+    """Run a deck built for a maximum step; on 'timestep too small' run it once more at RETRY_STEP_S.
+
+    Returns the figures and the step that ran. The first try's log is kept beside the
+    second's; the CPU figure is the second try's alone.
+    """
+    try:
+        found = spice.run(folder, name, text=deck_of_step(max_step_s))
+        return found, max_step_s
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() or max_step_s <= RETRY_STEP_S:
+            raise
+        log_text = (pathlib.Path(folder) / (pathlib.Path(name).stem + ".log")).read_text(errors="replace")
+        (pathlib.Path(folder) / (pathlib.Path(name).stem + ".first.log")).write_text(log_text)
+    found = spice.run(folder, name, text=deck_of_step(RETRY_STEP_S))
+    return found, RETRY_STEP_S
+
+
+def count_deck(vdd, band, ones, trim, max_step_s=MAX_STEP_S):
     """Open-loop run of the IP's own deck: every block and load, the ring at one code.
 
     The logic is absent, so its outputs are held by sources that rise with the
@@ -274,7 +295,7 @@ Vss vss 0 0
 {loads}
 
 .options method=trap klu
-.tran 1p {COUNT_STOP_S:.4e} 0 {MAX_STEP_S:.3e} uic
+.tran 1p {COUNT_STOP_S:.4e} 0 {max_step_s:.3e} uic
 .control
 run
 set wr_singlescale
@@ -302,7 +323,7 @@ def ring_period(folder, vdd, start=COUNT_FROM_S):
 
 def count(work, name, header, netlist, vdd, band, ones, trim):
     folder = _ip_folder(work / name, header, netlist)
-    found = spice.run(folder, "count.sp", text=count_deck(vdd, band, ones, trim))
+    found, _ = run_stepped(folder, "count.sp", lambda step: count_deck(vdd, band, ones, trim, step))
     return ring_period(folder, vdd), found[spice.CPU]
 
 
@@ -367,7 +388,7 @@ rusage totcputime
 """
 
 
-def transistor_deck(presets, model_card, ref_edges, tstop):
+def transistor_deck(presets, model_card, ref_edges, tstop, max_step_s=MAX_STEP_S):
     """Every analog block on transistors through the IP's top level."""
     vdd = presets.vdd
     return f"""transistor run: every analog block on transistors
@@ -385,7 +406,7 @@ Vss vss 0 0
 {logic_block(model_card, preset_values(presets), vdd)}
 
 .options method=trap klu
-.tran 1p {tstop:.6e} 0 {MAX_STEP_S:.3e} uic
+.tran 1p {tstop:.6e} 0 {max_step_s:.3e} uic
 .control
 run
 set wr_singlescale
@@ -414,13 +435,14 @@ def block_runs(work, header, netlist, log):
     interpolator's reset case and the arbiter's memory case beside them."""
     from pyrstep.blocks import arbiter, dco, divider, interpolator, start_reg, tdc
 
-    oscillator, taps, counted, detector, reset, memory = parallel(
+    oscillator, taps, counted, detector, reset, memory, span = parallel(
         lambda: dco.preset(work / "dco", header, netlist, TARGET_HZ),
         lambda: start_reg.taps(work / "start_reg", header, netlist),
         lambda: divider.check(work / "divider", header, netlist, TARGET_HZ, N_DIV),
         lambda: tdc.characterise(work / "tdc", header, netlist),
         lambda: interpolator.reset_case(work / "interp_reset", header, netlist, TARGET_HZ, workers=1),
         lambda: arbiter.memory(work / "arbiter", header, netlist),
+        lambda: tdc.range_check(work / "tdc_range", header, netlist),
     )
     log(f"interpolator reset case: {'half-cell A first at all six releases' if reset['pass'] else 'FAILED'}, "
         f"steady phase spread {reset['phase_spread_s'] * 1e12:.3f} ps")
@@ -432,7 +454,14 @@ def block_runs(work, header, netlist, log):
         raise spice.SimulationError(f"divider block run miscounts: {counted['counts']}")
     log(f"divider in-to-fb {counted['t_in_to_fb_s'] * 1e12:.2f} ps, first fb after {counted['first_edges']} edges")
     log(f"tdc step {detector['step_s'] * 1e12:.3f} ps zero {detector['zero_s'] * 1e12:.2f} ps")
+    log(f"tdc range case: {'every reading saturated with its sign' if span['ok'] else 'FAILED'}, clean from "
+        f"{span['early_limit_s'] * 1e9:+.2f} to {span['late_limit_s'] * 1e9:+.2f} ns, bits at a level "
+        f"{int(bool(span['levels_ok']))}")
     cases = {
+        "tdc_range_ok": int(bool(span["ok"])),
+        "tdc_range_early_ns": span["early_limit_s"] * 1e9,
+        "tdc_range_late_ns": span["late_limit_s"] * 1e9,
+        "tdc_levels_ok": int(bool(span["levels_ok"])),
         "interp_reset_ok": int(bool(reset["pass"])),
         "interp_reset_spread_ps": reset["phase_spread_s"] * 1e12,
         "arbiter_memory_ps": memory["difference_s"] * 1e12,
@@ -737,12 +766,13 @@ def run(environment, log=print):
     nearest = int(round(fine))
     pre_folder = _ip_folder(work / "prerun", header, netlist)
     pre_edges = reference_edges(CLOSE_EDGE + 1)
-    pre_text = transistor_deck(presets, narrow_logic["card"], pre_edges, pre_edges[-1] + 0.55 * TREF)
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         settle_future = pool.submit(spice.run, settle_folder, "settle.sp", settle_text)
         residual_future = pool.submit(count, work, f"count_b{band}_f{nearest}", header, netlist, vdd, band,
                                       nearest, presets.trim)
-        pre_run = spice.run(pre_folder, "transistor.sp", text=pre_text)
+        pre_run, pre_step = run_stepped(
+            pre_folder, "transistor.sp",
+            lambda step: transistor_deck(presets, narrow_logic["card"], pre_edges, pre_edges[-1] + 0.55 * TREF, step))
         found = first_fb(pre_folder, vdd)
 
         # a reference phase step puts fb the chosen number of TDC steps early at the first sample
@@ -752,8 +782,11 @@ def run(environment, log=print):
         log(f"pre-run: first fb {(found['fb_s'] - found['ref_s']) * 1e12:+.1f} ps from ref edge {CLOSE_EDGE}, "
             f"reference phase step {step * 1e12:+.1f} ps")
         transistor_folder = _ip_folder(work / "transistor", header, netlist)
-        transistor_text = transistor_deck(presets, narrow_logic["card"], ref_edges, ref_edges[-1] + 0.3 * TREF)
-        transistor_run = spice.run(transistor_folder, "transistor.sp", text=transistor_text)
+        # the same step as the pre-run, so fb arrives where the pre-run found it
+        transistor_run, _ = run_stepped(
+            transistor_folder, "transistor.sp",
+            lambda step: transistor_deck(presets, narrow_logic["card"], ref_edges, ref_edges[-1] + 0.3 * TREF, step),
+            pre_step)
         period_nearest, cpu_residual = residual_future.result()
         settle_run = settle_future.result()
     residual = residual_lsb(presets, period_nearest, nearest)
