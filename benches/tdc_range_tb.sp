@@ -1,7 +1,7 @@
 tdc range bench: fb shaped as the divider drives it, swept against ref over plus and minus half a period
 .include header.spice
 .include cells.spice
-.options klu method=trap
+.options klu method=trap xmu=@XMU@
 
 Vdd vdd 0 pwl(0 0 200p {vdd})
 Vss vss 0 0

@@ -1,7 +1,7 @@
 tdc bench: fb swept across ref, one step a cycle
 .include header.spice
 .include cells.spice
-.options klu method=trap
+.options klu method=trap xmu=0.4
 
 Vdd vdd 0 pwl(0 0 200p {vdd})
 Vss vss 0 0
@@ -40,7 +40,7 @@ Cq15 q15 0 1f
 Cckr ckr 0 5f
 Csign sign 0 1f
 
-.tran 50p @STOP@ 0 50p uic
+.tran 50p @STOP@ 0 10p uic
 
 .control
 set num_threads=1

@@ -1,7 +1,11 @@
-.subckt tdc_flop d clk q vdd vss
+.subckt tdc_flop d clk clkb clkd q vdd vss
 Np1 a d vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: the timed edge, d falling
 Np2 x clk a vdd pmos_slvt l=20n nfin=2 $ 2 fins: series with the input pmos, sets the aperture
-Nn1 x d vss vss nmos_lvt l=20n nfin=1 $ 1 fin: resets x when d rises
+Nn1 x d n vss nmos_lvt l=20n nfin=1 $ 1 fin: resets x when d rises
+Nn6 n clkb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: x ignores a tap that clears after the clock rises
+Nh1 x y h vss nmos_rvt l=20n nfin=1 $ 1 fin rvt: holds x low against np2's leakage at 125 C
+Nh2 h clkd vss vss nmos_lvt l=20n nfin=1 $ 1 fin, late clock: keeper on after y has evaluated
+Nh3 x y vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin rvt: holds x high once y falls, off in precharge
 Np3 y clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: precharge only
 Nn2 y x b vss nmos_lvt l=20n nfin=2 $ 2 fins: evaluate beats the keeper
 Nn3 b clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: series with the evaluate nmos
@@ -11,6 +15,8 @@ Nn4 q clk c vss nmos_lvt l=20n nfin=1 $ 1 fin: series output pull-down
 Nn5 c y vss vss nmos_lvt l=20n nfin=1 $ 1 fin: series output pull-down
 Cw_a a vss {cwire}
 Cw_x x vss {cwire}
+Cw_n n vss {cwire}
+Cw_h h vss {cwire}
 Cw_y y vss {cwire}
 Cw_b b vss {cwire}
 Cw_c c vss {cwire}
@@ -52,6 +58,20 @@ Cw_rd4 rd4 vss {cwire}
 Cw_r3 r3 vss {cwire}
 Cw_rz rz vss {cwire}
 
+* late clocks for the flops
+Nz1n z1 rz vss vss nmos_lvt l=20n nfin=3 $ 3 fins: 16 hold gates, falls one gate after rz
+Nz1p z1 rz vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: 16 hold gates
+Nz2n z2 z1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin rvt: delay
+Nz2p z2 z1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin rvt: delay
+Nz3n z3 z2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin rvt: delay
+Nz3p z3 z2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin rvt: delay
+Nz4n rzk z3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: 16 keeper gates
+Nz4p rzk z3 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: 16 keeper gates
+Cw_z1 z1 vss {cwire}
+Cw_z2 z2 vss {cwire}
+Cw_z3 z3 vss {cwire}
+Cw_rzk rzk vss {cwire}
+
 * logic clock
 Nk1n k1 r2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on r2
 Nk1p k1 r2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on r2
@@ -64,6 +84,16 @@ Cw_ckr ckr vss {cwire}
 Nbn b fb vss vss nmos_slvt l=20n nfin=4 $ 4 fins: same timed edge as a tap
 Nbp b fb vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: resets the chain between cycles
 Cw_b b vss {cwire}
+
+* chain clear, also at stages 6 and 12
+Ncl1n c1 b vss vss nmos_slvt l=20n nfin=1 $ 1 fin: light load on b
+Ncl1p c1 b vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: light load on b
+Ncl2n clr c1 vss vss nmos_slvt l=20n nfin=2 $ 2 fins: clear off before the edge reaches stage 6
+Ncl2p clr c1 vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: the clear edge, two 4-fin gates
+Ncm6 m6 clr vss vss nmos_slvt l=20n nfin=4 $ 4 fins: beats stage 6's 3-fin pull-up until tap 5 clears
+Ncm12 m12 clr vss vss nmos_slvt l=20n nfin=4 $ 4 fins: beats stage 12's 3-fin pull-up until tap 11 clears
+Cw_c1 c1 vss {cwire}
+Cw_clr clr vss {cwire}
 
 * delay chain
 * every tap falls as fb rises, so all flops see one d polarity and their inverting output is the code bit
@@ -103,20 +133,20 @@ Cw_t15 t15 vss {cwire}
 Cw_t16 t16 vss {cwire}
 
 * samplers
-Xs0 t0 rz q0 vdd vss tdc_flop
-Xs1 t1 rz q1 vdd vss tdc_flop
-Xs2 t2 rz q2 vdd vss tdc_flop
-Xs3 t3 rz q3 vdd vss tdc_flop
-Xs4 t4 rz q4 vdd vss tdc_flop
-Xs5 t5 rz q5 vdd vss tdc_flop
-Xs6 t6 rz q6 vdd vss tdc_flop
-Xs7 t7 rz q7 vdd vss tdc_flop
-Xs8 t8 rz q8 vdd vss tdc_flop
-Xs9 t9 rz q9 vdd vss tdc_flop
-Xs10 t10 rz q10 vdd vss tdc_flop
-Xs11 t11 rz q11 vdd vss tdc_flop
-Xs12 t12 rz q12 vdd vss tdc_flop
-Xs13 t13 rz q13 vdd vss tdc_flop
-Xs14 t14 rz q14 vdd vss tdc_flop
-Xs15 t15 rz q15 vdd vss tdc_flop
+Xs0 t0 rz z1 rzk q0 vdd vss tdc_flop
+Xs1 t1 rz z1 rzk q1 vdd vss tdc_flop
+Xs2 t2 rz z1 rzk q2 vdd vss tdc_flop
+Xs3 t3 rz z1 rzk q3 vdd vss tdc_flop
+Xs4 t4 rz z1 rzk q4 vdd vss tdc_flop
+Xs5 t5 rz z1 rzk q5 vdd vss tdc_flop
+Xs6 t6 rz z1 rzk q6 vdd vss tdc_flop
+Xs7 t7 rz z1 rzk q7 vdd vss tdc_flop
+Xs8 t8 rz z1 rzk q8 vdd vss tdc_flop
+Xs9 t9 rz z1 rzk q9 vdd vss tdc_flop
+Xs10 t10 rz z1 rzk q10 vdd vss tdc_flop
+Xs11 t11 rz z1 rzk q11 vdd vss tdc_flop
+Xs12 t12 rz z1 rzk q12 vdd vss tdc_flop
+Xs13 t13 rz z1 rzk q13 vdd vss tdc_flop
+Xs14 t14 rz z1 rzk q14 vdd vss tdc_flop
+Xs15 t15 rz z1 rzk q15 vdd vss tdc_flop
 .ends tdc

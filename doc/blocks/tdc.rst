@@ -59,7 +59,7 @@ rises. The edge that is timed has the wide devices, and the opposite edge only
 resets the line before the next cycle. A dummy stage after tap 15 gives the
 last tap the same load as the others.
 
-The samplers are TSPC flip-flops of 10 transistors, built in the block. They
+The samplers are TSPC flip-flops of 14 transistors, built in the block. They
 replace the kit flip-flop DFFHQNx1 for two reasons. The kit flip-flop brings
 its extracted parasitic network, about 6,000 resistors and 6,000 capacitors
 for the 16 samplers and 7,300 equations in all, and one reference cycle of the
@@ -71,6 +71,23 @@ the output, closes a loop through the output stage, so a sample that lands in
 the aperture regenerates to a full level instead of drifting. The output is
 dynamic while the clock is low, which holds for the 2 ns of a 250 MHz
 reference.
+
+The first stage's node ``x`` holds the decision for the 2 ns the clock is
+high, and two keepers make it static there. A 1-fin RVT NMOS, gated by the
+second stage and in series with a 1-fin foot on a late clock ``rzk``, holds
+``x`` low once the second stage has stayed high. A 1-fin RVT PMOS, gated by
+the second stage, holds ``x`` high once it has fallen; it is off during
+precharge. ``rzk`` is ``rz`` through four inverters, so the low keeper does
+not bias the evaluation. The pull-down that resets ``x`` when a tap clears
+runs through a 2-fin foot gated by ``z1``, the complement of ``rz`` one
+inverter later, so a tap that clears after the clock has risen does not
+reach ``x``.
+
+The chain clears from three points when ``fb`` falls: from its input, and
+from stages 6 and 12, whose first nodes a 4-fin NMOS each pulls low from
+``clr``, ``fb`` through three inverters. The clear is off before the timed
+edge reaches stage 6. The last taps then reset within 6 stages of ``fb``
+falling instead of 16.
 
 ``fz`` is the internal node of stage 11. It rises with ``fb``. It is taken past
 the middle tap because the arbiter evaluates early on the rising edge of
@@ -96,11 +113,17 @@ stage.
      - 68
      - first inverter PMOS 3 and NMOS 2 fins, second NMOS 4 and PMOS 2 fins, SLVT
    * - TSPC flip-flops, 16
-     - 160
-     - input PMOS pair 2 fins SLVT, evaluate pair 2 fins, keeper 1 fin RVT,
-       others 1 fin, LVT
+     - 224
+     - input PMOS pair 2 fins SLVT, evaluate pair 2 fins, keepers 1 fin RVT,
+       hold foot 2 fins, others 1 fin, LVT
+   * - Late clocks ``z1`` and ``rzk``
+     - 8
+     - 3 fins, two of 1 fin RVT, 2 fins, LVT
+   * - Chain clear
+     - 6
+     - inverters 1, then 2 and 3 fins, two pull-downs of 4 fins, SLVT
    * - Total
-     - 250
+     - 328
      -
 
 Bench
@@ -118,8 +141,10 @@ estimate of the logic's inputs and clock root.
 
 The supply ramps up in 200 ps and the transient starts from ``uic``, because
 the block has no DC operating point. The deck uses KLU and the trapezoidal
-method. A dead PWL source puts a breakpoint every 5 ps around each edge, which
-holds the step near 1 ps there and lets it grow between edges.
+method, damped (xmu 0.4). A dead PWL source puts a breakpoint every 5 ps around each edge, which
+holds the step near 1 ps there and lets it grow between edges, up to 10 ps.
+Around the falling edges the window runs 400 ps past the later edge, because
+the chain's reset lasts about 200 ps at ss.
 
 ``characterise(folder, header, netlist)`` sweeps ``fb`` from 33 ps early to
 33 ps late in 3 ps steps, 23 cycles in one transient after one warm-up cycle
@@ -151,110 +176,73 @@ passing readings only.
 Results
 -------
 
-The figures are from the schematic at tt, run by ``characterise`` with
-``tdc_tb.sp``: an earlier run with 15 ps ``fb`` edges, and the present run
-with the divider's edges.
+The figures are from the schematic, run by ``characterise`` with
+``tdc_tb.sp`` and by ``range_check`` with ``tdc_range_tb.sp``, in
+build/dev/tdcfix: k6_characterise_tt, k6_characterise_ss,
+k4_range_check_tt, k4_range_check_ss and k7_range_check_ff.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - earlier run, 15 ps ``fb`` edges
-     - divider's ``fb`` edges
+     - tt
+     - ss
+     - ff
    * - Step, fit over the unsaturated codes
-     - 5.05 ps (codes 1 to 14)
-     - 4.96 ps (codes 1 to 15)
+     - 4.90 ps
+     - 6.34 ps
+     - run stopped, see below
    * - Riser 8/9
-     - -1.1 ps, between -2.6 ps and +0.4 ps
-     - -1.07 ps, between -2.57 ps and +0.43 ps
-   * - Riser 7/8
-     - between +0.4 ps and +3.4 ps
-     - between +0.43 ps and +3.44 ps
-   * - Monotonic, no bubbles
+     - -4.08 ps, between -5.6 ps and -2.6 ps
+     - -1.15 ps, between -2.6 ps and +0.4 ps
+     - not measured
+   * - Monotonic, no bubbles, code sum within 0.05 of a whole number
      - yes, codes 14 to 1 over -33 ps to +33 ps
-     - yes, codes 15 to 1 over -33 ps to +33 ps
-   * - Code stable from 1 ns after ``ckr`` to the next rise
-     - yes, every cycle
-     - yes, every cycle
+     - yes, codes 13 to 3 over -33 ps to +33 ps
+     - not measured
    * - ``ckr`` after ``ref``
-     - 41 ps
-     - 41.3 ps
-   * - ``rz`` after ``ref``
-     - 54 ps
+     - 41.1 ps
+     - 56.7 ps
      - not measured
    * - Power of TDC and arbiter at 250 MHz
-     - 8.0 uW
-     - 7.8 uW
+     - 10.6 uW
+     - 11.0 uW
+     - not measured
    * - CPU time for ``characterise``
-     - 126 s
-     - 91 s, 3.8 s a reference cycle
+     - 184 s
+     - 195 s
+     -
+   * - Range: span with the right sign and code
+     - -1.95 ns to +1.95 ns, all 53 readings
+     - -1.95 ns to +1.95 ns, all 53 readings
+     - -1.95 ns to +1.95 ns, all 53 readings
+   * - Range: worst code bit from its rail at the fall of ``ckr``
+     - 0.06%
+     - 0.05%
+     - 0.05%
+   * - CPU time for ``range_check``
+     - 404 s
+     - 480 s
+     - 618 s, the stopped first run and the rerun
 
-The block has 250 devices. The present run is in
-build/dev/divider/runs/chr2_tt. The two runs differ by 0.03 ps in the zero and
-0.09 ps in the step, less than the sweep's 3 ps resolution. ss and ff have not
-been run with ``characterise``.
-
+The block has 328 devices. At tt the riser 8/9 sits 3 ps earlier than
+before the keepers (-1.07 ps), one sweep step; the keepers and the clear add
+load to ``x`` and ``b``. The arbiter's sign still changes between 0 and
+-10 ps. At ff ``characterise`` stopped with a time step too small at the
+rise of ``rz``, 60 to 80 ps after ``ref``, at 33, 49 and 61 ns under the
+trapezoidal method (xmu 0.5 and 0.4) and Gear (see Design failures).
 
 Range
 ~~~~~
 
-The range figures are from the schematic, run by ``range_check`` with
-``tdc_range_tb.sp`` in build/dev/divider/runs/rng3_tt, rng3_ss and rng3_ff.
-The span is the set of offsets reached from zero through readings with the
-right sign, saturation and a thermometer code.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Span with the right sign and code
-     - Readings outside it
-     - Code bits within 10% of a rail
-     - CPU time
-   * - tt
-     - -1.95 ns to +1.90 ns
-     - +1.95 ns: word 0xf000, sign 1
-     - every reading, worst 0.2%
-     - 561 s
-   * - ss
-     - -1.95 ns to +1.80 ns
-     - +1.90 ns: 0xe000, sign 0; +1.95 ns: 0xf800, sign 1
-     - not in 9 of the 13 readings from -20 ps to +60 ps, worst 48%
-     - about 620 s
-   * - ff
-     - -1.95 ns to +1.90 ns
-     - +1.95 ns: 0xe000, sign 0
-     - every reading, worst 0.3%
-     - 407 s
-
-At every corner each early reading from -100 ps to -1.95 ns reads 16 ones
-with sign 1, and each late reading from +100 ps to the end of the span reads
-none with sign 0. Inside the chain at tt the code falls by 2 every 10 ps, from 16 at
--40 ps to 8 at 0 and 0 at +40 ps, and the sign changes between 0 and -10 ps.
-At ss the codes sit about 15 ps later: 8 at +20 ps, 16 from -30 ps and 2 at
-+60 ps. At ff they sit about 5 ps earlier: 7 at 0, 16 from -40 ps and 0 from
-+30 ps. At every corner the sign is 0 at 0 and 1 at -10 ps.
-
-At the late end the ``fb`` pulse before the reading falls less than 0.15 ns
-before ``ref``: at +1.95 ns it falls 46 ps before, at +1.90 ns 96 ps before.
-The chain resets at about 9 ps a stage at tt, slower at ss, so when ``rz``
-samples, the last taps still hold the old pulse. The code then has ones in
-its top 3 to 5 bits only, never a thermometer code, and at tt and ss ``fz`` is
-still high at +1.95 ns, so the sign says early. ``fb`` high for 2.004 ns puts
-this band at the late end; a shorter high time would move it to the early
-end, where a reading fails once ``fb`` falls before ``rz`` samples.
-
-At ss and 125 C, in 9 of the 13 readings from -20 ps to +60 ps, a code bit is
-still between levels when ``ckr`` falls, 2 ns after the sample; the coarse
-readings, whose taps did not move near ``rz``, stay within 10% of a rail. The
-bit is most likely the one sampled in the aperture. A likely cause, not yet
-traced on a waveform: with ``fb`` high through the clock's high phase each tap
-stays low, and the off input PMOS of the flip-flop's first stage, SLVT with
-2 fins, leaks into the floating node that holds the decision. With the
-one-period ``fb`` of the first loop the taps rose again 250 ps after the edge
-and held that node low. The thresholded word is a thermometer code in every
-reading, so the code is right, but a logic input can sit near half the
-supply.
+At every corner each early reading from -60 ps to -1.95 ns reads 16 ones with
+sign 1 and each late reading from +50 ps to +1.95 ns reads none with sign 0,
+including +1.90 ns and +1.95 ns, where the ``fb`` pulse before the reading
+falls 96 ps and 46 ps before ``ref``. Inside the chain at tt the code falls
+by 2 every 10 ps, from 15 at -40 ps to 7 at 0 and 1 at +30 ps; at ss from 14
+at -40 ps to 8 at 0 and 2 at +40 ps; at ff from 16 at -40 ps to 7 at 0 and
+none from +30 ps. The sign is 1 at -10 ps and 0 at 0 at every corner. At ff
+the first run stops at 3.04 ns and the rerun (10 ps, xmu 0.4) completes.
 
 Design failures
 ---------------
@@ -310,16 +298,45 @@ Design failures
        windows.
      - The range run reruns once with a 10 ps longest step when ngspice
        reports that error.
-   * - With ``fb`` 1.95 ns late, the code read ones in its top bits only and
-       the sign read early (tt, ss).
-     - The ``fb`` pulse before the reading fell 46 ps before ``ref``, and the
-       chain's reset, about 9 ps a stage, had not reached the last taps.
-     - Open. Faster reset devices in the stages, or logic that reads a word
-       with q0 low and q15 high as late full scale, would close it; the
-       sign would still need the same care.
-   * - At ss a code bit near the chain's edge position sat up to 48% of the
-       supply from its rail when ``ckr`` fell, in 9 readings from -20 ps to
-       +60 ps.
-     - Not yet traced. Likely the input PMOS leaking into the first stage
-       while the tap stays low under the 2 ns ``fb``.
-     - Open. The thresholded words are thermometer codes.
+   * - The range run at ff stopped with a time step too small at 3.04 ns,
+       as ``ref`` fell and the first ``fb`` rose, also at a 10 ps longest
+       step.
+     - ASAP7 convergence at that edge pair under the trapezoidal method;
+       a 2 ps longest step failed later, at 22.8 ns.
+     - The rerun damps the trapezoidal method (xmu 0.4 instead of 0.5) at
+       a 10 ps longest step.
+   * - ``characterise`` at ss stopped with a time step too small 240 ps
+       after ``ref`` fell, at 50 ps and at 10 ps longest steps.
+     - The breakpoint window ended 200 ps after the later falling edge while
+       the chain's reset was still running, about 12 ps a stage.
+     - The window runs 400 ps past the later falling edge, and the longest
+       step is 10 ps, with the trapezoidal method damped (xmu 0.4).
+   * - ``characterise`` at ff stops with a time step too small at 61.1 ns,
+       77 ps after ``ref``, as ``rz`` rises with ``fb`` 9 ps late.
+     - Not traced. It also stops at 49 ns (xmu 0.5), at 33 ns (Gear),
+       and at 61.1 ns with a 1e12 ohm shunt or reltol 5e-4; the range run
+       at ff reads +10 ps and 0 cleanly.
+     - Open.
+   * - With ``fb`` 1.90 ns or 1.95 ns late, the code read ones in its top
+       bits only (tt, ss, ff) and the sign read early (tt, ss).
+     - The ``fb`` pulse before the reading fell 96 ps or 46 ps before
+       ``ref``, and the chain's reset, about 9 ps a stage at tt and 12 to
+       16 ps at ss, had not reached the last taps.
+     - The chain also clears from stages 6 and 12. A first try without the
+       hold foot read 15 ones at 1.95 ns early at ss: tap 12 cleared while
+       its flip-flop evaluated, 40 ps after ``fb`` fell, and pulled ``x``
+       low. The foot on ``z1`` closes that.
+   * - At ss (125 C) the code bits whose tap fell just after ``rz`` rose sat
+       up to 48% of the supply from their rail when ``ckr`` fell, in 9
+       readings from -20 ps to +60 ps, and the sum read 11.3 ones at zero
+       offset where the flip-flops had sampled 9.
+     - Leakage, not metastability. Those flip-flops hold ``x`` low while
+       the clock is high, floating. When the tap then falls, the input PMOS
+       turns on and the off clocked PMOS above ``x``, SLVT with 2 fins,
+       charges ``x`` to 0.4 V in 1.9 ns. The evaluate pair then pulls the
+       second stage down against its 1-fin RVT keeper and ``q`` rises
+       part way. The flip-flop sampled inside its aperture settled within
+       100 ps.
+     - Keepers on ``x`` (see Circuit). A low keeper on the clock itself
+       won the race at tt and ff and read 0 everywhere, so its foot takes
+       the late clock ``rzk``.

@@ -27,22 +27,27 @@ CLOSE_EDGE = 2 + 3 + 2 - 2
 # the transistor run starts with fb this many TDC steps early, inside the chain
 STEP_OFFSET_STEPS = 5.5
 
+# the pre-run ends this long after the closing edge; a first fb later than that is refused
+PRE_RUN_TAIL_S = 1.0e-9
+
 # the decode reads 2 ones - 17 half steps, so a full (16 ones) or empty chain
 # reads +15 or -17: a reading inside the chain lies strictly between them
 TDC_HALF_STEPS_LOW = 17
 TDC_HALF_STEPS_HIGH = 15
 RESIDUAL_LIMIT_LSB = 0.1
 DELAY_TOLERANCE_S = 10e-12
-# every ring-clocked flip-flop is the blocks' own, so the whole IP converges at a
-# 3 ps step; a run that still aborts is repeated once at the 2 ps the kit cells needed
-MAX_STEP_S = 3e-12
-RETRY_STEP_S = 2e-12
+# the IP's deck aborts with 'timestep too small' on the extracted kit inverters that
+# buffer the oscillator's inputs above 2 ps at tt and above 1 ps at ff, so a run that
+# aborts at 2 ps is repeated once at 1 ps
+MAX_STEP_S = 2e-12
+RETRY_STEP_S = 1e-12
 SPUR_CYCLES = 8
 
 # open-loop counts of the ring in the IP's own deck
 COUNT_CODES = (2, 30)
 COUNT_STOP_S = 5e-9
 COUNT_FROM_S = 2e-9
+HOLD_RISE_S = 300e-12
 BAND_TRIES = 3
 
 # clock and data bridges take one threshold, so an edge is never read as 0 to x to 1
@@ -275,8 +280,11 @@ def count_deck(vdd, band, ones, trim, max_step_s=MAX_STEP_S):
     held.update({f"tap{i}": 0 for i in range(5)})
     held.update({f"n{i}": N_DIV >> i & 1 for i in range(5)})
     held.update({"en": 1, "irst_n": 1, "restart": 0})
+    # each held level comes from a 1 kohm source, as from a logic cell, and rises once the supply is up
+    high = f"pwl(0 0 {HOLD_RISE_S:.3e} 0 {HOLD_RISE_S + 20e-12:.3e} {vdd:.4f})"
     sources = "\n".join(
-        f"Vhold_{net} {net} 0 {'pwl(0 0 200p ' + f'{vdd:.4f})' if level else '0'}" for net, level in held.items()
+        f"Vhold_{net} hold_{net} 0 {high if level else '0'}\nRhold_{net} hold_{net} {net} 1k\nCw_hold_{net} {net} 0 {{cwire}}"
+        for net, level in held.items()
     )
     loads = "\n".join(f"Clogic_{net} {net} 0 1f" for net in [f"q{i}" for i in range(16)] + ["sign", "ckr", "ckd"])
     return f"""count run: the IP's own deck with every block, ring at band {band} fine {ones}
@@ -772,7 +780,7 @@ def run(environment, log=print):
                                       nearest, presets.trim)
         pre_run, pre_step = run_stepped(
             pre_folder, "transistor.sp",
-            lambda step: transistor_deck(presets, narrow_logic["card"], pre_edges, pre_edges[-1] + 0.55 * TREF, step))
+            lambda step: transistor_deck(presets, narrow_logic["card"], pre_edges, pre_edges[-1] + PRE_RUN_TAIL_S, step))
         found = first_fb(pre_folder, vdd)
 
         # a reference phase step puts fb the chosen number of TDC steps early at the first sample
@@ -785,7 +793,7 @@ def run(environment, log=print):
         # the same step as the pre-run, so fb arrives where the pre-run found it
         transistor_run, _ = run_stepped(
             transistor_folder, "transistor.sp",
-            lambda step: transistor_deck(presets, narrow_logic["card"], ref_edges, ref_edges[-1] + 0.3 * TREF, step),
+            lambda step: transistor_deck(presets, narrow_logic["card"], ref_edges, ref_edges[-1] + 0.4e-9, step),
             pre_step)
         period_nearest, cpu_residual = residual_future.result()
         settle_run = settle_future.result()

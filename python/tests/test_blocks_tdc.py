@@ -222,3 +222,63 @@ def test_clean_span_of_a_clean_sweep_is_the_sweep():
     early_bad = bad.copy()
     early_bad[np.argmin(np.abs(offsets + 1.0e-9))] = True
     assert tdc.clean_span(offsets, early_bad) == pytest.approx((-0.9e-9, 1.95e-9))
+
+
+def sweep_rows(step=STEP, zero=-1e-12):
+    """characterise's rows for an ideal chain: offset, ones, sign, held, ckr delay."""
+    offsets = -33e-12 + 3e-12 * np.arange(23)
+    ones = np.clip(np.floor(8 - (offsets - zero) / step) + 1, 0, 16)
+    return np.column_stack([offsets, ones, offsets < zero, np.zeros(23), np.full(23, 41e-12)])
+
+
+@pytest.mark.parametrize("step", [4e-12, 8e-12])
+def test_transfer_gives_step_and_zero(step):
+    found, zero, monotonic, _ = tdc.transfer(sweep_rows(step))
+    assert found == pytest.approx(step, rel=0.1)
+    assert -4e-12 < zero < 2e-12
+    assert monotonic
+
+
+def test_transfer_refuses_a_bit_between_levels():
+    rows = sweep_rows()
+    rows[11, 1] += 0.3
+    with pytest.raises(spice.SimulationError, match="logic level"):
+        tdc.transfer(rows)
+
+
+def test_transfer_flags_a_reversed_code():
+    rows = sweep_rows()
+    rows[:, 1] = 16 - rows[:, 1]
+    step, _, monotonic, _ = tdc.transfer(rows)
+    assert step < 0 and not monotonic
+
+
+def test_sweep_deck_keeps_small_steps_through_the_chain_reset():
+    text = tdc.sweep_deck(-33e-12, 3e-12, 2)
+    assert ".tran 50p" in text and " 10p uic" in text and "method=trap xmu=0.4" in text
+    grid = text.split("Vgrid grid 0 pwl(")[1].split(")")[0].split()
+    times = np.array([float(t[:-1]) for t in grid[::2]]) * 1e-15
+    fall = tdc.REF_DELAY + 15e-12 + tdc.PERIOD / 2
+    # the ss chain reset runs 16 stages of about 12 ps after fb falls
+    for late in (250e-12, 350e-12):
+        assert np.min(np.abs(times - (fall + late))) <= tdc.GRID_STEP
+
+
+def test_range_deck_sets_trap_damping_and_longest_step():
+    plain = tdc.range_deck(np.array([0.0, -1e-9]))
+    assert "method=trap xmu=0.50" in plain and "0 5.000e-11 uic" in plain
+    damped = tdc.range_deck(np.array([0.0, -1e-9]), max_step=tdc.RETRY_STEP_S, xmu=tdc.RETRY_XMU)
+    assert "method=trap xmu=0.40" in damped and "0 1.000e-11 uic" in damped
+
+
+@pytest.mark.parametrize("worst, passes", [(-1.7e-21, True), (-0.01, False)])
+def test_worst_level_rounding_below_zero(worst, passes):
+    offsets = tdc.range_offsets()
+    rows = ideal(offsets)
+    rows[5, 4] = worst
+    if passes:
+        ok, failures, _, _ = tdc.classify(rows, offsets)
+        assert ok, failures
+    else:
+        with pytest.raises(spice.SimulationError, match="outside the supply"):
+            tdc.classify(rows, offsets)

@@ -31,8 +31,8 @@ def sweep_deck(start, step, cycles, bench=BENCH):
         fb = ref + start + k * step
         points.update(_window(min(ref, fb) - 30e-12, max(fb, ref) + 150e-12))
 
-        # falling edges and the chain reset
-        points.update(_window(min(ref, fb) - 30e-12 + PERIOD / 2, max(fb, ref) + 200e-12 + PERIOD / 2))
+        # falling edges and the chain reset, which takes 16 stages of about 12 ps at ss
+        points.update(_window(min(ref, fb) - 30e-12 + PERIOD / 2, max(fb, ref) + 400e-12 + PERIOD / 2))
     grid = " ".join(f"{p}f 0" for p in sorted(points))
 
     fields = {
@@ -126,12 +126,16 @@ RANGE_EDGE = 1.95e-9
 REPEAT_FROM = 1.5e-9
 MAX_STEP_S = 50e-12
 RETRY_STEP_S = 10e-12
+# trap's damping, ngspice's default and the rerun's
+XMU = 0.5
+RETRY_XMU = 0.4
 
 # a reading this far from the zero has the side's sign and, beyond the chain, full scale
 SIGN_MARGIN = 15e-12
 FULL_SCALE_FROM = 100e-12
 OFFSET_TOLERANCE = 5e-12
 LEVEL_MARGIN = 0.1
+ROUNDING = 1e-9
 ONES_TOLERANCE = 0.05
 FULL = 16
 
@@ -165,7 +169,7 @@ def range_cycles(offsets, repeat_from=REPEAT_FROM):
     return np.array(cycles), reads
 
 
-def range_deck(offsets, high=FB_HIGH_S, bench=RANGE_BENCH, max_step=MAX_STEP_S):
+def range_deck(offsets, high=FB_HIGH_S, bench=RANGE_BENCH, max_step=MAX_STEP_S, xmu=XMU):
     """The range bench with fb rising at ref + offset in each cycle of range_cycles."""
     offsets, _ = range_cycles(offsets)
     cycles = len(offsets)
@@ -202,6 +206,7 @@ def range_deck(offsets, high=FB_HIGH_S, bench=RANGE_BENCH, max_step=MAX_STEP_S):
         "FB_PWL": fb,
         "GRID": grid,
         "MAX_STEP": f"{max_step:.3e}",
+        "XMU": f"{xmu:.2f}",
         "STOP": f"{stop:.6e}",
         "CYCLES": str(cycles),
     }
@@ -265,8 +270,10 @@ def classify(rows, offsets, zero=0.0):
         raise spice.SimulationError("a code word is not a 16-bit integer")
     words = np.rint(words).astype(int)
     codes = np.array([bin(word).count("1") for word in words])
-    if np.any(worst < 0) or np.any(worst > 0.5) or np.any(signs < -0.1) or np.any(signs > 1.1):
+    # the deck's running maximum can round a bit at its rail to -1e-21
+    if np.any(worst < -ROUNDING) or np.any(worst > 0.5) or np.any(signs < -0.1) or np.any(signs > 1.1):
         raise spice.SimulationError("a bit or sign level lies outside the supply")
+    worst = np.clip(worst, 0.0, 0.5)
     # no bit lies farther than worst from its rail, so the sum lies within 16 worst of the word's count
     spread = np.abs(ones - codes) - FULL * worst
     if np.any(spread > ONES_TOLERANCE):
@@ -326,13 +333,14 @@ def range_check(folder, header, netlist, offsets=None, high=FB_HIGH_S):
     """fb swept over plus and minus half a reference period; every reading's sign and saturation judged."""
     offsets = range_offsets() if offsets is None else np.asarray(offsets, dtype=float)
     spice.prepare(folder, header, netlist)
-    # asap7 can abort on a long step between the grid's windows; one rerun at a shorter longest step clears it
+    # asap7 can abort on a long step between the grid's windows, and at ff beside an edge;
+    # one rerun at a shorter longest step with damped trap clears both
     try:
         found = spice.run(folder, "tdc_range_tb.sp", text=range_deck(offsets, high))
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        found = spice.run(folder, "tdc_range_tb.sp", text=range_deck(offsets, high, max_step=RETRY_STEP_S))
+        found = spice.run(folder, "tdc_range_tb.sp", text=range_deck(offsets, high, max_step=RETRY_STEP_S, xmu=RETRY_XMU))
     rows = readings(found, offsets)
     ok, failures, bad, loose = classify(rows, offsets)
     early, late = clean_span(offsets, bad)
