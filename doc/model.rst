@@ -476,3 +476,156 @@ sextants (169 ps at 4.0 GHz). Beyond that the tap-16 position fires at the reset
 still discharges 3.95 taps of the slow slope, so the arbiter reads the slope as fast and the search climbs to
 63 and fails. The three sets have 110.5, 101.0 and 88.8 ps there. An earlier ss set with 5.19 ps a code
 (181 ps at code 32) failed this way at N = 15 and 16.
+
+Model bench
+-----------
+
+The signoff bench ``model`` (benches/model.py, with its measurements in ``pyrstep.modelfit``) fits the model
+at the corner and temperature that signoff gives and measures it there. It makes the block runs below, one
+ngspice each and at most four at once (``--workers``), fits the model with ``model.fit``, runs the IP's own
+logic from reset on the model at every N, and measures the jitter transfer at every N in both gears.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 36
+
+   * - Block run
+     - Figures
+     - Model constants
+   * - dco, estimated loads
+     - period at fine 16 in bands 32 and 63, then at fine 2 and 30 in the bands that the band search finds
+       for 4.0, 3.0 and 2.0 GHz by the line through the two probes
+     - T2 and T30 at the 4.0 GHz band, band step, bow
+   * - start_reg
+     - tap 0 and tap 16 voltages
+     - input of the slope trim runs
+   * - phase_mux and interpolator at 4.0 GHz
+     - delay at tap 0 and tap 16 at slope codes 4 and 12, the line through them
+     - trim, code-0 delay, span at code 0, span a code
+   * - divider, N = 16 at 4.0 GHz
+     - in to fb, p0 to ckd, the count
+     - divider delays
+   * - tdc
+     - step, zero, ckr delay
+     - TDC constants, arbiter threshold at the zero
+
+The band law is T = T_ref - s x + b x^2 - t_f n, with x the band less the highest band run and n the fine
+ones, fitted by least squares to the six runs at fine 2 and 30. The period is linear in the fine code and
+nearly so in the band, and the bow b takes the band step's slow growth toward the low bands. The probe at band
+32 lies outside the fit and checks it near the bank's carry. A run more than half a fine LSB off the law stops
+the bench.
+
+The lock bench takes the fine preset and Kdco at 4.0 GHz from counts of the IP's own deck. The model bench
+takes them from the oscillator's block runs with estimated loads. The bandwidth depends on the fine step in
+period, which the calibration measures on the model itself, and not on the ring's absolute frequency. At tt
+the block runs give 1.1785 ps a fine code in band 54, and counts of the IP's own deck in the same band by the
+lock run's preset step (3.7451 and 4.2719 GHz at fine 2 and 30) give 1.1760 ps, while the ring runs 1.5%
+slower with estimated loads. Two IP deck counts cost about 350 CPU seconds at tt, more than half the bench's
+budget, and cover one band where the law needs three.
+
+The slope trim is the code whose tap 0 to tap 16 span is one sextant on the line through codes 4 and 12, as
+``interpolator.trim_fit`` finds it. The bench leaves out trim_fit's two further runs at the fitted code, so
+the code-0 delay and the span error are the line's values.
+
+The gains in the transfer are those that the logic's calibrations loaded in its cold start (Kdco, then the
+loop-gain measurement). Each gear's codes are rebuilt from ``cosim.loop_gains`` with the target G scaled by
+the loaded Kp over the nominal one, and the bench fails when a rebuilt code misses the loaded one by more than
+one code and 1%. The cold start runs at four reference start phases a quarter period apart, and lock_time_us
+is printed only when every run locks. bw_min_mhz and bw_max_mhz are the narrow gear's, the loop after
+calibration that the 6 to 12 MHz rows judge; the wide gear runs only for the first 64 updates of acquisition,
+and its figures (bw_max_wide_mhz, peaking_wide_db) are printed beside them against the 25 MHz bound.
+
+.. list-table:: Model bench figures, model fitted to schematic block runs at each corner
+   :header-rows: 1
+   :widths: 43 19 19 19
+
+   * - Figure
+     - tt, 25 C
+     - ss, 125 C
+     - ff, -40 C
+   * - band and fine preset at 4.0 GHz
+     - 54, 19.89
+     - 61, 20.96
+     - 42, 23.80
+   * - Kdco at 4.0 and 2.0 GHz (MHz a code)
+     - 18.26, 4.62
+     - 29.29, 7.35
+     - 10.59, 2.69
+   * - band step, bow, fine step (ps)
+     - 12.86, 0.0174, 1.1785
+     - 19.96, 0.118, 1.953
+     - 7.84, 0.0000, 0.6896
+   * - worst run off the law, probe at band 32 (ps)
+     - 0.05, -1.31
+     - 0.95, -43.1
+     - 0.07, -0.73
+   * - TDC step, zero, ckr delay (ps)
+     - 4.90, -4.08, 41.1
+     - 6.34, -1.15, 56.7
+     - 4.03, -3.96, 30.7
+   * - divider in to fb, p0 to ckd (ps)
+     - 18.4, 32.2
+     - 24.6, 43.1
+     - 13.8, 24.5
+   * - taps 0 and 16 (V)
+     - 0.3045, 0.5476
+     - 0.2922, 0.5184
+     - 0.3203, 0.5772
+   * - slope trim, code-0 delay (ps), span error (ps)
+     - 10, 104.9, -0.07
+     - 9, 133.1, -0.57
+     - 13, 84.8, -0.75
+   * - every N locks, worst lock time (us)
+     - 1, 8.13
+     - 1, 7.96
+     - 1, 8.42
+   * - narrow gear bandwidth, least (N) and most (MHz)
+     - 7.51 (11), 8.40
+     - 7.60 (10), 8.45
+     - 8.07 (10), 8.35
+   * - wide gear bandwidth, most (MHz)
+     - 18.41
+     - 19.36
+     - 18.69
+   * - peaking, narrow and wide gear (dB)
+     - 1.21, 1.53
+     - 1.25, 1.59
+     - 1.08, 1.65
+   * - worst disagreement with the linear loop
+     - 4.4%, 0.19 dB
+     - 3.8%, 0.10 dB
+     - 3.8%, 0.19 dB
+   * - fit distance from the logic bench's set
+     - 60% (TDC zero)
+     - 15% (band step)
+     - 84% (TDC zero)
+   * - CPU s: block runs, model build, logic build, cold starts, transfer
+     - 773, 31, 54, 15, 91
+     - 605, 24, 52, 15, 89
+     - 900, 30, 46, 17, 91
+   * - CPU s in all
+     - 964
+     - 784
+     - 1083
+
+Each column is one ``signoff sim`` run of the bench at the corner's own temperature with two workers
+(``--corner tt --at temp=25`` and likewise). The ff run is older than the other two. It took its slope trim
+from ``interpolator.trim_fit``, whose two further runs at the fitted code gave the code-0 delay and span error,
+and an earlier TDC netlist, which puts its TDC zero on a different footing. A later ff run on a netlist that
+was being changed aborted in the TDC's run with a time step too small, as an ss run on an earlier one had.
+The cold start locks at the same time from all four start phases at every N and corner run.
+
+At ss the fine step in period is 1.886 ps a code in band 61 and 1.998 ps in band 50, while the law, like the
+model's ring, has one fine step for every band. That puts the 4.0 GHz band's run at fine 30 0.95 ps (0.49 LSB)
+off the law, just inside the bench's limit, and the model's Kdco at 4.0 GHz 3.6% above the block run's. The
+bandwidth does not move with it, because the calibration measures the model's own gain. The probe at band 32
+lies 11 bands below the lowest band run at ss, so its 43 ps says only that the law does not extrapolate.
+
+The bench's CPU time is over the budget of about 600 seconds at every corner, on a machine shared with other
+runs. The block runs take most of it. The regulator's 137 ns run of all 17 taps, of which two are used, and
+the TDC's 23-cycle sweep take about 110 seconds each, and the four slope trim runs 173 to 295 seconds (the six
+at ff 457). bw_max_mhz meets the 25 MHz bound but not the specification's 12 MHz, which the limits hold on the
+same figure, because it includes the wide gear by design. The fit lies far from the logic bench's committed
+sets at tt and ff, most at the TDC's zero (-4.08 ps at tt against -1.1 ps), and 15% from the ss set at the
+band step. The code-0 delay is 105 ps at tt against the set's 160 ps, because the interpolator now has its
+own flip-flops. The bench prints no jitter figure, because the noise budget is not part of it yet.

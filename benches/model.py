@@ -1,0 +1,23 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from pyrstep import modelfit  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench: block runs, model fit, jitter transfer at every N")
+    parser.add_argument("--workers", type=int, default=modelfit.WORKERS,
+                        help="ngspice and model runs at once (default %(default)s)")
+    options = parser.parse_args()
+    figures = modelfit.run(os.environ, workers=options.workers, log=lambda text: print(text, flush=True))
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    main()
