@@ -35,192 +35,176 @@ Ports
    * - clk_out
      - out
      - N x 250 MHz into the clock spine (50 fF, 40 ohm, 50 fF, 20 fF receiver)
+   * - wr_en, wr_addr[3:0], wr_data[7:0]
+     - in
+     - register writes, synchronous to ref
+   * - rd_data[7:0]
+     - out
+     - the register at wr_addr
+   * - lock, loss_of_lock
+     - out
+     - lock after 64 cycles within one TDC step; loss_of_lock is sticky until cleared by a register write
+   * - cal_status[3:0]
+     - out
+     - busy, band done, trim done, fail
 
-The register block, lock and loss-of-lock flags and calibration status are not built yet.
+The register map is in doc/blocks/logic.rst (Register map). The four filter gains, the bit that skips the
+wide gear and the bit that keeps calibration from loading the gains are registers.
 
 Operation
 ---------
 
-After reset the logic enables the oscillator and the start regulator on the first ckr edge after its
-synchronised release, releases the interpolator's toggle reset on the second, and releases the divider's
-restart on the third. The first fb edge comes N interpolator edges later, near the next reference edge. The
-loop then closes at the wide gain (G = 0.39, Ki/Kp = 1/12) for 64 updates and narrows to G = 0.13,
-Ki/Kp = 1/48. The filter's gains are preset for the typical corner from its block runs (Kdco 18.2 MHz per
-fine LSB and a TDC step of 5.05 ps, generated into rtl/pyrstep_gains.svh by `make gains`). The band, the
-fine preset and the slope trim are preset from block runs at the corner. The sequencer that finds them in
-the IP itself (band search, Kdco, slope trim, loop gain) is not built yet.
+After reset the start-up sequencer enables the oscillator and the regulator, searches the band with six
+binary decisions counting ckd over 64 reference cycles at mid-scale fine code, counts at fine codes 2 and 30
+over 256 cycles each and presets the fine code interpolated in period, restarts the divider on a reference
+edge and closes the loop at the wide gear (G = 0.20, Ki/Kp = 1/32) for 64 updates, trims the slope bank on
+the arbiter's sign, measures the loop gain from TDC ramps with the filter held, loads Kp and Ki for the
+narrow target (G = 0.116 at N = 8 to 0.125 at N = 16, Ki/Kp = 1/48), ramps to phase_code one step every 8
+cycles and asserts lock. The TDC's code reads the middle of each step (2 ones - 17 half steps), so a held
+loop reads plus or minus half a step against the one-step lock threshold. doc/blocks/logic.rst gives each
+step, its cycle count and its checks.
 
 Lock run
 --------
 
-The closed loop on every block as transistors would take far longer than 30 minutes a corner on one
-core, so the lock run uses the specification's two-run method, and every figure below names its run.
-Both runs are written and measured by python/pyrstep/lockrun.py, run by the bench loop of
-signoff/pyrstep.toml (`make lock` at tt).
+The closed loop on every block as transistors would take far longer than 30 minutes a corner, so the lock
+bench (`loop` in signoff/pyrstep.toml, python/pyrstep/lockrun.py) uses the specification's two-run method at
+tt, ss and ff, at 4.0 GHz, N = 16 and code 0. Every figure names its run.
 
-* The settling run (`settle.sp`) puts behavioural stand-ins for the oscillator and the dividers (the phase
-  mux, interpolator and divider become one fb edge every N ring cycles) around the TDC and the arbiter on
-  transistors and the logic in d_cosim. The stand-in's frequency against the fine code is fitted to the
-  oscillator's block runs at the corner (fine codes 2 and 30 of the preset band), and it runs at the
-  preset frequency until restart falls. fb starts behind the reference by the preset error. The run lasts
-  72 reference cycles, enough to settle and then hold 32 cycles.
-* The transistor run (`transistor.sp`) has every analog block on transistors through the top level
-  spice/pyrstep.sp, the logic in d_cosim and the clock spine on clk_out. It starts from the preset codes
-  with the regulator and the ring stopped, releases restart on the third ckr edge after the reset
-  release, and runs 10 reference cycles after that. It shows the count of every fb period and a
-  correction of the right sign.
+* Block runs at the corner: the oscillator's band (ring with estimated loads), the regulator's taps, the
+  divider, the TDC's step and zero, slope trim from the interpolator's tap 0 and tap 16 delays at two bank
+  codes, and three cases beside them: the TDC range case (fb from 2 ns early to 2 ns late), the
+  interpolator's reset case (rst_n released at six points of a ring period) and the arbiter's memory case
+  (threshold after a 0 and after a 1).
+* Presets from the IP's own deck: open-loop runs of spice/pyrstep.sp with every block and load count the
+  ring at fine codes 2 and 30, and the preset is interpolated in period. One more count at the preset's
+  nearest whole code must lie within 0.1 LSB of that line (residual_lsb). The filter's gains come from this
+  Kdco and the TDC's step at the corner.
+* The settling run puts stand-ins for the oscillator (period-linear in the fine code, fitted to the IP
+  deck's counts) and for the feedback chain (one fb edge every N ring cycles) around the TDC and arbiter on
+  transistors and the logic in d_cosim. It starts 60 ps off, settles at the wide and then the narrow gear
+  and must hold every reading within one step and the frequency within 100 ppm over 32 cycles.
+* The transistor run has every analog block on transistors with the logic in d_cosim and the clock spine
+  on clk_out. A pre-run of the same deck finds the first fb edge after restart; the transistor run then moves
+  the reference from its closing edge on by a phase step that puts fb 5.5 TDC steps early at the first
+  sample, and runs ten reference cycles at the narrow gear. It releases the interpolator's reset through the
+  IP's own sequence.
+* The model, fitted to the same block runs, runs the same phase step from the same fine word, and its
+  fb-to-ref error of each cycle is compared with the transistor run's edges (model_error_pct).
 
-loop.locked is 1 only when the settling run holds every TDC reading within one step of zero and the mean
-frequency within 100 ppm of 4.0 GHz over 32 cycles after settling, and the transistor run counts N = 16
-ring periods in every fb period and moves the fine word against the sign of its first TDC error.
+loop.locked is 1 only when the settling run holds, the residual is under 0.1 LSB, and the transistor run
+counts 16 ring periods in every fb period, moves the fine word against its first reading, keeps every reading
+inside the chain, ends with a smaller error than it started with, and has a ring-to-fb delay within 10 ps of
+the interpolator's and divider's block runs at code 0 (a toggle parity flipped at reset moves it by half a
+period). The spur is taken from the phase of clk_out's edges at the spine's end over the transistor run's
+last 8 reference cycles, and the power from its supply current over the same cycles.
+
+LOCK_TABLE
+
+doc/lock_transient.png shows both runs at each corner, TDC reading and fb-to-ref error in TDC steps
+against time. It is generated by python/pyrstep/plots.py (`make plot RUNS=folder`) from the lock runs'
+lock.npz files.
+
+At ff the lock bench stops in its block runs: the TDC's characterisation deck aborts with 'timestep too
+small' while a sampling flip-flop resolves inside its aperture, and the IP's own deck needs a 1 ps step there
+(2 ps at tt and ss), because the extracted kit inverters that buffer the oscillator's inputs abort at longer
+steps. Both are on the pending list (ff_convergence).
+
+Model and logic bench
+---------------------
+
+The model (doc/model.rst) is real-number SystemVerilog of every analog block around the real logic, run in
+Verilator with assertions. The model bench fits it at the corner and temperature from block runs and prints
+the bandwidth and peaking after calibration at every N in both gears, and the lock time from reset at every
+N. The logic bench runs the Verilator bench around the model at each corner's committed parameter set and
+the Icarus reset test.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 22 38
+   :widths: 46 18 36
 
-   * - Figure at tt, 4.0 GHz, N = 16, code 0
+   * - Figure
      - Value
      - Run
-   * - loop.locked
+   * - narrow gear bandwidth over N = 8 to 16 (tt, ss, ff at their own temperatures)
+     - 7.51 to 8.40, 7.60 to 8.45, 8.07 to 8.35 MHz
+     - model bench, model fitted to schematic block runs (ff on the TDC before its last change)
+   * - wide gear bandwidth, most
+     - 18.41, 19.36, 18.69 MHz
+     - model bench, as above
+   * - peaking, both gears
+     - 1.53, 1.59, 1.65 dB
+     - model bench, as above
+   * - lock time from reset, worst N, with band search and slope trim
+     - 8.13, 7.96, 8.42 us
+     - model bench, as above
+   * - failed checks over every case at tt, ss and ff (logic_bench)
+     - 0
+     - logic bench (Verilator around the model at the committed sets)
+   * - failing calibration flagged with the loop open and lock low (logic_cal_fail)
      - 1
-     - settling run and transistor run
-   * - preset band, fine, slope trim
-     - 54, 19.037, 6
-     - block runs of the lock run (dco, interpolator)
-   * - Kdco at the preset, TDC step, TDC zero
-     - 18.23 MHz, 4.96 ps, -1.1 ps
-     - block runs of the lock run (dco, tdc)
-   * - start error at the first TDC sample, TDC-referred
-     - 47 ps, fb late
-     - settling run
-   * - settling, loop closed to within one step for good
-     - 200 ns
-     - settling run
-   * - worst TDC reading over the 32-cycle hold
-     - 1.0 steps
-     - settling run
-   * - mean frequency over the hold
-     - -20.8 ppm from 4.0 GHz
-     - settling run (stand-in oscillator's phase)
-   * - reference spur over the hold
-     - -47.3 dBc
-     - settling run (stand-in oscillator's phase, not transistors)
-   * - ring periods in each fb period
-     - 16 (9 periods)
-     - transistor run
-   * - first TDC reading and the fine word's next move
-     - +7.0 steps, -0.76 LSB
-     - transistor run
-   * - ring frequency after restart
-     - +13270 ppm from 4.0 GHz
-     - transistor run
-   * - supply power of every analog block
-     - 2.77 mW
-     - transistor run, last 8 reference cycles
-   * - clk_out at the spine's receiver after ref
-     - 107.7 ps (155.0 degrees)
-     - transistor run
+     - logic bench
+   * - outputs unknown after reset (logic_reset)
+     - 0
+     - logic bench, Icarus reset test
+   * - cold starts locked, worst lock time
+     - 27 of 27, 8.59 us
+     - logic bench at the committed sets
 
-doc/lock_transient.png shows both runs' phase error against time. It is generated by
-python/pyrstep/plots.py (`make plot`) from the tt lock run in CI.
-
-The filter runs at the wide gain for its first 64 updates, so the settling run lasts 130 reference cycles to
-hold 32 cycles at the narrow gain. With 72 cycles the loop was still at the wide gain throughout and
-hunted by up to two TDC steps, so it did not hold within one step for 32 cycles (doc/loop_bringup.rst).
-
-In the transistor run the ring runs faster than 4.0 GHz at the preset (see the figure above), because the
-preset comes from the oscillator bench with estimated phase loads. The loop's first correction has the
-right sign, but fb is one ring period wide, so once fb is early by more than about 150 ps the TDC reads it
-as late and the loop runs away before the run ends. Both are on the pending list (transistor_start).
+The committed sets are older than the circuit (the model bench's fresh fits lie 15 to 84% from them), so
+they are to be regenerated; that is on the pending list (logic_params).
 
 Simulation time
 ---------------
 
-The CPU times below are from the tt lock run in CI (one thread for each ngspice run; the block runs run
-four at once, and the settling and transistor runs run side by side).
+CPU_TABLE
 
-.. list-table::
-   :header-rows: 1
+Blocks
+------
 
-   * - Run
-     - Simulated
-     - CPU
-   * - block runs (dco, start_reg, divider, tdc, interpolator)
-     - 15 short runs
-     - 688 s
-   * - settling run
-     - 130 reference cycles, 520 ns
-     - 1971 s
-   * - transistor run
-     - 14 reference cycles, 57.5 ns
-     - 2204 s
-
-The transistor run took about 46 CPU seconds a nanosecond once the ring ran, so the whole loop on
-transistors over a settling run of 400 ns would take about 5 CPU hours at tt, an estimate from that rate
-and not a run. These were tried to make the full run faster, with the gain each gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Effect
-   * - KLU in place of the default sparse solver
-     - about 4 times faster on the whole IP (95 to 24 CPU seconds a nanosecond before the step limit)
-   * - start with uic from a supply ramp
-     - no 500-second failed operating point
-   * - own TSPC flip-flops in the TDC in place of 16 extracted kit flip-flops
-     - 24 to 5.5 CPU seconds a reference cycle for the TDC alone
-   * - own flip-flops in the phase mux and interpolator
-     - tried and dropped: the rewrite converged slowly (about 0.5 s a step) and did not finish its bench
-   * - a step limit of 5 ps outside the edges
-     - aborts with 'timestep too small' next to the extracted kit cells, so the transistor run keeps 2 ps
-   * - running the settling and transistor runs side by side
-     - CI's lock run in about 40 minutes rather than 60
-
-The full run is therefore over 30 minutes a corner, and the two-run method stands in its place.
-
-Blocks at tt
-------------
-
-Figures from each block's own bench at tt (schematic, no mismatch), as reported on the block pages under
-doc/blocks/, and from the block runs of the tt lock run where it says so. These runs are not the
-specification's oscillator, buffer and interpolator benches, which are not built yet.
+Figures from each block's own runs (schematic, no mismatch), as reported on the block pages under
+doc/blocks/. These runs are not the specification's oscillator, buffer and interpolator benches, which are
+not built yet.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 50 34
 
    * - Block
-     - Figures at tt
+     - Figures
      - Run
    * - dco
-     - 1.009 to 7.71 GHz over the bands; band step 208 MHz near 4 GHz; fine span 3.1 band steps; least
-       band overlap 172%; 4.0 GHz at band 54, fine 19.04 ones; Kdco 18.23 MHz per fine one; 2.15 mW
-       near 4 GHz; 218 transistors
-     - benches/dco_tb.sp (range table); band, fine and Kdco also from the lock run's preset runs
+     - 1.009 to 7.71 GHz over the bands at tt; band step 208 MHz near 4 GHz; 2.15 mW near 4 GHz. In the
+       IP's own deck at band 54, tt: 3.726 GHz at fine 2 and 4.247 GHz at fine 30
+     - benches/dco_tb.sp (range table, estimated loads); the tt lock run's IP-deck counts
    * - outbuf
-     - duty 49.92% at the receiver at 4.0 GHz; 0.37 mW; 28 transistors
+     - duty 49.92% at the receiver at 4.0 GHz, tt; 0.37 mW; 28 transistors
      - benches/outbuf_tb.sp, no mismatch
    * - start_reg
-     - tap 0 0.3045 V, tap 16 0.5476 V, 15.19 mV a tap; full-window step settles to 1 mV in 3.55 ns
-       (down) and 2.67 ns (up); ripple 0.77 mV; 98 uW; 73 transistors
+     - tap 0 0.3045 V, tap 16 0.5476 V at tt; full-window step settles to 1 mV in 3.55 ns; 98 uW
      - benches/start_reg_tb.sp
-   * - phase_mux, interpolator
-     - p0 to out 152.0 ps at tap 0 and 192.7 ps at tap 16 (trim 9); slope 6.1 V/ns; 104.5 uW;
-       384 transistors; in the lock run the trim fit gives code 6 and 160.3 ps at tap 0
-     - benches/interpolator_tb.sp; the lock run's trim runs
+   * - phase_mux
+     - own flip-flops; every select move lands 262 to 281 degrees (tt), 267.5 to 292 (ss), 258 to 273 (ff)
+       after the earlier phase at 4.0 GHz, 249 to 266 at 2.0 GHz; no lost or extra edge; 0.9 fF on every
+       phase; 8.2 CPU s a ns at a 4 ps step against 24.7 before
+     - phase_mux.window (doc/blocks/phase_mux.rst)
+   * - interpolator
+     - own flip-flops and gates; trim 10, 8, 13 and code-0 delay 105.5, 132.2, 83.9 ps at tt, ss, ff,
+       4.0 GHz; half-cell A first at all six reset releases at every corner, 4.0 and 2.0 GHz
+     - interpolator.trim_fit and reset_case (doc/blocks/interpolator.rst)
    * - divider
-     - every N from 8 to 16 counts; in to fb 18.5 ps; p0 to ckd 32.2 ps; works to 13 GHz; 12.6 uW at
-       4 GHz; 144 transistors
-     - benches/divider_tb.sp
+     - every N from 8 to 16 counts at every corner; fb high 50.1 to 50.3% of its period; in to fb 18.4,
+       24.6, 13.9 ps at tt, ss, ff; works to 13, 9 and 16 GHz at N = 15; 15.9 uW at 4 GHz, tt
+     - divider.check (doc/blocks/divider.rst)
    * - tdc
-     - step 4.96 ps, zero -1.1 ps, 14 codes monotonic with no bubble; ckr 41 ps after ref; 250
-       transistors
-     - benches/tdc_tb.sp through the lock run's characterisation
+     - step 4.90 and 6.34 ps, zero -4.08 and -1.15 ps at tt and ss (the characterisation aborts at ff);
+       every reading from 1.95 ns early to 1.95 ns late saturated with its sign at tt, ss and ff; every
+       bit within 0.06% of a rail at the logic's sample
+     - tdc.characterise and range_check (doc/blocks/tdc.rst)
    * - arbiter
-     - threshold between -2.6 and +0.4 ps of fb against ref, at the TDC's 8/9 boundary; 22 transistors;
-       its offset run does not finish yet (pending)
-     - benches/arbiter_tb.sp
+     - threshold after a 0 and after a 1: -2.66 and -2.67 ps (tt), +0.03 and -0.10 ps (ss), -4.08 and
+       -4.32 ps (ff); 26 transistors
+     - arbiter.memory (doc/blocks/arbiter.rst)
 
 Budgets
 -------

@@ -26,34 +26,37 @@ Review of the plan
      - high
      - 6-bit bank from 4.0 GHz at ss (least) to 2.0 GHz at ff (most), at least 3.3:1 with the fixed
        parasitics inside the minimum.
-     - Partly built. The interpolator's block runs give 14.7 ps of span at ss, 4.0 GHz, code 0 (a sextant
-       is 41.7 ps) and 128 ps at ff, 2.0 GHz, code 63 (83.3 ps needed), so the bank covers both ends
-       (doc/blocks/interpolator.rst). The lock run prints the trim code with its distance from either
-       end. The interpolator bench over corners and temperatures (inl_2g, inl_4g, monotonic) is not
-       built yet.
+     - Partly built. The lock bench's slope trim at 4.0 GHz gives codes 10, 8 and 13 of 0 to 63 at tt, ss
+       and ff (doc/blocks/interpolator.rst), so the bank holds margin at both ends there. The interpolator
+       bench over 2.0 and 4.0 GHz, corners and temperatures (inl_2g, inl_4g, monotonic) is not built yet
+       (pending, interpolator_bench).
    * - R2
      - With the divider free-running through band search, the loop closes with fb anywhere within 2 ns
        of ref, the TDC saturates and acquisition takes 450 to 680 cycles, past the lock time.
      - high
      - The divider restarts on a reference edge when the loop closes, and the loop runs at three times
        the gain for its first 64 cycles.
-     - Built in the divider and the logic. The transistor lock run starts through the restart and
-       checks the count of every fb period. The model's cold start over start phases (lock_time,
-       every_n_locks) is not built yet.
+     - Built. The divider restarts on a ckr edge and the logic closes at the wide gear for 64 updates. The
+       Verilator logic bench's cold starts at every N at each corner's parameter set, and the model
+       bench's cold starts at four start phases (lock_time, every_n_locks: 7.96 to 8.42 us at tt, ss and
+       ff at their own temperatures; the rows stay pending until the model bench runs at ff).
    * - R3
      - Counting fb at N = 8 and a TDC gain from two-step alternations give a gain error of 25 to 35%, and a
        bandwidth of 5.2 to 6.0 MHz.
      - high
      - Count ckd (DCO/4) and measure the loop gain in place from TDC ramps with the filter held.
-     - Not built (calibrations). The model bench rows bandwidth_low, bandwidth_high and peaking are
-       pending.
+     - Built. The logic counts ckd and measures the loop gain from TDC ramps with the filter held. The
+       Verilator logic bench finds G within 4.2% of its target at every N and corner's set; the model
+       bench gives the narrow gear 7.5 to 8.5 MHz after calibration at tt, ss and ff (bandwidth rows
+       pending for the ff fit).
    * - R4
      - A 64-cycle count of fb resolves one band step at 2.0 GHz, so band search can land where the preset
        needs fine code 35 to 37 of 31 and the loop never locks, with no fail bit.
      - high
      - Count ckd, which doubles the resolution at N = 8, and search with the fine code at mid-scale.
-     - The lock run's block runs search the band at mid-scale fine code and fail if the preset falls
-       outside the fine bank. The model's cold start at N = 8 and 9 (every_n_locks) is not built yet.
+     - Built. Band search counts ckd at mid-scale fine code; the Verilator logic bench checks the preset
+       within 0.46 LSB of the model's true code at every N and fails a band search that ends at the
+       bank's end with the fail bit set, the loop open and lock low (logic_cal_fail).
    * - R5
      - A select change landing between 307 and 358 degrees gives half-cell A a spurious edge, the XOR
        inverts and fb jumps 125 ps. After reset, whichever half-cell fires first owns the rising edges,
@@ -62,22 +65,25 @@ Review of the plan
      - Select changes land only between 240 and 300 degrees of phase k, and the toggle reset is released
        from the ring so half-cell A toggles first. The interpolator also derives half-cell B's flop from
        A's state and recombines with an XNOR, so out rises on A's edge from any start state.
-     - The lock run prints clk_out's phase at code 0 from the transistors (107.7 ps, 155 degrees after
-       ref at tt in CI's lock run); the model's figure to compare it with is not built yet. The select-move run of the
-       phase mux (doc/blocks/phase_mux.rst) lost no edge, but the retiming misses the window for upward
-       moves (see C2). The interpolator bench that steps every code both ways is not built yet.
+     - Built. The phase mux lands every move 249 to 292 degrees after the earlier phase at every corner
+       (phase_mux.window); the interpolator's reset case releases rst_n at six points and half-cell A acts
+       first at every corner (interp_reset_ok in the lock bench); the transistor run checks the ring-to-fb
+       delay against the block runs within 10 ps (delay_ok). The interpolator bench that steps every code
+       both ways is not built yet.
    * - R6
      - One step every 4 cycles at 2.0 GHz makes the loop lag 4 to 8 TDC steps, so the sticky
        loss-of-lock flag sets on a legal phase write at N = 8.
      - high
      - One step every 8 cycles, each fed forward as a one-cycle fine-code kick worth T/32, and loss
        detection masked during a move and 64 cycles after.
-     - Not built (sequencer). The logic bench case that moves 16 codes is pending.
+     - Built in the logic. The Verilator logic bench moves 16 codes at N = 8 and 16 at each corner's set
+       with loss_of_lock low (logic_bench).
    * - R7
      - The lock detector counts on ckr, so with the reference stopped lock stays asserted.
      - medium
      - A watchdog in the ckd domain drops lock and sets loss_of_lock after 64 ckd edges with no ckr edge.
-     - Not built (sequencer). The logic bench case that stops the reference is pending.
+     - Built in the logic. The Verilator logic bench stops the reference at each corner's set: lock falls
+       and loss_of_lock sets after 67 ckd edges (logic_bench).
    * - R8
      - A first-order sigma-delta at 250 MHz leaves 2 to 4 ps of jitter, not 0.8 ps.
      - medium
@@ -90,13 +96,13 @@ Review of the plan
      - high
      - A CPU budget for every bench, each interpolator code a short run from the regulator's settled
        point, 3 seeds in CI with longer sweeps as make targets, and the lock run's CPU time measured.
-     - CI prints its elapsed time. The lock run prints the CPU seconds of its block runs, its settling
-       run and its transistor run (doc/datasheet.rst).
+     - CI prints its elapsed time, and the lock and model benches print the CPU seconds of each part
+       (doc/datasheet.rst, Simulation time).
    * - R10
      - The lock-time table left out settling after the phase ramp, 25 to 82 cycles at 2.0 GHz.
      - medium
      - Settling budgeted with lock detection (100 cycles), and the ramp fed forward.
-     - Not built (model bench, lock_time counts to the lock flag).
+     - Built. The model bench's and the logic bench's lock times count to the lock flag.
 
 Second review of the plan
 -------------------------
@@ -118,7 +124,9 @@ Second review of the plan
      - high
      - After each bank change the loop re-centres on the TDC at normal gain (about 40 cycles) before the
        arbiter's signs are summed, which still fits the 10 us lock time.
-     - Not built (calibrations, on the pending list). The trimmed slope is to be checked in the model.
+     - Built in the logic: after each bank change the loop re-centres on the TDC at the narrow gear for 16
+       cycles, with the alternation running, before the arbiter's signs are summed. The Verilator logic
+       bench ends slope trim within 1.95 codes of the ideal code at every N and corner's set.
    * - C2
      - Timing the select window from the old phase alone is wrong for downward moves. At 4.0 GHz, code 6
        to 5, the window lands in half-cell A's precharge for the new phase, which can miss a toggle and
@@ -126,11 +134,10 @@ Second review of the plan
      - high
      - The window is timed from the earlier of the old and new phase: 240 to 300 degrees after the old
        phase moving up, after the new phase moving down.
-     - Still open. The phase mux times each retiming flop from its own phase in that way, and a
-       transistor run at tt, 4.0 GHz moved the select both ways with no lost or extra edge, landing
-       downward moves at 274 degrees. The kit flip-flops' 56 to 64 ps clock-to-output delay is longer
-       than a sextant, so upward moves land at 329 degrees and the window is not held over frequency and
-       corner. Listed as select_window on the pending list.
+     - Built. The phase mux times both bits of a move from the same ring edge after the earlier of the old
+       and new phase, with its own flip-flops: every move lands 249 to 292 degrees after it at 2.0 and
+       4.0 GHz at every corner (doc/blocks/phase_mux.rst). In one or two of twelve moves both phases drive
+       the trees for one period (pending, mux_overlap).
 
 Review of the first loop
 ------------------------
@@ -204,8 +211,9 @@ runs in CI unless it says otherwise.
      - The kit flip-flops' 56 to 64 ps made an upward select move land 329 degrees after the new phase.
      - medium
      - The phase mux retimes with its own flip-flops from the earlier of the old and new phase.
-     - See doc/blocks/phase_mux.rst for the window at each corner. The interpolator bench that steps every
-       code both ways is not built (pending, interpolator_bench).
+     - Built. Upward moves land 262 to 292 degrees and downward moves 262 to 291 at 4.0 GHz at tt, ss and
+       ff (phase_mux.window, doc/blocks/phase_mux.rst). The interpolator bench that steps every code both
+       ways is not built (pending, interpolator_bench).
    * - L8
      - At the narrow gain the settling run hunted by one TDC step, the lock threshold.
      - medium

@@ -15,12 +15,14 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def load(runs):
+    """lock.npz of each corner that has one; a corner without one is left out, but not all of them."""
     data = {}
     for corner in CORNERS:
         path = pathlib.Path(runs) / corner / "lock.npz"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: run the lock bench at {corner} first")
-        data[corner] = np.load(path)
+        if path.is_file():
+            data[corner] = np.load(path)
+    if not data:
+        raise FileNotFoundError(f"no lock.npz under {runs}: run the lock bench first")
     return data
 
 
@@ -33,6 +35,12 @@ def lock_transient(runs, out):
     data = load(runs)
     figure, axes = plt.subplots(2, 3, figsize=(9.6, 4.8), sharey="row")
     for column, corner in enumerate(CORNERS):
+        if corner not in data:
+            for axis in axes[:, column]:
+                axis.text(0.5, 0.5, f"{corner}: no lock run", ha="center", va="center", fontsize=9,
+                          transform=axis.transAxes)
+                axis.set_xticks([])
+            continue
         run = data[corner]
         step_ps = float(run["tdc_step_s"]) * 1e12
         zero_ps = float(run["tdc_zero_s"]) * 1e12
@@ -55,7 +63,7 @@ def lock_transient(runs, out):
     axes[1, 0].set_ylabel("fb early (TDC steps)")
     axes[0, 0].legend(fontsize=7)
     figure.suptitle("lock transient at 4.0 GHz, N = 16: settling run (behavioural oscillator and dividers) "
-                    "and transistor run (every analog block)", fontsize=8)
+                    "and transistor run (every analog block); made by python/pyrstep/plots.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
