@@ -63,3 +63,21 @@ run, because each closed-loop run with the oscillator on transistors costs about
      - not a settling run
      - 2204 s
      - 16 ring periods in each of 9 fb periods; the first reading (+7 steps) moved the fine word down by 0.76 LSB; the ring ran 1.33% fast and the loop ran away as before (transistor_start)
+   * - every analog block, started in lock (transistor run with the IP-deck presets and a 5.5-step phase
+       step; kit flip-flops still in the phase mux and interpolator; earlier TDC decode)
+     - locked: count, sign, range, shrinking error and delay all right
+     - not a settling run
+     - 2082 s, pre-run 749 s, counts 346 s
+     - IP-deck counts at band 54: 3.745 and 4.272 GHz at fine 2 and 30, preset 16.472, residual
+       -0.018 LSB at fine 16. Pre-run: first fb 37.7 ps early, reference step -9.3 ps. The error fell from
+       5.50 to 0.45 steps over ten cycles, 16 ring periods in each of 10 fb periods, ring-to-fb delay 2.5 ps
+       from the block runs, spur -49.2 dBc, 2.76 mW. The fitted model ran the same step within 9.1% of it.
+       Run folder build/dev/lead/lock_tt (a development run, not CI).
+   * - the IP's own deck at ff, open loop (count at fine 2)
+     - aborted
+     - not a settling run
+     - under 60 s
+     - 'timestep too small' at 3 ps and at 2 ps, on a node inside the extracted kit inverter that buffers
+       the oscillator's en (and on ref at 3 ps); 1 ps runs. A stronger own driver behind that inverter, a
+       1 kohm source on the held inputs, gear integration, a larger Newton limit and rshunt did not help.
+       The decks step at 2 ps with one retry at 1 ps (pending, ff_convergence).
