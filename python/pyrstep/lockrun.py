@@ -307,6 +307,7 @@ Vss vss 0 0
 .control
 run
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 wrdata count.txt v(xip.p0)
 rusage totcputime
@@ -388,6 +389,7 @@ Cw_fb fb 0 {{cwire}}
 .control
 run
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 wrdata settle.txt v(ref) v(fb) v(ckr) v(phase) v(restart) {' '.join(f'v({net})' for net in monitor_nets())}
 rusage totcputime
@@ -418,6 +420,7 @@ Vss vss 0 0
 .control
 run
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 wrdata transistor.txt v(ref) v(xip.fb) v(ckr) v(xip.p0) v(spine_end) i(vdd) v(restart) {' '.join(f'v({net})' for net in monitor_nets())}
 rusage totcputime

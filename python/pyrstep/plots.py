@@ -37,7 +37,7 @@ def lock_transient(runs, out):
     for column, corner in enumerate(CORNERS):
         if corner not in data:
             for axis in axes[:, column]:
-                axis.text(0.5, 0.5, f"{corner}: no lock run", ha="center", va="center", fontsize=9,
+                axis.text(0.5, 0.5, f"{corner}: no lock record (datasheet, Lock run)", ha="center", va="center", fontsize=9,
                           transform=axis.transAxes)
                 axis.set_xticks([])
             continue
