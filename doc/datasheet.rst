@@ -177,7 +177,10 @@ The figures below are from `.ci/run` on a clean clone of commit 929e1b6, lock be
 
 At ss the transistor run finished, but ngspice wrote its waveform with six digits of time, and two samples
 shared a time stamp, so the analysis stopped. The decks now write twelve digits; the ss run has not been
-repeated. The ss preset missed its residual limit by 0.001 LSB, so loop.locked would read 0 there even with
+repeated. Read again outside the bench, with its 32 repeated time stamps dropped (a development reading of
+CI's record, not a CI figure), the ss transistor run shows 16 ring periods in each of 10 fb periods, a first
+correction of the right sign, every reading inside the chain, the error from +5.50 to -2.58 steps, a
+ring-to-fb delay 6.0 ps from the block runs, a spur of -40.8 dBc and 1.85 mW. The ss preset missed its residual limit by 0.001 LSB, so loop.locked would read 0 there even with
 the record read.
 
 At tt the error on transistors crosses zero and reaches -3.07 steps, while the model, from the same state
