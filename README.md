@@ -43,7 +43,7 @@ OPEN), from the bench named in the Run column at the corner named.
 | transistor run: error at first and last sample | +5.50 to -3.07 steps | | | shrinking | lock bench | schematic |
 | ring-to-fb delay against the block runs | +2.9 ps | | | within 10 ps | lock bench | schematic |
 | settling run: settled, worst hold reading, hold frequency | 144 ns, 0.5 step, -18 ppm | locked | not run | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
-| narrow-gear bandwidth after calibration, N = 8 to 16 | 7.94 to 8.23 MHz (-40 C), 7.94 to 8.58 (125 C) | 7.75 to 8.40 (125 C); -40 C not run | 7.85 to 8.49 (125 C); -40 C not run | 6 to 12 | model bench | model |
+| narrow-gear bandwidth after calibration, N = 8 to 16 | 7.94 to 8.23 MHz (-40 C), 7.94 to 8.58 (125 C) | 7.75 to 8.40 (125 C); -40 C stopped in the regulator deck | 7.85 to 8.49 (125 C); -40 C stopped in the TDC deck | 6 to 12 | model bench | model |
 | peaking, both gears | 1.54, 1.59 dB | 1.63 dB | 1.53 dB | under 2 | model bench | model |
 | wide-gear bandwidth (first 64 updates) | 18.6, 19.1 MHz | 18.8 MHz | 18.7 MHz | under 25 | model bench | model |
 | lock time from reset, worst N | 8.10, 8.11 us | 7.82 us | 8.32 us | at most 10 | model bench | model |
