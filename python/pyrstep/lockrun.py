@@ -71,7 +71,7 @@ class Presets:
     trim: int
     tdc_step_s: float
     tdc_zero_s: float
-    code0_delay_s: float = 0.0
+    code0_delay_s: float
 
     @property
     def period_slope_s(self):
@@ -548,8 +548,7 @@ def first_fb(folder, vdd):
     if nearest != CLOSE_EDGE:
         raise spice.SimulationError(
             f"the first fb after restart is nearest ref edge {nearest}, not the closing edge {CLOSE_EDGE}")
-    p0 = measure.edges(t, columns["v(xip.p0)"], vdd / 2, "rise")
-    return {"fb_s": float(fb[0]), "ref_s": float(ref[nearest]), "ring_period_s": float(np.median(np.diff(p0[-12:])))}
+    return {"fb_s": float(fb[0]), "ref_s": float(ref[nearest])}
 
 
 def analyse_settling(folder, presets):
@@ -627,7 +626,7 @@ def transistor_decision(counts, err_half, word, analog_steps, delay_error_s):
     return checks
 
 
-def analyse_transistor(folder, presets, expected_delay_s):
+def analyse_transistor(folder, presets):
     t, columns = waveform.read_wrdata(folder / "transistor.txt")
     vdd = presets.vdd
     restart = measure.edges(t, columns["v(restart)"], vdd / 2, "fall", minimum=1)[0]
@@ -655,7 +654,7 @@ def analyse_transistor(folder, presets, expected_delay_s):
     # ring-to-fb delay against the interpolator and divider block runs, modulo the ring period
     period = float(np.median(np.diff(p0_edges[p0_edges > restart])))
     delays = np.array([fb - p0_edges[p0_edges <= fb][-1] for fb in fb_edges])
-    delay_error = float(np.mean(wrapped(delays - expected_delay_s, period)))
+    delay_error = float(np.mean(wrapped(delays - presets.code0_delay_s, period)))
     checks = transistor_decision(counts, err_half, word, analog_steps, delay_error)
 
     last = ref_edges[-1]
@@ -810,7 +809,7 @@ def run(environment, log=print):
 
     settle = analyse_settling(settle_folder, presets)
     log(f"settling run: locked {settle['locked']}, start error {settle['start_error_s'] * 1e12:.1f} ps")
-    transistor = analyse_transistor(transistor_folder, presets, presets.code0_delay_s)
+    transistor = analyse_transistor(transistor_folder, presets)
     log(f"transistor run: counts {transistor['counts']}, reading {transistor['first_error_steps']:+.1f} "
         f"to {transistor['last_error_steps']:+.1f} steps, edges {transistor['first_edge_error_steps']:+.2f} to "
         f"{transistor['last_edge_error_steps']:+.2f} steps, word moved {transistor['word_moved']:+.3f}, "

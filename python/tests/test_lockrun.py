@@ -16,7 +16,7 @@ def test_breakpoints_increase_and_cover_edges():
 
 
 def test_fine_preset_outside_bank_fails():
-    presets = lockrun.Presets(0.7, 54, 33.0, 262e-12, 236e-12, 6, 5e-12, 0.0)
+    presets = lockrun.Presets(0.7, 54, 33.0, 262e-12, 236e-12, 6, 5e-12, 0.0, 180e-12)
     with pytest.raises(spice.SimulationError):
         presets.fine_word
 
@@ -45,14 +45,14 @@ def test_fine_in_period_wrong_way_fails():
 
 
 def test_residual_reads_a_known_offset_with_sign():
-    presets = lockrun.Presets(0.7, 54, 16.0, period_law(2), period_law(30), 6, 5e-12, 0.0)
+    presets = lockrun.Presets(0.7, 54, 16.0, period_law(2), period_law(30), 6, 5e-12, 0.0, 180e-12)
     assert lockrun.residual_lsb(presets, period_law(16), 16) == pytest.approx(0.0, abs=1e-9)
     assert lockrun.residual_lsb(presets, period_law(16.2), 16) == pytest.approx(0.2)
     assert lockrun.residual_lsb(presets, period_law(15.9), 16) == pytest.approx(-0.1)
 
 
 def test_kdco_grows_as_frequency_squared():
-    presets = lockrun.Presets(0.7, 54, 16.0, period_law(2), period_law(30), 6, 5e-12, 0.0)
+    presets = lockrun.Presets(0.7, 54, 16.0, period_law(2), period_law(30), 6, 5e-12, 0.0, 180e-12)
     expected = 1.14e-12 / period_law(16) ** 2
     assert presets.kdco_hz == pytest.approx(expected)
 
