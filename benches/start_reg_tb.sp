@@ -43,7 +43,8 @@ Vdischarge_b discharge_b 0 PULSE(0 {vdd} {ring/12 + ring/2} 10p 10p {ring/2} {ri
 Sdischarge_b cell_b drop discharge_b 0 discharge
 Ccell_b cell_b 0 {cell*cfac}
 
-.options klu
+* sparse solver: klu finds the cold ss start singular
+.options sparse
 .tran 5p 137n
 
 .control

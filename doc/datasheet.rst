@@ -72,12 +72,14 @@ bench (`loop` in signoff/pyrstep.toml, python/pyrstep/lockrun.py) uses the speci
 tt, ss and ff, at 4.0 GHz, N = 16 and code 0. Every figure names its run.
 
 * Block runs at the corner: the oscillator's band (ring with estimated loads), the regulator's taps, the
-  divider, the TDC's step and zero, slope trim from the interpolator's tap 0 and tap 16 delays at two bank
-  codes, and three cases beside them: the TDC range case (fb from 2 ns early to 2 ns late), the
-  interpolator's reset case (rst_n released at six points of a ring period) and the arbiter's memory case
-  (threshold after a 0 and after a 1).
+  divider, the TDC's step and zero, and slope trim from the interpolator's tap 0 and tap 16 delays at two
+  bank codes. Three cases run beside the lock bench in the cases bench (`cases`, python/pyrstep/cases.py)
+  at every corner: the TDC range case (fb from 2 ns early to 2 ns late), the interpolator's reset case
+  (rst_n released at six points of a ring period) and the arbiter's memory case (threshold after a 0 and
+  after a 1).
 * Presets from the IP's own deck: open-loop runs of spice/pyrstep.sp with every block and load count the
-  ring at fine codes 2 and 30, and the preset is interpolated in period. One more count at the preset's
+  ring at fine codes 2 and 30 from 12 to 16 ns after power-up (the period still rises before that), and
+  the preset is interpolated in period. One more count at the preset's
   nearest whole code must lie within 0.1 LSB of that line (residual_lsb). The filter's gains come from this
   Kdco and the TDC's step at the corner.
 * The settling run puts stand-ins for the oscillator (period-linear in the fine code, fitted to the IP

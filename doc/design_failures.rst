@@ -67,3 +67,22 @@ that block's page under doc/blocks/.
    * - The loop hunted by two TDC steps and never held within one step
      - The settling run ended inside the 64 wide-gain updates.
      - The settling run lasts 130 reference cycles, so the hold falls at the narrow gain.
+   * - The transistor run overshot: fb went from 5.50 steps early to 3.07 steps late in ten cycles, and the
+       model missed it by 77% of the step
+     - The IP-deck counts took the ring's period from 2 to 5 ns after power-up, while it still rises:
+       at tt, fine 18, 249.44 ps at 2 ns, 249.69 at 5, 249.77 at 16 and 249.785 at 28 (the off plates of
+       the removed capacitors settle within the first nanosecond; the slow part was not traced). The
+       preset was 0.17 LSB low, so the ring started about 680 ppm slow (tt lock bench of 929e1b6).
+     - The counts run from 12 to 16 ns, within 0.02 LSB of the period at 28 ns at tt; the residual count
+       at the nearest code uses the same window.
+   * - The IP's deck aborted at ff, -40 C, with a 2 ps step, on a node inside the kit inverter that takes
+       the oscillator's en (and on ref)
+     - Newton accepts a step that leaves it off its basin at the default reltol of 1e-3, and every retry
+       from there fails down to 1e-23 s. Sparse instead of KLU, gear integration, xmu, abstol, itl4 and a
+       10 fF cap on enable did not help; a 1 ps step did.
+     - Every lock deck runs with reltol 1e-4: the ff count runs its 16 ns at 2 ps (564 CPU s), and the tt
+       count costs the same as at the default (544 against about 535 s) and moves the period by 0.002 ps.
+   * - A lock run stopped on 'time does not increase' in its own waveform
+     - After a breakpoint ngspice takes steps of about 1e-21 s, which even twelve printed digits repeat.
+     - pyrstep.waveform keeps a repeated time stamp once when its values agree within 1 uV and still
+       refuses one whose values differ.

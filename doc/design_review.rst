@@ -67,7 +67,7 @@ Review of the plan
        A's state and recombines with an XNOR, so out rises on A's edge from any start state.
      - Built. The phase mux lands every move 249 to 292 degrees after the earlier phase at every corner
        (phase_mux.window); the interpolator's reset case releases rst_n at six points and half-cell A acts
-       first at every corner (interp_reset_ok in the lock bench); the transistor run checks the ring-to-fb
+       first at every corner (cases.interp_reset_ok); the transistor run checks the ring-to-fb
        delay against the block runs within 10 ps (delay_ok). The interpolator bench that steps every code
        both ways is not built yet.
    * - R6
@@ -167,7 +167,7 @@ runs in CI unless it says otherwise.
        early at the first sample. loop.locked needs the count, the sign, every reading inside the chain,
        a shrinking error and the ring-to-fb delay.
      - Built. The lock bench at tt, ss and ff (lock_typical, lock_corners); the TDC range case from
-       plus to minus 2 ns (doc/blocks/tdc.rst).
+       plus to minus 2 ns in the cases bench at every corner (cases.tdc_range_ok, doc/blocks/tdc.rst).
    * - L2
      - The reference spur came from the settling run's stand-in oscillator, not from transistors.
      - high
@@ -205,8 +205,9 @@ runs in CI unless it says otherwise.
      - Cause: the NAND latch loaded the sense amplifier's two outputs unequally by the state it held
        (0.154 against 0.056 fF). Each output now drives an identical inverter into a NOR latch, so both see
        0.089 fF whatever is stored.
-     - Built. The arbiter memory case in the lock bench's block runs at every corner (arbiter_memory_ps):
-       -0.01, -0.13 and -0.25 ps at tt, ss and ff in its own runs (doc/blocks/arbiter.rst).
+     - Built. The arbiter memory case in the cases bench at every corner (cases.arbiter_memory_ps):
+       -0.12, -0.00 and -0.03 ps at tt, ss and ff in its own runs with breakpoints every 2 ps
+       (doc/blocks/arbiter.rst).
    * - L7
      - The kit flip-flops' 56 to 64 ps made an upward select move land 329 degrees after the new phase.
      - medium
@@ -256,8 +257,8 @@ The revised plan, reviewed again
      - The transistor run releases the interpolator's reset as the IP does and checks the ring-to-fb delay
        against the interpolator and divider block runs' code-0 delay within 10 ps; the interpolator's reset
        case releases rst_n at six points across a ring period.
-     - Built. delay_ok in the lock bench at every corner; interp_reset_ok from the block runs at every
-       corner.
+     - Built. delay_ok in the lock bench at every corner; cases.interp_reset_ok in the cases bench at
+       every corner.
    * - D4
      - The first work order's parts depended on later ones.
      - medium

@@ -98,8 +98,8 @@ Bench
 
 ``benches/arbiter_tb.sp`` holds the TDC and the arbiter wired as in the IP,
 with the TDC bench's sources, loads and supply ramp. ``fb`` is a piecewise
-linear source placed cycle by cycle against ``ref``, and a dead source holds
-the time step near 1 ps around each edge. The step is held to 10 ps or less
+linear source placed cycle by cycle against ``ref``, and a dead source with a
+breakpoint every 2 ps holds the time step to 1 ps or less around each edge. The step is held to 10 ps or less
 elsewhere too, because a TDC flip-flop sampled in its aperture can resolve
 late (see the failures below). For each cycle the bench prints the ``fb``
 minus ``ref`` offset, ``fz`` minus ``rz``, ``sign`` 300 ps after ``ref``, at
@@ -182,6 +182,102 @@ at each corner. Offsets are ``fb`` minus ``ref`` at the TDC's pins.
      - 263 s
      - 260 s
 
+The table above was run with breakpoints every 5 ps. The next two
+repeat it with breakpoints every 2 ps (see the failures below), in
+build/dev/tdcff/runs, memory_<corner><temperature>: each corner at its own
+temperature, then with the header's ``.temp`` changed. On the same netlist
+at tt, 5 ps breakpoints read -2.55 ps after either decision, so the finer
+step alone moved the thresholds by 1.3 to 1.4 ps, less than a TDC step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 25 C
+     - ss, 125 C
+     - ff, -40 C
+   * - Threshold after a 0
+     - -1.18 ps
+     - +0.52 ps
+     - -3.06 ps
+   * - Threshold after a 1
+     - -1.30 ps
+     - +0.52 ps
+     - -3.09 ps
+   * - Difference, after a 1 less after a 0
+     - -0.12 ps
+     - -0.00 ps
+     - -0.03 ps
+   * - Bracket, wider of the two
+     - 0.13 ps
+     - 0.12 ps
+     - 0.13 ps
+   * - Difference at the arbiter's inputs (``fz`` minus ``rz``)
+     - -0.11 ps
+     - +0.01 ps
+     - -0.02 ps
+   * - Longest time for ``sign`` to switch after ``ref``
+     - 134 ps
+     - 173 ps
+     - 93 ps
+   * - Runs
+     - 8
+     - 8
+     - 8
+   * - CPU time
+     - 600 s
+     - 592 s
+     - 563 s
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, -40 C
+     - ss, -40 C
+     - ff, 125 C
+     - tt, 125 C
+   * - Threshold after a 0
+     - -0.78 ps
+     - +2.38 ps
+     - -4.23 ps
+     - -2.30 ps
+   * - Threshold after a 1
+     - -0.80 ps
+     - +2.39 ps
+     - -4.23 ps
+     - -2.42 ps
+   * - Difference, after a 1 less after a 0
+     - -0.02 ps
+     - +0.01 ps
+     - -0.00 ps
+     - -0.13 ps
+   * - Bracket, wider of the two
+     - 0.13 ps
+     - 0.12 ps
+     - 0.13 ps
+     - 0.13 ps
+   * - Difference at the arbiter's inputs (``fz`` minus ``rz``)
+     - -0.05 ps
+     - -0.01 ps
+     - +0.07 ps
+     - -0.12 ps
+   * - Longest time for ``sign`` to switch after ``ref``
+     - 116 ps
+     - 149 ps
+     - 107 ps
+     - 140 ps
+   * - Runs
+     - 8
+     - 8
+     - 8
+     - 8
+   * - CPU time
+     - 500 s
+     - 470 s
+     - 510 s
+     - 537 s
+
 The first circuit, run the same way at tt, read -3.03 ps after a 0 and
 -1.80 ps after a 1, a difference of +1.23 ps (239 CPU seconds). It was not
 run at ss or ff.
@@ -242,3 +338,11 @@ Design failures
      - A TDC flip-flop sampled in its aperture resolved 0.95 ns after
        ``ref`` at 125 C, inside a 50 ps step.
      - The bench holds the step to 10 ps or less.
+   * - At ff (-40 C) the sixth run stopped with a time step too small
+       66 ps after ``ref``, "trouble with node ref", with ``fb`` 5.5 ps
+       early, as the latch resolved and ``rzk`` rose.
+     - The step after a breakpoint grew past 2 ps and failed Newton; every
+       retry started from the failed iterate and failed down to 1e-22 s.
+       The named node is only the first unconverged node in the deck's
+       order (``fb`` under Gear). The same cause stopped the TDC bench (see the TDC page).
+     - Breakpoints every 2 ps instead of 5 ps around each edge.

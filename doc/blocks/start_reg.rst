@@ -95,11 +95,15 @@ half-cell is 5 fF, pulled 0.2 V below vstart between precharges and recharged th
 and ar are both low, and the two half-cells run half a ring period apart. The final capacitor value is the
 interpolator's.
 
+The deck uses ngspice's Sparse 1.3 solver rather than KLU, because KLU finds no operating point at ss and -40 C
+(see Design failures). The run time is the same with either solver.
+
 python/pyrstep/blocks/start_reg.py reads the deck's results. taps() returns the 17 settled tap voltages, each the
 mean of vstart over 2.5 ns at the end of its step. settle() returns the later of the two full-window settling times
 to 1 mV, judged on vstart averaged over one ring period so that the precharge ripple is not counted, together with
 the peak-to-peak ripple and the supply power at settled tap 0 and tap 16, the worse of each. The power includes the
-charge delivered to the load.
+charge delivered to the load. A record in which the supply power is not positive in one of the two windows, as a reversed
+current sign would give, is refused with an error.
 
 Results
 -------
@@ -162,6 +166,94 @@ from the line through tap 0 and tap 16.
      - 111 s
      - 107 s
      - 117 s
+
+Each corner was also run at -40, 25 and 125 C with its own supply, rfac and cfac: schematic, deck
+benches/start_reg_tb.sp with the Sparse solver, one run a case, without mismatch. Settling is to 1 mV, ripple is
+peak to peak and power is the worse of settled tap 0 and tap 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply, temperature
+     - tap 0
+     - tap 16
+     - settling, 16 to 0
+     - settling, 0 to 16
+     - ripple
+     - supply power
+     - run time, one thread
+   * - tt, 0.70 V, -40 C
+     - 0.3024 V
+     - 0.5470 V
+     - 3.46 ns
+     - 2.43 ns
+     - 0.80 mV
+     - 96 uW
+     - 121 s
+   * - tt, 0.70 V, 25 C
+     - 0.3045 V
+     - 0.5476 V
+     - 3.55 ns
+     - 2.67 ns
+     - 0.77 mV
+     - 98 uW
+     - 115 s
+   * - tt, 0.70 V, 125 C
+     - 0.3108 V
+     - 0.5501 V
+     - 3.72 ns
+     - 3.06 ns
+     - 0.75 mV
+     - 102 uW
+     - 95 s
+   * - ss, 0.665 V, -40 C
+     - 0.2843 V
+     - 0.5169 V
+     - 4.71 ns
+     - 3.41 ns
+     - 0.69 mV
+     - 72 uW
+     - 113 s
+   * - ss, 0.665 V, 25 C
+     - 0.2862 V
+     - 0.5169 V
+     - 4.83 ns
+     - 3.76 ns
+     - 0.67 mV
+     - 74 uW
+     - 122 s
+   * - ss, 0.665 V, 125 C
+     - 0.2922 V
+     - 0.5184 V
+     - 5.03 ns
+     - 4.29 ns
+     - 0.63 mV
+     - 77 uW
+     - 100 s
+   * - ff, 0.735 V, -40 C
+     - 0.3203 V
+     - 0.5772 V
+     - 2.53 ns
+     - 1.72 ns
+     - 0.91 mV
+     - 129 uW
+     - 103 s
+   * - ff, 0.735 V, 25 C
+     - 0.3227 V
+     - 0.5783 V
+     - 2.61 ns
+     - 1.89 ns
+     - 0.89 mV
+     - 131 uW
+     - 110 s
+   * - ff, 0.735 V, 125 C
+     - 0.3293 V
+     - 0.5816 V
+     - 2.74 ns
+     - 2.17 ns
+     - 0.87 mV
+     - 136 uW
+     - 108 s
 
 All tap voltages at tt, in volts, tap 0 to tap 16: 0.30449, 0.31994, 0.33533, 0.35068, 0.36601, 0.38133, 0.39663,
 0.41191, 0.42719, 0.44244, 0.45766, 0.47286, 0.48800, 0.50308, 0.51808, 0.53294, 0.54760.
@@ -231,6 +323,13 @@ Design failures
        so the loop gain fell to 14 dB. The pass device went to 32 fins with a 2-fin mirror diode.
    * - A stacked pair of pass devices made the error at tap 16 worse, 25 mV.
      - The stack needs more gate drive for the same current. A single device is kept.
+   * - The bench found no operating point at ss and -40 C.
+     - ngspice's KLU solver reported a singular matrix from the first iteration, and gmin stepping, source
+       stepping and the transient start that follow it ended in NaN node voltages. It also reported a singular
+       matrix at tt and -40 C, where gmin stepping recovered. The circuit has one state: the
+       operating point moves smoothly from 25 C to -40 C, and start-ups from 0 V and from vstart at vdd settle to
+       it within 1 uV. The bench now uses the Sparse 1.3 solver, which finds the point at all nine corner and
+       temperature cases with no singular matrix and in the same run time.
 
 Open points
 -----------

@@ -141,8 +141,8 @@ estimate of the logic's inputs and clock root.
 
 The supply ramps up in 200 ps and the transient starts from ``uic``, because
 the block has no DC operating point. The deck uses KLU and the trapezoidal
-method, damped (xmu 0.4). A dead PWL source puts a breakpoint every 5 ps around each edge, which
-holds the step near 1 ps there and lets it grow between edges, up to 10 ps.
+method, damped (xmu 0.4). A dead PWL source puts a breakpoint every 2 ps around each edge, which
+holds the step to 1 ps or less there and lets it grow between edges, up to 10 ps.
 Around the falling edges the window runs 400 ps past the later edge, because
 the chain's reset lasts about 200 ps at ss.
 
@@ -177,41 +177,43 @@ Results
 -------
 
 The figures are from the schematic, run by ``characterise`` with
-``tdc_tb.sp`` and by ``range_check`` with ``tdc_range_tb.sp``, in
-build/dev/tdcfix: k6_characterise_tt, k6_characterise_ss,
-k4_range_check_tt, k4_range_check_ss and k7_range_check_ff.
+``tdc_tb.sp`` and by ``range_check`` with ``tdc_range_tb.sp``, breakpoints
+every 2 ps, in build/dev/tdcff/runs: char_<corner><temperature> and
+range_<corner><temperature>. Each corner runs at its own temperature first
+(tt 25 C, ss 125 C, ff -40 C), then at the other temperatures with the same
+header and its ``.temp`` changed.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
+     - tt, 25 C
+     - ss, 125 C
+     - ff, -40 C
    * - Step, fit over the unsaturated codes
-     - 4.90 ps
-     - 6.34 ps
-     - run stopped, see below
+     - 4.77 ps
+     - 6.25 ps
+     - 3.86 ps
    * - Riser 8/9
      - -4.08 ps, between -5.6 ps and -2.6 ps
      - -1.15 ps, between -2.6 ps and +0.4 ps
-     - not measured
+     - -3.99 ps, between -5.5 ps and -2.5 ps
    * - Monotonic, no bubbles, code sum within 0.05 of a whole number
-     - yes, codes 14 to 1 over -33 ps to +33 ps
-     - yes, codes 13 to 3 over -33 ps to +33 ps
-     - not measured
+     - yes, codes 15 to 1
+     - yes, codes 13 to 3
+     - yes, codes 16 to 0
    * - ``ckr`` after ``ref``
-     - 41.1 ps
-     - 56.7 ps
-     - not measured
+     - 41.2 ps
+     - 56.8 ps
+     - 30.5 ps
    * - Power of TDC and arbiter at 250 MHz
-     - 10.6 uW
+     - 10.5 uW
      - 11.0 uW
-     - not measured
+     - 12.9 uW
    * - CPU time for ``characterise``
-     - 184 s
-     - 195 s
-     -
+     - 364 s
+     - 474 s
+     - 394 s
    * - Range: span with the right sign and code
      - -1.95 ns to +1.95 ns, all 53 readings
      - -1.95 ns to +1.95 ns, all 53 readings
@@ -219,18 +221,77 @@ k4_range_check_tt, k4_range_check_ss and k7_range_check_ff.
    * - Range: worst code bit from its rail at the fall of ``ckr``
      - 0.06%
      - 0.05%
-     - 0.05%
+     - 0.07%
    * - CPU time for ``range_check``
-     - 404 s
-     - 480 s
-     - 618 s, the stopped first run and the rerun
+     - 1085 s
+     - 1074 s
+     - 1024 s
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, -40 C
+     - ss, -40 C
+     - ff, 125 C
+     - tt, 125 C
+   * - Step, fit over the unsaturated codes
+     - 4.52 ps
+     - 5.43 ps
+     - 4.37 ps
+     - 5.20 ps
+   * - Riser 8/9
+     - -4.08 ps, between -5.6 ps and -2.6 ps
+     - -4.16 ps, between -5.7 ps and -2.7 ps
+     - -4.02 ps, between -5.5 ps and -2.5 ps
+     - -1.09 ps, between -2.6 ps and +0.4 ps
+   * - Monotonic, no bubbles, code sum within 0.05 of a whole number
+     - yes, codes 15 to 0
+     - yes, codes 14 to 2
+     - yes, codes 15 to 0
+     - yes, codes 14 to 2
+   * - ``ckr`` after ``ref``
+     - 38.4 ps
+     - 49.2 ps
+     - 35.0 ps
+     - 44.2 ps
+   * - Power of TDC and arbiter at 250 MHz
+     - 10.2 uW
+     - 8.2 uW
+     - 18.9 uW
+     - 14.3 uW
+   * - CPU time for ``characterise``
+     - 361 s
+     - 487 s
+     - 481 s
+     - 466 s
+   * - Range: span with the right sign and code
+     - -1.95 ns to +1.95 ns, all 53 readings
+     - -1.95 ns to +1.95 ns, all 53 readings
+     - not run
+     - not run
+   * - Range: worst code bit from its rail at the fall of ``ckr``
+     - 0.06%
+     - 0.06%
+     - not run
+     - not run
+   * - CPU time for ``range_check``
+     - 950 s
+     - 1239 s
+     - not run
+     - not run
 
 The block has 328 devices. At tt the riser 8/9 sits 3 ps earlier than
 before the keepers (-1.07 ps), one sweep step; the keepers and the clear add
 load to ``x`` and ``b``. The arbiter's sign still changes between 0 and
--10 ps. At ff ``characterise`` stopped with a time step too small at the
-rise of ``rz``, 60 to 80 ps after ``ref``, at 33, 49 and 61 ns under the
-trapezoidal method (xmu 0.5 and 0.4) and Gear (see Design failures).
+-10 ps.
+
+With breakpoints every 5 ps (build/dev/tdcfix, k6_characterise_tt) the step
+at tt read 4.90 ps and the riser 8/9 -4.08 ps. With 2 ps, four of the 23
+codes read one more, at -32.6, -23.6, -8.6 and +15.4 ps, so the step reads
+4.77 ps; the riser is unchanged. The finer time step moves the flip-flops'
+decisions near their apertures; the circuit is the same. At ff (-40 C)
+``characterise`` stopped with 5 ps breakpoints (see Design failures).
 
 Range
 ~~~~~
@@ -239,10 +300,13 @@ At every corner each early reading from -60 ps to -1.95 ns reads 16 ones with
 sign 1 and each late reading from +50 ps to +1.95 ns reads none with sign 0,
 including +1.90 ns and +1.95 ns, where the ``fb`` pulse before the reading
 falls 96 ps and 46 ps before ``ref``. Inside the chain at tt the code falls
-by 2 every 10 ps, from 15 at -40 ps to 7 at 0 and 1 at +30 ps; at ss from 14
-at -40 ps to 8 at 0 and 2 at +40 ps; at ff from 16 at -40 ps to 7 at 0 and
-none from +30 ps. The sign is 1 at -10 ps and 0 at 0 at every corner. At ff
-the first run stops at 3.04 ns and the rerun (10 ps, xmu 0.4) completes.
+by 2 or 3 every 10 ps, from 16 at -40 ps to 7 at 0 and 1 at +30 ps; at ss
+from 14 at -40 ps to 8 at 0 and 2 at +40 ps; at ff from 16 at -40 ps to 7 at
+0 and none from +30 ps. The sign is 1 at -10 ps at every corner, and at 0 it
+is 0 at tt and ff and 1 at ss, where the arbiter's threshold lies at
++0.5 ps. With 5 ps breakpoints the first run at ff stopped at 3.04 ns and
+the rerun (10 ps, xmu 0.4) completed; with 2 ps the first run completes at
+every corner and temperature run.
 
 Design failures
 ---------------
@@ -311,12 +375,22 @@ Design failures
        the chain's reset was still running, about 12 ps a stage.
      - The window runs 400 ps past the later falling edge, and the longest
        step is 10 ps, with the trapezoidal method damped (xmu 0.4).
-   * - ``characterise`` at ff stops with a time step too small at 61.1 ns,
-       77 ps after ``ref``, as ``rz`` rises with ``fb`` 9 ps late.
-     - Not traced. It also stops at 49 ns (xmu 0.5), at 33 ns (Gear),
-       and at 61.1 ns with a 1e12 ohm shunt or reltol 5e-4; the range run
-       at ff reads +10 ps and 0 cleanly.
-     - Open.
+   * - ``characterise`` at ff (-40 C) stopped with a time step too small
+       at 61.1 ns, 77 ps after ``ref``, with ``fb`` 9 ps late, "trouble with
+       node ref". A 3-cycle copy with ``fb`` 9 ps late stopped at the same
+       point, 77.6 ps after ``ref``, in its first cycle.
+     - Not the circuit and not ``ref``: the named node is the first
+       unconverged node in the deck's order, ``fb`` under Gear or sparse. The
+       last chain stages and the late flip-flop were switching. The first
+       step after a breakpoint that grew past 2 ps (2.4 ps) failed Newton,
+       and every retry down to 1e-22 s failed too, some with singular
+       pivots on model-internal nodes: ngspice's OSDI devices start each
+       retry from the failed iterate, with no predictor, so one failed
+       step ends the run.
+       Gear, reltol 5e-4, a 1e12 ohm shunt and gmin 1e-9 stopped at the
+       same point; xmu 0.5 or 0.3 passed the copy but not the full run.
+     - Breakpoints every 2 ps instead of 5 ps around each edge, in all three
+       decks; the copy and two longer copies run through.
    * - With ``fb`` 1.90 ns or 1.95 ns late, the code read ones in its top
        bits only (tt, ss, ff) and the sign read early (tt, ss).
      - The ``fb`` pulse before the reading fell 96 ps or 46 ps before

@@ -36,17 +36,17 @@ TDC_HALF_STEPS_LOW = 17
 TDC_HALF_STEPS_HIGH = 15
 RESIDUAL_LIMIT_LSB = 0.1
 DELAY_TOLERANCE_S = 10e-12
-# the IP's deck aborts with 'timestep too small' on the extracted kit inverters that
-# buffer the oscillator's inputs above 2 ps at tt and above 1 ps at ff, so a run that
-# aborts at 2 ps is repeated once at 1 ps
+# the IP's deck aborts with 'timestep too small' on the extracted kit inverters that buffer
+# the oscillator's inputs above 2 ps at tt; every lock deck has reltol 1e-4, without which
+# the ff count aborts at 2 ps too
 MAX_STEP_S = 2e-12
-RETRY_STEP_S = 1e-12
 SPUR_CYCLES = 8
 
 # open-loop counts of the ring in the IP's own deck
 COUNT_CODES = (2, 30)
-COUNT_STOP_S = 5e-9
-COUNT_FROM_S = 2e-9
+# counted after the period's slow rise from power-up (tt: within 0.02 lsb of its 28 ns value)
+COUNT_STOP_S = 16e-9
+COUNT_FROM_S = 12e-9
 HOLD_RISE_S = 300e-12
 BAND_TRIES = 3
 
@@ -208,7 +208,7 @@ def reference_source(vdd, edges, edge_s=30e-12):
     return "\n".join(rows)
 
 
-def breakpoints(t0, tstop, before=150e-12, after=450e-12, step=4e-12, ramp=400e-12):
+def breakpoints(t0, tstop, before=150e-12, after=450e-12, step=2e-12, ramp=400e-12):
     """A dead source whose corners hold the time step near each reference edge.
 
     The TDC's and arbiter's regenerating nodes abort a transient with 'timestep
@@ -248,24 +248,6 @@ Cspine_far spine_end 0 {{50f*cfac}}
 Creceiver spine_end 0 {{20f*cfac}}"""
 
 
-def run_stepped(folder, name, deck_of_step, max_step_s=MAX_STEP_S):
-    """Run a deck built for a maximum step; on 'timestep too small' run it once more at RETRY_STEP_S.
-
-    Returns the figures and the step that ran. The first try's log is kept beside the
-    second's; the CPU figure is the second try's alone.
-    """
-    try:
-        found = spice.run(folder, name, text=deck_of_step(max_step_s))
-        return found, max_step_s
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or max_step_s <= RETRY_STEP_S:
-            raise
-        log_text = (pathlib.Path(folder) / (pathlib.Path(name).stem + ".log")).read_text(errors="replace")
-        (pathlib.Path(folder) / (pathlib.Path(name).stem + ".first.log")).write_text(log_text)
-    found = spice.run(folder, name, text=deck_of_step(RETRY_STEP_S))
-    return found, RETRY_STEP_S
-
-
 def count_deck(vdd, band, ones, trim, max_step_s=MAX_STEP_S):
     """Open-loop run of the IP's own deck: every block and load, the ring at one code.
 
@@ -302,7 +284,7 @@ Vss vss 0 0
 {sources}
 {loads}
 
-.options method=trap klu
+.options method=trap klu reltol=1e-4
 .tran 1p {COUNT_STOP_S:.4e} 0 {max_step_s:.3e} uic
 .control
 run
@@ -332,7 +314,7 @@ def ring_period(folder, vdd, start=COUNT_FROM_S):
 
 def count(work, name, header, netlist, vdd, band, ones, trim):
     folder = _ip_folder(work / name, header, netlist)
-    found, _ = run_stepped(folder, "count.sp", lambda step: count_deck(vdd, band, ones, trim, step))
+    found = spice.run(folder, "count.sp", text=count_deck(vdd, band, ones, trim))
     return ring_period(folder, vdd), found[spice.CPU]
 
 
@@ -384,7 +366,7 @@ Cw_fb fb 0 {{cwire}}
 {breakpoints(t0, tstop)}
 
 .ic v(phase)=0
-.options method=trap klu
+.options method=trap klu reltol=1e-4
 .tran 2p {tstop:.6e} 0 10p uic
 .control
 run
@@ -415,7 +397,7 @@ Vss vss 0 0
 
 {logic_block(model_card, preset_values(presets), vdd)}
 
-.options method=trap klu
+.options method=trap klu reltol=1e-4
 .tran 1p {tstop:.6e} 0 {max_step_s:.3e} uic
 .control
 run
@@ -442,43 +424,22 @@ def parallel(*calls):
 
 
 def block_runs(work, header, netlist, log):
-    """Band, tap voltages, divider and TDC figures from block runs at this corner, with the
-    interpolator's reset case and the arbiter's memory case beside them."""
-    from pyrstep.blocks import arbiter, dco, divider, interpolator, start_reg, tdc
+    """Band, tap voltages, divider and TDC figures from block runs at this corner."""
+    from pyrstep.blocks import dco, divider, start_reg, tdc
 
-    oscillator, taps, counted, detector, reset, memory, span = parallel(
+    oscillator, taps, counted, detector = parallel(
         lambda: dco.preset(work / "dco", header, netlist, TARGET_HZ),
         lambda: start_reg.taps(work / "start_reg", header, netlist),
         lambda: divider.check(work / "divider", header, netlist, TARGET_HZ, N_DIV),
         lambda: tdc.characterise(work / "tdc", header, netlist),
-        lambda: interpolator.reset_case(work / "interp_reset", header, netlist, TARGET_HZ, workers=1),
-        lambda: arbiter.memory(work / "arbiter", header, netlist),
-        lambda: tdc.range_check(work / "tdc_range", header, netlist),
     )
-    log(f"interpolator reset case: {'half-cell A first at all six releases' if reset['pass'] else 'FAILED'}, "
-        f"steady phase spread {reset['phase_spread_s'] * 1e12:.3f} ps")
-    log(f"arbiter threshold after a 0 {memory['after0_s'] * 1e12:+.2f} ps, after a 1 "
-        f"{memory['after1_s'] * 1e12:+.2f} ps")
     log(f"dco block run: band {oscillator['band']} (fine {oscillator['fine']:.3f} with estimated loads)")
     log(f"start_reg tap0 {taps[0]:.4f} V tap16 {taps[16]:.4f} V")
     if not counted["count_ok"]:
         raise spice.SimulationError(f"divider block run miscounts: {counted['counts']}")
     log(f"divider in-to-fb {counted['t_in_to_fb_s'] * 1e12:.2f} ps, first fb after {counted['first_edges']} edges")
     log(f"tdc step {detector['step_s'] * 1e12:.3f} ps zero {detector['zero_s'] * 1e12:.2f} ps")
-    log(f"tdc range case: {'every reading saturated with its sign' if span['ok'] else 'FAILED'}, clean from "
-        f"{span['early_limit_s'] * 1e9:+.2f} to {span['late_limit_s'] * 1e9:+.2f} ns, bits at a level "
-        f"{int(bool(span['levels_ok']))}")
-    cases = {
-        "tdc_range_ok": int(bool(span["ok"])),
-        "tdc_range_early_ns": span["early_limit_s"] * 1e9,
-        "tdc_range_late_ns": span["late_limit_s"] * 1e9,
-        "tdc_levels_ok": int(bool(span["levels_ok"])),
-        "interp_reset_ok": int(bool(reset["pass"])),
-        "interp_reset_spread_ps": reset["phase_spread_s"] * 1e12,
-        "arbiter_memory_ps": memory["difference_s"] * 1e12,
-        "arbiter_memory_ok": int(bool(memory["memory_ok"])),
-    }
-    return oscillator, taps, counted, detector, cases
+    return oscillator, taps, counted, detector
 
 
 def ip_presets(work, header, netlist, vdd, band, trim, log):
@@ -736,6 +697,7 @@ def model_comparison(work, presets, blocks, transistor, step_edge_s, log):
 def run(environment, log=print):
     """The whole lock run at one corner; returns the figures to print."""
     from pyrstep.blocks import interpolator
+    from pyrstep.model import ModelError
 
     work = pathlib.Path(environment["SIGNOFF_DIR"])
     header = environment["SIGNOFF_HEADER"]
@@ -746,8 +708,7 @@ def run(environment, log=print):
     # block runs, then slope trim beside the IP deck's counts, which take a mid-bank
     # trim because the mux's phase inverters keep the slope bank off the ring
     start = cpu_seconds()
-    oscillator, taps, counted, detector, cases = block_runs(work, header, netlist, log)
-    figures.update(cases)
+    oscillator, taps, counted, detector = block_runs(work, header, netlist, log)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         trim_future = pool.submit(
             interpolator.trim_fit, work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16], workers=2)
@@ -780,9 +741,8 @@ def run(environment, log=print):
         settle_future = pool.submit(spice.run, settle_folder, "settle.sp", settle_text)
         residual_future = pool.submit(count, work, f"count_b{band}_f{nearest}", header, netlist, vdd, band,
                                       nearest, presets.trim)
-        pre_run, pre_step = run_stepped(
-            pre_folder, "transistor.sp",
-            lambda step: transistor_deck(presets, narrow_logic["card"], pre_edges, pre_edges[-1] + PRE_RUN_TAIL_S, step))
+        pre_run = spice.run(pre_folder, "transistor.sp", text=transistor_deck(
+            presets, narrow_logic["card"], pre_edges, pre_edges[-1] + PRE_RUN_TAIL_S))
         found = first_fb(pre_folder, vdd)
 
         # a reference phase step puts fb the chosen number of TDC steps early at the first sample
@@ -792,11 +752,9 @@ def run(environment, log=print):
         log(f"pre-run: first fb {(found['fb_s'] - found['ref_s']) * 1e12:+.1f} ps from ref edge {CLOSE_EDGE}, "
             f"reference phase step {step * 1e12:+.1f} ps")
         transistor_folder = _ip_folder(work / "transistor", header, netlist)
-        # the same step as the pre-run, so fb arrives where the pre-run found it
-        transistor_run, _ = run_stepped(
-            transistor_folder, "transistor.sp",
-            lambda step: transistor_deck(presets, narrow_logic["card"], ref_edges, ref_edges[-1] + 0.4e-9, step),
-            pre_step)
+        # the same deck and step as the pre-run, so fb arrives where the pre-run found it
+        transistor_run = spice.run(transistor_folder, "transistor.sp", text=transistor_deck(
+            presets, narrow_logic["card"], ref_edges, ref_edges[-1] + 0.4e-9))
         period_nearest, cpu_residual = residual_future.result()
         settle_run = settle_future.result()
     residual = residual_lsb(presets, period_nearest, nearest)
@@ -820,8 +778,13 @@ def run(environment, log=print):
         "divider_delay_s": counted["t_in_to_fb_s"],
         "ckr_delay_s": detector["ckr_delay_s"],
     }
-    compared = model_comparison(work, presets, blocks, transistor, ref_edges[CLOSE_EDGE], log)
-    figures["cpu_model_s"] = compared["cpu_model_s"]
+    # a comparison that cannot run leaves model_error_pct unprinted, which fails its row alone
+    try:
+        compared = model_comparison(work, presets, blocks, transistor, ref_edges[CLOSE_EDGE], log)
+    except (ModelError, ValueError, spice.SimulationError) as error:
+        log(f"model comparison failed, so no model_error_pct: {error}")
+        compared = None
+    figures["cpu_model_s"] = compared["cpu_model_s"] if compared else 0.0
 
     preset_ok = int(abs(residual) < RESIDUAL_LIMIT_LSB)
     transistor_ok = all(transistor[key] for key in ("count_ok", "sign_ok", "range_ok", "shrink_ok", "delay_ok"))
@@ -835,7 +798,6 @@ def run(environment, log=print):
         shrink_ok=transistor["shrink_ok"],
         delay_ok=transistor["delay_ok"],
         spur_dbc=transistor["spur_dbc"],
-        model_error_pct=compared["model_error_pct"],
         power_mw=transistor["power_w"] * 1e3,
         residual_lsb=residual,
         start_error_ps=settle["start_error_s"] * 1e12,
@@ -857,6 +819,8 @@ def run(environment, log=print):
         kp_narrow=loop["narrow"]["kp_code"],
         ki_narrow=loop["narrow"]["ki_code"],
     )
+    if compared:
+        figures["model_error_pct"] = compared["model_error_pct"]
     if settle["locked"]:
         figures.update(
             settle_ns=settle["settle_s"] * 1e9,
@@ -868,8 +832,9 @@ def run(environment, log=print):
                             "cpu_model_s"))
     arrays = {f"settle_{k}": v for k, v in settle.items() if isinstance(v, np.ndarray)}
     arrays.update({f"transistor_{k}": v for k, v in transistor.items() if isinstance(v, np.ndarray)})
-    arrays["model_error_s"] = compared["model_error_s"]
-    arrays["measured_error_s"] = compared["measured_error_s"]
+    if compared:
+        arrays["model_error_s"] = compared["model_error_s"]
+        arrays["measured_error_s"] = compared["measured_error_s"]
     arrays["tdc_step_s"] = np.array(presets.tdc_step_s)
     arrays["tdc_zero_s"] = np.array(presets.tdc_zero_s)
     np.savez(work / "lock.npz", **arrays)

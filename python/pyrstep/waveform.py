@@ -4,6 +4,8 @@ import pathlib
 
 import numpy as np
 
+REPEAT_TOLERANCE = 1e-6
+
 
 def read_wrdata(path, names=None):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
@@ -36,11 +38,16 @@ def read_wrdata(path, names=None):
         row = int(np.argwhere(~np.isfinite(data))[0][0]) + 2
         raise ValueError(f"{path}: non-finite value on line {row}")
 
-    time = data[:, 0]
-    step = np.diff(time)
-    if np.any(step <= 0):
-        row = int(np.argmax(step <= 0)) + 3
+    # steps shorter than the printed digits repeat a time stamp: such a sample is kept once
+    # when its values agree, and the file is refused when they do not
+    step = np.diff(data[:, 0])
+    repeated = step == 0
+    moved = np.max(np.abs(np.diff(data[:, 1:], axis=0)), axis=1, initial=0.0) > REPEAT_TOLERANCE
+    if np.any(step < 0) or np.any(repeated & moved):
+        row = int(np.argmax((step < 0) | (repeated & moved))) + 3
         raise ValueError(f"{path}: time does not increase on line {row}")
+    data = data[np.concatenate(([True], ~repeated))]
+    time = data[:, 0]
 
     index = {name.lower(): column for column, name in enumerate(header)}
     if names is None:

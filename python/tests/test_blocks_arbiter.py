@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from pyrstep import spice
@@ -176,6 +177,19 @@ def test_deck_places_fb_mid_edge_at_the_offset(tmp_path):
     assert 0.5 * (times[5] + times[6]) == pytest.approx(ref_mid + arbiter.PERIOD + 5 * PS, abs=1e-16)
     assert times[3] - times[2] == pytest.approx(arbiter.PERIOD / 2 - arbiter.FB_EDGE, abs=1e-16)
     assert text.split()[2] == "2"
+
+
+def test_deck_holds_breakpoints_2_ps_apart_through_each_reference_edge():
+    # 5 ps failed at ff -40 C
+    text = arbiter.deck([-3 * PS, 5 * PS], VDD)
+    grid = re.search(r"Vgrid grid 0 pwl\(([^)]*)\)", text).group(1).split()
+    times = np.array([float(t[:-1]) for t in grid[::2]]) * 1e-15
+    for k in range(2):
+        ref = arbiter.REF_DELAY + arbiter.REF_EDGE / 2 + k * arbiter.PERIOD
+        inside = times[(times >= ref - 30e-12) & (times <= ref + 150e-12)]
+        assert inside.min() - (ref - 30e-12) <= 2.001e-12
+        assert np.max(np.diff(inside)) <= 2.001e-12
+        assert ref + 150e-12 - inside.max() <= 2.001e-12
 
 
 def test_supply_from_header(tmp_path):

@@ -264,6 +264,26 @@ def test_sweep_deck_keeps_small_steps_through_the_chain_reset():
         assert np.min(np.abs(times - (fall + late))) <= tdc.GRID_STEP
 
 
+def grid_times(text):
+    grid = text.split("Vgrid grid 0 pwl(")[1].split(")")[0].split()
+    return np.array([float(t[:-1]) for t in grid[::2]]) * 1e-15
+
+
+@pytest.mark.parametrize("deck", ["sweep", "range"])
+def test_decks_hold_breakpoints_2_ps_apart_through_each_reference_edge(deck):
+    # 5 ps failed at ff -40 C
+    if deck == "sweep":
+        times = grid_times(tdc.sweep_deck(9e-12, 3e-12, 2))
+    else:
+        times = grid_times(tdc.range_deck(np.array([9e-12, -1e-9])))
+    for k in range(2):
+        ref = tdc.REF_DELAY + 15e-12 + k * tdc.PERIOD
+        inside = times[(times >= ref - 30e-12) & (times <= ref + 150e-12)]
+        assert inside.min() - (ref - 30e-12) <= 2.001e-12
+        assert np.max(np.diff(inside)) <= 2.001e-12
+        assert ref + 150e-12 - inside.max() <= 2.001e-12
+
+
 def test_range_deck_sets_trap_damping_and_longest_step():
     plain = tdc.range_deck(np.array([0.0, -1e-9]))
     assert "method=trap xmu=0.50" in plain and "0 5.000e-11 uic" in plain

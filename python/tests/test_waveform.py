@@ -115,3 +115,11 @@ def test_garbled_bus_raises():
         bus_value(time, rails(1, 3), 0.7, at=[3e-12])
     with pytest.raises(ValueError, match="not finite"):
         bus_value(time, [np.array([0.0, np.nan, 0.0])], 0.7)
+
+
+def test_repeated_time_stamp_with_equal_values_is_kept_once(tmp_path):
+    text = " time v(a) v(b)\n 0 0 0.7\n 1e-12 0.1 0.6\n 1e-12 0.1000000001 0.6\n 2e-12 0.2 0.5\n"
+    time, columns = read_wrdata(write(tmp_path, text), ["v(a)", "v(b)"])
+    assert list(time) == [0.0, 1e-12, 2e-12]
+    assert list(columns["v(b)"]) == [0.7, 0.6, 0.5]
+    assert columns["v(a)"][1] == pytest.approx(0.1)

@@ -12,7 +12,8 @@ PERIOD = 4e-9
 REF_DELAY = 1e-9
 REF_EDGE = 30e-12
 FB_EDGE = 15e-12
-GRID_STEP = 5e-12
+# a longer step near an edge fails newton at ff -40 C
+GRID_STEP = 2e-12
 VALID = 300e-12
 
 # forcing offsets, well clear of the threshold on either side

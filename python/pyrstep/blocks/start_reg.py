@@ -78,11 +78,13 @@ def settle(folder, header, netlist):
     time, vstart, power = _waves(folder)
     settle_s = max(_settling(time, vstart, FALL_AT, RISE_AT),
                    _settling(time, vstart, RISE_AT, END_AT))
-    ripple_v = 0.0
-    power_w = 0.0
+    ripples = []
+    powers = []
     for end in (RISE_AT, END_AT):
         _, wave = _window(time, vstart, end)
-        ripple_v = max(ripple_v, float(wave.max() - wave.min()))
+        ripples.append(float(wave.max() - wave.min()))
         span, drawn = _window(time, power, end)
-        power_w = max(power_w, float(np.trapezoid(drawn, span) / (span[-1] - span[0])))
-    return dict(settle_s=float(settle_s), ripple_v=ripple_v, power_w=power_w)
+        powers.append(float(np.trapezoid(drawn, span) / (span[-1] - span[0])))
+    if min(powers) <= 0:
+        raise spice.SimulationError(f"supply power not drawn: {min(powers):.4g} W")
+    return dict(settle_s=float(settle_s), ripple_v=max(ripples), power_w=max(powers))

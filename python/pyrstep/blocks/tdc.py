@@ -10,7 +10,8 @@ BENCH = pathlib.Path(__file__).resolve().parents[3] / "benches" / "tdc_tb.sp"
 
 PERIOD = 4e-9
 REF_DELAY = 1e-9
-GRID_STEP = 5e-12
+# a longer step near an edge fails newton at ff -40 C
+GRID_STEP = 2e-12
 
 # fb as the divider drives it at tt, 4 GHz, N = 16: ramps from its 20-80% edges, high 2.004 ns
 FB_RISE_S = 12.2e-12 / 0.6
