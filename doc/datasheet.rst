@@ -73,10 +73,9 @@ tt, ss and ff, at 4.0 GHz, N = 16 and code 0. Every figure names its run.
 
 * Block runs at the corner: the oscillator's band (ring with estimated loads), the regulator's taps, the
   divider, the TDC's step and zero, and slope trim from the interpolator's tap 0 and tap 16 delays at two
-  bank codes. Three cases run beside the lock bench in the cases bench (`cases`, python/pyrstep/cases.py)
-  at every corner: the TDC range case (fb from 2 ns early to 2 ns late), the interpolator's reset case
-  (rst_n released at six points of a ring period) and the arbiter's memory case (threshold after a 0 and
-  after a 1).
+  bank codes. Three cases run beside them (python/pyrstep/cases.py): the TDC range case (fb from 2 ns
+  early to 2 ns late), the interpolator's reset case (rst_n released at six points of a ring period) and
+  the arbiter's memory case (threshold after a 0 and after a 1).
 * Presets from the IP's own deck: open-loop runs of spice/pyrstep.sp with every block and load count the
   ring at fine codes 2 and 30 from 12 to 16 ns after power-up (the period still rises before that), and
   the preset is interpolated in period. One more count at the preset's
@@ -218,17 +217,20 @@ the Icarus reset test.
    * - Figure
      - Value
      - Run
-   * - narrow gear bandwidth over N = 8 to 16 (tt, ss, ff at their own temperatures)
-     - 7.51 to 8.40, 7.60 to 8.45, 8.07 to 8.35 MHz
-     - model bench, model fitted to schematic block runs (ff on the TDC before its last change)
-   * - wide gear bandwidth, most
-     - 18.41, 19.36, 18.69 MHz
+   * - narrow gear bandwidth over N = 8 to 16, at -40 C and 125 C (bandwidth_low, bandwidth_high)
+     - tt 7.85 to 8.32, 7.38 to 8.50; ss 7.66 to 8.52, 7.52 to 8.42; ff 7.91 to 8.33, 7.72 to 8.13 MHz
+     - model bench in CI on a90e730, model fitted to schematic block runs at each corner and temperature
+   * - wide gear bandwidth, most (bandwidth_limit reads the narrow gear; the wide gear is printed beside it)
+     - tt 18.60, 18.92; ss 18.62, 18.59; ff 18.56, 18.01 MHz
      - model bench, as above
-   * - peaking, both gears
-     - 1.53, 1.59, 1.65 dB
+   * - peaking, both gears (peaking)
+     - tt 1.54, 1.58; ss 1.56, 1.67; ff 1.57, 1.56 dB
      - model bench, as above
-   * - lock time from reset, worst N, with band search and slope trim
-     - 8.13, 7.96, 8.42 us
+   * - lock time from reset, worst N and start phase, with band search and slope trim (lock_time)
+     - tt 8.11, 8.06; ss 8.02, 7.88; ff 8.36, 8.30 us
+     - model bench, as above
+   * - every N from 8 to 16 locks from reset (every_n_locks)
+     - 1 at all six
      - model bench, as above
    * - failed checks over every case at tt, ss and ff (logic_bench)
      - 0
@@ -243,8 +245,9 @@ the Icarus reset test.
      - 27 of 27, 8.59 us
      - logic bench at the committed sets
 
-The committed sets are older than the circuit (the model bench's fresh fits lie 15 to 84% from them), so
-they are to be regenerated; that is on the pending list (logic_params).
+The committed sets are older than the circuit (the model bench's fresh fits lie 14.8 to 85.7% from them in
+CI on a90e730, largest in the TDC's zero and the code-0 delay), so they are to be regenerated; that is on the
+pending list (logic_params).
 
 Simulation time
 ---------------

@@ -5,7 +5,7 @@ The loop was first closed with behavioural stand-ins for the oscillator, the pha
 the start regulator and the divider (benches only, in the settling deck written by
 python/pyrstep/lockrun.py), with the TDC and the arbiter on transistors and the logic in d_cosim. The
 remaining blocks then went onto transistors together in the transistor run. The table lists every
-closed-loop run at tt, 4.0 GHz, in order. A swap of one block at a time between those two steps was not
+closed-loop run at 4.0 GHz, in order, at tt unless the row names another corner. A swap of one block at a time between those two steps was not
 run, because each closed-loop run with the oscillator on transistors costs about 30 CPU minutes.
 
 .. list-table::
@@ -90,3 +90,24 @@ run, because each closed-loop run with the oscillator on transistors costs about
        model misses the step by 77% (fb drifts about 3 ps a cycle later than the model expects). ss: the
        settling run locked and the transistor run finished, but its record repeated a time stamp (six
        digits), so it was not read; residual +0.101 LSB. ff: stopped in the TDC's characterisation deck.
+   * - every analog block, started in lock, with the IP-deck counts taken from 12 to 16 ns after
+       power-up instead of 2 to 5 ns (a development run of the lock bench at tt,
+       build/signoff/lock_tt.sim.loop, on the TDC and arbiter decks with breakpoints every 2 ps)
+     - locked at tt
+     - settling run 148 ns after close, worst hold reading 0.5 step
+     - 9526 s for the whole bench, the three block cases included
+     - Preset 17.785 (17.644 with the early counts), residual -0.014 LSB at code 18. Error +5.50 to
+       +0.54 steps over ten cycles with no overshoot, word moved -0.145 LSB, ring-to-fb delay +2.9 ps
+       from the block runs, spur -45.3 dBc, 2.77 mW. The model ran the same step within 9.1% (it had
+       missed by 77% with the early counts, which started the ring 0.17 LSB slow).
+   * - the ff corner, lock bench with the TDC's and arbiter's decks at 2 ps breakpoints (development
+       run, build/signoff/lock_ff.sim.loop; stopped by hand in its 1 ps pre-run)
+     - stopped in the pre-run
+     - settling run not finished
+     - block runs, counts and 1 ps pre-run about 75 CPU minutes when stopped
+     - Block runs and cases all ran: TDC step 3.86 ps, zero -3.99 ps; arbiter -3.06 and -3.09 ps after a
+       0 and a 1; range and reset cases pass. IP-deck counts at band 42 ran at 2 ps with reltol 1e-4:
+       3.7979 and 4.0986 GHz at fine 2 and 30, preset 21.281, Kdco 11.04 MHz per LSB. The pre-run at
+       2 ps aborted at 21.42 ns, as fb reached the TDC; the run was repeated at 1 ps, which would have
+       put the whole bench near 130 minutes, over CI's limit, so it was stopped and the 1 ps repeat was
+       taken out of the bench.

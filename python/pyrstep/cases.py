@@ -1,21 +1,16 @@
-"""Block cases beside the lock run: the TDC's range, the arbiter's memory and the interpolator's reset."""
+"""Block cases the lock bench runs beside its block runs: the TDC's range, the arbiter's memory and
+the interpolator's reset."""
 
 import pathlib
 
-from pyrstep import lockrun, spice
+from pyrstep import lockrun
 
 
-def run(environment, log=print):
+def run(work, header, netlist, log=print):
     """The three cases at one corner, one ngspice each, side by side; returns the figures to print."""
     from pyrstep.blocks import arbiter, interpolator, tdc
 
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not environment.get(name):
-            raise spice.SimulationError(f"{name} is not set")
-    work = pathlib.Path(environment["SIGNOFF_DIR"])
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-
-    start = lockrun.cpu_seconds()
+    work = pathlib.Path(work)
     reset, memory, span = lockrun.parallel(
         lambda: interpolator.reset_case(work / "interp_reset", header, netlist, lockrun.TARGET_HZ, workers=1),
         lambda: arbiter.memory(work / "arbiter", header, netlist),
@@ -37,5 +32,4 @@ def run(environment, log=print):
         "interp_reset_spread_ps": reset["phase_spread_s"] * 1e12,
         "arbiter_memory_ps": memory["difference_s"] * 1e12,
         "arbiter_memory_ok": int(bool(memory["memory_ok"])),
-        "cpu_s": lockrun.cpu_seconds() - start,
     }

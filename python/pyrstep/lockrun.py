@@ -696,6 +696,7 @@ def model_comparison(work, presets, blocks, transistor, step_edge_s, log):
 
 def run(environment, log=print):
     """The whole lock run at one corner; returns the figures to print."""
+    from pyrstep import cases
     from pyrstep.blocks import interpolator
     from pyrstep.model import ModelError
 
@@ -705,10 +706,15 @@ def run(environment, log=print):
     vdd = float(environment["SIGNOFF_VDD"])
     figures = {}
 
-    # block runs, then slope trim beside the IP deck's counts, which take a mid-bank
+    # block runs with the range, memory and reset cases beside them, then slope trim beside the
+    # IP deck's counts, which take a mid-bank
     # trim because the mux's phase inverters keep the slope bank off the ring
     start = cpu_seconds()
-    oscillator, taps, counted, detector = block_runs(work, header, netlist, log)
+    (oscillator, taps, counted, detector), checked = parallel(
+        lambda: block_runs(work, header, netlist, log),
+        lambda: cases.run(work, header, netlist, log),
+    )
+    figures.update(checked)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         trim_future = pool.submit(
             interpolator.trim_fit, work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16], workers=2)

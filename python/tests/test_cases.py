@@ -4,17 +4,13 @@ from pyrstep import cases, spice
 from pyrstep.blocks import arbiter, interpolator, tdc
 
 
-def environment(tmp_path):
-    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-
-
 def test_figures_carry_each_case(tmp_path, monkeypatch):
     monkeypatch.setattr(interpolator, "reset_case", lambda *a, **k: {"pass": False, "phase_spread_s": 3e-15})
     monkeypatch.setattr(arbiter, "memory", lambda *a, **k: {"after0_s": -1e-12, "after1_s": -1.25e-12,
                                                              "difference_s": -0.25e-12, "memory_ok": True})
     monkeypatch.setattr(tdc, "range_check", lambda *a, **k: {"ok": True, "early_limit_s": -1.95e-9,
                                                               "late_limit_s": 1.9e-9, "levels_ok": False})
-    figures = cases.run(environment(tmp_path), log=lambda text: None)
+    figures = cases.run(tmp_path, "header.spice", "cells.spice", log=lambda text: None)
     assert figures["interp_reset_ok"] == 0
     assert figures["interp_reset_spread_ps"] == pytest.approx(0.003)
     assert figures["arbiter_memory_ps"] == pytest.approx(-0.25)
@@ -33,12 +29,4 @@ def test_a_failed_case_stops_the_bench(tmp_path, monkeypatch):
                                                              "difference_s": 0.0, "memory_ok": True})
     monkeypatch.setattr(tdc, "range_check", aborts)
     with pytest.raises(spice.SimulationError):
-        cases.run(environment(tmp_path), log=lambda text: None)
-
-
-@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
-def test_missing_environment_fails(tmp_path, missing):
-    env = environment(tmp_path)
-    del env[missing]
-    with pytest.raises(spice.SimulationError, match=missing):
-        cases.run(env, log=lambda text: None)
+        cases.run(tmp_path, "header.spice", "cells.spice", log=lambda text: None)
