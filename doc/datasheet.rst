@@ -100,8 +100,8 @@ the interpolator's and divider's block runs at code 0 (a toggle parity flipped a
 period). The spur is taken from the phase of clk_out's edges at the spine's end over the transistor run's
 last 8 reference cycles, and the power from its supply current over the same cycles.
 
-The figures below are from `.ci/run` on a clean clone of commit 929e1b6, lock bench at each corner
-(4.0 GHz, N = 16, code 0).
+The figures below are from `.ci/run` on a clean clone of commit a90e730, lock bench at each corner
+(4.0 GHz, N = 16, code 0), schematic.
 
 .. list-table::
    :header-rows: 1
@@ -112,94 +112,86 @@ The figures below are from `.ci/run` on a clean clone of commit 929e1b6, lock be
      - ss
      - ff
    * - loop.locked
-     - 1
-     - not shown
+     - @tt_locked@
+     - @ss_locked@
      - not run
-   * - IP-deck counts at the band: fine 2, fine 30
-     - 3.7260, 4.2466 GHz (band 54)
-     - 3.5511, 4.3677 GHz (band 61)
-     - stopped in the block runs
+   * - IP-deck counts at the band, 12 to 16 ns: fine 2, fine 30
+     - 3.7237, 4.2437 GHz (band 54)
+     - 3.5466, 4.3618 GHz (band 61)
+     - 3.7979, 4.0986 GHz (band 42)
    * - fine preset (period interpolation), Kdco at the preset
-     - 17.644, 18.80 MHz per LSB
-     - 18.807, 30.08 MHz per LSB
-     -
+     - 17.787, 18.80 MHz per LSB
+     - 18.982, 30.11 MHz per LSB
+     - 21.281, 11.04 MHz per LSB
    * - residual at the nearest whole code (under 0.1 LSB)
-     - -0.006 LSB (code 18)
-     - +0.101 LSB (code 19), missed
-     -
+     - @tt_resid@ LSB (code 18)
+     - @ss_resid@ LSB (code 19)
+     - not printed (the bench stopped)
    * - slope trim, tap-0 delay; TDC step, zero
-     - 10, 105.3 ps; 4.90 ps, -4.08 ps
-     - 9, 134.0 ps; 6.34 ps, -1.15 ps
-     -
+     - @tt_trimtdc@
+     - @ss_trimtdc@
+     - 13, 84.8 ps; 3.86 ps, -3.99 ps
    * - narrow gains Kp, Ki (codes, 2^-17 LSB a step)
-     - 4267, 89
-     - 3452, 72
-     -
+     - 4153, 87
+     - 3399, 71
+     - 5729, 119
    * - TDC range case, reset case, arbiter memory
-     - pass, pass, 0.00 ps
-     - pass, pass, -0.01 ps
-     -
+     - @tt_cases@
+     - @ss_cases@
+     - @ff_cases@
    * - settling run: start error, settled after close, worst hold reading, hold frequency
-     - -43.8 ps, 144 ns, 0.5 step, -18.2 ppm
-     - -45.2 ps, locked
-     -
+     - @tt_settlerow@
+     - @ss_settlerow@
+     - ran, not read (the bench stopped)
    * - pre-run: first fb against ref; reference phase step
-     - -78.9 ps; -47.9 ps
-     - +54.0 ps; +90.0 ps
-     -
+     - -83.2 ps; -52.9 ps
+     - +42.7 ps; +78.2 ps
+     - aborted at 21.42 ns at a 2 ps step
    * - transistor run: ring periods in each fb period
-     - 16 in each of 10
-     - record unreadable
+     - @tt_counts@
+     - @ss_counts@
      -
    * - transistor run: first and last reading; error from the edges
-     - +4.5 to -2.5 steps; +5.50 to -3.07 steps
-     -
+     - @tt_readings@
+     - @ss_readings@
      -
    * - first move of the fine word; ring-to-fb delay against the block runs
-     - -0.148 LSB; +2.9 ps
-     -
+     - @tt_word@
+     - @ss_word@
      -
    * - reference spur, clk_out at the spine's end
-     - -46.0 dBc
-     -
+     - @tt_spur@ dBc
+     - @ss_spur@ dBc
      -
    * - supply power of every analog block, last 8 cycles
-     - 2.77 mW
-     -
+     - @tt_power@ mW
+     - @ss_power@ mW
      -
    * - clk_out after ref at code 0
-     - 175.9 ps (253.3 degrees)
-     -
+     - @tt_clk@
+     - @ss_clk@
      -
    * - model against the transistor run's step (at most 20%)
-     - 77.4%
-     -
+     - @tt_model@%
+     - @ss_model@%
      -
 
-At ss the transistor run finished, but ngspice wrote its waveform with six digits of time, and two samples
-shared a time stamp, so the analysis stopped. The decks now write twelve digits; the ss run has not been
-repeated. Read again outside the bench, with its 32 repeated time stamps dropped (a development reading of
-CI's record, not a CI figure), the ss transistor run shows 16 ring periods in each of 10 fb periods, a first
-correction of the right sign, every reading inside the chain, the error from +5.50 to -2.58 steps, a
-ring-to-fb delay 6.0 ps from the block runs, a spur of -40.8 dBc and 1.85 mW. The ss preset missed its residual limit by 0.001 LSB, so loop.locked would read 0 there even with
-the record read.
+The IP-deck counts now take the ring's period from 12 to 16 ns after power-up. Counted from 2 to 5 ns, as
+before, they caught the period while it still rose (at tt, fine 18: 249.44 ps at 2 ns, 249.77 at 16 and
+249.785 at 28), so the preset sat 0.17 LSB low, the transistor run started about 680 ppm slow, and its
+error crossed zero to -3.07 steps while the model, from the same word, stayed early: a 77% miss. With the
+later counts the tt preset is 17.787 and the model follows the transistor run within @tt_model@%. The cause
+of the slow rise was not traced; the removed capacitors' floating plates settle within the first nanosecond.
 
-At tt the error on transistors crosses zero and reaches -3.07 steps, while the model, from the same state
-and word, falls from 31.0 to 11.2 ps over the ten cycles: on transistors fb drifts about 3 ps a cycle later
-than the model expects. A static count at the nearest whole code lies within 0.006 LSB of the period law, so
-the drift appears only while the loop runs. Its cause (the dithered fine code, a load that differs in the
-closed loop, or the model's latency) was not found this session. The first transistor run started in lock,
-with the kit flip-flops still in the phase mux and interpolator and the earlier TDC decode, agreed with the
-model within 9.1% (doc/loop_bringup.rst).
+At ff, -40 C, the lock bench's block runs, cases and counts run (the TDC's and arbiter's decks with
+breakpoints every 2 ps, the IP deck with reltol 1e-4), but the pre-run aborts with 'timestep too small' at
+21.42 ns, at a 2 ps step, as fb reaches the TDC. A 1 ps step runs, but the ff bench would then take about
+130 minutes, over CI's limit, so the bench stops there and ff prints no loop figures (pending,
+lock_corners, ref_spur, model_agreement, ff_convergence).
 
 doc/lock_transient.png shows both runs at each corner, TDC reading and fb-to-ref error in TDC steps
 against time. It is generated by python/pyrstep/plots.py (`make plot RUNS=folder`) from the lock runs'
 lock.npz files.
-
-At ff the lock bench stops in its block runs: the TDC's characterisation deck aborts with 'timestep too
-small' while a sampling flip-flop resolves inside its aperture, and the IP's own deck needs a 1 ps step there
-(2 ps at tt and ss), because the extracted kit inverters that buffer the oscillator's inputs abort at longer
-steps. Both are on the pending list (ff_convergence).
 
 Model and logic bench
 ---------------------
@@ -252,10 +244,12 @@ pending list (logic_params).
 Simulation time
 ---------------
 
-CPU seconds of each part, from `.ci/run` on a clean clone of commit 929e1b6 (one thread for each ngspice
-run; the lock bench's block runs go seven at once; the pre-run, residual count and settling run go side by
+CPU seconds of each part, from `.ci/run` on a clean clone of commit a90e730 (one thread for each ngspice
+run; the lock bench's block runs go four at once; the pre-run, residual count and settling run go side by
 side, then the transistor run beside the settling run). The three corners' lock benches and six model bench
-runs shared the 8 cores.
+runs shared the 8 cores; in that run the three block cases were a bench of their own, which waited for the
+lock benches to finish. The final commit runs them beside the lock bench's block runs again (a development
+run of the cases at tt, build/dev/lead/cases_tt: all three pass, same figures).
 
 .. list-table::
    :header-rows: 1
@@ -263,40 +257,51 @@ runs shared the 8 cores.
    * - Part
      - tt
      - ss
+     - ff
    * - lock bench: block runs and slope trim
-     - 1985 s
-     - 
-   * - lock bench: IP-deck counts
-     - 513 s
-     - 
+     - @tt_cpu_blocks@ s
+     - @ss_cpu_blocks@ s
+     - not printed
+   * - lock bench: IP-deck counts (three of 16 ns)
+     - @tt_cpu_counts@ s
+     - @ss_cpu_counts@ s
+     -
    * - lock bench: pre-run (about 22 ns)
-     - 729 s
-     - 
+     - @tt_cpu_prerun@ s
+     - @ss_cpu_prerun@ s
+     -
    * - lock bench: settling run (130 cycles)
-     - 2050 s
-     - 
+     - @tt_cpu_settle@ s
+     - @ss_cpu_settle@ s
+     -
    * - lock bench: transistor run (about 62 ns)
-     - 2005 s
-     - 
-   * - lock bench: model build and phase step
-     - 25 s
-     - 
+     - @tt_cpu_transistor@ s
+     - @ss_cpu_transistor@ s
+     -
    * - lock bench in all
-     - 7307 s (122 minutes)
-     - not printed (stopped)
-   * - model bench, each corner and temperature
-     - 1446 s (-40 C), 983 s (125 C)
-     - 985 s (125 C)
+     - @tt_cpu_s@ s
+     - @ss_cpu_s@ s
+     - stopped in the pre-run
+   * - block cases (range, reset, memory)
+     - @cases_cpu@
+     -
+     -
+   * - model bench, -40 C and 125 C
+     - 1679 s, 1225 s
+     - 1261 s, 1239 s
+     - 1359 s, 1162 s
    * - logic bench (no corner)
-     - about 80 s
-     - 
+     - 88 s
+     -
+     -
    * - .ci/run on 8 cores
-     - 4607 s
+     - @ELAPSED@
+     -
      -
 
-The lock bench at tt is over its budget of 70 CPU minutes: the IP's deck steps at 2 ps (1 ps at ff)
-because of the kit inverters on the oscillator's inputs, and the block stage now carries the range,
-reset and memory cases.
+The lock bench at tt is over its budget of 70 CPU minutes: the IP's deck steps at 2 ps because of the kit
+inverters on the oscillator's inputs, the counts run 16 ns each so that the ring's period has settled, and
+the block stage carries the range, reset and memory cases.
 
 Blocks
 ------

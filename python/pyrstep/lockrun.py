@@ -37,8 +37,8 @@ TDC_HALF_STEPS_HIGH = 15
 RESIDUAL_LIMIT_LSB = 0.1
 DELAY_TOLERANCE_S = 10e-12
 # the IP's deck aborts with 'timestep too small' on the extracted kit inverters that buffer
-# the oscillator's inputs above 2 ps at tt; every lock deck has reltol 1e-4, without which
-# the ff count aborts at 2 ps too
+# the oscillator's inputs above 2 ps at tt; its runs have reltol 1e-4, without which the ff
+# count aborts at 2 ps too
 MAX_STEP_S = 2e-12
 SPUR_CYCLES = 8
 
@@ -208,7 +208,7 @@ def reference_source(vdd, edges, edge_s=30e-12):
     return "\n".join(rows)
 
 
-def breakpoints(t0, tstop, before=150e-12, after=450e-12, step=2e-12, ramp=400e-12):
+def breakpoints(t0, tstop, before=150e-12, after=450e-12, step=4e-12, ramp=400e-12):
     """A dead source whose corners hold the time step near each reference edge.
 
     The TDC's and arbiter's regenerating nodes abort a transient with 'timestep
@@ -366,7 +366,7 @@ Cw_fb fb 0 {{cwire}}
 {breakpoints(t0, tstop)}
 
 .ic v(phase)=0
-.options method=trap klu reltol=1e-4
+.options method=trap klu
 .tran 2p {tstop:.6e} 0 10p uic
 .control
 run

@@ -30,38 +30,40 @@ two-run method at every corner (doc/datasheet.rst): a settling run with behaviou
 dividers around the TDC and arbiter on transistors, and a transistor run of every analog block started
 in lock with a phase step of 5.5 TDC steps.
 
-All figures below come from `.ci/run` on a clean clone of commit 929e1b6 (4607 s on 8 cores, SIGNOFF
-OPEN), from the bench named in the Run column at the corner named.
+All figures below come from `.ci/run` on a clean clone of commit a90e730 (@ELAPSED@ on 8 cores, @VERDICT@),
+from the bench named in the Run column at the corner named. The final commit moves the lock bench's three
+block cases back beside its block runs (they had waited for a free slot as a bench of their own); that
+commit passed the tests but was not run through `.ci/run`.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock on transistors (lock_typical, lock_corners) | loop.locked = 1 | not shown: residual +0.101 LSB, transistor record unreadable | not run: TDC deck aborts | 1 | lock bench | schematic, two-run method |
-| reference spur at 4.0 GHz (ref_spur) | -46.0 dBc | not read | not run | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
-| power of every analog block (power) | 2.77 mW | | | at most 30 (tt) | lock bench, transistor run | schematic |
-| model against transistors, phase step (model_agreement) | 77.4% | not read | not run | at most 20 | lock bench | model and schematic |
-| preset residual at the nearest whole fine code | -0.006 LSB | +0.101 LSB | not run | under 0.1 | lock bench, IP-deck counts | schematic |
-| transistor run: error at first and last sample | +5.50 to -3.07 steps | | | shrinking | lock bench | schematic |
-| ring-to-fb delay against the block runs | +2.9 ps | | | within 10 ps | lock bench | schematic |
-| settling run: settled, worst hold reading, hold frequency | 144 ns, 0.5 step, -18 ppm | locked | not run | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
-| narrow-gear bandwidth after calibration, N = 8 to 16 | 7.94 to 8.23 MHz (-40 C), 7.94 to 8.58 (125 C) | 7.75 to 8.40 (125 C); -40 C stopped in the regulator deck | 7.85 to 8.49 (125 C); -40 C stopped in the TDC deck | 6 to 12 | model bench | model |
-| peaking, both gears | 1.54, 1.59 dB | 1.63 dB | 1.53 dB | under 2 | model bench | model |
-| wide-gear bandwidth (first 64 updates) | 18.6, 19.1 MHz | 18.8 MHz | 18.7 MHz | under 25 | model bench | model |
-| lock time from reset, worst N | 8.10, 8.11 us | 7.82 us | 8.32 us | at most 10 | model bench | model |
-| every N locks | 1 | 1 | 1 | 1 | model bench | model |
+| lock on transistors (lock_typical, lock_corners) | loop.locked = @tt_locked@ | loop.locked = @ss_locked@ | not run: the IP's deck aborts at 2 ps in the pre-run | 1 | lock bench | schematic, two-run method |
+| reference spur at 4.0 GHz (ref_spur) | @tt_spur@ dBc | @ss_spur@ dBc | not run | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
+| power of every analog block (power) | @tt_power@ mW | @ss_power@ mW | | at most 30 (tt) | lock bench, transistor run | schematic |
+| model against transistors, phase step (model_agreement) | @tt_model@% | @ss_model@% | not run | at most 20 | lock bench | model and schematic |
+| preset residual at the nearest whole fine code | @tt_resid@ LSB | @ss_resid@ LSB | not run | under 0.1 | lock bench, IP-deck counts from 12 to 16 ns | schematic |
+| transistor run: error from the edges, first and last sample | @tt_edges@ steps | @ss_edges@ steps | | shrinking | lock bench | schematic |
+| ring-to-fb delay against the block runs | @tt_delay@ ps | @ss_delay@ ps | | within 10 ps | lock bench | schematic |
+| settling run: settled, worst hold reading, hold frequency | @tt_settle@ | @ss_settle@ | not run | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
+| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.85 to 8.32, 7.38 to 8.50 MHz | 7.66 to 8.52, 7.52 to 8.42 MHz | 7.91 to 8.33, 7.72 to 8.13 MHz | 6 to 12, under 25 | model bench | model |
+| peaking, both gears (peaking) | 1.54, 1.58 dB | 1.56, 1.67 dB | 1.57, 1.56 dB | under 2 | model bench | model |
+| wide-gear bandwidth (first 64 updates) | 18.60, 18.92 MHz | 18.62, 18.59 MHz | 18.56, 18.01 MHz | under 25 | model bench | model |
+| lock time from reset, worst N (lock_time) | 8.11, 8.06 us | 8.02, 7.88 us | 8.36, 8.30 us | at most 10 | model bench | model |
+| every N locks (every_n_locks) | 1, 1 | 1, 1 | 1, 1 | 1 | model bench | model |
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
 
-Met and off the pending list: lock_typical, power, logic_bench, logic_cal_fail, logic_reset. The loop rows
-that hold at every corner (lock_corners, ref_spur, model_agreement) and the model rows stay pending:
-the ff corner does not run to the end (the TDC's characterisation deck aborts with 'timestep too small'),
-the ss transistor run's record was unreadable (now fixed in the decks, not yet rerun), the ss preset
-missed its residual limit by 0.001 LSB, and the model misses the tt transistor run's phase step by 77%
-(doc/datasheet.rst). CI took 77 minutes, against the specification's aim of 30 and the architecture's
-budget of 55 to 60; the lock bench at tt alone took 122 CPU minutes (budget 70).
+Met and off the pending list: lock_typical, power, bandwidth_low, bandwidth_high, bandwidth_limit,
+peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail, logic_reset. lock_corners, ref_spur and
+model_agreement stay pending because the ff corner prints no loop figures: at ff, -40 C, the IP's deck
+aborts with 'timestep too small' at a 2 ps step once fb reaches the TDC in the pre-run, and at 1 ps the
+ff lock bench would take about 130 minutes, over CI's limit of 120. CI took @MINUTES@ minutes, against the
+specification's aim of 30 and the architecture's budget of 55 to 60; the lock bench at tt alone took
+@tt_cpu_min@ CPU minutes (budget 70).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
-oscillator, buffer and interpolator benches, the model bench with the bandwidth, peaking, lock-time and
-jitter rows, the flow, mismatch seeds, doubled wire loads and the four faults are not built yet.
+oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
+doubled wire loads and the four faults are not built yet.
 
 ## Required tools
 
