@@ -100,8 +100,11 @@ the interpolator's and divider's block runs at code 0 (a toggle parity flipped a
 period). The spur is taken from the phase of clk_out's edges at the spine's end over the transistor run's
 last 8 reference cycles, and the power from its supply current over the same cycles.
 
-The figures below are from `.ci/run` on a clean clone of commit a90e730, lock bench at each corner
-(4.0 GHz, N = 16, code 0), schematic.
+The figures below are schematic, 4.0 GHz, N = 16, code 0. The tt column is a development run of the lock
+bench with the final commit's deck settings (build/signoff/lock_tt.sim.loop). The ss and ff columns are
+from `.ci/run` on a clean clone of commit a90e730, where the lock bench ran past its 100-minute time-out at
+every corner, so only the parts that had finished are shown; the ff cases are from a development run
+(build/signoff/lock_ff.sim.loop).
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +115,8 @@ The figures below are from `.ci/run` on a clean clone of commit a90e730, lock be
      - ss
      - ff
    * - loop.locked
-     - @tt_locked@
-     - @ss_locked@
+     - 1
+     - not printed (time-out)
      - not run
    * - IP-deck counts at the band, 12 to 16 ns: fine 2, fine 30
      - 3.7237, 4.2437 GHz (band 54)
@@ -124,74 +127,85 @@ The figures below are from `.ci/run` on a clean clone of commit a90e730, lock be
      - 18.982, 30.11 MHz per LSB
      - 21.281, 11.04 MHz per LSB
    * - residual at the nearest whole code (under 0.1 LSB)
-     - @tt_resid@ LSB (code 18)
-     - @ss_resid@ LSB (code 19)
+     - -0.014 LSB (code 18)
+     - not printed
      - not printed (the bench stopped)
    * - slope trim, tap-0 delay; TDC step, zero
-     - @tt_trimtdc@
-     - @ss_trimtdc@
+     - 10, 105.3 ps; 4.77 ps, -4.08 ps
+     - 9, 134.0 ps; 6.25 ps, -1.15 ps
      - 13, 84.8 ps; 3.86 ps, -3.99 ps
    * - narrow gains Kp, Ki (codes, 2^-17 LSB a step)
      - 4153, 87
      - 3399, 71
      - 5729, 119
    * - TDC range case, reset case, arbiter memory
-     - @tt_cases@
-     - @ss_cases@
-     - @ff_cases@
+     - pass, pass, -0.12 ps
+     - not run in that CI
+     - pass, pass, -0.03 ps
    * - settling run: start error, settled after close, worst hold reading, hold frequency
-     - @tt_settlerow@
-     - @ss_settlerow@
+     - -44.7 ps, 148 ns, 0.5 step, -17.4 ppm
+     - not printed
      - ran, not read (the bench stopped)
    * - pre-run: first fb against ref; reference phase step
      - -83.2 ps; -52.9 ps
      - +42.7 ps; +78.2 ps
      - aborted at 21.42 ns at a 2 ps step
    * - transistor run: ring periods in each fb period
-     - @tt_counts@
-     - @ss_counts@
+     - 16 in each of 10
+     - not printed
      -
    * - transistor run: first and last reading; error from the edges
-     - @tt_readings@
-     - @ss_readings@
+     - +4.5 to +1.5 steps; +5.50 to +0.54 steps
+     - not printed
      -
    * - first move of the fine word; ring-to-fb delay against the block runs
-     - @tt_word@
-     - @ss_word@
+     - -0.145 LSB; +2.9 ps
+     - not printed
      -
    * - reference spur, clk_out at the spine's end
-     - @tt_spur@ dBc
-     - @ss_spur@ dBc
+     - -45.3 dBc
+     - not printed
      -
    * - supply power of every analog block, last 8 cycles
-     - @tt_power@ mW
-     - @ss_power@ mW
+     - 2.77 mW
+     - not printed
      -
    * - clk_out after ref at code 0
-     - @tt_clk@
-     - @ss_clk@
+     - 156.7 ps (225.7 degrees)
+     - not printed
      -
    * - model against the transistor run's step (at most 20%)
-     - @tt_model@%
-     - @ss_model@%
+     - 9.1%
+     - not printed
      -
+
+At ss the CI run's transistor run finished before the time-out stopped the bench. Read again outside the
+bench (a development reading of that record, with the presets rebuilt from the bench's printed figures):
+16 ring periods in each of 10 fb periods, a first correction of the right sign, every reading inside the
+chain, the error from +5.50 to +2.67 steps after it grew from 35.5 to 39.6 ps over the first two cycles,
+ring-to-fb delay +5.8 ps from the block runs, spur -42.0 dBc, 1.85 mW; the residual count at code 19 lies
++0.091 LSB from the period line. The model from the same state misses that run by 47.3% of the step. The
+ss run had reltol 1e-4 in its IP decks; the final commit's default was not run at ss.
 
 The IP-deck counts now take the ring's period from 12 to 16 ns after power-up. Counted from 2 to 5 ns, as
 before, they caught the period while it still rose (at tt, fine 18: 249.44 ps at 2 ns, 249.77 at 16 and
 249.785 at 28), so the preset sat 0.17 LSB low, the transistor run started about 680 ppm slow, and its
 error crossed zero to -3.07 steps while the model, from the same word, stayed early: a 77% miss. With the
-later counts the tt preset is 17.787 and the model follows the transistor run within @tt_model@%. The cause
+later counts the tt preset is 17.787 and the model follows the transistor run within 9.1%. The cause
 of the slow rise was not traced; the removed capacitors' floating plates settle within the first nanosecond.
 
-At ff, -40 C, the lock bench's block runs, cases and counts run (the TDC's and arbiter's decks with
-breakpoints every 2 ps, the IP deck with reltol 1e-4), but the pre-run aborts with 'timestep too small' at
-21.42 ns, at a 2 ps step, as fb reaches the TDC. A 1 ps step runs, but the ff bench would then take about
-130 minutes, over CI's limit, so the bench stops there and ff prints no loop figures (pending,
-lock_corners, ref_spur, model_agreement, ff_convergence).
+At ff, -40 C, the lock bench's block runs and cases run (the TDC's and arbiter's decks with breakpoints
+every 2 ps). The IP deck aborts with 'timestep too small' at a 2 ps step: in the counts at the default
+reltol, and, with reltol 1e-4 (CI on a90e730 and a development run), in the pre-run at 21.42 ns as fb
+reaches the TDC. A 1 ps step runs, but the ff bench would then take about 130 minutes (an estimate from the
+tt parts' CPU), over CI's limit, so the bench stops there and ff prints no loop figures (pending,
+lock_corners, ref_spur, model_agreement, ff_convergence). The decks keep the default reltol, which costs
+the tt transistor run about 30% less.
 
 doc/lock_transient.png shows both runs at each corner, TDC reading and fb-to-ref error in TDC steps
 against time. It is generated by python/pyrstep/plots.py (`make plot RUNS=folder`) from the lock runs'
-lock.npz files.
+lock.npz files; the committed plot is from the tt development run named above, and its ss and ff panels
+say that no lock record exists.
 
 Model and logic bench
 ---------------------
@@ -244,12 +258,13 @@ pending list (logic_params).
 Simulation time
 ---------------
 
-CPU seconds of each part, from `.ci/run` on a clean clone of commit a90e730 (one thread for each ngspice
-run; the lock bench's block runs go four at once; the pre-run, residual count and settling run go side by
-side, then the transistor run beside the settling run). The three corners' lock benches and six model bench
-runs shared the 8 cores; in that run the three block cases were a bench of their own, which waited for the
-lock benches to finish. The final commit runs them beside the lock bench's block runs again (a development
-run of the cases at tt, build/dev/lead/cases_tt: all three pass, same figures).
+CPU seconds of each part (one thread for each ngspice run; the pre-run, residual count and settling run go
+side by side, then the transistor run beside the settling run). The lock bench's parts at tt are from the
+development run named above, with its block runs and the three block cases seven at once; the model and
+logic benches are from `.ci/run` on a90e730, where the three lock benches and six model bench runs shared
+the 8 cores and the block cases, then a bench of their own that no row reads, were not run by signoff. The
+final commit runs the block cases beside the whole lock bench (a development run of them at tt,
+build/dev/lead/cases_tt: all three pass, same figures as in the table above).
 
 .. list-table::
    :header-rows: 1
@@ -259,31 +274,31 @@ run of the cases at tt, build/dev/lead/cases_tt: all three pass, same figures).
      - ss
      - ff
    * - lock bench: block runs and slope trim
-     - @tt_cpu_blocks@ s
-     - @ss_cpu_blocks@ s
+     - 2864 s
+     - not printed
      - not printed
    * - lock bench: IP-deck counts (three of 16 ns)
-     - @tt_cpu_counts@ s
-     - @ss_cpu_counts@ s
+     - 1695 s
+     - not printed
      -
    * - lock bench: pre-run (about 22 ns)
-     - @tt_cpu_prerun@ s
-     - @ss_cpu_prerun@ s
+     - 688 s
+     - not printed
      -
    * - lock bench: settling run (130 cycles)
-     - @tt_cpu_settle@ s
-     - @ss_cpu_settle@ s
+     - 2127 s
+     - not printed
      -
    * - lock bench: transistor run (about 62 ns)
-     - @tt_cpu_transistor@ s
-     - @ss_cpu_transistor@ s
+     - 2131 s
+     - not printed
      -
    * - lock bench in all
-     - @tt_cpu_s@ s
-     - @ss_cpu_s@ s
+     - 9526 s
+     - not printed
      - stopped in the pre-run
    * - block cases (range, reset, memory)
-     - @cases_cpu@
+     - in the block runs above
      -
      -
    * - model bench, -40 C and 125 C
@@ -295,13 +310,16 @@ run of the cases at tt, build/dev/lead/cases_tt: all three pass, same figures).
      -
      -
    * - .ci/run on 8 cores
-     - @ELAPSED@
+     - 6095 s (a90e730, ended by the lock bench's time-out)
      -
      -
 
 The lock bench at tt is over its budget of 70 CPU minutes: the IP's deck steps at 2 ps because of the kit
 inverters on the oscillator's inputs, the counts run 16 ns each so that the ring's period has settled, and
-the block stage carries the range, reset and memory cases.
+the bench carries the range, reset and memory cases. In CI on a90e730 the lock bench ran past its
+100-minute time-out at every corner (its transistor run at reltol 1e-4 cost about 30% more, its settling
+run at 2 ps breakpoints more still, and development runs shared the cores for the first hour); the final
+commit gives it 115 minutes within CI's 120.
 
 Blocks
 ------

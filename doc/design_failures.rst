@@ -80,9 +80,10 @@ that block's page under doc/blocks/.
      - Newton accepts a step that leaves it off its basin at the default reltol of 1e-3, and every retry
        from there fails down to 1e-23 s. Sparse instead of KLU, gear integration, xmu, abstol, itl4 and a
        10 fF cap on enable did not help; a 1 ps step did.
-     - The IP-deck runs (counts, pre-run, transistor run) use reltol 1e-4: the ff count runs its 16 ns at
-       2 ps (564 CPU s), and the tt count costs the same as at the default (544 against about 535 s) and
-       moves the period by 0.002 ps. The ff pre-run still aborts at 2 ps (pending, ff_convergence).
+     - Not fixed (pending, ff_convergence). With reltol 1e-4 the ff count runs its 16 ns at 2 ps (564 CPU
+       s) and the tt count costs the same as at the default, but the ff pre-run still aborts at 2 ps at
+       21.42 ns, as fb reaches the TDC, and the tt transistor run costs about 30% more, which took the lock
+       bench past its time-out in CI on a90e730. The decks keep the default reltol.
    * - A lock run stopped on 'time does not increase' in its own waveform
      - After a breakpoint ngspice takes steps of about 1e-21 s, which even twelve printed digits repeat.
      - pyrstep.waveform keeps a repeated time stamp once when its values agree within 1 uV and still

@@ -111,3 +111,13 @@ run, because each closed-loop run with the oscillator on transistors costs about
        2 ps aborted at 21.42 ns, as fb reached the TDC; the run was repeated at 1 ps, which would have
        put the whole bench near 130 minutes, over CI's limit, so it was stopped and the 1 ps repeat was
        taken out of the bench.
+   * - the lock bench in CI on a90e730 (transistor and pre-run at reltol 1e-4, settling run at 2 ps
+       breakpoints)
+     - stopped by the 100-minute time-out at tt and ss
+     - settling runs unfinished
+     - over 100 minutes of wall time a corner
+     - tt and ss ran their counts (presets 17.787 and 18.982) and pre-runs (first fb -83.2 and +42.7 ps);
+       their transistor runs had reached about 46 ns of 62 at the time-out, about 30% slower at reltol
+       1e-4 while development runs shared the cores. ff: the pre-run aborted at 21.42 ns at 2 ps. The
+       decks went back to the default reltol and 4 ps settling breakpoints, the tt development run's
+       settings, and the bench's time-out to 115 minutes.

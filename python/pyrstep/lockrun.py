@@ -37,8 +37,7 @@ TDC_HALF_STEPS_HIGH = 15
 RESIDUAL_LIMIT_LSB = 0.1
 DELAY_TOLERANCE_S = 10e-12
 # the IP's deck aborts with 'timestep too small' on the extracted kit inverters that buffer
-# the oscillator's inputs above 2 ps at tt; its runs have reltol 1e-4, without which the ff
-# count aborts at 2 ps too
+# the oscillator's inputs above 2 ps at tt, and at 2 ps at ff
 MAX_STEP_S = 2e-12
 SPUR_CYCLES = 8
 
@@ -284,7 +283,7 @@ Vss vss 0 0
 {sources}
 {loads}
 
-.options method=trap klu reltol=1e-4
+.options method=trap klu
 .tran 1p {COUNT_STOP_S:.4e} 0 {max_step_s:.3e} uic
 .control
 run
@@ -397,7 +396,7 @@ Vss vss 0 0
 
 {logic_block(model_card, preset_values(presets), vdd)}
 
-.options method=trap klu reltol=1e-4
+.options method=trap klu
 .tran 1p {tstop:.6e} 0 {max_step_s:.3e} uic
 .control
 run
@@ -706,15 +705,15 @@ def run(environment, log=print):
     vdd = float(environment["SIGNOFF_VDD"])
     figures = {}
 
-    # block runs with the range, memory and reset cases beside them, then slope trim beside the
-    # IP deck's counts, which take a mid-bank
+    # the range, memory and reset cases feed nothing, so they run beside the whole bench
+    side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    checked = side.submit(cases.run, work, header, netlist, log)
+    side.shutdown(wait=False)
+
+    # block runs, then slope trim beside the IP deck's counts, which take a mid-bank
     # trim because the mux's phase inverters keep the slope bank off the ring
     start = cpu_seconds()
-    (oscillator, taps, counted, detector), checked = parallel(
-        lambda: block_runs(work, header, netlist, log),
-        lambda: cases.run(work, header, netlist, log),
-    )
-    figures.update(checked)
+    oscillator, taps, counted, detector = block_runs(work, header, netlist, log)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         trim_future = pool.submit(
             interpolator.trim_fit, work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16], workers=2)
@@ -833,6 +832,7 @@ def run(environment, log=print):
             hold_worst_steps=settle["hold_worst_steps"],
             hold_ppm=settle["hold_ppm"],
         )
+    figures.update(checked.result())
     figures["cpu_s"] = sum(figures[key] for key in
                            ("cpu_blocks_s", "cpu_counts_s", "cpu_prerun_s", "cpu_settle_s", "cpu_transistor_s",
                             "cpu_model_s"))

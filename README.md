@@ -30,21 +30,25 @@ two-run method at every corner (doc/datasheet.rst): a settling run with behaviou
 dividers around the TDC and arbiter on transistors, and a transistor run of every analog block started
 in lock with a phase step of 5.5 TDC steps.
 
-All figures below come from `.ci/run` on a clean clone of commit a90e730 (@ELAPSED@ on 8 cores, @VERDICT@),
-from the bench named in the Run column at the corner named. The final commit moves the lock bench's three
-block cases back beside its block runs (they had waited for a free slot as a bench of their own); that
-commit passed the tests but was not run through `.ci/run`.
+Model and logic figures come from `.ci/run` on a clean clone of commit a90e730 (6095 s on 8 cores). That
+run ended SIGNOFF FAIL: the lock bench ran past its 100-minute time-out at every corner, so lock_typical and
+power gave no value. Its transistor run at reltol 1e-4 and its settling run at 2 ps breakpoints cost more
+than before, and development runs shared the cores during its first hour. The final commit returns those
+decks to the settings of the tt development run named below, runs the three block cases beside the whole
+lock bench, and gives the bench 115 minutes; it passed the tests but was not run through `.ci/run`. The
+loop figures at tt come from that development run of the lock bench (build/signoff/lock_tt.sim.loop,
+the final commit's deck settings); at ss only the CI run's counts and pre-run finished.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock on transistors (lock_typical, lock_corners) | loop.locked = @tt_locked@ | loop.locked = @ss_locked@ | not run: the IP's deck aborts at 2 ps in the pre-run | 1 | lock bench | schematic, two-run method |
-| reference spur at 4.0 GHz (ref_spur) | @tt_spur@ dBc | @ss_spur@ dBc | not run | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
-| power of every analog block (power) | @tt_power@ mW | @ss_power@ mW | | at most 30 (tt) | lock bench, transistor run | schematic |
-| model against transistors, phase step (model_agreement) | @tt_model@% | @ss_model@% | not run | at most 20 | lock bench | model and schematic |
-| preset residual at the nearest whole fine code | @tt_resid@ LSB | @ss_resid@ LSB | not run | under 0.1 | lock bench, IP-deck counts from 12 to 16 ns | schematic |
-| transistor run: error from the edges, first and last sample | @tt_edges@ steps | @ss_edges@ steps | | shrinking | lock bench | schematic |
-| ring-to-fb delay against the block runs | @tt_delay@ ps | @ss_delay@ ps | | within 10 ps | lock bench | schematic |
-| settling run: settled, worst hold reading, hold frequency | @tt_settle@ | @ss_settle@ | not run | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
+| lock on transistors (lock_typical, lock_corners) | loop.locked = 1 (development run) | not printed: the CI run's transistor run was stopped by the time-out | not run: the IP's deck aborts at a 2 ps step | 1 | lock bench | schematic, two-run method |
+| reference spur at 4.0 GHz (ref_spur) | -45.3 dBc | not printed | not run | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
+| power of every analog block (power) | 2.77 mW | not printed | | at most 30 (tt) | lock bench, transistor run | schematic |
+| model against transistors, phase step (model_agreement) | 9.1% | not printed | not run | at most 20 | lock bench | model and schematic |
+| preset residual at the nearest whole fine code | -0.014 LSB | not printed | not run | under 0.1 | lock bench, IP-deck counts from 12 to 16 ns (ss preset 18.982 in CI) | schematic |
+| transistor run: error from the edges, first and last sample | +5.50 to +0.54 steps | not printed | | shrinking | lock bench | schematic |
+| ring-to-fb delay against the block runs | +2.9 ps | not printed | | within 10 ps | lock bench | schematic |
+| settling run: settled, worst hold reading, hold frequency | 148 ns, 0.5 step, -17 ppm | not printed | not run | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
 | narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.85 to 8.32, 7.38 to 8.50 MHz | 7.66 to 8.52, 7.52 to 8.42 MHz | 7.91 to 8.33, 7.72 to 8.13 MHz | 6 to 12, under 25 | model bench | model |
 | peaking, both gears (peaking) | 1.54, 1.58 dB | 1.56, 1.67 dB | 1.57, 1.56 dB | under 2 | model bench | model |
 | wide-gear bandwidth (first 64 updates) | 18.60, 18.92 MHz | 18.62, 18.59 MHz | 18.56, 18.01 MHz | under 25 | model bench | model |
@@ -53,13 +57,14 @@ commit passed the tests but was not run through `.ci/run`.
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
 
-Met and off the pending list: lock_typical, power, bandwidth_low, bandwidth_high, bandwidth_limit,
-peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail, logic_reset. lock_corners, ref_spur and
-model_agreement stay pending because the ff corner prints no loop figures: at ff, -40 C, the IP's deck
-aborts with 'timestep too small' at a 2 ps step once fb reaches the TDC in the pre-run, and at 1 ps the
-ff lock bench would take about 130 minutes, over CI's limit of 120. CI took @MINUTES@ minutes, against the
-specification's aim of 30 and the architecture's budget of 55 to 60; the lock bench at tt alone took
-@tt_cpu_min@ CPU minutes (budget 70).
+Off the pending list: lock_typical and power (met in the tt development run; in CI on a90e730 they gave
+no value, the lock bench having run past its time-out), bandwidth_low, bandwidth_high, bandwidth_limit,
+peaking, lock_time, every_n_locks (met at all six corners and temperatures in CI on a90e730),
+logic_bench, logic_cal_fail and logic_reset. lock_corners, ref_spur and model_agreement stay pending
+because the ff corner prints no loop figures: at ff, -40 C, the IP's deck aborts with 'timestep too
+small' at a 2 ps step, and at 1 ps the ff lock bench would take about 130 minutes, over CI's limit of 120.
+CI on a90e730 took 6095 s (102 minutes), against the specification's aim of 30 and the architecture's
+budget of 55 to 60; the lock bench at tt took 159 CPU minutes in the development run (budget 70).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
