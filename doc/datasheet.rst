@@ -73,7 +73,7 @@ tt, ss and ff, at 4.0 GHz, N = 16 and code 0. Every figure names its run.
 
 * Block runs at the corner: the oscillator's band (ring with estimated loads), the regulator's taps, the
   divider, the TDC's step and zero, and slope trim from the interpolator's tap 0 and tap 16 delays at two
-  bank codes. Three cases run beside them (python/pyrstep/cases.py): the TDC range case (fb from 2 ns
+  bank codes. Three cases run beside them (lockrun.block_cases): the TDC range case (fb from 2 ns
   early to 2 ns late), the interpolator's reset case (rst_n released at six points of a ring period) and
   the arbiter's memory case (threshold after a 0 and after a 1).
 * Presets from the IP's own deck: open-loop runs of spice/pyrstep.sp with every block and load count the

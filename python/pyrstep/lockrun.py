@@ -441,6 +441,36 @@ def block_runs(work, header, netlist, log):
     return oscillator, taps, counted, detector
 
 
+def block_cases(work, header, netlist, log=print):
+    """The TDC's range, the arbiter's memory and the interpolator's reset at this corner, one ngspice
+    each, side by side; they feed nothing, so the lock run starts them first. Returns figures to print."""
+    from pyrstep.blocks import arbiter, interpolator, tdc
+
+    work = pathlib.Path(work)
+    reset, memory, span = parallel(
+        lambda: interpolator.reset_case(work / "interp_reset", header, netlist, TARGET_HZ, workers=1),
+        lambda: arbiter.memory(work / "arbiter", header, netlist),
+        lambda: tdc.range_check(work / "tdc_range", header, netlist),
+    )
+    log(f"interpolator reset case: {'half-cell A first at all six releases' if reset['pass'] else 'FAILED'}, "
+        f"steady phase spread {reset['phase_spread_s'] * 1e12:.3f} ps")
+    log(f"arbiter threshold after a 0 {memory['after0_s'] * 1e12:+.2f} ps, after a 1 "
+        f"{memory['after1_s'] * 1e12:+.2f} ps")
+    log(f"tdc range case: {'every reading saturated with its sign' if span['ok'] else 'FAILED'}, clean from "
+        f"{span['early_limit_s'] * 1e9:+.2f} to {span['late_limit_s'] * 1e9:+.2f} ns, bits at a level "
+        f"{int(bool(span['levels_ok']))}")
+    return {
+        "tdc_range_ok": int(bool(span["ok"])),
+        "tdc_range_early_ns": span["early_limit_s"] * 1e9,
+        "tdc_range_late_ns": span["late_limit_s"] * 1e9,
+        "tdc_levels_ok": int(bool(span["levels_ok"])),
+        "interp_reset_ok": int(bool(reset["pass"])),
+        "interp_reset_spread_ps": reset["phase_spread_s"] * 1e12,
+        "arbiter_memory_ps": memory["difference_s"] * 1e12,
+        "arbiter_memory_ok": int(bool(memory["memory_ok"])),
+    }
+
+
 def ip_presets(work, header, netlist, vdd, band, trim, log):
     """Fine preset and Kdco from open-loop counts of the IP's own deck at fine codes 2 and 30.
 
@@ -695,7 +725,6 @@ def model_comparison(work, presets, blocks, transistor, step_edge_s, log):
 
 def run(environment, log=print):
     """The whole lock run at one corner; returns the figures to print."""
-    from pyrstep import cases
     from pyrstep.blocks import interpolator
     from pyrstep.model import ModelError
 
@@ -707,7 +736,7 @@ def run(environment, log=print):
 
     # the range, memory and reset cases feed nothing, so they run beside the whole bench
     side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    checked = side.submit(cases.run, work, header, netlist, log)
+    checked = side.submit(block_cases, work, header, netlist, log)
     side.shutdown(wait=False)
 
     # block runs, then slope trim beside the IP deck's counts, which take a mid-bank

@@ -1,6 +1,6 @@
 import pytest
 
-from pyrstep import cases, spice
+from pyrstep import lockrun, spice
 from pyrstep.blocks import arbiter, interpolator, tdc
 
 
@@ -10,7 +10,7 @@ def test_figures_carry_each_case(tmp_path, monkeypatch):
                                                              "difference_s": -0.25e-12, "memory_ok": True})
     monkeypatch.setattr(tdc, "range_check", lambda *a, **k: {"ok": True, "early_limit_s": -1.95e-9,
                                                               "late_limit_s": 1.9e-9, "levels_ok": False})
-    figures = cases.run(tmp_path, "header.spice", "cells.spice", log=lambda text: None)
+    figures = lockrun.block_cases(tmp_path, "header.spice", "cells.spice", log=lambda text: None)
     assert figures["interp_reset_ok"] == 0
     assert figures["interp_reset_spread_ps"] == pytest.approx(0.003)
     assert figures["arbiter_memory_ps"] == pytest.approx(-0.25)
@@ -29,4 +29,4 @@ def test_a_failed_case_stops_the_bench(tmp_path, monkeypatch):
                                                              "difference_s": 0.0, "memory_ok": True})
     monkeypatch.setattr(tdc, "range_check", aborts)
     with pytest.raises(spice.SimulationError):
-        cases.run(tmp_path, "header.spice", "cells.spice", log=lambda text: None)
+        lockrun.block_cases(tmp_path, "header.spice", "cells.spice", log=lambda text: None)
