@@ -35,7 +35,7 @@ run ended SIGNOFF FAIL: the lock bench ran past its 100-minute time-out at every
 power gave no value. Its transistor run at reltol 1e-4 and its settling run at 2 ps breakpoints cost more
 than before, and development runs shared the cores during its first hour. The final commit returns those
 decks to the settings of the tt development run named below, runs the three block cases beside the whole
-lock bench, and gives the bench 115 minutes; it passed the tests but was not run through `.ci/run`. The
+lock bench, and gives the bench 115 minutes. A `.ci/run` on a clean clone of e706bc6 (the same code as the final commit) was started at the session's end: its 276 tests passed and the lock benches had finished their block runs at all three corners (tt TDC step 4.766 ps, zero -4.08 ps) when the session ended, before signoff gave a verdict. The
 loop figures at tt come from that development run of the lock bench (build/signoff/lock_tt.sim.loop,
 the final commit's deck settings); at ss only the CI run's counts and pre-run finished.
 
