@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pyrstep.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup lock lock-corners test signoff plot clean
+.PHONY: setup lock lock-corners params test signoff plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
@@ -22,6 +22,10 @@ plot:
 
 lock-corners:
 	$(SIGNOFF) sim $(CONFIG) loop
+
+# the logic bench's parameter sets, from the model bench at each corner
+params:
+	$(MAKE) -C tests/cases -f Makefile.params PYTHON=$(PYTHON) SIGNOFF=$(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -75,15 +75,24 @@ that block's page under doc/blocks/.
        preset was 0.17 LSB low, so the ring started about 680 ppm slow (tt lock bench of 929e1b6).
      - The counts run from 12 to 16 ns, within 0.02 LSB of the period at 28 ns at tt; the residual count
        at the nearest code uses the same window.
-   * - The IP's deck aborted at ff, -40 C, with a 2 ps step, on a node inside the kit inverter that takes
-       the oscillator's en (and on ref)
-     - Newton accepts a step that leaves it off its basin at the default reltol of 1e-3, and every retry
-       from there fails down to 1e-23 s. Sparse instead of KLU, gear integration, xmu, abstol, itl4 and a
-       10 fF cap on enable did not help; a 1 ps step did.
-     - Not fixed (pending, ff_convergence). With reltol 1e-4 the ff count runs its 16 ns at 2 ps (564 CPU
-       s) and the tt count costs the same as at the default, but the ff pre-run still aborts at 2 ps at
-       21.42 ns, as fb reaches the TDC, and the tt transistor run costs about 30% more, which took the lock
-       bench past its time-out in CI on a90e730. The decks keep the default reltol.
+   * - The IP's deck aborted at ff, -40 C, with a 2 ps step; the log named a node inside the kit
+       inverter that takes the oscillator's en (and, in other runs, ref)
+     - The output buffer's dummy last stage (comp4, 110 and 96 fins) drove only its wire load, so it
+       switched within a fraction of a step at ff, -40 C. The step that overshot it (0.77 V, then 12 V
+       in the failed iterate) could not converge at any size. The node in the log is only the first
+       in the node list whose 1 uV tolerance fails. Sparse instead of KLU, gear, xmu, abstol, itl4,
+       reltol 1e-4, a cap on enable and merging the kit cells' sub-ohm resistors did not help; a 1 ps
+       step did.
+     - The dummy stage drives the spine's 120 fF, the load of the stage it copies, so comp3 sees
+       true3's Miller load. The ff count deck then runs its 5 ns at 2 ps with the default reltol, as
+       do the same deck with 5 or 20 fF; the ring's period is unchanged (263.243 ps at band 42, fine 2).
+   * - With the output buffer loaded, the IP's counts and pre-run ran at ff, -40 C, but the transistor
+       run stopped at 21.425 ns, 32 ps after ref rose
+     - The same cause in the TDC: its dummy last stage (t16) carried only its wire load and rose to
+       0.768 V, above the supply, in the last step that converged, with the chain's end and the
+       arbiter switching.
+     - 1 fF on t16, the load of a stage and a sampler that every tap carries. The same deck then runs
+       past 23 ns, and the TDC's step and zero at ff are unchanged (3.860 ps, -3.99 ps).
    * - A lock run stopped on 'time does not increase' in its own waveform
      - After a breakpoint ngspice takes steps of about 1e-21 s, which even twelve printed digits repeat.
      - pyrstep.waveform keeps a repeated time stamp once when its values agree within 1 uV and still

@@ -282,3 +282,37 @@ The revised plan, reviewed again
      - Built in the logic and pyrstep.cosim.loop_gains. The model bench in CI on a90e730, at tt, ss and
        ff at -40 and 125 C: narrow gear 7.38 to 8.52 MHz, wide gear at most 18.92 MHz, peaking at most
        1.67 dB over N = 8 to 16 (bandwidth_low, bandwidth_high, bandwidth_limit, peaking met).
+
+Found while building
+--------------------
+
+Cases found after the second review, by runs of the build. Each changes a part of the plan (the architecture
+document's section named in the row) and says why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - Slope trim by summed arbiter signs (Architecture, Start-up, step 5) read nothing when the quarter-gain
+       sign loop let the centre drift off the arbiter's threshold: on the model bench's ss fit, after n_div
+       moved from 12 to 16, fb drifted 8 ps late through a decision's 48 cycles, both positions read late in
+       39 of them, and the trim ended at 7 against 9.24.
+     - medium
+     - The decision sums the TDC's multi-bit error at tap 16 minus that at tap 0 on phase k + 1, 12 readings
+       each with the same mean time, so a drift cancels; a zero sum keeps the bit. The loop still runs on
+       the arbiter's sign at a quarter of the bandwidth while the readings are taken.
+     - Built. The logic bench's ndiv_change case on the ss set (trim 9 against 9.24); Icarus tests of the
+       sequencer alone against a plant with an off-centre offset, a drift and a sawtooth
+       (python/tests/test_sequencer_trim.py), where the earlier sum ends 2 to 3 codes off.
+   * - B2
+     - The IP's deck aborted at ff, -40 C, with a 2 ps step: the output buffer's and the TDC's dummy last
+       stages drove only their wire loads and overshot the supply within a step.
+     - high
+     - Each dummy stage drives the load of the stage it copies: 120 fF on the buffer's, 1 fF on the TDC's.
+     - Built. The lock bench at ff (counts, pre-run and transistor run at a 2 ps step); Design failures.

@@ -381,8 +381,8 @@ Build and runs
        cal_status, the four loaded gains, the fine preset against the model's true code, band, trim against
        the ideal trim, G against its target, the checks and the CPU seconds. Builds into folder unless a
        binary is given.
-   * - corner_parameters, write_parameters, read_parameters
-     - A corner's parameter set from its block figures, and the committed file of it.
+   * - write_parameters, read_parameters, parameter_notes
+     - A parameter set as a file with its two header lines, read back with those lines checked.
 
 The records file holds one line for each ref edge (R), fb edge (F), logic sample after ckr's fall (L: error
 in half steps, word, closed, wide, fine count), the loop's closing (C) and the end of the run (E, with the
@@ -416,65 +416,54 @@ that window fires at the reset. The interpolator's bank bends over the same way 
 Parameter sets by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make -C tests/cases -f Makefile.params`` writes one set a corner, tests/cases/logic_tt.params, logic_ss.params
-and logic_ff.params, with ``python3 -m pyrstep.model params OUT CORNER``. The first line of each says so, the
-second names the estimates. ``read_parameters`` refuses a file without that first line, or with a field that is
-missing, unknown, given twice or not a finite number.
+The logic bench runs on one committed set a corner, tests/cases/logic_tt.params, logic_ss.params and
+logic_ff.params. Each is the model bench's own fit at the corner's temperature (tt 25 C, ss 125 C, ff -40 C):
+the bench writes the set it fits from its block runs as fit.params in its run folder, and ``make params``
+(tests/cases/Makefile.params) runs ``signoff sim signoff/pyrstep.toml model --corner C --at temp=T`` for each
+corner in turn and commits the fit with ``python3 -m pyrstep.modelfit commit``, which refuses a fit that is
+missing, garbled, or from another corner, temperature or bench. The first line of each set names its command
+and run, the second the figures that are estimates and not block runs (arbiter_offset_s, mux_retime_s,
+tdc_settle_s, dco_start_s, interp_discharge_taps). ``read_parameters`` refuses a file without those lines, or
+with a field that is missing, unknown, given twice or not a finite number.
+
+The sets against the earlier ones, which came from hand-entered block figures (schematic block runs of the
+model bench, development runs under build/dev/params/sim at each corner's temperature, 991, 1010 and 1235
+CPU seconds; ring periods at the earlier set's band, which the fit keeps):
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 22 26 26
+   :widths: 28 24 24 24
 
-   * - Constant
-     - tt
-     - ss
-     - ff
-   * - preset band, fine ones, Kdco (MHz a one)
-     - 54, 19.037, 18.227 (lock run)
-     - 61, 19.83, 28.2 (oscillator range table)
-     - 42, 22.98, 10.6 (oscillator range table)
-   * - band step near 4.0 GHz, fmin at band 0
-     - 13.3 ps, 1.009 GHz
-     - 278 MHz (17.4 ps), 0.608 GHz
-     - 125 MHz (7.8 ps), 1.679 GHz
-   * - span of 16 taps, 4.0 GHz slope-trim fit
-     - 12.26 + 3.07 trim ps (a sextant at code 9.58)
-     - 20.40 + 2.52 trim ps (code 8.44)
-     - 9.78 + 2.47 trim ps (code 12.91)
-   * - code-0 delay
-     - 160.3 ps at trim 6 (lock run)
-     - 132.2 ps at code 8
-     - 83.9 ps at code 13
-   * - divider in to fb, p0 to ckd
-     - 18.5 ps, 32.2 ps
-     - 24.7 ps, 43.1 ps
-     - 13.9 ps, 24.5 ps
-   * - TDC step, zero, ckr delay
-     - 4.96 ps, -1.1 ps, 41 ps
-     - 6.62 ps, -1.47 ps, 54.7 ps, estimates
-     - 3.73 ps, -0.83 ps, 30.8 ps, estimates
-   * - select retiming
-     - 20 ps, assumed
-     - 26.7 ps, estimate
-     - 15.0 ps, estimate
-   * - ramp start above the trip, q settling, ring start
-     - 3.95 taps, 300 ps, 20 ps, assumed at every corner
-     -
-     -
+   * - Constant, earlier / fitted
+     - tt, 25 C
+     - ss, 125 C
+     - ff, -40 C
+   * - ring period at fine 2, fine 30
+     - 271.0 / 271.1, 238.1 / 238.1 ps
+     - 285.9 / 287.0, 233.3 / 232.3 ps
+     - 264.7 / 265.0, 245.4 / 245.7 ps
+   * - TDC step, zero
+     - 4.96 / 4.77, -1.10 / -4.08 ps
+     - 6.62 / 6.25, -1.47 / -1.15 ps
+     - 3.73 / 3.86, -0.83 / -3.99 ps
+   * - code-0 delay, slope trim
+     - 160.3 / 104.9 ps, 6 / 10
+     - 132.2 / 133.1 ps, 8 / 9
+     - 83.9 / 85.0 ps, 13 / 13
+   * - fine preset (period)
+     - 19.89 / 19.89
+     - 21.11 / 20.94
+     - 23.37 / 23.80
 
-The tt set takes the lock run's presets and code-0 delay (datasheet, Lock run and Blocks at tt) and the start
-regulator's taps. The ss and ff sets take the oscillator's range table and the divider's corner rows from the
-block pages. The slope law at every corner is the interpolator page's slope-trim fit at 4.0 GHz (the exact code
-and the span a code near it), taken as linear over the whole bank, and the code-0 delays at ss and ff are that
-page's at the fitted code. The TDC was characterised at tt alone, so its ss and ff figures, the ckr delay and the
-select retiming are tt's scaled by the divider's delay ratio (1.335 at ss, 0.751 at ff), and the ramp's start
-above the trip is tt's at every corner. These are estimates, not block figures, and each file names them. The
-sets were not compared with a fresh fit at each corner. That comparison belongs to the model bench.
+On the fitted ss set the logic bench's ndiv_change case first failed one check: after n_div moved from 12 to
+16 the slope trim ended at 7 against the model's 9.24, outside its 2 codes, because the summed arbiter signs
+read one side once the loop's centre drifted off the threshold. The decision now sums the TDC's error at the
+two positions (Loop logic, slope trim), and the case ends at 9.
 
 Slope trim's first decision is at code 32. It stays right while 16 taps at code 32 take less than about four
 sextants (169 ps at 4.0 GHz). Beyond that the tap-16 position fires at the reset while tap 0 on phase k + 1
 still discharges 3.95 taps of the slow slope, so the arbiter reads the slope as fast and the search climbs to
-63 and fails. The three sets have 110.5, 101.0 and 88.8 ps there. An earlier ss set with 5.19 ps a code
+63 and fails. The earlier three sets had 110.5, 101.0 and 88.8 ps there. An earlier ss set with 5.19 ps a code
 (181 ps at code 32) failed this way at N = 15 and 16.
 
 Model bench

@@ -17,7 +17,9 @@ module pyrstep_sequencer #(
   input  logic               ref_lost,
   input  logic [12:0]        count,
   input  logic signed [5:0]  err,
-  input  logic               arbiter,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic               arbiter,  // the trim reads the tdc
+  /* verilator lint_on UNUSEDSIGNAL */
   input  logic               closed,
   input  logic               wide,
   input  logic               manual_gains,
@@ -88,7 +90,8 @@ module pyrstep_sequencer #(
   logic        reacquire;
   logic [5:0]  settled;
   logic        centring;
-  logic signed [6:0] score;
+  logic signed [9:0] score;
+  logic signed [9:0] score_next;
   logic [3:0]  ramp;
   logic        started;
   logic        stopped;
@@ -134,11 +137,15 @@ module pyrstep_sequencer #(
 
   // bank codes after the last decision, bit 0 under test
   assign band_final = window_count >= {4'd0, n, 4'd0} ? {band[5:1], 1'b0} : band;
-  assign trim_final = score <= 7'sd0 ? {trim[5:1], 1'b0} : trim;
+  assign trim_final = score_next < 10'sd0 ? {trim[5:1], 1'b0} : trim;
 
   // alternation: outputs follow position one edge later, the sample of a position is read 3 and 4 edges after that
   assign sample_tap16 = timer[2:0] == 3'd7 || timer[2:0] == 3'd0;
   assign sample_next  = timer[2:0] == 3'd3 || timer[2:0] == 3'd4;
+
+  // tdc error at tap 16 minus at phase k + 1, 12 samples each with the last
+  assign score_next = !(sample_tap16 || sample_next) ? score
+                    : sample_next ? score - 10'(err) : score + 10'(err);
 
   // operands of the current arithmetic step
   always_comb begin
@@ -254,7 +261,7 @@ module pyrstep_sequencer #(
       reacquire     <= 1'b0;
       settled       <= 6'd0;
       centring      <= 1'b1;
-      score         <= 7'sd0;
+      score         <= 10'sd0;
       ramp          <= 4'd0;
       started       <= 1'b0;
       stopped       <= 1'b0;
@@ -394,7 +401,7 @@ module pyrstep_sequencer #(
                 state     <= ST_TRIM;
                 bit_index <= 3'd5;
                 trim      <= 6'd32;
-                score     <= 7'sd0;
+                score     <= 10'sd0;
               end
             end else if (timer == 12'(ACQ_LIMIT)) begin
               state <= ST_FAIL;
@@ -408,16 +415,16 @@ module pyrstep_sequencer #(
               if (timer == 12'(CENTRE_CYCLES - 1)) begin
                 centring <= 1'b0;
                 timer    <= 12'd0;
-                score    <= 7'sd0;
+                score    <= 10'sd0;
               end
             end else begin
               if (sample_tap16 || sample_next)
-                score <= score + ((arbiter ^ sample_next) ? 7'sd1 : -7'sd1);
+                score <= score_next;
               if (timer == 12'(ALT_CYCLES - 1)) begin
                 timer    <= 12'd0;
                 centring <= 1'b1;
                 // tap 16 early: the slope is fast, keep the capacitance
-                if (score <= 7'sd0)
+                if (score_next < 10'sd0)
                   trim[bit_index] <= 1'b0;
                 if (bit_index != 3'd0) begin
                   trim[bit_index - 3'd1] <= 1'b1;

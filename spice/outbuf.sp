@@ -19,6 +19,7 @@ Ncomp3_p comp3 comp2 vdd vdd pmos_lvt l=20n nfin=40 $ matches the true path
 Ncomp3_n comp3 comp2 vss vss nmos_lvt l=20n nfin=36 $ matches the true path
 Ncomp4_p comp4 comp3 vdd vdd pmos_lvt l=20n nfin=110 $ dummy, loads comp3 as the driver loads true3
 Ncomp4_n comp4 comp3 vss vss nmos_lvt l=20n nfin=96 $ dummy, loads comp3 as the driver loads true3
+Cdummy_spine comp4 vss {120f*cfac} $ the spine's load, so comp3 sees true3's miller load
 
 * cross-coupled pairs pull the two paths into antiphase
 Nkeep1_pa comp1 true1 vdd vdd pmos_lvt l=20n nfin=2 $ half of stage 1, corrects ring duty

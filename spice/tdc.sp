@@ -131,6 +131,7 @@ Cw_t13 t13 vss {cwire}
 Cw_t14 t14 vss {cwire}
 Cw_t15 t15 vss {cwire}
 Cw_t16 t16 vss {cwire}
+Cend_load t16 vss {1f*cfac} $ a stage and a sampler input, as every tap carries
 
 * samplers
 Xs0 t0 rz z1 rzk q0 vdd vss tdc_flop

@@ -205,7 +205,7 @@ Ports of pyrstep_loop
    * - arbiter
      - out
      - 1
-     - The captured arbiter sign, for slope trim.
+     - The captured arbiter sign, the loop's error while slope trim reads the TDC.
 
 Parameters
 ----------
@@ -565,10 +565,12 @@ The code alternates every 4 cycles between tap 0 on phase 1 and tap 16 on phase 
 the alternation runs 16 cycles with the filter on the TDC error at the narrow gains, which centres the loop
 between the two positions, then 48 cycles with the filter on the arbiter's sign at a quarter of the bandwidth
 (Kp / 4, Ki / 16). sel and tap follow the sequencer one edge later, fb reflects them at the next reference edge,
-and the regulator settles 8 ns after the change; the sequencer therefore sums the signs read 3 and 4 edges after
-each change, 24 a decision, each +1 when fb came first at tap 16 or last at phase 1 and -1 otherwise. A positive
-sum means tap 16 lands early, the slope is fast, and the bank bit is kept. A result of 0 or 63 sets the fail bit
-and opens the loop.
+and the regulator settles 8 ns after the change; the sequencer therefore reads the TDC error 3 and 4 edges after
+each change, 12 readings at each position a decision, and sums the error at tap 16 minus the error at phase 1.
+The two positions' readings have the same mean time, so a drift of the loop's centre through the 48 cycles
+cancels, and a multi-bit reading still tells the positions apart when both lie on one side of the riser. A sum of
+zero or more means tap 16 lands early, the slope is fast, and the bank bit is kept. A result of 0 or 63 sets the
+fail bit and opens the loop.
 
 Loop gain
 ~~~~~~~~~
@@ -1031,6 +1033,12 @@ Design failures
        positions read the same sign and the sums cancelled.
      - The alternation runs through the re-centring, so the TDC loop centres between the two positions before
        the signs are summed.
+   * - Slope trim ended at 7 against 9.24 after n_div moved from 12 to 16 (ss set).
+     - A sum of arbiter signs reads only while the loop's centre stays within about 2 ps of the threshold. The
+       quarter-gain loop could not hold it against the integral's residual error from the re-centring: at trim 8
+       fb drifted 8 ps late through the 48 cycles, both positions read late in 39 of them, and the sum came to
+       -1 against a 2.9 ps difference. The last sign was left out, so tap 16 had 11 readings and phase 1 had 12.
+     - The sum reads the TDC error, tap 16 minus phase 1, 12 readings each; a zero sum keeps the bit.
    * - Lock took 2100 to 2250 cycles.
      - The arithmetic took one quotient bit a cycle, and the 1/4 LSB loop-gain ramps at N = 8 took 30 cycles.
      - Two quotient bits a cycle, and ramps at 1/2 LSB below N = 12: 1950 to 2000 cycles.

@@ -57,7 +57,9 @@ until the next rise of ``ckr``.
 Each delay stage is two skewed inverters, so every tap falls when ``fb``
 rises. The edge that is timed has the wide devices, and the opposite edge only
 resets the line before the next cycle. A dummy stage after tap 15 gives the
-last tap the same load as the others.
+last tap the same load as the others, and 1 fF (scaled by cfac) on the dummy's
+output, the load of a stage and a sampler, keeps it from switching faster than
+the taps.
 
 The samplers are TSPC flip-flops of 14 transistors, built in the block. They
 replace the kit flip-flop DFFHQNx1 for two reasons. The kit flip-flop brings
@@ -391,6 +393,14 @@ Design failures
        same point; xmu 0.5 or 0.3 passed the copy but not the full run.
      - Breakpoints every 2 ps instead of 5 ps around each edge, in all three
        decks; the copy and two longer copies run through.
+   * - The whole IP's transistor run at ff (-40 C) stopped with a time step
+       too small at 21.425 ns, 32 ps after ``ref`` rose, with a 2 ps longest
+       step; the pre-run of the same deck, without the phase step, ran.
+     - The dummy stage's output t16 carried only its wire load. It rose to
+       0.768 V, above the 0.735 V supply, in the last step that converged,
+       and the next step failed with the chain's end and the arbiter
+       switching. The same cause as the output buffer's dummy stage.
+     - 1 fF on t16, the load every tap carries.
    * - With ``fb`` 1.90 ns or 1.95 ns late, the code read ones in its top
        bits only (tt, ss, ff) and the sign read early (tt, ss).
      - The ``fb`` pulse before the reading fell 96 ps or 46 ps before

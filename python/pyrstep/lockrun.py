@@ -501,6 +501,12 @@ def residual_lsb(presets, period_at_code, code):
     return (period_at_code - presets.period(code)) / presets.period_slope_s
 
 
+def counted_law(presets, residual):
+    """Periods at fine 2 and 30 of the law moved by the residual count: same slope, through the count."""
+    shift = residual * presets.period_slope_s
+    return presets.period_fine2_s + shift, presets.period_fine30_s + shift
+
+
 def sample_times(t, ckr, vdd, first=None):
     """Instants half a nanosecond before each rising edge of ckr, when the monitors are steady."""
     rises = measure.edges(t, ckr, vdd / 2, "rise")
@@ -691,20 +697,23 @@ def model_difference_pct(model_error_s, transistor_error_s, step_s):
     return float(100 * np.max(np.abs(model_error_s - transistor_error_s)) / abs(step_s))
 
 
-def model_comparison(work, presets, blocks, transistor, step_edge_s, log):
+def model_comparison(work, presets, blocks, transistor, step_edge_s, log, residual=0.0):
     """The fitted model runs the transistor run's phase step from the same state.
 
-    Both errors are t_ref - t_fb of each reference cycle from the first sample on;
-    the step is that first error taken from the TDC's zero.
+    The state includes the ring's frequency at the preset word: the model's period law keeps
+    the slope of the counts at fine 2 and 30 and passes through the residual count at the
+    preset's nearest code. Both errors are t_ref - t_fb of each reference cycle from the
+    first sample on; the step is that first error taken from the TDC's zero.
     """
     from pyrstep import model
 
+    period2, period30 = counted_law(presets, residual)
     figures = {
         "band": presets.band,
         "fine": presets.fine,
-        "kdco_hz": (1 / presets.period_fine30_s - 1 / presets.period_fine2_s) / 28,
-        "f_fine2": 1 / presets.period_fine2_s,
-        "f_fine30": 1 / presets.period_fine30_s,
+        "kdco_hz": (1 / period30 - 1 / period2) / 28,
+        "f_fine2": 1 / period2,
+        "f_fine30": 1 / period30,
         "trim": presets.trim,
         "tdc_step_s": presets.tdc_step_s,
         "tdc_zero_s": presets.tdc_zero_s,
@@ -814,7 +823,7 @@ def run(environment, log=print):
     }
     # a comparison that cannot run leaves model_error_pct unprinted, which fails its row alone
     try:
-        compared = model_comparison(work, presets, blocks, transistor, ref_edges[CLOSE_EDGE], log)
+        compared = model_comparison(work, presets, blocks, transistor, ref_edges[CLOSE_EDGE], log, residual)
     except (ModelError, ValueError, spice.SimulationError) as error:
         log(f"model comparison failed, so no model_error_pct: {error}")
         compared = None

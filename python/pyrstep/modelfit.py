@@ -3,7 +3,9 @@
 import concurrent.futures
 import math
 import pathlib
+import re
 import resource
+import sys
 
 import numpy as np
 
@@ -35,6 +37,11 @@ LINEAR_PEAKING_DB = 0.5
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
+
+# the fit as a parameter set, in the bench's folder
+FIT_FILE = "fit.params"
+BENCH = "the model bench (benches/model.py)"
+FIT_SOURCE = re.compile(r"^the model bench \(benches/model\.py\) at (\w+), ([-+.\d]+) V, ([-+.\d]+) C$")
 
 # fitted constants that a committed parameter set is compared on
 COMPARED = (
@@ -482,13 +489,18 @@ def run(environment, workers=WORKERS, log=print):
     start = cpu_seconds()
     blocks = block_runs(work, header, netlist, workers, log)
     figures["cpu_blocks_s"] = cpu_seconds() - start
-    figures.update(model_runs(blocks, built["binary"], work, corner, workers, log))
+    source = f"{BENCH} at {corner}, {float(environment['SIGNOFF_VDD']):.3f} V, {float(environment['SIGNOFF_TEMP']):.1f} C"
+    figures.update(model_runs(blocks, built["binary"], work, corner, workers, log, source=source))
     figures["cpu_s"] = sum(value for name, value in figures.items() if name.startswith("cpu_"))
     return figures
 
 
-def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print):
-    """The fit from the block runs, the cold starts, the jitter transfer and the fit distance."""
+def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print, source=None):
+    """The fit from the block runs, the cold starts, the jitter transfer and the fit distance.
+
+    The fit is written to FIT_FILE in work once the cold starts and the transfer have run, with
+    source as its first line and the block figures that it takes from model.BLOCK_DEFAULTS as estimates.
+    """
     work = pathlib.Path(work)
     figures = {}
     law = band_law(blocks["oscillator"])
@@ -590,6 +602,13 @@ def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print):
             f"{row['predicted_bandwidth_hz'] / 1e6:.2f} MHz {row['predicted_peaking_db']:.2f} dB")
     figures.update(summarise(rows))
 
+    if corner:
+        estimates = [name for name in model.BLOCK_DEFAULTS if name not in extra]
+        model.write_parameters(work / FIT_FILE, parameters, corner, source or f"{BENCH} at {corner}", estimates)
+        log(f"fit written to {FIT_FILE}; estimates: {', '.join(estimates)}")
+    else:
+        log(f"no corner, so no {FIT_FILE}")
+
     committed = committed_set(corner) if corner else None
     if committed is None:
         log(f"no committed parameter set for {corner or 'this corner'} under tests/cases, so no fit distance")
@@ -602,3 +621,47 @@ def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print):
         figures["fit_distance_pct"] = distance
     return figures
 
+
+# the logic bench's parameter sets from the fits
+
+def commit_fit(fit, out, corner, temp_c, command):
+    """Writes the model bench's fit at a corner as the logic bench's parameter set at that corner.
+
+    The fit must be the bench's, at the corner and at temp_c; its estimates carry over, and its
+    first line becomes one that names the command. Nothing is written when the fit does not read.
+    """
+    fit = pathlib.Path(fit)
+    try:
+        found, parameters = model.read_parameters(fit)
+        notes = model.parameter_notes(fit)
+    except model.ModelError as error:
+        raise FitError(f"the model bench's fit: {error}") from None
+    made = FIT_SOURCE.match(notes["source"])
+    if not made:
+        raise FitError(f"{fit} was not written by {BENCH}: {notes['source']!r}")
+    if found != corner or made.group(1) != corner:
+        raise FitError(f"{fit} is the {found} fit, not the {corner} one")
+    if not math.isclose(float(made.group(3)), float(temp_c), abs_tol=1e-6):
+        raise FitError(f"{fit} is a fit at {made.group(3)} C, not at the {corner} corner's {float(temp_c):g} C")
+    source = f"make -C tests/cases -f Makefile.params ({command}), from the fit of {BENCH} at {corner}, " \
+             f"{made.group(2)} V, {made.group(3)} C"
+    model.write_parameters(out, parameters, corner, source, notes["estimates"])
+    return parameters
+
+
+def main(argv):
+    """python3 -m pyrstep.modelfit commit FIT OUT CORNER TEMP COMMAND"""
+    if len(argv) != 6 or argv[0] != "commit":
+        print("usage: python3 -m pyrstep.modelfit commit FIT OUT CORNER TEMP COMMAND", file=sys.stderr)
+        return 2
+    try:
+        commit_fit(*argv[1:])
+    except (FitError, model.ModelError, ValueError) as error:
+        print(f"modelfit: {error}", file=sys.stderr)
+        return 1
+    print(f"{argv[2]}: the {argv[3]} fit of {argv[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

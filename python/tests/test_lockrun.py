@@ -51,6 +51,19 @@ def test_residual_reads_a_known_offset_with_sign():
     assert lockrun.residual_lsb(presets, period_law(15.9), 16) == pytest.approx(-0.1)
 
 
+def test_counted_law_passes_through_the_residual_count():
+    presets = lockrun.Presets(0.7, 54, 16.0, period_law(2), period_law(30), 6, 5e-12, 0.0, 180e-12)
+    for code, count in ((16, period_law(16.2)), (16, period_law(15.9)), (20, period_law(20.05))):
+        residual = lockrun.residual_lsb(presets, count, code)
+        period2, period30 = lockrun.counted_law(presets, residual)
+        assert period2 + (period30 - period2) * (code - 2) / 28 == pytest.approx(count, rel=1e-12)
+        assert (period30 - period2) == pytest.approx(period_law(30) - period_law(2), rel=1e-12)
+    assert lockrun.counted_law(presets, 0.0) == (period_law(2), period_law(30))
+    faster, _ = lockrun.counted_law(presets, 0.1)
+    slower, _ = lockrun.counted_law(presets, -0.1)
+    assert faster < period_law(2) < slower
+
+
 def test_kdco_grows_as_frequency_squared():
     presets = lockrun.Presets(0.7, 54, 16.0, period_law(2), period_law(30), 6, 5e-12, 0.0, 180e-12)
     expected = 1.14e-12 / period_law(16) ** 2

@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import pathlib
 import subprocess
 import sys
@@ -141,27 +140,19 @@ def test_case_that_cannot_run_raises(ip_binary, tmp_path):
     assert "tdc_step_ps not given" in log.read_text()
 
 
-def test_committed_sets_match_the_generator(tmp_path):
-    for corner in logic.CORNERS:
-        found, committed = model.read_parameters(logic.CASES / f"logic_{corner}.params")
-        assert found == corner
-        assert committed == model.corner_parameters(corner)
-        model.write_parameters(tmp_path / "again.params", committed, corner)
-        assert model.read_parameters(tmp_path / "again.params") == (corner, committed)
-    with pytest.raises(model.ModelError, match="corner"):
-        model.corner_parameters("sf")
-
-
-def test_corner_laws_known_answers():
-    for corner, fmin in (("tt", 1.009e9), ("ss", 0.608e9), ("ff", 1.679e9)):
-        parameters = model.corner_parameters(corner)
-        assert 1 / parameters.period(0, 0) == pytest.approx(fmin, rel=1e-9)
-        assert 1 / parameters.period(parameters.dco_band_fitted, parameters.fine_period_preset) == \
-            pytest.approx(4.0e9, rel=1e-9)
-    # the slope-trim fits at 4.0 GHz: the code that spans a sextant and the span a code near it
-    for corner, code, step in (("tt", 9.58, 3.07e-12), ("ss", 8.44, 2.52e-12), ("ff", 12.91, 2.47e-12)):
-        parameters = model.corner_parameters(corner)
-        assert parameters.span(code) == pytest.approx(250e-12 / 6, rel=1e-9)
-        assert parameters.span(code + 1) - parameters.span(code) == pytest.approx(step, rel=1e-9)
-    tt = model.corner_parameters("tt")
-    assert not math.isclose(model.corner_parameters("ss").tdc_step_s, tt.tdc_step_s)
+@pytest.mark.parametrize("corner, vdd, temp", [("tt", "0.700", "25.0"), ("ss", "0.665", "125.0"),
+                                               ("ff", "0.735", "-40.0")])
+def test_committed_set_is_the_model_bench_fit(corner, vdd, temp, tmp_path):
+    path = logic.CASES / f"logic_{corner}.params"
+    found, committed = model.read_parameters(path)
+    assert found == corner
+    source = model.parameter_notes(path)["source"]
+    assert source.startswith("make -C tests/cases -f Makefile.params (signoff sim signoff/pyrstep.toml model "
+                             f"--corner {corner} --at temp={temp[:-2]})")
+    assert source.endswith(f"model bench (benches/model.py) at {corner}, {vdd} V, {temp} C")
+    # the preset puts the fitted band at 4.0 GHz
+    assert 1 / committed.period(committed.dco_band_fitted, committed.fine_period_preset) == \
+        pytest.approx(4.0e9, rel=1e-9)
+    model.write_parameters(tmp_path / "again.params", committed, corner, source,
+                           model.parameter_notes(path)["estimates"])
+    assert model.read_parameters(tmp_path / "again.params") == (corner, committed)
