@@ -89,7 +89,7 @@ On a fresh machine, from the repository's root:
 `.ci/run` runs the tests and then `signoff run` on every configuration in signoff/, and prints its
 elapsed time. Longer jobs are make targets: `make signoff` (the whole sign-off), `make lock-corners`
 (the lock bench at tt, ss and ff), `make plot` (doc/lock_transient.png from the three corners' lock
-runs) and `make -C tests/cases -f Makefile.params` (the logic bench's parameter sets).
+runs) and `make params` (the logic bench's parameter sets, from the model bench's fits).
 
 ## Layout
 
