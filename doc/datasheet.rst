@@ -100,11 +100,8 @@ the interpolator's and divider's block runs at code 0 (a toggle parity flipped a
 period). The spur is taken from the phase of clk_out's edges at the spine's end over the transistor run's
 last 8 reference cycles, and the power from its supply current over the same cycles.
 
-The figures below are schematic, 4.0 GHz, N = 16, code 0. The tt column is a development run of the lock
-bench with the final commit's deck settings (build/signoff/lock_tt.sim.loop). The ss and ff columns are
-from `.ci/run` on a clean clone of commit a90e730, where the lock bench ran past its 100-minute time-out at
-every corner, so only the parts that had finished are shown; the ff cases are from a development run
-(build/signoff/lock_ff.sim.loop).
+The figures below are schematic, 4.0 GHz, N = 16, code 0, from the lock bench in `.ci/run` on a clean
+clone of commit e40064a (build/signoff/pyrstep/spec/loop/<corner>).
 
 .. list-table::
    :header-rows: 1
@@ -116,76 +113,80 @@ every corner, so only the parts that had finished are shown; the ff cases are fr
      - ff
    * - loop.locked
      - 1
-     - not printed (time-out)
-     - not run
+     - 1
+     - 1
    * - IP-deck counts at the band, 12 to 16 ns: fine 2, fine 30
      - 3.7237, 4.2437 GHz (band 54)
      - 3.5466, 4.3618 GHz (band 61)
-     - 3.7979, 4.0986 GHz (band 42)
+     - 3.7980, 4.0987 GHz (band 42)
    * - fine preset (period interpolation), Kdco at the preset
-     - 17.787, 18.80 MHz per LSB
+     - 17.785, 18.80 MHz per LSB
      - 18.982, 30.11 MHz per LSB
-     - 21.281, 11.04 MHz per LSB
+     - 21.275, 11.04 MHz per LSB
    * - residual at the nearest whole code (under 0.1 LSB)
-     - -0.014 LSB (code 18)
-     - not printed
-     - not printed (the bench stopped)
-   * - slope trim, tap-0 delay; TDC step, zero
-     - 10, 105.3 ps; 4.77 ps, -4.08 ps
-     - 9, 134.0 ps; 6.25 ps, -1.15 ps
-     - 13, 84.8 ps; 3.86 ps, -3.99 ps
+     - -0.014 LSB
+     - +0.091 LSB
+     - -0.009 LSB
+   * - slope trim; TDC step, zero
+     - 10; 4.77 ps, -4.08 ps
+     - 9; 6.25 ps, -1.15 ps
+     - 13; 3.86 ps, -3.99 ps
    * - narrow gains Kp, Ki (codes, 2^-17 LSB a step)
      - 4153, 87
      - 3399, 71
      - 5729, 119
    * - TDC range case, reset case, arbiter memory
      - pass, pass, -0.12 ps
-     - not run in that CI
+     - pass, pass, -0.00 ps
      - pass, pass, -0.03 ps
    * - settling run: start error, settled after close, worst hold reading, hold frequency
      - -44.7 ps, 148 ns, 0.5 step, -17.4 ppm
-     - not printed
-     - ran, not read (the bench stopped)
-   * - pre-run: first fb against ref; reference phase step
-     - -83.2 ps; -52.9 ps
-     - +42.7 ps; +78.2 ps
-     - aborted at 21.42 ns at a 2 ps step
+     - -44.7 ps, 292 ns, 0.5 step, +15.2 ppm
+     - -46.0 ps, 136 ns, 0.5 step, -7.9 ppm
+   * - reference phase step that puts fb 5.5 TDC steps early
+     - -53.1 ps
+     - +78.3 ps
+     - -136.9 ps
    * - transistor run: ring periods in each fb period
      - 16 in each of 10
-     - not printed
-     -
+     - 16 in each of 10
+     - 16 in each of 10
    * - transistor run: first and last reading; error from the edges
-     - +4.5 to +1.5 steps; +5.50 to +0.54 steps
-     - not printed
-     -
+     - +4.5 to +1.5 steps; +5.50 to +0.49 steps
+     - +4.5 to +2.5 steps; +5.50 to +2.66 steps
+     - +4.5 to +0.5 steps; +5.50 to +0.81 steps
    * - first move of the fine word; ring-to-fb delay against the block runs
      - -0.145 LSB; +2.9 ps
-     - not printed
-     -
+     - -0.117 LSB; +5.9 ps
+     - -0.199 LSB; +1.7 ps
+   * - ring's mean frequency after restart, from 4.0 GHz
+     - -611 ppm
+     - -349 ppm
+     - -421 ppm
    * - reference spur, clk_out at the spine's end
      - -45.3 dBc
-     - not printed
-     -
+     - -42.1 dBc
+     - -53.6 dBc
    * - supply power of every analog block, last 8 cycles
-     - 2.77 mW
-     - not printed
-     -
+     - 3.01 mW
+     - 2.08 mW
+     - 4.54 mW
    * - clk_out after ref at code 0
-     - 156.7 ps (225.7 degrees)
-     - not printed
-     -
+     - 156.8 ps (225.8 degrees)
+     - 119.8 ps (172.6 degrees)
+     - 175.9 ps (253.2 degrees)
    * - model against the transistor run's step (at most 20%)
-     - 9.1%
-     - not printed
-     -
+     - 12.3%
+     - 19.1%
+     - 16.4%
 
-At ss the CI run's transistor run finished before the time-out stopped the bench. Read again outside the
-bench (a development reading of that record, with the presets rebuilt from the bench's printed figures):
-16 ring periods in each of 10 fb periods, a first correction of the right sign, every reading inside the
-chain, the error from +5.50 to +2.67 steps after it grew from 35.5 to 39.6 ps over the first two cycles,
-ring-to-fb delay +5.8 ps from the block runs, spur -42.0 dBc, 1.85 mW; the residual count at code 19 lies
-+0.091 LSB from the period line. The model from the same state misses that run by 47.3% of the step. The
-ss run had reltol 1e-4 in its IP decks; the final commit's default was not run at ss.
+The transistor run is ten reference cycles, so at the narrow gear (about 8 MHz) the error falls by a half
+to nine tenths over it; at ss it rose over the first two cycles before it fell. The ring's mean frequency
+over the run is the loop's correction of the step: at tt, 5.0 steps of 4.77 ps taken back over 40 ns is
+about 600 ppm. The model's ring law keeps the slope between the counts at fine 2 and 30 and passes through
+the residual count at the preset's nearest code (lockrun.counted_law); through the two end counts alone it
+missed the ss run by 47% (a development reading of the ss
+record from CI on a90e730).
 
 The IP-deck counts now take the ring's period from 12 to 16 ns after power-up. Counted from 2 to 5 ns, as
 before, they caught the period while it still rose (at tt, fine 18: 249.44 ps at 2 ns, 249.77 at 16 and
@@ -194,18 +195,15 @@ error crossed zero to -3.07 steps while the model, from the same word, stayed ea
 later counts the tt preset is 17.787 and the model follows the transistor run within 9.1%. The cause
 of the slow rise was not traced; the removed capacitors' floating plates settle within the first nanosecond.
 
-At ff, -40 C, the lock bench's block runs and cases run (the TDC's and arbiter's decks with breakpoints
-every 2 ps). The IP deck aborts with 'timestep too small' at a 2 ps step: in the counts at the default
-reltol, and, with reltol 1e-4 (CI on a90e730 and a development run), in the pre-run at 21.42 ns as fb
-reaches the TDC. A 1 ps step runs, but the ff bench would then take about 130 minutes (an estimate from the
-tt parts' CPU), over CI's limit, so the bench stops there and ff prints no loop figures (pending,
-lock_corners, ref_spur, model_agreement, ff_convergence). The decks keep the default reltol, which costs
-the tt transistor run about 30% less.
+At ff, -40 C, the IP's deck once aborted with 'timestep too small' at a 2 ps step. The cause was two
+dummy last stages that drove only their wire loads: the output buffer's (110 and 96 fins) rose to 0.77 V
+within a step, and, once that was loaded, the TDC's last dummy stage at 21.4 ns, as fb reached the TDC.
+Each now drives the load of the stage it copies (120 fF and 1 fF; Design failures), and the whole
+ff bench runs at 2 ps with the default reltol (development run on d061df3: 9053 CPU seconds, 71 minutes).
 
 doc/lock_transient.png shows both runs at each corner, TDC reading and fb-to-ref error in TDC steps
 against time. It is generated by python/pyrstep/plots.py (`make plot RUNS=folder`) from the lock runs'
-lock.npz files; the committed plot is from the tt development run named above, and its ss and ff panels
-say that no lock record exists.
+lock.npz files; the committed plot is from the lock bench in CI on e40064a at tt, ss and ff.
 
 Model and logic bench
 ---------------------
@@ -225,9 +223,9 @@ the Icarus reset test.
      - Run
    * - narrow gear bandwidth over N = 8 to 16, at -40 C and 125 C (bandwidth_low, bandwidth_high)
      - tt 7.85 to 8.32, 7.38 to 8.50; ss 7.66 to 8.52, 7.52 to 8.42; ff 7.91 to 8.33, 7.72 to 8.13 MHz
-     - model bench in CI on a90e730, model fitted to schematic block runs at each corner and temperature
+     - model bench in CI on e40064a, model fitted to schematic block runs at each corner and temperature
    * - wide gear bandwidth, most (bandwidth_limit reads the narrow gear; the wide gear is printed beside it)
-     - tt 18.60, 18.92; ss 18.62, 18.59; ff 18.56, 18.01 MHz
+     - tt 18.60, 18.92; ss 18.12, 18.59; ff 18.56, 18.01 MHz
      - model bench, as above
    * - peaking, both gears (peaking)
      - tt 1.54, 1.58; ss 1.56, 1.67; ff 1.57, 1.56 dB
@@ -248,23 +246,23 @@ the Icarus reset test.
      - 0
      - logic bench, Icarus reset test
    * - cold starts locked, worst lock time
-     - 27 of 27, 8.59 us
+     - 27 of 27, 8.63 us
      - logic bench at the committed sets
 
-The committed sets are older than the circuit (the model bench's fresh fits lie 14.8 to 85.7% from them in
-CI on a90e730, largest in the TDC's zero and the code-0 delay), so they are to be regenerated; that is on the
-pending list (logic_params).
+The committed sets (tests/cases/logic_tt.params, logic_ss.params, logic_ff.params) are the model bench's
+fits on d061df3 at tt, 25 C; ss, 125 C; and ff, -40 C, written by `make params`. In CI on e40064a the
+model bench's fresh fit lies 0% from the committed set at ss, 125 C and ff, -40 C (the same fit), and 10.5
+and 62.7% (tt at -40 and 125 C), 48.2% (ss, -40 C) and 24.1% (ff, 125 C) at the other temperature: largest in the
+TDC's zero (tt at 125 C, ss at -40 C, as a share of the committed step) and in the ring's period at fine 30
+in the committed set's band (tt at -40 C, ff at 125 C).
 
 Simulation time
 ---------------
 
-CPU seconds of each part (one thread for each ngspice run; the pre-run, residual count and settling run go
-side by side, then the transistor run beside the settling run). The lock bench's parts at tt are from the
-development run named above, with its block runs and the three block cases seven at once; the model and
-logic benches are from `.ci/run` on a90e730, where the three lock benches and six model bench runs shared
-the 8 cores and the block cases, then a bench of their own that no row reads, were not run by signoff. The
-final commit runs the block cases beside the whole lock bench (a development run of them at tt,
-build/dev/lead/cases_tt: all three pass, same figures as in the table above).
+CPU seconds of each part, from `.ci/run` on a clean clone of e40064a (one thread for each ngspice run; the
+three block cases run beside the whole bench; the block runs go side by side, then the pre-run, residual count and settling run,
+then the transistor run beside the settling run). The three lock benches, six model bench runs and the
+logic bench shared the 8 cores, so wall times are longer than the CPU figures alone suggest.
 
 .. list-table::
    :header-rows: 1
@@ -273,53 +271,52 @@ build/dev/lead/cases_tt: all three pass, same figures as in the table above).
      - tt
      - ss
      - ff
-   * - lock bench: block runs and slope trim
-     - 2864 s
-     - not printed
-     - not printed
+   * - lock bench: block runs and slope trim (each block case is counted in the part in which it ends)
+     - 2067 s
+     - 1907 s
+     - 2090 s
    * - lock bench: IP-deck counts (three of 16 ns)
-     - 1695 s
-     - not printed
-     -
+     - 1772 s
+     - 1713 s
+     - 1893 s
    * - lock bench: pre-run (about 22 ns)
-     - 688 s
-     - not printed
-     -
+     - 803 s
+     - 754 s
+     - 864 s
    * - lock bench: settling run (130 cycles)
-     - 2127 s
-     - not printed
-     -
+     - 2362 s
+     - 2363 s
+     - 2593 s
    * - lock bench: transistor run (about 62 ns)
-     - 2131 s
-     - not printed
-     -
+     - 2436 s
+     - 2192 s
+     - 2619 s
+   * - lock bench: model phase step
+     - 30 s
+     - 31 s
+     - 28 s
    * - lock bench in all
-     - 9526 s
-     - not printed
-     - stopped in the pre-run
-   * - block cases (range, reset, memory)
-     - in the block runs above
-     -
-     -
+     - 9470 s
+     - 8960 s
+     - 10088 s
    * - model bench, -40 C and 125 C
-     - 1679 s, 1225 s
-     - 1261 s, 1239 s
-     - 1359 s, 1162 s
+     - 1756 s, 1254 s
+     - 1309 s, 1266 s
+     - 1416 s, 1252 s
    * - logic bench (no corner)
-     - 88 s
+     - 101 s
      -
      -
    * - .ci/run on 8 cores
-     - 6095 s (a90e730, ended by the lock bench's time-out)
+     - 6583 s
      -
      -
 
-The lock bench at tt is over its budget of 70 CPU minutes: the IP's deck steps at 2 ps because of the kit
-inverters on the oscillator's inputs, the counts run 16 ns each so that the ring's period has settled, and
-the bench carries the range, reset and memory cases. In CI on a90e730 the lock bench ran past its
-100-minute time-out at every corner (its transistor run at reltol 1e-4 cost about 30% more, its settling
-run at 2 ps breakpoints more still, and development runs shared the cores for the first hour); the final
-commit gives it 115 minutes within CI's 120.
+The lock bench is over its budget of 70 CPU minutes at every corner (pending, lock_budget): the IP's deck
+steps at 2 ps because of the kit inverters on the oscillator's inputs, the counts run 16 ns each so that the
+ring's period has settled, and the bench carries the range, reset and memory cases. In CI it ended 108
+minutes into its 115-minute time-out, and it sets CI's 6583 s against the specification's aim of 30 minutes
+and the architecture's 55 to 60 (pending, ci_time).
 
 Blocks
 ------
@@ -340,7 +337,8 @@ not built yet.
        IP's own deck at band 54, tt: 3.726 GHz at fine 2 and 4.247 GHz at fine 30
      - benches/dco_tb.sp (range table, estimated loads); the tt lock run's IP-deck counts
    * - outbuf
-     - duty 49.92% at the receiver at 4.0 GHz, tt; 0.37 mW; 28 transistors
+     - duty 49.92% at the receiver at 4.0 GHz, tt; 0.60 mW with the dummy last stage loaded like the
+       stage it copies; 28 transistors
      - benches/outbuf_tb.sp, no mismatch
    * - start_reg
      - tap 0 0.3045 V, tap 16 0.5476 V at tt; full-window step settles to 1 mV in 3.55 ns; 98 uW
@@ -359,7 +357,8 @@ not built yet.
        24.6, 13.9 ps at tt, ss, ff; works to 13, 9 and 16 GHz at N = 15; 15.9 uW at 4 GHz, tt
      - divider.check (doc/blocks/divider.rst)
    * - tdc
-     - step 4.90 and 6.34 ps, zero -4.08 and -1.15 ps at tt and ss (the characterisation aborts at ff);
+     - step 4.90 and 6.34 ps, zero -4.08 and -1.15 ps at tt and ss; at ff 3.86 ps and -3.99 ps in the
+       lock bench's block runs on d061df3;
        every reading from 1.95 ns early to 1.95 ns late saturated with its sign at tt, ss and ff; every
        bit within 0.06% of a rail at the logic's sample
      - tdc.characterise and range_check (doc/blocks/tdc.rst)
@@ -400,12 +399,12 @@ Budgets
      - benches/tdc_tb.sp
    * - outbuf into the spine
      - 1.5
-     - 0.37
+     - 0.60
      - benches/outbuf_tb.sp
    * - every analog block together
      - 6.7
-     - 2.77
-     - transistor run of the lock run
+     - 3.01
+     - transistor run of the lock bench, CI on e40064a
    * - logic, from its flow
      - 0.6
      - not measured

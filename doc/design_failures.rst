@@ -92,7 +92,8 @@ that block's page under doc/blocks/.
        0.768 V, above the supply, in the last step that converged, with the chain's end and the
        arbiter switching.
      - 1 fF on t16, the load of a stage and a sampler that every tap carries. The same deck then runs
-       past 23 ns, and the TDC's step and zero at ff are unchanged (3.860 ps, -3.99 ps).
+       past 23 ns, and the TDC's step and zero at ff are unchanged (3.860 ps, -3.99 ps). The whole lock
+       bench at ff then ran at 2 ps and locked (CI on e40064a).
    * - A lock run stopped on 'time does not increase' in its own waveform
      - After a breakpoint ngspice takes steps of about 1e-21 s, which even twelve printed digits repeat.
      - pyrstep.waveform keeps a repeated time stamp once when its values agree within 1 uV and still

@@ -80,7 +80,8 @@ run, because each closed-loop run with the oscillator on transistors costs about
      - 'timestep too small' at 3 ps and at 2 ps, on a node inside the extracted kit inverter that buffers
        the oscillator's en (and on ref at 3 ps); 1 ps runs. A stronger own driver behind that inverter, a
        1 kohm source on the held inputs, gear integration, a larger Newton limit and rshunt did not help.
-       The decks step at 2 ps with one retry at 1 ps (pending, ff_convergence).
+       The decks stepped at 2 ps with one retry at 1 ps; the cause, two unloaded dummy stages, was
+       found later (last row).
    * - every analog block, started in lock, with the blocks' own flip-flops, the held fb, the mid-riser
        decode and the TDC's keepers (the lock bench in CI, commit 929e1b6)
      - locked at tt
@@ -121,3 +122,16 @@ run, because each closed-loop run with the oscillator on transistors costs about
        1e-4 while development runs shared the cores. ff: the pre-run aborted at 21.42 ns at 2 ps. The
        decks went back to the default reltol and 4 ps settling breakpoints, the tt development run's
        settings, and the bench's time-out to 115 minutes.
+   * - the ff corner, lock bench on d061df3, with the output buffer's and the TDC's dummy last stages
+       loaded like the stages they copy (development run, `signoff sim signoff/pyrstep.toml loop --corner
+       ff`, build/signoff/pyrstep.sim.loop)
+     - locked at ff
+     - settling run 136 ns after close, worst hold reading 0.5 step, -7.9 ppm
+     - 9053 s for the whole bench (block runs 1942, counts 1462, pre-run 677, settling 2478, transistor
+       2473), 71 minutes of wall time
+     - Counts, pre-run and transistor run all ran at 2 ps. Band 42, preset 21.275, Kdco 11.04 MHz per
+       LSB, residual -0.009 LSB. Pre-run: first fb -46.0 ps, reference step -136.9 ps. 16 ring periods in
+       each of 10 fb periods, error from the edges +5.50 to +0.81 steps, readings +4.5 to +0.5 steps,
+       ring-to-fb delay +1.7 ps from the block runs, spur -53.6 dBc, 4.54 mW. The model ran the same step
+       within 16.4%. The abort was found on a test deck: the buffer's unloaded dummy stage rose to
+       0.77 V within a step (fixed with 120 fF), and then the TDC's last dummy stage at 21.4 ns (1 fF).

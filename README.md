@@ -30,41 +30,35 @@ two-run method at every corner (doc/datasheet.rst): a settling run with behaviou
 dividers around the TDC and arbiter on transistors, and a transistor run of every analog block started
 in lock with a phase step of 5.5 TDC steps.
 
-Model and logic figures come from `.ci/run` on a clean clone of commit a90e730 (6095 s on 8 cores). That
-run ended SIGNOFF FAIL: the lock bench ran past its 100-minute time-out at every corner, so lock_typical and
-power gave no value. Its transistor run at reltol 1e-4 and its settling run at 2 ps breakpoints cost more
-than before, and development runs shared the cores during its first hour. The final commit returns those
-decks to the settings of the tt development run named below, runs the three block cases beside the whole
-lock bench, and gives the bench 115 minutes. A `.ci/run` on a clean clone of e706bc6 (the same code as the final commit) was started at the session's end: its 276 tests passed and the lock benches had finished their block runs at all three corners (tt TDC step 4.766 ps, zero -4.08 ps) when the session ended, before signoff gave a verdict. The
-loop figures at tt come from that development run of the lock bench (build/signoff/lock_tt.sim.loop,
-the final commit's deck settings); at ss only the CI run's counts and pre-run finished.
+Every figure below comes from `.ci/run` on a clean clone of commit e40064a with an empty HOME: 288 tests
+passed, and signoff ended SIGNOFF OPEN (14 of 26 rows met, every failure on the pending list) after
+6583 s on 8 cores.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock on transistors (lock_typical, lock_corners) | loop.locked = 1 (development run) | not printed: the CI run's transistor run was stopped by the time-out | not run: the IP's deck aborts at a 2 ps step | 1 | lock bench | schematic, two-run method |
-| reference spur at 4.0 GHz (ref_spur) | -45.3 dBc | not printed | not run | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
-| power of every analog block (power) | 2.77 mW | not printed | | at most 30 (tt) | lock bench, transistor run | schematic |
-| model against transistors, phase step (model_agreement) | 9.1% | not printed | not run | at most 20 | lock bench | model and schematic |
-| preset residual at the nearest whole fine code | -0.014 LSB | not printed | not run | under 0.1 | lock bench, IP-deck counts from 12 to 16 ns (ss preset 18.982 in CI) | schematic |
-| transistor run: error from the edges, first and last sample | +5.50 to +0.54 steps | not printed | | shrinking | lock bench | schematic |
-| ring-to-fb delay against the block runs | +2.9 ps | not printed | | within 10 ps | lock bench | schematic |
-| settling run: settled, worst hold reading, hold frequency | 148 ns, 0.5 step, -17 ppm | not printed | not run | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
+| lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench | schematic, two-run method |
+| reference spur at 4.0 GHz (ref_spur) | -45.3 dBc | -42.1 dBc | -53.6 dBc | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
+| power of every analog block (power) | 3.01 mW | 2.08 mW | 4.54 mW | at most 30 (tt) | lock bench, transistor run, last 8 cycles | schematic |
+| model against transistors, phase step (model_agreement) | 12.3% | 19.1% | 16.4% | at most 20 | lock bench | model and schematic |
+| preset residual at the nearest whole fine code | -0.014 LSB | +0.091 LSB | -0.009 LSB | under 0.1 | lock bench, IP-deck counts from 12 to 16 ns | schematic |
+| transistor run: error from the edges, first and last sample | +5.50 to +0.49 steps | +5.50 to +2.66 steps | +5.50 to +0.81 steps | shrinking | lock bench | schematic |
+| ring-to-fb delay against the block runs | +2.9 ps | +5.9 ps | +1.7 ps | within 10 ps | lock bench | schematic |
+| settling run: settled, worst hold reading, hold frequency | 148 ns, 0.5 step, -17 ppm | 292 ns, 0.5 step, +15 ppm | 136 ns, 0.5 step, -8 ppm | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
 | narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.85 to 8.32, 7.38 to 8.50 MHz | 7.66 to 8.52, 7.52 to 8.42 MHz | 7.91 to 8.33, 7.72 to 8.13 MHz | 6 to 12, under 25 | model bench | model |
 | peaking, both gears (peaking) | 1.54, 1.58 dB | 1.56, 1.67 dB | 1.57, 1.56 dB | under 2 | model bench | model |
-| wide-gear bandwidth (first 64 updates) | 18.60, 18.92 MHz | 18.62, 18.59 MHz | 18.56, 18.01 MHz | under 25 | model bench | model |
+| wide-gear bandwidth (first 64 updates) | 18.60, 18.92 MHz | 18.12, 18.59 MHz | 18.56, 18.01 MHz | under 25 | model bench | model |
 | lock time from reset, worst N (lock_time) | 8.11, 8.06 us | 8.02, 7.88 us | 8.36, 8.30 us | at most 10 | model bench | model |
 | every N locks (every_n_locks) | 1, 1 | 1, 1 | 1, 1 | 1 | model bench | model |
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
 
-Off the pending list: lock_typical and power (met in the tt development run; in CI on a90e730 they gave
-no value, the lock bench having run past its time-out), bandwidth_low, bandwidth_high, bandwidth_limit,
-peaking, lock_time, every_n_locks (met at all six corners and temperatures in CI on a90e730),
-logic_bench, logic_cal_fail and logic_reset. lock_corners, ref_spur and model_agreement stay pending
-because the ff corner prints no loop figures: at ff, -40 C, the IP's deck aborts with 'timestep too
-small' at a 2 ps step, and at 1 ps the ff lock bench would take about 130 minutes, over CI's limit of 120.
-CI on a90e730 took 6095 s (102 minutes), against the specification's aim of 30 and the architecture's
-budget of 55 to 60; the lock bench at tt took 159 CPU minutes in the development run (budget 70).
+Met and off the pending list: lock_typical, lock_corners, ref_spur, power, model_agreement,
+bandwidth_low, bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench,
+logic_cal_fail and logic_reset. The thinnest margin is model_agreement at ss (19.1% against 20).
+
+CI took 6583 s (110 minutes) on 8 cores, against the specification's aim of 30 minutes and the
+architecture's budget of 55 to 60; the lock bench, about 150 to 170 CPU minutes a corner against a budget of
+70, sets it, and it ended 108 minutes into its 115-minute time-out (pending, lock_budget and ci_time).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
