@@ -84,5 +84,6 @@ while k < @CYCLES@
   echo "arbiter.inputs$&k = $&inputs"
   let k = k + 1
 end
+rusage all
 .endc
 .end

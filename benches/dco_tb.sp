@@ -37,5 +37,6 @@ meas tran p0_low min v(p0) from=@SAVE_FROM@
 echo "dco.vdd = $&supply"
 echo "dco.p0_high = $&p0_high"
 echo "dco.p0_low = $&p0_low"
+rusage all
 .endc
 .end

@@ -43,5 +43,6 @@ echo "divider.supply = $&supply"
 echo "divider.in_current = $&in_current"
 echo "divider.p0_current = $&p0_current"
 echo "divider.fb_high = $&fb_high"
+rusage all
 .endc
 .end

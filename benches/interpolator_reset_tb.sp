@@ -50,6 +50,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata interpolator_reset_tb.data v(a) v(b) v(rst_n) v(out) v(xint.fire_a) v(xint.fire_b) v(xint.toggle_a) v(xint.follow_b) v(xint.hold)
-rusage totcputime
+rusage all
 .endc
 .end

@@ -68,6 +68,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata interpolator_tb.data v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(out) v(xint.fire_a) v(xint.fire_b) i(vblocks) i(vtap)
-rusage totcputime
+rusage all
 .endc
 .end

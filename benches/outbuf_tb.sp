@@ -46,5 +46,6 @@ meas tran receiver_low min v(receiver) from=@SAVE_FROM@
 echo "outbuf.vdd = $&supply"
 echo "outbuf.receiver_high = $&receiver_high"
 echo "outbuf.receiver_low = $&receiver_low"
+rusage all
 .endc
 .end

@@ -95,5 +95,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata phase_mux_tb.data v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(a) v(ar) v(b) v(br) v(out) v(xmux.on0) v(xmux.on1) v(xmux.on2) v(xmux.on3) v(xmux.on4) v(xmux.on5) i(vblocks)
+rusage all
 .endc
 .end

@@ -92,5 +92,6 @@ echo "start_reg.tap31_v = $&tap31"
 wrdata vstart.txt v(vstart) i(vdd) v(vdd)
 let stop = time[length(time)-1]
 echo "start_reg.stop_s = $&stop"
+rusage all
 .endc
 .end

@@ -112,5 +112,6 @@ while k < @CYCLES@
   let k = k + 1
 end
 echo "range.vsupply = $&vsupply"
+rusage all
 .endc
 .end

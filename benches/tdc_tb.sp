@@ -75,5 +75,6 @@ end
 meas tran supply avg i(Vdd) from=@REF_DELAY@ to=@STOP@
 let power = -supply*vsupply
 echo "tdc.power = $&power"
+rusage all
 .endc
 .end

@@ -67,38 +67,42 @@ step, its cycle count and its checks.
 Lock run
 --------
 
-The closed loop on every block as transistors would take far longer than 30 minutes a corner, so the lock
-bench (`loop` in signoff/pyrstep.toml, python/pyrstep/lockrun.py) uses the specification's two-run method at
-tt, ss and ff, at 4.0 GHz, N = 16 and code 0. Every figure names its run.
+The lock bench (`loop` in signoff/pyrstep.toml, python/pyrstep/lockrun.py) closes the loop on every
+analog block as transistors at tt, ss and ff, at 4.0 GHz, N = 16 and code 0, in one run a corner. Its decks
+are benches/lock_count.sp and benches/lock_loop.sp, whose @FIELD@ slots the bench fills.
 
-* Block runs at the corner: the oscillator's band (ring with estimated loads), the regulator's taps, the
-  divider, the TDC's step and zero, and slope trim from the interpolator's tap 0 and tap 16 delays at two
-  bank codes. Three cases run beside them (lockrun.block_cases): the TDC range case (fb from 2 ns
-  early to 2 ns late), the interpolator's reset case (rst_n released at six points of a ring period) and
-  the arbiter's memory case (threshold after a 0 and after a 1).
+* Block runs at the corner: the oscillator's band (ring with estimated loads), the regulator's taps, slope
+  trim from the interpolator's tap 0 and tap 16 delays, the divider and the TDC's step and zero. Three
+  cases run beside them (lockrun.block_cases): the TDC range case (fb from 2 ns early to 2 ns late), the
+  interpolator's reset case (rst_n released at six points of a ring period) and the arbiter's memory case
+  (threshold after a 0 and after a 1).
 * Presets from the IP's own deck: open-loop runs of spice/pyrstep.sp with every block and load count the
-  ring at fine codes 2 and 30 from 12 to 16 ns after power-up (the period still rises before that), and
-  the preset is interpolated in period. One more count at the preset's
-  nearest whole code must lie within 0.1 LSB of that line (residual_lsb). The filter's gains come from this
-  Kdco and the TDC's step at the corner.
-* The settling run puts stand-ins for the oscillator (period-linear in the fine code, fitted to the IP
-  deck's counts) and for the feedback chain (one fb edge every N ring cycles) around the TDC and arbiter on
-  transistors and the logic in d_cosim. It starts 60 ps off, settles at the wide and then the narrow gear
-  and must hold every reading within one step and the frequency within 100 ppm over 32 cycles.
-* The transistor run has every analog block on transistors with the logic in d_cosim and the clock spine
-  on clk_out. A pre-run of the same deck finds the first fb edge after restart; the transistor run then moves
-  the reference from its closing edge on by a phase step that puts fb 5.5 TDC steps early at the first
-  sample, and runs ten reference cycles at the narrow gear. It releases the interpolator's reset through the
-  IP's own sequence.
-* The model, fitted to the same block runs, runs the same phase step from the same fine word, and its
-  fb-to-ref error of each cycle is compared with the transistor run's edges (model_error_pct).
+  ring at fine codes 2 and 30 from 2 to 6 ns after power-up, as soon as the band is known, and the preset
+  is interpolated in period. One more count at the preset's nearest whole code must lie within 0.1 LSB of
+  that line (residual_lsb), and the closed-loop run starts from the law through it (counted_law). The
+  filter's narrow gains come from this Kdco and the TDC's step at the corner.
+* The closed-loop run has every analog block on transistors through the IP's top level, the logic in
+  d_cosim at its narrow gain and the clock spine on clk_out. The logic releases the interpolator's reset
+  and the divider's restart as the IP does. The deck's control block stops at fb's first rise after the
+  restart, places ref's closing edge and every edge after it 34 ps after that rise less the TDC's zero,
+  then reads the TDC half a nanosecond before each ckr edge and ends the run once 18 readings in a row lie
+  within one step (or after 90 readings, unlocked).
+* The model, fitted to the same block runs with the law through the residual count, runs the same start
+  from the same fine word, and its fb-to-ref error of each cycle up to the settled instant is compared
+  with the run's edges (model_error_pct).
 
-loop.locked is 1 only when the settling run holds, the residual is under 0.1 LSB, and the transistor run
-counts 16 ring periods in every fb period, moves the fine word against its first reading, keeps every reading
-inside the chain, ends with a smaller error than it started with, and has a ring-to-fb delay within 10 ps of
-the interpolator's and divider's block runs at code 0 (a toggle parity flipped at reset moves it by half a
-period). The spur is taken from the phase of clk_out's edges at the spine's end over the transistor run's
-last 8 reference cycles, and the power from its supply current over the same cycles.
+loop.locked is 1 only when the residual is under 0.1 LSB and the closed-loop run counts 16 ring periods in
+every fb period, starts at least 30 ps from the TDC's zero with a first reading of the same sign, moves the
+fine word against that reading, keeps every reading inside the chain or saturated with the start's sign
+while the start is pulled in, settles within one TDC step and holds there for 16 reference cycles with
+the frequency within 100 ppm, and has a ring-to-fb delay within 10 ps of the interpolator's and divider's
+block runs at code 0 (a toggle parity flipped at reset moves it by half a period). The spur is taken from
+the phase of clk_out's edges at the spine's end over the run's last 8 reference cycles, and the power from
+its supply current over the same cycles.
+
+The decks step at 4, 5 and 2.5 ps at most at tt, ss and ff, the largest steps at which the IP's deck runs
+at each corner (Design failures); the counts and the closed-loop run take the same step, because the step
+moves the ring's period (at tt, fine 2: +0.157 ps from 2 to 4 ps).
 
 The figures below are schematic, 4.0 GHz, N = 16, code 0, from the lock bench in `.ci/run` on a clean
 clone of commit e40064a (build/signoff/pyrstep/spec/loop/<corner>).

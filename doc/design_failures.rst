@@ -94,7 +94,50 @@ that block's page under doc/blocks/.
      - 1 fF on t16, the load of a stage and a sampler that every tap carries. The same deck then runs
        past 23 ns, and the TDC's step and zero at ff are unchanged (3.860 ps, -3.99 ps). The whole lock
        bench at ff then ran at 2 ps and locked (CI on e40064a).
+   * - The IP's count deck aborted at tt with a 5 ps step, 1.05 ns after power-up; the log named the
+       drain of the kit inverter that drives the oscillator's enable_b (enable_b itself with plain
+       inverters)
+     - The phase mux's five spare tap drivers (6 and 4 fins), which give phases 1 to 5 the tap load of
+       the sample driver, drove only their wire load, so each switched within a fraction of a step. In
+       the last step that converged spare4 rang by 10 mV a step about the supply and spare5 rose 0.53
+       V. enable_b moves by only 10 mV, and 5 fF on it or a 20-fin driver beside the kit inverter did
+       not help. The node in the log is only the first in the node list whose 1 uV tolerance fails. With
+       the oscillator last in the IP's netlist the same step named the output buffer's first node.
+     - Each spare output carries 1.6 fF, the gate load of the six sample flop clocks (36 fins), so its
+       edges (6.3 ps rising, 7.2 ps falling, 20 to 80%) match the sample clock's (6.7 ps). The ring's
+       period at tt, band 54, fine 2, 2 ps step, 6 to 10 ns, is unchanged (268.519 ps, 268.520 with the
+       load). The tt deck at 5 ps then runs to 1.37 ns (next row).
+   * - With the spare drivers loaded, the IP's count deck still aborted at tt at 5 ps (1.367 ns), 6 ps
+       (1.099 ns) and 8 ps (0.137 ns), at ff at 3 ps (4.307 ns) and at 4 to 8 ps (0.15 to 0.19 ns, in
+       the supply ramp), and at ss at 8 ps (5.27 ns). At ss and 4 ps it twice stopped within 5 fs of a
+       10 ns stop time.
+     - No unloaded stage, floating gate or node without capacitance was found at these steps. They cross
+       edges of ordinary stages that switch in 4 to 6 ps, the mux outputs a, ar, b and br (b falls in 4
+       ps at tt) and, at ff in the ramp, the TDC chain settling at about 3.9 ps a stage. 1 fF on a, ar,
+       b and br moved the tt abort at 5 ps to 2.17 ns and let ff run 6 ns at 3 ps, so the step across
+       these edges is the trigger. A failed step never recovers. Every retry down to 1e-23 s fails, and
+       at ss every step from a few fs down to 5e-24 s after a converged point failed as well, where no
+       node can move and the charge terms (C times 2/h) are mostly rounding error. That part is
+       numerical, in ngspice with the OSDI BSIM-CMG model.
+     - Not fixed in the circuit, since loading the mux's outputs would move the interpolator's timing.
+       The count deck runs its 10 ns at up to 4 ps at tt, 6 ps at ss and 2.5 ps at ff (3 ps aborts). A
+       stop time that is a whole number of maximum steps can leave a last step of a few fs, so a deck's
+       stop time should not be a multiple of its step.
    * - A lock run stopped on 'time does not increase' in its own waveform
      - After a breakpoint ngspice takes steps of about 1e-21 s, which even twelve printed digits repeat.
      - pyrstep.waveform keeps a repeated time stamp once when its values agree within 1 uV and still
        refuses one whose values differ.
+   * - The ring's period in the IP's count deck rose for tens of nanoseconds after power-up, so each count
+       ran 16 ns
+     - The count deck raised the band and fine bits 300 ps after the supply, when the stopped ring already
+       held p3, p4 and p5 high. A capacitor switched off then kept its off plate at 0 V with its node at
+       the supply, so the plate swung below ground each cycle, to -0.31 V at first. Only the off switch's
+       conduction below ground restores the plate, and that current falls exponentially as the plate
+       rises, so the plate recovered about 20 mV a decade of time and still reached -0.12 V at 28 ns
+       (-0.005 V for a plate switched off with its node low). The ring ran fast while its plates sat
+       low: at tt, band 54, fine 18, 249.33 ps at 2 ns, 249.76 at 16 and 249.78 at 28.5. The start
+       regulator settles by 4 ns and moves the period by less than 0.01 ps.
+     - The count deck raises the bank's bits with the supply, so no switch opens after the ring's nodes
+       have moved. The period is then within 0.01 ps of its 10 ns value from 1.5 ns on at tt, ss and ff
+       (249.80 ps at tt, fine 18), and the counts run from 2 to 6 ns. Presets and residuals move by
+       less than 0.001 LSB from those of a 2 to 10 ns count.

@@ -320,3 +320,122 @@ document's section named in the row) and says why.
      - Each dummy stage drives the load of the stage it copies: 120 fF on the buffer's, 1 fF on the TDC's.
      - Built. The lock bench at ff runs its counts, pre-run and transistor run at a 2 ps step and locks
        (CI on e40064a: spur -53.6 dBc, model within 16.4%); Design failures.
+
+Review of the lock at three corners
+-----------------------------------
+
+The landing that locked the loop at tt, ss and ff was read as a designer reads it: every netlist, the
+lock decks, the lock transient at the three corners, the pending list and the model's calibration from
+reset. The IP's count deck was run at several time steps and the model's start-up with its oscillator
+moved from the fitted set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - N1
+     - The sign-off cost twice what it needed with half the rows still to come. CI took 2991 s on a
+       quiet machine and 6304 and 6583 s on the project's own; the lock bench stepped at 2 ps, simulated
+       the first 22 ns twice (pre-run and transistor run) and counted 16 ns for a slow rise of the
+       ring's period that was never traced.
+     - high
+     - The largest step at which each corner's decks run (4, 5 and 2.5 ps at tt, ss and ff), one
+       closed-loop run in place of three runs, counts of 4 ns once the slow rise was traced to the
+       count deck's start, the spare mux drivers loaded, and block runs that overlap the counts.
+     - @N1@
+   * - N2
+     - The settling run stood in the phase mux and interpolator with one fitted delay (a B-source), which
+       the specification does not allow between analog blocks.
+     - high
+     - Withdrawn with the settling run (P1). No lock deck holds a behavioural, controlled, line, switch or
+       XSPICE element other than the logic's bridges and d_cosim instance.
+     - Built. lockrun.checked_deck refuses a lock deck that holds one before it runs;
+       python/tests/test_lock_decks.py reads both lock decks and the IP's netlists and plants each kind
+       of element to show it is caught.
+   * - N3
+     - Start-up fails when the oscillator differs slightly from its fit: at ss, N = 10, with the period
+       0.8 ps longer than the committed set, calibration ends without a fail and lock never rises.
+     - high
+     - Find the step that loses the loop and fix it in the logic; a fine word that reaches the end of its
+       bank after calibration sets the fail bit.
+     - Not built. Logic-bench cold starts with the oscillator's law moved from the committed set.
+   * - N4
+     - The model's agreement with the transistors was thin: 19.1% at ss against 20, and through the two
+       end counts alone 47%.
+     - medium
+     - Find the term cycle by cycle and fix the model or its fit, aiming under 10% at every corner; add a
+       comparison on a frequency step.
+     - Partly built. The comparison now runs over the closed-loop run's settling at every corner
+       (model_error_pct, @N4@). The cycle-by-cycle search and the frequency step are not built.
+   * - N5
+     - In one or two of twelve select moves both retimed bits change inside the window and both phases
+       drive the mux trees for a ring period.
+     - medium
+     - Break before make in the select move, or show from the interpolator bench's edges that no output
+       edge moves by more than 0.1% of the period.
+     - Not built (pending, mux_overlap and interpolator_bench).
+   * - N6
+     - Slope trim no longer decides by the arbiter's sign (B1), and the sequencer keeps an unread arbiter
+       input.
+     - low
+     - Bring the arbiter's sign back with B1's drift case passing, or record the departure in the change
+       note; remove the unread input.
+     - Not built.
+   * - N7
+     - The lock decks were f-strings inside the lock run's Python, so they could not be opened and run
+       as decks.
+     - low
+     - The lock decks move to benches/ with @FIELD@ slots.
+     - Built. benches/lock_count.sp and benches/lock_loop.sp, filled by lockrun.fill, which refuses a slot
+       left open or a field the deck lacks; the lock bench runs them at every corner.
+
+The revised plan, reviewed once more
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - A settling run with the mux, interpolator and regulator on transistors costs as much as the whole
+       closed loop, so the two-run method would save nothing.
+     - high
+     - One closed-loop run of the whole IP on transistors from the in-situ presets, the fine word
+       corrected by the residual count, a start error of at least 30 ps, run until settled within one
+       TDC step and held for 16 cycles. It replaces the settling run, the pre-run and the ten-cycle
+       transistor run.
+     - @P1@
+   * - P2
+     - The interpolator bench cannot measure 32 codes within its budget with the ring on transistors.
+     - high
+     - Each code from a settled point; the phases from the ring or from sources replaying a short ring
+       run; a probe of one pair sets the bench's plan.
+     - Not built (pending, interpolator_bench).
+   * - P3
+     - CI's time was set for the wrong machine, and the fault budget was short.
+     - high
+     - Budgets set so that CI lands on a machine twice as slow as a quiet one.
+     - @P3@
+   * - P4
+     - A fail bit at the bank's end would trip on the band search's one-sided result at N = 8.
+     - medium
+     - Band search also counts band b + 1 and keeps the nearer; the bank's end is judged on the integral
+       path without the phase-move kick.
+     - Not built. Logic-bench cold starts at N = 8 with the target 0.95 of a band step above mid-scale.
+   * - P5
+     - Placing the first fb from block runs could miss the TDC's window by 2 steps or more.
+     - medium
+     - No placement from block runs: the closed-loop run reads its own start error.
+     - Built. The closed-loop run's control block measures fb's first rise after the restart and places
+       ref's closing edge 34 ps after it, less the TDC's zero; the start error is read again from the
+       run's edges and must be at least 30 ps (start_ok). @P5@

@@ -76,10 +76,15 @@ Cw_tap4 tap4 vss {cwire}
 Cw_tap5 tap5 vss {cwire}
 Cw_sample sample vss {cwire}
 Cw_spare1 spare1 vss {cwire}
+Cload_spare1 spare1 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 Cw_spare2 spare2 vss {cwire}
+Cload_spare2 spare2 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 Cw_spare3 spare3 vss {cwire}
+Cload_spare3 spare3 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 Cw_spare4 spare4 vss {cwire}
+Cload_spare4 spare4 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 Cw_spare5 spare5 vss {cwire}
+Cload_spare5 spare5 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 
 * select inputs, sampled together on the rise of p0; a clearing bit has the longer setup, so a
 * request on the sampling edge can give two bits for a period but never none

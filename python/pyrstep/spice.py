@@ -5,6 +5,9 @@ import pathlib
 import re
 import shutil
 import subprocess
+import time
+
+from pyrstep import profile
 
 OSDI = "asap7/models/osdi/bsimcmg.osdi"
 
@@ -57,26 +60,36 @@ def run(folder, deck, text=None):
 
     A deck is judged failed on a non-zero exit, on any error line in its log
     and on a missing figure, because ngspice can abort a transient and still
-    exit 0.
+    exit 0. Every run, failed or not, leaves DECKSTEM.profile.json beside its
+    deck (see profile.record).
     """
     folder = pathlib.Path(folder)
     deck = pathlib.Path(deck)
-    if text is not None:
-        (folder / deck.name).write_text(text)
-    elif deck.resolve() != (folder / deck.name).resolve():
-        shutil.copyfile(deck, folder / deck.name)
+    if text is None:
+        text = deck.read_text()
+    (folder / deck.name).write_text(profile.probe(text))
     log = folder / (deck.stem + ".log")
+    started = time.monotonic()
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
+    wall = time.monotonic() - started
+    cpu = usage.ru_utime + usage.ru_stime
     returncode = os.waitstatus_to_exitcode(status)
     body = log.read_text(errors="replace")
     bad = [line for line in body.splitlines() if _is_failure(line)]
+    failure = None
     if returncode != 0 or bad:
-        detail = "; ".join(bad[:3]) or f"exit {returncode}"
-        raise SimulationError(f"{deck.name}: {detail} (log {log})")
-    found = figures(body)
-    found[CPU] = usage.ru_utime + usage.ru_stime
+        failure = "; ".join(bad[:3]) or f"exit {returncode}"
+    try:
+        entry = profile.record(folder, deck.name, body, cpu, wall, failure)
+    except ValueError as error:
+        raise SimulationError(f"{deck.name}: run statistics: {error} (log {log})") from None
+    profile.write(folder, deck.name, entry)
+    if failure:
+        raise SimulationError(f"{deck.name}: {failure} (log {log})")
+    found = {name: value for name, value in figures(body).items() if not name.startswith("profile.")}
+    found[CPU] = cpu
     return found
 
 
