@@ -13,7 +13,7 @@ Vfb fbsource 0 pwl(@FB_PWL@)
 Rfb fbsource fb 1k
 
 * ngspice steps only up to each breakpoint, so this dead source keeps the
-* step near 1 ps around every edge and lets it grow between edges
+* step within its spacing around every edge and lets it grow between edges
 Vgrid grid 0 pwl(@GRID@)
 Rgrid grid 0 1k
 

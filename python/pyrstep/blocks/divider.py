@@ -24,7 +24,8 @@ CKD_LOAD_F = 1.0e-15
 RESTART_PERIODS = 4.37
 RESTART_EDGE_S = 20e-12
 P0_OFFSET = 0.31
-MAX_STEP_S = 1.5e-12
+# 2 ps moves ckd's delay by 0.1 ps at tt -40 C
+MAX_STEP_S = 1.75e-12
 RETRY_STEP_S = 1e-12
 STEPS_PER_PERIOD = 125
 

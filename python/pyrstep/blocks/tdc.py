@@ -10,7 +10,7 @@ BENCH = pathlib.Path(__file__).resolve().parents[3] / "benches" / "tdc_tb.sp"
 
 PERIOD = 4e-9
 REF_DELAY = 1e-9
-# a longer step near an edge fails newton at ff -40 C
+# 3 ps moves a code at ff and the step by 1% at 125 C
 GRID_STEP = 2e-12
 
 # fb as the divider drives it at tt, 4 GHz, N = 16: ramps from its 20-80% edges, high 2.004 ns
@@ -58,9 +58,9 @@ def sweep_deck(start, step, cycles, bench=BENCH):
     return text
 
 
-def _window(begin, end):
-    count = int(np.ceil((end - begin) / GRID_STEP))
-    return {round((begin + i * GRID_STEP) * 1e15) for i in range(count + 1) if begin + i * GRID_STEP >= 0}
+def _window(begin, end, step=GRID_STEP):
+    count = int(np.ceil((end - begin) / step))
+    return {round((begin + i * step) * 1e15) for i in range(count + 1) if begin + i * step >= 0}
 
 
 def run_sweep(folder, header, netlist, start, step, cycles):
@@ -127,6 +127,8 @@ RANGE_EDGE = 1.95e-9
 REPEAT_FROM = 1.5e-9
 MAX_STEP_S = 50e-12
 RETRY_STEP_S = 10e-12
+# the same verdicts and limits as at 2 ps at every corner, -40 to 125 C
+RANGE_GRID_STEP = 4e-12
 # trap's damping, ngspice's default and the rerun's
 XMU = 0.5
 RETRY_XMU = 0.4
@@ -182,7 +184,7 @@ def range_deck(offsets, high=FB_HIGH_S, bench=RANGE_BENCH, max_step=MAX_STEP_S, 
     stop = ref_mid + (cycles - 1) * PERIOD + PERIOD / 2 + 250e-12
 
     levels = [(0.0, 0.0)]
-    points = set(_window(0.0, 800e-12))
+    points = set(_window(0.0, 800e-12, RANGE_GRID_STEP))
     for k, offset in enumerate(offsets):
         ref = ref_mid + k * PERIOD
         rise = ref + offset
@@ -191,10 +193,10 @@ def range_deck(offsets, high=FB_HIGH_S, bench=RANGE_BENCH, max_step=MAX_STEP_S, 
             raise spice.SimulationError("fb pulses overlap")
         levels += [(rise - FB_RISE_S / 2, 0.0), (rise + FB_RISE_S / 2, 1.0),
                    (fall - FB_FALL_S / 2, 1.0), (fall + FB_FALL_S / 2, 0.0)]
-        points.update(_window(ref - 30e-12, ref + 150e-12))
-        points.update(_window(ref + PERIOD / 2 - 30e-12, ref + PERIOD / 2 + 200e-12))
-        points.update(_window(rise - 30e-12, rise + 150e-12))
-        points.update(_window(fall - 40e-12, fall + 250e-12))
+        points.update(_window(ref - 30e-12, ref + 150e-12, RANGE_GRID_STEP))
+        points.update(_window(ref + PERIOD / 2 - 30e-12, ref + PERIOD / 2 + 200e-12, RANGE_GRID_STEP))
+        points.update(_window(rise - 30e-12, rise + 150e-12, RANGE_GRID_STEP))
+        points.update(_window(fall - 40e-12, fall + 250e-12, RANGE_GRID_STEP))
     points = {p for p in points if p * 1e-15 < stop}
     grid = " ".join(f"{p}f 0" for p in sorted(points))
     fb = " ".join(f"{t:.6e} {'{vdd}' if level else '0'}" for t, level in levels)
