@@ -67,42 +67,38 @@ step, its cycle count and its checks.
 Lock run
 --------
 
-The lock bench (`loop` in signoff/pyrstep.toml, python/pyrstep/lockrun.py) closes the loop on every
-analog block as transistors at tt, ss and ff, at 4.0 GHz, N = 16 and code 0, in one run a corner. Its decks
-are benches/lock_count.sp and benches/lock_loop.sp, whose @FIELD@ slots the bench fills.
+The closed loop on every block as transistors would take far longer than 30 minutes a corner, so the lock
+bench (`loop` in signoff/pyrstep.toml, python/pyrstep/lockrun.py) uses the specification's two-run method at
+tt, ss and ff, at 4.0 GHz, N = 16 and code 0. Every figure names its run.
 
-* Block runs at the corner: the oscillator's band (ring with estimated loads), the regulator's taps, slope
-  trim from the interpolator's tap 0 and tap 16 delays, the divider and the TDC's step and zero. Three
-  cases run beside them (lockrun.block_cases): the TDC range case (fb from 2 ns early to 2 ns late), the
-  interpolator's reset case (rst_n released at six points of a ring period) and the arbiter's memory case
-  (threshold after a 0 and after a 1).
+* Block runs at the corner: the oscillator's band (ring with estimated loads), the regulator's taps, the
+  divider, the TDC's step and zero, and slope trim from the interpolator's tap 0 and tap 16 delays at two
+  bank codes. Three cases run beside them (lockrun.block_cases): the TDC range case (fb from 2 ns
+  early to 2 ns late), the interpolator's reset case (rst_n released at six points of a ring period) and
+  the arbiter's memory case (threshold after a 0 and after a 1).
 * Presets from the IP's own deck: open-loop runs of spice/pyrstep.sp with every block and load count the
-  ring at fine codes 2 and 30 from 2 to 6 ns after power-up, as soon as the band is known, and the preset
-  is interpolated in period. One more count at the preset's nearest whole code must lie within 0.1 LSB of
-  that line (residual_lsb), and the closed-loop run starts from the law through it (counted_law). The
-  filter's narrow gains come from this Kdco and the TDC's step at the corner.
-* The closed-loop run has every analog block on transistors through the IP's top level, the logic in
-  d_cosim at its narrow gain and the clock spine on clk_out. The logic releases the interpolator's reset
-  and the divider's restart as the IP does. The deck's control block stops at fb's first rise after the
-  restart, places ref's closing edge and every edge after it 34 ps after that rise less the TDC's zero,
-  then reads the TDC half a nanosecond before each ckr edge and ends the run once 18 readings in a row lie
-  within one step (or after 90 readings, unlocked).
-* The model, fitted to the same block runs with the law through the residual count, runs the same start
-  from the same fine word, and its fb-to-ref error of each cycle up to the settled instant is compared
-  with the run's edges (model_error_pct).
+  ring at fine codes 2 and 30 from 12 to 16 ns after power-up (the period still rises before that), and
+  the preset is interpolated in period. One more count at the preset's
+  nearest whole code must lie within 0.1 LSB of that line (residual_lsb). The filter's gains come from this
+  Kdco and the TDC's step at the corner.
+* The settling run puts stand-ins for the oscillator (period-linear in the fine code, fitted to the IP
+  deck's counts) and for the feedback chain (one fb edge every N ring cycles) around the TDC and arbiter on
+  transistors and the logic in d_cosim. It starts 60 ps off, settles at the wide and then the narrow gear
+  and must hold every reading within one step and the frequency within 100 ppm over 32 cycles.
+* The transistor run has every analog block on transistors with the logic in d_cosim and the clock spine
+  on clk_out. A pre-run of the same deck finds the first fb edge after restart; the transistor run then moves
+  the reference from its closing edge on by a phase step that puts fb 5.5 TDC steps early at the first
+  sample, and runs ten reference cycles at the narrow gear. It releases the interpolator's reset through the
+  IP's own sequence.
+* The model, fitted to the same block runs, runs the same phase step from the same fine word, and its
+  fb-to-ref error of each cycle is compared with the transistor run's edges (model_error_pct).
 
-loop.locked is 1 only when the residual is under 0.1 LSB and the closed-loop run counts 16 ring periods in
-every fb period, starts at least 30 ps from the TDC's zero with a first reading of the same sign, moves the
-fine word against that reading, keeps every reading inside the chain or saturated with the start's sign
-while the start is pulled in, settles within one TDC step and holds there for 16 reference cycles with
-the frequency within 100 ppm, and has a ring-to-fb delay within 10 ps of the interpolator's and divider's
-block runs at code 0 (a toggle parity flipped at reset moves it by half a period). The spur is taken from
-the phase of clk_out's edges at the spine's end over the run's last 8 reference cycles, and the power from
-its supply current over the same cycles.
-
-The decks step at 4, 5 and 2.5 ps at most at tt, ss and ff, the largest steps at which the IP's deck runs
-at each corner (Design failures); the counts and the closed-loop run take the same step, because the step
-moves the ring's period (at tt, fine 2: +0.157 ps from 2 to 4 ps).
+loop.locked is 1 only when the settling run holds, the residual is under 0.1 LSB, and the transistor run
+counts 16 ring periods in every fb period, moves the fine word against its first reading, keeps every reading
+inside the chain, ends with a smaller error than it started with, and has a ring-to-fb delay within 10 ps of
+the interpolator's and divider's block runs at code 0 (a toggle parity flipped at reset moves it by half a
+period). The spur is taken from the phase of clk_out's edges at the spine's end over the transistor run's
+last 8 reference cycles, and the power from its supply current over the same cycles.
 
 The figures below are schematic, 4.0 GHz, N = 16, code 0, from the lock bench in `.ci/run` on a clean
 clone of commit e40064a (build/signoff/pyrstep/spec/loop/<corner>).
@@ -208,6 +204,110 @@ ff bench runs at 2 ps with the default reltol (development run on d061df3: 9053 
 doc/lock_transient.png shows both runs at each corner, TDC reading and fb-to-ref error in TDC steps
 against time. It is generated by python/pyrstep/plots.py (`make plot RUNS=folder`) from the lock runs'
 lock.npz files; the committed plot is from the lock bench in CI on e40064a at tt, ss and ff.
+
+Closed-loop run (development)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's own method, one closed-loop run of the whole IP on transistors at each corner, is
+built in python/pyrstep/closedloop.py with the decks benches/lock_count.sp and benches/lock_loop.sp
+(`make lock-closed`, a development configuration in benches/closed_loop.toml). It is not yet the loop
+bench's method: it locked at tt and ss, but its model comparison misses at ss, ff had not settled when its
+run was stopped, and its cost would take CI past its limit (below, Design failures and Simulation time).
+
+* Block runs as above, overlapped: the IP deck's counts start as soon as the oscillator's block run gives
+  the band, and slope trim follows the regulator's taps.
+* Counts of the IP's own deck at fine 2 and 30 from 2 to 6 ns, with the banks' bits rising with the
+  supply, and one more at the preset's nearest code. The closed-loop run starts from the law through that
+  count (counted_law).
+* The closed-loop run: every analog block on transistors through the IP's top level, the logic in d_cosim
+  at its narrow gain, the clock spine on clk_out. The deck's control block stops at fb's first rise after
+  the restart, places ref's closing edge and every edge after it 34 ps after that rise less the TDC's
+  zero, reads the TDC half a nanosecond before each ckr edge and ends the run once 18 readings in a row
+  lie within one step, or after 90 readings.
+* loop.locked needs the residual under 0.1 LSB, 16 ring periods in every fb period, a start error of at
+  least 30 ps read from the edges with a first reading of its sign, a first move of the fine word against
+  that reading, every reading inside the chain or saturated with the start's sign while the start is pulled
+  in, the readings settled within one step and held for 16 cycles with the frequency within 100 ppm, and
+  the ring-to-fb delay within 10 ps of the block runs' code-0 delay. Spur and power come from the last 8
+  reference cycles.
+* Each deck is refused before it runs if it holds a behavioural, controlled, line or switch element or an
+  XSPICE element other than the logic's (closedloop.checked_deck).
+
+The IP's deck runs at up to 4, 5 and 2.5 ps a step at tt, ss and ff (Design failures), and the counts and
+the closed-loop run of a corner take the same step, because the step moves the ring's period:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step that runs 10 ns
+     - Fine 2 period at 2 ps
+     - Shift at the step used (fine 2, fine 30)
+   * - tt
+     - 4 ps (5 ps aborts at 1.37 ns)
+     - 268.520 ps
+     - +0.157, +0.181 ps (0.13, 0.15 LSB)
+   * - ss
+     - 6 ps (8 ps aborts at 5.27 ns); 5 ps used
+     - 281.880 ps
+     - +0.272 ps at fine 2 at 5 ps (0.14 LSB)
+   * - ff
+     - 2.5 ps (3 ps aborts at 4.31 ns, 4 ps and more in the supply ramp)
+     - 263.287 ps
+     - +0.030, +0.033 ps (0.04, 0.05 LSB)
+
+Development run of `signoff sim benches/closed_loop.toml loop` on d9ed687 (schematic, 4.0 GHz, N = 16,
+code 0; build/signoff/pyrstep.sim.loop/spec/loop/<corner>), with three corners, the model bench and other
+runs sharing the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band; counts at fine 2 and 30, 2 to 6 ns
+     - 54; 3.72095, 4.23983 GHz
+     - 61; 3.54144, 4.35292 GHz
+     - 42; 3.79731, 4.09789 GHz
+   * - fitted preset; residual at the nearest code; start word
+     - 17.961; -0.012 LSB; 17.973
+     - 19.219; +0.091 LSB; 19.128
+     - 21.344; -0.009 LSB; 21.352
+   * - TDC readings from the closing edge, half steps
+     - 11 11 11 11 9 7 7 5 5 5 3, then +1 and -1 for 13, -3 for 27, then -1 from the 51st
+     - 7 7 9 9 7 7 7 5 5 5 5 5 5 5, then +3 for 13 cycles, then +1 and +3 until cycle 42, then +1
+     - 13 13 15 13 11 9 7 7 5 5 3, then +1 and -1 for 8, -3 with some -1 until the 50th, then -1; stopped at the 55th
+   * - loop.locked; settled after the close; hold
+     - 1; 200 ns; 16 cycles, worst 0.5 step, -49.8 ppm
+     - 1; 168 ns; 16 cycles, worst 0.5 step, -29.8 ppm
+     - not decided (stopped at the 55th reading)
+   * - start error from the edges; ring-to-fb delay against the block runs
+     - +34.0 ps; +3.9 ps
+     - +34.0 ps; +6.7 ps
+     - not read (stopped before the record was written)
+   * - reference spur; power, last 8 cycles
+     - -72.7 dBc; 3.02 mW
+     - -44.4 dBc; 2.10 mW
+     - not reached
+   * - model against the run over its settling (model_agreement reads the two-run method)
+     - 19.5% over 51 cycles
+     - 71.0%
+     - not reached
+   * - simulated; CPU of the closed-loop run
+     - 293.0 ns; 3189 s (10.9 s a ns, 84181 accepted and 8624 rejected points)
+     - 261.1 ns; 2350 s (9.0 s a ns, 60474 accepted and 6594 rejected points)
+     - about 245 ns when stopped; 3760 s (about 15 s a ns)
+
+At ss the readings stood at +1.5 steps for 13 cycles after the start was pulled in: the ring ran 0.27 ps
+(0.14 LSB) fast of the counted law from 14 to 21 ns, so the proportional path held a steady error while
+the integral path slowly took up the difference. The model, which starts on the law, missed that run by
+71%. At tt and ff the readings reached +-0.5 step 12 cycles after the close, then fell to -1.5 steps, the
+integral path's overshoot. At tt they stayed there for 27 readings and then held within the window, so
+the run ended at its 68th reading, and the model followed it within 19.5%. ff was stopped at its 55th
+reading, still at -1.5 steps, to leave the machine to CI. Design failures gives what was traced.
 
 Model and logic bench
 ---------------------
@@ -320,7 +420,54 @@ The lock bench is over its budget of 70 CPU minutes at every corner (pending, lo
 steps at 2 ps because of the kit inverters on the oscillator's inputs, the counts run 16 ns each so that the
 ring's period has settled, and the bench carries the range, reset and memory cases. In CI it ended 108
 minutes into its 115-minute time-out, and it sets CI's 6583 s against the specification's aim of 30 minutes
-and the architecture's 55 to 60 (pending, ci_time).
+and the architecture's 55 to 60 (pending, ci_time). The cause given for the 2 ps step was wrong: the step
+that the IP's deck needs is set by numerical aborts across 4 to 6 ps edges, not by the kit inverters
+(Design failures).
+
+Every ngspice run now leaves a profile beside its deck (pyrstep.profile): its CPU seconds, the simulated
+time, ngspice's accepted and rejected time points, the largest accepted step, and the devices, nodes and
+circuit equations of its netlist. The table below sums them by part for the lock and model benches at tt on
+one machine in one session. Before is commit 7454953 with the profiles added, run alone as
+`signoff sim signoff/pyrstep.toml loop --corner tt` from 19:38 to 20:29 UTC and then the model bench, with
+other runs keeping the load at 7 to 8.6 on the 8 cores. After is the closed-loop run's development run on
+d9ed687 (`signoff sim benches/closed_loop.toml loop`, three corners at once) and the model bench on
+8b8f381, with the load at 4 to 24. CPU seconds of one deck varied by up to 1.5 times with the load in
+this session, so only large differences count. Each run's row is in the tables that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part at tt
+     - Before (two-run method)
+     - After (closed-loop run, development)
+     - Runs, simulated time after
+   * - block runs and slope trim
+     - 769 s
+     - 555 s
+     -
+   * - TDC range, interpolator reset and arbiter memory cases
+     - 1063 s
+     - 771 s
+     -
+   * - IP-deck counts
+     - 1189 s (three of 16 ns at 2 ps)
+     - 197 s (three of 6 ns at 4 ps)
+     -
+   * - pre-run, settling run and transistor run
+     - 559 s, 1416 s, 1573 s (22.5, 521.5, 61.8 ns)
+     - one closed-loop run: 3189 s (293.0 ns)
+     -
+   * - lock bench in all (ngspice)
+     - 6569 s
+     - 4712 s
+     -
+   * - model bench, -40 C and 125 C
+     - 688.9 s, 482.0 s of block runs (31 runs, 1171 s of ngspice)
+     - 565.9 s, 339.9 s (31 runs)
+     -
+
+.. include:: simulation_time_runs.rst
 
 Blocks
 ------

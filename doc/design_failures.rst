@@ -120,9 +120,12 @@ that block's page under doc/blocks/.
        node can move and the charge terms (C times 2/h) are mostly rounding error. That part is
        numerical, in ngspice with the OSDI BSIM-CMG model.
      - Not fixed in the circuit, since loading the mux's outputs would move the interpolator's timing.
-       The count deck runs its 10 ns at up to 4 ps at tt, 6 ps at ss and 2.5 ps at ff (3 ps aborts). A
-       stop time that is a whole number of maximum steps can leave a last step of a few fs, so a deck's
-       stop time should not be a multiple of its step.
+       The count deck runs its 10 ns at up to 4 ps at tt, 6 ps at ss and 2.5 ps at ff (3 ps aborts), so
+       the closed-loop run's decks step at 4, 5 and 2.5 ps. Tighter Newton iterations (itl4 = 100),
+       trap's damping (xmu 0.3 and 0.4), gear, a tighter truncation tolerance (trtol 1 and 3), the sparse
+       solver and a 1 ps grid over the supply ramp each left ff aborting at 4 ps. A stop time that is a
+       whole number of maximum steps can leave a last step of a few fs, so the decks' stop times are off
+       the step grid.
    * - A lock run stopped on 'time does not increase' in its own waveform
      - After a breakpoint ngspice takes steps of about 1e-21 s, which even twelve printed digits repeat.
      - pyrstep.waveform keeps a repeated time stamp once when its values agree within 1 uV and still
@@ -137,7 +140,35 @@ that block's page under doc/blocks/.
        (-0.005 V for a plate switched off with its node low). The ring ran fast while its plates sat
        low: at tt, band 54, fine 18, 249.33 ps at 2 ns, 249.76 at 16 and 249.78 at 28.5. The start
        regulator settles by 4 ns and moves the period by less than 0.01 ps.
-     - The count deck raises the bank's bits with the supply, so no switch opens after the ring's nodes
-       have moved. The period is then within 0.01 ps of its 10 ns value from 1.5 ns on at tt, ss and ff
-       (249.80 ps at tt, fine 18), and the counts run from 2 to 6 ns. Presets and residuals move by
-       less than 0.001 LSB from those of a 2 to 10 ns count.
+     - The closed-loop run's count deck (benches/lock_count.sp) raises the bank's bits with the supply, so
+       no switch opens after the ring's nodes have moved. The period is then within 0.01 ps of its 10 ns
+       value from 1.5 ns on at tt, ss and ff (249.80 ps at tt, fine 18), and its counts run from 2 to 6
+       ns. Presets and residuals move by less than 0.001 LSB from those of a 2 to 10 ns count. The loop
+       bench's two-run method keeps its 12 to 16 ns counts until the closed-loop run replaces it.
+   * - In the closed-loop run of the whole IP at ss the model missed the transistors by 71%, and the
+       readings at ss (+1.5 steps) and at tt and ff (-1.5 steps) stood outside the window for 13 to over
+       27 cycles
+     - The ring is far from its counted law when the loop closes. The logic holds the band at 32 through
+       reset and loads the preset on the first ckr edge, with the ring stopped and p3 to p5 high, so
+       every band unit that opens then keeps its off plate below ground (the count deck's slow rise,
+       above). In a count deck that switches bits 1, 2 and 4 that way at 1.5 ns (tt, band 54, fine 18,
+       4 ps) the period is 249.886 ps at 3 to 6 ns, 249.957 at 10 to 20 and 249.966 at 30 to 40, against
+       249.972 when the bits rise with the supply. In the ss run the ring first crossed half the supply
+       at 9.8 ns, ran at 249.733 ps from 14 to 21 ns against the law's 250.000 (0.14 LSB fast), and was
+       still at 250.028 to 249.995 ps from 100 to 260 ns, so the loop pulled against a slowly moving
+       frequency and the model, which starts on the law, did not follow. Why the ring starts at 9.8 ns
+       at ss in this deck was not traced.
+     - Not fixed. The off plates need a DC path that restores them within a few nanoseconds without
+       loading the ring at its frequency (a weak bias device on each bottom plate), or the lock run must
+       hold the band at its preset from power-up. Until then the loop bench keeps the two-run method and
+       the closed-loop run is a make target (pending, closed_loop_run).
+   * - The closed-loop run at the narrow gain needs 60 to 80 reference cycles, not the 30 to 40 that its
+       budget assumed
+     - A type-II loop returns the area of its approach. From a 34 ps start (7 to 9 steps) the integral
+       path gathers about E / G, 60 step-cycles, and gives it back over Kp / Ki = 48 cycles, so the
+       error overshoots to about one step and lingers there, where the mid-riser readings alternate
+       between 0.5 and 1.5 steps. The model shows it at every corner (settled after 27 to 76 readings from
+       30.5 to 34 ps, either sign).
+     - None in the loop, whose gains set the bandwidth rows. The run's cost follows from the settling it
+       needs: about 260 to 380 ns a corner (pending, lock_budget).
+

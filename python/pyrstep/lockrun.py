@@ -1,9 +1,9 @@
-"""The lock run: presets from block runs and the IP's own deck, then one closed-loop run of the whole IP."""
+"""The lock run: presets from block runs and the IP's own deck, the settling run and the transistor run."""
 
 import concurrent.futures
 import dataclasses
 import pathlib
-import re
+import resource
 
 import numpy as np
 
@@ -12,7 +12,10 @@ from pyrstep import cosim, measure, spice, waveform
 TREF = 4e-9
 TARGET_HZ = 4.0e9
 N_DIV = 16
-HOLD_CYCLES = 16
+HOLD_CYCLES = 32
+SETTLE_CYCLES = 130
+TRANSISTOR_CYCLES = 10
+START_ERROR_S = 60e-12
 RESET_RELEASE_S = 1.0e-9
 FIRST_EDGE_S = RESET_RELEASE_S + 0.5e-9
 
@@ -21,15 +24,11 @@ FIRST_EDGE_S = RESET_RELEASE_S + 0.5e-9
 # CLOSE_CYCLES of the restart block, less one because closed rises on that edge
 CLOSE_EDGE = 2 + 3 + 2 - 2
 
-# the closed-loop run places ref's closing edge this far after the TDC's zero from fb's first rise
-START_ERROR_S = 34e-12
-START_ERROR_LIMIT_S = 30e-12
-# the tail of ref edges starts this late until the run has seen fb, so fb always comes first
-TAIL_MARGIN_S = 0.4e-9
-# fb is low again this long after the ckr edge that releases the restart
-RESTART_DONE_S = 2.5e-9
-# a run that has not settled and held after this many readings ends unlocked
-MAX_CYCLES = 90
+# the transistor run starts with fb this many TDC steps early, inside the chain
+STEP_OFFSET_STEPS = 5.5
+
+# the pre-run ends this long after the closing edge; a first fb later than that is refused
+PRE_RUN_TAIL_S = 1.0e-9
 
 # the decode reads 2 ones - 17 half steps, so a full (16 ones) or empty chain
 # reads +15 or -17: a reading inside the chain lies strictly between them
@@ -37,18 +36,16 @@ TDC_HALF_STEPS_LOW = 17
 TDC_HALF_STEPS_HIGH = 15
 RESIDUAL_LIMIT_LSB = 0.1
 DELAY_TOLERANCE_S = 10e-12
-# the largest step at which the IP's decks run at each corner without 'timestep too small' (Design
-# failures); the counts and the closed-loop run take the same one, since the step moves the ring's period
-MAX_STEP_S = {"tt": 4e-12, "ss": 5e-12, "ff": 2.5e-12}
+# the IP's deck aborts with 'timestep too small' across 4 to 6 ps edges above 2.5 ps at ff (Design
+# failures); the two-run method's decks keep the 2 ps that they were validated at
+MAX_STEP_S = 2e-12
 SPUR_CYCLES = 8
 
 # open-loop counts of the ring in the IP's own deck
 COUNT_CODES = (2, 30)
-# counted once the ring has settled from power-up (within 0.01 ps of its 10 ns value from 1.5 ns at tt, ss and ff)
-COUNT_FROM_S = 2e-9
-# a stop time on a whole number of maximum steps can leave a last step of about 1e-23 s, which aborts
-COUNT_STOP_S = 6.003e-9
-SUPPLY_RAMP_S = 200e-12
+# counted after the period's slow rise from power-up (tt: within 0.02 lsb of its 28 ns value)
+COUNT_STOP_S = 16e-9
+COUNT_FROM_S = 12e-9
 HOLD_RISE_S = 300e-12
 BAND_TRIES = 3
 
@@ -56,9 +53,6 @@ BAND_TRIES = 3
 BRIDGE_THRESHOLD = 0.5
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-BENCHES = ROOT / "benches"
-COUNT_DECK = BENCHES / "lock_count.sp"
-LOOP_DECK = BENCHES / "lock_loop.sp"
 
 IP_PORTS = {"fine", "band", "trim", "tap", "sel", "n", "restart", "en"}
 PRESETS = {"band", "fine_preset", "trim", "phase_code", "n_div", "crossing"}
@@ -195,37 +189,66 @@ def reference_edges(count, step_s=0.0, step_edge=None, t0=FIRST_EDGE_S):
     return edges
 
 
-def reference_points(vdd, edges, edge_s=30e-12):
-    """PWL points of ref with 30 ps edges, high for half a period, low after the last edge."""
-    points = [(0.0, 0.0)]
+def reference_source(vdd, edges, edge_s=30e-12):
+    """ref from 100 ohm with 30 ps edges, high for half a period, and the reset."""
+    points = ["0 0"]
     for rise in edges:
-        points += [(rise, 0.0), (rise + edge_s, vdd), (rise + TREF / 2, vdd), (rise + TREF / 2 + edge_s, 0.0)]
-    if np.any(np.diff([p[0] for p in points]) <= 0):
-        raise spice.SimulationError("reference edges overlap")
-    return "\n+ ".join(" ".join(f"{t:.6e} {v:.4f}" for t, v in points[i:i + 6]) for i in range(0, len(points), 6))
+        for t, v in ((rise, 0), (rise + edge_s, vdd), (rise + TREF / 2, vdd), (rise + TREF / 2 + edge_s, 0)):
+            points.append(f"{t:.6e} {v:.4f}")
+    times = [float(p.split()[0]) for p in points]
+    if np.any(np.diff(times) <= 0):
+        raise spice.SimulationError("reference edges overlap: the phase step is too large")
+    rows = ["Vref ref_src 0 pwl("]
+    for i in range(0, len(points), 6):
+        rows.append("+ " + " ".join(points[i:i + 6]))
+    rows.append("+ )")
+    rows.append("Rref ref_src ref 100")
+    rows.append(f"Vrst rst_src 0 pwl(0 0 {RESET_RELEASE_S:.4e} 0 {RESET_RELEASE_S + 30e-12:.4e} {vdd})")
+    return "\n".join(rows)
 
 
-def fill(template, fields):
-    """A deck file with its @FIELD@ slots filled; a slot left open or a field not in the deck fails."""
-    text = pathlib.Path(template).read_text()
-    for name, value in fields.items():
-        slot = f"@{name}@"
-        if slot not in text:
-            raise spice.SimulationError(f"{pathlib.Path(template).name} has no slot {slot}")
-        text = text.replace(slot, str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise spice.SimulationError(f"{pathlib.Path(template).name}: slots not filled: {', '.join(sorted(set(left)))}")
-    return text
+def breakpoints(t0, tstop, before=150e-12, after=450e-12, step=4e-12, ramp=400e-12):
+    """A dead source whose corners hold the time step near each reference edge.
 
-
-def count_deck(vdd, band, ones, trim, max_step_s, stop_s=COUNT_STOP_S):
-    """Open-loop run of the IP's own deck: every block and load, the ring at one code.
-
-    The logic is absent, so its outputs are held by sources that rise with the
-    supply, and its inputs are the 1 fF loads it presents. The divider counts
-    N = 16 and the interpolator runs at code 0, so every phase carries its load.
+    The TDC's and arbiter's regenerating nodes abort a transient with 'timestep
+    too small' when a step across an edge is too long, while a fixed fine step
+    over the whole settling run costs ten times as long.
     """
+    points = [i * step for i in range(int(round(ramp / step)) + 1)]
+    edge = t0
+    while edge < tstop:
+        for centre in (edge, edge + TREF / 2):
+            start = max(centre - before, 0.0)
+            count = int(round((before + after) / step))
+            points.extend(start + i * step for i in range(count + 1))
+        edge += TREF
+    points = sorted(set(round(p, 14) for p in points if p < tstop))
+    rows = [f"{p:.9e} 0" for p in points]
+    lines = ["Vbreak break 0 pwl(0 0"]
+    for i in range(0, len(rows), 8):
+        lines.append("+ " + " ".join(rows[i:i + 8]))
+    lines.append("+ )")
+    lines.append("Rbreak break 0 1meg")
+    return "\n".join(lines)
+
+
+def _bus(name, width):
+    return " ".join(f"{name}{i}" for i in range(width))
+
+
+def _ip_instance():
+    return f"""Xip ref clk_out {_bus('band', 6)} {_bus('fine', 32)} en {_bus('sel', 6)} {_bus('trim', 6)} irst_n
++ {_bus('tap', 5)} {_bus('n', 5)} restart {_bus('q', 16)} sign ckr ckd vdd vss pyrstep
+
+* clock spine
+Cspine_near clk_out 0 {{50f*cfac}}
+Rspine clk_out spine_end {{40*rfac}}
+Cspine_far spine_end 0 {{50f*cfac}}
+Creceiver spine_end 0 {{20f*cfac}}"""
+
+
+def held_levels(band, ones, trim):
+    """The logic's outputs in an open-loop count: the ring at one code, N = 16, code 0, running."""
     held = {f"band{i}": band >> i & 1 for i in range(6)}
     held.update({f"fine{i}": int(i < ones) for i in range(32)})
     held.update({f"sel{i}": int(i == 0) for i in range(6)})
@@ -233,31 +256,60 @@ def count_deck(vdd, band, ones, trim, max_step_s, stop_s=COUNT_STOP_S):
     held.update({f"tap{i}": 0 for i in range(5)})
     held.update({f"n{i}": N_DIV >> i & 1 for i in range(5)})
     held.update({"en": 1, "irst_n": 1, "restart": 0})
-    high = f"pwl(0 0 {HOLD_RISE_S:.3e} 0 {HOLD_RISE_S + 20e-12:.3e} {vdd:.4f})"
-    # the banks' bits rise with the supply: a switch that opens once the stopped ring has raised
-    # its node leaves the plate below ground, and it recovers over tens of nanoseconds
-    bank_high = f"pwl(0 0 {SUPPLY_RAMP_S:.3e} {vdd:.4f})"
+    return held
 
-    def level_source(net, level):
-        if not level:
-            return "0"
-        return bank_high if net.startswith(("band", "fine")) else high
 
-    sources = "\n".join(
-        f"Vhold_{net} hold_{net} 0 {level_source(net, level)}\nRhold_{net} hold_{net} {net} 1k\n"
+def held_sources(held, source):
+    """A source a held net through 1 kohm, as from a logic cell; source(net, level) gives its waveform."""
+    return "\n".join(
+        f"Vhold_{net} hold_{net} 0 {source(net, level)}\nRhold_{net} hold_{net} {net} 1k\n"
         f"Cw_hold_{net} {net} 0 {{cwire}}"
         for net, level in held.items()
     )
-    loads = "\n".join(f"Clogic_{net} {net} 0 1f" for net in [f"q{i}" for i in range(16)] + ["sign", "ckr", "ckd"])
-    edges = reference_edges(2, t0=0.5e-9)
-    return fill(COUNT_DECK, {
-        "RAMP": f"{SUPPLY_RAMP_S:.3e}",
-        "REF": f"Vref ref_src 0 pwl({reference_points(vdd, edges)})\nRref ref_src ref 100",
-        "HELD": sources,
-        "LOADS": loads,
-        "STOP": f"{stop_s:.4e}",
-        "MAX_STEP": f"{max_step_s:.3e}",
-    })
+
+
+def logic_loads():
+    return "\n".join(f"Clogic_{net} {net} 0 1f" for net in [f"q{i}" for i in range(16)] + ["sign", "ckr", "ckd"])
+
+
+def count_deck(vdd, band, ones, trim, max_step_s=MAX_STEP_S):
+    """Open-loop run of the IP's own deck: every block and load, the ring at one code.
+
+    The logic is absent, so its outputs are held by sources that rise with the
+    supply, and its inputs are the 1 fF loads it presents. The divider counts
+    N = 16 and the interpolator runs at code 0, so every phase carries its load.
+    """
+    # each held level comes from a 1 kohm source, as from a logic cell, and rises once the supply is up
+    high = f"pwl(0 0 {HOLD_RISE_S:.3e} 0 {HOLD_RISE_S + 20e-12:.3e} {vdd:.4f})"
+    sources = held_sources(held_levels(band, ones, trim), lambda net, level: high if level else "0")
+    loads = logic_loads()
+    return f"""count run: the IP's own deck with every block, ring at band {band} fine {ones}
+.include header.spice
+.include cells.spice
+.include pyrstep.sp
+
+Vdd vdd 0 pwl(0 0 200p {vdd})
+Vss vss 0 0
+{reference_source(vdd, reference_edges(2, t0=0.5e-9))}
+
+{_ip_instance()}
+
+* logic outputs held, logic input loads
+{sources}
+{loads}
+
+.options method=trap klu
+.tran 1p {COUNT_STOP_S:.4e} 0 {max_step_s:.3e} uic
+.control
+run
+set wr_singlescale
+set numdgt=12
+set wr_vecnames
+wrdata count.txt v(xip.p0)
+rusage all
+.endc
+.end
+"""
 
 
 def ring_period(folder, vdd, start=COUNT_FROM_S):
@@ -274,9 +326,9 @@ def ring_period(folder, vdd, start=COUNT_FROM_S):
     return float(slope)
 
 
-def count(work, name, header, netlist, vdd, band, ones, trim, max_step_s):
+def count(work, name, header, netlist, vdd, band, ones, trim):
     folder = _ip_folder(work / name, header, netlist)
-    found = spice.run(folder, "count.sp", text=checked_deck(count_deck(vdd, band, ones, trim, max_step_s)))
+    found = spice.run(folder, "count.sp", text=count_deck(vdd, band, ones, trim))
     return ring_period(folder, vdd), found[spice.CPU]
 
 
@@ -286,106 +338,96 @@ def _ip_folder(folder, header, netlist):
     return folder
 
 
-# elements that may stand in a lock deck besides the kit's devices, resistors, capacitors and
-# sources: the logic's bridges and its d_cosim instance, which carry logic, not an analog block
-LOGIC_MODELS = {"adc_logic", "loop_logic", "dac_logic"}
-IDEAL_ELEMENTS = "BEFGHTOU"
-
-
-def ideal_elements(text):
-    """Lines of a deck that put an ideal source, switch, delay or amplifier in the circuit: behavioural,
-    controlled, line and switch elements, and any XSPICE element other than the logic's."""
-    found = []
-    continued = None
-    control = False
-    for line in text.splitlines()[1:]:
-        body = line.strip()
-        if body.lower().startswith(".control"):
-            control = True
-        elif body.lower().startswith(".endc"):
-            control = False
-        if control or not body or body.startswith(("*", ".")):
-            continued = None
-            continue
-        if body.startswith("+"):
-            if continued is not None:
-                found[continued] += " " + body
-            continue
-        continued = None
-        first = body[0].upper()
-        if first in IDEAL_ELEMENTS or first == "S" or first == "W":
-            found.append(body)
-            continued = len(found) - 1
-        elif first == "A" and body.split()[-1] not in LOGIC_MODELS:
-            found.append(body)
-    return found
-
-
-def checked_deck(text):
-    """The deck, refused when an ideal element stands in it or in the IP's top level."""
-    found = ideal_elements(text) + ideal_elements((ROOT / "spice" / "pyrstep.sp").read_text())
-    if found:
-        raise spice.SimulationError("ideal element in a lock deck: " + "; ".join(line[:60] for line in found[:3]))
-    return text
-
-
-LOOP_SAVE = ("v(ref)", "v(xip.fb)", "v(ckr)", "v(xip.p0)", "v(spine_end)", "i(vdd)", "v(restart)")
-
-
-def tail_start():
-    """Where ref's tail starts until the run has seen fb: the closing edge, late by the margin."""
-    return FIRST_EDGE_S + CLOSE_EDGE * TREF + TAIL_MARGIN_S
-
-
-def loop_deck(presets, model_card, max_step_s):
-    """The closed-loop run: every analog block on transistors through the IP's top level, the logic
-    through d_cosim at its narrow gain, from the presets. The control block places ref's closing
-    edge against fb's first rise and ends the run once the readings have settled and held."""
+def settling_deck(presets, model_card, t0, tstop):
+    """Behavioural oscillator and dividers fitted at the corner, TDC and arbiter on transistors."""
     vdd = presets.vdd
-    lead = reference_edges(CLOSE_EDGE)
-    restart_done = FIRST_EDGE_S + (CLOSE_EDGE - 1) * TREF + RESTART_DONE_S
-    stop = tail_start() + (MAX_CYCLES + 3) * TREF + 3e-12
-    return fill(LOOP_DECK, {
-        "RAMP": f"{SUPPLY_RAMP_S:.3e}",
-        "REF_LEAD": reference_points(vdd, lead),
-        "TAIL_DELAY": f"{tail_start():.6e}",
-        "RESET": f"{RESET_RELEASE_S:.4e}",
-        "RESET_END": f"{RESET_RELEASE_S + 30e-12:.4e}",
-        "LOGIC": logic_block(model_card, preset_values(presets), vdd),
-        "STOP": f"{stop:.6e}",
-        "MAX_STEP": f"{max_step_s:.3e}",
-        "RESTART_DONE": f"{restart_done:.6e}",
-        "HALF": f"{vdd / 2:.4f}",
-        "VDD": f"{vdd:.4f}",
-        "START_ERROR": f"{START_ERROR_S:.3e}",
-        "FIRST_EDGE": f"{FIRST_EDGE_S:.6e}",
-        "TAIL_FROM_FB": f"{START_ERROR_S - presets.tdc_zero_s:.6e}",
-        "HELD_READINGS": str(HOLD_CYCLES + 2),
-        "MAX_CYCLES": str(MAX_CYCLES),
-        "SAVE": " ".join(LOOP_SAVE + tuple(f"v({net})" for net in monitor_nets())),
-    })
+    offset = t0 + presets.tdc_zero_s + START_ERROR_S
+    phase0 = (TARGET_HZ * offset) % N_DIV
+    ones = " + ".join(f"v(fine{i})" for i in range(32))
+    edges = reference_edges(int(np.ceil((tstop - t0) / TREF)) + 1, t0=t0)
+    return f"""settling run: behavioural oscillator and dividers, detector on transistors
+.include header.spice
+.include cells.spice
+
+* no DC operating point with the dynamic stages, so the run starts from a supply ramp
+Vdd vdd 0 pwl(0 0 200p {vdd})
+Vss vss 0 0
+{reference_source(vdd, edges)}
+
+* detector
+Xtdc ref fb {' '.join(f'q{i}' for i in range(16))} ckr rz fz vdd vss tdc
+Xarb rz fz sign vdd vss arbiter
+Cw_rz rz 0 {{cwire}}
+Cw_fz fz 0 {{cwire}}
+
+{logic_block(model_card, preset_values(presets), vdd)}
+
+* stand-in oscillator, period-linear in the fine code as fitted to the IP's own deck:
+* T = {presets.period_fine2_s:.6e} + {presets.period_slope_s:.6e} (ones - 2), at the preset until restart falls
+Bones ones 0 V = ({ones}) / {vdd}
+Bphase 0 phase I = 1e-9 * (v(restart) > {vdd / 2} ? {presets.frequency(presets.fine) - TARGET_HZ:.9e} : 1 / ({presets.period_fine2_s:.9e} + {presets.period_slope_s:.9e} * (v(ones) - 2)) - {TARGET_HZ:.9e})
+Cphase phase 0 1n
+Rphase phase 0 1e21
+Bckd ckd_src 0 V = {vdd / 2} * (1 + tanh(20 * sin(2 * pi * ({TARGET_HZ:.9e} * time + v(phase)) / 4)))
+Rckd ckd_src ckd 200
+Cckd ckd 0 1f
+
+* stand-in interpolator and divider, fb placed at the preset start error
+Bfb fb_src 0 V = {vdd / 2} * (1 + tanh(60 * sin(2 * pi * ({TARGET_HZ:.9e} * time + v(phase) - {phase0:.9f}) / {N_DIV})))
+Rfb fb_src fb 200
+Cw_fb fb 0 {{cwire}}
+
+{breakpoints(t0, tstop)}
+
+.ic v(phase)=0
+.options method=trap klu
+.tran 2p {tstop:.6e} 0 10p uic
+.control
+run
+set wr_singlescale
+set numdgt=12
+set wr_vecnames
+wrdata settle.txt v(ref) v(fb) v(ckr) v(phase) v(restart) {' '.join(f'v({net})' for net in monitor_nets())}
+rusage all
+.endc
+.end
+"""
 
 
-CASE_FOLDERS = ("interp_reset", "arbiter", "tdc_range")
+def transistor_deck(presets, model_card, ref_edges, tstop, max_step_s=MAX_STEP_S):
+    """Every analog block on transistors through the IP's top level."""
+    vdd = presets.vdd
+    return f"""transistor run: every analog block on transistors
+.include header.spice
+.include cells.spice
+.include pyrstep.sp
+
+* no DC operating point with the dynamic stages, so the run starts from a supply ramp
+Vdd vdd 0 pwl(0 0 200p {vdd})
+Vss vss 0 0
+{reference_source(vdd, ref_edges)}
+
+{_ip_instance()}
+
+{logic_block(model_card, preset_values(presets), vdd)}
+
+.options method=trap klu
+.tran 1p {tstop:.6e} 0 {max_step_s:.3e} uic
+.control
+run
+set wr_singlescale
+set numdgt=12
+set wr_vecnames
+wrdata transistor.txt v(ref) v(xip.fb) v(ckr) v(xip.p0) v(spine_end) i(vdd) v(restart) {' '.join(f'v({net})' for net in monitor_nets())}
+rusage all
+.endc
+.end
+"""
 
 
-def cpu_parts(work):
-    """CPU seconds of the bench's ngspice runs by part, from the profile each run leaves."""
-    from pyrstep import profile
-
-    parts = {"cpu_blocks_s": 0.0, "cpu_cases_s": 0.0, "cpu_counts_s": 0.0, "cpu_loop_s": 0.0}
-    for row in profile.rows(work):
-        top = pathlib.PurePath(row["run"]).parts[0]
-        if top == "loop":
-            part = "cpu_loop_s"
-        elif top.startswith("count_"):
-            part = "cpu_counts_s"
-        elif top in CASE_FOLDERS:
-            part = "cpu_cases_s"
-        else:
-            part = "cpu_blocks_s"
-        parts[part] += row["cpu_s"]
-    return parts
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def parallel(*calls):
@@ -395,36 +437,23 @@ def parallel(*calls):
         return [future.result() for future in futures]
 
 
-def block_runs(work, header, netlist, vdd, max_step_s, log):
-    """Band, tap voltages, slope trim, divider and TDC figures from block runs at this corner, and the
-    fine preset and Kdco from the IP deck's counts, which start as soon as the band is known."""
-    from pyrstep.blocks import dco, divider, interpolator, start_reg, tdc
+def block_runs(work, header, netlist, log):
+    """Band, tap voltages, divider and TDC figures from block runs at this corner."""
+    from pyrstep.blocks import dco, divider, start_reg, tdc
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        oscillator = pool.submit(dco.preset, work / "dco", header, netlist, TARGET_HZ)
-        divided = pool.submit(divider.check, work / "divider", header, netlist, TARGET_HZ, N_DIV)
-        detected = pool.submit(tdc.characterise, work / "tdc", header, netlist)
-
-        # slope trim follows the regulator's taps; the counts take a mid-bank trim because the mux's
-        # phase inverters keep the slope bank off the ring
-        def trimmed():
-            taps = start_reg.taps(work / "start_reg", header, netlist)
-            log(f"start_reg tap0 {taps[0]:.4f} V tap16 {taps[16]:.4f} V")
-            return interpolator.trim_fit(work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16],
-                                         workers=2)
-
-        trim = pool.submit(trimmed)
-        band = oscillator.result()["band"]
-        log(f"dco block run: band {band} (fine {oscillator.result()['fine']:.3f} with estimated loads)")
-        counted = ip_presets(work, header, netlist, vdd, band, 32, max_step_s, log)
-        figures = {"trim": trim.result(), "divider": divided.result(), "tdc": detected.result(), "counts": counted}
-    if not figures["divider"]["count_ok"]:
-        raise spice.SimulationError(f"divider block run miscounts: {figures['divider']['counts']}")
-    log(f"divider in-to-fb {figures['divider']['t_in_to_fb_s'] * 1e12:.2f} ps, first fb after "
-        f"{figures['divider']['first_edges']} edges")
-    log(f"tdc step {figures['tdc']['step_s'] * 1e12:.3f} ps zero {figures['tdc']['zero_s'] * 1e12:.2f} ps")
-    log(f"slope trim {figures['trim']['trim']} tap0 delay {figures['trim']['delay_tap0_s'] * 1e12:.2f} ps")
-    return figures
+    oscillator, taps, counted, detector = parallel(
+        lambda: dco.preset(work / "dco", header, netlist, TARGET_HZ),
+        lambda: start_reg.taps(work / "start_reg", header, netlist),
+        lambda: divider.check(work / "divider", header, netlist, TARGET_HZ, N_DIV),
+        lambda: tdc.characterise(work / "tdc", header, netlist),
+    )
+    log(f"dco block run: band {oscillator['band']} (fine {oscillator['fine']:.3f} with estimated loads)")
+    log(f"start_reg tap0 {taps[0]:.4f} V tap16 {taps[16]:.4f} V")
+    if not counted["count_ok"]:
+        raise spice.SimulationError(f"divider block run miscounts: {counted['counts']}")
+    log(f"divider in-to-fb {counted['t_in_to_fb_s'] * 1e12:.2f} ps, first fb after {counted['first_edges']} edges")
+    log(f"tdc step {detector['step_s'] * 1e12:.3f} ps zero {detector['zero_s'] * 1e12:.2f} ps")
+    return oscillator, taps, counted, detector
 
 
 def block_cases(work, header, netlist, log=print):
@@ -457,23 +486,25 @@ def block_cases(work, header, netlist, log=print):
     }
 
 
-def ip_presets(work, header, netlist, vdd, band, trim, max_step_s, log):
+def ip_presets(work, header, netlist, vdd, band, trim, log):
     """Fine preset and Kdco from open-loop counts of the IP's own deck at fine codes 2 and 30.
 
     The band from the oscillator's block run is kept when the target lies inside
     the fine bank; otherwise the next band toward it is counted, at most
     BAND_TRIES bands in all.
     """
+    cpu = 0.0
     for _ in range(BAND_TRIES):
-        (period2, _), (period30, _) = parallel(
-            lambda: count(work, f"count_b{band}_f2", header, netlist, vdd, band, COUNT_CODES[0], trim, max_step_s),
-            lambda: count(work, f"count_b{band}_f30", header, netlist, vdd, band, COUNT_CODES[1], trim, max_step_s),
+        (period2, cpu2), (period30, cpu30) = parallel(
+            lambda: count(work, f"count_b{band}_f2", header, netlist, vdd, band, COUNT_CODES[0], trim),
+            lambda: count(work, f"count_b{band}_f30", header, netlist, vdd, band, COUNT_CODES[1], trim),
         )
+        cpu += cpu2 + cpu30
         fine = fine_in_period(period2, period30)
         log(f"ip deck band {band}: {1e-9 / period2:.5f} GHz at fine 2, {1e-9 / period30:.5f} GHz at fine 30, "
             f"preset {fine:.3f}")
         if 0.5 <= fine <= 30.5:
-            return band, fine, period2, period30
+            return band, fine, period2, period30, cpu
         band += 1 if fine > 30.5 else -1
         if not 0 <= band < 64:
             break
@@ -515,111 +546,127 @@ def monitors(t, columns, vdd, times):
     }
 
 
+def first_fb(folder, vdd):
+    """First fb rise after restart, and the ref edge that the loop compares it with, from the pre-run."""
+    t, columns = waveform.read_wrdata(folder / "transistor.txt")
+    restart = measure.edges(t, columns["v(restart)"], vdd / 2, "fall", minimum=1)[0]
+    fb = measure.edges(t, columns["v(xip.fb)"], vdd / 2, "rise", minimum=1)
+    fb = fb[fb > restart]
+    if len(fb) == 0:
+        raise spice.SimulationError("no fb edge after restart in the pre-run")
+    ref = measure.edges(t, columns["v(ref)"], vdd / 2, "rise")
+    nearest = int(np.argmin(np.abs(ref - fb[0])))
+    if nearest != CLOSE_EDGE:
+        raise spice.SimulationError(
+            f"the first fb after restart is nearest ref edge {nearest}, not the closing edge {CLOSE_EDGE}")
+    return {"fb_s": float(fb[0]), "ref_s": float(ref[nearest])}
+
+
+def analyse_settling(folder, presets):
+    t, columns = waveform.read_wrdata(folder / "settle.txt")
+    vdd = presets.vdd
+    times = sample_times(t, columns["v(ckr)"], vdd)
+    mon = monitors(t, columns, vdd, times)
+    if not mon["closed"].any():
+        raise spice.SimulationError("the loop never closed in the settling run")
+    close = times[np.argmax(mon["closed"])]
+    after = times > close + TREF
+    times, err, word = times[after], mon["err_steps"][after], mon["word"][after]
+
+    ref_edges = measure.edges(t, columns["v(ref)"], vdd / 2)
+    fb_edges = measure.edges(t, columns["v(fb)"], vdd / 2)
+    ref_times, analog_error = measure.phase_error(ref_edges, fb_edges, TREF)
+    start = analog_error[ref_times > close][0] + presets.tdc_zero_s
+
+    try:
+        settled = measure.settling_time(times, err, 1.0, HOLD_CYCLES * TREF)
+    except ValueError:
+        return {"locked": 0, "close_s": close, "start_error_s": start, "times": times, "err": err,
+                "word": word, "ref_times": ref_times, "analog_error": analog_error}
+    hold = (times >= settled) & (times < settled + HOLD_CYCLES * TREF)
+    held_times = times[hold]
+    phase = np.interp([held_times[0], held_times[-1]], t, columns["v(phase)"])
+    frequency = TARGET_HZ + (phase[1] - phase[0]) / (held_times[-1] - held_times[0])
+    locked, detail = measure.lock_decision(err[hold], frequency, TARGET_HZ)
+    return {
+        "locked": int(locked and hold.sum() >= HOLD_CYCLES - 1),
+        "close_s": close,
+        "settle_s": settled - close,
+        "start_error_s": start,
+        "frequency_hz": frequency,
+        "hold_worst_steps": detail["worst_steps"],
+        "hold_ppm": detail["frequency_ppm"],
+        "times": times,
+        "err": err,
+        "word": word,
+        "ref_times": ref_times,
+        "analog_error": analog_error,
+    }
+
+
 def wrapped(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def loop_decision(counts, err_half, word, edge_steps, delay_error_s, start_error_s, settle):
-    """Lock on transistors: every check of the closed-loop run, each as 0 or 1.
+def transistor_decision(counts, err_half, word, analog_steps, delay_error_s):
+    """Lock on transistors: every check of the ten-cycle run, each as 0 or 1.
 
-    counts: ring periods in each fb period; err_half: TDC readings in half steps
-    from the first update on; word: the filter's word at the same samples;
-    edge_steps: fb-to-ref error from the edges at each reference cycle from the
-    closing edge on, in TDC steps (positive when fb is early); delay_error_s:
-    ring-to-fb delay less the block runs' code-0 delay; start_error_s: the first
-    edge error from the TDC's zero; settle: the readings' settling, a dict with
-    settled (0 or 1) and the hold figures, or settled 0 alone.
+    counts: ring periods in each fb period; err_half: TDC readings in half
+    steps from the first update on; word: the filter's word at the same
+    samples; analog_steps: fb-to-ref error from the edges, in TDC steps;
+    delay_error_s: ring-to-fb delay less the block runs' code-0 delay.
     """
     err_half = np.asarray(err_half, dtype=float)
     word = np.asarray(word, dtype=float)
-    edge_steps = np.asarray(edge_steps, dtype=float)
-    for name, values in (("readings", err_half), ("words", word), ("edge errors", edge_steps)):
+    analog_steps = np.asarray(analog_steps, dtype=float)
+    for name, values in (("readings", err_half), ("words", word), ("edge errors", analog_steps)):
         if values.ndim != 1 or len(values) < 3 or not np.all(np.isfinite(values)):
             raise ValueError(f"{name}: need three or more finite values")
     if len(word) != len(err_half):
         raise ValueError("one word per TDC reading is needed")
-    if not np.isfinite(delay_error_s) or not np.isfinite(start_error_s):
-        raise ValueError("no ring-to-fb delay or no start error")
-
-    # a reading at either end of the chain is saturated, and may only come while the
-    # first error is being pulled in, with the sign that error reads
+    if not np.isfinite(delay_error_s):
+        raise ValueError("no ring-to-fb delay")
     first, moved = err_half[0], word[1] - word[0]
-    saturated = (err_half <= -TDC_HALF_STEPS_LOW) | (err_half >= TDC_HALF_STEPS_HIGH)
-    inside = np.flatnonzero(~saturated)
-    approach = saturated[:inside[0]] if len(inside) else saturated
-    late = saturated[len(approach):]
-    expected = np.sign(edge_steps[0])
-    return {
+    checks = {
         "count_ok": int(bool(counts) and all(c == N_DIV for c in counts)),
         "sign_ok": int(first != 0 and moved != 0 and np.sign(moved) == -np.sign(first)),
-        "range_ok": int(not late.any() and all(np.sign(err_half[:len(approach)]) == expected)),
-        "start_ok": int(abs(start_error_s) >= START_ERROR_LIMIT_S and np.sign(first) == expected),
-        "settle_ok": int(bool(settle.get("settled"))),
+        "range_ok": int(np.all((err_half > -TDC_HALF_STEPS_LOW) & (err_half < TDC_HALF_STEPS_HIGH))),
+        "shrink_ok": int(abs(analog_steps[-1]) < abs(analog_steps[0])),
         "delay_ok": int(abs(delay_error_s) <= DELAY_TOLERANCE_S),
     }
+    return checks
 
 
-def settling(times, err_steps, fb_edges):
-    """Settled within one TDC step and held for HOLD_CYCLES, with the hold's worst reading and frequency."""
-    try:
-        settled = measure.settling_time(times, err_steps, 1.0, HOLD_CYCLES * TREF)
-    except ValueError:
-        return {"settled": 0}
-    hold = times >= settled
-    held_fb = fb_edges[(fb_edges >= settled) & (fb_edges <= times[hold][-1])]
-    if len(held_fb) < 2:
-        return {"settled": 0}
-    frequency = N_DIV * (len(held_fb) - 1) / (held_fb[-1] - held_fb[0])
-    locked, detail = measure.lock_decision(err_steps[hold], frequency, TARGET_HZ)
-    return {
-        "settled": int(locked),
-        "settled_s": settled,
-        "hold_cycles": int(hold.sum()) - 1,
-        "hold_worst_steps": detail["worst_steps"],
-        "hold_ppm": detail["frequency_ppm"],
-    }
-
-
-def analyse_loop(folder, presets, found):
-    """Every figure of the closed-loop run from its record and the control block's prints."""
+def analyse_transistor(folder, presets):
+    t, columns = waveform.read_wrdata(folder / "transistor.txt")
     vdd = presets.vdd
-    fb_low, fb_first, tail_delay = spice.require(found, "fb_low", "fb_first", "tail_delay")
-    if not fb_low < vdd / 2:
-        raise spice.SimulationError(f"fb was high when the restart was done ({fb_low:.3f} V)")
-    t, columns = waveform.read_wrdata(folder / "loop.txt")
     restart = measure.edges(t, columns["v(restart)"], vdd / 2, "fall", minimum=1)[0]
     fb_edges = measure.edges(t, columns["v(xip.fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > restart]
     p0_edges = measure.edges(t, columns["v(xip.p0)"], vdd / 2)
-    if len(fb_edges) < 3 or abs(fb_edges[0] - fb_first) > 1e-12:
-        raise spice.SimulationError("fb's first rise after restart is not the one the control block placed ref by")
+    if len(fb_edges) < 3:
+        raise spice.SimulationError(f"only {len(fb_edges)} fb edges after restart in the transistor run")
     counts = [int(np.count_nonzero((p0_edges > a) & (p0_edges <= b))) for a, b in zip(fb_edges, fb_edges[1:])]
-
-    ref_edges = measure.edges(t, columns["v(ref)"], vdd / 2)
-    tail = ref_edges[ref_edges > tail_delay]
-    if len(tail) < 3:
-        raise spice.SimulationError("too few reference edges after the closing edge")
-    ref_times, analog_error = measure.phase_error(tail, fb_edges, TREF)
-    if abs(ref_times[0] - tail[0]) > 1e-12:
-        raise spice.SimulationError("no fb edge within half a period of the closing edge")
-    edge_steps = (analog_error + presets.tdc_zero_s) / presets.tdc_step_s
-    start_error = float(analog_error[0] + presets.tdc_zero_s)
 
     times = sample_times(t, columns["v(ckr)"], vdd)
     mon = monitors(t, columns, vdd, times)
     if not mon["closed"].any():
-        raise spice.SimulationError("the loop never closed")
+        raise spice.SimulationError("the loop never closed in the transistor run")
     close = times[np.argmax(mon["closed"])]
     after = times >= close
-    times, err_half, word = times[after], mon["err_half"][after], mon["word"][after]
+    err_half, word = mon["err_half"][after], mon["word"][after]
     if len(err_half) < 3:
-        raise spice.SimulationError("too few closed cycles")
+        raise spice.SimulationError("too few closed cycles in the transistor run")
 
+    ref_edges = measure.edges(t, columns["v(ref)"], vdd / 2)
+    ref_times, analog_error = measure.phase_error(ref_edges, fb_edges, TREF)
+    analog_steps = (analog_error + presets.tdc_zero_s) / presets.tdc_step_s
+
+    # ring-to-fb delay against the interpolator and divider block runs, modulo the ring period
     period = float(np.median(np.diff(p0_edges[p0_edges > restart])))
     delays = np.array([fb - p0_edges[p0_edges <= fb][-1] for fb in fb_edges])
     delay_error = float(np.mean(wrapped(delays - presets.code0_delay_s, period)))
-    settle = settling(times, err_half / 2, fb_edges)
-    checks = loop_decision(counts, err_half, word, edge_steps, delay_error, start_error, settle)
+    checks = transistor_decision(counts, err_half, word, analog_steps, delay_error)
 
     last = ref_edges[-1]
     window = (t >= last - SPUR_CYCLES * TREF) & (t <= last)
@@ -629,21 +676,22 @@ def analyse_loop(folder, presets, found):
     late_refs = ref_edges[ref_edges > last - 4 * TREF]
     offsets = [((clock[clock >= r][0] - r) if np.any(clock >= r) else np.nan) for r in late_refs]
     phase = float(np.nanmean(np.mod(offsets, 1.0 / TARGET_HZ)))
+    ring = p0_edges[p0_edges > restart]
     return {
         **checks,
-        **settle,
+        "ring_ppm": (measure.frequency(ring) / TARGET_HZ - 1) * 1e6,
         "counts": counts,
-        "close_s": close,
-        "start_error_s": start_error,
-        "first_reading_steps": float(err_half[0] / 2),
+        "first_error_steps": float(err_half[0] / 2),
+        "last_error_steps": float(err_half[-1] / 2),
+        "first_edge_error_steps": float(analog_steps[0]),
+        "last_edge_error_steps": float(analog_steps[-1]),
         "word_moved": float(word[1] - word[0]),
         "delay_error_s": delay_error,
         "power_w": power,
         "spur_dbc": spur,
         "spur_amplitude_s": amplitude,
         "clk_phase_s": phase,
-        "end_s": float(t[-1]),
-        "times": times,
+        "times": times[after],
         "err": err_half / 2,
         "word": word,
         "ref_times": ref_times,
@@ -664,24 +712,19 @@ def model_difference_pct(model_error_s, transistor_error_s, step_s):
     return float(100 * np.max(np.abs(model_error_s - transistor_error_s)) / abs(step_s))
 
 
-def compared_cycles(loop):
-    """Reference cycles of the settling that the model is compared over: from the closing edge to
-    the settled instant, and at least ten."""
-    ref_times = loop["ref_times"]
-    if loop.get("settled"):
-        cycles = int(np.count_nonzero(ref_times <= loop["settled_s"]))
-    else:
-        cycles = len(ref_times)
-    return min(max(cycles, 10), len(ref_times))
+def model_comparison(work, presets, blocks, transistor, step_edge_s, log, residual=0.0):
+    """The fitted model runs the transistor run's phase step from the same state (model_over)."""
+    sampled = transistor["ref_times"] >= step_edge_s - TREF / 4
+    return model_over(work, presets, blocks, transistor["analog_error"][sampled][:TRANSISTOR_CYCLES], log, residual)
 
 
-def model_comparison(work, presets, blocks, loop, log, residual=0.0):
-    """The fitted model runs the closed-loop run's start from the same state.
+def model_over(work, presets, blocks, measured, log, residual=0.0):
+    """The fitted model from the same state as a transistor run, over the cycles of measured.
 
     The state includes the ring's frequency at the preset word: the model's period law keeps
     the slope of the counts at fine 2 and 30 and passes through the residual count at the
     preset's nearest code. Both errors are t_ref - t_fb of each reference cycle from the
-    closing edge on; the step is the start error taken from the TDC's zero.
+    first sample on; the step is that first error taken from the TDC's zero.
     """
     from pyrstep import model
 
@@ -698,70 +741,119 @@ def model_comparison(work, presets, blocks, loop, log, residual=0.0):
     }
     parameters = model.fit(figures, blocks)
     built = model.build(work / "model", jobs=1)
-    measured = loop["analog_error"][:compared_cycles(loop)]
     start_error_s = -(measured[0] + presets.tdc_zero_s)
     result = model.phase_step(parameters, start_error_s, len(measured), built["binary"], work / "model",
                               n=N_DIV, fine_word=presets.fine_word, gear="narrow")
     pct = model_difference_pct(result["error_s"], measured, measured[0] + presets.tdc_zero_s)
-    log(f"model: start {start_error_s * 1e12:+.1f} ps from the TDC's zero, largest difference {pct:.1f}% "
-        f"of the start over {len(measured)} cycles")
+    log(f"model: phase step {start_error_s * 1e12:+.1f} ps from the TDC's zero, largest difference {pct:.1f}% "
+        f"of the step over {len(measured)} cycles")
     return {"model_error_pct": pct, "cpu_model_s": built["cpu_s"] + result["cpu_s"],
             "model_error_s": result["error_s"], "measured_error_s": measured}
 
 
-def run(environment, log=print):
-    """The whole lock run at one corner; returns the figures to print."""
-    from pyrstep.model import ModelError
+def preset_figures(presets, loop):
+    """The presets and narrow gains that a lock run starts from, as figures to print."""
+    return {
+        "band": presets.band,
+        "fine_preset": presets.fine,
+        "trim": presets.trim,
+        "kdco_mhz": presets.kdco_hz / 1e6,
+        "tdc_step_ps": presets.tdc_step_s * 1e12,
+        "tdc_zero_ps": presets.tdc_zero_s * 1e12,
+        "kp_narrow": loop["narrow"]["kp_code"],
+        "ki_narrow": loop["narrow"]["ki_code"],
+    }
 
+
+def bench_start(environment, log):
+    """The corner's run folder, header, netlist and supply, and the block cases started beside the bench."""
     work = pathlib.Path(environment["SIGNOFF_DIR"])
     header = environment["SIGNOFF_HEADER"]
     netlist = environment["SIGNOFF_NETLIST"]
     vdd = float(environment["SIGNOFF_VDD"])
-    figures = {}
 
     # the range, memory and reset cases feed nothing, so they run beside the whole bench
     side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     checked = side.submit(block_cases, work, header, netlist, log)
     side.shutdown(wait=False)
+    return work, header, netlist, vdd, checked
 
-    corner = environment["SIGNOFF_CORNER"]
-    if corner not in MAX_STEP_S:
-        raise spice.SimulationError(f"no time step is set for corner {corner!r}")
-    max_step_s = MAX_STEP_S[corner]
-    log(f"lock decks at {max_step_s * 1e12:.1f} ps at most a step")
 
-    blocks_found = block_runs(work, header, netlist, vdd, max_step_s, log)
-    band, fine, period2, period30 = blocks_found["counts"]
-    trim, counted, detector = blocks_found["trim"], blocks_found["divider"], blocks_found["tdc"]
-    fitted = Presets(
+def run(environment, log=print):
+    """The whole lock run at one corner; returns the figures to print."""
+    from pyrstep.blocks import interpolator
+    from pyrstep.model import ModelError
+
+    work, header, netlist, vdd, checked = bench_start(environment, log)
+    figures = {}
+
+    # block runs, then slope trim beside the IP deck's counts, which take a mid-bank
+    # trim because the mux's phase inverters keep the slope bank off the ring
+    start = cpu_seconds()
+    oscillator, taps, counted, detector = block_runs(work, header, netlist, log)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        trim_future = pool.submit(
+            interpolator.trim_fit, work / "interpolator", header, netlist, TARGET_HZ, taps[0], taps[16], workers=2)
+        band, fine, period2, period30, cpu_counts = ip_presets(
+            work, header, netlist, vdd, oscillator["band"], 32, log)
+        trim = trim_future.result()
+    log(f"slope trim {trim['trim']} tap0 delay {trim['delay_tap0_s'] * 1e12:.2f} ps")
+    figures["cpu_blocks_s"] = cpu_seconds() - start - cpu_counts
+
+    presets = Presets(
         vdd=vdd, band=band, fine=fine, period_fine2_s=period2, period_fine30_s=period30, trim=trim["trim"],
         tdc_step_s=detector["step_s"], tdc_zero_s=detector["zero_s"],
         code0_delay_s=trim["delay_tap0_s"] + counted["t_in_to_fb_s"],
     )
-
-    # one more count at the preset's nearest code; the closed-loop run starts from the law through it
-    nearest = int(round(fine))
-    period_nearest, _ = count(work, f"count_b{band}_f{nearest}", header, netlist, vdd, band, nearest, fitted.trim,
-                              max_step_s)
-    residual = residual_lsb(fitted, period_nearest, nearest)
-    presets = dataclasses.replace(fitted, fine=fine_in_period(*counted_law(fitted, residual)))
-    log(f"residual at fine {nearest}: {residual:+.3f} lsb from the period-linear fit; closed-loop run from "
-        f"fine {presets.fine:.3f}")
-
     loop = cosim.loop_gains(presets.kdco_hz, presets.tdc_step_s, N_DIV)
-    log(f"kdco {presets.kdco_hz / 1e6:.3f} MHz per lsb at fine {presets.fine:.3f}; narrow kp "
-        f"{loop['narrow']['kp_code']} ki {loop['narrow']['ki_code']}")
+    log(f"kdco {presets.kdco_hz / 1e6:.3f} MHz per lsb at fine {fine:.3f}; narrow kp {loop['narrow']['kp_code']} "
+        f"ki {loop['narrow']['ki_code']}, wide kp {loop['wide']['kp_code']} ki {loop['wide']['ki_code']}")
+    settle_logic = cosim.build(work / "logic_settle", parameters=cosim.gain_parameters(loop), name="loop_logic")
     narrow_logic = cosim.build(
         work / "logic_narrow", parameters=cosim.gain_parameters(loop, skip_wide=True), name="loop_logic")
 
-    folder = _ip_folder(work / "loop", header, netlist)
-    found = spice.run(folder, "loop.sp", text=checked_deck(loop_deck(presets, narrow_logic["card"], max_step_s)))
-    closed = analyse_loop(folder, presets, found)
-    simulated_ns = closed["end_s"] * 1e9
-    log(f"closed-loop run: start {closed['start_error_s'] * 1e12:+.1f} ps, counts {sorted(set(closed['counts']))}, "
-        f"first reading {closed['first_reading_steps']:+.1f} steps, word moved {closed['word_moved']:+.3f}, "
-        f"settled {closed['settled']}, delay error {closed['delay_error_s'] * 1e12:+.1f} ps, "
-        f"{simulated_ns:.1f} ns in {found[spice.CPU]:.0f} cpu s")
+    # the settling run goes alongside the residual count, the pre-run and the transistor run
+    t0 = FIRST_EDGE_S
+    settle_folder = spice.prepare(work / "settle", header, netlist)
+    settle_text = settling_deck(presets, settle_logic["card"], t0, t0 + SETTLE_CYCLES * TREF)
+    nearest = int(round(fine))
+    pre_folder = _ip_folder(work / "prerun", header, netlist)
+    pre_edges = reference_edges(CLOSE_EDGE + 1)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        settle_future = pool.submit(spice.run, settle_folder, "settle.sp", settle_text)
+        residual_future = pool.submit(count, work, f"count_b{band}_f{nearest}", header, netlist, vdd, band,
+                                      nearest, presets.trim)
+        pre_run = spice.run(pre_folder, "transistor.sp", text=transistor_deck(
+            presets, narrow_logic["card"], pre_edges, pre_edges[-1] + PRE_RUN_TAIL_S))
+        found = first_fb(pre_folder, vdd)
+
+        # a reference phase step puts fb the chosen number of TDC steps early at the first sample
+        target = found["fb_s"] - presets.tdc_zero_s + STEP_OFFSET_STEPS * presets.tdc_step_s
+        step = target - found["ref_s"]
+        ref_edges = reference_edges(CLOSE_EDGE + TRANSISTOR_CYCLES + 1, step, CLOSE_EDGE)
+        log(f"pre-run: first fb {(found['fb_s'] - found['ref_s']) * 1e12:+.1f} ps from ref edge {CLOSE_EDGE}, "
+            f"reference phase step {step * 1e12:+.1f} ps")
+        transistor_folder = _ip_folder(work / "transistor", header, netlist)
+        # the same deck and step as the pre-run, so fb arrives where the pre-run found it
+        transistor_run = spice.run(transistor_folder, "transistor.sp", text=transistor_deck(
+            presets, narrow_logic["card"], ref_edges, ref_edges[-1] + 0.4e-9))
+        period_nearest, cpu_residual = residual_future.result()
+        settle_run = settle_future.result()
+    residual = residual_lsb(presets, period_nearest, nearest)
+    log(f"residual at fine {nearest}: {residual:+.3f} lsb from the period-linear fit")
+
+    figures["cpu_counts_s"] = cpu_counts + cpu_residual
+    figures["cpu_prerun_s"] = pre_run[spice.CPU]
+    figures["cpu_settle_s"] = settle_run[spice.CPU]
+    figures["cpu_transistor_s"] = transistor_run[spice.CPU]
+
+    settle = analyse_settling(settle_folder, presets)
+    log(f"settling run: locked {settle['locked']}, start error {settle['start_error_s'] * 1e12:.1f} ps")
+    transistor = analyse_transistor(transistor_folder, presets)
+    log(f"transistor run: counts {transistor['counts']}, reading {transistor['first_error_steps']:+.1f} "
+        f"to {transistor['last_error_steps']:+.1f} steps, edges {transistor['first_edge_error_steps']:+.2f} to "
+        f"{transistor['last_edge_error_steps']:+.2f} steps, word moved {transistor['word_moved']:+.3f}, "
+        f"delay error {transistor['delay_error_s'] * 1e12:+.1f} ps")
 
     blocks = {
         "interp_delay_code0_s": trim["delay_tap0_s"],
@@ -770,52 +862,52 @@ def run(environment, log=print):
     }
     # a comparison that cannot run leaves model_error_pct unprinted, which fails its row alone
     try:
-        compared = model_comparison(work, presets, blocks, closed, log, residual)
+        compared = model_comparison(work, presets, blocks, transistor, ref_edges[CLOSE_EDGE], log, residual)
     except (ModelError, ValueError, spice.SimulationError) as error:
         log(f"model comparison failed, so no model_error_pct: {error}")
         compared = None
     figures["cpu_model_s"] = compared["cpu_model_s"] if compared else 0.0
 
     preset_ok = int(abs(residual) < RESIDUAL_LIMIT_LSB)
-    checks = ("count_ok", "sign_ok", "range_ok", "start_ok", "settle_ok", "delay_ok")
+    transistor_ok = all(transistor[key] for key in ("count_ok", "sign_ok", "range_ok", "shrink_ok", "delay_ok"))
     figures.update(
-        locked=int(preset_ok and all(closed[key] for key in checks)),
+        locked=int(bool(settle["locked"] and preset_ok and transistor_ok)),
+        settle_locked=settle["locked"],
         preset_ok=preset_ok,
-        **{key: closed[key] for key in checks},
-        spur_dbc=closed["spur_dbc"],
-        power_mw=closed["power_w"] * 1e3,
+        count_ok=transistor["count_ok"],
+        sign_ok=transistor["sign_ok"],
+        range_ok=transistor["range_ok"],
+        shrink_ok=transistor["shrink_ok"],
+        delay_ok=transistor["delay_ok"],
+        spur_dbc=transistor["spur_dbc"],
+        power_mw=transistor["power_w"] * 1e3,
         residual_lsb=residual,
-        start_error_ps=closed["start_error_s"] * 1e12,
-        first_reading_steps=closed["first_reading_steps"],
-        delay_error_ps=closed["delay_error_s"] * 1e12,
-        clk_phase_ps=closed["clk_phase_s"] * 1e12,
-        clk_phase_deg=closed["clk_phase_s"] * TARGET_HZ * 360,
-        loop_ns=simulated_ns,
-        loop_cpu_s_per_ns=found[spice.CPU] / simulated_ns,
-        band=presets.band,
-        fine_preset=presets.fine,
-        fine_fit=fitted.fine,
-        trim=presets.trim,
-        kdco_mhz=presets.kdco_hz / 1e6,
-        tdc_step_ps=presets.tdc_step_s * 1e12,
-        tdc_zero_ps=presets.tdc_zero_s * 1e12,
-        kp_narrow=loop["narrow"]["kp_code"],
-        ki_narrow=loop["narrow"]["ki_code"],
+        start_error_ps=settle["start_error_s"] * 1e12,
+        reference_step_ps=step * 1e12,
+        delay_error_ps=transistor["delay_error_s"] * 1e12,
+        clk_phase_ps=transistor["clk_phase_s"] * 1e12,
+        clk_phase_deg=transistor["clk_phase_s"] * TARGET_HZ * 360,
+        transistor_first_error_steps=transistor["first_error_steps"],
+        transistor_last_error_steps=transistor["last_error_steps"],
+        transistor_first_edge_steps=transistor["first_edge_error_steps"],
+        transistor_last_edge_steps=transistor["last_edge_error_steps"],
+        transistor_ring_ppm=transistor["ring_ppm"],
+        **preset_figures(presets, loop),
     )
     if compared:
         figures["model_error_pct"] = compared["model_error_pct"]
-    if closed["settled"]:
+    if settle["locked"]:
         figures.update(
-            settle_ns=(closed["settled_s"] - closed["close_s"]) * 1e9,
-            hold_cycles=closed["hold_cycles"],
-            hold_worst_steps=closed["hold_worst_steps"],
-            hold_ppm=closed["hold_ppm"],
+            settle_ns=settle["settle_s"] * 1e9,
+            hold_worst_steps=settle["hold_worst_steps"],
+            hold_ppm=settle["hold_ppm"],
         )
     figures.update(checked.result())
-    figures.update(cpu_parts(work))
-    figures["cpu_s"] = sum(figures[key] for key in ("cpu_blocks_s", "cpu_cases_s", "cpu_counts_s", "cpu_loop_s",
-                                                    "cpu_model_s"))
-    arrays = {f"loop_{k}": v for k, v in closed.items() if isinstance(v, np.ndarray)}
+    figures["cpu_s"] = sum(figures[key] for key in
+                           ("cpu_blocks_s", "cpu_counts_s", "cpu_prerun_s", "cpu_settle_s", "cpu_transistor_s",
+                            "cpu_model_s"))
+    arrays = {f"settle_{k}": v for k, v in settle.items() if isinstance(v, np.ndarray)}
+    arrays.update({f"transistor_{k}": v for k, v in transistor.items() if isinstance(v, np.ndarray)})
     if compared:
         arrays["model_error_s"] = compared["model_error_s"]
         arrays["measured_error_s"] = compared["measured_error_s"]

@@ -446,9 +446,9 @@ def table(found, title="Simulation time"):
 
 
 def main(argv):
-    """python3 -m pyrstep.profile DIR"""
-    if len(argv) != 1:
-        print("usage: python3 -m pyrstep.profile DIR", file=sys.stderr)
+    """python3 -m pyrstep.profile DIR [TITLE]"""
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m pyrstep.profile DIR [TITLE]", file=sys.stderr)
         return 2
     try:
         found = rows(argv[0])
@@ -458,7 +458,7 @@ def main(argv):
     if not found:
         print(f"profile: no {SUFFIX} under {argv[0]}", file=sys.stderr)
         return 1
-    sys.stdout.write(table(found))
+    sys.stdout.write(table(found, *argv[1:]))
     return 0
 
 

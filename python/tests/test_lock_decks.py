@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from pyrstep import lockrun, spice
+from pyrstep import closedloop, lockrun, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CARD = '.model loop_logic d_cosim simulation="ivlng" sim_args=["pyrstep_cosim.vvp"] delay=1e-12'
@@ -16,22 +16,22 @@ def presets():
 
 def decks():
     return {
-        "count": lockrun.count_deck(0.7, 54, 2, 10, 4e-12),
-        "loop": lockrun.loop_deck(presets(), CARD, 4e-12),
+        "count": closedloop.count_deck(0.7, 54, 2, 10, 4e-12),
+        "loop": closedloop.loop_deck(presets(), CARD, 4e-12),
     }
 
 
 @pytest.mark.parametrize("name", ["count", "loop"])
 def test_lock_decks_hold_no_ideal_element(name):
     text = decks()[name]
-    assert lockrun.ideal_elements(text) == []
-    assert lockrun.checked_deck(text) == text
+    assert closedloop.ideal_elements(text) == []
+    assert closedloop.checked_deck(text) == text
     assert ".include pyrstep.sp" in text
 
 
 def test_every_block_file_holds_no_ideal_element():
     for path in sorted((ROOT / "spice").glob("*.sp")):
-        assert lockrun.ideal_elements(path.read_text()) == [], path.name
+        assert closedloop.ideal_elements(path.read_text()) == [], path.name
 
 
 def test_loop_deck_takes_fb_from_the_ip():
@@ -51,12 +51,20 @@ def test_loop_deck_takes_fb_from_the_ip():
 ])
 def test_planted_ideal_element_is_found(line):
     text = decks()["loop"].replace("* clock spine", f"{line}\n+ extra=1\n* clock spine", 1)
-    found = lockrun.ideal_elements(text)
+    found = closedloop.ideal_elements(text)
     assert len(found) == 1 and found[0].startswith(line.split()[0])
     with pytest.raises(spice.SimulationError):
-        lockrun.checked_deck(text)
+        closedloop.checked_deck(text)
 
 
 def test_control_block_and_title_are_not_elements():
     text = "Bogus title line\nR1 a 0 1k\n.control\nbreak\nend\n.endc\n.end\n"
-    assert lockrun.ideal_elements(text) == []
+    assert closedloop.ideal_elements(text) == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the lock bench's settling run still stands in the oscillator "
+                   "and the feedback chain by B-sources (pending, closed_loop_run)")
+def test_lock_bench_settling_deck_holds_no_ideal_element():
+    card = '.model loop_logic d_cosim simulation="ivlng" sim_args=["pyrstep_cosim.vvp"] delay=1e-12'
+    text = lockrun.settling_deck(presets(), card, lockrun.FIRST_EDGE_S, lockrun.FIRST_EDGE_S + 40e-9)
+    assert closedloop.ideal_elements(text) == []

@@ -4,6 +4,17 @@ import pytest
 from pyrstep import lockrun, spice
 
 
+def test_breakpoints_increase_and_cover_edges():
+    text = lockrun.breakpoints(1.5e-9, 40e-9)
+    values = []
+    for line in text.splitlines():
+        if line.startswith("+ ") and line != "+ )":
+            values += [float(v) for v in line[2:].split()[::2]]
+    assert np.all(np.diff(values) > 0)
+    near = [v for v in values if abs(v - 9.5e-9) < 100e-12]
+    assert np.max(np.diff(near)) <= 4.001e-12
+
+
 def test_fine_preset_outside_bank_fails():
     presets = lockrun.Presets(0.7, 54, 33.0, 262e-12, 236e-12, 6, 5e-12, 0.0, 180e-12)
     with pytest.raises(spice.SimulationError):
@@ -66,106 +77,50 @@ def test_reference_phase_step_moves_later_edges_only():
     assert np.allclose(edges[5:] - plain[5:], 120e-12)
 
 
-def test_reference_points_refuse_overlapping_edges():
+def test_reference_source_refuses_overlapping_edges():
     edges = lockrun.reference_edges(4, -3.0e-9, 2)
     with pytest.raises(spice.SimulationError):
-        lockrun.reference_points(0.7, edges)
-
-
-def test_fill_refuses_open_and_unknown_slots(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\nV1 a 0 @LEVEL@\n.tran 1p @STOP@\n")
-    assert lockrun.fill(deck, {"LEVEL": "0.7", "STOP": "1n"}).splitlines()[1] == "V1 a 0 0.7"
-    with pytest.raises(spice.SimulationError):
-        lockrun.fill(deck, {"LEVEL": "0.7"})
-    with pytest.raises(spice.SimulationError):
-        lockrun.fill(deck, {"LEVEL": "0.7", "STOP": "1n", "SPARE": "1"})
+        lockrun.reference_source(0.7, edges)
 
 
 def decision(**change):
     case = dict(
-        counts=[16] * 30,
-        err_half=[15, 15, 11, 7, 5, 3, 1, 1, 1, -1, 1, -1] + [1, -1] * 9,
-        word=[16.0, 15.5, 15.2, 15.1, 15.05] + [15.0] * 25,
-        edge_steps=[7.9, 8.4, 6.1, 4.1, 2.9, 1.8, 1.1, 0.6, 0.3, 0.2, 0.1, 0.05],
+        counts=[16] * 9,
+        err_half=[11, 7, 5, 3, 1, 1, 1, -1, 1, -1],
+        word=[16.0, 15.5, 15.2, 15.1, 15.05, 15.0, 15.0, 15.0, 15.0, 15.0],
+        analog_steps=[5.6, 4.1, 2.9, 1.8, 1.1, 0.6, 0.3, 0.2, 0.1, 0.05],
         delay_error_s=2e-12,
-        start_error_s=37e-12,
-        settle={"settled": 1},
     )
     case.update(change)
-    return lockrun.loop_decision(**case)
+    return lockrun.transistor_decision(**case)
 
 
-def test_loop_decision_passes_a_clean_run():
+def test_transistor_decision_passes_a_clean_run():
     assert all(decision().values())
-
-
-def test_loop_decision_passes_a_run_from_the_late_side():
-    checks = decision(err_half=[-17, -9, -5, -3, -1, 1, -1, -1] + [1, -1] * 11,
-                      word=[15.0, 15.6] + [16.0] * 28,
-                      edge_steps=[-8.6, -4.5, -2.4, -1.2, -0.6, 0.1, -0.2, 0.0], start_error_s=-41e-12)
-    assert all(checks.values())
 
 
 @pytest.mark.parametrize("change, failed", [
     ({"counts": [16, 16, 15, 16]}, "count_ok"),
-    ({"word": [16.0, 16.5] + [16.6] * 28}, "sign_ok"),
-    ({"err_half": [15, 15, 11, 15, 5, 3, 1, 1, 1, -1, 1, -1] + [1, -1] * 9}, "range_ok"),
-    ({"err_half": [15, 15, 11, 7, 5, 3, 1, 1, 1, -1, 1, -1] + [1, -1] * 8 + [1, -17]}, "range_ok"),
-    ({"err_half": [15, -17, 11, 7, 5, 3, 1, 1, 1, -1, 1, -1] + [1, -1] * 9}, "range_ok"),
-    ({"start_error_s": 29e-12}, "start_ok"),
-    ({"start_error_s": -29e-12}, "start_ok"),
-    ({"settle": {"settled": 0}}, "settle_ok"),
+    ({"word": [16.0, 16.5, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6]}, "sign_ok"),
+    ({"err_half": [11, 15, 5, 3, 1, 1, 1, -1, 1, -1]}, "range_ok"),
+    ({"err_half": [11, 7, 5, 3, 1, 1, 1, -1, 1, -17]}, "range_ok"),
+    ({"analog_steps": [5.6, 4.1, 2.9, 1.8, 1.1, 0.6, 0.3, 2.2, 4.1, 6.0]}, "shrink_ok"),
     ({"delay_error_s": 125e-12}, "delay_ok"),
     ({"delay_error_s": -11e-12}, "delay_ok"),
 ])
-def test_loop_decision_catches_each_fault(change, failed):
+def test_transistor_decision_catches_each_fault(change, failed):
     checks = decision(**change)
     assert checks[failed] == 0
     assert sum(1 for value in checks.values() if not value) == 1
 
 
-def test_loop_decision_refuses_a_first_reading_against_the_edges():
-    checks = decision(edge_steps=[-7.9, -8.4, -6.1, -4.1, -2.9, -1.8, -1.1, -0.6, -0.3, -0.2, -0.1, 0.0])
-    assert checks["start_ok"] == 0 and checks["range_ok"] == 0
-
-
-def test_loop_decision_garbled_input_fails():
+def test_transistor_decision_garbled_input_fails():
     with pytest.raises(ValueError):
         decision(err_half=[11, float("nan"), 5])
     with pytest.raises(ValueError):
         decision(word=[16.0, 15.5])
     with pytest.raises(ValueError):
         decision(delay_error_s=float("nan"))
-    with pytest.raises(ValueError):
-        decision(start_error_s=float("nan"))
-
-
-def test_settling_known_answer():
-    times = 20e-9 + 4e-9 * np.arange(30)
-    err = np.array([6.5, 4.5, 2.5, 1.5, 0.5, 1.5, 0.5] + [0.5, -0.5] * 11 + [0.5])
-    fb = 20e-9 + 4e-9 * np.arange(31)
-    settled = lockrun.settling(times, err, fb)
-    assert settled["settled"] == 1
-    assert settled["settled_s"] == pytest.approx(times[6])
-    assert settled["hold_cycles"] == 23
-    assert settled["hold_ppm"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_settling_refuses_a_short_hold_and_a_late_reading():
-    times = 20e-9 + 4e-9 * np.arange(20)
-    fb = 20e-9 + 4e-9 * np.arange(21)
-    short = np.array([6.5, 4.5, 2.5, 1.5, 0.5] + [0.5, -0.5] * 7 + [0.5])
-    assert lockrun.settling(times[:len(short)], short, fb)["settled"] == 0
-    late = np.array([0.5, -0.5] * 9 + [1.5, 0.5])
-    assert lockrun.settling(times, late, fb)["settled"] == 0
-
-
-def test_settling_refuses_a_hold_off_frequency():
-    times = 20e-9 + 4e-9 * np.arange(20)
-    err = np.array([0.5, -0.5] * 10)
-    fb = 20e-9 + 4e-9 * (1 + 200e-6) * np.arange(21)
-    assert lockrun.settling(times, err, fb)["settled"] == 0
 
 
 def test_wrapped_delay_error_across_the_period():
@@ -226,21 +181,3 @@ def test_model_difference_garbled_fails():
         lockrun.model_difference_pct(np.array([27e-12, np.nan, 12e-12]), measured, 27e-12)
     with pytest.raises(ValueError):
         lockrun.model_difference_pct(measured, measured, 0.0)
-
-
-def test_cpu_parts_sort_runs_by_folder(tmp_path):
-    from pyrstep import profile
-
-    runs = {"loop": ("loop.sp", 900.0), "count_b54_f2": ("count.sp", 40.0), "count_b54_f18": ("count.sp", 45.0),
-            "tdc": ("tdc_tb.sp", 30.0), "interpolator/trim3": ("interpolator_tb.sp", 20.0),
-            "tdc_range": ("tdc_range_tb.sp", 70.0), "arbiter/run0": ("arbiter_tb.sp", 7.0)}
-    for folder, (deck, cpu) in runs.items():
-        (tmp_path / folder).mkdir(parents=True)
-        profile.write(tmp_path / folder, deck, {"deck": deck, "cpu_s": cpu})
-    parts = lockrun.cpu_parts(tmp_path)
-    assert parts == {"cpu_blocks_s": 50.0, "cpu_cases_s": 77.0, "cpu_counts_s": 85.0, "cpu_loop_s": 900.0}
-
-
-def test_cpu_parts_without_runs_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        lockrun.cpu_parts(tmp_path / "missing")

@@ -201,3 +201,13 @@ def test_table_refuses_a_profile_without_cpu(tmp_path):
     (tmp_path / "x.profile.json").write_text(json.dumps({"deck": "x.sp"}))
     with pytest.raises(ValueError, match="CPU"):
         profile.rows(tmp_path)
+
+
+def test_main_prints_a_titled_table_and_refuses_a_missing_folder(tmp_path, capsys):
+    profile.write(tmp_path, "deck.sp", {"deck": "deck.sp", "cpu_s": 12.5, "simulated_ns": 5.0})
+    assert profile.main([str(tmp_path), "Lock bench at tt"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith(".. list-table:: Lock bench at tt")
+    assert "12.5" in printed and "2.50" in printed
+    assert profile.main([str(tmp_path / "missing")]) == 1
+    assert profile.main([]) == 2

@@ -60,6 +60,15 @@ CI took 6583 s (110 minutes) on 8 cores, against the specification's aim of 30 m
 architecture's budget of 55 to 60; the lock bench, about 150 to 170 CPU minutes a corner against a budget of
 70, sets it, and it ended 108 minutes into its 115-minute time-out (pending, lock_budget and ci_time).
 
+The specification's own method, one closed-loop run of the whole IP on transistors from the in-situ
+presets, is built (python/pyrstep/closedloop.py, `make lock-closed`) but is not yet the loop bench's. In
+its development run on d9ed687 (schematic) it locked at tt (settled 200 ns after the close, model within
+19.5%, 293 ns in 3189 CPU seconds) and at ss (168 ns, spur -44.4 dBc, 2.10 mW), while ff still read -1.5
+steps at its 55th reading when it was stopped. At ss the ring ran 0.14 LSB fast of its counted law when
+the loop closed, because the band switches from its reset value with the ring stopped, and the model
+missed that run by 71%. At three corners the run would take CI past its limit (datasheet, Lock run;
+Design failures; pending, closed_loop_run).
+
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
 doubled wire loads and the four faults are not built yet.
@@ -80,10 +89,12 @@ On a fresh machine, from the repository's root:
 | `make setup lock` | installs the Python packages, then runs the main job: the lock bench at tt (`signoff sim signoff/pyrstep.toml loop --corner tt`) |
 | `make setup test` | installs the Python packages, then passes the tests (`python3 -m pytest python/tests`) |
 
-`.ci/run` runs the tests and then `signoff run` on every configuration in signoff/, and prints its
+`.ci/run` runs the tests beside `signoff run` on every configuration in signoff/, and prints its
 elapsed time. Longer jobs are make targets: `make signoff` (the whole sign-off), `make lock-corners`
 (the lock bench at tt, ss and ff), `make plot` (doc/lock_transient.png from the three corners' lock
-runs) and `make params` (the logic bench's parameter sets, from the model bench's fits).
+runs), `make lock-closed` (the closed-loop run, `CORNER=tt` for one corner) and `make params` (the
+logic bench's parameter sets, from the model bench's fits). Every ngspice run leaves a profile beside its
+deck, and `python3 -m pyrstep.profile DIR` tabulates a run folder (PYTHONPATH=python).
 
 ## Layout
 
