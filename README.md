@@ -30,35 +30,35 @@ two-run method at every corner (doc/datasheet.rst): a settling run with behaviou
 dividers around the TDC and arbiter on transistors, and a transistor run of every analog block started
 in lock with a phase step of 5.5 TDC steps.
 
-Every figure below comes from `.ci/run` on a clean clone of commit e40064a with an empty HOME: 288 tests
-passed, and signoff ended SIGNOFF OPEN (14 of 26 rows met, every failure on the pending list) after
-6583 s on 8 cores.
+Every figure below comes from `.ci/run` on a clean clone of commit 44ca77a with an empty HOME: 335 tests
+passed (one listed miss expected to fail), and signoff ended SIGNOFF OPEN (14 of 26 rows met, every
+failure on the pending list) after 2460 s on 8 cores.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
 | lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench | schematic, two-run method |
-| reference spur at 4.0 GHz (ref_spur) | -45.3 dBc | -42.1 dBc | -53.6 dBc | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
-| power of every analog block (power) | 3.01 mW | 2.08 mW | 4.54 mW | at most 30 (tt) | lock bench, transistor run, last 8 cycles | schematic |
-| model against transistors, phase step (model_agreement) | 12.3% | 19.1% | 16.4% | at most 20 | lock bench | model and schematic |
+| reference spur at 4.0 GHz (ref_spur) | -45.3 dBc | -42.1 dBc | -57.2 dBc | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
+| power of every analog block (power) | 3.02 mW | 2.09 mW | 4.56 mW | at most 30 (tt) | lock bench, transistor run, last 8 cycles | schematic |
+| model against transistors, phase step (model_agreement) | 12.1% | 19.5% | 8.3% | at most 20 | lock bench | model and schematic |
 | preset residual at the nearest whole fine code | -0.014 LSB | +0.091 LSB | -0.009 LSB | under 0.1 | lock bench, IP-deck counts from 12 to 16 ns | schematic |
-| transistor run: error from the edges, first and last sample | +5.50 to +0.49 steps | +5.50 to +2.66 steps | +5.50 to +0.81 steps | shrinking | lock bench | schematic |
+| transistor run: error from the edges, first and last sample | +5.50 to +0.48 steps | +5.50 to +2.63 steps | +5.50 to +0.79 steps | shrinking | lock bench | schematic |
 | ring-to-fb delay against the block runs | +2.9 ps | +5.9 ps | +1.7 ps | within 10 ps | lock bench | schematic |
-| settling run: settled, worst hold reading, hold frequency | 148 ns, 0.5 step, -17 ppm | 292 ns, 0.5 step, +15 ppm | 136 ns, 0.5 step, -8 ppm | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
-| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.85 to 8.32, 7.38 to 8.50 MHz | 7.66 to 8.52, 7.52 to 8.42 MHz | 7.91 to 8.33, 7.72 to 8.13 MHz | 6 to 12, under 25 | model bench | model |
-| peaking, both gears (peaking) | 1.54, 1.58 dB | 1.56, 1.67 dB | 1.57, 1.56 dB | under 2 | model bench | model |
-| wide-gear bandwidth (first 64 updates) | 18.60, 18.92 MHz | 18.12, 18.59 MHz | 18.56, 18.01 MHz | under 25 | model bench | model |
-| lock time from reset, worst N (lock_time) | 8.11, 8.06 us | 8.02, 7.88 us | 8.36, 8.30 us | at most 10 | model bench | model |
+| settling run: settled, worst hold reading, hold frequency | 148 ns, 0.5 step, -20 ppm | 204 ns, 0.5 step, -50 ppm | 136 ns, 0.5 step, -9 ppm | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
+| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.91 to 8.19, 7.87 to 8.57 MHz | 7.72 to 8.52, 7.89 to 8.42 MHz | 7.91 to 8.28, 7.72 to 8.13 MHz | 6 to 12, under 25 | model bench | model |
+| peaking, both gears (peaking) | 1.54, 1.60 dB | 1.56, 1.61 dB | 1.57, 1.56 dB | under 2 | model bench | model |
+| wide-gear bandwidth (first 64 updates) | 17.98, 19.05 MHz | 18.12, 18.59 MHz | 18.40, 18.30 MHz | under 25 | model bench | model |
+| lock time from reset, worst N (lock_time) | 8.01, 8.06 us | 8.02, 7.87 us | 8.38, 8.32 us | at most 10 | model bench | model |
 | every N locks (every_n_locks) | 1, 1 | 1, 1 | 1, 1 | 1 | model bench | model |
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
 
 Met and off the pending list: lock_typical, lock_corners, ref_spur, power, model_agreement,
 bandwidth_low, bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench,
-logic_cal_fail and logic_reset. The thinnest margin is model_agreement at ss (19.1% against 20).
+logic_cal_fail and logic_reset. The thinnest margin is model_agreement at ss (19.5% against 20).
 
-CI took 6583 s (110 minutes) on 8 cores, against the specification's aim of 30 minutes and the
-architecture's budget of 55 to 60; the lock bench, about 150 to 170 CPU minutes a corner against a budget of
-70, sets it, and it ended 108 minutes into its 115-minute time-out (pending, lock_budget and ci_time).
+CI took 2460 s (41 minutes) on 8 cores with nothing else running, against the specification's aim of 30
+minutes; the lock bench, 3800 to 4260 CPU seconds a corner against the architecture's 35 CPU minutes,
+sets it (pending, lock_budget and ci_time).
 
 The specification's own method, one closed-loop run of the whole IP on transistors from the in-situ
 presets, is built (python/pyrstep/closedloop.py, `make lock-closed`) but is not yet the loop bench's. In
