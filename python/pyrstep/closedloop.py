@@ -15,7 +15,8 @@ from pyrstep import cosim, measure, spice, waveform
 from pyrstep.lockrun import (
     CLOSE_EDGE, COUNT_CODES, BAND_TRIES, DELAY_TOLERANCE_S, FIRST_EDGE_S, HOLD_RISE_S, N_DIV, RESET_RELEASE_S,
     RESIDUAL_LIMIT_LSB, ROOT, SPUR_CYCLES, TARGET_HZ, TDC_HALF_STEPS_HIGH, TDC_HALF_STEPS_LOW, TREF, Presets,
-    _ip_folder, bench_start, counted_law, fine_in_period, logic_block, model_over, monitor_nets, monitors, parallel,
+    _ip_folder, bench_start, counted_law, fine_in_period, logic_block, model_comparison, monitor_nets, monitors,
+    parallel,
     held_levels, held_sources, logic_loads, preset_figures, preset_values, reference_edges, residual_lsb, ring_period, sample_times, wrapped,
 )
 
@@ -406,15 +407,8 @@ def compared_cycles(loop):
     return min(max(cycles, 10), len(ref_times))
 
 
-def model_comparison(work, presets, blocks, loop, log, residual=0.0):
-    """The fitted model runs the closed-loop run's start from the same state over its settling."""
-    return model_over(work, presets, blocks, loop["analog_error"][:compared_cycles(loop)], log, residual)
-
-
 def run(environment, log=print):
     """The whole lock run at one corner; returns the figures to print."""
-    from pyrstep.model import ModelError
-
     work, header, netlist, vdd, checked = bench_start(environment, log)
     figures = {}
 
@@ -457,17 +451,9 @@ def run(environment, log=print):
         f"settled {closed['settled']}, delay error {closed['delay_error_s'] * 1e12:+.1f} ps, "
         f"{simulated_ns:.1f} ns in {found[spice.CPU]:.0f} cpu s")
 
-    blocks = {
-        "interp_delay_code0_s": trim["delay_tap0_s"],
-        "divider_delay_s": counted["t_in_to_fb_s"],
-        "ckr_delay_s": detector["ckr_delay_s"],
-    }
-    # a comparison that cannot run leaves model_error_pct unprinted, which fails its row alone
-    try:
-        compared = model_comparison(work, presets, blocks, closed, log, residual)
-    except (ModelError, ValueError, spice.SimulationError) as error:
-        log(f"model comparison failed, so no model_error_pct: {error}")
-        compared = None
+    # the model runs the same start from the same state over the settling
+    compared = model_comparison(work, presets, trim, counted, detector,
+                                closed["analog_error"][:compared_cycles(closed)], log, residual)
     figures["cpu_model_s"] = compared["cpu_model_s"] if compared else 0.0
 
     preset_ok = int(abs(residual) < RESIDUAL_LIMIT_LSB)

@@ -712,10 +712,21 @@ def model_difference_pct(model_error_s, transistor_error_s, step_s):
     return float(100 * np.max(np.abs(model_error_s - transistor_error_s)) / abs(step_s))
 
 
-def model_comparison(work, presets, blocks, transistor, step_edge_s, log, residual=0.0):
-    """The fitted model runs the transistor run's phase step from the same state (model_over)."""
-    sampled = transistor["ref_times"] >= step_edge_s - TREF / 4
-    return model_over(work, presets, blocks, transistor["analog_error"][sampled][:TRANSISTOR_CYCLES], log, residual)
+def model_comparison(work, presets, trim, counted, detector, measured, log, residual=0.0):
+    """model_over with the block runs' delays, or None, logged, when the comparison cannot run: a
+    missing model_error_pct then fails its row alone."""
+    from pyrstep.model import ModelError
+
+    blocks = {
+        "interp_delay_code0_s": trim["delay_tap0_s"],
+        "divider_delay_s": counted["t_in_to_fb_s"],
+        "ckr_delay_s": detector["ckr_delay_s"],
+    }
+    try:
+        return model_over(work, presets, blocks, measured, log, residual)
+    except (ModelError, ValueError, spice.SimulationError) as error:
+        log(f"model comparison failed, so no model_error_pct: {error}")
+        return None
 
 
 def model_over(work, presets, blocks, measured, log, residual=0.0):
@@ -782,7 +793,6 @@ def bench_start(environment, log):
 def run(environment, log=print):
     """The whole lock run at one corner; returns the figures to print."""
     from pyrstep.blocks import interpolator
-    from pyrstep.model import ModelError
 
     work, header, netlist, vdd, checked = bench_start(environment, log)
     figures = {}
@@ -855,17 +865,9 @@ def run(environment, log=print):
         f"{transistor['last_edge_error_steps']:+.2f} steps, word moved {transistor['word_moved']:+.3f}, "
         f"delay error {transistor['delay_error_s'] * 1e12:+.1f} ps")
 
-    blocks = {
-        "interp_delay_code0_s": trim["delay_tap0_s"],
-        "divider_delay_s": counted["t_in_to_fb_s"],
-        "ckr_delay_s": detector["ckr_delay_s"],
-    }
-    # a comparison that cannot run leaves model_error_pct unprinted, which fails its row alone
-    try:
-        compared = model_comparison(work, presets, blocks, transistor, ref_edges[CLOSE_EDGE], log, residual)
-    except (ModelError, ValueError, spice.SimulationError) as error:
-        log(f"model comparison failed, so no model_error_pct: {error}")
-        compared = None
+    sampled = transistor["ref_times"] >= ref_edges[CLOSE_EDGE] - TREF / 4
+    compared = model_comparison(work, presets, trim, counted, detector,
+                                transistor["analog_error"][sampled][:TRANSISTOR_CYCLES], log, residual)
     figures["cpu_model_s"] = compared["cpu_model_s"] if compared else 0.0
 
     preset_ok = int(abs(residual) < RESIDUAL_LIMIT_LSB)
