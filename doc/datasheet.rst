@@ -467,10 +467,10 @@ this session, so only large differences count. Each run's row is in the tables t
      - 565.9 s, 339.9 s (31 runs)
      -
 
-In `.ci/run` on a clean clone of 44ca77a, with nothing else running, the lock bench took 4043, 3800 and
-4260 CPU seconds at tt, ss and ff (block runs and cases 1090, 1024 and 1089; counts 852, 804 and 897;
-pre-run 357, 325 and 377; settling run 806, 794 and 887; transistor run 925, 840 and 999), the model bench
-483 to 750 CPU seconds a corner and temperature and the logic bench 44, and CI took 2460 s.
+In `.ci/run` on a clean clone of 6d17147, with nothing else running, the lock bench took 3744, 3550 and
+3941 CPU seconds at tt, ss and ff (`cpu_s`, which leaves out the block cases that end after the block
+runs), the model bench 394 to 659 CPU seconds a corner and temperature, and CI took 2290 s. The same code
+before its last refactor (44ca77a) gave the same figures, with 4043, 3800 and 4260 CPU seconds and 2460 s.
 
 .. include:: simulation_time_runs.rst
 

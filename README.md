@@ -30,9 +30,9 @@ two-run method at every corner (doc/datasheet.rst): a settling run with behaviou
 dividers around the TDC and arbiter on transistors, and a transistor run of every analog block started
 in lock with a phase step of 5.5 TDC steps.
 
-Every figure below comes from `.ci/run` on a clean clone of commit 44ca77a with an empty HOME: 335 tests
+Every figure below comes from `.ci/run` on a clean clone of commit 6d17147 with an empty HOME: 335 tests
 passed (one listed miss expected to fail), and signoff ended SIGNOFF OPEN (14 of 26 rows met, every
-failure on the pending list) after 2460 s on 8 cores.
+failure on the pending list) after 2290 s on 8 cores.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -56,8 +56,8 @@ Met and off the pending list: lock_typical, lock_corners, ref_spur, power, model
 bandwidth_low, bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench,
 logic_cal_fail and logic_reset. The thinnest margin is model_agreement at ss (19.5% against 20).
 
-CI took 2460 s (41 minutes) on 8 cores with nothing else running, against the specification's aim of 30
-minutes; the lock bench, 3800 to 4260 CPU seconds a corner against the architecture's 35 CPU minutes,
+CI took 2290 s (38 minutes) on 8 cores with nothing else running, against the specification's aim of 30
+minutes; the lock bench, 3550 to 3940 CPU seconds a corner against the architecture's 35 CPU minutes,
 sets it (pending, lock_budget and ci_time).
 
 The specification's own method, one closed-loop run of the whole IP on transistors from the in-situ
