@@ -3,13 +3,13 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pyrstep.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup lock lock-corners lock-closed params test signoff plot clean
+.PHONY: setup lock lock-corners params test signoff plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 lock:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(or $(CORNER),tt)
 
 test:
 	$(PYTHON) -m pytest python/tests -q
@@ -22,10 +22,6 @@ plot:
 
 lock-corners:
 	$(SIGNOFF) sim $(CONFIG) loop
-
-# the lock as one closed-loop run of the whole IP, not yet signoff's method (datasheet, Lock run)
-lock-closed:
-	$(SIGNOFF) sim benches/closed_loop.toml loop $(if $(CORNER),--corner $(CORNER))
 
 # the logic bench's parameter sets, from the model bench at each corner
 params:

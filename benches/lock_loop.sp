@@ -14,6 +14,9 @@ Vref_tail ref_src ref_lead pulse(0 {vdd} @TAIL_DELAY@ 30p 30p 1.97n 4n)
 Rref ref_src ref 100
 Vrst rst_src 0 pwl(0 0 @RESET@ 0 @RESET_END@ {vdd})
 
+* the band held at its preset from power-up, as in the counts; the logic's band is watched
+@BAND@
+
 Xip ref clk_out band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
@@ -73,6 +76,12 @@ while held < @HELD_READINGS@
     break
   end
 end
+
+* on past the last reading's ckr edge, so the record holds every reading
+let sample = sample - 3e-9
+stop when time > $&sample
+resume
+delete all
 print fb_low fb_first ref_lag tail_delay held cycles
 
 set wr_singlescale

@@ -5,16 +5,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-from pyrstep import closedloop, lockrun  # noqa: E402
-
-METHODS = {"two-run": lockrun, "closed": closedloop}
+from pyrstep import closedloop  # noqa: E402
 
 
 def main(argv):
-    method = argv[1] if len(argv) > 1 else "two-run"
-    if method not in METHODS or len(argv) > 2:
-        raise SystemExit(f"usage: loop.py [{' | '.join(METHODS)}]")
-    figures = METHODS[method].run(os.environ, log=lambda text: print(text, flush=True))
+    if len(argv) > 1:
+        raise SystemExit("usage: loop.py (run by signoff with its SIGNOFF_ environment)")
+    figures = closedloop.run(os.environ, log=lambda text: print(text, flush=True))
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 

@@ -111,21 +111,28 @@ that block's page under doc/blocks/.
        (1.099 ns) and 8 ps (0.137 ns), at ff at 3 ps (4.307 ns) and at 4 to 8 ps (0.15 to 0.19 ns, in
        the supply ramp), and at ss at 8 ps (5.27 ns). At ss and 4 ps it twice stopped within 5 fs of a
        10 ns stop time.
-     - No unloaded stage, floating gate or node without capacitance was found at these steps. They cross
-       edges of ordinary stages that switch in 4 to 6 ps, the mux outputs a, ar, b and br (b falls in 4
-       ps at tt) and, at ff in the ramp, the TDC chain settling at about 3.9 ps a stage. 1 fF on a, ar,
-       b and br moved the tt abort at 5 ps to 2.17 ns and let ff run 6 ns at 3 ps, so the step across
-       these edges is the trigger. A failed step never recovers. Every retry down to 1e-23 s fails, and
-       at ss every step from a few fs down to 5e-24 s after a converged point failed as well, where no
-       node can move and the charge terms (C times 2/h) are mostly rounding error. That part is
-       numerical, in ngspice with the OSDI BSIM-CMG model.
-     - Not fixed in the circuit, since loading the mux's outputs would move the interpolator's timing.
-       The count deck runs its 10 ns at up to 4 ps at tt, 6 ps at ss and 2.5 ps at ff (3 ps aborts), so
-       the closed-loop run's decks step at 4, 5 and 2.5 ps. Tighter Newton iterations (itl4 = 100),
-       trap's damping (xmu 0.3 and 0.4), gear, a tighter truncation tolerance (trtol 1 and 3), the sparse
-       solver and a 1 ps grid over the supply ramp each left ff aborting at 4 ps. A stop time that is a
-       whole number of maximum steps can leave a last step of a few fs, so the decks' stop times are off
-       the step grid.
+     - The step's first failure is a Newton divergence at a series node of a dynamic flop, about 0.2 fF of
+       wire and overlap that goes from floating to driven inside the step. It came at the phase mux's hold
+       flop 0 (node c, whose third iterate reached 2.7 V) at ff, 4 ps, 1.004 ns, at the divider's early2
+       at ff, 3 ps, 4.094 ns, and at TDC sampler 12 in the supply ramp. The OSDI BSIM-CMG model has no voltage limiting,
+       so the iterate runs to about 1e6 V and KLU reports a singular matrix, and ngspice then retries from
+       that failed iterate rather than from the last accepted point, so every retry fails within two or
+       three iterations whatever its step. The node named in the log is left from an earlier iteration,
+       and ngspice 45 raises any itl4 below 100 to 100. The earlier passes with 1 fF on a, ar, b and br
+       and with a 1 aF cshunt were chance.
+     - Not fixed, and 2.5 ps is kept at ff. 0.1 fF on all 76 series nodes of the flops and logic moved the
+       period by 0.002 ps and ff at 4 ps still aborted (at 2.69, 4.10 and 4.53 ns), so no single node is
+       the cause. At ff, fine 21, these also abort at 3 and 4 ps: cshunt 1 and 5 aF, rshunt 1e12, chgtol
+       1e-16 and 1e-12, gear with maxord 2, xmu 0.1 and 0.45, bypass 0 and 1, a first step of 0.5 ps
+       or equal to the largest, noopiter, itl4 3 and 100, trtol 50 and the sparse solver; cshunt 100 aF
+       runs but moves the period by 1.3 ps, a change of the circuit. A library preloaded into ngspice that
+       stops a Newton attempt once a terminal leaves 2 V and restarts the retry from the last accepted
+       point ran ff at 3, 4 and 5 ps and tt at 5 ps, with periods identical wherever the deck runs
+       without it, and saved about 17% of the CPU seconds a nanosecond at ff, 4 ps. It patches the
+       simulator against one version of the model interface, so it is not used. The count deck runs its
+       10 ns at up to 4 ps at tt, 6 ps at ss and 2.5 ps at ff, and the lock decks step at 4, 5 and 2.5 ps.
+       A stop time that is a whole number of maximum steps can leave a last step of a few fs, so the
+       decks' stop times are off the step grid.
    * - A lock run stopped on 'time does not increase' in its own waveform
      - After a breakpoint ngspice takes steps of about 1e-21 s, which even twelve printed digits repeat.
      - pyrstep.waveform keeps a repeated time stamp once when its values agree within 1 uV and still
@@ -148,20 +155,24 @@ that block's page under doc/blocks/.
    * - In the closed-loop run of the whole IP at ss the model missed the transistors by 71%, and the
        readings at ss (+1.5 steps) and at tt and ff (-1.5 steps) stood outside the window for 13 to over
        27 cycles
-     - The ring is far from its counted law when the loop closes. The logic holds the band at 32 through
-       reset and loads the preset on the first ckr edge, with the ring stopped and p3 to p5 high, so
-       every band unit that opens then keeps its off plate below ground (the count deck's slow rise,
-       above). In a count deck that switches bits 1, 2 and 4 that way at 1.5 ns (tt, band 54, fine 18,
-       4 ps) the period is 249.886 ps at 3 to 6 ns, 249.957 at 10 to 20 and 249.966 at 30 to 40, against
-       249.972 when the bits rise with the supply. In the ss run the ring first crossed half the supply
-       at 9.8 ns, ran at 249.733 ps from 14 to 21 ns against the law's 250.000 (0.14 LSB fast), and was
-       still at 250.028 to 249.995 ps from 100 to 260 ns, so the loop pulled against a slowly moving
-       frequency and the model, which starts on the law, did not follow. Why the ring starts at 9.8 ns
-       at ss in this deck was not traced.
-     - Not fixed. The off plates need a DC path that restores them within a few nanoseconds without
-       loading the ring at its frequency (a weak bias device on each bottom plate), or the lock run must
-       hold the band at its preset from power-up. Until then the loop bench keeps the two-run method and
-       the closed-loop run is a make target (pending, closed_loop_run).
+     - Two causes were found, and one part is not traced. The logic holds the band at 32 through reset
+       and loads the preset on the first ckr edge, with the ring stopped and p3 to p5 high, so every band
+       unit that opens keeps its off plate below ground (the count deck's slow rise, above). In a count
+       deck that switches bits 1, 2 and 4 that way at 1.5 ns (tt, band 54, fine 18, 4 ps) the period is
+       249.886 ps at 3 to 6 ns, 249.957 at 10 to 20 and 249.966 at 30 to 40, against 249.972 when the
+       bits rise with the supply. The model also ran at gain codes 3.3% above the run's (next row but
+       one). With both mended the ring at ss still runs fast of its counted law in the loop. Its periods
+       at 19 ones average 250.180 ps from 11 to 24 ns, against 250.238 ps in the count at the same code and
+       trim, and the loop's word settles 0.06 LSB below its start, so the ring gains about 0.06 LSB over
+       the first 100 ns. The count deck at ss, fine 19, moves by 0.02 ps from 2 to 40 ns, and by the same
+       with the ring started at 9.5 ns as the logic starts it, with the reference running (the TDC and
+       arbiter active), with fine bits 16 to 18 set at 10 ns with the ring running, or with fine bits 0 to
+       18 high from time 0 or at half the supply for 15 ps, as the logic's bridges drive them. With fine
+       bit 19 toggled for one nanosecond in every 7.8, the sigma-delta's duty at ss, the periods at 19
+       ones stay at 250.227 to 250.239 ps. None of these is the cause. At tt the word settles 0.02 to 0.04 LSB above its start.
+     - The band is held at its preset from power-up in the closed-loop run, as in the counts, and the
+       logic's band output is watched. The ss drift is not fixed, and the model misses the ss run
+       (pending, model_agreement).
    * - The closed-loop run at the narrow gain needs 60 to 80 reference cycles, not the 30 to 40 that its
        budget assumed
      - A type-II loop returns the area of its approach. From a 34 ps start (7 to 9 steps) the integral
@@ -172,3 +183,29 @@ that block's page under doc/blocks/.
      - None in the loop, whose gains set the bandwidth rows. The run's cost follows from the settling it
        needs: about 260 to 380 ns a corner (pending, lock_budget).
 
+   * - The closed-loop run at tt held 18 readings within one step and still read as not settled
+     - The control block ends the run at its 18th reading in the window, half a nanosecond before the
+       ckr edge that the analysis takes each reading from, so the record held 17 readings, and their 16
+       reference periods measured 63.999 ns against a hold of 64.
+     - The run goes on one nanosecond past its last reading, and the hold is judged on readings a
+       reference period apart as at least 15.5 periods, which 16 periods pass with any edge jitter and 15
+       do not (python/tests/test_closedloop.py).
+   * - The model comparison ran the model at other gain codes than the transistor run
+     - The model took its codes from the chord of the two counts, (f30 - f2) / 28, as the logic's first
+       Kdco calibration does, while the lock runs load the codes of the law's Kdco at the preset, f squared
+       times the period slope, which the loop-gain calibration measures. The model's Kp stood 3.3 to 3.6%
+       above the run's (ss 3511 and 73 against 3399 and 71, tt 4205 and 88 against 4153 and 87, ff 5889
+       and 123 against 5729 and 119), so it settled faster than a like model of the run would.
+     - lockrun.model_over runs the model at the run's own codes. Rerun from the records of CI on 6d17147,
+       the two-run method's figures are 12.1% at tt and 8.3% at ff as before and 29.5% at ss against
+       19.5%, so model_agreement at ss had been met only through the difference (pending,
+       model_agreement).
+   * - The closed-loop run at ff settled and held but read as unlocked (range_ok 0)
+     - The range check let a saturated reading stand only before the first reading inside the chain. At
+       ff the 34 ps start is 8.8 steps of 3.86 ps, past the chain's +7.5, and the readings went +6.5,
+       +6.5, +7.5 while the edges put fb 8.8, 8.45 and 8.83 steps early, so the third reading, saturated
+       with the error's sign during the pull-in, read as a late one.
+     - A saturated reading stands where the run's edges put fb past that end of the chain, within one
+       step for the TDC's step and zero from its block runs, with the reading's sign. A saturated reading
+       with the edges inside the chain by more than a step, or of the other sign, still fails
+       (python/tests/test_closedloop.py, with the ff readings as a case).

@@ -1,8 +1,5 @@
-"""The lock as one closed-loop run of the whole IP on transistors from the in-situ presets.
-
-Not yet the lock bench's method: the run does not settle within its cycle limit at tt and ff (Design
-failures), so signoff's loop bench keeps the two-run method of pyrstep.lockrun.
-"""
+"""The lock as one closed-loop run of the whole IP on transistors from the in-situ presets: signoff's
+loop bench (benches/loop.py) at each corner."""
 
 import concurrent.futures
 import dataclasses
@@ -29,6 +26,8 @@ START_ERROR_LIMIT_S = 30e-12
 TAIL_MARGIN_S = 0.4e-9
 # fb is low again this long after the ckr edge that releases the restart
 RESTART_DONE_S = 2.5e-9
+# a saturated reading needs the edges within this of the chain's end or past it
+SATURATION_MARGIN_STEPS = 1.0
 # a run that has not settled and held after this many readings ends unlocked
 MAX_CYCLES = 90
 
@@ -71,6 +70,18 @@ def fill(template, fields):
     return text
 
 
+def bank_high(vdd):
+    """A bank bit that rises with the supply. A switch that opens once the stopped ring has raised its
+    node leaves the plate below ground, and it recovers over tens of nanoseconds (Design failures)."""
+    return f"pwl(0 0 {SUPPLY_RAMP_S:.3e} {vdd:.4f})"
+
+
+def held_band(vdd, band):
+    """The band's bits held at the preset from power-up, as in the counts."""
+    return held_sources({f"band{i}": band >> i & 1 for i in range(6)},
+                        lambda net, level: bank_high(vdd) if level else "0")
+
+
 def count_deck(vdd, band, ones, trim, max_step_s, stop_s=COUNT_STOP_S):
     """Open-loop run of the IP's own deck: every block and load, the ring at one code.
 
@@ -79,14 +90,11 @@ def count_deck(vdd, band, ones, trim, max_step_s, stop_s=COUNT_STOP_S):
     N = 16 and the interpolator runs at code 0, so every phase carries its load.
     """
     high = f"pwl(0 0 {HOLD_RISE_S:.3e} 0 {HOLD_RISE_S + 20e-12:.3e} {vdd:.4f})"
-    # the banks' bits rise with the supply: a switch that opens once the stopped ring has raised
-    # its node leaves the plate below ground, and it recovers over tens of nanoseconds
-    bank_high = f"pwl(0 0 {SUPPLY_RAMP_S:.3e} {vdd:.4f})"
 
     def level_source(net, level):
         if not level:
             return "0"
-        return bank_high if net.startswith(("band", "fine")) else high
+        return bank_high(vdd) if net.startswith(("band", "fine")) else high
 
     sources = held_sources(held_levels(band, ones, trim), level_source)
     loads = logic_loads()
@@ -150,6 +158,7 @@ def checked_deck(text):
     return text
 
 
+BAND_WATCH = [f"mon_band{i}" for i in range(6)]
 LOOP_SAVE = ("v(ref)", "v(xip.fb)", "v(ckr)", "v(xip.p0)", "v(spine_end)", "i(vdd)", "v(restart)")
 
 
@@ -172,7 +181,8 @@ def loop_deck(presets, model_card, max_step_s):
         "TAIL_DELAY": f"{tail_start():.6e}",
         "RESET": f"{RESET_RELEASE_S:.4e}",
         "RESET_END": f"{RESET_RELEASE_S + 30e-12:.4e}",
-        "LOGIC": logic_block(model_card, preset_values(presets), vdd),
+        "BAND": held_band(vdd, presets.band),
+        "LOGIC": logic_block(model_card, preset_values(presets), vdd, watched=("band",)),
         "STOP": f"{stop:.6e}",
         "MAX_STEP": f"{max_step_s:.3e}",
         "RESTART_DONE": f"{restart_done:.6e}",
@@ -183,7 +193,7 @@ def loop_deck(presets, model_card, max_step_s):
         "TAIL_FROM_FB": f"{START_ERROR_S - presets.tdc_zero_s:.6e}",
         "HELD_READINGS": str(HOLD_CYCLES + 2),
         "MAX_CYCLES": str(MAX_CYCLES),
-        "SAVE": " ".join(LOOP_SAVE + tuple(f"v({net})" for net in monitor_nets())),
+        "SAVE": " ".join(LOOP_SAVE + tuple(f"v({net})" for net in monitor_nets() + BAND_WATCH)),
     })
 
 
@@ -211,7 +221,8 @@ def cpu_parts(work):
 
 def block_runs(work, header, netlist, vdd, max_step_s, log):
     """Band, tap voltages, slope trim, divider and TDC figures from block runs at this corner, and the
-    fine preset and Kdco from the IP deck's counts, which start as soon as the band is known."""
+    fine preset and Kdco from the IP deck's counts, which start as soon as the band is known, with one
+    more count at the preset's nearest code once slope trim is known."""
     from pyrstep.blocks import dco, divider, interpolator, start_reg, tdc
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
@@ -231,7 +242,14 @@ def block_runs(work, header, netlist, vdd, max_step_s, log):
         band = oscillator.result()["band"]
         log(f"dco block run: band {band} (fine {oscillator.result()['fine']:.3f} with estimated loads)")
         counted = ip_presets(work, header, netlist, vdd, band, 32, max_step_s, log)
-        figures = {"trim": trim.result(), "divider": divided.result(), "tdc": detected.result(), "counts": counted}
+
+        # one more count at the preset's nearest code, at the trim the run takes, while the TDC's runs go on
+        band, fine = counted[0], counted[1]
+        nearest = int(round(fine))
+        period_nearest, _ = count(work, f"count_b{band}_f{nearest}", header, netlist, vdd, band, nearest,
+                                  trim.result()["trim"], max_step_s)
+        figures = {"trim": trim.result(), "divider": divided.result(), "tdc": detected.result(), "counts": counted,
+                   "nearest": (nearest, period_nearest)}
     if not figures["divider"]["count_ok"]:
         raise spice.SimulationError(f"divider block run miscounts: {figures['divider']['counts']}")
     log(f"divider in-to-fb {figures['divider']['t_in_to_fb_s'] * 1e12:.2f} ps, first fb after "
@@ -286,18 +304,18 @@ def loop_decision(counts, err_half, word, edge_steps, delay_error_s, start_error
     if not np.isfinite(delay_error_s) or not np.isfinite(start_error_s):
         raise ValueError("no ring-to-fb delay or no start error")
 
-    # a reading at either end of the chain is saturated, and may only come while the
-    # first error is being pulled in, with the sign that error reads
+    # a reading at either end of the chain is saturated, and stands only where the edges put fb
+    # past that end, within a step for the TDC's step and zero from its block runs, with its sign
     first, moved = err_half[0], word[1] - word[0]
-    saturated = (err_half <= -TDC_HALF_STEPS_LOW) | (err_half >= TDC_HALF_STEPS_HIGH)
-    inside = np.flatnonzero(~saturated)
-    approach = saturated[:inside[0]] if len(inside) else saturated
-    late = saturated[len(approach):]
+    saturated = np.flatnonzero((err_half <= -TDC_HALF_STEPS_LOW) | (err_half >= TDC_HALF_STEPS_HIGH))
+    chain_end = np.where(err_half[saturated] > 0, TDC_HALF_STEPS_HIGH, TDC_HALF_STEPS_LOW) / 2
+    beyond = [k < len(edge_steps) and np.sign(edge_steps[k]) == np.sign(err_half[k])
+              and abs(edge_steps[k]) >= end - SATURATION_MARGIN_STEPS for k, end in zip(saturated, chain_end)]
     expected = np.sign(edge_steps[0])
     return {
         "count_ok": int(bool(counts) and all(c == N_DIV for c in counts)),
         "sign_ok": int(first != 0 and moved != 0 and np.sign(moved) == -np.sign(first)),
-        "range_ok": int(not late.any() and all(np.sign(err_half[:len(approach)]) == expected)),
+        "range_ok": int(all(beyond)),
         "start_ok": int(abs(start_error_s) >= START_ERROR_LIMIT_S and np.sign(first) == expected),
         "settle_ok": int(bool(settle.get("settled"))),
         "delay_ok": int(abs(delay_error_s) <= DELAY_TOLERANCE_S),
@@ -307,7 +325,8 @@ def loop_decision(counts, err_half, word, edge_steps, delay_error_s, start_error
 def settling(times, err_steps, fb_edges):
     """Settled within one TDC step and held for HOLD_CYCLES, with the hold's worst reading and frequency."""
     try:
-        settled = measure.settling_time(times, err_steps, 1.0, HOLD_CYCLES * TREF)
+        # readings a reference period apart, so half a period less than the hold spares edge jitter
+        settled = measure.settling_time(times, err_steps, 1.0, (HOLD_CYCLES - 0.5) * TREF)
     except ValueError:
         return {"settled": 0}
     hold = times >= settled
@@ -356,6 +375,9 @@ def analyse_loop(folder, presets, found):
         raise spice.SimulationError("the loop never closed")
     close = times[np.argmax(mon["closed"])]
     after = times >= close
+    band = waveform.bus_value(t, [columns[f"v({net})"] for net in BAND_WATCH], vdd, at=times[after])
+    if np.any(band != presets.band):
+        raise spice.SimulationError(f"the logic's band {sorted(set(band.astype(int)))} is not the preset {presets.band}")
     times, err_half, word = times[after], mon["err_half"][after], mon["word"][after]
     if len(err_half) < 3:
         raise spice.SimulationError("too few closed cycles")
@@ -427,10 +449,8 @@ def run(environment, log=print):
         code0_delay_s=trim["delay_tap0_s"] + counted["t_in_to_fb_s"],
     )
 
-    # one more count at the preset's nearest code; the closed-loop run starts from the law through it
-    nearest = int(round(fine))
-    period_nearest, _ = count(work, f"count_b{band}_f{nearest}", header, netlist, vdd, band, nearest, fitted.trim,
-                              max_step_s)
+    # the closed-loop run starts from the law through the count at the preset's nearest code
+    nearest, period_nearest = blocks_found["nearest"]
     residual = residual_lsb(fitted, period_nearest, nearest)
     presets = dataclasses.replace(fitted, fine=fine_in_period(*counted_law(fitted, residual)))
     log(f"residual at fine {nearest}: {residual:+.3f} lsb from the period-linear fit; closed-loop run from "
@@ -453,7 +473,7 @@ def run(environment, log=print):
 
     # the model runs the same start from the same state over the settling
     compared = model_comparison(work, presets, trim, counted, detector,
-                                closed["analog_error"][:compared_cycles(closed)], log, residual)
+                                closed["analog_error"][:compared_cycles(closed)], loop, log, residual)
     figures["cpu_model_s"] = compared["cpu_model_s"] if compared else 0.0
 
     preset_ok = int(abs(residual) < RESIDUAL_LIMIT_LSB)

@@ -691,10 +691,11 @@ def transfer(binary, parameters, n, gear, folder, amplitude_steps=3.0, record=10
 
 
 def phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_word=None, gear="narrow",
-               g_scale=1.0):
+               g_scale=1.0, gains=None):
     """A phase step from a stated state: the fine word (the period-interpolated preset unless
-    given), the filter in one gear from its first update, and the first fb edge start_error_s
-    later than the TDC's zero at the first sample.
+    given), the filter in one gear from its first update (or with the gain codes given, as
+    gear_gains returns them), and the first fb edge start_error_s later than the TDC's zero
+    at the first sample.
 
     Returns per reference cycle from that sample: error_s = t_ref - t_fb (positive when fb is
     early, as measure.phase_error gives it), the TDC reading in steps and the word.
@@ -704,7 +705,8 @@ def phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_wor
     if int(cycles) < 1:
         raise ModelError("a phase step needs at least one cycle")
     folder = pathlib.Path(folder)
-    gains = gear_gains(parameters, n, gear, g_scale=g_scale)
+    if gains is None:
+        gains = gear_gains(parameters, n, gear, g_scale=g_scale)
     cycle, step, cpu_place = place(binary, parameters, n, gains, start_error_s, folder, fine_word)
     records = run(binary, plusargs(parameters, n, gains, cycle + int(cycles) + 1, fine_word=fine_word,
                                    step=(cycle, step)), folder, "phase_step")

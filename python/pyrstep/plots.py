@@ -2,7 +2,8 @@
 
 Usage: python3 -m pyrstep.plots OUT.png [RUNS_FOLDER]
 RUNS_FOLDER holds one folder a corner, each with the lock run's lock.npz
-(build/signoff/pyrstep/spec/loop after `make signoff`).
+(build/signoff/pyrstep/spec/loop after `make signoff`), each the record
+of the closed-loop run.
 """
 
 import pathlib
@@ -33,37 +34,32 @@ def lock_transient(runs, out):
     import matplotlib.pyplot as plt
 
     data = load(runs)
-    figure, axes = plt.subplots(2, 3, figsize=(9.6, 4.8), sharey="row")
-    for column, corner in enumerate(CORNERS):
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2), sharey="row")
+    for axis, corner in zip(axes, CORNERS):
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+        axis.set_xlabel("time (ns)", fontsize=8)
         if corner not in data:
-            for axis in axes[:, column]:
-                axis.text(0.5, 0.5, f"{corner}: no lock record (datasheet, Lock run)", ha="center", va="center", fontsize=9,
-                          transform=axis.transAxes)
-                axis.set_xticks([])
+            axis.text(0.5, 0.5, f"{corner}: no lock record (datasheet, Lock run)", ha="center", va="center",
+                      fontsize=9, transform=axis.transAxes)
             continue
         run = data[corner]
         step_ps = float(run["tdc_step_s"]) * 1e12
         zero_ps = float(run["tdc_zero_s"]) * 1e12
-        top, bottom = axes[0, column], axes[1, column]
-        top.plot(run["settle_ref_times"] * 1e9, (run["settle_analog_error"] * 1e12 + zero_ps) / step_ps, ".-",
-                 ms=2, lw=0.8, label="edges")
-        top.step(run["settle_times"] * 1e9, run["settle_err"], where="post", lw=0.8, label="TDC reading")
-        top.set_title(f"{corner}: settling run", fontsize=9)
-        bottom.plot(run["transistor_ref_times"] * 1e9,
-                    (run["transistor_analog_error"] * 1e12 + zero_ps) / step_ps, ".-", ms=3, lw=0.8,
-                    label="edges")
-        bottom.step(run["transistor_times"] * 1e9, run["transistor_err"], where="post", lw=0.8,
-                    label="TDC reading")
-        bottom.set_title(f"{corner}: transistor run", fontsize=9)
-        bottom.set_xlabel("time (ns)")
-        for axis in (top, bottom):
-            axis.grid(alpha=0.3)
-            axis.tick_params(labelsize=7)
-    axes[0, 0].set_ylabel("fb early (TDC steps)")
-    axes[1, 0].set_ylabel("fb early (TDC steps)")
-    axes[0, 0].legend(fontsize=7)
-    figure.suptitle("lock transient at 4.0 GHz, N = 16: settling run (behavioural oscillator and dividers) "
-                    "and transistor run (every analog block); made by python/pyrstep/plots.py", fontsize=8)
+        ref_ns = run["loop_ref_times"] * 1e9
+        axis.plot(ref_ns, (run["loop_analog_error"] * 1e12 + zero_ps) / step_ps, ".-", ms=2, lw=0.8,
+                  label="edges")
+        axis.step(run["loop_times"] * 1e9, run["loop_err"], where="post", lw=0.8, label="TDC reading")
+        if "model_error_s" in run:
+            model = run["model_error_s"]
+            axis.plot(ref_ns[:len(model)], (model * 1e12 + zero_ps) / step_ps, lw=0.8, label="model")
+        axis.axhspan(-1, 1, color="0.85", zorder=0)
+        axis.set_title(f"{corner}", fontsize=9)
+    axes[0].set_ylabel("fb early (TDC steps)", fontsize=8)
+    axes[[corner in data for corner in CORNERS].index(True)].legend(fontsize=7)
+    figure.suptitle("lock transient at 4.0 GHz, N = 16: the closed-loop run of the whole IP on transistors, "
+                    "from the presets at the narrow gain; band one TDC step; made by python/pyrstep/plots.py",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -45,7 +45,15 @@ def test_loop_decision_passes_a_run_from_the_late_side():
     assert all(checks.values())
 
 
+def test_loop_decision_passes_a_saturated_reading_while_the_edges_lie_past_the_chain():
+    # ff in a development run: 34 ps is 8.8 steps of 3.86 ps, past the chain's +7.5
+    checks = decision(err_half=[13, 13, 15, 13, 11, 9, 7, 7, 5, 5, 3, 1] + [1, -1] * 9,
+                      edge_steps=[8.8, 8.45, 8.83, 7.79, 6.71, 5.67, 4.59, 4.31, 3.1, 2.2, 1.2, 0.4])
+    assert all(checks.values())
+
+
 @pytest.mark.parametrize("change, failed", [
+    ({"edge_steps": [7.9, 6.4, 6.1, 4.1, 2.9, 1.8, 1.1, 0.6, 0.3, 0.2, 0.1, 0.05]}, "range_ok"),
     ({"counts": [16, 16, 15, 16]}, "count_ok"),
     ({"word": [16.0, 16.5] + [16.6] * 28}, "sign_ok"),
     ({"err_half": [15, 15, 11, 15, 5, 3, 1, 1, 1, -1, 1, -1] + [1, -1] * 9}, "range_ok"),
@@ -97,6 +105,19 @@ def test_settling_refuses_a_short_hold_and_a_late_reading():
     assert closedloop.settling(times[:len(short)], short, fb)["settled"] == 0
     late = np.array([0.5, -0.5] * 9 + [1.5, 0.5])
     assert closedloop.settling(times, late, fb)["settled"] == 0
+
+
+def test_settling_takes_sixteen_cycles_with_edge_jitter_and_not_fifteen():
+    times = 20e-9 + 4e-9 * np.arange(21)
+    times[-1] -= 1e-12
+    fb = 20e-9 + 4e-9 * np.arange(22)
+    sixteen = np.array([6.5, 4.5, 2.5, 1.5] + [0.5, -0.5] * 8 + [0.5])
+    assert len(sixteen) == len(times)
+    assert closedloop.settling(times, sixteen, fb)["settled"] == 1
+    assert closedloop.settling(times, sixteen, fb)["hold_cycles"] == 16
+    fifteen = np.array([6.5, 4.5, 2.5, 2.5, 1.5] + [0.5, -0.5] * 8)
+    assert len(fifteen) == len(times)
+    assert closedloop.settling(times, fifteen, fb)["settled"] == 0
 
 
 def test_settling_refuses_a_hold_off_frequency():

@@ -60,11 +60,3 @@ def test_planted_ideal_element_is_found(line):
 def test_control_block_and_title_are_not_elements():
     text = "Bogus title line\nR1 a 0 1k\n.control\nbreak\nend\n.endc\n.end\n"
     assert closedloop.ideal_elements(text) == []
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the lock bench's settling run still stands in the oscillator "
-                   "and the feedback chain by B-sources (pending, closed_loop_run)")
-def test_lock_bench_settling_deck_holds_no_ideal_element():
-    card = '.model loop_logic d_cosim simulation="ivlng" sim_args=["pyrstep_cosim.vvp"] delay=1e-12'
-    text = lockrun.settling_deck(presets(), card, lockrun.FIRST_EDGE_S, lockrun.FIRST_EDGE_S + 40e-9)
-    assert closedloop.ideal_elements(text) == []

@@ -4,17 +4,6 @@ import pytest
 from pyrstep import lockrun, spice
 
 
-def test_breakpoints_increase_and_cover_edges():
-    text = lockrun.breakpoints(1.5e-9, 40e-9)
-    values = []
-    for line in text.splitlines():
-        if line.startswith("+ ") and line != "+ )":
-            values += [float(v) for v in line[2:].split()[::2]]
-    assert np.all(np.diff(values) > 0)
-    near = [v for v in values if abs(v - 9.5e-9) < 100e-12]
-    assert np.max(np.diff(near)) <= 4.001e-12
-
-
 def test_fine_preset_outside_bank_fails():
     presets = lockrun.Presets(0.7, 54, 33.0, 262e-12, 236e-12, 6, 5e-12, 0.0, 180e-12)
     with pytest.raises(spice.SimulationError):
@@ -77,52 +66,6 @@ def test_reference_phase_step_moves_later_edges_only():
     assert np.allclose(edges[5:] - plain[5:], 120e-12)
 
 
-def test_reference_source_refuses_overlapping_edges():
-    edges = lockrun.reference_edges(4, -3.0e-9, 2)
-    with pytest.raises(spice.SimulationError):
-        lockrun.reference_source(0.7, edges)
-
-
-def decision(**change):
-    case = dict(
-        counts=[16] * 9,
-        err_half=[11, 7, 5, 3, 1, 1, 1, -1, 1, -1],
-        word=[16.0, 15.5, 15.2, 15.1, 15.05, 15.0, 15.0, 15.0, 15.0, 15.0],
-        analog_steps=[5.6, 4.1, 2.9, 1.8, 1.1, 0.6, 0.3, 0.2, 0.1, 0.05],
-        delay_error_s=2e-12,
-    )
-    case.update(change)
-    return lockrun.transistor_decision(**case)
-
-
-def test_transistor_decision_passes_a_clean_run():
-    assert all(decision().values())
-
-
-@pytest.mark.parametrize("change, failed", [
-    ({"counts": [16, 16, 15, 16]}, "count_ok"),
-    ({"word": [16.0, 16.5, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6, 16.6]}, "sign_ok"),
-    ({"err_half": [11, 15, 5, 3, 1, 1, 1, -1, 1, -1]}, "range_ok"),
-    ({"err_half": [11, 7, 5, 3, 1, 1, 1, -1, 1, -17]}, "range_ok"),
-    ({"analog_steps": [5.6, 4.1, 2.9, 1.8, 1.1, 0.6, 0.3, 2.2, 4.1, 6.0]}, "shrink_ok"),
-    ({"delay_error_s": 125e-12}, "delay_ok"),
-    ({"delay_error_s": -11e-12}, "delay_ok"),
-])
-def test_transistor_decision_catches_each_fault(change, failed):
-    checks = decision(**change)
-    assert checks[failed] == 0
-    assert sum(1 for value in checks.values() if not value) == 1
-
-
-def test_transistor_decision_garbled_input_fails():
-    with pytest.raises(ValueError):
-        decision(err_half=[11, float("nan"), 5])
-    with pytest.raises(ValueError):
-        decision(word=[16.0, 15.5])
-    with pytest.raises(ValueError):
-        decision(delay_error_s=float("nan"))
-
-
 def test_wrapped_delay_error_across_the_period():
     assert lockrun.wrapped(248e-12 - 2e-12, 250e-12) == pytest.approx(-4e-12)
     assert lockrun.wrapped(125e-12 + 3e-12, 250e-12) == pytest.approx(-122e-12)
@@ -181,3 +124,25 @@ def test_model_difference_garbled_fails():
         lockrun.model_difference_pct(np.array([27e-12, np.nan, 12e-12]), measured, 27e-12)
     with pytest.raises(ValueError):
         lockrun.model_difference_pct(measured, measured, 0.0)
+
+
+def test_model_over_runs_the_model_at_the_runs_gain_codes(monkeypatch, tmp_path):
+    from pyrstep import model
+
+    presets = lockrun.Presets(0.7, 54, 18.0, period_law(2), period_law(30), 10, 5e-12, -2e-12, 180e-12)
+    loop = {"narrow": {"kp_code": 4155, "ki_code": 87}, "wide": {"kp_code": 6650, "ki_code": 208}}
+    measured = np.array([-32e-12, -20e-12, -9e-12, -3e-12])
+    seen = {}
+
+    def phase_step(parameters, start_error_s, cycles, binary, folder, **options):
+        seen.update(options, start_error_s=start_error_s, cycles=cycles)
+        return {"error_s": measured + np.array([0, 1e-12, -2e-12, 0]), "cpu_s": 1.0}
+
+    monkeypatch.setattr(model, "fit", lambda figures, blocks: "fitted")
+    monkeypatch.setattr(model, "build", lambda folder, jobs: {"binary": "model", "cpu_s": 2.0})
+    monkeypatch.setattr(model, "phase_step", phase_step)
+    compared = lockrun.model_over(tmp_path, presets, {}, measured, loop, log=lambda text: None)
+    assert seen["gains"] == {"kp_narrow": 4155, "ki_narrow": 87, "kp_wide": 6650, "ki_wide": 208, "skip_wide": 1}
+    assert seen["fine_word"] == presets.fine_word
+    assert seen["start_error_s"] == pytest.approx(34e-12)
+    assert compared["model_error_pct"] == pytest.approx(2 / 34 * 100)

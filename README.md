@@ -90,11 +90,11 @@ On a fresh machine, from the repository's root:
 | `make setup test` | installs the Python packages, then passes the tests (`python3 -m pytest python/tests`) |
 
 `.ci/run` runs the tests beside `signoff run` on every configuration in signoff/, and prints its
-elapsed time. Longer jobs are make targets: `make signoff` (the whole sign-off), `make lock-corners`
-(the lock bench at tt, ss and ff), `make plot` (doc/lock_transient.png from the three corners' lock
-runs), `make lock-closed` (the closed-loop run, `CORNER=tt` for one corner) and `make params` (the
-logic bench's parameter sets, from the model bench's fits). Every ngspice run leaves a profile beside its
-deck, and `python3 -m pyrstep.profile DIR` tabulates a run folder (PYTHONPATH=python).
+elapsed time. Longer jobs are make targets: `make signoff` (the whole sign-off), `make lock CORNER=ss`
+(the lock bench at one corner), `make lock-corners` (the lock bench at tt, ss and ff), `make plot`
+(doc/lock_transient.png from the three corners' lock runs) and `make params` (the logic bench's
+parameter sets, from the model bench's fits). Every ngspice run leaves a profile beside its deck, and
+`python3 -m pyrstep.profile DIR` tabulates a run folder (PYTHONPATH=python).
 
 ## Layout
 
@@ -104,7 +104,7 @@ deck, and `python3 -m pyrstep.profile DIR` tabulates a run folder (PYTHONPATH=py
 | benches/ | ngspice decks of the blocks, the lock bench and the logic bench scripts |
 | rtl/ | the logic: pyrstep_logic (IP logic top) around the loop core pyrstep_loop, and the d_cosim wrapper |
 | model/ | real-number models of the analog blocks, the model tops and the Verilator logic bench |
-| python/pyrstep/ | measurements, block runs, the lock run and the model driver; tests in python/tests/ |
+| python/pyrstep/ | measurements, block runs, the closed-loop lock run and the model driver; tests in python/tests/ |
 | signoff/ | pyrstep.limits.toml (a copy of the locked limits), pyrstep.toml, pending |
 | doc/ | datasheet, design review table, change note, block pages, model, design failure notes, plots |
 | tests/ | test inputs the project writes (cases/, with the logic bench's parameter sets) and the Icarus testbenches (rtl/) |
