@@ -169,10 +169,15 @@ that block's page under doc/blocks/.
        arbiter active), with fine bits 16 to 18 set at 10 ns with the ring running, or with fine bits 0 to
        18 high from time 0 or at half the supply for 15 ps, as the logic's bridges drive them. With fine
        bit 19 toggled for one nanosecond in every 7.8, the sigma-delta's duty at ss, the periods at 19
-       ones stay at 250.227 to 250.239 ps. None of these is the cause. At tt the word settles 0.02 to 0.04 LSB above its start.
+       ones stay at 250.227 to 250.239 ps. None of these is the cause. At tt the word settles 0.02 to 0.04
+       LSB above its start. The TDC also reads differently in the loop at ss. Over the last 16 cycles of the run in CI on 737ffb4 the edges, taken from the TDC's zero and step
+       in its block runs, put fb 1.62 steps early while the readings average +0.50, a difference of 1.12
+       steps (7.0 ps), against 0.49 and 0.46 steps at tt and ff, where the mid-riser decode alone gives
+       half a step. So at ss the loop settles about 4 ps from where the model, which takes the block
+       runs' zero, settles.
      - The band is held at its preset from power-up in the closed-loop run, as in the counts, and the
-       logic's band output is watched. The ss drift is not fixed, and the model misses the ss run
-       (pending, model_agreement).
+       logic's band output is watched. The ss drift and the TDC's offset in the loop at ss are not fixed,
+       and the model misses the ss run (pending, model_agreement).
    * - The closed-loop run at the narrow gain needs 60 to 80 reference cycles, not the 30 to 40 that its
        budget assumed
      - A type-II loop returns the area of its approach. From a 34 ps start (7 to 9 steps) the integral

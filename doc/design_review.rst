@@ -349,22 +349,21 @@ moved from the fitted set.
        count deck's start, the spare mux drivers loaded, and block runs that overlap the counts.
      - Partly built. Every ngspice run writes a profile (CPU seconds, simulated time, accepted and
        rejected points, largest step, devices and nodes; `python3 -m pyrstep.profile DIR` tabulates
-       them), and the datasheet's Simulation time section gives the lock and model benches at tt before
-       and after. The steps, the short counts and the overlapped block runs serve the closed-loop run,
-       which is not yet the loop bench's method (P1). The loop bench in CI keeps its 2 ps decks and gains
-       only the TDC range case's 4 ps grid and the divider's 1.75 ps step (pending, lock_budget and
-       ci_time).
+       them), and the datasheet's Simulation time section gives the lock bench at tt before and after,
+       side by side in one session. The loop bench now steps at 4, 5 and 2.5 ps, counts for 4 ns and
+       runs one closed-loop run, but it costs about what the two-run bench cost (1.03 times at tt), because
+       the run needs 60 to 80 reference cycles to settle from a 30 ps start at the narrow gain, and ff
+       aborts above 2.5 ps for a numerical reason in the simulator (pending, lock_budget and ci_time).
    * - N2
      - The settling run stood in the phase mux and interpolator with one fitted delay (a B-source), which
        the specification does not allow between analog blocks.
      - high
      - One closed-loop run (P1) whose decks hold no behavioural, controlled, line, switch or XSPICE
        element other than the logic's bridges and d_cosim instance.
-     - Partly built. closedloop.checked_deck refuses such a deck before it runs, and
-       python/tests/test_lock_decks.py reads the closed-loop run's decks and the IP's netlists and plants
-       each kind of element to show it is caught. The loop bench still runs the two-run method, whose
-       settling deck holds the B-sources; a strict expected-failure test in the same file lists it
-       (pending, closed_loop_run).
+     - Built. The loop bench is the closed-loop run, and the settling deck with its B-sources is
+       withdrawn. closedloop.checked_deck refuses a deck with such an element before it runs, and
+       python/tests/test_lock_decks.py reads the lock decks and the IP's netlists and plants each kind of
+       element to show it is caught.
    * - N3
      - Start-up fails when the oscillator differs slightly from its fit: at ss, N = 10, with the period
        0.8 ps longer than the committed set, calibration ends without a fail and lock never rises.
@@ -378,11 +377,12 @@ moved from the fitted set.
      - medium
      - Find the term cycle by cycle and fix the model or its fit, aiming under 10% at every corner; add a
        comparison on a frequency step.
-     - Partly built. The closed-loop run compares the model over its settling: 71.0% at ss in its
-       development run, where the ring ran 0.14 LSB fast of the counted law when the loop closed (Design
-       failures).
-       model_agreement still reads the two-run method's phase step. The cycle-by-cycle search and the
-       frequency step are not built.
+     - Partly built. The model now runs at the transistor run's own gain codes, which it did not before
+       (Design failures): with them the two-run method's ss figure was 29.5%, not 19.5%. model_agreement
+       reads the closed-loop run's settling: 18.8% and 14.3% at tt and ff, 67.2% at ss (CI on 737ffb4),
+       where the TDC reads about 4 ps from its block runs' zero in the loop and the ring runs fast of its
+       counted law for a cause not yet traced (pending, model_agreement).
+       The cycle-by-cycle search and the frequency step are not built.
    * - N5
      - In one or two of twelve select moves both retimed bits change inside the window and both phases
        drive the mux trees for a ring period.
@@ -402,9 +402,8 @@ moved from the fitted set.
        as decks.
      - low
      - The lock decks move to benches/ with @FIELD@ slots.
-     - Built for the closed-loop run: benches/lock_count.sp and benches/lock_loop.sp, filled by
-       closedloop.fill, which refuses a slot left open or a field the deck lacks. The two-run method's
-       decks stay in python/pyrstep/lockrun.py until it is withdrawn (pending, closed_loop_run).
+     - Built: benches/lock_count.sp and benches/lock_loop.sp, filled by closedloop.fill, which refuses a
+       slot left open or a field the deck lacks. The two-run method's decks are withdrawn with it.
 
 The revised plan, reviewed once more
 ------------------------------------
@@ -426,12 +425,9 @@ The revised plan, reviewed once more
        corrected by the residual count, a start error of at least 30 ps, run until settled within one
        TDC step and held for 16 cycles. It replaces the settling run, the pre-run and the ten-cycle
        transistor run.
-     - Partly built (python/pyrstep/closedloop.py, `make lock-closed`). In its development run on
-       d9ed687 ss locked (settled 168 ns after the close, held 16 cycles, spur -44.4 dBc, 2.10 mW, 261 ns
-       in 2350 CPU seconds) and tt locked (settled 200 ns after the close, 293 ns in 3189 CPU seconds,
-       model within 19.5%), while ff still read -1.5 steps when it was stopped at its 55th reading.
-       At ss the ring ran 0.14 LSB fast of its counted law when the loop closed and the model missed by
-       71% (Design failures). It is not the loop bench's method yet (pending, closed_loop_run).
+     - Built (python/pyrstep/closedloop.py, the loop bench). In CI it locks at tt, ss and ff and gives
+       the lock, spur, power and model rows; the model is missed at ss (N4), and the run costs more than
+       its budget (N1).
    * - P2
      - The interpolator bench cannot measure 32 codes within its budget with the ring on transistors.
      - high
@@ -455,7 +451,6 @@ The revised plan, reviewed once more
      - Placing the first fb from block runs could miss the TDC's window by 2 steps or more.
      - medium
      - No placement from block runs: the closed-loop run reads its own start error.
-     - Built in the closed-loop run. Its control block measures fb's first rise after the restart and places
+     - Built. The closed-loop run's control block measures fb's first rise after the restart and places
        ref's closing edge 34 ps after it, less the TDC's zero; the start error is read again from the
-       run's edges and must be at least 30 ps (start_ok): +34.0 ps at ss in the development run. Not yet
-       the loop bench's method (P1).
+       run's edges and must be at least 30 ps (start_ok), +34.0 ps at every corner in CI.

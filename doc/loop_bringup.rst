@@ -2,8 +2,8 @@ Loop bring-up
 =============
 
 The loop was first closed with behavioural stand-ins for the oscillator, the phase mux, the interpolator,
-the start regulator and the divider (benches only, in the settling deck written by
-python/pyrstep/lockrun.py), with the TDC and the arbiter on transistors and the logic in d_cosim. The
+the start regulator and the divider (benches only, in the settling deck of the two-run
+method, since withdrawn), with the TDC and the arbiter on transistors and the logic in d_cosim. The
 remaining blocks then went onto transistors together in the transistor run. The table lists every
 closed-loop run at 4.0 GHz, in order, at tt unless the row names another corner. A swap of one block at a time between those two steps was not
 run, because each closed-loop run with the oscillator on transistors costs about 30 CPU minutes.
@@ -135,3 +135,15 @@ run, because each closed-loop run with the oscillator on transistors costs about
        ring-to-fb delay +1.7 ps from the block runs, spur -53.6 dBc, 4.54 mW. The model ran the same step
        within 16.4%. The abort was found on a test deck: the buffer's unloaded dummy stage rose to
        0.77 V within a step (fixed with 120 fF), and then the TDC's last dummy stage at 21.4 ns (1 fF).
+   * - every analog block in one closed-loop run from the in-situ presets, the logic in d_cosim at the
+       narrow gain, 34 ps from the TDC's zero at the close (the lock bench in CI on 737ffb4, 4, 5 and
+       2.5 ps at tt, ss and ff)
+     - locked at tt, ss and ff
+     - 184, 188 and 224 ns after the close; worst hold reading 0.5 step; -46.8, +55.5 and +5.8 ppm
+     - closed-loop run 2845, 2400 and 4427 CPU s; bench 4017, 3471 and 5676
+     - The error overshoots by about a step at tt and ff and comes back over Kp / Ki = 48 cycles; at ss
+       the readings stand at +1.5 steps for about 40 cycles. Spur -69.4, -56.9 and -46.2 dBc, power 3.02,
+       2.10 and 4.56 mW, ring-to-fb delay +3.9, +6.7 and +2.0 ps. The model, at the run's own gain codes,
+       follows within 18.8% and 14.3% at tt and ff and misses ss by 67.2% (Design failures). The
+       development run of the same runs before the last mends read tt (hold) and ff (range) as unlocked;
+       both checks are mended (Design failures).

@@ -275,11 +275,14 @@ Phase step
 ----------
 
 ``pyrstep.model.phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_word=None,
-gear="narrow")`` starts from a stated state: the fine word (the period-interpolated preset unless given),
-the filter in one gear from its first update, and the first fb edge start_error_s later than the TDC's zero
-at the first sample. It returns, for every reference cycle from that sample, error_s = t_ref - t_fb
-(positive when fb is early, as ``measure.phase_error`` gives it), the TDC reading in steps and the word, so
-the lock bench can compare it with the transistor run's edges.
+gear="narrow", gains=None)`` starts from a stated state: the fine word (the period-interpolated preset
+unless given), the filter in one gear from its first update, or with the gain codes given, and the first
+fb edge start_error_s later than the TDC's zero at the first sample. It returns, for every reference cycle
+from that sample, error_s = t_ref - t_fb (positive when fb is early, as ``measure.phase_error`` gives it),
+the TDC reading in steps and the word, so the lock bench can compare it with the closed-loop run's edges.
+The lock bench gives the run's own gain codes, those of the law's Kdco at the preset. gear_gains takes
+the chord Kdco of the two counts, as the logic's first Kdco calibration does, and its Kp stands 3.3 to
+3.6% above the run's at 4.0 GHz.
 
 Hold hunt
 ---------
@@ -369,7 +372,7 @@ Build and runs
    * - linear_transfer, linear_figures
      - The discrete loop's H and its bandwidth and peaking.
    * - phase_step, hold, hunt_windows
-     - The phase step from a stated state and the settling run's hold decision.
+     - The phase step from a stated state and a settling's hold decision.
    * - build_ip(folder)
      - Verilates the logic bench (the IP top and the block models with pyrstep_logic from rtl/) into folder/obj.
    * - run_case(binary, parameters, case, folder, name, n, phase_code, start_phase_s, faults)

@@ -57,9 +57,8 @@ def lock_transient(runs, out):
         axis.set_title(f"{corner}", fontsize=9)
     axes[0].set_ylabel("fb early (TDC steps)", fontsize=8)
     axes[[corner in data for corner in CORNERS].index(True)].legend(fontsize=7)
-    figure.suptitle("lock transient at 4.0 GHz, N = 16: the closed-loop run of the whole IP on transistors, "
-                    "from the presets at the narrow gain; band one TDC step; made by python/pyrstep/plots.py",
-                    fontsize=8)
+    figure.suptitle("lock transient, 4.0 GHz, N = 16: closed-loop run of the whole IP on transistors at the "
+                    "narrow gain (grey: one TDC step); python/pyrstep/plots.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -25,25 +25,24 @@ around the real logic. Python with numpy makes the measurements and the fits.
 ## Results
 
 Every figure names its run and says where it comes from: the schematic (no layout is drawn), the
-fitted model, or the logic in simulation. The closed loop on transistors uses the specification's
-two-run method at every corner (doc/datasheet.rst): a settling run with behavioural oscillator and
-dividers around the TDC and arbiter on transistors, and a transistor run of every analog block started
-in lock with a phase step of 5.5 TDC steps.
+fitted model, or the logic in simulation. The lock on transistors is the specification's own method,
+one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
+logic in d_cosim (doc/datasheet.rst, Lock run).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 6d17147 with an empty HOME: 335 tests
-passed (one listed miss expected to fail), and signoff ended SIGNOFF OPEN (14 of 26 rows met, every
-failure on the pending list) after 2290 s on 8 cores.
+Every figure below comes from `.ci/run` on a clean clone of commit 737ffb4 with an empty HOME: 330
+tests passed, and signoff ended SIGNOFF OPEN (13 of 26 rows met, every failure on the pending list)
+after 5035 s on 8 cores.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench | schematic, two-run method |
-| reference spur at 4.0 GHz (ref_spur) | -45.3 dBc | -42.1 dBc | -57.2 dBc | at most -35 | lock bench, transistor run, clk_out at the spine's end, last 8 cycles | schematic |
-| power of every analog block (power) | 3.02 mW | 2.09 mW | 4.56 mW | at most 30 (tt) | lock bench, transistor run, last 8 cycles | schematic |
-| model against transistors, phase step (model_agreement) | 12.1% | 19.5% | 8.3% | at most 20 | lock bench | model and schematic |
-| preset residual at the nearest whole fine code | -0.014 LSB | +0.091 LSB | -0.009 LSB | under 0.1 | lock bench, IP-deck counts from 12 to 16 ns | schematic |
-| transistor run: error from the edges, first and last sample | +5.50 to +0.48 steps | +5.50 to +2.63 steps | +5.50 to +0.79 steps | shrinking | lock bench | schematic |
-| ring-to-fb delay against the block runs | +2.9 ps | +5.9 ps | +1.7 ps | within 10 ps | lock bench | schematic |
-| settling run: settled, worst hold reading, hold frequency | 148 ns, 0.5 step, -20 ppm | 204 ns, 0.5 step, -50 ppm | 136 ns, 0.5 step, -9 ppm | within 1 step, 100 ppm | lock bench, settling run | stand-in oscillator and dividers, TDC and arbiter on transistors |
+| lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench, closed-loop run | schematic |
+| reference spur at 4.0 GHz (ref_spur) | -69.4 dBc | -56.9 dBc | -46.2 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles | schematic |
+| power of every analog block (power) | 3.02 mW | 2.10 mW | 4.56 mW | at most 30 (tt) | lock bench, last 8 cycles | schematic |
+| model against the run over its settling (model_agreement) | 18.8% | 67.2% | 14.3% | at most 20 | lock bench | model and schematic |
+| preset residual at the nearest whole fine code | -0.012 LSB | +0.091 LSB | -0.009 LSB | under 0.1 | lock bench, IP-deck counts from 2 to 6 ns | schematic |
+| start error from the run's edges | +34.0 ps | +34.0 ps | +34.0 ps | at least 30 ps | lock bench | schematic |
+| settled within one step after the close, held 16 cycles: worst reading, frequency | 184 ns, -0.5 step, -47 ppm | 188 ns, +0.5 step, +55 ppm | 224 ns, -0.5 step, +6 ppm | within 1 step, 100 ppm | lock bench | schematic |
+| ring-to-fb delay against the block runs | +3.9 ps | +6.7 ps | +2.0 ps | within 10 ps | lock bench | schematic |
 | narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.91 to 8.19, 7.87 to 8.57 MHz | 7.72 to 8.52, 7.89 to 8.42 MHz | 7.91 to 8.28, 7.72 to 8.13 MHz | 6 to 12, under 25 | model bench | model |
 | peaking, both gears (peaking) | 1.54, 1.60 dB | 1.56, 1.61 dB | 1.57, 1.56 dB | under 2 | model bench | model |
 | wide-gear bandwidth (first 64 updates) | 17.98, 19.05 MHz | 18.12, 18.59 MHz | 18.40, 18.30 MHz | under 25 | model bench | model |
@@ -52,22 +51,17 @@ failure on the pending list) after 2290 s on 8 cores.
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
 
-Met and off the pending list: lock_typical, lock_corners, ref_spur, power, model_agreement,
-bandwidth_low, bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench,
-logic_cal_fail and logic_reset. The thinnest margin is model_agreement at ss (19.5% against 20).
+Met and off the pending list: lock_typical, lock_corners, ref_spur, power, bandwidth_low,
+bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail and
+logic_reset. model_agreement is missed at ss (67.2% against 20) and stands on the pending list: at ss the
+TDC reads about 4 ps from its block runs' zero in the loop and the ring runs fast of its counted law, and
+the model, run at the transistor run's own gain codes, follows neither. With those codes the two-run
+method's ss figure of 6d17147 would have read 29.5% rather than 19.5% (Design failures). The model
+bench's figures are the same as on 6d17147.
 
-CI took 2290 s (38 minutes) on 8 cores with nothing else running, against the specification's aim of 30
-minutes; the lock bench, 3550 to 3940 CPU seconds a corner against the architecture's 35 CPU minutes,
-sets it (pending, lock_budget and ci_time).
-
-The specification's own method, one closed-loop run of the whole IP on transistors from the in-situ
-presets, is built (python/pyrstep/closedloop.py, `make lock-closed`) but is not yet the loop bench's. In
-its development run on d9ed687 (schematic) it locked at tt (settled 200 ns after the close, model within
-19.5%, 293 ns in 3189 CPU seconds) and at ss (168 ns, spur -44.4 dBc, 2.10 mW), while ff still read -1.5
-steps at its 55th reading when it was stopped. At ss the ring ran 0.14 LSB fast of its counted law when
-the loop closed, because the band switches from its reset value with the ring stopped, and the model
-missed that run by 71%. At three corners the run would take CI past its limit (datasheet, Lock run;
-Design failures; pending, closed_loop_run).
+CI took 5035 s (84 minutes) on 8 cores with nothing else running, against the specification's aim of 30
+minutes. The lock bench sets it: 3471 to 5676 CPU seconds a corner against the architecture's 35 CPU
+minutes, its closed-loop run at ff alone 4427 at a 2.5 ps step (pending, lock_budget and ci_time).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
