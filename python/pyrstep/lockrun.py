@@ -349,10 +349,8 @@ def model_over(work, presets, blocks, measured, loop, log, residual=0.0):
     parameters = model.fit(figures, blocks)
     built = model.build(work / "model", jobs=1)
     start_error_s = -(measured[0] + presets.tdc_zero_s)
-    gains = {"kp_narrow": loop["narrow"]["kp_code"], "ki_narrow": loop["narrow"]["ki_code"],
-             "kp_wide": loop["wide"]["kp_code"], "ki_wide": loop["wide"]["ki_code"], "skip_wide": 1}
     result = model.phase_step(parameters, start_error_s, len(measured), built["binary"], work / "model",
-                              n=N_DIV, fine_word=presets.fine_word, gains=gains)
+                              n=N_DIV, fine_word=presets.fine_word, gains=model.loop_codes(loop, "narrow"))
     pct = model_difference_pct(result["error_s"], measured, measured[0] + presets.tdc_zero_s)
     log(f"model: phase step {start_error_s * 1e12:+.1f} ps from the TDC's zero, largest difference {pct:.1f}% "
         f"of the step over {len(measured)} cycles")

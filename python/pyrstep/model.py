@@ -251,6 +251,12 @@ def gear_gains(parameters, n, gear, step_s=None, g_scale=1.0):
     else:
         narrow = cosim.gains(point["kdco_hz"], step, n, cosim.target_g(n) * g_scale, cosim.NARROW_RATIO)
         wide = cosim.gains(point["kdco_hz"], step, n, cosim.WIDE[0] * g_scale, cosim.WIDE[1])
+    return loop_codes({"narrow": narrow, "wide": wide}, gear)
+
+
+def loop_codes(loop, gear):
+    """The filter's port codes in one gear from narrow and wide gains as cosim.loop_gains gives them."""
+    narrow, wide = loop["narrow"], loop["wide"]
     if gear == "narrow":
         codes = (narrow["kp_code"], narrow["ki_code"], wide["kp_code"], wide["ki_code"], 1)
     elif gear == "wide":

@@ -188,3 +188,14 @@ def test_hunt_windows_finds_the_worst_either_end():
         model.hunt_windows(reading[:10], edges[:10], n)
     with pytest.raises(ValueError):
         model.hunt_windows(np.where(np.arange(cycles) == 3, np.nan, reading), edges, n)
+
+
+def test_loop_codes_put_each_gear_on_the_ports():
+    loop = {"narrow": {"kp_code": 4155, "ki_code": 87}, "wide": {"kp_code": 6650, "ki_code": 208}}
+    assert model.loop_codes(loop, "narrow") == {"kp_narrow": 4155, "ki_narrow": 87, "kp_wide": 6650,
+                                                "ki_wide": 208, "skip_wide": 1}
+    assert model.loop_codes(loop, "wide") == {"kp_narrow": 6650, "ki_narrow": 208, "kp_wide": 6650,
+                                              "ki_wide": 208, "skip_wide": 1}
+    assert model.loop_codes(loop, "start")["skip_wide"] == 0
+    with pytest.raises(model.ModelError):
+        model.loop_codes(loop, "fast")
