@@ -170,7 +170,7 @@ that block's page under doc/blocks/.
        18 high from time 0 or at half the supply for 15 ps, as the logic's bridges drive them. With fine
        bit 19 toggled for one nanosecond in every 7.8, the sigma-delta's duty at ss, the periods at 19
        ones stay at 250.227 to 250.239 ps. None of these is the cause. At tt the word settles 0.02 to 0.04
-       LSB above its start. The TDC also reads differently in the loop at ss. Over the last 16 cycles of the run in CI on 737ffb4 the edges, taken from the TDC's zero and step
+       LSB above its start. The TDC also reads differently in the loop at ss. Over the last 16 cycles of the run in CI on 079b663 the edges, taken from the TDC's zero and step
        in its block runs, put fb 1.62 steps early while the readings average +0.50, a difference of 1.12
        steps (7.0 ps), against 0.49 and 0.46 steps at tt and ff, where the mid-riser decode alone gives
        half a step. So at ss the loop settles about 4 ps from where the model, which takes the block

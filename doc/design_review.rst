@@ -379,7 +379,7 @@ moved from the fitted set.
        comparison on a frequency step.
      - Partly built. The model now runs at the transistor run's own gain codes, which it did not before
        (Design failures): with them the two-run method's ss figure was 29.5%, not 19.5%. model_agreement
-       reads the closed-loop run's settling: 18.8% and 14.3% at tt and ff, 67.2% at ss (CI on 737ffb4),
+       reads the closed-loop run's settling: 18.8% and 14.3% at tt and ff, 67.2% at ss (CI on 079b663),
        where the TDC reads about 4 ps from its block runs' zero in the loop and the ring runs fast of its
        counted law for a cause not yet traced (pending, model_agreement).
        The cycle-by-cycle search and the frequency step are not built.

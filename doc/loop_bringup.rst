@@ -136,11 +136,11 @@ run, because each closed-loop run with the oscillator on transistors costs about
        within 16.4%. The abort was found on a test deck: the buffer's unloaded dummy stage rose to
        0.77 V within a step (fixed with 120 fF), and then the TDC's last dummy stage at 21.4 ns (1 fF).
    * - every analog block in one closed-loop run from the in-situ presets, the logic in d_cosim at the
-       narrow gain, 34 ps from the TDC's zero at the close (the lock bench in CI on 737ffb4, 4, 5 and
+       narrow gain, 34 ps from the TDC's zero at the close (the lock bench in CI on 079b663, 4, 5 and
        2.5 ps at tt, ss and ff)
      - locked at tt, ss and ff
      - 184, 188 and 224 ns after the close; worst hold reading 0.5 step; -46.8, +55.5 and +5.8 ppm
-     - closed-loop run 2845, 2400 and 4427 CPU s; bench 4017, 3471 and 5676
+     - closed-loop run 2425, 1957 and 3885 CPU s; bench 3451, 2904 and 4985
      - The error overshoots by about a step at tt and ff and comes back over Kp / Ki = 48 cycles; at ss
        the readings stand at +1.5 steps for about 40 cycles. Spur -69.4, -56.9 and -46.2 dBc, power 3.02,
        2.10 and 4.56 mW, ring-to-fb delay +3.9, +6.7 and +2.0 ps. The model, at the run's own gain codes,

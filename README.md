@@ -29,9 +29,9 @@ fitted model, or the logic in simulation. The lock on transistors is the specifi
 one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
 logic in d_cosim (doc/datasheet.rst, Lock run).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 737ffb4 with an empty HOME: 330
+Every figure below comes from `.ci/run` on a clean clone of commit 079b663 with an empty HOME: 331
 tests passed, and signoff ended SIGNOFF OPEN (13 of 26 rows met, every failure on the pending list)
-after 5035 s on 8 cores.
+after 4430 s on 8 cores.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -59,9 +59,9 @@ the model, run at the transistor run's own gain codes, follows neither. With tho
 method's ss figure of 6d17147 would have read 29.5% rather than 19.5% (Design failures). The model
 bench's figures are the same as on 6d17147.
 
-CI took 5035 s (84 minutes) on 8 cores with nothing else running, against the specification's aim of 30
-minutes. The lock bench sets it: 3471 to 5676 CPU seconds a corner against the architecture's 35 CPU
-minutes, its closed-loop run at ff alone 4427 at a 2.5 ps step (pending, lock_budget and ci_time).
+CI took 4430 s (73 minutes) on 8 cores with nothing else running, against the specification's aim of 30
+minutes. The lock bench sets it: 2904 to 4985 CPU seconds a corner against the architecture's 35 CPU
+minutes, its closed-loop run at ff alone 3885 at a 2.5 ps step (pending, lock_budget and ci_time).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
