@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pyrstep.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup lock lock-corners params test signoff plot clean
+.PHONY: setup lock lock-corners frequency-step params test signoff plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
@@ -22,6 +22,10 @@ plot:
 
 lock-corners:
 	$(SIGNOFF) sim $(CONFIG) loop
+
+# the closed-loop run on a frequency step at tt, against the model
+frequency-step:
+	$(SIGNOFF) sim benches/frequency_step.toml frequency_step --corner tt
 
 # the logic bench's parameter sets, from the model bench at each corner
 params:

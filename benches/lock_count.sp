@@ -10,6 +10,10 @@ Vss vss 0 0
 * two reference edges from 100 ohm, then ref rests low
 @REF@
 
+* dead sources with a corner every 4 ps round each ref edge, as in the closed-loop run, whose ring
+* runs with the step they set (Design failures)
+@GRID@
+
 Xip ref clk_out band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
@@ -26,7 +30,7 @@ Creceiver spine_end 0 {20f*cfac}
 * logic outputs held through 1 kohm, rising once the supply is up
 @HELD@
 
-* logic input loads
+* logic input loads and bridges, as the loop's logic presents them
 @LOADS@
 
 .options method=trap klu

@@ -12,6 +12,11 @@ Vss vss 0 0
 Vref_lead ref_lead 0 pwl(@REF_LEAD@)
 Vref_tail ref_src ref_lead pulse(0 {vdd} @TAIL_DELAY@ 30p 30p 1.97n 4n)
 Rref ref_src ref 100
+
+* dead sources with a corner every 4 ps from just before each ref edge of the tail until the tdc
+* has resolved fb against it, where ngspice restarts its step small; without them, at a 4 or 5 ps
+* step, the tdc's samplers read up to a step late (Design failures)
+@GRID@
 Vrst rst_src 0 pwl(0 0 @RESET@ 0 @RESET_END@ {vdd})
 
 * the band held at its preset from power-up, as in the counts; the logic's band is watched
@@ -52,6 +57,8 @@ meas tran ref_first when v(ref)=@HALF@ rise=1
 let ref_lag = ref_first - @FIRST_EDGE@
 let tail_delay = fb_first + @TAIL_FROM_FB@ - ref_lag
 alter @vref_tail[pulse] = [ 0 @VDD@ $&tail_delay 30p 30p 1.97n 4n ]
+let grid_from = tail_delay + ref_lag
+@GRID_ALTER@
 
 * readings half a nanosecond before each ckr edge, until settled within one step and held
 let held = 0

@@ -24,9 +24,10 @@ TESTS = ROOT / "tests" / "rtl"
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "python"))
 
-from pyrstep import model  # noqa: E402
+from pyrstep import cosim, model  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+TREF_S = model.TREF
 
 LOGIC_SOURCES = (
     "pyrstep_reset_sync.sv",
@@ -139,7 +140,7 @@ MODEL_CASES = tuple(
        ("ndiv_change", "ndiv_change", 12, 9, None), ("ndiv_refused", "ndiv_refused", 12, 0, None),
        ("reset_mid", "reset_mid", 16, 3, None), ("band_fail", "band_fail", 16, 0, "ring_too_slow"),
        ("trim_fail", "trim_fail", 16, 0, "slope_too_slow"), ("reference_stop", "reference_stop", 12, 5, None),
-       ("registers", "registers", 10, 0, None)]
+       ("registers", "registers", 10, 0, None), ("bank_end", "bank_end", 8, 0, None)]
 )
 
 
@@ -161,6 +162,120 @@ def variant(parameters, name):
         # the least slope capacitance already spans 1.5 sextants at 4.0 GHz
         return parameters.replace(interp_span_trim0_s=1.5 * 250e-12 / 6)
     raise BenchError(f"no parameter variant {name}")
+
+
+# start-up with the oscillator moved from the committed set: period law scaled, Kdco scaled about
+# mid-scale, at N = 8, 10, 12 and 16; and the target 0.95 of a band step above mid-scale at N = 8
+ROBUST_MOVES = (("period_m1", 0.99, 1.0), ("period_m03", 0.997, 1.0), ("period_p03", 1.003, 1.0),
+                ("period_p1", 1.01, 1.0), ("kdco_075", 1.0, 0.75), ("kdco_125", 1.0, 1.25))
+ROBUST_RATIOS = (8, 10, 12, 16)
+BAND_EDGE_CASES = (("edge_kdco_100", 1.0), ("edge_kdco_075", 0.75))
+BAND_EDGE_SHARE = 0.95
+# the review's case: period 0.8 ps longer than the set at N = 10
+LONGER_S = 0.8e-12
+BANDWIDTH_HZ = (6.0e6, 12.0e6)
+ROBUST_LOCK_LIMIT_S = 10.0e-6
+
+
+def moved(parameters, period_scale=1.0, kdco_scale=1.0):
+    """The ring's law with every period times period_scale and the fine step times kdco_scale about
+    mid-scale, so a band's mid-scale period stays where period_scale puts it."""
+    mid = (parameters.dco_period_fine2_s + parameters.dco_period_fine30_s) / 2 * period_scale
+    half = (parameters.dco_period_fine2_s - parameters.dco_period_fine30_s) / 2 * period_scale * kdco_scale
+    return parameters.replace(dco_period_fine2_s=mid + half, dco_period_fine30_s=mid - half,
+                              dco_band_step_s=parameters.dco_band_step_s * period_scale,
+                              dco_band_bow_s=parameters.dco_band_bow_s * period_scale)
+
+
+def band_edge(parameters, n=8, share=BAND_EDGE_SHARE):
+    """The law shifted so that N's target lies share of a band step above mid-scale of its band b:
+    band b + 1 at mid-scale is then a little fast and band b needs a code near the bank's top."""
+    target = TREF_S / n
+    band = model.operating_point(parameters, n)["band"]
+    slow, fast = parameters.period(band, 16), parameters.period(band + 1, 16)
+    shift = target - (slow - share * (slow - fast))
+    return parameters.replace(dco_period_fine2_s=parameters.dco_period_fine2_s + shift,
+                              dco_period_fine30_s=parameters.dco_period_fine30_s + shift)
+
+
+def reachable(parameters, n):
+    """Whether start-up can lock: the band whose mid-scale count lies nearer 16 N, of the highest band
+    below the target and the one above it, is neither end of the bank and needs a code inside 1 to 31."""
+    target = TREF_S / n
+    below = [band for band in range(64) if parameters.period(band, 16) > target]
+    if not below:
+        return False
+    band = max(below)
+    if band < 63 and abs(1 / parameters.period(band + 1, 16) - 1 / target) < abs(1 / parameters.period(band, 16)
+                                                                                  - 1 / target):
+        band += 1
+    if band in (0, 63):
+        return False
+    step = (parameters.period(band, 2) - parameters.period(band, 30)) / 28
+    code = 2 + (parameters.period(band, 2) - target) / step
+    return 1.0 <= code <= 31.0
+
+
+def robust_cases(corner, parameters):
+    """Name, parameters, N, phase code, reachable and move of every robust case at a corner's set."""
+    cases = []
+    for tag, period_scale, kdco_scale in ROBUST_MOVES:
+        law = moved(parameters, period_scale, kdco_scale)
+        for n in ROBUST_RATIOS:
+            cases.append((f"robust_{tag}_n{n}", law, n, (7 * n) % 32, reachable(law, n), False))
+    law = parameters.replace(dco_period_fine2_s=parameters.dco_period_fine2_s + LONGER_S,
+                             dco_period_fine30_s=parameters.dco_period_fine30_s + LONGER_S)
+    cases.append(("robust_period_p08ps_n10", law, 10, (7 * 10) % 32, reachable(law, 10), False))
+    for tag, kdco_scale in BAND_EDGE_CASES:
+        law = band_edge(moved(parameters, 1.0, kdco_scale))
+        cases.append((f"robust_{tag}_n8", law, 8, 0, reachable(law, 8), True))
+    return cases
+
+
+def bandwidth_check(row, n):
+    """The narrow gear's bandwidth from the loaded gains and the model's true gain, against 6 to 12 MHz."""
+    results = row["results"]
+    g, kp, ki = (results.get(name, math.nan) for name in ("g", "kp_narrow", "ki_narrow"))
+    if not (g > 0 and kp > 0 and ki >= 0):
+        return {"name": "robust_bandwidth", "ok": False, "detail": f"no gains (G {g}, Kp {kp}, Ki {ki})"}
+    bandwidth = model.linear_figures(g, ki / kp, cosim.latency_cycles(n))["bandwidth_hz"]
+    ok = BANDWIDTH_HZ[0] <= bandwidth <= BANDWIDTH_HZ[1]
+    return {"name": "robust_bandwidth", "ok": ok, "detail": f"{bandwidth / 1e6:.2f} MHz at G {g:.4f}",
+            "bandwidth_hz": bandwidth}
+
+
+def robust_bench(folder, binary, corners=CORNERS, jobs=4, case_folder=CASES, names=None):
+    """Every robust case at every corner's set (or those named); returns each case's row and the count that
+    ended as it should.
+
+    A reachable case must lock within 10 us, hold lock with loss_of_lock and fail low, and load a narrow
+    gear of 6 to 12 MHz with the model's true gain; an unreachable one must end failed with lock low.
+    """
+    folder = pathlib.Path(folder).resolve()
+    runs = [(corner, case) for corner in corners for case in robust_cases(corner, corner_set(corner, case_folder))
+            if names is None or case[0] in names]
+
+    def one(run):
+        corner, (name, law, n, code, reach, move) = run
+        row = model.run_case(binary, law, "robust_start", folder / corner, name=name, n=n, phase_code=code,
+                             start_phase_s=start_phase(n),
+                             faults={"reachable": int(reach), "move_up": int(move)})
+        if reach and row["results"].get("lock"):
+            check = bandwidth_check(row, n)
+            row["checks"].append(check)
+            row["failures"] += int(not check["ok"])
+            row["results"]["bandwidth_hz"] = check.get("bandwidth_hz", math.nan)
+        return dict(row, corner=corner, reachable=reach)
+
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            rows = list(pool.map(one, runs))
+    except model.ModelError as error:
+        raise BenchError(str(error)) from error
+    if not all(row["checks"] or row["assertion"] for row in rows):
+        raise BenchError("the robust cases did not all run")
+    return {"rows": rows, "run": len(rows), "ok": sum(row["failures"] == 0 for row in rows),
+            "cpu_s": sum(row["cpu_s"] for row in rows)}
 
 
 def corner_set(corner, cases=CASES):
@@ -218,7 +333,16 @@ def model_bench(folder, corners=CORNERS, cases=MODEL_CASES, jobs=4, binary=None,
         "cold_starts_locked": len(lock_times),
         "lock_time_max_s": max(lock_times) if lock_times else math.nan,
         "cpu_s": build_cpu + sum(row["cpu_s"] for row in rows),
+        "binary": binary,
     }
+
+
+def case_line(row):
+    missed = [check["name"] for check in row["checks"] if not check["ok"]]
+    if row["assertion"]:
+        missed.append(row["assertion"])
+    return (f"# {row['corner']} {row['name']}: {len(row['checks'])} checks, {row['failures']} failed"
+            + (f" ({'; '.join(missed)})" if missed else ""))
 
 
 def main(argv):
@@ -231,11 +355,7 @@ def main(argv):
         if not reset_only:
             bench = model_bench(folder / "model", jobs=jobs)
             for row in bench["rows"]:
-                missed = [check["name"] for check in row["checks"] if not check["ok"]]
-                if row["assertion"]:
-                    missed.append(row["assertion"])
-                print(f"# {row['corner']} {row['name']}: {len(row['checks'])} checks, {row['failures']} failed"
-                      + (f" ({'; '.join(missed)})" if missed else ""), flush=True)
+                print(case_line(row), flush=True)
             print(f"failures = {bench['failures']}", flush=True)
             print(f"cal_fail_flagged = {bench['cal_fail_flagged']}", flush=True)
             print(f"model_cold_starts = {bench['cold_starts']}", flush=True)
@@ -243,6 +363,14 @@ def main(argv):
             if bench["cold_starts_locked"]:
                 print(f"model_lock_time_max_us = {bench['lock_time_max_s'] * 1e6:.3f}", flush=True)
             print(f"model_bench_cpu_seconds = {bench['cpu_s']:.1f}", flush=True)
+            robust = robust_bench(folder / "robust", bench["binary"], jobs=jobs)
+            for row in robust["rows"]:
+                print(case_line(row), flush=True)
+            misses = [f"{row['corner']} {row['name']}" for row in robust["rows"] if row["failures"]]
+            print("# robust misses: " + (", ".join(misses) or "none"), flush=True)
+            print(f"robust_ok = {robust['ok']}", flush=True)
+            print(f"robust_run = {robust['run']}", flush=True)
+            print(f"robust_cpu_seconds = {robust['cpu_s']:.1f}", flush=True)
             for name, value in logic_bench(folder)["figures"].items():
                 print(f"{name} = {value}", flush=True)
     except BenchError as error:

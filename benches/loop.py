@@ -9,9 +9,10 @@ from pyrstep import closedloop  # noqa: E402
 
 
 def main(argv):
-    if len(argv) > 1:
-        raise SystemExit("usage: loop.py (run by signoff with its SIGNOFF_ environment)")
-    figures = closedloop.run(os.environ, log=lambda text: print(text, flush=True))
+    if len(argv) > 2 or len(argv) == 2 and argv[1] != "frequency-step":
+        raise SystemExit("usage: loop.py [frequency-step] (run by signoff with its SIGNOFF_ environment)")
+    runner = closedloop.frequency_step if len(argv) == 2 else closedloop.run
+    figures = runner(os.environ, log=lambda text: print(text, flush=True))
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 

@@ -28,8 +28,8 @@ each departure, its reason and where it is built.
      - spice/interpolator.sp
    * - Divide-by-4 of a ring phase
      - A fixed TSPC divide-by-4 of p0 gives ckd, which clocks the frequency counter and the sigma-delta,
-       so counts resolve twice as finely at N = 8 and the sigma-delta's quantisation jitter stays near
-       0.5 ps.
+       so counts resolve twice as finely at N = 8 and a code step of the sigma-delta lasts one ckd
+       period, which moves fb by 4.7 ps at tt and 7.8 ps at ss.
      - spice/divider.sp, rtl/pyrstep_sigma_delta.sv
    * - Divider restart
      - The divider is held by restart and released on a reference edge when the loop closes, so
@@ -40,3 +40,12 @@ each departure, its reason and where it is built.
        first. In addition, half-cell B's flop takes A's state rather than toggling on its own and the two
        recombine in an XNOR, so the output rises on half-cell A's edge whatever the start state.
      - spice/interpolator.sp
+   * - Slope trim decides by the TDC
+     - The specification's calibration steps the slope bank until the arbiter's sign flips between a
+       sextant's last code and the next ring phase. The sequencer instead sums the TDC's error at the two
+       positions over 12 readings. With the arbiter's signs summed in its place on the same readings, the
+       logic bench's n_div change at ss ended at trim 9 against 9.24, but the ss cold start at N = 11
+       ended at 15 against 17.22 and the ss reset in mid-calibration at 7 against 9.24, both past the
+       bench's 2 codes. Over a bench run the 54 trims lay 2.24 below to 1.64 above the ideal code with the
+       arbiter's sum, and 1.02 below to 0.34 above with the TDC's. The sequencer has no arbiter input.
+     - rtl/pyrstep_sequencer.sv

@@ -176,8 +176,7 @@ that block's page under doc/blocks/.
        half a step. So at ss the loop settles about 4 ps from where the model, which takes the block
        runs' zero, settles.
      - The band is held at its preset from power-up in the closed-loop run, as in the counts, and the
-       logic's band output is watched. The ss drift and the TDC's offset in the loop at ss are not fixed,
-       and the model misses the ss run (pending, model_agreement).
+       logic's band output is watched. The ss drift and the TDC's offset are traced in the next two rows.
    * - The closed-loop run at the narrow gain needs 60 to 80 reference cycles, not the 30 to 40 that its
        budget assumed
      - A type-II loop returns the area of its approach. From a 34 ps start (7 to 9 steps) the integral
@@ -195,6 +194,31 @@ that block's page under doc/blocks/.
      - The run goes on one nanosecond past its last reading, and the hold is judged on readings a
        reference period apart as at least 15.5 periods, which 16 periods pass with any edge jitter and 15
        do not (python/tests/test_closedloop.py).
+   * - In the closed-loop run the ring ran 0.06 LSB fast of its counted law at ss
+     - The ring's period moves with the time step (ss, fine 19, undamped: 250.23 ps at a 5 ps step and
+       249.88 ps at 1 ps), and the logic's input bridges shorten the step near the edges they read: the
+       mean step is 4.39 ps in a count deck with the bridges and 4.94 to 5.00 ps in the count deck
+       without them. The same count deck with the bridges added and no logic behind them gives 250.181
+       ps, and the IP's deck with the whole logic held at fine 19 250.182 ps, against the loop's 250.180.
+     - The count deck carries the logic's input loads and bridges as the loop does
+       (lockrun.logic_inputs), and the dead sources that the loop deck puts round each ref edge (next
+       row), which move its period at ss, fine 19, from 250.190 to 250.175 ps; a test reads both decks
+       for them. In the closed-loop run at ss with the bridges in the counts and those sources in the
+       loop alone (run build/signoff/pyrstep.sim.loop, 154 ns) the ring still ran about 0.05 ps a period
+       fast of the counted law at fine 19, so part of the offset is not traced.
+   * - In the closed-loop run the TDC read up to a step below its block runs
+     - The lock decks ran the trapezoidal method undamped at a 4 or 5 ps step, while the TDC's block
+       run damps it (xmu 0.4) and puts a breakpoint every 2 ps round each edge. At ss the TDC bench
+       gives a zero of -1.15 ps with the breakpoints, damped or not, or at a 1 ps step, and -7.1 ps
+       undamped at a 5 ps step without them. An open-loop IP deck at ss whose ref edges sweep across fb
+       put the 8/9 riser at -9.4 ps, and in the closed-loop run of CI on 079b663 the risers lay 7.4 ps
+       (ss), 3.7 ps (tt) and 2.6 ps (ff) below the block runs'.
+     - The loop deck's dead pulse sources put a corner every 4 ps from 30 ps before each ref edge of the
+       tail to 154 ps after it, where ngspice restarts its step small; undamped at 5 ps with these corners
+       alone the TDC bench at ss reads a zero of -1.150 ps. Damping the lock decks instead (xmu 0.4) also
+       put the TDC right, but the ring's period then moved three times as much with the step (ss, fine
+       19: 248.44 ps at 5 ps and 249.53 ps at 1 ps), so the loop ran 0.065 LSB off its count again and
+       the model missed the ss run by 31.5%.
    * - The model comparison ran the model at other gain codes than the transistor run
      - The model took its codes from the chord of the two counts, (f30 - f2) / 28, as the logic's first
        Kdco calibration does, while the lock runs load the codes of the law's Kdco at the preset, f squared
@@ -214,3 +238,21 @@ that block's page under doc/blocks/.
        step for the TDC's step and zero from its block runs, with the reading's sign. A saturated reading
        with the edges inside the chain by more than a step, or of the other sign, still fails
        (python/tests/test_closedloop.py, with the ff readings as a case).
+   * - On the model at ss, N = 10, with the ring's period 0.8 ps longer than the committed set,
+       calibration ended with no fail and lock never rose in 4000 cycles
+     - Lock detection, not calibration: band, preset (19.05 against 18.99), trim and G (0.117 against
+       0.118) were right. The word's fraction lay within 1/16 of an integer, where the sigma-delta leaves
+       the nearest code only every 16 or more ckd cycles, and each such cycle moves fb by four ring
+       periods of one code, 7.8 ps at ss (1.25 TDC steps). The loop follows the drift between these slow
+       steps and each lands on the readings whole, so 119 of 2170 readings stood at 1.5 steps and 64
+       clean ones never came.
+     - The modulator toggles slow_step on each, and lock detection judges readings two cycles old and,
+       for 8 cycles after a slow step, lets a reading of 1.5 steps neither count nor restart the count
+       (doc/blocks/logic.rst). The logic bench's robust cases lock 81 of 81, the review's case among them.
+   * - At N = 8 with the fine bank at 0.75 of its fit the model stopped on its assertion at the bank's end
+     - Band search kept the highest band whose mid-scale count lay below 16 N, so the preset lay up to a
+       band step and a count above mid-scale, 30 to 31.4 codes, and a phase move's kick took the word past
+       the bank.
+     - Band search counts the neighbour across 16 N of its last band and keeps the nearer count, and an
+       integral path below 1 or above 31 LSB after the loop closes sets the fail bit and drops lock
+       (logic bench: robust edge cases and bank_end).

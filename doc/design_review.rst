@@ -370,7 +370,13 @@ moved from the fitted set.
      - high
      - Find the step that loses the loop and fix it in the logic; a fine word that reaches the end of its
        bank after calibration sets the fail bit.
-     - Not built. Logic-bench cold starts with the oscillator's law moved from the committed set.
+     - Built. The loop was lost in lock detection: near an integer word each slow step of the
+       sigma-delta moves fb by 1.25 TDC steps at ss, so 64 clean readings never came. Lock detection now
+       lets a 1.5-step reading pass for 8 cycles after a slow step, and an integral at either end of the
+       bank sets the fail bit (Design failures). The logic bench's robust cases (period law times 0.99,
+       0.997, 1.003 and 1.01, Kdco times 0.75 and 1.25, N = 8, 10, 12 and 16, each corner's set, and the
+       review's case) end as they should in 81 of 81 (logic.robust_ok); a sweep of the period from -2 to
+       +2 ps in 0.1 ps steps at N = 8 to 16 locked 1107 of 1107 starts, against 3 misses at ss before.
    * - N4
      - The model's agreement with the transistors was thin: 19.1% at ss against 20, and through the two
        end counts alone 47%.
@@ -396,7 +402,10 @@ moved from the fitted set.
      - low
      - Bring the arbiter's sign back with B1's drift case passing, or record the departure in the change
        note; remove the unread input.
-     - Not built.
+     - Built as a departure in the change note. With the arbiter's signs summed in the TDC's place the
+       ss cold start at N = 11 and the ss reset in mid-calibration end 2.22 and 2.24 codes from the
+       ideal, past the logic bench's 2. The sequencer's arbiter input and its waiver are removed; the
+       logic bench's ndiv_change case passes.
    * - N7
      - The lock decks were f-strings inside the lock run's Python, so they could not be opened and run
        as decks.
@@ -446,7 +455,12 @@ The revised plan, reviewed once more
      - medium
      - Band search also counts band b + 1 and keeps the nearer; the bank's end is judged on the integral
        path without the phase-move kick.
-     - Not built. Logic-bench cold starts at N = 8 with the target 0.95 of a band step above mid-scale.
+     - Built. Band search counts the neighbour across 16 N of its last band and keeps the nearer; the
+       fail bit reads the integral path, which leaves out the phase move's kick. The logic bench's edge
+       cases at N = 8 (fine step 1.0 and 0.75 of the set's, then 16 codes up) lock at every corner with
+       presets 14.7 to 15.5, and its bank_end case ends failed with lock low. At ff with the fine step at
+       0.75 a count at its worst phase can still leave the preset 15.1 codes from mid-scale, outside
+       codes 4 to 28 (pending, preset_bound).
    * - P5
      - Placing the first fb from block runs could miss the TDC's window by 2 steps or more.
      - medium

@@ -472,6 +472,89 @@ module pyrstep_logic_bench;
                     control, dropped, status[BAD_BIT], ip.logic_top.kp_narrow, kp));
   endtask
 
+  // the ring drifts slow after lock until the fine word's integral path reaches the top of the bank:
+  // fail set, lock low, loop open, fine at mid-scale, and no model assertion on the word. The drift
+  // leaves the narrow loop about two TDC steps behind, so it tracks without slipping a cycle.
+  task automatic bank_end(input int ratio);
+    automatic int locked = 0;
+    automatic int cycles = 0;
+    automatic real rate = 0.0008 * ip.tdc.step_ps;
+    automatic int ramp;
+    cold_start(ratio, 5'd0, "start");
+    if (!lock)
+      return;
+    ramp = int'((34.0 - true_fine(int'(ip.logic_top.band), ratio)) * fine_step_ps() / rate);
+    while (!cal_status[0] && cycles < ramp + 200) begin
+      if (cycles < ramp) begin
+        ip.dco.period_fine2_ps  = ip.dco.period_fine2_ps + rate;
+        ip.dco.period_fine30_ps = ip.dco.period_fine30_ps + rate;
+      end
+      settle_edge();
+      cycles++;
+    end
+    result("fail_cycles", real'(cycles));
+    result("fine_needed", true_fine(int'(ip.logic_top.band), ratio));
+    repeat (200) begin
+      settle_edge();
+      if (lock)
+        locked++;
+    end
+    check(cal_status == 4'b0111 && locked == 0 && !lock && ip.restart && !ip.logic_top.core.closed, "bank_end",
+          $sformatf("cal_status %b after %0d cycles of drift, lock high in %0d cycles, restart %b, closed %b",
+                    cal_status, cycles, locked, ip.restart, ip.logic_top.core.closed));
+    check($countones(ip.fine) == 16, "bank_end_fine_mid", $sformatf("%0d fine ones", $countones(ip.fine)));
+  endtask
+
+  // start-up with the oscillator moved from the set the logic was designed against: lock, or the fail
+  // bit where the ring can't reach the target; +move_up then moves the code 16 up
+  task automatic robust_start(input int ratio, input logic [4:0] code, input bit reachable, input bit move_up);
+    automatic real lock_time;
+    automatic int locked = 0;
+    automatic int unheld = 0;
+    n_div      = 5'(ratio);
+    phase_code = code;
+    reset_ip();
+    wait_lock(release_cycle, CYCLE_LIMIT);
+    lock_time = lock_ps - release_ps;
+    result("lock", real'(lock));
+    result("cal_status", real'(cal_status));
+    result("lock_time_s", lock ? lock_time * 1.0e-12 : -1.0);
+    result("band", real'(ip.logic_top.band));
+    result("fine_preset", preset);
+    result("fine_true", true_fine(int'(ip.logic_top.band), ratio));
+    result("kp_narrow", real'(ip.logic_top.kp_narrow));
+    result("ki_narrow", real'(ip.logic_top.ki_narrow));
+    result("g", real'(ip.logic_top.kp_narrow) / 131072.0 * real'(ratio) * fine_step_ps() / ip.tdc.step_ps);
+    if (!reachable) begin
+      repeat (200) begin
+        settle_edge();
+        if (lock)
+          locked++;
+      end
+      check(cal_status[0] && locked == 0 && !lock, "robust_fail",
+            $sformatf("cal_status %b, lock high in %0d cycles", cal_status, locked));
+      return;
+    end
+    check(lock && lock_time <= real'(LOCK_LIMIT) * TREF_PS, "robust_lock",
+          lock ? $sformatf("lock after %.3f us, cal_status %b", lock_time * 1.0e-6, cal_status)
+               : $sformatf("no lock after %0d cycles, cal_status %b", cycle - release_cycle, cal_status));
+    if (!lock)
+      return;
+    repeat (100) begin
+      settle_edge();
+      if (!lock || loss_of_lock || cal_status[0])
+        unheld++;
+    end
+    check(unheld == 0 && cal_status == 4'b0110, "robust_held",
+          $sformatf("%0d of 100 cycles without lock or with loss_of_lock or fail, cal_status %b", unheld,
+                    cal_status));
+    if (move_up) begin
+      move(code + 5'd16, 16 * 8 + 300, "robust_move16");
+      check(!cal_status[0] && !loss_of_lock, "robust_move_fail",
+            $sformatf("cal_status %b, loss_of_lock %b", cal_status, loss_of_lock));
+    end
+  endtask
+
   initial begin
     automatic int ratio;
     automatic logic [4:0] code;
@@ -495,6 +578,11 @@ module pyrstep_logic_bench;
       cannot_calibrate(4'b0101, "trim_fail");
     else if (case_name == "reference_stop")
       reference_stop(parameter_int("n_div", 8, 16));
+    else if (case_name == "bank_end")
+      bank_end(parameter_int("n_div", 8, 16));
+    else if (case_name == "robust_start")
+      robust_start(parameter_int("n_div", 8, 16), 5'(optional_int("phase_code", 0, 0, 31)),
+                   1'(parameter_int("reachable", 0, 1)), 1'(optional_int("move_up", 0, 0, 1)));
     else if (case_name == "registers")
       registers(parameter_int("n_div", 8, 16));
     else

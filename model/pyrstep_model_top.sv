@@ -61,6 +61,10 @@ module pyrstep_model_top;
   int    fb_count;
   int    modulus;
   int    moved_recent;
+  int    step_after;
+  logic signed [13:0] step_word;
+  int    closed_cycles;
+  logic signed [13:0] offset;
 
   // blocks
   pyrstep_reference_model source (.stop(1'b0), .reference(reference), .cycle(cycle));
@@ -78,7 +82,7 @@ module pyrstep_model_top;
     .kp_narrow(kp_narrow), .ki_narrow(ki_narrow), .kp_wide(kp_wide), .ki_wide(ki_wide), .skip_wide(skip_wide),
     .fine(fine), .band(band), .trim(trim), .tap(tap), .sel(sel), .n(n),
     .restart(restart), .interp_rst_n(interp_rst_n), .en(en),
-    .err(err), .word(word), .closed(closed), .wide(wide)
+    .err(err), .word(word), .closed(closed), .wide(wide), .offset(offset)
   );
   /* verilator lint_on PINMISSING */
 
@@ -119,6 +123,9 @@ module pyrstep_model_top;
     skip_wide        = 1'(parameter_int("skip_wide", 0, 1));
     code_cycle       = optional_int("code_cycle", -1, -1, 1 << 28);
     code_after       = 5'(optional_int("code_after", 0, 0, 31));
+    step_after       = optional_int("step_after", -1, -1, 1 << 15);
+    step_word        = 14'(optional_int("step_word", 0, -4096, 4095));
+    closed_cycles    = 0;
     latency_sum_ps   = 0.0;
     latency_min_ps   = 1.0e9;
     latency_max_ps   = 0.0;
@@ -135,6 +142,13 @@ module pyrstep_model_top;
     #(reset_release_ps);
     rst_n = 1'b1;
   end
+
+  // frequency step: the word moved by step_word from step_after ckr cycles after the loop closes
+  always @(posedge ckr)
+    if (closed)
+      closed_cycles <= closed_cycles + 1;
+
+  assign offset = step_after >= 0 && closed_cycles >= step_after ? step_word : 14'sd0;
 
   // records
   always @(posedge reference) begin

@@ -14,7 +14,9 @@ module pyrstep_cosim #(
   parameter int RESTART_RELEASE = 3,
   parameter int CLOSE_CYCLES    = 2,
   parameter int WIDE_CYCLES     = 64,
-  parameter int BLANK_CYCLES    = 3
+  parameter int BLANK_CYCLES    = 3,
+  parameter int STEP_AFTER      = -1,
+  parameter int STEP_WORD       = 0
 ) (
   input  logic [0:31] in0,
   input  logic [0:23] in1,
@@ -44,6 +46,8 @@ module pyrstep_cosim #(
   logic [12:0]       word;
   logic              closed;
   logic              wide;
+  logic [15:0]       closed_cycles;
+  logic signed [13:0] offset;
 
   assign inputs             = {in0, in1};
   assign {out0, out1, out2} = outputs;
@@ -67,7 +71,7 @@ module pyrstep_cosim #(
     .phase_code(phase_code), .n_div(n_div),
     .kp_narrow(20'(KP_NARROW)), .ki_narrow(20'(KI_NARROW)),
     .kp_wide(20'(KP_WIDE)), .ki_wide(20'(KI_WIDE)), .skip_wide(SKIP_WIDE),
-    .run(1'b1), .hold(1'b0), .sign_error(1'b0), .offset(14'sd0),
+    .run(1'b1), .hold(1'b0), .sign_error(1'b0), .offset(offset),
     .fine(fine), .band(band), .trim(trim), .tap(tap), .sel(sel), .n(n),
     .restart(restart), .interp_rst_n(interp_rst_n), .en(en),
     .err(err), .word(word), .closed(closed), .wide(wide),
@@ -75,6 +79,15 @@ module pyrstep_cosim #(
     .arbiter()
     /* verilator lint_on PINCONNECTEMPTY */
   );
+
+  // frequency step: the word moved by STEP_WORD from STEP_AFTER ckr cycles after the loop closes
+  always_ff @(posedge inputs[0] or negedge inputs[2])
+    if (!inputs[2])
+      closed_cycles <= '0;
+    else if (closed && closed_cycles != '1)
+      closed_cycles <= closed_cycles + 16'd1;
+
+  assign offset = STEP_AFTER >= 0 && int'(closed_cycles) >= STEP_AFTER ? 14'(STEP_WORD) : 14'sd0;
 
   // output map
   always_comb begin

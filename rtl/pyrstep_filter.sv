@@ -16,6 +16,7 @@ module pyrstep_filter #(
   input  logic [12:0]       fine_preset,
   output logic [12:0]       word,
   output logic              wide,
+  output logic              bank_end,
   output logic              toggle,
   output logic [12:0]       word_even,
   output logic [12:0]       word_odd
@@ -74,6 +75,9 @@ module pyrstep_filter #(
       else if (blank != 4'd0)
         blank <= blank - 4'd1;
     end
+
+  // integral within one code of either end, where the proportional path and the modulator have no room
+  assign bank_end = integral < (WIDTH'(1) <<< FRACTION) || integral > (WIDTH'(31) <<< FRACTION);
 
   // wide gains for the first WIDE_CYCLES updates after the loop closes, unless skipped
   always_ff @(posedge ckr or negedge rst_n)

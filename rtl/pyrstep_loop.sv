@@ -38,6 +38,8 @@ module pyrstep_loop #(
   output logic [12:0]       word,
   output logic              closed,
   output logic              wide,
+  output logic              bank_end,
+  output logic              slow_step,
   output logic              arbiter
 );
 
@@ -93,12 +95,12 @@ module pyrstep_loop #(
     .ckr(ckr), .rst_n(ckr_rst_n),
     .closed(closed), .kp_narrow(kp_narrow), .ki_narrow(ki_narrow), .kp_wide(kp_wide), .ki_wide(ki_wide),
     .skip_wide(skip_wide), .crossing(crossing), .err(err_filter), .offset(offset), .fine_preset(fine_preset),
-    .word(word), .wide(wide), .toggle(toggle), .word_even(word_even), .word_odd(word_odd)
+    .word(word), .wide(wide), .bank_end(bank_end), .toggle(toggle), .word_even(word_even), .word_odd(word_odd)
   );
 
   pyrstep_sigma_delta modulator (
     .ckd(ckd), .rst_n(ckd_rst_n),
-    .toggle(toggle), .word_even(word_even), .word_odd(word_odd), .fine(fine)
+    .toggle(toggle), .word_even(word_even), .word_odd(word_odd), .fine(fine), .slow_step(slow_step)
   );
 
 endmodule

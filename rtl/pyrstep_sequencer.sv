@@ -17,10 +17,8 @@ module pyrstep_sequencer #(
   input  logic               ref_lost,
   input  logic [12:0]        count,
   input  logic signed [5:0]  err,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic               arbiter,  // the trim reads the tdc
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic               closed,
+  input  logic               bank_end,
   input  logic               wide,
   input  logic               manual_gains,
   input  logic               md_done,
@@ -109,6 +107,12 @@ module pyrstep_sequencer #(
   logic [5:0]  band_final;
   logic [5:0]  trim_final;
   logic [23:0] ramp_scale;
+  logic        band_extra;
+  logic [12:0] band_target;
+  logic [12:0] band_gap;
+  logic [12:0] band_gap_last;
+  logic [5:0]  band_nearer;
+  logic [5:0]  band_last;
 
   function automatic logic [23:0] narrow_b(input logic [4:0] ratio);
     case (ratio)
@@ -136,7 +140,15 @@ module pyrstep_sequencer #(
   assign in_window    = err >= -6'sd2 && err <= 6'sd2;
 
   // bank codes after the last decision, bit 0 under test
-  assign band_final = window_count >= {4'd0, n, 4'd0} ? {band[5:1], 1'b0} : band;
+  assign band_target = {4'd0, n, 4'd0};
+  assign band_final  = window_count >= band_target ? {band[5:1], 1'b0} : band;
+
+  // band search's extra count keeps whichever of the last band counted and its neighbour across 16 N
+  // counts nearer 16 N, and the slower one on a tie
+  assign band_gap      = window_count >= band_target ? window_count - band_target : band_target - window_count;
+  assign band_gap_last = count_low >= band_target ? count_low - band_target : band_target - count_low;
+  assign band_nearer   = band_gap < band_gap_last || band_gap == band_gap_last && window_count < count_low
+                         ? band : band_last;
   assign trim_final = score_next < 10'sd0 ? {trim[5:1], 1'b0} : trim;
 
   // alternation: outputs follow position one edge later, the sample of a position is read 3 and 4 edges after that
@@ -262,6 +274,7 @@ module pyrstep_sequencer #(
       settled       <= 6'd0;
       centring      <= 1'b1;
       score         <= 10'sd0;
+      band_extra    <= 1'b0;
       ramp          <= 4'd0;
       started       <= 1'b0;
       stopped       <= 1'b0;
@@ -273,6 +286,7 @@ module pyrstep_sequencer #(
       hold          <= 1'b0;
       offset        <= 14'sd0;
       band          <= 6'd32;
+      band_last     <= 6'd0;
       trim          <= 6'd0;
       fine_preset   <= FINE_MID;
       band_done     <= 1'b0;
@@ -304,35 +318,50 @@ module pyrstep_sequencer #(
         fail        <= 1'b0;
         reacquire   <= 1'b0;
         op_busy     <= 1'b0;
+      end else if (closed && bank_end && state != ST_FAIL) begin
+        // integral path at either end of the fine bank, so the ring can't hold the target
+        state  <= ST_FAIL;
+        run    <= 1'b0;
+        hold   <= 1'b0;
+        offset <= 14'sd0;
       end else
         case (state)
           ST_START:
             if (timer == 12'(START_CYCLES - 1)) begin
-              state     <= ST_BAND;
-              timer     <= 12'd0;
-              bit_index <= 3'd5;
-              band      <= 6'd32;
+              state      <= ST_BAND;
+              timer      <= 12'd0;
+              bit_index  <= 3'd5;
+              band       <= 6'd32;
+              band_extra <= 1'b0;
             end
 
-          // six decisions, each SETTLE_CYCLES then BAND_WINDOW cycles of ckd against 16 N
+          // six decisions, each SETTLE_CYCLES then BAND_WINDOW cycles of ckd against 16 N, then one more
+          // count of the neighbour across 16 N of the last band counted
           ST_BAND: begin
             if (timer == 12'(SETTLE_CYCLES - 1))
               start_count <= count;
             if (timer == 12'(SETTLE_CYCLES + BAND_WINDOW - 1)) begin
               timer <= 12'd0;
-              if (window_count >= {4'd0, n, 4'd0})
-                band[bit_index] <= 1'b0;
-              if (bit_index != 3'd0) begin
-                band[bit_index - 3'd1] <= 1'b1;
-                bit_index <= bit_index - 3'd1;
+              if (band_extra) begin
+                state       <= ST_KDCO;
+                band        <= band_nearer;
+                band_done   <= 1'b1;
+                fine_preset <= FINE_LOW;
+                bit_index   <= 3'd0;
               end else begin
-                // a result at either end of the bank made no decision
-                state <= ST_FAIL;
-                if (band_final != 6'd0 && band_final != 6'd63) begin
-                  state       <= ST_KDCO;
-                  band_done   <= 1'b1;
-                  fine_preset <= FINE_LOW;
-                  bit_index   <= 3'd0;
+                if (window_count >= band_target)
+                  band[bit_index] <= 1'b0;
+                if (bit_index != 3'd0) begin
+                  band[bit_index - 3'd1] <= 1'b1;
+                  bit_index <= bit_index - 3'd1;
+                end else if (band_final == 6'd0 || band_final == 6'd63)
+                  // a result at either end of the bank made no decision
+                  state <= ST_FAIL;
+                else begin
+                  band_extra      <= 1'b1;
+                  count_low       <= window_count;
+                  band_last <= band;
+                  band            <= window_count >= band_target ? band - 6'd1 : band + 6'd1;
                 end
               end
             end

@@ -32,10 +32,12 @@ Modules
      - Drives en, interp_rst_n and restart after reset and raises closed.
    * - pyrstep_filter
      - ckr
-     - Blanking, the type-II filter with wide and narrow gains, and the ping-pong hand-over buffers.
+     - Blanking, the type-II filter with wide and narrow gains, the ping-pong hand-over buffers, and the flag of
+       an integral within one code of either end of the bank.
    * - pyrstep_sigma_delta
      - ckd
-     - Toggle synchroniser, word load and the first-order modulator with its thermometer output.
+     - Toggle synchroniser, word load and the first-order modulator with its thermometer output, and the toggle
+       that marks each slow step of the modulator.
    * - pyrstep_settings
      - ckr
      - Registers band, trim and n, and decodes the phase code into sel and tap.
@@ -51,7 +53,8 @@ Modules
        slope-trim positions, loss_of_lock, and the blocks below around pyrstep_loop.
    * - pyrstep_sequencer
      - ckr
-     - Start-up steps 1 to 8: band search, Kdco and fine preset, acquisition, slope trim, loop gain, gains.
+     - Start-up steps 1 to 8: band search with its extra count, Kdco and fine preset, acquisition, slope trim,
+       loop gain, gains. Sets the fail bit when the integral reaches either end of the bank.
    * - pyrstep_muldiv
      - ckr
      - a b / d with a 16 by 24-bit product and 20 quotient bits, two a cycle, saturating.
@@ -63,7 +66,9 @@ Modules
      - Steps the applied phase code to phase_code, one step every 8 cycles, with crossing strobe, kick and mask.
    * - pyrstep_lock_detect
      - ckr
-     - Lock after 64 cycles within one step, loss after 4 cycles at 4 steps or more outside the mask.
+     - Lock after 64 cycles within one step, judged on readings two cycles old. A reading of 1.5 steps in the
+       8 cycles after a slow step of the modulator neither counts nor restarts the count. Loss after 4 cycles
+       at 4 steps or more outside the mask.
    * - pyrstep_gray_count
      - ckd
      - 13-bit count of ckd edges, Gray coded.
@@ -202,10 +207,20 @@ Ports of pyrstep_loop
      - out
      - 1
      - Monitor. High while the wide gains are in use.
+   * - bank_end
+     - out
+     - 1
+     - High while the integral lies below 1 LSB or above 31 LSB. The word's offset input, which carries the
+       phase move's kick, takes no part.
+   * - slow_step
+     - out
+     - 1
+     - ckd domain. Toggles on each slow step of the modulator (Hand-over and sigma-delta).
    * - arbiter
      - out
      - 1
-     - The captured arbiter sign, the loop's error while slope trim reads the TDC.
+     - Monitor. The captured arbiter sign, the loop's error while slope trim scores its positions by the TDC.
+       pyrstep_logic and the cosim wrapper leave it open.
 
 Parameters
 ----------
@@ -321,6 +336,14 @@ after the toggle, 2 to 3 ns at 4 GHz.
 The modulator adds the word's 8 fractional bits to an 8-bit residue each ckd cycle. The count is the integer
 part plus the carry, and fine has that many low bits set. The word never exceeds 32 - 1/256, so the count stays
 within 0 to 32. During reset fine holds 16 ones.
+
+Each ckd cycle at a count one code off the word moves fb by four ring periods' worth of one fine code, 7.8 ps
+at ss (1.95 ps a code), 1.25 TDC steps there, 4.7 ps (0.99 step) at tt and 2.8 ps (0.71 step) at ff. With the
+fraction far from an integer these steps alternate within a reference cycle or two and the loop sees noise
+centred on its zero. With the fraction within 1/16 of an integer they come at most once in 16 ckd cycles, the
+loop follows the slow drift between them, and each step lands on the readings whole. Such a slow step is a cycle
+whose count leaves the nearest code: no carry with the fraction at 15/16 or more, or a carry with it below 1/16.
+slow_step toggles on each, for lock detection.
 
 Phase code
 ----------
@@ -487,8 +510,8 @@ phase codes 0, 9 and 21.
      - 37, 37, 34
      - 32
    * - 2 band search
-     - Six decisions of 4 settling and 64 counting cycles
-     - 408
+     - Six decisions and the extra count, each of 4 settling and 64 counting cycles
+     - 476
      - 408
    * - 3 Kdco
      - Counts at fine 2.0 and 30.0, 4 plus 256 cycles each
@@ -500,7 +523,7 @@ phase codes 0, 9 and 21.
      - in Kdco
    * - 4 acquisition
      - Restart on a ckr edge, 64 wide cycles, then 32 successive cycles within one step at the narrow gains
-     - 102, 120, 102
+     - 174, 102, 145
      - 250
    * - 5 slope trim
      - Six decisions of 16 centring and 48 scoring cycles
@@ -508,7 +531,7 @@ phase codes 0, 9 and 21.
      - 416
    * - 6 loop gain
      - 32 centring cycles, 8 ramps with the filter held, return to zero
-     - 251, 288, 231
+     - 259, 299, 245
      - 200
    * - 6 arithmetic
      - Four gains from the ramps
@@ -516,21 +539,52 @@ phase codes 0, 9 and 21.
      - in loop gain
    * - 7, 8 ramp and lock
      - From code 6 to phase_code, then 64 cycles within one step
-     - 116, 91, 184
+     - 125, 97, 189
      - 228
    * - total
      - reset release to lock
-     - 1948, 1978, 1993 (7.8 to 8.0 us)
+     - 2105, 2045, 2123 (8.2 to 8.5 us)
      - 2054 (10 us allowed)
+
+The budget's band search has no row for the extra count, which adds 68 cycles.
 
 Band search
 ~~~~~~~~~~~
 
 With the loop open and the fine word at 16.0, each decision sets the band bit under test, waits 4 cycles, and
 counts ckd over 64 reference cycles against 16 N, the count at N x 250 MHz. A count at or above 16 N clears the
-bit (a set band bit raises the frequency). The result is the highest band whose mid-scale frequency lies below
-the target, so the fine code that meets it lies above 16 and within the bank. A result of 0 or 63 means every
-decision went one way: the fail bit sets and the loop stays open.
+bit (a set band bit raises the frequency). The six decisions give b, the highest band whose mid-scale count lies
+below 16 N. A result of 0 or 63 means every decision went one way: the fail bit sets and the loop stays open.
+
+The last decision counted either b or b + 1. One more count, of the other of the two, follows, and the band
+whose count lies nearer 16 N is kept, and a tie keeps b. The fine code that meets the target then lies within half
+a band step and one count of mid-scale. On b alone it could lie up to a band step and a count above 16, and the
+preset clamped at the bank's top where band b + 1 needed a code near 15 (logic-bench cases with the target 0.95
+of a band step above mid-scale, below).
+
+.. list-table:: Codes from mid-scale at N = 8, where a count is coarsest, fine bank at 0.75 of its fit
+   :header-rows: 1
+
+   * - Corner set
+     - Band step, codes
+     - One count, codes
+     - Half a step and a count
+   * - tt
+     - 14.6
+     - 4.4
+     - 11.7
+   * - ss
+     - 13.6
+     - 2.7
+     - 9.5
+   * - ff
+     - 15.2
+     - 7.5
+     - 15.1
+
+At tt and ss the preset therefore stays within codes 4 to 28. At ff with the weaker bank a count at its worst
+phase can leave it up to 15.1 codes from mid-scale, so a start-up there may end with the fail bit where the
+other band would have locked. At the ff set's own Kdco the bound is 11.4 codes.
 
 Kdco, fine preset and first gains
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -571,6 +625,14 @@ The two positions' readings have the same mean time, so a drift of the loop's ce
 cancels, and a multi-bit reading still tells the positions apart when both lie on one side of the riser. A sum of
 zero or more means tap 16 lands early, the slope is fast, and the bank bit is kept. A result of 0 or 63 sets the
 fail bit and opens the loop.
+
+The specification's slope trim steps the bank until the arbiter's sign flips, and this one decides by the
+TDC's summed error. With the arbiter's signs summed in its place (alternation sign applied, the same 12 readings) the
+logic bench's n_div change at ss ended at trim 9 against 9.24, but the ss cold start at N = 11 ended at 15
+against 17.22 and the ss reset in mid-calibration (N = 16) at 7 against 9.24, both past the bench's 2 codes. The
+54 trims of a bench run lay 2.24 below to 1.64 above the ideal code, against 1.02 below to 0.34 above with the
+TDC's sum. The sequencer has no arbiter input. The arbiter still gives the filter its error while the positions
+are scored.
 
 Loop gain
 ~~~~~~~~~
@@ -623,6 +685,12 @@ after its last step.
 Lock rises after 64 successive cycles with an error of one step or less and no move in progress, and then holds
 through phase moves. Outside the mask, 4 successive cycles at 4 steps or more drop lock and set loss_of_lock.
 
+The count judges readings two cycles old, and for 8 cycles after a slow step of the modulator (Hand-over and
+sigma-delta) a reading of 1.5 steps neither counts nor restarts it. The slow step reaches the readings one or
+two cycles after the ckd edge that makes it, and its toggle reaches the ckr domain through two flops and an edge
+detector two or three cycles after, so the delay lines the two up. A reading of 2.5 steps or more still restarts
+the count, and loss detection reads the current error without any excuse.
+
 Reference watchdog
 ~~~~~~~~~~~~~~~~~~
 
@@ -652,6 +720,11 @@ Clock-domain crossings
    * - ckr toggle
      - ckr, ckd
      - Two-flop synchroniser and an edge detector.
+   * - slow_step
+     - ckd, ckr
+     - Two-flop synchroniser and an edge detector. Two slow steps inside one ckr period toggle it back and
+       give no strobe. They are then a step and its return, which move no reading unless a reference edge
+       falls between them.
    * - lost, acknowledge
      - ckd, ckr and back
      - Two-flop synchronisers, four-phase handshake.
@@ -664,14 +737,18 @@ Fail
 
 The fail bit sets, with the loop open (restart high, fine at 16.0) and lock low, when band search or slope trim
 ends at either end of its bank, when C30 is not above C2, when acquisition finds no 32 settled cycles within 1023,
-or when the loop-gain ramps do not finish within 2047 cycles. It clears with a new n_div, a recal write or reset.
+when the loop-gain ramps do not finish within 2047 cycles, or when the integral reaches either end of the fine
+bank (below 1 LSB or above 31) while the loop is closed, from acquisition on. The integral leaves out the
+proportional term and the offset input, so the one-cycle kick of a phase move, T/32 or about 1.7 LSB at N = 8,
+takes no part. The margin of one code leaves the proportional term (0.3 LSB at a saturated reading) and the
+modulator's carry room below the bank's end. It clears with a new n_div, a recal write or reset.
 
 Synthesis
 ~~~~~~~~~
 
 ``yosys -p "read_slang rtl/*.sv --top pyrstep_logic; synth -top pyrstep_logic; select -assert-none t:$dlatch
 t:$_DLATCH_*; stat"`` (Yosys 0.69 with the slang front end) reads the design (slang: 0 errors, 0 warnings) and infers
-no latch: 8439 cells, of which 769 flip-flops, every one with an asynchronous reset. It took 14 CPU seconds.
+no latch: 8864 cells, of which 798 flip-flops, every one with an asynchronous reset. It took 6 CPU seconds.
 Yosys's own read_verilog -sv does not parse the filter's '0 function return, so the slang front end is used.
 The multiplier of pyrstep_muldiv and the operand products of the sequencer are most of the combinational cells.
 
@@ -823,7 +900,7 @@ fail; ``+first`` stops after the first cold start.
      - lock within 2500 cycles; cal_status 0110; loss_of_lock low; the band's fine need inside 1 to 31 and the
        preset within 1 LSB of it; trim within 3 of the plant's ideal; narrow G within 9% of the target; sel
        for the code; kp_narrow read back as loaded; lock held 100 cycles
-     - pass; lock at 1948, 1978, 1993 cycles
+     - pass, lock at 2105, 2045, 2123 cycles
    * - n_div 20 and 7 at N = 12
      - n kept at 12, no restart, lock held, status bit 1 set and cleared by a write; back to 12 restarts nothing;
        16 restarts calibration
@@ -839,10 +916,10 @@ fail; ``+first`` stops after the first cold start.
      - pass
    * - Reset in mid-calibration
      - reset during the Kdco counts: every output at its reset value, then lock within 2500 cycles
-     - pass, 1923 cycles
+     - pass, 2044 cycles
    * - Reference stopped
      - lock low and loss_of_lock high within 68 ckd edges of the last ckr edge (66 seen); both held while
-       stopped; relock without recalibration after the reference returns (245 cycles) with loss_of_lock held;
+       stopped; relock without recalibration after the reference returns (281 cycles) with loss_of_lock held;
        cleared by a write
      - pass
    * - 16-code move at N = 8
@@ -913,8 +990,14 @@ its target by N, sel matches the code, kp_narrow reads back as loaded, and lock 
      - every address is mapped. Writes to band (0xe) and trim (0xf) are ignored and set bad_write, which a
        write clears; 0xf8 to control (reserved bits only) reads back 0 and leaves lock, busy and gains alone
      - pass
+   * - ring drifting out of the fine bank at N = 8
+     - after lock the ring slows by 0.0008 TDC steps of period a cycle, which the narrow loop follows about two
+       steps behind, until the code it needs passes 34: cal_status 0111, lock low for 200 cycles, restart
+       high, loop open, fine at 16 ones, and no model assertion on the word. The fail bit set with the need at
+       31.15 (tt), 31.12 (ss) and 31.21 (ff)
+     - pass
 
-.. list-table:: Cold starts on the model, run build/dev/logicbench/run6
+.. list-table:: Cold starts on the model, run build/dev/logic14/final
    :header-rows: 1
 
    * - N
@@ -922,66 +1005,150 @@ its target by N, sel matches the code, kp_narrow reads back as loaded, and lock 
      - ss: lock (us), trim/ideal, G/target
      - ff: lock (us), trim/ideal, G/target
    * - 8
-     - 8.20, 23/23.2, 0.117/0.116
-     - 8.08, 25/25.0, 0.114/0.116
-     - 8.59, 29/29.8, 0.116/0.116
+     - 8.65, 23/24.0, 0.116/0.116
+     - 8.52, 27/26.8, 0.118/0.116
+     - 8.76, 30/30.3, 0.117/0.116
    * - 9
-     - 8.12, 20/20.1, 0.121/0.117
-     - 7.61, 21/21.3, 0.112/0.117
-     - 8.06, 26/26.0, 0.117/0.117
+     - 8.13, 20/20.9, 0.119/0.117
+     - 8.25, 23/22.9, 0.120/0.117
+     - 8.12, 26/26.5, 0.119/0.117
    * - 10
-     - 7.82, 17/17.7, 0.123/0.118
-     - 7.39, 18/18.4, 0.119/0.118
-     - 7.90, 23/23.0, 0.122/0.118
+     - 7.79, 18/18.4, 0.122/0.118
+     - 7.70, 19/19.8, 0.119/0.118
+     - 7.93, 23/23.5, 0.117/0.118
    * - 11
-     - 7.64, 16/15.7, 0.118/0.119
-     - 7.55, 16/16.0, 0.118/0.119
-     - 7.76, 20/20.6, 0.120/0.119
+     - 8.04, 16/16.4, 0.117/0.119
+     - 7.84, 17/17.2, 0.120/0.119
+     - 8.09, 21/21.0, 0.121/0.119
    * - 12
-     - 8.30, 13/14.1, 0.124/0.121
-     - 8.19, 12/14.0, 0.119/0.121
-     - 8.34, 18/18.5, 0.121/0.121
+     - 8.54, 14/14.7, 0.121/0.120
+     - 8.31, 15/15.1, 0.123/0.120
+     - 8.65, 18/18.9, 0.120/0.120
    * - 13
-     - 8.12, 12/12.7, 0.123/0.122
-     - 7.87, 12/12.3, 0.123/0.122
-     - 8.15, 16/16.8, 0.120/0.122
+     - 8.23, 13/13.3, 0.121/0.122
+     - 8.11, 13/13.3, 0.122/0.122
+     - 8.44, 17/17.2, 0.121/0.122
    * - 14
-     - 7.87, 11/11.5, 0.124/0.123
-     - 7.59, 11/10.8, 0.119/0.123
-     - 7.99, 16/15.3, 0.120/0.123
+     - 7.94, 11/12.0, 0.121/0.123
+     - 7.86, 11/11.7, 0.124/0.123
+     - 8.18, 16/15.7, 0.121/0.123
    * - 15
-     - 7.68, 10/10.5, 0.124/0.124
-     - 7.65, 9/9.5, 0.124/0.124
-     - 7.94, 13/14.0, 0.125/0.124
+     - 8.05, 10/11.0, 0.122/0.124
+     - 7.76, 10/10.4, 0.124/0.124
+     - 8.06, 14/14.4, 0.123/0.124
    * - 16
-     - 7.80, 9/9.6, 0.121/0.125
-     - 7.81, 8/8.4, 0.127/0.125
-     - 8.08, 12/12.9, 0.126/0.125
+     - 8.23, 9/10.0, 0.126/0.125
+     - 7.94, 9/9.2, 0.125/0.125
+     - 8.34, 13/13.2, 0.127/0.125
 
-Lock came 7.39 to 8.59 us after the reset release. Every preset lay within 0.46 LSB of the model's true code,
-and G within 4.2% of its target. The trim search keeps a bank bit while tap 16 lands early, so it ends at or
-below the ideal code, at most 1.95 codes below it (ss, N = 12). For 16 codes clk_out moved 249.9 and 125.2 ps
-(tt), 249.8 and 124.8 ps (ss) and 250.0 and 125.1 ps (ff) at N = 8 and 16, and for the next 4 codes 29.5 to
-62.7 ps, against T/8 of 31.25 and 62.5 ps. The stopped reference was flagged after 67 ckd edges at every
-corner, and the loop relocked 180 cycles after it returned.
+Lock came 7.70 to 8.76 us after the reset release. Every preset lay within 0.64 LSB of the model's true code,
+and G within 3.0% of its target. The trim search keeps a bank bit while tap 16 lands early, so it ends at or
+below the ideal code, at most 1.02 codes below it, or 0.34 above. For 16 codes clk_out moved 250.1 and 124.8 ps
+(tt), 250.5 and 125.5 ps (ss) and 250.1 and 125.1 ps (ff) at N = 8 and 16, and for the next 4 codes 28.9 to
+62.6 ps, against T/8 of 31.25 and 62.5 ps. The stopped reference was flagged after 67 ckd edges at every
+corner, and the loop relocked 182 cycles after it returned.
+
+Start-up with the oscillator moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Silicon, and the model bench's own fits between -40 and 125 C, differ from the set that the logic is checked
+against, so ``robust_start`` cases run each corner's set with the ring's law moved. The period law is scaled by
+0.99, 0.997, 1.003 and 1.01 (every band and fine code), and the fine step by 0.75 and 1.25 about mid-scale, each
+a cold start at N = 8, 10, 12 and 16 (codes 7 N mod 32). Two more put the target at N = 8 0.95 of a band step
+above band b's mid-scale, so band b + 1 at mid-scale runs a little fast, with the fine step at 1.0 and 0.75 of
+the set's, and then move the code from 0 to 16 (up, with its kick). One case keeps the set with the period
+0.8 ps longer at N = 10, the failing case of the review at ss. A case whose ring can't reach the target (the
+band nearer 16 N at either end of the bank, or a code outside 1 to 31 in it) must end with the fail bit and lock
+low. The others must lock within 10 us, hold lock 100 cycles with loss_of_lock and fail low (and lock through
+the move), and load a narrow gear whose bandwidth, from the loaded Kp and Ki and the model's true gain at the
+latency by N, lies within 6 to 12 MHz. Every moved ring here can reach its target.
+
+The bench prints ``robust_ok`` (cases that ended as they should) and ``robust_run`` (27 at each corner, 81 in
+all) and a comment line for each case. A robust case that misses is listed on a comment line and does not count
+in failures.
+
+.. list-table:: Moved rings, run build/dev/logic14/final, lock at N = 8, 10, 12 and 16 and narrow bandwidth
+   :header-rows: 1
+
+   * - Ring
+     - tt
+     - ss
+     - ff
+   * - period x 0.99
+     - 8.59, 7.73, 8.40, 8.04 us, 8.06 to 8.59 MHz
+     - 8.42, 7.71, 8.23, 7.95 us, 7.53 to 8.59 MHz
+     - 8.46, 7.93, 8.71, 8.25 us, 8.11 to 8.38 MHz
+   * - period x 0.997
+     - 8.31, 8.02, 8.38, 8.06 us, 8.19 to 8.75 MHz
+     - 8.56, 7.75, 8.31, 8.06 us, 7.78 to 8.39 MHz
+     - 8.45, 7.86, 8.84, 8.30 us, 8.03 to 8.60 MHz
+   * - period x 1.003
+     - 8.61, 8.05, 8.37, 8.12 us, 8.06 to 8.67 MHz
+     - 8.51, 7.63, 8.37, 8.06 us, 8.18 to 8.46 MHz
+     - 8.81, 8.15, 8.60, 8.42 us, 7.81 to 8.26 MHz
+   * - period x 1.01
+     - 8.70, 8.06, 8.62, 8.07 us, 8.10 to 8.30 MHz
+     - 8.15, 7.83, 8.21, 8.16 us, 7.95 to 8.49 MHz
+     - 8.46, 7.85, 8.66, 8.34 us, 7.84 to 8.35 MHz
+   * - fine step x 0.75
+     - 8.69, 7.97, 8.60, 8.29 us, 7.88 to 8.29 MHz
+     - 8.50, 7.80, 8.66, 8.20 us, 8.07 to 8.31 MHz
+     - 8.97, 8.28, 9.06, 8.67 us, 8.13 to 8.32 MHz
+   * - fine step x 1.25
+     - 8.35, 7.97, 8.59, 8.19 us, 8.44 to 8.75 MHz
+     - 8.69, 7.98, 8.59, 7.97 us, 7.99 to 8.35 MHz
+     - 8.54, 7.87, 8.46, 8.10 us, 7.86 to 8.45 MHz
+   * - period + 0.8 ps, N = 10
+     - 7.72 us, 8.17 MHz
+     - 7.76 us, 8.76 MHz
+     - 8.00 us, 8.12 MHz
+   * - target 0.95 of a band step up, N = 8, then 16 codes up
+     - 8.37 us, 8.11 MHz, preset 14.8
+     - 7.99 us, 7.96 MHz, preset 15.3
+     - 8.21 us, 8.12 MHz, preset 15.5
+   * - the same, fine step x 0.75
+     - 8.30 us, 8.20 MHz, preset 14.7
+     - 8.13 us, 8.30 MHz, preset 15.2
+     - 8.46 us, 8.36 MHz, preset 15.3
+
+All 81 ended as they should. The presets of the moved rings lay within codes 9.2 to 22.6. Before the band
+search's extra count, the cases with the target near the top of band b took presets of 26.7 to 27.5 at the
+set's fine step and 30.0 to 31.4 at 0.75 of it, where the move's kick then drove the word to the bank's end and
+stopped the run on the model's assertion at every corner. ff at 0.75 of the fine step at N = 12 stopped on the
+same assertion during start-up. Before the modulator's slow steps were excused, the period + 0.8 ps case at ss
+never locked.
+
+A wider sweep outside the bench moved the period by -2 to +2 ps in 0.1 ps steps at N = 8 to 16 at each corner's
+set (369 cold starts a corner). Before the excuse, tt and ff locked every one and ss missed three: N = 10 at
++0.8 ps (true code 18.99) and N = 16 at +0.1 ps (20.99) never locked, and N = 13 at -0.1 ps (12.01) locked after
+10.82 us. After it all 1107 locked, the slowest in 8.98 us.
 
 benches/logic.py [folder] [--reset-only] [--jobs=N] runs the reset test, the Verilator bench (every case at every
-corner, four runs at once) and the Icarus plant bench, and prints reset_unknowns, failures (failed checks of the
-Verilator bench over every case and corner), cal_fail_flagged (1 only when the ring that misses its target ends
-with cal_status 0001, lock low and the loop open at every corner), model_cold_starts, model_cold_starts_locked,
-model_lock_time_max_us, model_bench_cpu_seconds, plant_bench_errors, plant_bench_pass, plant_lock_cycles_n8,
-plant_lock_cycles_n12, plant_lock_cycles_n16, plant_cal_fail_flagged and cpu_seconds as name = value lines, with
-one comment line for each case. It exits 1 when a bench can't be built (a missing source or parameter set, an
-iverilog or Verilator warning or error) or run (a fatal error, a run without its DONE line, counts that disagree,
-a case missing). It has no corners of its own. Run build/dev/logicbench/run6 printed reset_unknowns = 0, failures = 0,
-cal_fail_flagged = 1, 27 of 27 cold starts locked, the slowest in 8.59 us, plant_bench_errors = 0,
-plant_bench_pass = 1, plant lock cycles 1965, 2022 and 2008, plant_cal_fail_flagged = 1, in 79.7 CPU seconds
-(the Verilator bench 69.9, of which about 44 its build) and 40 seconds on the clock. python/tests/test_logic.py
-runs both Icarus benches, the reset test without reset, the garbled plant bench, a missing source, the figure
-parser and the script, and on the model three cases at tt, a cold start through ``cold_start``, the TDC read with
-the wrong sign (``fault_tdc_inverted``, which must count failures), the failing calibration without its slow ring
-(which must count one), missing, garbled and mislabelled parameter sets, a case that can't run, the committed sets
-against the generator, and the corner laws against their block figures.
+corner, then every robust case at every corner, N runs at once) and the Icarus plant bench, and prints
+reset_unknowns, failures (failed checks of the Verilator bench's cases over every corner, the robust cases left
+out), cal_fail_flagged (1 only when the ring that misses its target ends with cal_status 0001, lock low and the
+loop open at every corner), model_cold_starts, model_cold_starts_locked, model_lock_time_max_us,
+model_bench_cpu_seconds, robust_ok, robust_run, robust_cpu_seconds, plant_bench_errors, plant_bench_pass,
+plant_lock_cycles_n8, plant_lock_cycles_n12, plant_lock_cycles_n16, plant_cal_fail_flagged and cpu_seconds as
+name = value lines, with one comment line for each case and one listing the robust cases that missed. It exits 1
+when a bench can't be built (a missing source or parameter set, an iverilog or Verilator warning or error) or run
+(a fatal error, a run without its DONE line, counts that disagree, a case missing). It has no corners of its own.
+Run build/dev/logic14/final (two runs at once) printed reset_unknowns = 0, failures = 0, cal_fail_flagged = 1,
+27 of 27 cold starts locked, the slowest in 8.76 us, robust_ok = 81 of robust_run = 81, plant_bench_errors = 0,
+plant_bench_pass = 1, plant lock cycles 2105, 2045 and 2123, plant_cal_fail_flagged = 1, in 55.3 CPU seconds
+(the robust cases 14.7) and 32 seconds on the clock. python/tests/test_logic.py runs both Icarus benches, the
+reset test without reset, the garbled plant bench, a missing source, the figure parser and the script, and on
+the model three cases at tt, a cold start through ``cold_start``, the TDC read with the wrong sign
+(``fault_tdc_inverted``, which must count failures), the failing calibration without its slow ring (which must
+count one), missing, garbled and mislabelled parameter sets, a case that can't run, the committed sets against
+the generator, and the corner laws against their block figures. For the robust cases it checks the moved laws
+and the band-edge target against their definitions, the bandwidth check on the target G and on twice it, two
+robust cases at tt, the slow ring judged as unreachable (passes) and as reachable (must count a failure), and
+the drift to the bank's end. python/tests/test_rtl.py runs tests/rtl/pyrstep_lock_detect_tb.sv: lock after 65
+cycles of readings within a step, three cycles later with three readings of 1.5 steps after a slow-step strobe,
+and a fresh count of 64 when the strobe is missing or the readings reach 2.5 steps.
+python/tests/test_sequencer_trim.py checks that band search keeps band 15, whose count meets 16 N, where the
+six decisions alone give 14.
 
 benches/cosim_smoke.sp runs the cosim model in ngspice 45 with analog clocks through adc_bridge (2 ps delay),
 outputs through dac_bridge (5 ps edges) and constant inputs from d_pullup and d_pulldown. q holds 10 ones until
@@ -1045,3 +1212,21 @@ Design failures
    * - The core's new inputs broke the loop bench's hierarchical references in a wrapper module.
      - The loop bench reads signals inside pyrstep_loop by name.
      - The inputs are ports of pyrstep_loop itself with default values, tied in the cosim wrapper.
+   * - At ss, N = 10, with the ring's period 0.8 ps longer than the set, calibration ended (band and trim done,
+       no fail) and lock never rose in 4000 cycles. N = 16 at +0.1 ps did the same, and N = 13 at -0.1 ps locked after
+       10.82 us.
+     - Not calibration: band, preset (19.05 against 18.99), trim and G (0.117 against 0.118) were right, and the
+       loop held within 1.5 TDC steps. The true code lay within 0.01 of an integer. A ckd cycle at a count one
+       code off moves fb by 7.8 ps at ss, 1.25 TDC steps, and with the fraction that near an integer these
+       steps came one at a time. The loop followed the drift between them to the riser, so each step put a
+       reading at 1.5 steps. 119 such readings in 2170 cycles left no run of 64 for lock detection.
+     - The modulator marks each slow step (a count off the nearest code with the fraction within 1/16 of an
+       integer), and for 8 cycles after its strobe lock detection neither counts nor restarts on a reading of
+       1.5 steps, judging readings two cycles old to line them up. Loss detection is unchanged.
+   * - At N = 8 with the target near the top of band b and the fine bank at 0.75 of its fit, the preset came to
+       30 to 31.4 and the word reached the bank's end on the move's kick. The model stopped on its assertion
+       with no fail bit.
+     - Band search kept the highest band below the target, so the code needed could lie a band step and a
+       count above mid-scale, and nothing watched the bank's end after calibration.
+     - One more count of the band across 16 N, keeping the nearer (Band search), and the fail bit when the
+       integral path leaves 1 to 31 LSB while the loop is closed (Fail).

@@ -14,7 +14,7 @@ from pyrstep.lockrun import (
     RESIDUAL_LIMIT_LSB, ROOT, SPUR_CYCLES, TARGET_HZ, TDC_HALF_STEPS_HIGH, TDC_HALF_STEPS_LOW, TREF, Presets,
     _ip_folder, bench_start, counted_law, fine_in_period, logic_block, model_comparison, monitor_nets, monitors,
     parallel,
-    held_levels, held_sources, logic_loads, preset_figures, preset_values, reference_edges, residual_lsb, ring_period, sample_times, wrapped,
+    held_levels, held_sources, logic_inputs, preset_figures, preset_values, reference_edges, residual_lsb, ring_period, sample_times, wrapped,
 )
 
 HOLD_CYCLES = 16
@@ -31,6 +31,19 @@ SATURATION_MARGIN_STEPS = 1.0
 # a run that has not settled and held after this many readings ends unlocked
 MAX_CYCLES = 90
 
+# a corner of the loop deck's dead sources every GRID_STEP_S from GRID_BEFORE_S before each ref edge to
+# GRID_AFTER_S after it, which takes in the chain at ss; with them the tdc reads as in its block runs
+# (Design failures)
+GRID_STEP_S = 4e-12
+GRID_BEFORE_S = 30e-12
+GRID_AFTER_S = 154e-12
+
+# the frequency step: the word moved by 1/8 LSB 8 cycles after the loop closes, from fb placed at the
+# TDC's zero, compared with the model over 56 readings (about 20 ps of swing at tt on the model)
+STEP_WORD = 32
+STEP_AFTER = 8
+STEP_CYCLES = 56
+
 # the largest step at which the IP's decks run at each corner without 'timestep too small' (Design
 # failures); the counts and the closed-loop run take the same one, since the step moves the ring's period
 MAX_STEP_S = {"tt": 4e-12, "ss": 5e-12, "ff": 2.5e-12}
@@ -46,7 +59,10 @@ COUNT_DECK = BENCHES / "lock_count.sp"
 LOOP_DECK = BENCHES / "lock_loop.sp"
 
 
-def reference_points(vdd, edges, edge_s=30e-12):
+REF_EDGE_S = 30e-12
+
+
+def reference_points(vdd, edges, edge_s=REF_EDGE_S):
     """PWL points of ref with 30 ps edges, high for half a period, low after the last edge."""
     points = [(0.0, 0.0)]
     for rise in edges:
@@ -97,9 +113,11 @@ def count_deck(vdd, band, ones, trim, max_step_s, stop_s=COUNT_STOP_S):
         return bank_high(vdd) if net.startswith(("band", "fine")) else high
 
     sources = held_sources(held_levels(band, ones, trim), level_source)
-    loads = logic_loads()
+    loads = logic_inputs(vdd)
     edges = reference_edges(2, t0=0.5e-9)
+    grid, _ = tdc_grid(edges[0] + REF_EDGE_S / 2)
     return fill(COUNT_DECK, {
+        "GRID": grid,
         "RAMP": f"{SUPPLY_RAMP_S:.3e}",
         "REF": f"Vref ref_src 0 pwl({reference_points(vdd, edges)})\nRref ref_src ref 100",
         "HELD": sources,
@@ -167,18 +185,41 @@ def tail_start():
     return FIRST_EDGE_S + CLOSE_EDGE * TREF + TAIL_MARGIN_S
 
 
-def loop_deck(presets, model_card, max_step_s):
+def tdc_grid(first_s):
+    """Dead pulse sources in series, one node each, whose corners fall every GRID_STEP_S of each ref
+    edge's window, GRID_BEFORE_S before the edge to GRID_AFTER_S after it, every reference period from
+    first_s; and the alter lines that move them to start grid_from before the window, once the control
+    block knows the tail's edges."""
+    count = int(np.ceil((GRID_BEFORE_S + GRID_AFTER_S) / (4 * GRID_STEP_S)))
+    corner = f"{GRID_STEP_S * 1e12:g}p"
+    lines, alters = [], []
+    for k in range(count):
+        low = f"grid{k - 1}" if k else "0"
+        offset = k * 4 * GRID_STEP_S - GRID_BEFORE_S
+        lines.append(f"Vgrid{k} grid{k} {low} pulse(0 0 {first_s + offset:.6e} {corner} {corner} {corner} 4n)")
+        alters.append(f"let grid_at = grid_from {'-' if offset < 0 else '+'} {abs(offset):.4e}")
+        alters.append(f"alter @vgrid{k}[pulse] = [ 0 0 $&grid_at {corner} {corner} {corner} 4n ]")
+    lines.append(f"Rgrid grid{count - 1} 0 1k")
+    return "\n".join(lines), "\n".join(alters)
+
+
+def loop_deck(presets, model_card, max_step_s, start_error_s=START_ERROR_S, held_readings=HOLD_CYCLES + 2,
+              max_cycles=MAX_CYCLES):
     """The closed-loop run: every analog block on transistors through the IP's top level, the logic
     through d_cosim at its narrow gain, from the presets. The control block places ref's closing
-    edge against fb's first rise and ends the run once the readings have settled and held."""
+    edge start_error_s after the TDC's zero from fb's first rise and ends the run once held_readings
+    readings in a row lie within one step, or after max_cycles readings."""
     vdd = presets.vdd
     lead = reference_edges(CLOSE_EDGE)
     restart_done = FIRST_EDGE_S + (CLOSE_EDGE - 1) * TREF + RESTART_DONE_S
-    stop = tail_start() + (MAX_CYCLES + 3) * TREF + 3e-12
+    stop = tail_start() + (max_cycles + 3) * TREF + 3e-12
+    grid, grid_alter = tdc_grid(tail_start())
     return fill(LOOP_DECK, {
         "RAMP": f"{SUPPLY_RAMP_S:.3e}",
         "REF_LEAD": reference_points(vdd, lead),
         "TAIL_DELAY": f"{tail_start():.6e}",
+        "GRID": grid,
+        "GRID_ALTER": grid_alter,
         "RESET": f"{RESET_RELEASE_S:.4e}",
         "RESET_END": f"{RESET_RELEASE_S + 30e-12:.4e}",
         "BAND": held_band(vdd, presets.band),
@@ -188,11 +229,11 @@ def loop_deck(presets, model_card, max_step_s):
         "RESTART_DONE": f"{restart_done:.6e}",
         "HALF": f"{vdd / 2:.4f}",
         "VDD": f"{vdd:.4f}",
-        "START_ERROR": f"{START_ERROR_S:.3e}",
+        "START_ERROR": f"{start_error_s:.3e}",
         "FIRST_EDGE": f"{FIRST_EDGE_S:.6e}",
-        "TAIL_FROM_FB": f"{START_ERROR_S - presets.tdc_zero_s:.6e}",
-        "HELD_READINGS": str(HOLD_CYCLES + 2),
-        "MAX_CYCLES": str(MAX_CYCLES),
+        "TAIL_FROM_FB": f"{start_error_s - presets.tdc_zero_s:.6e}",
+        "HELD_READINGS": str(held_readings),
+        "MAX_CYCLES": str(max_cycles),
         "SAVE": " ".join(LOOP_SAVE + tuple(f"v({net})" for net in monitor_nets() + BAND_WATCH)),
     })
 
@@ -429,17 +470,16 @@ def compared_cycles(loop):
     return min(max(cycles, 10), len(ref_times))
 
 
-def run(environment, log=print):
-    """The whole lock run at one corner; returns the figures to print."""
-    work, header, netlist, vdd, checked = bench_start(environment, log)
-    figures = {}
-
+def corner_step(environment, log):
     corner = environment["SIGNOFF_CORNER"]
     if corner not in MAX_STEP_S:
         raise spice.SimulationError(f"no time step is set for corner {corner!r}")
-    max_step_s = MAX_STEP_S[corner]
-    log(f"lock decks at {max_step_s * 1e12:.1f} ps at most a step")
+    log(f"lock decks at {MAX_STEP_S[corner] * 1e12:.1f} ps at most a step")
+    return MAX_STEP_S[corner]
 
+
+def run_presets(work, header, netlist, vdd, max_step_s, log):
+    """Block runs and counts, the presets of the closed-loop run from them, and its gain codes."""
     blocks_found = block_runs(work, header, netlist, vdd, max_step_s, log)
     band, fine, period2, period30 = blocks_found["counts"]
     trim, counted, detector = blocks_found["trim"], blocks_found["divider"], blocks_found["tdc"]
@@ -459,6 +499,16 @@ def run(environment, log=print):
     loop = cosim.loop_gains(presets.kdco_hz, presets.tdc_step_s, N_DIV)
     log(f"kdco {presets.kdco_hz / 1e6:.3f} MHz per lsb at fine {presets.fine:.3f}; narrow kp "
         f"{loop['narrow']['kp_code']} ki {loop['narrow']['ki_code']}")
+    return blocks_found, fitted, presets, residual, loop
+
+
+def run(environment, log=print):
+    """The whole lock run at one corner; returns the figures to print."""
+    work, header, netlist, vdd, checked = bench_start(environment, log)
+    figures = {}
+    max_step_s = corner_step(environment, log)
+    blocks_found, fitted, presets, residual, loop = run_presets(work, header, netlist, vdd, max_step_s, log)
+    trim, counted, detector = blocks_found["trim"], blocks_found["divider"], blocks_found["tdc"]
     narrow_logic = cosim.build(
         work / "logic_narrow", parameters=cosim.gain_parameters(loop, skip_wide=True), name="loop_logic")
 
@@ -515,4 +565,44 @@ def run(environment, log=print):
     arrays["tdc_step_s"] = np.array(presets.tdc_step_s)
     arrays["tdc_zero_s"] = np.array(presets.tdc_zero_s)
     np.savez(work / "lock.npz", **arrays)
+    return figures
+
+
+def frequency_step(environment, log=print):
+    """The closed-loop run on a frequency step: from the presets with fb at the TDC's zero, the word
+    moved by STEP_WORD STEP_AFTER cycles after the loop closes, STEP_CYCLES readings, and the model
+    from the same state with the same move. Returns the figures to print."""
+    work = pathlib.Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    max_step_s = corner_step(environment, log)
+    blocks_found, fitted, presets, residual, loop = run_presets(work, header, netlist, vdd, max_step_s, log)
+    parameters = dict(cosim.gain_parameters(loop, skip_wide=True), STEP_AFTER=STEP_AFTER, STEP_WORD=STEP_WORD)
+    logic = cosim.build(work / "logic_step", parameters=parameters, name="loop_logic")
+
+    folder = _ip_folder(work / "loop", header, netlist)
+    deck = loop_deck(presets, logic["card"], max_step_s, start_error_s=0.0, held_readings=STEP_CYCLES + 1,
+                     max_cycles=STEP_CYCLES)
+    found = spice.run(folder, "loop.sp", text=checked_deck(deck))
+    closed = analyse_loop(folder, presets, found)
+    measured = closed["analog_error"]
+    log(f"frequency step: word moved by {STEP_WORD / 256:.4f} lsb at cycle {STEP_AFTER} after closing, "
+        f"error from {np.min(measured) * 1e12:+.1f} to {np.max(measured) * 1e12:+.1f} ps over {len(measured)} cycles, "
+        f"{closed['end_s'] * 1e9:.1f} ns in {found[spice.CPU]:.0f} cpu s")
+    compared = model_comparison(work, presets, blocks_found["trim"], blocks_found["divider"], blocks_found["tdc"],
+                                measured, loop, log, residual, word_step=(STEP_AFTER, STEP_WORD))
+    figures = dict(
+        step_word_lsb=STEP_WORD / 256,
+        step_swing_ps=(np.max(measured) - np.min(measured)) * 1e12,
+        step_cycles=len(measured),
+        count_ok=closed["count_ok"],
+        loop_ns=closed["end_s"] * 1e9,
+        cpu_loop_s=found[spice.CPU],
+        residual_lsb=residual,
+    )
+    if compared:
+        figures["step_model_error_pct"] = compared["model_error_pct"]
+        figures["cpu_model_s"] = compared["cpu_model_s"]
+        np.savez(work / "frequency_step.npz", model_error_s=compared["model_error_s"], measured_error_s=measured,
+                 tdc_step_s=np.array(presets.tdc_step_s), tdc_zero_s=np.array(presets.tdc_zero_s))
     return figures

@@ -133,11 +133,7 @@ def logic_block(model_card, preset_values, vdd, reset_node="rst_src", watched=()
     lines.append(f"Aadc [{' '.join(analog_in)}] [{' '.join(digital_in)}] adc_logic")
     lines.append(f"Alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] loop_logic")
     lines.append(f"Adac [{' '.join(digital_out)}] [{' '.join(analog_out)}] dac_logic")
-    threshold = BRIDGE_THRESHOLD * vdd
-    lines.append(
-        f".model adc_logic adc_bridge(in_low={threshold:.4f} in_high={threshold:.4f}"
-        " rise_delay=1e-12 fall_delay=1e-12)"
-    )
+    lines.append(adc_model(vdd))
     lines.append(
         f".model dac_logic dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f}"
         " input_load=1e-15 t_rise=10e-12 t_fall=10e-12)"
@@ -194,8 +190,25 @@ def held_sources(held, source):
     )
 
 
+def adc_model(vdd):
+    threshold = BRIDGE_THRESHOLD * vdd
+    return (f".model adc_logic adc_bridge(in_low={threshold:.4f} in_high={threshold:.4f}"
+            " rise_delay=1e-12 fall_delay=1e-12)")
+
+
+LOGIC_INPUT_NETS = [f"q{i}" for i in range(16)] + ["sign", "ckr", "ckd"]
+
+
 def logic_loads():
-    return "\n".join(f"Clogic_{net} {net} 0 1f" for net in [f"q{i}" for i in range(16)] + ["sign", "ckr", "ckd"])
+    return "\n".join(f"Clogic_{net} {net} 0 1f" for net in LOGIC_INPUT_NETS)
+
+
+def logic_inputs(vdd):
+    """The logic's inputs as the loop presents them, with no logic behind them: each net's 1 fF and the
+    bridge that reads it. The bridge's edges shorten the time step, and the ring's period moves with the
+    step (Design failures), so a count without them runs apart from the loop."""
+    digital = " ".join(f"d_{net}" for net in LOGIC_INPUT_NETS)
+    return "\n".join([logic_loads(), f"Aadc [{' '.join(LOGIC_INPUT_NETS)}] [{digital}] adc_logic", adc_model(vdd)])
 
 
 def ring_period(folder, vdd, start):
@@ -307,9 +320,25 @@ def model_difference_pct(model_error_s, transistor_error_s, step_s):
     return float(100 * np.max(np.abs(model_error_s - transistor_error_s)) / abs(step_s))
 
 
-def model_comparison(work, presets, trim, counted, detector, measured, loop, log, residual=0.0):
+def frequency_difference_pct(model_error_s, transistor_error_s):
+    """Largest difference of the model's per-cycle error from the transistors' on a frequency step, as a
+    share of the transistors' swing (largest less smallest error) over the same cycles."""
+    model_error_s = np.asarray(model_error_s, dtype=float)
+    transistor_error_s = np.asarray(transistor_error_s, dtype=float)
+    if model_error_s.ndim != 1 or model_error_s.shape != transistor_error_s.shape or len(model_error_s) < 2:
+        raise ValueError("the model and the transistors need the same number of cycles, two or more")
+    if not (np.all(np.isfinite(model_error_s)) and np.all(np.isfinite(transistor_error_s))):
+        raise ValueError("a cycle has no fb edge in the model or the transistor run")
+    swing = float(np.max(transistor_error_s) - np.min(transistor_error_s))
+    if not swing > 0:
+        raise ValueError("the transistors' error does not move")
+    return float(100 * np.max(np.abs(model_error_s - transistor_error_s)) / swing)
+
+
+def model_comparison(work, presets, trim, counted, detector, measured, loop, log, residual=0.0, word_step=None):
     """model_over with the block runs' delays, or None, logged, when the comparison cannot run: a
-    missing model_error_pct then fails its row alone."""
+    missing model_error_pct then fails its row alone. With word_step the run and the model move the
+    word at the same cycle, and the figure is frequency_difference_pct's."""
     from pyrstep.model import ModelError
 
     blocks = {
@@ -318,20 +347,21 @@ def model_comparison(work, presets, trim, counted, detector, measured, loop, log
         "ckr_delay_s": detector["ckr_delay_s"],
     }
     try:
-        return model_over(work, presets, blocks, measured, loop, log, residual)
+        return model_over(work, presets, blocks, measured, loop, log, residual, word_step)
     except (ModelError, ValueError, spice.SimulationError) as error:
         log(f"model comparison failed, so no model_error_pct: {error}")
         return None
 
 
-def model_over(work, presets, blocks, measured, loop, log, residual=0.0):
+def model_over(work, presets, blocks, measured, loop, log, residual=0.0, word_step=None):
     """The fitted model from the same state as a transistor run, over the cycles of measured.
 
     The state includes the ring's frequency at the preset word and the filter's gain codes:
     the model's period law keeps the slope of the counts at fine 2 and 30 and passes through
     the residual count at the preset's nearest code, and it runs with the transistor run's
     codes (loop, from cosim.loop_gains). Both errors are t_ref - t_fb of each reference cycle
-    from the first sample on; the step is that first error taken from the TDC's zero.
+    from the first sample on; the step is that first error taken from the TDC's zero, or with
+    word_step, (cycles after the loop closes, word units), the word's move at that cycle.
     """
     from pyrstep import model
 
@@ -350,10 +380,16 @@ def model_over(work, presets, blocks, measured, loop, log, residual=0.0):
     built = model.build(work / "model", jobs=1)
     start_error_s = -(measured[0] + presets.tdc_zero_s)
     result = model.phase_step(parameters, start_error_s, len(measured), built["binary"], work / "model",
-                              n=N_DIV, fine_word=presets.fine_word, gains=model.loop_codes(loop, "narrow"))
-    pct = model_difference_pct(result["error_s"], measured, measured[0] + presets.tdc_zero_s)
-    log(f"model: phase step {start_error_s * 1e12:+.1f} ps from the TDC's zero, largest difference {pct:.1f}% "
-        f"of the step over {len(measured)} cycles")
+                              n=N_DIV, fine_word=presets.fine_word, gains=model.loop_codes(loop, "narrow"),
+                              word_step=word_step)
+    if word_step is None:
+        pct = model_difference_pct(result["error_s"], measured, measured[0] + presets.tdc_zero_s)
+        log(f"model: phase step {start_error_s * 1e12:+.1f} ps from the TDC's zero, largest difference {pct:.1f}% "
+            f"of the step over {len(measured)} cycles")
+    else:
+        pct = frequency_difference_pct(result["error_s"], measured)
+        log(f"model: word moved by {word_step[1]} at cycle {word_step[0]} after closing, largest difference "
+            f"{pct:.1f}% of the run's swing over {len(measured)} cycles")
     return {"model_error_pct": pct, "cpu_model_s": built["cpu_s"] + result["cpu_s"],
             "model_error_s": result["error_s"], "measured_error_s": measured}
 

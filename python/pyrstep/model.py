@@ -346,7 +346,7 @@ def _children_cpu():
 # runs
 
 def plusargs(parameters, n, gains, cycles, fine_word=None, band=None, step=None, tones=None,
-             phase_code=0, code_change=None):
+             phase_code=0, code_change=None, word_step=None):
     """Command-line parameters of one run."""
     point = operating_point(parameters, n)
     period = point["period_s"]
@@ -392,6 +392,8 @@ def plusargs(parameters, n, gains, cycles, fine_word=None, band=None, step=None,
             values[f"tone_bin{i}"] = int(tone_bin)
     if code_change is not None:
         values["code_cycle"], values["code_after"] = code_change
+    if word_step is not None:
+        values["step_after"], values["step_word"] = int(word_step[0]), int(word_step[1])
     return [f"+{name}={_text(value)}" for name, value in values.items()]
 
 
@@ -697,11 +699,14 @@ def transfer(binary, parameters, n, gear, folder, amplitude_steps=3.0, record=10
 
 
 def phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_word=None, gear="narrow",
-               g_scale=1.0, gains=None):
+               g_scale=1.0, gains=None, word_step=None):
     """A phase step from a stated state: the fine word (the period-interpolated preset unless
     given), the filter in one gear from its first update (or with the gain codes given, as
     gear_gains returns them), and the first fb edge start_error_s later than the TDC's zero
     at the first sample.
+
+    word_step, (cycles after the loop closes, word units), moves the word by a fixed amount from that
+    cycle on, a frequency step as the cosim wrapper's STEP_AFTER and STEP_WORD make it.
 
     Returns per reference cycle from that sample: error_s = t_ref - t_fb (positive when fb is
     early, as measure.phase_error gives it), the TDC reading in steps and the word.
@@ -715,7 +720,7 @@ def phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_wor
         gains = gear_gains(parameters, n, gear, g_scale=g_scale)
     cycle, step, cpu_place = place(binary, parameters, n, gains, start_error_s, folder, fine_word)
     records = run(binary, plusargs(parameters, n, gains, cycle + int(cycles) + 1, fine_word=fine_word,
-                                   step=(cycle, step)), folder, "phase_step")
+                                   step=(cycle, step), word_step=word_step), folder, "phase_step")
     result = per_cycle(records)
     count = int(cycles)
     for key in ("ref", "error_s", "reading_steps", "word", "wide"):

@@ -1,5 +1,6 @@
 import pathlib
 
+import numpy as np
 import pytest
 
 from pyrstep import closedloop, lockrun, spice
@@ -60,3 +61,38 @@ def test_planted_ideal_element_is_found(line):
 def test_control_block_and_title_are_not_elements():
     text = "Bogus title line\nR1 a 0 1k\n.control\nbreak\nend\n.endc\n.end\n"
     assert closedloop.ideal_elements(text) == []
+
+
+def test_count_and_loop_share_the_method_and_the_logic_bridge():
+    found = decks()
+    options = [[line for line in text.splitlines() if line.startswith(".options")] for text in found.values()]
+    assert options[0] == options[1] == [".options method=trap klu"]
+    bridge = [line for line in found["count"].splitlines() if line.startswith("Aadc")]
+    assert len(bridge) == 1 and bridge[0].endswith("adc_logic")
+    read = bridge[0].split("[")[1].split("]")[0].split()
+    assert set(read) == {"ckd", "ckr", "sign"} | {f"q{i}" for i in range(16)}
+    assert ".model adc_logic adc_bridge" in found["count"]
+
+
+def test_loop_deck_holds_the_step_near_every_tail_edge():
+    text = decks()["loop"]
+    sources = [line for line in text.splitlines() if line.startswith("Vgrid")]
+    alters = [line for line in text.splitlines() if line.startswith("alter @vgrid")]
+    assert len(sources) == len(alters) == 12
+    # corners every 4 ps from 30 ps before the edge to 154 ps after it, one period apart
+    delays = [float(line.split("pulse(")[1].split()[2]) for line in sources]
+    assert all(line.split("pulse(")[1].split()[3:6] == ["4p", "4p", "4p"] for line in sources)
+    assert delays[0] == pytest.approx(closedloop.tail_start() - 30e-12)
+    assert np.diff(delays) == pytest.approx(np.full(11, 16e-12))
+    assert delays[-1] + 12e-12 >= closedloop.tail_start() + 154e-12
+    assert "let grid_from = tail_delay + ref_lag" in text
+    assert text.index("let grid_from") < text.index("alter @vgrid0")
+
+
+def test_count_deck_holds_the_step_round_its_reference_edges():
+    text = decks()["count"]
+    sources = [line for line in text.splitlines() if line.startswith("Vgrid")]
+    assert len(sources) == 12
+    delays = [float(line.split("pulse(")[1].split()[2]) for line in sources]
+    assert delays[0] == pytest.approx(0.5e-9 + 15e-12 - 30e-12)
+    assert "alter" not in text

@@ -146,3 +146,43 @@ def test_model_over_runs_the_model_at_the_runs_gain_codes(monkeypatch, tmp_path)
     assert seen["fine_word"] == presets.fine_word
     assert seen["start_error_s"] == pytest.approx(34e-12)
     assert compared["model_error_pct"] == pytest.approx(2 / 34 * 100)
+
+
+def test_frequency_difference_known_answer():
+    measured = np.array([0.0, 1e-12, 9e-12, 21e-12, 15e-12, 5e-12])
+    model = measured + np.array([0.0, -0.5e-12, 1e-12, -2.1e-12, 0.3e-12, 0.0])
+    assert lockrun.frequency_difference_pct(model, measured) == pytest.approx(10.0)
+    # the swing is the transistors', so the order matters only through it
+    assert lockrun.frequency_difference_pct(measured, model) == pytest.approx(2.1 / 18.9 * 100)
+    assert lockrun.frequency_difference_pct(model, 2 * measured) == pytest.approx(100 * 23.1 / 42)
+
+
+def test_frequency_difference_garbled_fails():
+    measured = np.array([0.0, 8e-12, 20e-12])
+    with pytest.raises(ValueError):
+        lockrun.frequency_difference_pct(measured[:2], measured)
+    with pytest.raises(ValueError):
+        lockrun.frequency_difference_pct(np.array([0.0, np.nan, 20e-12]), measured)
+    with pytest.raises(ValueError):
+        lockrun.frequency_difference_pct(measured, np.full(3, 4e-12))
+
+
+def test_model_over_moves_the_word_on_a_frequency_step(monkeypatch, tmp_path):
+    from pyrstep import model
+
+    presets = lockrun.Presets(0.7, 54, 18.0, period_law(2), period_law(30), 10, 5e-12, -2e-12, 180e-12)
+    loop = {"narrow": {"kp_code": 4155, "ki_code": 87}, "wide": {"kp_code": 6650, "ki_code": 208}}
+    measured = np.array([2e-12, 2e-12, 8e-12, 22e-12, 14e-12])
+    seen = {}
+
+    def phase_step(parameters, start_error_s, cycles, binary, folder, **options):
+        seen.update(options, start_error_s=start_error_s, cycles=cycles)
+        return {"error_s": measured + np.array([0, 0, 1e-12, -1e-12, 0]), "cpu_s": 1.0}
+
+    monkeypatch.setattr(model, "fit", lambda figures, blocks: "fitted")
+    monkeypatch.setattr(model, "build", lambda folder, jobs: {"binary": "model", "cpu_s": 2.0})
+    monkeypatch.setattr(model, "phase_step", phase_step)
+    compared = lockrun.model_over(tmp_path, presets, {}, measured, loop, log=lambda text: None, word_step=(8, 32))
+    assert seen["word_step"] == (8, 32)
+    assert seen["start_error_s"] == pytest.approx(0.0)
+    assert compared["model_error_pct"] == pytest.approx(5.0)

@@ -156,3 +156,70 @@ def test_committed_set_is_the_model_bench_fit(corner, vdd, temp, tmp_path):
     model.write_parameters(tmp_path / "again.params", committed, corner, source,
                            model.parameter_notes(path)["estimates"])
     assert model.read_parameters(tmp_path / "again.params") == (corner, committed)
+
+
+# start-up with the oscillator moved from the committed set
+
+def test_moved_law_known_answer():
+    _, tt = model.read_parameters(logic.CASES / "logic_tt.params")
+    slower = logic.moved(tt, period_scale=1.01)
+    for band, ones in ((0, 2), (40, 16), (63, 30)):
+        assert slower.period(band, ones) == pytest.approx(1.01 * tt.period(band, ones), rel=1e-12)
+    weaker = logic.moved(tt, kdco_scale=0.75)
+    step = (tt.period(54, 2) - tt.period(54, 30)) / 28
+    assert (weaker.period(54, 2) - weaker.period(54, 30)) / 28 == pytest.approx(0.75 * step, rel=1e-12)
+    assert weaker.period(54, 16) == pytest.approx(tt.period(54, 16), rel=1e-12)
+
+
+def test_band_edge_puts_the_target_near_the_top_of_the_band(tmp_path):
+    _, tt = model.read_parameters(logic.CASES / "logic_tt.params")
+    for kdco_scale in (1.0, 0.75):
+        law = logic.band_edge(logic.moved(tt, kdco_scale=kdco_scale))
+        band = model.operating_point(law, 8)["band"]
+        step = (law.period(band, 2) - law.period(band, 30)) / 28
+        codes = (law.period(band, 16) - law.period(band + 1, 16)) / step
+        # one-sided, band b needs 16 + 0.95 of a band step; the band above needs a code just under 16
+        assert model.operating_point(law, 8)["fine"] == pytest.approx(16 + 0.95 * codes, abs=0.01)
+        assert 2 + (law.period(band + 1, 2) - model.TREF / 8) / step == pytest.approx(16 - 0.05 * codes, abs=0.01)
+        assert logic.reachable(law, 8)
+    slow = logic.variant(tt, "ring_too_slow")
+    assert not logic.reachable(slow, 16)
+    assert logic.reachable(tt, 16)
+
+
+def test_bandwidth_check_known_answer():
+    target = logic.bandwidth_check({"results": {"g": 0.125, "kp_narrow": 4800, "ki_narrow": 100}}, 16)
+    assert target["ok"] and 7.5e6 < target["bandwidth_hz"] < 9.6e6
+    doubled = logic.bandwidth_check({"results": {"g": 0.25, "kp_narrow": 4800, "ki_narrow": 100}}, 16)
+    assert not doubled["ok"] and doubled["bandwidth_hz"] > 12e6
+    assert not logic.bandwidth_check({"results": {"kp_narrow": 4800, "ki_narrow": 100}}, 16)["ok"]
+
+
+def test_robust_cases_at_tt(ip_binary, tmp_path):
+    cases = logic.robust_cases("tt", logic.corner_set("tt"))
+    assert len(cases) == len(logic.ROBUST_MOVES) * len(logic.ROBUST_RATIOS) + 1 + len(logic.BAND_EDGE_CASES)
+    bench = logic.robust_bench(tmp_path, ip_binary, corners=("tt",), jobs=2,
+                               names={"robust_edge_kdco_075_n8", "robust_period_m1_n16"})
+    assert bench["run"] == 2 and bench["ok"] == 2, [c for row in bench["rows"] for c in row["checks"]]
+    edge = next(row for row in bench["rows"] if row["name"] == "robust_edge_kdco_075_n8")
+    assert {check["name"] for check in edge["checks"]} >= {"robust_lock", "robust_move16", "robust_bandwidth"}
+    assert 4 <= edge["results"]["fine_preset"] <= 28
+
+
+def test_robust_case_judges_an_unreachable_ring(ip_binary, tmp_path):
+    slow = logic.variant(logic.corner_set("tt"), "ring_too_slow")
+    failed = model.run_case(ip_binary, slow, "robust_start", tmp_path, name="slow", n=16,
+                            faults={"reachable": 0})
+    assert failed["failures"] == 0 and failed["results"]["cal_status"] == 1
+    # expected to lock, the same ring must count a failure
+    hoped = model.run_case(ip_binary, slow, "robust_start", tmp_path, name="hoped", n=16,
+                           faults={"reachable": 1})
+    assert hoped["failures"] == 1 and not hoped["results"]["lock"]
+
+
+def test_bank_end_sets_fail(ip_binary, tmp_path):
+    bench = logic.model_bench(tmp_path, corners=("tt",), cases=cases("bank_end"), binary=ip_binary)
+    assert bench["failures"] == 0, [c for row in bench["rows"] for c in row["checks"] if not c["ok"]]
+    row = bench["rows"][0]
+    assert {check["name"] for check in row["checks"]} >= {"bank_end", "bank_end_fine_mid"}
+    assert row["assertion"] is None

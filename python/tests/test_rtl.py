@@ -1,5 +1,7 @@
+import pathlib
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -100,3 +102,36 @@ def test_smoke_deck_in_ngspice(tmp_path):
     assert found["cosim.rising_cycles"] == 20
     assert found["cosim.tap"] == 5
     assert found["cosim.sel"] == 2
+
+
+LOCK_BENCH = cosim.TESTS / "pyrstep_lock_detect_tb.sv"
+
+
+def lock_cycle(folder, *plusargs):
+    """Cycle on which pyrstep_lock_detect raises lock in its bench, or -1."""
+    model = pathlib.Path(folder) / "lock_detect.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "lock_detect_tb", "-o",
+                            str(model), str(LOCK_BENCH), str(cosim.RTL / "pyrstep_lock_detect.sv")],
+                           capture_output=True, text=True)
+    assert built.returncode == 0 and not built.stderr, built.stdout + built.stderr
+    ran = subprocess.run(["vvp", "-n", str(model), *plusargs], capture_output=True, text=True)
+    found = re.search(r"^lock_cycle (-?\d+) lost 0$", ran.stdout, flags=re.MULTILINE)
+    if found is None:
+        raise RuntimeError("lock bench ended without a result: " + (ran.stdout + ran.stderr)[-300:])
+    return int(found.group(1))
+
+
+def test_lock_excuses_one_and_a_half_steps_after_a_modulator_step(tmp_path):
+    clean = lock_cycle(tmp_path, "+bad=1")
+    assert clean == 65
+    # three readings excused: they neither count nor restart the count
+    assert lock_cycle(tmp_path, "+bad=3", "+strobe") == clean + 3
+    assert lock_cycle(tmp_path, "+bad=-3", "+strobe") == clean + 3
+    # without the strobe, or two and a half steps, the count starts again after cycle 32
+    assert lock_cycle(tmp_path, "+bad=3") > 32 + 64
+    assert lock_cycle(tmp_path, "+bad=5", "+strobe") > 32 + 64
+
+
+def test_lock_bench_needs_its_reading(tmp_path):
+    with pytest.raises(RuntimeError, match="without a result"):
+        lock_cycle(tmp_path)

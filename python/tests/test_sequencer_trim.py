@@ -23,9 +23,11 @@ def run_trim(folder, *plusargs, rtl=ROOT / "rtl"):
     assert built.returncode == 0, built.stdout + built.stderr
     ran = subprocess.run(["vvp", "-n", str(folder / "trim.vvp"), *plusargs], capture_output=True, text=True)
     found = re.search(r"^trim (\d+) trim_done (\d) fail (\d) cycle (\d+)$", ran.stdout, flags=re.MULTILINE)
-    if ran.returncode != 0 or found is None:
+    band = re.search(r"^band (\d+)$", ran.stdout, flags=re.MULTILINE)
+    if ran.returncode != 0 or found is None or band is None:
         raise RuntimeError("trim bench ended without a result: " + (ran.stdout + ran.stderr)[-500:])
-    return {"trim": int(found.group(1)), "done": int(found.group(2)), "fail": int(found.group(3))}
+    return {"trim": int(found.group(1)), "done": int(found.group(2)), "fail": int(found.group(3)),
+            "band": int(band.group(1))}
 
 
 @pytest.mark.parametrize("ideal, cm", [(9.3, -5.0), (40.6, 5.0)])
@@ -40,6 +42,15 @@ def test_trim_follows_the_slope_both_ways(tmp_path):
     low = run_trim(tmp_path, "+ideal=20.5", "+cm=0")["trim"]
     high = run_trim(tmp_path, "+ideal=44.5", "+cm=0")["trim"]
     assert abs(low - 20.5) < 1.0 and abs(high - 44.5) < 1.0
+
+
+def test_band_search_keeps_the_nearer_of_two_bands(tmp_path):
+    # window counts 8 (band + 17) against 256: band 14 counts 248 and band 15 counts 256, so the
+    # search's own result is 14 and the extra count keeps 15
+    result = run_trim(tmp_path, "+ideal=20.5", "+cm=0", "+linear")
+    assert result["band"] == 15
+    assert result["done"] == 1 and result["fail"] == 0
+    assert run_trim(tmp_path, "+ideal=20.5", "+cm=0")["band"] == 40
 
 
 def test_inverted_tdc_fails(tmp_path):

@@ -25,10 +25,11 @@ module trim_tb;
   int cycle = 0;
   int ones;
   bit invert;
+  bit linear;
 
   pyrstep_sequencer #(.START_CYCLES(4), .BAND_WINDOW(8), .KDCO_WINDOW(8), .SETTLED_CYCLES(4)) dut (
     .ckr(ckr), .rst_n(rst_n), .n(5'd16), .restart_cal(1'b0), .ref_lost(1'b0), .count(count), .err(err),
-    .arbiter(err > 0), .closed(closed), .wide(1'b0), .manual_gains(1'b0), .md_done(md_done),
+    .closed(closed), .bank_end(1'b0), .wide(1'b0), .manual_gains(1'b0), .md_done(md_done),
     .md_result(md_result), .md_start(md_start), .md_a(md_a), .md_b(md_b), .md_d(md_d), .run(run), .hold(hold),
     .sign_error(sign_error), .quarter(quarter), .offset(offset), .band(band), .trim(trim),
     .fine_preset(fine_preset), .position(position), .ramp_en(ramp_en), .busy(busy), .band_done(band_done),
@@ -47,7 +48,11 @@ module trim_tb;
     #1;
     cycle++;
     closed = run;
-    count  = count + (band > 6'd40 ? 13'd256 : 13'd0) + 13'(fine_preset[12:8]);
+    // +linear: one more count a cycle for each band code, so bands 14 and 15 bracket 16 N and 15 meets it
+    if (linear)
+      count = count + 13'(band) + 13'd1 + 13'(fine_preset[12:8]);
+    else
+      count = count + (band > 6'd40 ? 13'd256 : 13'd0) + 13'(fine_preset[12:8]);
     x = cm_ps + drift_ps * real'(cycle % 64) + 7.8 * (real'(cycle) * 0.29 - $floor(real'(cycle) * 0.29)) - 3.9
         + (seen[1] == 2'd2 ? 0.5 : -0.5) * (real'(trim) - ideal) * code_ps;
     if (dut.state != 4'd5)
@@ -70,11 +75,13 @@ module trim_tb;
       $fatal(1, "no common offset");
     drift_ps = cm_ps > 0.0 ? 0.03 : -0.03;
     invert   = $test$plusargs("invert");
+    linear   = $test$plusargs("linear");
     seen[0]  = 2'd1;
     seen[1]  = 2'd1;
     #10000 rst_n = 1'b1;
     while (!trim_done && !fail && cycle < 4000)
       @(posedge ckr);
+    $display("band %0d", band);
     $display("trim %0d trim_done %0d fail %0d cycle %0d", trim, trim_done, fail, cycle);
     $finish;
   end
