@@ -383,12 +383,15 @@ moved from the fitted set.
      - medium
      - Find the term cycle by cycle and fix the model or its fit, aiming under 10% at every corner; add a
        comparison on a frequency step.
-     - Partly built. The model now runs at the transistor run's own gain codes, which it did not before
-       (Design failures): with them the two-run method's ss figure was 29.5%, not 19.5%. model_agreement
-       reads the closed-loop run's settling: 18.8% and 14.3% at tt and ff, 67.2% at ss (CI on 079b663),
-       where the TDC reads about 4 ps from its block runs' zero in the loop and the ring runs fast of its
-       counted law for a cause not yet traced (pending, model_agreement).
-       The cycle-by-cycle search and the frequency step are not built.
+     - Partly built. The model runs at the transistor run's own gain codes (Design failures). Compared
+       cycle by cycle at ss, two terms were traced to the simulator and mended in the lock decks: the TDC
+       read up to a step low in the loop (undamped trapezoidal method at a 5 ps step), and the ring ran
+       0.06 LSB fast of its count (the logic's bridges shorten the step). model_agreement at ss went from
+       67.2% (CI on 079b663) to 31.4% in a development run of the loop bench at ss and 35.4% in CI on
+       b262139 (14.8% at tt and 10.6% at ff), where a ring offset of about 0.05 ps a period is not traced and moves the sigma-delta's
+       7.8 ps code steps by a cycle (doc/model.rst, Agreement with the closed-loop run; pending,
+       model_agreement). The frequency-step comparison is built (make frequency-step) and not yet run
+       (pending, frequency_step).
    * - N5
      - In one or two of twelve select moves both retimed bits change inside the window and both phases
        drive the mux trees for a ring period.

@@ -275,7 +275,7 @@ Phase step
 ----------
 
 ``pyrstep.model.phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_word=None,
-gear="narrow", gains=None)`` starts from a stated state: the fine word (the period-interpolated preset
+gear="narrow", gains=None, word_step=None)`` starts from a stated state: the fine word (the period-interpolated preset
 unless given), the filter in one gear from its first update, or with the gain codes given, and the first
 fb edge start_error_s later than the TDC's zero at the first sample. It returns, for every reference cycle
 from that sample, error_s = t_ref - t_fb (positive when fb is early, as ``measure.phase_error`` gives it),
@@ -283,6 +283,38 @@ the TDC reading in steps and the word, so the lock bench can compare it with the
 The lock bench gives the run's own gain codes, those of the law's Kdco at the preset. gear_gains takes
 the chord Kdco of the two counts, as the logic's first Kdco calibration does, and its Kp stands 3.3 to
 3.6% above the run's at 4.0 GHz.
+
+Agreement with the closed-loop run
+----------------------------------
+
+The lock bench runs the model from the closed-loop run's state and compares the per-cycle error of fb
+against the run's edges (model_agreement). Compared cycle by cycle at ss, three terms set the difference,
+and the model itself was not changed for any of them.
+
+.. list-table:: Terms between the model and the closed-loop run at ss
+   :header-rows: 1
+
+   * - Term
+     - In the run
+     - Cause and mend
+   * - TDC zero
+     - risers 7.4 ps below the block runs' (CI on 079b663), 1.6 ps after the mend
+     - The undamped trapezoidal method at a 5 ps step; the loop deck now restarts the step small every
+       4 ps round each ref edge (Design failures).
+   * - Ring at the preset word
+     - 0.06 LSB fast of the counted law, about 0.05 ps a period after the mend
+     - The logic's bridges shorten the step and the period moves with the step; the counts now carry
+       the bridges and the loop's breakpoints. The rest is not traced.
+   * - Sigma-delta sequence
+     - code steps of one ckd period, 7.8 ps of fb at ss and 4.7 ps at tt
+     - Not a fault. A drift of 0.8 ps a cycle puts a step one cycle apart in the two, 22% of the
+       34 ps start at ss, so the figure at ss stays above the project's goal of 10%.
+
+The same comparison on a frequency step is ``make frequency-step`` (benches/frequency_step.toml): from fb
+at the TDC's zero, the word moves by 1/8 LSB 8 ckr cycles after the loop closes, in the run through the cosim
+wrapper's STEP_AFTER and STEP_WORD and in the model through the plusargs step_after and step_word, and the
+largest per-cycle difference over 56 readings is taken as a share of the run's swing (step_model_error_pct).
+On the model at the tt set the move swings the error by about 20 ps. The run has not been made yet.
 
 Hold hunt
 ---------
