@@ -12,7 +12,7 @@ from pyrstep import cosim, measure, spice, waveform
 from pyrstep.lockrun import (
     CLOSE_EDGE, COUNT_CODES, BAND_TRIES, DELAY_TOLERANCE_S, FIRST_EDGE_S, HOLD_RISE_S, N_DIV, RESET_RELEASE_S,
     RESIDUAL_LIMIT_LSB, ROOT, SPUR_CYCLES, TARGET_HZ, TDC_HALF_STEPS_HIGH, TDC_HALF_STEPS_LOW, TREF, Presets,
-    _ip_folder, bench_start, counted_law, fine_in_period, logic_block, model_comparison, monitor_nets, monitors,
+    _ip_folder, bench_corner, bench_start, counted_law, fine_in_period, logic_block, model_comparison, monitor_nets, monitors,
     parallel,
     held_levels, held_sources, logic_inputs, preset_figures, preset_values, reference_edges, residual_lsb, ring_period, sample_times, wrapped,
 )
@@ -572,9 +572,7 @@ def frequency_step(environment, log=print):
     """The closed-loop run on a frequency step: from the presets with fb at the TDC's zero, the word
     moved by STEP_WORD STEP_AFTER cycles after the loop closes, STEP_CYCLES readings, and the model
     from the same state with the same move. Returns the figures to print."""
-    work = pathlib.Path(environment["SIGNOFF_DIR"])
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-    vdd = float(environment["SIGNOFF_VDD"])
+    work, header, netlist, vdd = bench_corner(environment)
     max_step_s = corner_step(environment, log)
     blocks_found, fitted, presets, residual, loop = run_presets(work, header, netlist, vdd, max_step_s, log)
     parameters = dict(cosim.gain_parameters(loop, skip_wide=True), STEP_AFTER=STEP_AFTER, STEP_WORD=STEP_WORD)

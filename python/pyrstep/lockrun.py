@@ -307,14 +307,20 @@ def wrapped(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def model_difference_pct(model_error_s, transistor_error_s, step_s):
-    """Largest difference of the model's per-cycle fb-to-ref error from the transistors', as a share of the step."""
+def _cycle_pair(model_error_s, transistor_error_s):
+    """The two per-cycle errors as arrays, refused unless they are alike, finite and two cycles or more."""
     model_error_s = np.asarray(model_error_s, dtype=float)
     transistor_error_s = np.asarray(transistor_error_s, dtype=float)
     if model_error_s.ndim != 1 or model_error_s.shape != transistor_error_s.shape or len(model_error_s) < 2:
         raise ValueError("the model and the transistors need the same number of cycles, two or more")
     if not (np.all(np.isfinite(model_error_s)) and np.all(np.isfinite(transistor_error_s))):
         raise ValueError("a cycle has no fb edge in the model or the transistor run")
+    return model_error_s, transistor_error_s
+
+
+def model_difference_pct(model_error_s, transistor_error_s, step_s):
+    """Largest difference of the model's per-cycle fb-to-ref error from the transistors', as a share of the step."""
+    model_error_s, transistor_error_s = _cycle_pair(model_error_s, transistor_error_s)
     if not abs(step_s) > 0:
         raise ValueError("the phase step is zero")
     return float(100 * np.max(np.abs(model_error_s - transistor_error_s)) / abs(step_s))
@@ -323,12 +329,7 @@ def model_difference_pct(model_error_s, transistor_error_s, step_s):
 def frequency_difference_pct(model_error_s, transistor_error_s):
     """Largest difference of the model's per-cycle error from the transistors' on a frequency step, as a
     share of the transistors' swing (largest less smallest error) over the same cycles."""
-    model_error_s = np.asarray(model_error_s, dtype=float)
-    transistor_error_s = np.asarray(transistor_error_s, dtype=float)
-    if model_error_s.ndim != 1 or model_error_s.shape != transistor_error_s.shape or len(model_error_s) < 2:
-        raise ValueError("the model and the transistors need the same number of cycles, two or more")
-    if not (np.all(np.isfinite(model_error_s)) and np.all(np.isfinite(transistor_error_s))):
-        raise ValueError("a cycle has no fb edge in the model or the transistor run")
+    model_error_s, transistor_error_s = _cycle_pair(model_error_s, transistor_error_s)
     swing = float(np.max(transistor_error_s) - np.min(transistor_error_s))
     if not swing > 0:
         raise ValueError("the transistors' error does not move")
@@ -408,12 +409,15 @@ def preset_figures(presets, loop):
     }
 
 
+def bench_corner(environment):
+    """The corner's run folder, header, netlist and supply from signoff's environment."""
+    return (pathlib.Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+            float(environment["SIGNOFF_VDD"]))
+
+
 def bench_start(environment, log):
     """The corner's run folder, header, netlist and supply, and the block cases started beside the bench."""
-    work = pathlib.Path(environment["SIGNOFF_DIR"])
-    header = environment["SIGNOFF_HEADER"]
-    netlist = environment["SIGNOFF_NETLIST"]
-    vdd = float(environment["SIGNOFF_VDD"])
+    work, header, netlist, vdd = bench_corner(environment)
 
     # the range, memory and reset cases feed nothing, so they run beside the whole bench
     side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
