@@ -79,7 +79,9 @@ method at tt, ss and ff, one closed-loop run of the whole IP on transistors from
   memory case (threshold after a 0 and after a 1).
 * Presets come from the IP's own deck (benches/lock_count.sp). Open-loop runs of spice/pyrstep.sp with
   every block and load count the ring at fine codes 2 and 30 from 2 to 6 ns after power-up, with the
-  banks' bits rising with the supply, and the preset is interpolated in period. One more count at the
+  banks' bits rising with the supply, the logic's input loads and bridges, and the closed-loop run's dead
+  sources round the reference edge, since the ring's period moves with the time step that those set
+  (Design failures); the preset is interpolated in period. One more count at the
   preset's nearest whole code, at the trim the run takes, must lie within 0.1 LSB of that line
   (residual_lsb), and the run starts from the law moved through it (lockrun.counted_law). The filter's
   narrow gains come from that law's Kdco at the preset and the TDC's step at the corner.
@@ -87,7 +89,9 @@ method at tt, ss and ff, one closed-loop run of the whole IP on transistors from
   level, the logic in d_cosim at its narrow gain and the clock spine on clk_out. The band is held at its
   preset from power-up, as in the counts, and the logic's band output is watched and must equal the
   preset once the loop closes. The control block stops at fb's first rise after the restart, places
-  ref's closing edge and every edge after it 34 ps after that rise less the TDC's zero, reads the TDC half
+  ref's closing edge and every edge after it 34 ps after that rise less the TDC's zero, moves dead pulse
+  sources to put a corner every 4 ps from 30 ps before each of those edges to 154 ps after it, so that
+  the TDC reads as in its block runs (Design failures), reads the TDC half
   a nanosecond before each ckr edge, and ends the run one nanosecond after the 18th reading in a row
   within one step, or after 90 readings.
 * A deck is refused before it runs if it holds a behavioural, controlled, line or switch element or an
@@ -131,7 +135,7 @@ the closed-loop run of a corner take the same step, because the step moves the r
      - +0.030, +0.033 ps (0.04, 0.05 LSB)
 
 The figures below are schematic, 4.0 GHz, N = 16, code 0, from the lock bench in `.ci/run` on a clean
-clone of commit 079b663 (build/signoff/pyrstep/spec/loop/<corner>).
+clone of commit b262139 (build/signoff/pyrstep/spec/loop/<corner>).
 
 .. list-table::
    :header-rows: 1
@@ -146,20 +150,20 @@ clone of commit 079b663 (build/signoff/pyrstep/spec/loop/<corner>).
      - 1
      - 1
    * - band; IP-deck counts at fine 2 and 30, 2 to 6 ns
-     - 54; 3.72095, 4.23983 GHz
-     - 61; 3.54144, 4.35292 GHz
-     - 42; 3.79731, 4.09789 GHz
+     - 54; 3.72086, 4.23985 GHz
+     - 61; 3.54179, 4.35513 GHz
+     - 42; 3.79729, 4.09783 GHz
    * - fitted preset; residual at the nearest code (under 0.1 LSB); start word
-     - 17.961; -0.012 LSB; 17.973
-     - 19.218; +0.091 LSB; 19.128
-     - 21.343; -0.009 LSB; 21.352
+     - 17.963; -0.015 LSB; 17.978
+     - 19.175; +0.085 LSB; 19.090
+     - 21.347; -0.008 LSB; 21.355
    * - Kdco at the start word; slope trim; TDC step, zero
      - 18.80 MHz per LSB; 10; 4.77 ps, -4.08 ps
-     - 30.04 MHz per LSB; 9; 6.25 ps, -1.15 ps
+     - 30.09 MHz per LSB; 9; 6.25 ps, -1.15 ps
      - 11.04 MHz per LSB; 13; 3.86 ps, -3.99 ps
    * - narrow gains Kp, Ki (codes, 2^-17 LSB a step)
-     - 4155, 87
-     - 3407, 71
+     - 4153, 87
+     - 3401, 71
      - 5730, 119
    * - TDC range case, reset case, arbiter memory
      - pass, pass, -0.12 ps
@@ -170,53 +174,51 @@ clone of commit 079b663 (build/signoff/pyrstep/spec/loop/<corner>).
      - +34.0 ps; +3.5 steps; -0.094 LSB
      - +34.0 ps; +6.5 steps; -0.285 LSB
    * - TDC readings from the closing edge, half steps
-     - 11 11 11 11 9 7 7 5 3 3 1 1 1 1 1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
-     - 7 7 7 7 7 7 5 5 5 5 5 5 3 3 5 5 3 3 3 3 3 3 3 3 3 1 1 3 3 1 3 3 1 1 3 3 1 1 1 1 1 3 3 1 1 3 3 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
-     - 13 13 15 13 11 9 7 7 5 5 3 1 1 1 -1 -1 -1 -1 -1 -3 -1 -3 -1 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -1 -3 -1 -3 -1 -3 -1 -1 -1 -3 -1 -1 -1 -1 -3 -3 -3 -3 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
+     - 11 13 13 13 11 9 7 5 5 5 5 3 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -1 -1 -1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -3 -1 -1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
+     - 7 11 11 9 9 7 5 5 5 3 3 3 1 3 3 1 1 1 -1 1 1 1 -1 -1 1 1 -1 -1 1 1 -1 1 1
+     - 13 15 15 15 13 11 9 7 7 5 3 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
    * - settled after the close; hold: cycles, worst reading, frequency
-     - 184 ns; 17, -0.5 step, -46.8 ppm
-     - 188 ns; 17, +0.5 step, +55.5 ppm
-     - 224 ns; 17, -0.5 step, +5.8 ppm
+     - 224 ns; 17, -0.5 step, -4.9 ppm
+     - 60 ns; 17, +0.5 step, -20.4 ppm
+     - 240 ns; 17, -0.5 step, +22.7 ppm
    * - ring periods in each fb period; ring-to-fb delay against the block runs
-     - 16 in every one; +3.9 ps
+     - 16 in every one; +3.4 ps
      - 16 in every one; +6.7 ps
-     - 16 in every one; +2.0 ps
+     - 16 in every one; +1.7 ps
    * - reference spur, clk_out at the spine's end, last 8 cycles
-     - -69.4 dBc
-     - -56.9 dBc
-     - -46.2 dBc
+     - -48.1 dBc
+     - -43.3 dBc
+     - -48.4 dBc
    * - supply power of every analog block, last 8 cycles
      - 3.02 mW
      - 2.10 mW
      - 4.56 mW
    * - clk_out after ref at code 0
-     - 163.2 ps (235.0 degrees)
-     - 133.1 ps (191.7 degrees)
-     - 180.7 ps (260.3 degrees)
+     - 163.7 ps (235.7 degrees)
+     - 140.4 ps (202.2 degrees)
+     - 182.5 ps (262.8 degrees)
    * - model against the run over its settling (at most 20%)
-     - 18.8% over 47 cycles
-     - 67.2% over 48 cycles
-     - 14.3% over 57 cycles
+     - 14.8% over 57 cycles
+     - 35.4% over 16 cycles
+     - 10.6% over 61 cycles
    * - simulated; CPU of the closed-loop run
-     - 277.9 ns; 2425 s (8.7 s a ns)
-     - 282.0 ns; 1957 s (6.9 s a ns)
-     - 317.9 ns; 3885 s (12.2 s a ns)
+     - 317.9 ns; 2769 s (8.7 s a ns)
+     - 154.0 ns; 1087 s (7.1 s a ns)
+     - 333.9 ns; 3927 s (11.8 s a ns)
 
-From a 34 ps start at the narrow gain the error overshoots by about a step and comes back over Kp / Ki =
-48 cycles (Design failures), so the run settles 184 to 224 ns after the close. At
-ff the start is 8.8 steps of 3.86 ps, past the chain's end at +7.5, so the third reading saturates with
-the error's sign during the pull-in. At ss the readings stand at +1.5 steps for about 40 cycles. The ring
-runs fast of its counted law in the loop (its periods at 19 ones average 250.180 ps from 11 to 24 ns
-against 250.238 in the count, and the word settles 0.06 LSB below its start), and the narrow
-proportional path holds that as an error while the integral path slowly takes it up. The model, started
-on the law, settles sooner and misses the ss run by 67.2% (pending, model_agreement). The model runs at
-the run's own gain codes. At the codes of the chord Kdco, which it took before, the two-run method's ss
-figure read 19.5% where like codes give 29.5% (Design failures).
+From a 34 ps start at the narrow gain the run settles 224, 60 and 240 ns after the
+close at tt, ss and ff. At ff the start is 8.8 steps of 3.86 ps, past the chain's end at +7.5, so a
+reading saturates with the error's sign during the pull-in. At ss the run settles within 16 cycles,
+against 47 before the TDC's breakpoints, and the model misses it by 35.4% (pending,
+model_agreement): the ring still runs about 0.05 ps a period fast of its counted law, which at the narrow
+gain moves fb by 0.8 ps a cycle, and the sigma-delta's code steps of 7.8 ps then fall on other cycles in
+the model (doc/model.rst, Agreement with the closed-loop run). The model runs at the run's own gain
+codes.
 
 doc/lock_transient.png shows the run at each corner: the fb-to-ref error from the edges and the TDC's
 readings in TDC steps against time, with the model's error over the compared cycles. It is generated by
 python/pyrstep/plots.py (`make plot RUNS=folder`) from the lock runs' lock.npz files; the committed plot is
-from the lock bench in CI on 079b663.
+from the lock bench in CI on b262139.
 
 The two-run method that the lock bench used before (a settling run with the oscillator and the feedback
 chain stood in by B-sources, a pre-run and ten reference cycles on transistors) is withdrawn; its last
@@ -239,16 +241,16 @@ the Icarus reset test.
      - Value
      - Run
    * - narrow gear bandwidth over N = 8 to 16, at -40 C and 125 C (bandwidth_low, bandwidth_high)
-     - tt 7.91 to 8.19, 7.87 to 8.57; ss 7.72 to 8.52, 7.89 to 8.42; ff 7.91 to 8.28, 7.72 to 8.13 MHz
-     - model bench in CI on 079b663, model fitted to schematic block runs at each corner and temperature
+     - tt 7.77 to 8.37, 7.87 to 8.62; ss 7.79 to 8.85, 7.89 to 8.64; ff 7.91 to 8.24, 7.82 to 8.22 MHz
+     - model bench in CI on b262139, model fitted to schematic block runs at each corner and temperature
    * - wide gear bandwidth, most (bandwidth_limit reads the narrow gear; the wide gear is printed beside it)
-     - tt 17.98, 19.05; ss 18.12, 18.59; ff 18.40, 18.30 MHz
+     - tt 18.81, 19.69; ss 18.93, 19.06; ff 18.12, 18.76 MHz
      - model bench, as above
    * - peaking, both gears (peaking)
-     - tt 1.54, 1.60; ss 1.56, 1.61; ff 1.57, 1.56 dB
+     - tt 1.61, 1.60; ss 1.56, 1.66; ff 1.53, 1.61 dB
      - model bench, as above
    * - lock time from reset, worst N and start phase, with band search and slope trim (lock_time)
-     - tt 8.01, 8.06; ss 8.02, 7.87; ff 8.38, 8.32 us
+     - tt 8.42, 8.38; ss 8.24, 8.27; ff 8.49, 8.59 us
      - model bench, as above
    * - every N from 8 to 16 locks from reset (every_n_locks)
      - 1 at all six
@@ -263,11 +265,15 @@ the Icarus reset test.
      - 0
      - logic bench, Icarus reset test
    * - cold starts locked, worst lock time
-     - 27 of 27, 8.63 us
+     - 27 of 27, 8.76 us
      - logic bench at the committed sets
+   * - start-up with the oscillator moved from the committed set (logic.robust_ok, not a row)
+     - 81 of 81
+     - logic bench: period law times 0.99, 0.997, 1.003 and 1.01 and Kdco times 0.75 and 1.25 at N = 8,
+       10, 12 and 16, the band-edge cases and the review's case, at each corner's set
 
 The committed sets (tests/cases/logic_tt.params, logic_ss.params, logic_ff.params) are the model bench's
-fits on d061df3 at tt, 25 C; ss, 125 C; and ff, -40 C, written by `make params`. In CI on 079b663 the
+fits on d061df3 at tt, 25 C; ss, 125 C; and ff, -40 C, written by `make params`. In CI on b262139 the
 model bench's fresh fit lies 0.04 and 0.12% from the committed set at ss, 125 C and ff, -40 C, and 10.5
 and 62.7% (tt at -40 and 125 C), 48.2% (ss, -40 C) and 24.1% (ff, 125 C) at the other temperature: largest in the
 TDC's zero (tt at 125 C, ss at -40 C, as a share of the committed step) and in the ring's period at fine 30
@@ -316,7 +322,7 @@ three runs, most of them on a B-source stand-in. From a start of at least 30 ps 
 needs 60 to 80 reference cycles to settle and hold (Design failures), at 8 to 15 CPU seconds a nanosecond
 (pending, lock_budget).
 
-In `.ci/run` on a clean clone of 079b663, with nothing else running, the parts took these CPU seconds
+In `.ci/run` on a clean clone of b262139, with nothing else running, the parts took these CPU seconds
 (`cpu_s` counts the block cases, which run beside the bench):
 
 .. list-table::
@@ -327,33 +333,33 @@ In `.ci/run` on a clean clone of 079b663, with nothing else running, the parts t
      - ss
      - ff
    * - block runs and slope trim
-     - 414 s
-     - 361 s
-     - 421 s
+     - 420 s
+     - 374 s
+     - 427 s
    * - block cases
-     - 460 s
-     - 464 s
-     - 457 s
+     - 453 s
+     - 459 s
+     - 450 s
    * - IP-deck counts
-     - 141 s
-     - 111 s
-     - 211 s
+     - 191 s
+     - 159 s
+     - 252 s
    * - closed-loop run (step; simulated)
-     - 2425 s (4 ps; 277.9 ns)
-     - 1957 s (5 ps; 282.0 ns)
-     - 3885 s (2.5 ps; 317.9 ns)
+     - 2769 s (4 ps; 317.9 ns)
+     - 1087 s (5 ps; 154.0 ns)
+     - 3927 s (2.5 ps; 333.9 ns)
    * - model comparison
      - 11 s
-     - 11 s
+     - 10 s
      - 10 s
    * - lock bench in all
-     - 3451 s
-     - 2904 s
-     - 4985 s
+     - 3844 s
+     - 2089 s
+     - 5066 s
 
-The model bench took 368 to 561 CPU seconds a corner and temperature, with the same figures as on
-6d17147. CI took 4430 s (73 minutes), against 2290 s on 6d17147 with the two-run method. The lock bench
-at ff sets it: its closed-loop run, 3885 CPU seconds at 2.5 ps a step, starts once the block runs and
+The model bench took 364 to 560 CPU seconds a corner and temperature.
+CI took 4496 s (74 minutes), against 2290 s on 6d17147 with the two-run method. The lock bench
+at ff sets it: its closed-loop run, 3927 CPU seconds at 2.5 ps a step, starts once the block runs and
 counts are done (pending, ci_time).
 
 .. include:: simulation_time_runs.rst
@@ -375,7 +381,7 @@ not built yet.
    * - dco
      - 1.009 to 7.71 GHz over the bands at tt; band step 208 MHz near 4 GHz; 2.15 mW near 4 GHz. In the
        IP's own deck at band 54, tt: 3.721 GHz at fine 2 and 4.240 GHz at fine 30 (2 to 6 ns, 4 ps)
-     - benches/dco_tb.sp (range table, estimated loads); the tt lock bench's IP-deck counts in CI on 079b663
+     - benches/dco_tb.sp (range table, estimated loads); the tt lock bench's IP-deck counts in CI on b262139
    * - outbuf
      - duty 49.92% at the receiver at 4.0 GHz, tt; 0.60 mW with the dummy last stage loaded like the
        stage it copies; 28 transistors
@@ -444,7 +450,7 @@ Budgets
    * - every analog block together
      - 6.7
      - 3.02
-     - closed-loop run of the lock bench, last 8 cycles, CI on 079b663
+     - closed-loop run of the lock bench, last 8 cycles, CI on b262139
    * - logic, from its flow
      - 0.6
      - not measured

@@ -29,39 +29,41 @@ fitted model, or the logic in simulation. The lock on transistors is the specifi
 one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
 logic in d_cosim (doc/datasheet.rst, Lock run).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 079b663 with an empty HOME: 331
+Every figure below comes from `.ci/run` on a clean clone of commit b262139 with an empty HOME: 346
 tests passed, and signoff ended SIGNOFF OPEN (13 of 26 rows met, every failure on the pending list)
-after 4430 s on 8 cores.
+after 4496 s on 8 cores.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
 | lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench, closed-loop run | schematic |
-| reference spur at 4.0 GHz (ref_spur) | -69.4 dBc | -56.9 dBc | -46.2 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles | schematic |
+| reference spur at 4.0 GHz (ref_spur) | -48.1 dBc | -43.3 dBc | -48.4 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles | schematic |
 | power of every analog block (power) | 3.02 mW | 2.10 mW | 4.56 mW | at most 30 (tt) | lock bench, last 8 cycles | schematic |
-| model against the run over its settling (model_agreement) | 18.8% | 67.2% | 14.3% | at most 20 | lock bench | model and schematic |
-| preset residual at the nearest whole fine code | -0.012 LSB | +0.091 LSB | -0.009 LSB | under 0.1 | lock bench, IP-deck counts from 2 to 6 ns | schematic |
+| model against the run over its settling (model_agreement) | 14.8% | 35.4% | 10.6% | at most 20 | lock bench | model and schematic |
+| preset residual at the nearest whole fine code | -0.015 LSB | +0.085 LSB | -0.008 LSB | under 0.1 | lock bench, IP-deck counts from 2 to 6 ns | schematic |
 | start error from the run's edges | +34.0 ps | +34.0 ps | +34.0 ps | at least 30 ps | lock bench | schematic |
-| settled within one step after the close, held 16 cycles: worst reading, frequency | 184 ns, -0.5 step, -47 ppm | 188 ns, +0.5 step, +55 ppm | 224 ns, -0.5 step, +6 ppm | within 1 step, 100 ppm | lock bench | schematic |
-| ring-to-fb delay against the block runs | +3.9 ps | +6.7 ps | +2.0 ps | within 10 ps | lock bench | schematic |
-| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.91 to 8.19, 7.87 to 8.57 MHz | 7.72 to 8.52, 7.89 to 8.42 MHz | 7.91 to 8.28, 7.72 to 8.13 MHz | 6 to 12, under 25 | model bench | model |
-| peaking, both gears (peaking) | 1.54, 1.60 dB | 1.56, 1.61 dB | 1.57, 1.56 dB | under 2 | model bench | model |
-| wide-gear bandwidth (first 64 updates) | 17.98, 19.05 MHz | 18.12, 18.59 MHz | 18.40, 18.30 MHz | under 25 | model bench | model |
-| lock time from reset, worst N (lock_time) | 8.01, 8.06 us | 8.02, 7.87 us | 8.38, 8.32 us | at most 10 | model bench | model |
+| settled within one step after the close, held 16 cycles: worst reading, frequency | 224 ns, -0.5 step, -5 ppm | 60 ns, +0.5 step, -20 ppm | 240 ns, -0.5 step, +23 ppm | within 1 step, 100 ppm | lock bench | schematic |
+| ring-to-fb delay against the block runs | +3.4 ps | +6.7 ps | +1.7 ps | within 10 ps | lock bench | schematic |
+| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.77 to 8.37, 7.87 to 8.62 MHz | 7.79 to 8.85, 7.89 to 8.64 MHz | 7.91 to 8.24, 7.82 to 8.22 MHz | 6 to 12, under 25 | model bench | model |
+| peaking, both gears (peaking) | 1.61, 1.60 dB | 1.56, 1.66 dB | 1.53, 1.61 dB | under 2 | model bench | model |
+| wide-gear bandwidth (first 64 updates) | 18.81, 19.69 MHz | 18.93, 19.06 MHz | 18.12, 18.76 MHz | under 25 | model bench | model |
+| lock time from reset, worst N (lock_time) | 8.42, 8.38 us | 8.24, 8.27 us | 8.49, 8.59 us | at most 10 | model bench | model |
 | every N locks (every_n_locks) | 1, 1 | 1, 1 | 1, 1 | 1 | model bench | model |
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
+| start-up with the oscillator moved from its fit (logic.robust_ok, not a row) | 81 of 81 | | | | logic bench, all three corners' sets | model and RTL |
 
 Met and off the pending list: lock_typical, lock_corners, ref_spur, power, bandwidth_low,
 bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail and
-logic_reset. model_agreement is missed at ss (67.2% against 20) and stands on the pending list: at ss the
-TDC reads about 4 ps from its block runs' zero in the loop and the ring runs fast of its counted law, and
-the model, run at the transistor run's own gain codes, follows neither. With those codes the two-run
-method's ss figure of 6d17147 would have read 29.5% rather than 19.5% (Design failures). The model
-bench's figures are the same as on 6d17147.
+logic_reset. model_agreement is missed at ss (35.4% against 20) and stands on the pending list: the
+lock decks now resolve the TDC as its block runs do and the counts see the time step the loop sees
+(Design failures), but at ss the ring still runs about 0.05 ps a period fast of its counted law, and the
+sigma-delta's 7.8 ps code steps then fall on other cycles in the model (doc/model.rst, Agreement with the
+closed-loop run). The model bench's figures moved with the logic's new band search (peaking 1.66 dB at
+ss, 125 C, against 1.61).
 
-CI took 4430 s (73 minutes) on 8 cores with nothing else running, against the specification's aim of 30
-minutes. The lock bench sets it: 2904 to 4985 CPU seconds a corner against the architecture's 35 CPU
-minutes, its closed-loop run at ff alone 3885 at a 2.5 ps step (pending, lock_budget and ci_time).
+CI took 4496 s (74 minutes) on 8 cores with nothing else running, against the specification's aim of 30
+minutes. The lock bench sets it: 2089 to 5066 CPU seconds a corner against the architecture's 35 CPU
+minutes, its closed-loop run at ff alone 3927 at a 2.5 ps step (pending, lock_budget and ci_time).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
