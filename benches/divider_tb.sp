@@ -1,4 +1,4 @@
-divider bench: count, fb high time, restart and divide-by-4 at one frequency and ratio
+divider bench: count, fb high time, restart and ckd at one frequency and ratio
 .include header.spice
 .include cells.spice
 .options method=trap klu

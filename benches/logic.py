@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Logic bench: the Icarus reset test, the self-checking Verilator bench of pyrstep_logic around the
-model at every corner's committed parameter set, and the Icarus bench around its behavioural plant.
+model at every corner's committed parameter set, with its robust, band-edge and first-gain cases, and the
+Icarus bench around its behavioural plant.
 
 Usage: benches/logic.py [folder] [--reset-only] [--jobs=N]
 
-Prints reset_unknowns, failures, cal_fail_flagged and the plant bench's figures as name = value lines.
+Prints reset_unknowns, failures, cal_fail_flagged, the case counts and the plant bench's figures as
+name = value lines.
 Exits non-zero when a bench can't be built or run.
 """
 import math
@@ -24,7 +26,7 @@ TESTS = ROOT / "tests" / "rtl"
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "python"))
 
-from pyrstep import cosim, model  # noqa: E402
+from pyrstep import cosim, model, quantum  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 TREF_S = model.TREF
@@ -171,6 +173,16 @@ ROBUST_MOVES = (("period_m1", 0.99, 1.0), ("period_m03", 0.997, 1.0), ("period_p
 ROBUST_RATIOS = (8, 10, 12, 16)
 BAND_EDGE_CASES = (("edge_kdco_100", 1.0), ("edge_kdco_075", 0.75))
 BAND_EDGE_SHARE = 0.95
+# band-edge cold starts at N = 8 at each corner's set: the target a share of a band step above band b's
+# mid-scale, each over 16 start delays of the ring spread over one ckd period
+BAND_EDGE_SHARES = (0.55, 0.70, 0.95)
+BAND_EDGE_N = 8
+BAND_EDGE_PHASES = 16
+PRESET_CODES = (4.0, 28.0)
+# the first gains at ff, N = 8, with the count at fine code 30 one short
+FIRST_GEAR_CORNER = "ff"
+FIRST_GEAR_N = 8
+FIRST_GEAR_LIMIT_HZ = 25.0e6
 # the review's case: period 0.8 ps longer than the set at N = 10
 LONGER_S = 0.8e-12
 BANDWIDTH_HZ = (6.0e6, 12.0e6)
@@ -190,17 +202,35 @@ def moved(parameters, period_scale=1.0, kdco_scale=1.0):
 def band_edge(parameters, n=8, share=BAND_EDGE_SHARE):
     """The law shifted so that N's target lies share of a band step above mid-scale of its band b:
     band b + 1 at mid-scale is then a little fast and band b needs a code near the bank's top."""
+    if not 0.0 < share < 1.0:
+        raise BenchError(f"band-edge share {share} outside 0 to 1 of a band step")
     target = TREF_S / n
-    band = model.operating_point(parameters, n)["band"]
+    band = quantum.search_band(parameters, n)
     slow, fast = parameters.period(band, 16), parameters.period(band + 1, 16)
     shift = target - (slow - share * (slow - fast))
     return parameters.replace(dco_period_fine2_s=parameters.dco_period_fine2_s + shift,
                               dco_period_fine30_s=parameters.dco_period_fine30_s + shift)
 
 
+def edge_share(parameters, n):
+    """The share of a band step by which N's target lies above mid-scale of its band b, in period."""
+    target = TREF_S / n
+    band = quantum.search_band(parameters, n)
+    slow, fast = parameters.period(band, 16), parameters.period(band + 1, 16)
+    return (slow - target) / (slow - fast)
+
+
+def ring_starts(parameters, n=BAND_EDGE_N, phases=BAND_EDGE_PHASES):
+    """The ring's start delay stepped over one ckd period at N in equal steps. The ring starts a fixed time
+    after a ckr edge, so a later reference moves the whole run, while a later ring moves ckd against every
+    count window and puts the count's quantisation at as many places."""
+    ckd_period = cosim.CKD_RATIO * TREF_S / n
+    return tuple(parameters.dco_start_s + k * ckd_period / phases for k in range(phases))
+
+
 def reachable(parameters, n):
-    """Whether start-up can lock: the band whose mid-scale count lies nearer 16 N, of the highest band
-    below the target and the one above it, is neither end of the bank and needs a code inside 1 to 31."""
+    """Whether start-up can lock: the band whose mid-scale frequency lies nearer the target, of the highest
+    band below the target and the one above it, is neither end of the bank and needs a code inside 1 to 31."""
     target = TREF_S / n
     below = [band for band in range(64) if parameters.period(band, 16) > target]
     if not below:
@@ -244,6 +274,19 @@ def bandwidth_check(row, n):
             "bandwidth_hz": bandwidth}
 
 
+def model_agrees(row, n):
+    """Raise unless the model's ckd ratio and the bench's narrow target are pyrstep.cosim's."""
+    results = row["results"]
+    if results.get("ckd_ratio") != cosim.CKD_RATIO:
+        raise BenchError(f"case {row['name']}: the model's ckd ratio {results.get('ckd_ratio')} is not "
+                         f"cosim.CKD_RATIO = {cosim.CKD_RATIO}")
+    n = int(results.get("g_target_n", n))
+    if "g_target" in results and not math.isclose(results["g_target"], cosim.target_g(n), rel_tol=1e-5):
+        raise BenchError(f"case {row['name']}: the bench's target G {results['g_target']} at N = {n} is not "
+                         f"cosim.target_g = {cosim.target_g(n):.6g}")
+    return row
+
+
 def robust_bench(folder, binary, corners=CORNERS, jobs=4, case_folder=CASES, names=None):
     """Every robust case at every corner's set (or those named); returns each case's row and the count that
     ended as it should.
@@ -260,6 +303,7 @@ def robust_bench(folder, binary, corners=CORNERS, jobs=4, case_folder=CASES, nam
         row = model.run_case(binary, law, "robust_start", folder / corner, name=name, n=n, phase_code=code,
                              start_phase_s=start_phase(n),
                              faults={"reachable": int(reach), "move_up": int(move)})
+        model_agrees(row, n)
         if reach and row["results"].get("lock"):
             check = bandwidth_check(row, n)
             row["checks"].append(check)
@@ -276,6 +320,106 @@ def robust_bench(folder, binary, corners=CORNERS, jobs=4, case_folder=CASES, nam
         raise BenchError("the robust cases did not all run")
     return {"rows": rows, "run": len(rows), "ok": sum(row["failures"] == 0 for row in rows),
             "cpu_s": sum(row["cpu_s"] for row in rows)}
+
+
+def band_edge_cases(parameters, shares=BAND_EDGE_SHARES, n=BAND_EDGE_N, phases=BAND_EDGE_PHASES):
+    """Name, law and N of every band-edge cold start at a corner's set."""
+    cases = []
+    for share in shares:
+        law = band_edge(parameters, n, share)
+        for k, start in enumerate(ring_starts(law, n, phases)):
+            cases.append((f"edge_{round(share * 100):02d}_n{n}_p{k:02d}", law.replace(dco_start_s=start), n))
+    return cases
+
+
+def preset_check(row):
+    """The fine preset the logic computed, inside codes 4 to 28."""
+    preset = row["results"].get("fine_preset", math.nan)
+    ok = PRESET_CODES[0] <= preset <= PRESET_CODES[1]
+    return {"name": "band_edge_preset", "ok": ok,
+            "detail": f"preset {preset:.3f} against {PRESET_CODES[0]:g} to {PRESET_CODES[1]:g}"}
+
+
+def band_edge_bench(folder, binary, corners=CORNERS, jobs=4, case_folder=CASES, names=None):
+    """Every band-edge cold start at every corner's set (or those named); a case ends as it should when it
+    locks within 10 us, holds lock 100 cycles with loss_of_lock and fail low, and its preset lies inside
+    codes 4 to 28."""
+    folder = pathlib.Path(folder).resolve()
+    runs = [(corner, case) for corner in corners for case in band_edge_cases(corner_set(corner, case_folder))
+            if names is None or case[0] in names]
+
+    def one(run):
+        corner, (name, law, n) = run
+        row = model.run_case(binary, law, "robust_start", folder / corner, name=name, n=n, phase_code=0,
+                             start_phase_s=start_phase(n), faults={"reachable": 1, "move_up": 0})
+        model_agrees(row, n)
+        check = preset_check(row)
+        row["checks"].append(check)
+        row["failures"] += int(not check["ok"])
+        return dict(row, corner=corner)
+
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            rows = list(pool.map(one, runs))
+    except model.ModelError as error:
+        raise BenchError(str(error)) from error
+    if not rows or not all(row["checks"] or row["assertion"] for row in rows):
+        raise BenchError("the band-edge cases did not all run")
+    return {"rows": rows, "run": len(rows), "ok": sum(row["failures"] == 0 for row in rows),
+            "cpu_s": sum(row["cpu_s"] for row in rows)}
+
+
+def first_gear_bandwidth(kp_code, ki_code, parameters, n):
+    """The wide gear's G and bandwidth from step 3's gain codes and the model's true gain at N."""
+    if not (kp_code > 0 and ki_code >= 0):
+        raise BenchError(f"no first wide gains (Kp {kp_code}, Ki {ki_code})")
+    fine_step = (parameters.dco_period_fine2_s - parameters.dco_period_fine30_s) / 28
+    g = kp_code / 2**cosim.GAIN_FRACTION * n * fine_step / parameters.tdc_step_s
+    figures = model.linear_figures(g, ki_code / kp_code, cosim.latency_cycles(n))
+    return {"g": g, "ratio": ki_code / kp_code, "bandwidth_hz": figures["bandwidth_hz"],
+            "peaking_db": figures["peaking_db"]}
+
+
+def first_gear_bench(folder, binary, corner=FIRST_GEAR_CORNER, n=FIRST_GEAR_N, jobs=2, case_folder=CASES):
+    """Start-up at a corner's set with the count at fine code 30 one ckd edge short, beside the same start
+    without the fault; the wide gear's bandwidth from step 3's gains must stay under 25 MHz."""
+    folder = pathlib.Path(folder).resolve()
+    parameters = corner_set(corner, case_folder)
+    runs = (("first_gear_exact", 0), (f"first_gear_n{n}", 1))
+
+    def one(run):
+        name, short = run
+        row = model.run_case(binary, parameters, "robust_start", folder / corner, name=name, n=n, phase_code=0,
+                             start_phase_s=start_phase(n),
+                             faults={"reachable": 1, "move_up": 0, "fault_fine30_count_short": short})
+        return dict(model_agrees(row, n), corner=corner)
+
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            exact, row = pool.map(one, runs)
+    except model.ModelError as error:
+        raise BenchError(str(error)) from error
+    results = row["results"]
+    kp, ki = (results.get(name, math.nan) for name in ("kp_wide_first", "ki_wide_first"))
+    kp_exact = exact["results"].get("kp_wide_first", math.nan)
+    short = results.get("swallowed_ckd_edges") == 1 and kp > kp_exact
+    checks = [{"name": "first_gear_count_short", "ok": short,
+               "detail": f"{results.get('swallowed_ckd_edges')} ckd edge swallowed, first Kp {kp:g} "
+                         f"against {kp_exact:g} without"}]
+    try:
+        found = first_gear_bandwidth(kp, ki, parameters, n)
+    except BenchError as error:
+        found = {"bandwidth_hz": math.nan}
+        checks.append({"name": "first_gear_bandwidth", "ok": False, "detail": str(error)})
+    else:
+        checks.append({"name": "first_gear_bandwidth", "ok": found["bandwidth_hz"] < FIRST_GEAR_LIMIT_HZ,
+                       "detail": f"{found['bandwidth_hz'] / 1e6:.2f} MHz at G {found['g']:.4f}, Ki/Kp "
+                                 f"1/{1 / found['ratio']:.1f}, {found['peaking_db']:.2f} dB"})
+    row["checks"] += checks
+    row["failures"] += sum(not check["ok"] for check in checks)
+    row["results"]["first_gear_bandwidth_hz"] = found["bandwidth_hz"]
+    return {"row": row, "exact": exact, "bandwidth_hz": found["bandwidth_hz"], "ok": int(row["failures"] == 0),
+            "cpu_s": row["cpu_s"] + exact["cpu_s"]}
 
 
 def corner_set(corner, cases=CASES):
@@ -307,8 +451,9 @@ def model_bench(folder, corners=CORNERS, cases=MODEL_CASES, jobs=4, binary=None,
 
         def one(run):
             corner, (name, case, n, code, change) = run
-            return model.run_case(binary, variant(sets[corner], change), case, folder / corner, name=name, n=n,
-                                  phase_code=code, start_phase_s=start_phase(n), faults=faults)
+            row = model.run_case(binary, variant(sets[corner], change), case, folder / corner, name=name, n=n,
+                                 phase_code=code, start_phase_s=start_phase(n), faults=faults)
+            return model_agrees(row, n)
 
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             outcomes = list(pool.map(one, runs))
@@ -371,6 +516,22 @@ def main(argv):
             print(f"robust_ok = {robust['ok']}", flush=True)
             print(f"robust_run = {robust['run']}", flush=True)
             print(f"robust_cpu_seconds = {robust['cpu_s']:.1f}", flush=True)
+            edges = band_edge_bench(folder / "band_edge", bench["binary"], jobs=jobs)
+            for row in edges["rows"]:
+                print(case_line(row), flush=True)
+            misses = [f"{row['corner']} {row['name']}" for row in edges["rows"] if row["failures"]]
+            print("# band-edge misses: " + (", ".join(misses) or "none"), flush=True)
+            print(f"band_edge_ok = {edges['ok']}", flush=True)
+            print(f"band_edge_run = {edges['run']}", flush=True)
+            print(f"band_edge_cpu_seconds = {edges['cpu_s']:.1f}", flush=True)
+            first = first_gear_bench(folder / "first_gear", bench["binary"], jobs=jobs)
+            print(case_line(first["exact"]), flush=True)
+            print(case_line(first["row"]), flush=True)
+            print("# first-gear misses: " + (f"{FIRST_GEAR_CORNER} {first['row']['name']}" if not first["ok"]
+                                             else "none"), flush=True)
+            print(f"first_gear_bw_mhz_{FIRST_GEAR_CORNER} = {first['bandwidth_hz'] / 1e6:.2f}", flush=True)
+            print(f"first_gear_ok = {first['ok']}", flush=True)
+            print(f"first_gear_cpu_seconds = {first['cpu_s']:.1f}", flush=True)
             for name, value in logic_bench(folder)["figures"].items():
                 print(f"{name} = {value}", flush=True)
     except BenchError as error:

@@ -26,10 +26,11 @@ each departure, its reason and where it is built.
      - A 6-bit binary output-capacitor bank sets the slope, so that tap 16 lands exactly one sextant
        after tap 0 from 4.0 GHz at ss to 2.0 GHz at ff. The reference design has a fixed capacitor.
      - spice/interpolator.sp
-   * - Divide-by-4 of a ring phase
-     - A fixed TSPC divide-by-4 of p0 gives ckd, which clocks the frequency counter and the sigma-delta,
-       so counts resolve twice as finely at N = 8 and a code step of the sigma-delta lasts one ckd
-       period, which moves fb by 4.7 ps at tt and 7.8 ps at ss.
+   * - Divide-by-2 of a ring phase
+     - A TSPC divide-by-2 of p0 gives ckd, which clocks the frequency counter and the sigma-delta, so
+       counts resolve four times as finely at N = 8 as counts of fb, and a code step of the sigma-delta
+       lasts one ckd period, which with the fine unit of 1.45 fF moves fb by at most half a TDC step
+       (a divide-by-4 with a 2.1 fF unit moved it by 4.7 ps at tt and 7.8 ps at ss).
      - spice/divider.sp, rtl/pyrstep_sigma_delta.sv
    * - Divider restart
      - The divider is held by restart and released on a reference edge when the loop closes, so

@@ -55,11 +55,12 @@ Operation
 ---------
 
 After reset the start-up sequencer enables the oscillator and the regulator, searches the band with six
-binary decisions counting ckd over 64 reference cycles at mid-scale fine code, counts at fine codes 2 and 30
-over 256 cycles each and presets the fine code interpolated in period, restarts the divider on a reference
+binary decisions counting ckd (DCO / 2) at mid-scale fine code, over 64 reference cycles and 128 for the
+last, keeps the nearer of its result and the band above after one more 128-cycle count, counts at fine codes
+2 and 30 over 256 cycles each and presets the fine code interpolated in period, restarts the divider on a reference
 edge and closes the loop at the wide gear (G = 0.20, Ki/Kp = 1/32) for 64 updates, trims the slope bank on
 the arbiter's sign, measures the loop gain from TDC ramps with the filter held, loads Kp and Ki for the
-narrow target (G = 0.116 at N = 8 to 0.125 at N = 16, Ki/Kp = 1/48), ramps to phase_code one step every 8
+narrow target (G = 0.126 at N = 8 to 0.136 at N = 16, Ki/Kp = 1/96), ramps to phase_code one step every 8
 cycles and asserts lock. The TDC's code reads the middle of each step (2 ones - 17 half steps), so a held
 loop reads plus or minus half a step against the one-step lock threshold. doc/blocks/logic.rst gives each
 step, its cycle count and its checks.
@@ -435,7 +436,7 @@ Budgets
      - 0.2
      - 0.10
      - benches/start_reg_tb.sp
-   * - divider and divide-by-4
+   * - divider and divide-by-2
      - 0.5
      - 0.013
      - benches/divider_tb.sp (supply only)

@@ -249,6 +249,8 @@ that block's page under doc/blocks/.
      - The modulator toggles slow_step on each, and lock detection judges readings two cycles old and,
        for 8 cycles after a slow step, lets a reading of 1.5 steps neither count nor restart the count
        (doc/blocks/logic.rst). The logic bench's robust cases lock 81 of 81, the review's case among them.
+       Since ckd runs at DCO / 2 with the smaller fine unit the step is under half a TDC step, and the
+       excuse and the strobe are removed.
    * - At N = 8 with the fine bank at 0.75 of its fit the model stopped on its assertion at the bank's end
      - Band search kept the highest band whose mid-scale count lay below 16 N, so the preset lay up to a
        band step and a count above mid-scale, 30 to 31.4 codes, and a phase move's kick took the word past

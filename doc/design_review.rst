@@ -471,3 +471,61 @@ The revised plan, reviewed once more
      - Built. The closed-loop run's control block measures fb's first rise after the restart and places
        ref's closing edge 34 ps after it, less the TDC's zero; the start error is read again from the
        run's edges and must be at least 30 ps (start_ok), +34.0 ps at every corner in CI.
+
+Review of the closed-loop lock
+------------------------------
+
+Findings S1, S3 and S5 to S8 of this review, and T3 and T5 of the plan's review that followed it, are not yet
+built and stand on the pending list with their rows (model_agreement, lock_budget, ci_time, frequency_step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S2
+     - The oscillator's quantum (one fine code held for one ckd period, as seen in fb) was as large as the
+       TDC's step: 4.7, 7.5 to 7.8 and 2.8 ps at tt, ss and ff against steps of 4.77, 6.25 and 3.86 ps. A
+       first-order modulator at a word near an integer turns it into a sawtooth whose tone lies inside the
+       jitter band (about -34.6 dBc at tt, open loop).
+     - high
+     - ckd, the counter's and the modulator's clock, at DCO / 2 and a fine unit of two thirds of the first
+       one (1.45 fF with 2-fin switches), chosen on the model (Oscillator quantum in the model's page).
+     - Built. The model bench prints model.quantum_ratio and model.tone_dbc at every corner and
+       temperature against the project's goal of 0.5 (goal spec.quantum). Lock detection's excuse for a
+       reading of 1.5 steps after a slow step of the modulator is kept (Phase ramp and lock, logic page).
+   * - S4
+     - The closed-loop run's length was a loop figure that nobody designed: from a 34 ps start the narrow
+       loop returned through its 48-cycle zero and settled only 224 to 240 ns after the close at tt and ff.
+     - medium
+     - The narrow zero at Ki/Kp = 1/96 with the target G 9% higher (8.9 to 9.0 MHz and 0.52 to 0.62 dB in
+       the discrete linear loop at the nominal G).
+     - Built. The model bench prints model.settle_cycles at every corner and temperature against the goal
+       of 20 cycles (goal spec.settling); the lock bench prints settle_ns.
+   * - T1
+     - Neither a fine unit of half the size nor the modulator at DCO / 2 alone brings the quantum under half a
+       step at ss, and halving the unit pushes the preset out of codes 4 to 28 (22.6 codes at ff, N = 8).
+     - high
+     - Two rules, the quantum at most half a TDC step and half a band step plus one band-search count under
+       12 fine codes; the last band decision and the extra count over 128 cycles; the sequencer's counts,
+       windows, kick, first gains and loop-gain ramp offset reworked for the new ckd and unit.
+     - Built. model.preset_codes at every corner and temperature (goal spec.preset_reach); the logic
+       bench's band-edge cold starts at N = 8 with the target 0.55, 0.70 and 0.95 of a band step above
+       mid-scale over 16 start delays of the ring, at each corner's set (band_edge_ok).
+   * - T2
+     - The first gains assumed a TDC step of 5.0 ps, so at ff, N = 8, the wide gear ran above 25 MHz before
+       the loop gain was measured.
+     - high
+     - The first gains take the step as Tref / 1080 (3.7 ps), the smallest of any corner and temperature.
+     - Built. model.first_gear_bw_mhz at every corner and temperature (goal spec.first_gear); the logic
+       bench's case at ff, N = 8, with the count at fine code 30 one count short (first_gear_bw_mhz_ff).
+   * - T4
+     - A goal of 40 cycles for the settling left the closed-loop run at 224 to 240 ns at tt and ff.
+     - medium
+     - The zero of S4, and the goal of 20 cycles.
+     - Built. model.settle_cycles (goal spec.settling); the lock bench's settle_ns and CPU seconds at tt,
+       ss and ff.

@@ -45,7 +45,7 @@ Blocks
        interp_span_code_ps and interp_discharge_taps; interp_inl0_ps to interp_inl31_ps (zero unless given)
    * - pyrstep_divider_model
      - fb rises a fitted delay after the N-th interpolator edge and falls N/2 edges later. Restart holds
-       the count at zero and is released on a ckr edge. ckd is p0 divided by 4.
+       the count at zero and is released on a ckr edge. ckd is p0 divided by 2.
      - divider_delay_ps, divider_ckd_delay_ps
    * - pyrstep_tdc_model
      - ones = 9 + floor((zero - x) / step), clamped to 0 to 16, with x the time of fb's rise after ref's.
@@ -653,3 +653,119 @@ same figure, because it includes the wide gear by design. The fit lies far from 
 sets at tt and ff, most at the TDC's zero (-4.08 ps at tt against -1.1 ps), and 15% from the ss set at the
 band step. The code-0 delay is 105 ps at tt against the set's 160 ps, because the interpolator now has its
 own flip-flops. The bench prints no jitter figure, because the noise budget is not part of it yet.
+
+The bench also prints five figures on the oscillator's quantum, the first gear and the settling, each
+computed from the bench's own fit by ``pyrstep.quantum`` with the ckd ratio, the first gains' TDC step and the
+gain targets of the loop logic's shared constants. The three runs in the table above are older than these
+figures.
+
+.. list-table:: Model bench figures on the quantum, the first gear and the settling
+   :header-rows: 1
+   :widths: 22 58 20
+
+   * - Figure
+     - Definition
+     - Goal
+   * - quantum_ratio
+     - one fine code held for one ckd period as fb sees it (the ckd ratio times the period step of one fine
+       code in N's band) over the TDC step, worst over N = 8 to 16
+     - at most 0.5
+   * - preset_codes
+     - half the period step from N's band to the next at mid-scale, plus one band-search count (the period
+       change that moves the count of ckd edges over the last decision's 128 reference cycles by one), in
+       fine codes, worst of N = 8 and 16
+     - under 12 (11.99)
+   * - tone_dbc
+     - largest tone within 100 MHz of the carrier in the output's phase over an open-loop hold of 4096
+       reference cycles at N = 16, at the preset's integer part plus 8/256 and plus 248/256, the worse of the
+       two
+     - printed only
+   * - first_gear_bw_mhz
+     - the wide gear's closed-loop bandwidth from the model's jitter transfer with the gains of start-up step
+       3 (the wide targets with the two-count Kdco and the first gains' TDC step of Tref/1080), worst over N
+     - at most 25 MHz
+   * - settle_cycles
+     - reference cycles from a 34 ps phase step in the narrow gear, at the gains that calibration loaded at
+       that N in the cold start (the nominal ones where no cold start locked), until every later TDC reading
+       stays within one step, over a record of 128 cycles that must hold 32 settled cycles, worst over N
+     - at most 20
+
+A figure that cannot be computed stops the bench, and a record that never settles is an error, not a number.
+The goals are the project's own, in signoff/pyrstep.toml. signoff judges a goal only on a figure of the run,
+which a bench's figure becomes through a row, so each figure stands in a stretch row (quantum, preset_reach,
+modulator_tone, first_gear, settling) that is printed at every corner and temperature and gates nothing, and
+a goal on that row's worst value (spec.quantum and so on) gates.
+
+At tt, 25 C, with two workers, the bench gave the figures below (model, fitted to schematic block runs of the
+circuit as it stood, with the fine unit already reduced, in build/dev/modelfigures/tt). The same bench without
+them took 811 CPU seconds in build/dev/modelfigures/tt_before on the same machine under other load.
+
+.. list-table:: New model bench figures at tt, 25 C
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Worst N and detail
+   * - quantum_ratio
+     - 0.331
+     - 1.580 ps against a 4.77 ps step, every N
+   * - preset_codes
+     - 9.64
+     - N = 8, band 34 (8.41 codes of half a band step, 1.24 of a count)
+   * - tone_dbc
+     - -43.97 dBc
+     - 62.7 MHz, word 30 + 248/256
+   * - first_gear_bw_mhz
+     - 11.93
+     - N = 8, G 0.163, 1.19 dB of peaking
+   * - settle_cycles
+     - 12
+     - N = 8, 9, 12, 14 and 16 (11 at the others)
+   * - CPU seconds, first gear and settling
+     - 49.6 and 0.4
+     - of 805 in all
+
+Oscillator quantum
+------------------
+
+One fine code held for one ckd period moves fb by the ckd ratio times the period step of one code. At a fine
+word whose fraction lies close to an integer, the first-order modulator steps one code once in many ckd
+cycles, so the output's edges move in a sawtooth of that quantum, peak to peak. A small phase tone of
+amplitude b puts b/2 of the carrier into each sideband, so a time tone of amplitude A at the output frequency
+f0 gives 20 log10(pi f0 A) dBc. The sawtooth's fundamental in time is Q/pi for a peak-to-peak Q, which gives
+20 log10(f0 Q) dBc: 4.7 ps at 4.0 GHz gives -34.5 dBc. The model builds the hold's edges from the modulator's
+own arithmetic (residue plus fraction, the carry adding one code, each code held for one ckd period) through
+the fitted period law, and takes the edges' deviation from the mean-period grid.
+
+The table compares three designs on each committed parameter set of the logic bench (tests/cases, the model
+bench's fits of the circuit before the fine unit changed, at tt 25 C, ss 125 C and ff -40 C). Each figure is
+computed by ``quantum.options`` from one fit, with the period step of a code scaled by the unit factor and
+the band law kept. The first design counts its last band decision over 64 reference cycles, the other two over
+128. The figures are the model's, from the run in build/dev/modelfigures/options.
+
+.. list-table:: Quantum, preset reach and tone by design, from the committed parameter sets
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Design, figure
+     - tt, 25 C
+     - ss, 125 C
+     - ff, -40 C
+   * - ckd at DCO/4, the first unit (2.1 fF): quantum_ratio, preset_codes, tone_dbc
+     - 0.989, 9.04, -34.5
+     - 1.249, 7.81, -30.1
+     - 0.715, 11.35, -39.2
+   * - ckd at DCO/2, the first unit
+     - 0.495, 6.56, -40.5
+     - 0.625, 6.30, -36.1
+     - 0.357, 7.10, -45.2
+   * - ckd at DCO/2, unit of 2/3
+     - 0.330, 9.84, -44.0
+     - 0.416, 9.46, -39.7
+     - 0.238, 10.66, -48.7
+
+Only the design with the modulator at DCO/2 and the unit at 2/3 keeps the quantum within half a TDC step and
+the preset's reach under 12 codes at all three sets. The other temperatures were not run for the three
+designs, and neither were each design's model rows nor the logic bench's cases. The model bench prints the
+chosen design's figures at every corner and temperature.

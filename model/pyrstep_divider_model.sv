@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 // fb rises a fitted delay after the N-th interpolator edge and falls after N/2 more;
-// restart holds the count at zero and is released on a ckr edge; ckd is p0 / 4
+// restart holds the count at zero and is released on a ckr edge; ckd is p0 / CKD_RATIO
 module pyrstep_divider_model (
   input  logic       in,
   input  logic       p0,
@@ -12,17 +12,20 @@ module pyrstep_divider_model (
 );
   import pyrstep_model_pkg::*;
 
+  // ckd ratio, read by the logic bench
+  localparam int CKD_RATIO = 2;
+
   real  delay_ps = 1.0;
   real  ckd_delay_ps = 1.0;
   int   count;
   int   modulus;
-  int   quarter;
+  int   phase;
 
   initial begin
     delay_ps     = parameter_real("divider_delay_ps", 0.001, 1000.0);
     ckd_delay_ps = parameter_real("divider_ckd_delay_ps", 0.001, 1000.0);
     count        = 0;
-    quarter      = 0;
+    phase        = 0;
     modulus      = 16;
     fb           = 1'b0;
     ckd          = 1'b0;
@@ -53,11 +56,11 @@ module pyrstep_divider_model (
     join_none
   end
 
-  // divide-by-4 of p0
+  // ckd high for the first half of each CKD_RATIO p0 periods
   always @(posedge p0) begin
     automatic logic level;
-    quarter = (quarter + 1) % 4;
-    level   = quarter == 1 || quarter == 2;
+    phase = (phase + 1) % CKD_RATIO;
+    level = phase >= 1 && phase <= CKD_RATIO / 2;
     fork
       begin
         #(ckd_delay_ps);

@@ -11,6 +11,9 @@ module pyrstep_logic_bench;
   localparam int  CYCLE_LIMIT = 4000;
   localparam real RUN_LIMIT_PS = 60.0e6;
 
+  // the watchdog flags a stopped reference after 256 ring periods
+  localparam int WATCHDOG_RING_PERIODS = 256;
+
   // status register bits
   localparam int LOSS_BIT    = 0;
   localparam int REFUSED_BIT = 1;
@@ -51,6 +54,8 @@ module pyrstep_logic_bench;
   real   lock_ps = -1.0;
   bit    preset_seen = 1'b0;
   real   preset = -1.0;
+  real   kp_wide_first = -1.0;
+  real   ki_wide_first = -1.0;
   real   clk_rise_ps = -1.0e9;
   int    ckd_edges = 0;
   int    ckd_at_ckr = 0;
@@ -67,11 +72,13 @@ module pyrstep_logic_bench;
   always @(posedge lock)
     lock_ps = $realtime;
 
-  // the preset that acquisition starts from
+  // the preset and the first wide gains that acquisition starts from
   always @(posedge ip.logic_top.core.closed)
     if (!preset_seen) begin
-      preset      = real'(ip.logic_top.fine_preset) / 256.0;
-      preset_seen = 1'b1;
+      preset        = real'(ip.logic_top.fine_preset) / 256.0;
+      kp_wide_first = real'(ip.logic_top.kp_wide);
+      ki_wide_first = real'(ip.logic_top.ki_wide);
+      preset_seen   = 1'b1;
     end
 
   // +trace prints the sequencer's steps and slope-trim decisions
@@ -137,10 +144,11 @@ module pyrstep_logic_bench;
       settle_edge();
   endtask
 
+  // narrow target G by N, as pyrstep.cosim gives it
   function automatic real target_g(input int ratio);
     automatic real latency = 2.25 - 0.5 * real'(ratio - 8) / 8.0;
-    return latency <= 1.75 ? 0.130 + (0.125 - 0.130) * (latency - 1.5) / 0.25
-                           : 0.125 + (0.116 - 0.125) * (latency - 1.75) / 0.5;
+    return 1.09 * (latency <= 1.75 ? 0.130 + (0.125 - 0.130) * (latency - 1.5) / 0.25
+                                   : 0.125 + (0.116 - 0.125) * (latency - 1.75) / 0.5);
   endfunction
 
   function automatic real fine_step_ps();
@@ -208,7 +216,10 @@ module pyrstep_logic_bench;
     result("ki_narrow", real'(ip.logic_top.ki_narrow));
     result("kp_wide", real'(ip.logic_top.kp_wide));
     result("ki_wide", real'(ip.logic_top.ki_wide));
+    result("kp_wide_first", kp_wide_first);
+    result("ki_wide_first", ki_wide_first);
     result("g", g);
+    result("g_target_n", real'(ratio));
     result("g_target", target_g(ratio));
     check(lock && lock_time <= real'(LOCK_LIMIT) * TREF_PS, {tag, "_lock"},
           lock ? $sformatf("lock after %.3f us, cal_status %b", lock_time * 1.0e-6, cal_status)
@@ -395,6 +406,7 @@ module pyrstep_logic_bench;
   endtask
 
   task automatic reference_stop(input int ratio);
+    automatic int limit = WATCHDOG_RING_PERIODS / ip.divider.CKD_RATIO;
     automatic int edges;
     automatic int lost = 0;
     automatic int recalibrated = 0;
@@ -405,12 +417,13 @@ module pyrstep_logic_bench;
     wait_cycles(20);
     @(negedge ckr);
     ref_stop = 1'b1;
-    while (lock && ckd_edges - ckd_at_ckr < 200)
+    while (lock && ckd_edges - ckd_at_ckr < 3 * limit)
       @(posedge ckd);
     edges = ckd_edges - ckd_at_ckr;
     result("stop_ckd_edges", real'(edges));
-    check(!lock && loss_of_lock && edges <= 68, "stop_flagged",
-          $sformatf("lock %b, loss_of_lock %b after %0d ckd edges", lock, loss_of_lock, edges));
+    check(!lock && loss_of_lock && edges >= limit && edges <= limit + 4, "stop_flagged",
+          $sformatf("lock %b, loss_of_lock %b after %0d ckd edges, flagged at %0d to %0d", lock, loss_of_lock,
+                    edges, limit, limit + 4));
     #400000.0;
     check(!lock && loss_of_lock, "stop_held", $sformatf("lock %b, loss_of_lock %b", lock, loss_of_lock));
     ref_stop      = 1'b0;
@@ -524,6 +537,9 @@ module pyrstep_logic_bench;
     result("fine_true", true_fine(int'(ip.logic_top.band), ratio));
     result("kp_narrow", real'(ip.logic_top.kp_narrow));
     result("ki_narrow", real'(ip.logic_top.ki_narrow));
+    result("kp_wide_first", kp_wide_first);
+    result("ki_wide_first", ki_wide_first);
+    result("swallowed_ckd_edges", real'(ip.swallowed));
     result("g", real'(ip.logic_top.kp_narrow) / 131072.0 * real'(ratio) * fine_step_ps() / ip.tdc.step_ps);
     if (!reachable) begin
       repeat (200) begin
@@ -560,6 +576,7 @@ module pyrstep_logic_bench;
     automatic logic [4:0] code;
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "bench parameter case not given");
+    result("ckd_ratio", real'(ip.divider.CKD_RATIO));
     if (case_name == "cold_start") begin
       ratio = parameter_int("n_div", 8, 16);
       code  = 5'(optional_int("phase_code", 0, 0, 31));

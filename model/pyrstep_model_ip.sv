@@ -55,6 +55,11 @@ module pyrstep_model_ip (
   logic [4:0]  tap_seen;
   logic [5:0]  trim_seen;
   logic [2:0]  phase_seen;
+  logic        divided;
+  bit          fine30_short;
+  int          fine30_cycles;
+  bit          swallowing;
+  int          swallowed;
 
   // blocks
   pyrstep_reference_model source (.stop(ref_stop), .reference(reference), .cycle(cycle));
@@ -83,14 +88,18 @@ module pyrstep_model_ip (
   );
 
   pyrstep_divider_model divider (
-    .in(interpolated), .p0(p[0]), .n(n), .restart(restart), .fb(fb), .ckd(ckd)
+    .in(interpolated), .p0(p[0]), .n(n), .restart(restart), .fb(fb), .ckd(divided)
   );
 
   assign clk_out = p[0];
 
-  // a bench fault: the chain reads the error with the wrong sign
+  // bench faults: the chain reads the error with the wrong sign; the count at fine code 30 one short
   initial begin
     tdc_inverted   = 1'(optional_int("fault_tdc_inverted", 0, 0, 1));
+    fine30_short   = 1'(optional_int("fault_fine30_count_short", 0, 0, 1));
+    fine30_cycles  = 0;
+    swallowing     = 1'b0;
+    swallowed      = 0;
     ring_period_ps = 0.0;
     p0_rise_ps     = 0.0;
     fb_rise_ps     = 0.0;
@@ -98,6 +107,19 @@ module pyrstep_model_ip (
     modulus        = 16;
     moved_recent   = 0;
   end
+
+  // one ckd pulse dropped 128 cycles into the open loop's count at fine code 30
+  always @(posedge ckr)
+    fine30_cycles = !logic_top.core.closed && $countones(fine) == 30 ? fine30_cycles + 1 : 0;
+
+  always @(negedge divided)
+    if (swallowing) begin
+      swallowing = 1'b0;
+      swallowed++;
+    end else if (fine30_short && fine30_cycles >= 128 && swallowed == 0)
+      swallowing = 1'b1;
+
+  assign ckd = divided && !swallowing;
 
   always_comb
     q = tdc_inverted ? 16'((32'd1 << (5'd16 - 5'($countones(q_chain)))) - 32'd1) : q_chain;

@@ -90,7 +90,7 @@ module pyrstep_filter #(
 
   assign wide = closed && !skip_wide && wide_count != 8'(WIDE_CYCLES);
 
-  // ping-pong buffers hold each word still for two ckr cycles, so ckd at 500 MHz still reads it whole
+  // ping-pong buffers hold each word still for two ckr cycles, so ckd at 1 GHz still reads it whole
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       toggle    <= 1'b0;

@@ -1,14 +1,12 @@
 module pyrstep_lock_detect #(
   parameter int LOCK_CYCLES = 64,
-  parameter int LOSS_CYCLES = 4,
-  parameter int STEP_CYCLES = 8
+  parameter int LOSS_CYCLES = 4
 ) (
   input  logic              ckr,
   input  logic              rst_n,
   input  logic              enable,
   input  logic              moving,
   input  logic              masked,
-  input  logic              modulator_step,
   input  logic signed [5:0] err,
   output logic              lock,
   output logic              lost
@@ -16,35 +14,12 @@ module pyrstep_lock_detect #(
 
   logic       in_window;
   logic       out_window;
-  logic       excused;
-  logic [3:0] excuse;
-  logic signed [5:0] err_late;
-  logic signed [5:0] err_later;
   logic [6:0] good;
   logic [2:0] bad;
 
   // err counts half steps: in_window is one step or less, out_window four steps or more
-  assign in_window  = err_later >= -6'sd2 && err_later <= 6'sd2;
+  assign in_window  = err >= -6'sd2 && err <= 6'sd2;
   assign out_window = err <= -6'sd8 || err >= 6'sd8;
-
-  // a slow step of the modulator reaches the readings before its strobe crosses from ckd, so lock is
-  // judged on readings two cycles old. For STEP_CYCLES after a strobe a reading of one and a half steps
-  // neither counts nor restarts the count.
-  assign excused = excuse != 4'd0 && (err_later == -6'sd3 || err_later == 6'sd3);
-
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) begin
-      err_late  <= 6'sd0;
-      err_later <= 6'sd0;
-      excuse    <= 4'd0;
-    end else begin
-      err_late  <= err;
-      err_later <= err_late;
-      if (modulator_step)
-        excuse <= 4'(STEP_CYCLES);
-      else if (excuse != 4'd0)
-        excuse <= excuse - 4'd1;
-    end
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
@@ -60,7 +35,7 @@ module pyrstep_lock_detect #(
         bad  <= 3'd0;
       end else if (!lock) begin
         bad <= 3'd0;
-        if (moving || !in_window && !excused)
+        if (moving || !in_window)
           good <= 7'd0;
         else if (in_window && good == 7'(LOCK_CYCLES - 1))
           lock <= 1'b1;

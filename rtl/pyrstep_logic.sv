@@ -98,10 +98,6 @@ module pyrstep_logic (
   logic               closed;
   logic               wide;
   logic               bank_end;
-  logic               slow_step;
-  logic               slow_step_sync;
-  logic               slow_step_seen;
-  logic               modulator_step;
 
   pyrstep_reset_sync ckr_reset (.clk(ckr), .rst_n(rst_n), .sync_rst_n(ckr_rst_n));
   pyrstep_reset_sync ckd_reset (.clk(ckd), .rst_n(rst_n), .sync_rst_n(ckd_rst_n));
@@ -146,7 +142,7 @@ module pyrstep_logic (
     else
       ref_toggle <= !ref_toggle;
 
-  pyrstep_watchdog #(.LIMIT(64)) watchdog (
+  pyrstep_watchdog #(.LIMIT(128)) watchdog (
     .ckd(ckd), .rst_n(ckd_rst_n), .ref_toggle(ref_toggle), .ack(lost_sync), .lost(lost)
   );
   pyrstep_sync #(.WIDTH(1)) lost_to_ckr (.clk(ckr), .rst_n(ckr_rst_n), .d(lost), .q(lost_sync));
@@ -181,22 +177,8 @@ module pyrstep_logic (
     .code(code), .crossing(ramp_crossing), .kick_offset(kick_offset), .moving(moving), .masked(masked)
   );
 
-  // the modulator's slow steps, from ckd
-  pyrstep_sync #(.WIDTH(1)) slow_step_to_ckr (
-    .clk(ckr), .rst_n(ckr_rst_n), .d(slow_step), .q(slow_step_sync)
-  );
-
-  always_ff @(posedge ckr or negedge ckr_rst_n)
-    if (!ckr_rst_n)
-      slow_step_seen <= 1'b0;
-    else
-      slow_step_seen <= slow_step_sync;
-
-  assign modulator_step = slow_step_sync ^ slow_step_seen;
-
   pyrstep_lock_detect detect (
     .ckr(ckr), .rst_n(ckr_rst_n), .enable(ramp_en && !lost_sync), .moving(moving), .masked(masked),
-    .modulator_step(modulator_step),
     .err(err), .lock(locked), .lost(lock_lost)
   );
 
@@ -262,7 +244,7 @@ module pyrstep_logic (
     .run(run), .hold(hold), .sign_error(sign_error), .offset(cal_offset + kick_now),
     .fine(fine), .band(band), .trim(trim), .tap(core_tap), .sel(core_sel), .n(n),
     .restart(restart), .interp_rst_n(interp_rst_n), .en(en),
-    .err(err), .word(word), .closed(closed), .wide(wide), .bank_end(bank_end), .slow_step(slow_step),
+    .err(err), .word(word), .closed(closed), .wide(wide), .bank_end(bank_end),
     // the captured sign is a monitor of the loop bench, and calibration reads the tdc
     /* verilator lint_off PINCONNECTEMPTY */
     .arbiter()

@@ -39,7 +39,6 @@ module pyrstep_loop #(
   output logic              closed,
   output logic              wide,
   output logic              bank_end,
-  output logic              slow_step,
   output logic              arbiter
 );
 
@@ -100,7 +99,7 @@ module pyrstep_loop #(
 
   pyrstep_sigma_delta modulator (
     .ckd(ckd), .rst_n(ckd_rst_n),
-    .toggle(toggle), .word_even(word_even), .word_odd(word_odd), .fine(fine), .slow_step(slow_step)
+    .toggle(toggle), .word_even(word_even), .word_odd(word_odd), .fine(fine)
   );
 
 endmodule

@@ -2,6 +2,7 @@ module pyrstep_sequencer #(
   parameter int START_CYCLES   = 32,
   parameter int SETTLE_CYCLES  = 4,
   parameter int BAND_WINDOW    = 64,
+  parameter int LAST_WINDOW    = 128,
   parameter int KDCO_WINDOW    = 256,
   parameter int SETTLED_CYCLES = 32,
   parameter int ACQ_LIMIT      = 1023,
@@ -59,14 +60,19 @@ module pyrstep_sequencer #(
   localparam logic [12:0] FINE_LOW = 13'd512;
   localparam logic [12:0] FINE_TOP = 13'd7680;
 
-  // loop-gain ramps: offset 1/2 lsb below N = 12 and 1/4 from 12, window and turn in half steps
-  localparam logic signed [13:0] OFFSET_LOW_N  = 14'sd128;
-  localparam logic signed [13:0] OFFSET_HIGH_N = 14'sd64;
+  // loop-gain ramps: offset 3/4 lsb below N = 12 and 3/8 from 12, window and turn in half steps
+  localparam logic signed [13:0] OFFSET_LOW_N  = 14'sd192;
+  localparam logic signed [13:0] OFFSET_HIGH_N = 14'sd96;
   localparam logic signed [5:0]  WINDOW      = 6'sd12;
   localparam logic signed [5:0]  TURN        = 6'sd14;
 
   // G 2^17: wide 0.20, narrow by N from the latency table (architecture, Logic)
   localparam logic [23:0] B_WIDE = 24'd26214;
+
+  // first gains take the tdc step as Tref / 1080 and Kdco from counts of ckd = DCO / 2 over 256 cycles:
+  // Kp 2^17 = G 2^17 448 N / (135 spread)
+  localparam logic [15:0] FIRST_A = 16'd448;
+  localparam logic [23:0] FIRST_D = 24'd135;
 
   typedef enum logic [3:0] {
     ST_START, ST_BAND, ST_KDCO, ST_PRESET, ST_ACQ, ST_TRIM, ST_GAIN, ST_GAINS, ST_RUN, ST_FAIL
@@ -108,6 +114,8 @@ module pyrstep_sequencer #(
   logic [5:0]  trim_final;
   logic [23:0] ramp_scale;
   logic        band_extra;
+  logic        band_long;
+  logic [11:0] band_end;
   logic [12:0] band_target;
   logic [12:0] band_gap;
   logic [12:0] band_gap_last;
@@ -116,35 +124,40 @@ module pyrstep_sequencer #(
 
   function automatic logic [23:0] narrow_b(input logic [4:0] ratio);
     case (ratio)
-      5'd8:    return 24'd15204;
-      5'd9:    return 24'd15352;
-      5'd10:   return 24'd15499;
-      5'd11:   return 24'd15647;
-      5'd12:   return 24'd15794;
-      5'd13:   return 24'd15942;
-      5'd14:   return 24'd16089;
-      5'd15:   return 24'd16237;
-      default: return 24'd16384;
+      5'd8:    return 24'd16573;
+      5'd9:    return 24'd16733;
+      5'd10:   return 24'd16894;
+      5'd11:   return 24'd17055;
+      5'd12:   return 24'd17216;
+      5'd13:   return 24'd17376;
+      5'd14:   return 24'd17537;
+      5'd15:   return 24'd17698;
+      default: return 24'd17859;
     endcase
   endfunction
 
   assign b_narrow     = narrow_b(n);
   assign gain_offset  = n < 5'd12 ? OFFSET_LOW_N : OFFSET_HIGH_N;
   // Kp = G 2^17 X T / 96 over 8 ramps of 12 steps
-  assign ramp_scale   = n < 5'd12 ? 24'd192 : 24'd384;
+  assign ramp_scale   = n < 5'd12 ? 24'd128 : 24'd256;
   assign window_count = count - start_count;
   assign spread       = count_top - count_low;
-  assign target       = {2'd0, n, 6'd0};
+  assign target       = 13'(n) * 13'(KDCO_WINDOW / 2);
   assign above        = target >= count_low;
   assign gap          = above ? target - count_low : count_low - target;
   assign in_window    = err >= -6'sd2 && err <= 6'sd2;
 
+  // the last decision and the extra count take a longer window, so one count is a smaller share of a
+  // band step; ckd is DCO / 2, so a window of W cycles counts W N / 2 at the target
+  assign band_long   = bit_index == 3'd0 || band_extra;
+  assign band_end    = band_long ? 12'(SETTLE_CYCLES + LAST_WINDOW - 1) : 12'(SETTLE_CYCLES + BAND_WINDOW - 1);
+  assign band_target = 13'(n) * (band_long ? 13'(LAST_WINDOW / 2) : 13'(BAND_WINDOW / 2));
+
   // bank codes after the last decision, bit 0 under test
-  assign band_target = {4'd0, n, 4'd0};
   assign band_final  = window_count >= band_target ? {band[5:1], 1'b0} : band;
 
-  // band search's extra count keeps whichever of the last band counted and its neighbour across 16 N
-  // counts nearer 16 N, and the slower one on a tie
+  // band search's extra count keeps whichever of the last band counted and its neighbour across the target
+  // counts nearer the target, and the slower one on a tie
   assign band_gap      = window_count >= band_target ? window_count - band_target : band_target - window_count;
   assign band_gap_last = count_low >= band_target ? count_low - band_target : band_target - count_low;
   assign band_nearer   = band_gap < band_gap_last || band_gap == band_gap_last && window_count < count_low
@@ -168,33 +181,33 @@ module pyrstep_sequencer #(
       case (op)
         3'd0: begin  // fine preset offset from code 2, interpolated in period
           md_a = {3'd0, count_top};
-          md_b = 24'd112 * {11'd0, gap};
+          md_b = 24'd56 * {11'd0, gap};
           md_d = {11'd0, spread} * {19'd0, n};
         end
         3'd1: begin  // kick worth T/32
           md_a = 16'd1;
-          md_b = 24'd14336;
+          md_b = 24'd28672;
           md_d = {11'd0, spread};
         end
         3'd2: begin
-          md_a = 16'd56 * {11'd0, n};
+          md_a = FIRST_A * {11'd0, n};
           md_b = B_WIDE;
-          md_d = 24'd25 * {11'd0, spread};
+          md_d = FIRST_D * {11'd0, spread};
         end
         3'd3: begin
-          md_a = 16'd56 * {11'd0, n};
+          md_a = FIRST_A * {11'd0, n};
           md_b = B_WIDE;
-          md_d = 24'd800 * {11'd0, spread};
+          md_d = FIRST_D * 24'd32 * {11'd0, spread};
         end
         3'd4: begin
-          md_a = 16'd56 * {11'd0, n};
+          md_a = FIRST_A * {11'd0, n};
           md_b = b_narrow;
-          md_d = 24'd25 * {11'd0, spread};
+          md_d = FIRST_D * {11'd0, spread};
         end
         default: begin
-          md_a = 16'd56 * {11'd0, n};
+          md_a = FIRST_A * {11'd0, n};
           md_b = b_narrow;
-          md_d = 24'd1200 * {11'd0, spread};
+          md_d = FIRST_D * 24'd96 * {11'd0, spread};
         end
       endcase
     else
@@ -217,7 +230,7 @@ module pyrstep_sequencer #(
         default: begin
           md_a = {5'd0, ramp_total};
           md_b = b_narrow;
-          md_d = ramp_scale * 24'd48;
+          md_d = ramp_scale * 24'd96;
         end
       endcase
   end
@@ -335,12 +348,12 @@ module pyrstep_sequencer #(
               band_extra <= 1'b0;
             end
 
-          // six decisions, each SETTLE_CYCLES then BAND_WINDOW cycles of ckd against 16 N, then one more
-          // count of the neighbour across 16 N of the last band counted
+          // six decisions, each SETTLE_CYCLES then a window of ckd counts against its target, then one
+          // more count of the neighbour across the target of the last band counted
           ST_BAND: begin
             if (timer == 12'(SETTLE_CYCLES - 1))
               start_count <= count;
-            if (timer == 12'(SETTLE_CYCLES + BAND_WINDOW - 1)) begin
+            if (timer == band_end) begin
               timer <= 12'd0;
               if (band_extra) begin
                 state       <= ST_KDCO;

@@ -4,8 +4,7 @@ module pyrstep_sigma_delta (
   input  logic        toggle,
   input  logic [12:0] word_even,
   input  logic [12:0] word_odd,
-  output logic [31:0] fine,
-  output logic        slow_step
+  output logic [31:0] fine
 );
 
   logic [2:0]  toggle_sync;
@@ -15,7 +14,6 @@ module pyrstep_sigma_delta (
   logic [7:0]  residue;
   logic [8:0]  sum;
   logic [5:0]  count;
-  logic        slow;
 
   // toggle_sync[1] is the synchronised strobe, toggle_sync[2] its previous value
   always_ff @(posedge ckd or negedge rst_n)
@@ -30,16 +28,6 @@ module pyrstep_sigma_delta (
   // first-order modulator, count = integer part plus the carry
   assign sum   = {1'b0, residue} + {1'b0, word_now[7:0]};
   assign count = {1'b0, word_now[12:8]} + {5'd0, sum[8]};
-
-  // with the fraction within 1/16 of an integer the count leaves the nearest code at most once in 16 ckd
-  // cycles, a step of one code for one ckd period that the loop sees whole. slow_step toggles on each.
-  assign slow = word_now[7:4] == 4'hf && !sum[8] || word_now[7:4] == 4'h0 && sum[8];
-
-  always_ff @(posedge ckd or negedge rst_n)
-    if (!rst_n)
-      slow_step <= 1'b0;
-    else if (slow)
-      slow_step <= !slow_step;
 
   always_ff @(posedge ckd or negedge rst_n)
     if (!rst_n) begin

@@ -1,5 +1,5 @@
 module pyrstep_watchdog #(
-  parameter int LIMIT = 64
+  parameter int LIMIT = 128
 ) (
   input  logic ckd,
   input  logic rst_n,
@@ -11,7 +11,7 @@ module pyrstep_watchdog #(
   logic [2:0] toggle_sync;
   logic [1:0] ack_sync;
   logic       armed;
-  logic [6:0] quiet;
+  logic [7:0] quiet;
   logic       seen;
 
   // toggle_sync[1] is the synchronised ckr toggle, toggle_sync[2] its previous value
@@ -30,17 +30,17 @@ module pyrstep_watchdog #(
   always_ff @(posedge ckd or negedge rst_n)
     if (!rst_n) begin
       armed <= 1'b0;
-      quiet <= 7'd0;
+      quiet <= 8'd0;
       lost  <= 1'b0;
     end else begin
       if (seen)
         armed <= 1'b1;
       if (seen)
-        quiet <= 7'd0;
-      else if (armed && quiet != 7'(LIMIT))
-        quiet <= quiet + 7'd1;
+        quiet <= 8'd0;
+      else if (armed && quiet != 8'(LIMIT))
+        quiet <= quiet + 8'd1;
       // lost holds until the ckr domain acknowledges it
-      if (armed && !seen && quiet == 7'(LIMIT - 1))
+      if (armed && !seen && quiet == 8'(LIMIT - 1))
         lost <= 1'b1;
       else if (ack_sync[1])
         lost <= 1'b0;

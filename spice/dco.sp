@@ -36,10 +36,10 @@ Cw_bottom5 bottom5 vss {cwire}
 .ends dco_band
 
 .subckt dco_fine a b on vss
-Nswitch_a bottom_a on vss vss nmos_lvt l=20n nfin=3 $ rc below the band units
-Nswitch_b bottom_b on vss vss nmos_lvt l=20n nfin=3 $ rc below the band units
-Ca a bottom_a {2.1f*cfac} $ 32 units over three pairs span three band steps
-Cb b bottom_b {2.1f*cfac} $ same on the complement keeps the pair symmetric
+Nswitch_a bottom_a on vss vss nmos_lvt l=20n nfin=2 $ 2 fins with 1.45 ff keep the 3-fin unit's rc
+Nswitch_b bottom_b on vss vss nmos_lvt l=20n nfin=2 $ 2 fins with 1.45 ff keep the 3-fin unit's rc
+Ca a bottom_a {1.45f*cfac} $ two thirds of the 2.1 ff unit's step, quantum under half a tdc step at dco/2
+Cb b bottom_b {1.45f*cfac} $ same on the complement keeps the pair symmetric
 Cw_bottom_a bottom_a vss {cwire}
 Cw_bottom_b bottom_b vss {cwire}
 .ends dco_fine

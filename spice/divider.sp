@@ -222,9 +222,7 @@ Cw_select_stack2 select_stack2 vss {cwire}
 Cw_selectb selectb vss {cwire}
 Cw_select select vss {cwire}
 
-* divide p0 by 4
-Xhalf half p0 half vdd vss divider_flop
-Xquarter ckd half ckd vdd vss divider_flop
-Cw_half half vss {cwire}
+* divide p0 by 2
+Xckd ckd p0 ckd vdd vss divider_flop $ 2-fin output, edges under 16 ps into 1 ff of logic at tt
 Cw_ckd ckd vss {cwire}
 .ends divider

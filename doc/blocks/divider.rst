@@ -2,7 +2,7 @@ divider
 =======
 
 The divider gives fb, one rising edge every N rising edges of in for N = 8 to 16, high for N/2 periods of in, and
-ckd, the ring phase p0 divided by 4. Both are built from true single-phase clock (TSPC) flip-flops.
+ckd, the ring phase p0 divided by 2. Both are built from true single-phase clock (TSPC) flip-flops.
 
 Circuit
 -------
@@ -42,8 +42,11 @@ When restart falls inside that flip-flop's setup window before an in edge, the f
 later, at edge N + 1. A single flip-flop is the synchroniser, so a restart edge that lands in its aperture can leave
 it metastable for part of a cycle. Restart is used once for each loop closure, which keeps that risk small.
 
-The divide-by-4 is two TSPC toggle flip-flops in ripple. The first is clocked by p0 and the second by the first,
-whose output ckd is the second toggle's output.
+ckd is one TSPC toggle flip-flop clocked by p0, whose complementary output feeds its own input. It is the same
+flip-flop as the counter's, and its 2-fin output stage drives the logic's 1 fF input with 20% to 80% edges of
+12.4 ps rising and 15.4 ps falling at tt and 4 GHz (schematic, run folder
+build/dev/circuit/runs/divider_final/tt_t25/divider_4g_n16), well inside half a period at the ring's highest
+frequency. ckd has no reset, so which p0 edges it rises on is set at power-up.
 
 Ports
 -----
@@ -73,7 +76,7 @@ Ports
      - divided clock, rising every N in edges and high for N/2 of them.
    * - ckd
      - out
-     - p0 divided by 4.
+     - p0 divided by 2.
    * - vdd, vss
      - supply
      - 0.7 V nominal.
@@ -81,7 +84,7 @@ Ports
 Devices
 -------
 
-The block holds 230 transistors, the 12 in its six kit inverters included.
+The block holds 221 transistors, the 12 in its six kit inverters included.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +92,8 @@ The block holds 230 transistors, the 12 in its six kit inverters included.
    * - Group
      - Transistors
      - Sizes and reason
-   * - TSPC flip-flops (11)
-     - 99
+   * - TSPC flip-flops (10)
+     - 90
      - lvt, 1 or 2 fins. Two-fin input stage so it rises within half a 6 GHz cycle, two-fin evaluate stack so the
        output dip stays short.
    * - pass gates (24 pairs)
@@ -110,10 +113,13 @@ The block holds 230 transistors, the 12 in its six kit inverters included.
 Results
 -------
 
-All figures are from the schematic, deck benches/divider_tb.sp, run by pyrstep.blocks.divider.check in the run folder
-build/dev/divider/runs. in and p0 come from pulse sources through 100 ohm with edges of 12% of the period (at most
+All figures are from the schematic, deck benches/divider_tb.sp, run by pyrstep.blocks.divider.check. The ratio
+table comes from the run folder build/dev/divider/runs, made before ckd became p0 divided by 2, on the same counter
+with a two-flip-flop divide-by-4 on p0; its power includes that divide-by-4. The ckd and highest-frequency tables
+come from build/dev/circuit/runs/divider_final, one folder a corner and temperature, on the divider as it is now.
+in and p0 come from pulse sources through 100 ohm with edges of 12% of the period (at most
 25 ps), fb and ckd each drive 1 fF, restart falls 0.37 of a period after an in edge, and the time step is at most
-1.5 ps. The transient starts every node at 0 V with the supply on and runs three fb periods after the first. Power
+1.5 ps. The time step is at most 1.75 ps in the runs of build/dev/circuit. The transient starts every node at 0 V with the supply on and runs three fb periods after the first. Power
 is the supply's average over two fb periods and excludes the charge that the in and p0 drivers put into the clock
 inputs. The high share is the time from each fb rise to its fall over the fb period, at half the supply. The dip is
 the lowest fb level while it is high and the bump the highest while it is low, both away from its edges.
@@ -128,7 +134,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - first fb edge (in edges)
      - in to fb (ps)
      - high share (%)
-     - p0 to ckd (ps)
      - power (uW)
      - fb while high, lowest (mV)
      - CPU (s)
@@ -139,7 +144,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 8
      - 18.5
      - 50.1
-     - 32.4
      - 8.5
      - 605
      - 102
@@ -150,7 +154,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 9
      - 18.5
      - 50.3
-     - 32.4
      - 9.6
      - 605
      - 98
@@ -161,7 +164,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 10
      - 18.4
      - 50.1
-     - 32.3
      - 9.9
      - 605
      - 100
@@ -172,7 +174,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 11
      - 18.4
      - 50.3
-     - 32.3
      - 11.1
      - 605
      - 86
@@ -183,7 +184,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 12
      - 18.4
      - 50.1
-     - 32.3
      - 11.9
      - 605
      - 83
@@ -194,7 +194,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 13
      - 18.4
      - 50.3
-     - 32.3
      - 13.1
      - 606
      - 89
@@ -205,7 +204,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 14
      - 18.4
      - 50.1
-     - 32.2
      - 13.4
      - 606
      - 88
@@ -216,7 +214,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 15
      - 18.4
      - 50.3
-     - 32.2
      - 14.8
      - 606
      - 67
@@ -227,7 +224,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 16
      - 18.4
      - 50.1
-     - 32.2
      - 15.9
      - 606
      - 107
@@ -238,7 +234,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 8
      - 24.7
      - 50.1
-     - 43.4
      - 7.9
      - 565
      - 81
@@ -249,7 +244,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 9
      - 24.7
      - 50.3
-     - 43.3
      - 8.8
      - 565
      - 98
@@ -260,7 +254,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 10
      - 24.7
      - 50.1
-     - 43.3
      - 9.1
      - 565
      - 90
@@ -271,7 +264,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 11
      - 24.7
      - 50.3
-     - 43.3
      - 10.2
      - 566
      - 88
@@ -282,7 +274,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 12
      - 24.7
      - 50.1
-     - 43.2
      - 10.9
      - 566
      - 103
@@ -293,7 +284,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 13
      - 24.6
      - 50.3
-     - 43.2
      - 12.0
      - 566
      - 102
@@ -304,7 +294,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 14
      - 24.6
      - 50.1
-     - 43.2
      - 12.3
      - 566
      - 83
@@ -315,7 +304,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 15
      - 24.6
      - 50.3
-     - 43.1
      - 13.5
      - 566
      - 68
@@ -326,7 +314,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 16
      - 24.6
      - 50.1
-     - 43.1
      - 14.5
      - 567
      - 69
@@ -337,7 +324,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 8
      - 13.9
      - 50.1
-     - 24.6
      - 9.8
      - 643
      - 74
@@ -348,7 +334,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 9
      - 13.9
      - 50.2
-     - 24.5
      - 11.1
      - 643
      - 71
@@ -359,7 +344,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 10
      - 13.9
      - 50.1
-     - 24.5
      - 11.4
      - 643
      - 78
@@ -370,7 +354,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 11
      - 13.8
      - 50.2
-     - 24.5
      - 12.9
      - 644
      - 82
@@ -381,7 +364,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 12
      - 13.8
      - 50.1
-     - 24.5
      - 13.8
      - 644
      - 82
@@ -392,7 +374,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 13
      - 13.8
      - 50.2
-     - 24.5
      - 15.2
      - 644
      - 67
@@ -403,7 +384,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 14
      - 13.8
      - 50.1
-     - 24.5
      - 15.6
      - 643
      - 71
@@ -414,7 +394,6 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 15
      - 13.8
      - 50.2
-     - 24.5
      - 17.2
      - 644
      - 77
@@ -425,63 +404,144 @@ the lowest fb level while it is high and the bump the highest while it is low, b
      - 16
      - 13.8
      - 50.1
-     - 24.5
      - 18.5
      - 644
      - 87
 
-Every run counts N in each of its three fb periods, gives the first fb edge at the N-th in edge after restart and
-divides p0 by 4. fb is high for floor(N/2) rising edges of in at every ratio and corner; at an odd ratio it falls on
+Every run counts N in each of its three fb periods and gives the first fb edge at the N-th in edge after restart.
+fb is high for floor(N/2) rising edges of in at every ratio and corner; at an odd ratio it falls on
 the falling edge of in that follows, 30 ps after it at tt and N = 9. The high share is 50.1% at even ratios and
 50.2 to 50.3% at odd ones, the fall's clock-to-output delay being a little longer than the rise's. The delay from
-in to fb's rise is 18.4 ps at tt, 24.6 ps at ss and 13.9 ps at ff, within 0.1 ps over the ratios; the divider
-before this change gave 18.5 ps at tt. Power at 4 GHz and N = 16 is 15.9 uW at tt, against 12.6 uW before, from the
-three added flip-flops.
+in to fb's rise is 18.4 ps at tt, 24.6 ps at ss and 13.9 ps at ff, within 0.1 ps over the ratios.
 
-.. list-table:: Highest input frequency, N = 15 stepped up until a run fails, and N = 16 at the ring's highest frequency
+.. list-table:: ckd, p0 divided by 2, at N = 16 and 4 GHz and at the ring's highest frequency
    :header-rows: 1
 
    * - corner
+     - temperature (C)
+     - ckd ratio
+     - p0 to ckd at 4 GHz (ps)
+     - p0 to ckd at the ring's highest (ps)
+     - in to fb at 4 GHz (ps)
+     - power at 4 GHz (uW)
+     - p0 load (fF)
+     - run folder under build/dev/circuit/runs/divider_final
+   * - tt
+     - 25
+     - 2
+     - 18.5
+     - 17.5
+     - 18.4
+     - 15.3
+     - 0.32
+     - tt_t25
+   * - ss
+     - 125
+     - 2
+     - 24.7
+     - 24.4
+     - 24.6
+     - 14.0
+     - 0.29
+     - ss_t125
+   * - ss
+     - -40
+     - 2
+     - 22.2
+     - 21.2
+     - 22.1
+     - 12.4
+     - 0.28
+     - ss_t-40
+   * - ff
+     - -40
+     - 2
+     - 13.9
+     - 12.8
+     - 13.8
+     - 17.8
+     - 0.36
+     - ff_t-40
+   * - ff
+     - 125
+     - 2
+     - 15.4
+     - 14.7
+     - 15.3
+     - 20.6
+     - 0.37
+     - ff_t125
+
+ckd rises one clock-to-output delay after p0, 18.5 ps at tt and 4 GHz, where the divide-by-4 gave 32.2 ps
+through two flip-flops. Every run divides p0 by exactly 2 and counts N = 16 in each fb period. Power at 4 GHz and
+N = 16 is 15.3 uW at tt, against 15.9 uW with the divide-by-4: one flip-flop fewer, and the one left toggles at
+p0's rate. The p0 load is unchanged at 0.3 fF, since p0 still clocks one flip-flop.
+
+.. list-table:: Highest input frequency, N = 15 at 1.0, 1.3 and 1.6 times the ring's highest, and N = 16 at the ring's highest
+   :header-rows: 1
+
+   * - corner
+     - temperature (C)
      - ring's highest (GHz)
      - N = 15 works up to (GHz)
      - first failing (GHz) and how
      - N = 16 at the ring's highest
      - CPU (s)
    * - tt
-     - 7.71
-     - 13
-     - 14: only 0 fb rising edges after restart
+     - 25
+     - 7.72
+     - 12.36, the last step
+     - none
      - works, in to fb 17.4 ps, high 50.1%
-     - 295
+     - 189
    * - ss
-     - 5.14
-     - 9
-     - 10: only 0 fb rising edges after restart
+     - 125
+     - 5.15
+     - 8.24, the last step
+     - none
      - works, in to fb 24.4 ps, high 50.1%
-     - 293
+     - 330
+   * - ss
+     - -40
+     - 6.44
+     - 10.30, the last step
+     - none
+     - works, in to fb 21.1 ps, high 50.2%
+     - 286
    * - ff
-     - 11.07
-     - 16
-     - none up to the last step
+     - -40
+     - 11.10
+     - 14.42
+     - 17.75: only 0 fb rising edges after restart
      - works, in to fb 12.7 ps, high 50.2%
-     - 300
+     - 194
+   * - ff
+     - 125
+     - 8.80
+     - 14.08, the last step
+     - none
+     - works, in to fb 14.6 ps, high 50.1%
+     - 327
 
-The highest working frequency is the last one at which every count, the high time, the first edge after restart
-and the divide-by-4 are right. At tt N = 15 works up to 13 GHz and fails at 14 GHz, where fb never rises. At ss it
-works up to 9 GHz and fails at 10 GHz. At ff it works at the highest step run, 16 GHz. Each corner's limit is above
-the ring's highest frequency there, from the dco page, by 1.7 times at tt and ss and at least 1.4 times at ff.
+The ring's highest frequency is band 63 with all fine ones, from the dco page's runs of the same folder name under
+build/dev/circuit/runs/dco_final, with the fine unit as it is now. The highest working frequency is the last one at
+which every count, the high time, the first edge after restart and the ckd ratio are right. Each corner works up to
+1.6 times the ring's highest, except ff at -40 C, which works at 1.3 times (14.4 GHz) and fails at 1.6 times
+(17.8 GHz), where fb never rises, as the counter did at tt and 14 GHz before this change. ckd divides by 2 in every
+working run, so the toggle on p0 is not the limit.
 
 At tt and 4 GHz, N = 16, the 20% to 80% rise of fb into 1 fF takes 12.2 ps and the fall 26.7 ps, and fb is high for
-2.004 ns. While high, fb dips at each rising in edge to 605 mV at tt, 565 mV at ss and 643 mV at ff, about 95 mV
-below the supply and at least 0.23 V above half of it; while low it stays below 12 mV at every corner. The clock inputs load
-their drivers with 2.7 fF on in and 0.32 fF on p0 at tt, 2.4 and 0.29 fF at ss, and 3.1 and 0.36 fF at ff, read from
-the average magnitude of each source's current.
+2.004 ns (build/dev/divider/runs). While high, fb dips at each rising in edge to 607 mV at tt, 566 mV at ss and
+643 mV at ff, about 95 mV below the supply and at least 0.23 V above half of it; while low it stays below 14 mV at
+every corner (build/dev/circuit/runs/divider_final, 4 GHz). The clock inputs load their drivers with 2.7 fF on in
+and 0.32 fF on p0 at tt, 2.4 and 0.29 fF at ss, and 3.1 and 0.36 fF at ff, read from the average magnitude of each
+source's current (the same folder, at 125 C for ss and -40 C for ff).
 
 A sweep of restart's fall against in, at tt, 6 GHz and N = 8, gave the first fb edge at edge 8 when restart fell
 5.2 ps or more before an in edge, and at edge 9 when it fell 1.9 ps before one. That sweep was made on the divider
 before this change, whose restart synchroniser is unchanged; it has not been repeated.
 
-Each run takes 55 to 107 CPU seconds of ngspice on one thread; the 27 ratio runs took 2290 CPU seconds in all.
+Each run takes 40 to 107 CPU seconds of ngspice on one thread; the 27 ratio runs took 2290 CPU seconds in all.
 
 Design failures
 ---------------

@@ -36,8 +36,7 @@ Modules
        an integral within one code of either end of the bank.
    * - pyrstep_sigma_delta
      - ckd
-     - Toggle synchroniser, word load and the first-order modulator with its thermometer output, and the toggle
-       that marks each slow step of the modulator.
+     - Toggle synchroniser, word load and the first-order modulator with its thermometer output.
    * - pyrstep_settings
      - ckr
      - Registers band, trim and n, and decodes the phase code into sel and tap.
@@ -66,15 +65,13 @@ Modules
      - Steps the applied phase code to phase_code, one step every 8 cycles, with crossing strobe, kick and mask.
    * - pyrstep_lock_detect
      - ckr
-     - Lock after 64 cycles within one step, judged on readings two cycles old. A reading of 1.5 steps in the
-       8 cycles after a slow step of the modulator neither counts nor restarts the count. Loss after 4 cycles
-       at 4 steps or more outside the mask.
+     - Lock after 64 cycles within one step. Loss after 4 cycles at 4 steps or more outside the mask.
    * - pyrstep_gray_count
      - ckd
      - 13-bit count of ckd edges, Gray coded.
    * - pyrstep_watchdog
      - ckd
-     - Flags 64 ckd edges with no ckr edge; the flag holds until the ckr domain acknowledges it.
+     - Flags 128 ckd edges with no ckr edge; the flag holds until the ckr domain acknowledges it.
    * - pyrstep_sync
      - either
      - Two-flop synchroniser of any width.
@@ -96,7 +93,7 @@ Ports of pyrstep_loop
    * - ckd
      - in
      - 1
-     - DCO divided by 4 from the divider. It runs only while en is high.
+     - DCO divided by 2 from the divider. It runs only while en is high.
    * - rst_n
      - in
      - 1
@@ -212,10 +209,6 @@ Ports of pyrstep_loop
      - 1
      - High while the integral lies below 1 LSB or above 31 LSB. The word's offset input, which carries the
        phase move's kick, takes no part.
-   * - slow_step
-     - out
-     - 1
-     - ckd domain. Toggles on each slow step of the modulator (Hand-over and sigma-delta).
    * - arbiter
      - out
      - 1
@@ -337,13 +330,12 @@ The modulator adds the word's 8 fractional bits to an 8-bit residue each ckd cyc
 part plus the carry, and fine has that many low bits set. The word never exceeds 32 - 1/256, so the count stays
 within 0 to 32. During reset fine holds 16 ones.
 
-Each ckd cycle at a count one code off the word moves fb by four ring periods' worth of one fine code, 7.8 ps
-at ss (1.95 ps a code), 1.25 TDC steps there, 4.7 ps (0.99 step) at tt and 2.8 ps (0.71 step) at ff. With the
-fraction far from an integer these steps alternate within a reference cycle or two and the loop sees noise
-centred on its zero. With the fraction within 1/16 of an integer they come at most once in 16 ckd cycles, the
-loop follows the slow drift between them, and each step lands on the readings whole. Such a slow step is a cycle
-whose count leaves the nearest code: no carry with the fraction at 15/16 or more, or a carry with it below 1/16.
-slow_step toggles on each, for lock detection.
+Each ckd cycle at a count one code off the word moves fb by two ring periods' worth of one fine code, the
+oscillator's quantum: 0.31 to 0.41 of a TDC step over every corner and temperature in the model bench (run
+build/dev/lead/pairs and build/dev/lead/params, model). With the fraction far from an integer these steps
+alternate within a reference cycle or two and the loop sees noise centred on its zero. With the fraction near
+an integer they come seldom and each lands on the readings whole, but at under half a step it no longer moves a
+held reading past one step.
 
 Phase code
 ----------
@@ -385,7 +377,7 @@ analog-facing ports of the loop core. rd_data is added to them, since the regist
    * - ckr, ckd
      - in
      - 1, 1
-     - Received reference (250 MHz) and DCO divided by 4.
+     - Received reference (250 MHz) and DCO divided by 2.
    * - rst_n
      - in
      - 1
@@ -552,17 +544,20 @@ Band search
 ~~~~~~~~~~~
 
 With the loop open and the fine word at 16.0, each decision sets the band bit under test, waits 4 cycles, and
-counts ckd over 64 reference cycles against 16 N, the count at N x 250 MHz. A count at or above 16 N clears the
-bit (a set band bit raises the frequency). The six decisions give b, the highest band whose mid-scale count lies
-below 16 N. A result of 0 or 63 means every decision went one way: the fail bit sets and the loop stays open.
+counts ckd (DCO / 2) over a window of reference cycles against the count at N x 250 MHz. The first five
+decisions count over 64 cycles against 32 N, the last over 128 cycles against 64 N. A count at or above the
+target clears the bit (a set band bit raises the frequency). The six decisions give b, the highest band whose
+mid-scale count lies below the target. A result of 0 or 63 means every decision went one way: the fail bit sets
+and the loop stays open.
 
-The last decision counted either b or b + 1. One more count, of the other of the two, follows, and the band
-whose count lies nearer 16 N is kept, and a tie keeps b. The fine code that meets the target then lies within half
+The last decision counted either b or b + 1. One more count over 128 cycles, of the other of the two, follows,
+and the band whose count lies nearer 64 N is kept, and a tie keeps b. The longer window halves a count's share
+of a band step, which the smaller fine unit (Oscillator quantum in the model's page) makes larger in codes. The fine code that meets the target then lies within half
 a band step and one count of mid-scale. On b alone it could lie up to a band step and a count above 16, and the
 preset clamped at the bank's top where band b + 1 needed a code near 15 (logic-bench cases with the target 0.95
 of a band step above mid-scale, below).
 
-.. list-table:: Codes from mid-scale at N = 8, where a count is coarsest, fine bank at 0.75 of its fit
+.. list-table:: Codes from mid-scale at N = 8, where a count is coarsest, fine bank at 0.75 of its fit, with ckd at DCO / 4, the first fine unit and 64-cycle counts (not rerun since)
    :header-rows: 1
 
    * - Corner set
@@ -582,28 +577,31 @@ of a band step above mid-scale, below).
      - 7.5
      - 15.1
 
-At tt and ss the preset therefore stays within codes 4 to 28. At ff with the weaker bank a count at its worst
-phase can leave it up to 15.1 codes from mid-scale, so a start-up there may end with the fail bit where the
-other band would have locked. At the ff set's own Kdco the bound is 11.4 codes.
+With that design the preset stayed within codes 4 to 28 at tt and ss. At ff with the weaker bank a count at its
+worst phase could leave it up to 15.1 codes from mid-scale, so a start-up there could end with the fail bit where
+the other band would have locked. At the ff set's own Kdco the bound was 11.4 codes. The model bench prints the
+same bound at the fit for the present design as model.preset_codes; the bank at 0.75 of its fit has not been
+worked again.
 
 Kdco, fine preset and first gains
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The counts C2 and C30 of ckd over 256 cycles at fine 2.0 and 30.0 give, with Ct = 64 N the count at the target
+The counts C2 and C30 of ckd over 256 cycles at fine 2.0 and 30.0 give, with Ct = 128 N the count at the target
 and the period linear in the fine code,
 
     preset = 2 + 28 C30 (Ct - C2) / (Ct (C30 - C2)) LSB,
 
-computed as 512 +/- C30 x 112 abs(Ct - C2) / (N (C30 - C2)) in the word's units of 1/256 LSB, clamped to the bank.
+computed as 512 +/- C30 x 56 abs(Ct - C2) / (N (C30 - C2)) in the word's units of 1/256 LSB, clamped to the bank.
 pyrstep_muldiv forms the 40-bit product and divides it by restoring division, two quotient bits a cycle,
 truncating; the arithmetic resolves 1/256 LSB. The counts limit the result: one count in C2 or C30 moves the
-preset by about 28 / (C30 - C2) LSB, 0.2 LSB at 4.0 GHz and 0.9 LSB at 2.0 GHz with the fine bank's 1.14 ps a
-code. The bench's presets lay within 0.33 LSB of the plant's true code. C30 at or below C2 sets the fail bit.
+preset by about 28 / (C30 - C2) LSB. C30 at or below C2 sets the fail bit.
 
-Kdco Tref = (C30 - C2) / 1792, since a count is f x 256 Tref / 4. The kick worth T/32 is then 56 / (C30 - C2) LSB,
-kick = 14336 / (C30 - C2) in 1/256 LSB. The first gains, scaled by N and this Kdco, take the TDC step at its
-nominal 5.0 ps (Tref / 800): Kp = G 2^17 x 56 N / (25 (C30 - C2)), with the divisor 25 x 48 for the narrow Ki and
-25 x 32 for the wide Ki. They serve acquisition and slope trim; step 6 replaces them.
+Kdco Tref = (C30 - C2) / 3584, since a count is f x 256 Tref / 2. The kick worth T/32 is then 112 / (C30 - C2)
+LSB, kick = 28672 / (C30 - C2) in 1/256 LSB. The first gains, scaled by N and this Kdco, take the TDC step as the
+smallest of any corner and temperature, 3.7 ps (Tref / 1080), so the wide gear stays under 25 MHz before step 6
+has measured the loop: Kp = G 2^17 x 448 N / (135 (C30 - C2)), with the divisor 135 x 96 for the narrow Ki and
+135 x 32 for the wide Ki. They serve acquisition and slope trim; step 6 replaces them. (With the step taken as
+5.0 ps, the wide gear at ff, N = 8, ran with G near 0.27.)
 
 Acquisition
 ~~~~~~~~~~~
@@ -640,38 +638,37 @@ Loop gain
 After 32 centring cycles at the trimmed slope the filter is held (zero error) and the fine word is offset by
 -X until the error reaches -7 steps. Eight ramps follow, rising with +X and falling with -X, each turned at
 +/-7 steps; each ramp is timed from the first reading past -6 (or +6) steps to the first past +6 (or -6), 12
-steps. X is 1/2 LSB below N = 12 and 1/4 LSB from 12, so a ramp takes 10 to 20 cycles at every N. After the eighth
+steps. X is 3/4 LSB below N = 12 and 3/8 LSB from 12, scaled with the fine unit (two thirds of the first one), so a
+ramp takes 10 to 20 cycles at every N. After the eighth
 ramp +X runs until the error reaches zero, and the filter is released. With T the summed ramp time, the plant
 gain is 96 / (T X) steps a cycle per LSB, so
 
-    Kp = G 2^17 X T / 96 = G 2^17 T / 384 (X = 1/4) or G 2^17 T / 192 (X = 1/2),
+    Kp = G 2^17 X T / 96 = G 2^17 T / 256 (X = 3/8) or G 2^17 T / 128 (X = 3/4),
 
-with G by N from the latency table for the narrow gear and 0.20 for the wide; the divisor is multiplied by 48 for
+with G by N from the latency table for the narrow gear and 0.20 for the wide; the divisor is multiplied by 96 for
 the narrow Ki and by 32 for the wide Ki. Alternating the ramps cancels the held integral's residual frequency
 to first order. 2047 cycles without the eight ramps set the fail bit.
 
-.. list-table:: Narrow G from the loop-gain calibration, plant in the self-checking bench
+.. list-table:: Narrow G from the loop-gain calibration, plant in the self-checking bench (run build/dev/lead/plant, RTL)
    :header-rows: 1
 
    * - N
      - Target G
      - G set (nominal plant)
-     - Range over 7 plant variations
    * - 8
-     - 0.1160
-     - 0.1161
-     - 0.1124 to 0.1188
+     - 0.1264
+     - 0.1255
    * - 12
-     - 0.1205
-     - 0.1196
-     - 0.1180 to 0.1226
+     - 0.1313
+     - 0.1316
    * - 16
-     - 0.1250
-     - 0.1272
-     - 0.1198 to 0.1283
+     - 0.1363
+     - 0.1387
 
-The variations were TDC steps of 4.5, 5.6 and 6.5 ps, fine codes of 0.9, 1.14 and 1.4 ps, TDC noise of 0.6 and
-2 ps peak and four noise seeds (+step=, +tfine=, +noise=, +seed= of the bench); all passed.
+The targets are the latency table's raised 9% for the zero at Ki/Kp = 1/96 (Model bench in the model's page). The
+range over plant variations (TDC steps of 4.5, 5.6 and 6.5 ps, fine codes of 0.9, 1.14 and 1.4 ps, TDC noise of
+0.6 and 2 ps peak and four noise seeds, +step=, +tfine=, +noise=, +seed= of the bench) was measured with the
+zero at 1/48 (0.1124 to 0.1283 against targets of 0.1160 to 0.1250) and has not been run again.
 
 Phase ramp and lock
 ~~~~~~~~~~~~~~~~~~~
@@ -685,17 +682,17 @@ after its last step.
 Lock rises after 64 successive cycles with an error of one step or less and no move in progress, and then holds
 through phase moves. Outside the mask, 4 successive cycles at 4 steps or more drop lock and set loss_of_lock.
 
-The count judges readings two cycles old, and for 8 cycles after a slow step of the modulator (Hand-over and
-sigma-delta) a reading of 1.5 steps neither counts nor restarts it. The slow step reaches the readings one or
-two cycles after the ckd edge that makes it, and its toggle reaches the ckr domain through two flops and an edge
-detector two or three cycles after, so the delay lines the two up. A reading of 2.5 steps or more still restarts
-the count, and loss detection reads the current error without any excuse.
+With the first fine unit and ckd at DCO / 4 a slow step of the modulator moved fb by a whole TDC step, and lock
+detection excused a reading of 1.5 steps for 8 cycles after one. With the quantum under half a step nothing
+needs it: with the excuse removed every cold start of the logic bench and of the model bench's fits at all six
+corner and temperature pairs locked, in the same worst times (runs build/dev/lead/excuse, model and RTL), so it
+was removed with the modulator's slow-step strobe.
 
 Reference watchdog
 ~~~~~~~~~~~~~~~~~~
 
 A ckr-domain flop toggles every ckr edge; the ckd domain synchronises it and counts ckd edges since its last
-change. The count arms at the first change, and 64 ckd edges without one raise the flag lost, which drops lock
+change. The count arms at the first change, and 128 ckd edges without one raise the flag lost, which drops lock
 and raises loss_of_lock at once, with ckr stopped. When ckr returns, the ckr domain sees lost through a
 synchroniser, sets the sticky loss_of_lock, acknowledges (lost clears on the acknowledge), and, if the loop was
 locked, repeats acquisition from the calibrated presets and gains, then the ramp and lock. A loss during
@@ -720,11 +717,6 @@ Clock-domain crossings
    * - ckr toggle
      - ckr, ckd
      - Two-flop synchroniser and an edge detector.
-   * - slow_step
-     - ckd, ckr
-     - Two-flop synchroniser and an edge detector. Two slow steps inside one ckr period toggle it back and
-       give no strobe. They are then a step and its return, which move no reading unless a reference edge
-       falls between them.
    * - lost, acknowledge
      - ckd, ckr and back
      - Two-flop synchronisers, four-phase handshake.
@@ -983,8 +975,9 @@ its target by N, sel matches the code, kp_narrow reads back as loaded, and lock 
      - 16 taps span 1.5 sextants at code 0: cal_status 0101, lock low, loop open
      - pass
    * - reference stopped at N = 12
-     - lock low and loss_of_lock high within 68 ckd edges of the last ckr edge; both held 400 ns; relock
-       within 1500 cycles with band done and trim done held and loss_of_lock held; cleared by a write
+     - lock low and loss_of_lock high after 256 ring periods of ckd edges from the last ckr edge, and no more
+       than 4 edges later (128 to 132 at the model's ckd of DCO/2); both held 400 ns; relock within 1500
+       cycles with band done and trim done held and loss_of_lock held; cleared by a write
      - pass
    * - writes to the read-only and reserved bits at N = 10
      - every address is mapped. Writes to band (0xe) and trim (0xf) are ignored and set bad_write, which a
@@ -1123,28 +1116,112 @@ set (369 cold starts a corner). Before the excuse, tt and ff locked every one an
 +0.8 ps (true code 18.99) and N = 16 at +0.1 ps (20.99) never locked, and N = 13 at -0.1 ps (12.01) locked after
 10.82 us. After it all 1107 locked, the slowest in 8.98 us.
 
+Band-edge cold starts and the first gains
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Band search decides on counts of ckd, so the place of the target within a band step and the place where a count
+rounds decide the band it keeps and the preset that follows. The band-edge cases shift each corner's set so
+that the target at N = 8 lies 0.55, 0.70 and 0.95 of a band step above mid-scale of its band b, and run each
+shift with the ring's start delayed in 16 equal steps over one ckd period at N = 8 (1 ns at DCO/2). The ring
+starts a fixed time after a ckr edge, so a later reference would only move the whole run. A later ring moves
+ckd against every count window instead, and each count rounds at 16 places. Each case is a ``robust_start`` at
+code 0. It ends as it should when lock comes within 10 us of the reset release and holds 100 cycles with
+loss_of_lock and fail low, and the fine preset that the logic computed (the word at the first rise of closed)
+lies inside codes 4 to 28. There are 48 cases at each corner and 144 in all.
+
+The first-gain case runs ff's set at N = 8 with the model's fault ``fault_fine30_count_short``. It drops one
+ckd pulse 128 cycles into the open loop's count at fine code 30, so that count is one short, Kdco reads low and
+the first gains read high. The bench samples kp_wide and ki_wide at the first rise of closed, the gains that
+step 3 loaded, and prints them as kp_wide_first and ki_wide_first. The wide gear's G is Kp N dT / delta, with
+dT the model's fine step of period and delta its TDC step, and its bandwidth comes from the linear loop at the
+latency by N, as the robust cases judge the narrow gear. It must stay under 25 MHz. The same start without the
+fault runs beside it, and the case also checks that exactly one pulse was dropped and that its first Kp lies
+above the unfaulted one.
+
+.. list-table:: Band-edge cold starts at N = 8 over 16 start delays, run build/dev/logiccases/run2, RTL on the model
+   :header-rows: 1
+
+   * - Target above band b's mid-scale
+     - tt: preset, lock
+     - ss: preset, lock
+     - ff: preset, lock
+   * - 0.55 of a band step
+     - 10.50 to 22.31, 8.29 to 9.41 us
+     - 10.79, 8.21 to 9.29 us
+     - 10.63 to 22.32, 8.42 to 9.49 us
+   * - 0.70 of a band step
+     - 12.30 to 12.72, 8.31 to 9.38 us
+     - 12.45 to 12.62, 8.24 to 9.26 us
+     - 12.05 to 12.75, 8.44 to 9.54 us
+   * - 0.95 of a band step
+     - 15.22 to 15.64, 8.31 to 9.37 us
+     - 15.25 to 15.51, 8.24 to 9.15 us
+     - 15.19 to 15.57, 8.43 to 9.49 us
+
+All 144 ended as they should. At 0.55 the two bands' counts lie nearly as far from the target, and the place of
+the rounding decides between them: band b with a preset near 22.3 took 1 of 16 start delays at tt and 6 at ff,
+band b + 1 near 10.6 the others. At 0.70 and 0.95 every delay kept band b + 1.
+
+.. list-table:: First gains at ff, N = 8, run build/dev/logiccases/run2, RTL on the model
+   :header-rows: 1
+
+   * - Start
+     - kp_wide_first, ki_wide_first
+     - Wide G
+     - Bandwidth, peaking
+   * - count at fine 30 one short
+     - 17844, 557
+     - 0.195
+     - 17.77 MHz, 1.59 dB
+   * - unfaulted
+     - 17398, 543
+     - 0.190
+     - 17.21 MHz, 1.57 dB
+
+The short count raised the first gains by 2.6%, and the wide gear stayed under 25 MHz. The same case on the
+RTL committed before the move to ckd at DCO/2, whose first gains take the TDC step as Tref / 800, with the
+model's ckd at DCO/4 (run build/dev/logiccases/head4, outside the bench) read G 0.270 and 24.72 MHz with
+3.46 dB of peaking, 0.28 MHz under the limit, and its 144 band-edge cases all ended as they should.
+
 benches/logic.py [folder] [--reset-only] [--jobs=N] runs the reset test, the Verilator bench (every case at every
 corner, then every robust case at every corner, N runs at once) and the Icarus plant bench, and prints
 reset_unknowns, failures (failed checks of the Verilator bench's cases over every corner, the robust cases left
 out), cal_fail_flagged (1 only when the ring that misses its target ends with cal_status 0001, lock low and the
 loop open at every corner), model_cold_starts, model_cold_starts_locked, model_lock_time_max_us,
-model_bench_cpu_seconds, robust_ok, robust_run, robust_cpu_seconds, plant_bench_errors, plant_bench_pass,
+model_bench_cpu_seconds, robust_ok, robust_run, robust_cpu_seconds, band_edge_ok, band_edge_run,
+band_edge_cpu_seconds, first_gear_bw_mhz_ff, first_gear_ok, first_gear_cpu_seconds, plant_bench_errors,
+plant_bench_pass,
 plant_lock_cycles_n8, plant_lock_cycles_n12, plant_lock_cycles_n16, plant_cal_fail_flagged and cpu_seconds as
-name = value lines, with one comment line for each case and one listing the robust cases that missed. It exits 1
+name = value lines, with one comment line for each case and one each listing the robust, band-edge and
+first-gain cases that missed. Those cases do not count in failures and do not change the exit code. It exits 1
 when a bench can't be built (a missing source or parameter set, an iverilog or Verilator warning or error) or run
-(a fatal error, a run without its DONE line, counts that disagree, a case missing). It has no corners of its own.
+(a fatal error, a run without its DONE line, counts that disagree, a case missing), and when a case reports a
+ckd ratio other than ``pyrstep.cosim.CKD_RATIO`` or a target G other than ``pyrstep.cosim.target_g``, since
+the Verilator bench keeps its own copies. It has no corners of its own.
 Run build/dev/logic14/final (two runs at once) printed reset_unknowns = 0, failures = 0, cal_fail_flagged = 1,
 27 of 27 cold starts locked, the slowest in 8.76 us, robust_ok = 81 of robust_run = 81, plant_bench_errors = 0,
 plant_bench_pass = 1, plant lock cycles 2105, 2045 and 2123, plant_cal_fail_flagged = 1, in 55.3 CPU seconds
-(the robust cases 14.7) and 32 seconds on the clock. python/tests/test_logic.py runs both Icarus benches, the
-reset test without reset, the garbled plant bench, a missing source, the figure parser and the script, and on
+(the robust cases 14.7) and 32 seconds on the clock. Run build/dev/logiccases/run2, on the RTL with ckd at
+DCO/2 and the model's ckd at DCO/2, printed reset_unknowns = 0, failures = 1, cal_fail_flagged = 1, 27 of 27
+cold starts locked, the slowest in 9.72 us, robust_ok = 81 of robust_run = 81, band_edge_ok = 144 of
+band_edge_run = 144, first_gear_bw_mhz_ff = 17.77, first_gear_ok = 1, plant lock cycles 2270, 2211 and 2206,
+in 208.1 CPU seconds (the band-edge cases 53.0, the first-gain case 0.7) and 126 seconds on the clock. The one
+failure is the cold start at ss, N = 11, whose narrow G came to 0.1152 against its target of 0.1301, 11.5%
+low. The stopped reference was flagged after 131 ckd edges at every corner.
+python/tests/test_logic.py runs both Icarus benches, the reset test without reset, the garbled
+plant bench, a missing source, the figure parser and the script, and on
 the model three cases at tt, a cold start through ``cold_start``, the TDC read with the wrong sign
 (``fault_tdc_inverted``, which must count failures), the failing calibration without its slow ring (which must
 count one), missing, garbled and mislabelled parameter sets, a case that can't run, the committed sets against
 the generator, and the corner laws against their block figures. For the robust cases it checks the moved laws
 and the band-edge target against their definitions, the bandwidth check on the target G and on twice it, two
 robust cases at tt, the slow ring judged as unreachable (passes) and as reachable (must count a failure), and
-the drift to the bank's end. python/tests/test_rtl.py runs tests/rtl/pyrstep_lock_detect_tb.sv: lock after 65
+the drift to the bank's end. For the band-edge and first-gain cases it checks the band-edge law at each share
+and that it tells a wrong share, the 16 start delays against one ckd period, the preset limits, the agreement
+with pyrstep.cosim, the first-gain bandwidth at G = 0.20 (18.38 MHz at N = 8) and at G = 0.286, which the first
+gains gave at ff on a 5.0 ps step
+(over 25 MHz), two band-edge cases at tt, and the first-gain case at ff with its dropped pulse.
+python/tests/test_rtl.py runs tests/rtl/pyrstep_lock_detect_tb.sv: lock after 65
 cycles of readings within a step, three cycles later with three readings of 1.5 steps after a slow-step strobe,
 and a fresh count of 64 when the strobe is missing or the readings reach 2.5 steps.
 python/tests/test_sequencer_trim.py checks that band search keeps band 15, whose count meets 16 N, where the
@@ -1222,7 +1299,8 @@ Design failures
        reading at 1.5 steps. 119 such readings in 2170 cycles left no run of 64 for lock detection.
      - The modulator marks each slow step (a count off the nearest code with the fraction within 1/16 of an
        integer), and for 8 cycles after its strobe lock detection neither counts nor restarts on a reading of
-       1.5 steps, judging readings two cycles old to line them up. Loss detection is unchanged.
+       1.5 steps, judging readings two cycles old to line them up. Loss detection is unchanged. Removed
+       once ckd ran at DCO / 2 with the smaller fine unit, which keeps the step under half a TDC step.
    * - At N = 8 with the target near the top of band b and the fine bank at 0.75 of its fit, the preset came to
        30 to 31.4 and the word reached the bank's end on the move's kick. The model stopped on its assertion
        with no fail bit.

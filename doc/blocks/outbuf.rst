@@ -51,7 +51,7 @@ Bench
 -----
 
 benches/outbuf_tb.sp runs the dco at one band and fine code with outbuf on p0 and p3, the spine and receiver, and
-the estimated other phase loads (2 fF of phase_mux input on every phase and 1 fF of divide-by-4 on p0). The
+the estimated other phase loads (2 fF of phase_mux input on every phase and 1 fF of divider on p0). The
 buffer has a supply of its own so its power is measured apart from the ring. The supplies ramp up from an
 all-zero operating point before en rises, and the transient runs 15.5 ring periods at 200 steps a period.
 ``pyrstep.blocks.outbuf.duty(folder, header, netlist, band, fine_ones)`` first measures the ring frequency with

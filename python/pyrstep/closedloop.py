@@ -17,7 +17,9 @@ from pyrstep.lockrun import (
     held_levels, held_sources, logic_inputs, preset_figures, preset_values, reference_edges, residual_lsb, ring_period, sample_times, wrapped,
 )
 
-HOLD_CYCLES = 16
+# the narrow zero at Ki/Kp = 1/96 leaves a slow tail of a few ps after the step has settled within one TDC
+# step, so the hold's frequency is taken over 24 cycles, where 16 read the tail near 100 ppm at tt
+HOLD_CYCLES = 24
 
 # ref's closing edge is placed this far after the TDC's zero from fb's first rise
 START_ERROR_S = 34e-12

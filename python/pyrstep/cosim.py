@@ -115,10 +115,18 @@ def gains(kdco_hz, step_s, n, g, ratio, tref_s=REFERENCE_PERIOD, fraction=GAIN_F
     }
 
 
-# narrow target G by loop latency in reference cycles, for Ki/Kp = 1/48 and 8.5 MHz
-LATENCY_TARGETS = ((1.5, 0.130), (1.75, 0.125), (2.25, 0.116))
-NARROW_RATIO = 1 / 48
+# narrow target G by loop latency in reference cycles: the 8.5 MHz targets of Ki/Kp = 1/48 raised
+# 9% for the zero at 1/96, which settles a 34 ps step within one TDC step in about 20 cycles
+LATENCY_TARGETS = ((1.5, 0.130 * 1.09), (1.75, 0.125 * 1.09), (2.25, 0.116 * 1.09))
+NARROW_RATIO = 1 / 96
 WIDE = (0.20, 1 / 32)
+
+# ckd is the DCO divided by CKD_RATIO; it clocks the frequency counter and the sigma-delta
+CKD_RATIO = 2
+
+# the TDC step that calibration's first gains assume, before the loop gain is measured: the
+# smallest of any corner and temperature, so the wide gear stays under 25 MHz (Tref / 1080)
+FIRST_STEP_S = REFERENCE_PERIOD / 1080
 
 
 def latency_cycles(n):

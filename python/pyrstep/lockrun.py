@@ -382,7 +382,7 @@ def model_over(work, presets, blocks, measured, loop, log, residual=0.0, word_st
     start_error_s = -(measured[0] + presets.tdc_zero_s)
     result = model.phase_step(parameters, start_error_s, len(measured), built["binary"], work / "model",
                               n=N_DIV, fine_word=presets.fine_word, gains=model.loop_codes(loop, "narrow"),
-                              word_step=word_step)
+                              word_step=word_step, band=presets.band)
     if word_step is None:
         pct = model_difference_pct(result["error_s"], measured, measured[0] + presets.tdc_zero_s)
         log(f"model: phase step {start_error_s * 1e12:+.1f} ps from the TDC's zero, largest difference {pct:.1f}% "

@@ -204,12 +204,20 @@ def fit(figures, blocks=None, target_hz=4.0e9, inl_s=None):
     )
 
 
+def nearer_band(period_at_mid, band, target_hz):
+    """The searched band or the band above, whichever runs nearer the target at mid-scale; the slower on a tie."""
+    if band >= BANDS - 1:
+        return band
+    below, above = 1.0 / period_at_mid(band), 1.0 / period_at_mid(band + 1)
+    return band + 1 if abs(above - target_hz) < abs(below - target_hz) else band
+
+
 def operating_point(parameters, n):
     """Band, period-interpolated fine preset and Kdco for N x 250 MHz, found as the logic finds them.
 
-    The band is the binary search at 16 fine ones; Kdco is the two-count secant
-    between fine 2 and 30 that the Kdco calibration measures, and kdco_local_hz
-    the slope the loop sees at the target.
+    The band is the binary search at 16 fine ones, then the nearer of its result and the band above;
+    Kdco is the two-count secant between fine 2 and 30 that the Kdco calibration measures, and
+    kdco_local_hz the slope the loop sees at the target.
     """
     if not 8 <= n <= 16:
         raise ModelError(f"N {n} outside 8 to 16")
@@ -219,6 +227,7 @@ def operating_point(parameters, n):
         trial = band | 1 << bit
         if 1.0 / parameters.period(trial, FINE_CODES // 2) < target:
             band = trial
+    band = nearer_band(lambda code: parameters.period(code, FINE_CODES // 2), band, target)
     t2, t30 = parameters.period(band, 2), parameters.period(band, 30)
     if t30 <= 0:
         raise ModelError(f"band {band}: the period law gives no positive period at fine 30")
@@ -588,13 +597,13 @@ def worst(rows, key, largest=True):
 
 # cases
 
-def place(binary, parameters, n, gains, start_error_s, folder, fine_word=None):
+def place(binary, parameters, n, gains, start_error_s, folder, fine_word=None, band=None):
     """Reference step that puts the first fb start_error_s later than the TDC's zero at the first sample.
 
     A short run finds the first fb edge, which depends only on the ring and the restart; the
     reference edges from the closing cycle on are then moved by the step.
     """
-    records = run(binary, plusargs(parameters, n, gains, 8, fine_word=fine_word), folder, "place")
+    records = run(binary, plusargs(parameters, n, gains, 8, fine_word=fine_word, band=band), folder, "place")
     if records["close"] is None:
         raise ModelError("the loop did not close in the placing run")
     ref = records["ref"]
@@ -699,14 +708,15 @@ def transfer(binary, parameters, n, gear, folder, amplitude_steps=3.0, record=10
 
 
 def phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_word=None, gear="narrow",
-               g_scale=1.0, gains=None, word_step=None):
+               g_scale=1.0, gains=None, word_step=None, band=None):
     """A phase step from a stated state: the fine word (the period-interpolated preset unless
     given), the filter in one gear from its first update (or with the gain codes given, as
     gear_gains returns them), and the first fb edge start_error_s later than the TDC's zero
     at the first sample.
 
     word_step, (cycles after the loop closes, word units), moves the word by a fixed amount from that
-    cycle on, a frequency step as the cosim wrapper's STEP_AFTER and STEP_WORD make it.
+    cycle on, a frequency step as the cosim wrapper's STEP_AFTER and STEP_WORD make it. band holds
+    the ring in a given band (the operating point's by default), as a transistor run's preset does.
 
     Returns per reference cycle from that sample: error_s = t_ref - t_fb (positive when fb is
     early, as measure.phase_error gives it), the TDC reading in steps and the word.
@@ -718,8 +728,8 @@ def phase_step(parameters, start_error_s, cycles, binary, folder, n=16, fine_wor
     folder = pathlib.Path(folder)
     if gains is None:
         gains = gear_gains(parameters, n, gear, g_scale=g_scale)
-    cycle, step, cpu_place = place(binary, parameters, n, gains, start_error_s, folder, fine_word)
-    records = run(binary, plusargs(parameters, n, gains, cycle + int(cycles) + 1, fine_word=fine_word,
+    cycle, step, cpu_place = place(binary, parameters, n, gains, start_error_s, folder, fine_word, band)
+    records = run(binary, plusargs(parameters, n, gains, cycle + int(cycles) + 1, fine_word=fine_word, band=band,
                                    step=(cycle, step), word_step=word_step), folder, "phase_step")
     result = per_cycle(records)
     count = int(cycles)

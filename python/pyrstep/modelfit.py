@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from pyrstep import model
+from pyrstep import cosim, model, quantum
 from pyrstep.blocks import interpolator
 
 TARGET_HZ = 4.0e9
@@ -84,13 +84,15 @@ def _finite(name, value):
 # oscillator band law
 
 def band_law(points):
-    """Least-squares law T = T_ref - step x + bow x^2 - fine_step ones, x = band - reference band,
-    through (band, ones, period) runs, with the highest band run as the reference.
+    """Least-squares law T = T_ref - step x + bow x^2 - (fine_step - fine_slope x) ones, x = band - reference
+    band, through (band, ones, period) runs, with the highest band run as the reference.
 
     The fine bank and the band bank add capacitance, so the period, not the frequency, is
     linear in the fine code, and nearly so in the band, whose step grows slowly toward low
-    bands (the bow). Raises unless the runs span three bands and two fine codes and the period
-    falls with both codes over the bands run.
+    bands (the bow). A fine code's period step grows a little toward low bands too (fine_slope,
+    about 7% from 4.0 to 2.0 GHz at ss), which with the fine unit of 1.45 fF is more than half a
+    code over the bands run. Raises unless the runs span three bands and two fine codes and the
+    period falls with both codes over the bands run.
     """
     rows = []
     for index, point in enumerate(points):
@@ -105,19 +107,19 @@ def band_law(points):
         if not 1e-11 < period < 1e-8:
             raise FitError(f"run {index}: period {period:.4g} s is not a ring period")
         rows.append((band, ones, period))
-    if len(rows) < 5:
-        raise FitError(f"the band law needs five or more runs, got {len(rows)}")
+    if len(rows) < 6:
+        raise FitError(f"the band law needs six or more runs, got {len(rows)}")
     bands, ones, periods = (np.array(column) for column in zip(*rows))
     if len(set(bands)) < 3 or len(set(ones)) < 2:
         raise FitError("the band law needs runs at three bands and two fine codes at least")
     reference = int(bands.max())
     x = bands - reference
-    design = np.column_stack([np.ones(len(rows)), -x, x**2, -ones])
+    design = np.column_stack([np.ones(len(rows)), -x, x**2, -ones, x * ones])
     coefficients, *_ = np.linalg.lstsq(design, periods, rcond=None)
-    period_ref, step, bow, fine_step = (float(value) for value in coefficients)
-    if not fine_step > 0:
-        raise FitError(f"the period does not fall with the fine code ({-fine_step * 1e12:+.3f} ps a code)")
+    period_ref, step, bow, fine_step, fine_slope = (float(value) for value in coefficients)
     lowest = float(x.min())
+    if not (fine_step > 0 and fine_step - fine_slope * lowest > 0):
+        raise FitError(f"the period does not fall with the fine code ({-fine_step * 1e12:+.3f} ps a code)")
     if not (step > 0 and step - 2 * bow * lowest > 0):
         raise FitError(f"the period does not fall with the band over bands {int(bands.min())} to {reference}")
     residual = periods - design @ coefficients
@@ -128,6 +130,7 @@ def band_law(points):
         "band_step_s": step,
         "bow_s": bow,
         "fine_step_s": fine_step,
+        "fine_slope_s": fine_slope,
         "residual_s": residual,
         "residual_max_s": worst,
         "residual_max_lsb": worst / fine_step,
@@ -137,7 +140,8 @@ def band_law(points):
 
 def law_period(law, band, ones):
     x = band - law["reference_band"]
-    return law["period_ref_s"] - law["band_step_s"] * x + law["bow_s"] * x**2 - law["fine_step_s"] * ones
+    return (law["period_ref_s"] - law["band_step_s"] * x + law["bow_s"] * x**2
+            - (law["fine_step_s"] - law["fine_slope_s"] * x) * ones)
 
 
 def law_step(law, band):
@@ -146,13 +150,14 @@ def law_step(law, band):
 
 
 def search_band(period_at_mid, target_hz):
-    """The band that the logic's binary search at mid-scale fine finds: the highest band still below the target."""
+    """The band that the logic's search at mid-scale fine keeps: the highest band still below the target, or the
+    band above it where that one runs nearer the target."""
     band = 0
     for bit in reversed(range(6)):
         trial = band | 1 << bit
         if 1.0 / period_at_mid(trial) < target_hz:
             band = trial
-    return band
+    return model.nearer_band(period_at_mid, band, target_hz)
 
 
 def plan_bands(probes, targets=(TARGET_HZ, 3.0e9, LOW_HZ)):
@@ -513,13 +518,15 @@ def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print, source=
         log(f"probe band {band} fine {PROBE_FINE}: {period * 1e12:.2f} ps, off the law by "
             f"{(period - law_period(law, band, PROBE_FINE)) * 1e12:+.2f} ps")
     log(f"law: T = {law['period_ref_s'] * 1e12:.2f} ps - {law['band_step_s'] * 1e12:.3f} ps x + "
-        f"{law['bow_s'] * 1e12:.4f} ps x^2 - {law['fine_step_s'] * 1e12:.4f} ps a fine one, x = band - "
+        f"{law['bow_s'] * 1e12:.4f} ps x^2 - ({law['fine_step_s'] * 1e12:.4f} - {law['fine_slope_s'] * 1e12:.5f} x) ps "
+        f"a fine one, x = band - "
         f"{law['reference_band']}; worst run {law['residual_max_s'] * 1e12:.3f} ps ({law['residual_max_lsb']:.3f} LSB)")
     if law["residual_max_lsb"] > LAW_LIMIT_LSB:
         raise FitError(f"the band law misses a run by {law['residual_max_lsb']:.2f} fine LSB")
     points = [model.operating_point(parameters, n) for n in range(8, 17)]
     for point in points:
         log(f"N {point['n']:2d}: band {point['band']}, fine {point['fine']:.2f}, Kdco {point['kdco_hz'] / 1e6:.3f} MHz")
+    figures.update(quantum_figures(parameters, log))
     tdc, divider, trim = blocks["tdc"], blocks["divider"], blocks["trim"]
     log(f"divider run {divider.get('cpu_s', math.nan):.0f} CPU s, slope trim runs {trim.get('cpu_s', math.nan):.0f} CPU s")
     figures.update(
@@ -609,6 +616,8 @@ def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print, source=
     else:
         log(f"no corner, so no {FIT_FILE}")
 
+    figures.update(loop_figures(parameters, binary, work, scales, workers, log))
+
     committed = committed_set(corner) if corner else None
     if committed is None:
         log(f"no committed parameter set for {corner or 'this corner'} under tests/cases, so no fit distance")
@@ -619,6 +628,43 @@ def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print, source=
         distance, name = fit_distance(parameters, committed_parameters)
         log(f"fit distance from {committed.name}: {distance:.2f}% at {name}")
         figures["fit_distance_pct"] = distance
+    return figures
+
+
+# the oscillator's quantum and the loop's first gear and settling
+
+def quantum_figures(parameters, log=print):
+    """quantum_ratio, preset_codes and tone_dbc of the fit at cosim.CKD_RATIO."""
+    ratio = quantum.quantum_ratio(parameters)
+    preset = quantum.preset_codes(parameters)
+    tone = quantum.hold_tone(parameters)
+    log(f"quantum {ratio['quantum_s'] * 1e12:.3f} ps at DCO/{cosim.CKD_RATIO}, {ratio['ratio']:.3f} of the TDC step")
+    for row in preset["rows"]:
+        log(f"N {row['n']:2d}: band {row['band']}, half a band step {row['half_band_codes']:.2f} codes, one count "
+            f"over {quantum.LAST_WINDOW_CYCLES} cycles {row['count_codes']:.2f} codes")
+    for row in tone["rows"]:
+        log(f"hold at word {row['word'] / quantum.WORD_FRACTION:.4f}, N {quantum.TONE_N}: "
+            f"{row['dbc']:.2f} dBc at {row['frequency_hz'] / 1e6:.2f} MHz")
+    return {"quantum_ratio": ratio["ratio"], "preset_codes": preset["codes"], "tone_dbc": tone["dbc"]}
+
+
+def loop_figures(parameters, binary, work, scales, workers=WORKERS, log=print):
+    """first_gear_bw_mhz, the wide gear with step 3's gains, and settle_cycles, the narrow gear at the
+    loaded gains (nominal without a cold start's) from a 34 ps step, each worst over N."""
+    work = pathlib.Path(work)
+    figures = {}
+    start = cpu_seconds()
+    first = quantum.first_gear(parameters, binary, work / "first_gear", workers=workers)
+    figures["cpu_first_gear_s"] = cpu_seconds() - start
+    for row in first["rows"]:
+        log(f"N {row['n']:2d} first gear: G {row['g']:.3f}, {row['bandwidth_hz'] / 1e6:.2f} MHz "
+            f"{row['peaking_db']:.2f} dB, linear {row['predicted_bandwidth_hz'] / 1e6:.2f} MHz")
+    start = cpu_seconds()
+    narrow = {n: scale["narrow"] for n, scale in scales.items()}
+    settling = quantum.step_settling(parameters, binary, work / "settle", narrow, workers=workers)
+    figures["cpu_settle_s"] = cpu_seconds() - start
+    log("settling from 34 ps, cycles: " + ", ".join(f"N {row['n']} {row['cycles']}" for row in settling["rows"]))
+    figures.update(first_gear_bw_mhz=first["bandwidth_hz"] / 1e6, settle_cycles=settling["cycles"])
     return figures
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pyrstep import spice
+from pyrstep import cosim, spice
 from pyrstep.blocks import divider
 
 
@@ -55,13 +55,14 @@ def test_share_needs_a_whole_period():
 
 
 def result(n, **change):
-    good = {"count_ok": True, "high_ok": True, "first_edges": n, "ckd_ratio": 4.0}
+    good = {"count_ok": True, "high_ok": True, "first_edges": n, "ckd_ratio": float(cosim.CKD_RATIO)}
     good.update(change)
     return good
 
 
 @pytest.mark.parametrize("change", [
-    {"count_ok": False}, {"high_ok": False}, {"first_edges": 15}, {"first_edges": 17}, {"ckd_ratio": 2.0},
+    {"count_ok": False}, {"high_ok": False}, {"first_edges": 15}, {"first_edges": 17},
+    {"ckd_ratio": 1.0}, {"ckd_ratio": 4.0}, {"ckd_ratio": 2.5}, {"ckd_ratio": float("nan")},
 ])
 def test_working_needs_every_check(change):
     assert divider.working(result(16), 16)
@@ -89,3 +90,9 @@ def test_highest_fails_when_the_lowest_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(divider, "check", lambda *args: result(15, count_ok=False))
     with pytest.raises(spice.SimulationError, match="lowest"):
         divider.highest(tmp_path, "h", "c", 15, [5e9, 6e9])
+
+
+def test_ckd_ratio_follows_the_logic_clock(monkeypatch):
+    monkeypatch.setattr(cosim, "CKD_RATIO", 4)
+    assert divider.working(result(16, ckd_ratio=4.0), 16)
+    assert not divider.working(result(16, ckd_ratio=2.0), 16)

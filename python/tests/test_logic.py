@@ -1,11 +1,13 @@
 import importlib.util
+import math
 import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from pyrstep import model
+from pyrstep import cosim, model, quantum
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -175,11 +177,12 @@ def test_band_edge_puts_the_target_near_the_top_of_the_band(tmp_path):
     _, tt = model.read_parameters(logic.CASES / "logic_tt.params")
     for kdco_scale in (1.0, 0.75):
         law = logic.band_edge(logic.moved(tt, kdco_scale=kdco_scale))
-        band = model.operating_point(law, 8)["band"]
+        band = quantum.search_band(law, 8)
         step = (law.period(band, 2) - law.period(band, 30)) / 28
         codes = (law.period(band, 16) - law.period(band + 1, 16)) / step
-        # one-sided, band b needs 16 + 0.95 of a band step; the band above needs a code just under 16
-        assert model.operating_point(law, 8)["fine"] == pytest.approx(16 + 0.95 * codes, abs=0.01)
+        # band b needs 16 + 0.95 of a band step, so the band above, which needs a code just under 16, is kept
+        assert 2 + (law.period(band, 2) - model.TREF / 8) / step == pytest.approx(16 + 0.95 * codes, abs=0.01)
+        assert model.operating_point(law, 8)["band"] == band + 1
         assert 2 + (law.period(band + 1, 2) - model.TREF / 8) / step == pytest.approx(16 - 0.05 * codes, abs=0.01)
         assert logic.reachable(law, 8)
     slow = logic.variant(tt, "ring_too_slow")
@@ -223,3 +226,98 @@ def test_bank_end_sets_fail(ip_binary, tmp_path):
     row = bench["rows"][0]
     assert {check["name"] for check in row["checks"]} >= {"bank_end", "bank_end_fine_mid"}
     assert row["assertion"] is None
+
+
+# band-edge cold starts and the first gains
+
+@pytest.mark.parametrize("share", logic.BAND_EDGE_SHARES)
+def test_band_edge_law_puts_the_target_its_share_above_mid_scale(share):
+    _, tt = model.read_parameters(logic.CASES / "logic_tt.params")
+    law = logic.band_edge(tt, 8, share)
+    band = quantum.search_band(law, 8)
+    slow, fast = law.period(band, 16), law.period(band + 1, 16)
+    assert (slow - model.TREF / 8) / (slow - fast) == pytest.approx(share, abs=1e-9)
+    assert logic.edge_share(law, 8) == pytest.approx(share, abs=1e-9)
+    step = (law.period(band, 2) - law.period(band, 30)) / 28
+    assert 2 + (law.period(band, 2) - model.TREF / 8) / step == pytest.approx(16 + share * (slow - fast) / step,
+                                                                           abs=1e-6)
+    assert logic.reachable(law, 8)
+
+
+def test_band_edge_law_tells_a_wrong_share():
+    _, tt = model.read_parameters(logic.CASES / "logic_tt.params")
+    assert logic.edge_share(logic.band_edge(tt, 8, 0.70), 8) != pytest.approx(0.55, abs=0.01)
+    assert logic.edge_share(logic.band_edge(tt, 8, 0.55), 8) != pytest.approx(0.95, abs=0.01)
+    for share in (0.0, 1.0, 1.2, -0.3):
+        with pytest.raises(logic.BenchError, match="outside 0 to 1"):
+            logic.band_edge(tt, 8, share)
+
+
+def test_ring_starts_spread_over_one_ckd_period():
+    _, ff = model.read_parameters(logic.CASES / "logic_ff.params")
+    starts = logic.ring_starts(ff)
+    ckd_period = cosim.CKD_RATIO * model.TREF / 8
+    assert len(starts) == 16 and starts[0] == ff.dco_start_s
+    assert np.diff(starts) == pytest.approx(np.full(15, ckd_period / 16), rel=1e-9)
+    assert starts[-1] + ckd_period / 16 == pytest.approx(ff.dco_start_s + ckd_period, rel=1e-12)
+    cases = logic.band_edge_cases(ff)
+    assert len(cases) == len(logic.BAND_EDGE_SHARES) * 16
+    assert len({name for name, _, _ in cases}) == len(cases)
+    assert {n for _, _, n in cases} == {8}
+    for share in logic.BAND_EDGE_SHARES:
+        laws = [law for name, law, _ in cases if name.startswith(f"edge_{round(share * 100):02d}_")]
+        assert sorted(law.dco_start_s for law in laws) == pytest.approx(logic.ring_starts(laws[0]), rel=1e-12)
+        assert all(logic.edge_share(law, 8) == pytest.approx(share, abs=1e-9) for law in laws)
+
+
+def test_first_gear_bandwidth_known_answer():
+    _, ff = model.read_parameters(logic.CASES / "logic_ff.params")
+    fine_step = (ff.dco_period_fine2_s - ff.dco_period_fine30_s) / 28
+    # Kp of 1/8 LSB a step at N = 8 is G = 0.20 with a TDC step of five fine steps of period
+    wide = ff.replace(tdc_step_s=5 * fine_step)
+    found = logic.first_gear_bandwidth(16384, 512, wide, 8)
+    assert found["g"] == pytest.approx(0.20, rel=1e-12) and found["ratio"] == 1 / 32
+    assert found["bandwidth_hz"] == pytest.approx(18.38e6, rel=2e-3)
+    # the first gains on a 5.0 ps step gave G 0.286 at ff, past 25 MHz
+    fast = ff.replace(tdc_step_s=5 * fine_step * 0.20 / 0.286)
+    assert logic.first_gear_bandwidth(16384, 512, fast, 8)["bandwidth_hz"] > logic.FIRST_GEAR_LIMIT_HZ
+    for kp, ki in ((0, 512), (math.nan, 512), (16384, math.nan)):
+        with pytest.raises(logic.BenchError, match="no first wide gains"):
+            logic.first_gear_bandwidth(kp, ki, wide, 8)
+
+
+def test_preset_check_limits():
+    assert logic.preset_check({"results": {"fine_preset": 4.0}})["ok"]
+    assert logic.preset_check({"results": {"fine_preset": 28.0}})["ok"]
+    assert not logic.preset_check({"results": {"fine_preset": 28.1}})["ok"]
+    assert not logic.preset_check({"results": {"fine_preset": 3.9}})["ok"]
+    assert not logic.preset_check({"results": {}})["ok"]
+
+
+def test_model_agrees_with_cosim():
+    row = {"name": "case", "results": {"ckd_ratio": cosim.CKD_RATIO, "g_target": cosim.target_g(12)}}
+    assert logic.model_agrees(row, 12) is row
+    with pytest.raises(logic.BenchError, match="ckd ratio"):
+        logic.model_agrees({"name": "case", "results": {"ckd_ratio": 4}}, 12)
+    with pytest.raises(logic.BenchError, match="ckd ratio"):
+        logic.model_agrees({"name": "case", "results": {}}, 12)
+    stale = {"name": "case", "results": {"ckd_ratio": cosim.CKD_RATIO, "g_target": cosim.target_g(12) / 1.09}}
+    with pytest.raises(logic.BenchError, match="target G"):
+        logic.model_agrees(stale, 12)
+
+
+def test_first_gear_case_at_ff(ip_binary, tmp_path):
+    first = logic.first_gear_bench(tmp_path, ip_binary)
+    checks = {check["name"]: check for check in first["row"]["checks"]}
+    assert checks["first_gear_count_short"]["ok"], checks["first_gear_count_short"]["detail"]
+    assert first["row"]["results"]["swallowed_ckd_edges"] == 1
+    assert first["exact"]["results"]["swallowed_ckd_edges"] == 0
+    assert "first_gear_bandwidth" in checks and first["bandwidth_hz"] > 0
+
+
+def test_band_edge_cases_at_tt(ip_binary, tmp_path):
+    names = {"edge_55_n8_p00", "edge_95_n8_p08"}
+    bench = logic.band_edge_bench(tmp_path, ip_binary, corners=("tt",), jobs=2, names=names)
+    assert bench["run"] == 2
+    for row in bench["rows"]:
+        assert {check["name"] for check in row["checks"]} >= {"robust_lock", "band_edge_preset"}

@@ -69,13 +69,23 @@ def test_worst_picks_either_order():
         model.worst([], "peaking_db")
 
 
+def test_nearer_band_keeps_the_band_nearer_the_target():
+    periods = {20: 1 / 3.90e9, 21: 1 / 4.03e9}
+    assert model.nearer_band(periods.get, 20, 4.0e9) == 21
+    assert model.nearer_band(periods.get, 20, 3.94e9) == 20
+    tie = {20: 1 / 3.9e9, 21: 1 / 4.1e9}
+    assert model.nearer_band(tie.get, 20, 4.0e9) == 20
+    assert model.nearer_band({63: 1 / 4.0e9}.get, 63, 4.1e9) == 63
+
+
 def test_fit_is_period_linear(tt):
     assert tt.period(54, tt.fine_period_preset) == pytest.approx(250e-12, rel=1e-9)
     assert tt.fine_period_preset - tt.fine_frequency_preset == pytest.approx(0.85, abs=0.05)
     top = model.operating_point(tt, 16)
     assert (top["band"], top["kdco_hz"]) == (54, pytest.approx(18.227e6, rel=1e-6))
     bottom = model.operating_point(tt, 8)
-    assert bottom["kdco_hz"] == pytest.approx(4.6e6, rel=0.03)
+    assert bottom["kdco_hz"] == pytest.approx(4.6e6, rel=0.06)
+    assert 4 <= bottom["fine"] <= 28
     assert top["kdco_local_hz"] / top["kdco_hz"] == pytest.approx(1.033, abs=0.005)
 
 

@@ -1,9 +1,9 @@
 import pytest
 
-from pyrstep import model, modelfit
+from pyrstep import cosim, model, modelfit, quantum
 
 LAW = {"reference_band": 54, "period_ref_s": 273.4e-12, "band_step_s": 12.86e-12, "bow_s": 0.0173e-12,
-       "fine_step_s": 1.178e-12}
+       "fine_step_s": 1.178e-12, "fine_slope_s": 0.0}
 
 
 def runs(law=LAW, bands=(54, 45, 35), codes=(2, 30)):
@@ -45,13 +45,28 @@ def test_band_law_known_answer():
     assert modelfit.law_step(law, 45) == pytest.approx(12.86e-12 + 18 * 0.0173e-12)
 
 
+def test_band_law_fine_step_grows_toward_low_bands():
+    sloped = dict(LAW, fine_slope_s=0.004e-12)
+    law = modelfit.band_law(runs(sloped))
+    assert law["fine_slope_s"] == pytest.approx(0.004e-12, rel=1e-6)
+    assert law["fine_step_s"] == pytest.approx(1.178e-12, rel=1e-6)
+    assert law["residual_max_s"] < 1e-18
+    # 19 bands below the reference a code is 19 x 0.004 ps longer
+    period = modelfit.law_period(law, 35, 2) - modelfit.law_period(law, 35, 30)
+    assert period == pytest.approx(28 * (1.178e-12 + 19 * 0.004e-12))
+    without = modelfit.band_law([(band, ones, modelfit.law_period(LAW, band, ones) + (0.004e-12 * (band - 54) * ones))
+                                 for band, ones, _ in runs()])
+    assert without["fine_slope_s"] == pytest.approx(0.004e-12, rel=1e-6)
+
+
 def test_band_law_residual_in_lsb():
     points = runs(bands=(54, 48, 45, 35))
     band, ones, period = points[0]
     points[0] = (band, ones, period + 0.6e-12)
     law = modelfit.band_law(points)
-    # least squares spreads the 0.6 ps over the runs, the moved run keeps the largest share
-    assert 0.2e-12 < law["residual_max_s"] < 0.6e-12
+    # least squares spreads the 0.6 ps over the eight runs and five terms, the moved run keeps a share
+    assert 0.1e-12 < law["residual_max_s"] < 0.6e-12
+    assert abs(law["residual_s"][0]) == pytest.approx(law["residual_max_s"])
     assert law["residual_max_lsb"] == pytest.approx(law["residual_max_s"] / law["fine_step_s"])
 
 
@@ -66,8 +81,8 @@ def test_band_law_sign_and_bad_runs():
     rising = runs(dict(LAW, fine_step_s=-1.0e-12))
     with pytest.raises(modelfit.FitError, match="fine"):
         modelfit.band_law(rising)
-    with pytest.raises(modelfit.FitError, match="five"):
-        modelfit.band_law(runs()[:4])
+    with pytest.raises(modelfit.FitError, match="six"):
+        modelfit.band_law(runs()[:5])
     with pytest.raises(modelfit.FitError, match="three bands"):
         modelfit.band_law(runs(bands=(54, 35)) * 2)
     garbled = runs()
@@ -84,10 +99,13 @@ def test_band_law_sign_and_bad_runs():
 def test_search_band_and_plan():
     mid = lambda band: modelfit.law_period(LAW, band, 16)  # noqa: E731
     band = modelfit.search_band(mid, 4.0e9)
-    assert 1 / mid(band) < 4.0e9 <= 1 / mid(band + 1)
+    below = max(code for code in range(64) if 1 / mid(code) < 4.0e9)
+    assert band in (below, below + 1)
+    assert abs(1 / mid(band) - 4.0e9) <= min(abs(1 / mid(below) - 4.0e9), abs(1 / mid(below + 1) - 4.0e9))
     probes = [(band, mid(band)) for band in (32, 63)]
     planned = modelfit.plan_bands(probes)
-    assert planned[0] == band and planned[-1] == modelfit.search_band(mid, 2.0e9)
+    line = lambda code: mid(32) + (mid(63) - mid(32)) * (code - 32) / 31  # noqa: E731
+    assert planned[0] == modelfit.search_band(line, 4.0e9) and planned[-1] == modelfit.search_band(line, 2.0e9)
     assert planned == sorted(planned, reverse=True)
     with pytest.raises(modelfit.FitError):
         modelfit.plan_bands([(32, mid(63)), (63, mid(32))])
@@ -396,3 +414,46 @@ def test_parameter_writer_refuses_bad_input(tmp_path):
     with pytest.raises(model.ModelError, match="one-line"):
         model.write_parameters(tmp_path / "x.params", fitted(), "tt", "two\nlines", ())
     assert not list(tmp_path.iterdir())
+
+
+def test_quantum_figures_from_the_fit():
+    presets, extra = modelfit.figures_for_fit(modelfit.band_law(runs()), blocks())
+    parameters = model.fit(presets, extra)
+    found = modelfit.quantum_figures(parameters, log=lambda text: None)
+    assert set(found) == {"quantum_ratio", "preset_codes", "tone_dbc"}
+    assert found["quantum_ratio"] == pytest.approx(cosim.CKD_RATIO * LAW["fine_step_s"] / 4.96e-12, rel=1e-6)
+    assert 0 < found["preset_codes"] < 16
+    assert -60 < found["tone_dbc"] < -30
+    with pytest.raises(quantum.QuantumError):
+        modelfit.quantum_figures(parameters.replace(tdc_step_s=float("nan")), log=lambda text: None)
+
+
+def test_loop_figures_take_the_loaded_narrow_scale_and_fail_on_a_record_that_never_settles(monkeypatch, tmp_path):
+    presets, extra = modelfit.figures_for_fit(modelfit.band_law(runs()), blocks())
+    parameters = model.fit(presets, extra)
+    seen = {}
+
+    def transfer(binary, parameters, n, gear, folder, g_scale=1.0, **options):
+        seen[("wide", n)] = (gear, g_scale)
+        return {"n": n, "gear": gear, "g": 0.2, "bandwidth_hz": (20 - n / 4) * 1e6, "peaking_db": 1.0,
+                "predicted_bandwidth_hz": 18e6, "cpu_s": 0.0}
+
+    def phase_step(parameters, start_error_s, cycles, binary, folder, n=16, gear="narrow", g_scale=1.0, **options):
+        seen[("narrow", n)] = (gear, g_scale, start_error_s, cycles)
+        settled = 10 + n if n != bad.get("n") else cycles
+        return {"n": n, "reading_steps": [-7.0] * settled + [0.5] * (cycles - settled), "cpu_s": 0.0}
+
+    bad = {}
+    monkeypatch.setattr(model, "transfer", transfer)
+    monkeypatch.setattr(model, "phase_step", phase_step)
+    scales = {12: {"narrow": 0.9, "wide": 1.1}}
+    found = modelfit.loop_figures(parameters, "binary", tmp_path, scales, workers=1, log=lambda text: None)
+    assert found["first_gear_bw_mhz"] == pytest.approx(18.0)
+    assert found["settle_cycles"] == 26
+    assert seen[("wide", 8)] == ("wide", pytest.approx(cosim.FIRST_STEP_S / 4.96e-12))
+    assert seen[("narrow", 12)] == ("narrow", 0.9, 34e-12, quantum.SETTLE_RECORD)
+    assert seen[("narrow", 9)][1] == 1.0
+    assert quantum.SETTLE_RECORD >= 64
+    bad["n"] = 9
+    with pytest.raises(quantum.QuantumError, match="never settles"):
+        modelfit.loop_figures(parameters, "binary", tmp_path, scales, workers=1, log=lambda text: None)

@@ -34,8 +34,8 @@ def test_gains_known_answer():
 
 
 def test_target_g_follows_latency():
-    assert cosim.target_g(16) == pytest.approx(0.125)
-    assert cosim.target_g(8) == pytest.approx(0.116)
+    assert cosim.target_g(16) == pytest.approx(0.125 * 1.09)
+    assert cosim.target_g(8) == pytest.approx(0.116 * 1.09)
     assert cosim.target_g(8) < cosim.target_g(12) < cosim.target_g(16)
     with pytest.raises(ValueError):
         cosim.target_g(7)
@@ -43,10 +43,30 @@ def test_target_g_follows_latency():
         cosim.target_g(17)
 
 
+def test_sequencer_gain_table_follows_cosim():
+    text = (cosim.RTL / "pyrstep_sequencer.sv").read_text()
+    table = re.search(r"function automatic logic \[23:0\] narrow_b.*?endfunction", text, re.S).group(0)
+    codes = [int(code) for code in re.findall(r"return 24'd(\d+);", table)]
+    assert codes == [round(cosim.target_g(n) * 2**17) for n in range(8, 17)]
+    assert int(re.search(r"B_WIDE = 24'd(\d+)", text).group(1)) == round(cosim.WIDE[0] * 2**17)
+
+
+def test_first_gains_follow_the_first_step_and_ckd():
+    # Kp 2^17 = G 2^17 a N / (d spread), with spread counted over 256 cycles of ckd
+    text = (cosim.RTL / "pyrstep_sequencer.sv").read_text()
+    a = int(re.search(r"FIRST_A = 16'd(\d+)", text).group(1))
+    d = int(re.search(r"FIRST_D = 24'd(\d+)", text).group(1))
+    kdco, n = 12e6, 16
+    spread = 28 * kdco * 256 * cosim.REFERENCE_PERIOD / cosim.CKD_RATIO
+    kp = cosim.gains(kdco, cosim.FIRST_STEP_S, n, 0.2, 1 / 32)["kp"]
+    assert 0.2 * a * n / (d * spread) == pytest.approx(kp, rel=1e-6)
+    assert cosim.FIRST_STEP_S == pytest.approx(3.7e-12, rel=0.01)
+
+
 def test_loop_gains_both_gears():
     loop = cosim.loop_gains(18.227e6, 5.05e-12, 16)
-    assert loop["wide"]["kp_code"] / loop["narrow"]["kp_code"] == pytest.approx(0.20 / 0.125, rel=0.01)
-    assert loop["narrow"]["kp_code"] / loop["narrow"]["ki_code"] == pytest.approx(48, rel=0.02)
+    assert loop["wide"]["kp_code"] / loop["narrow"]["kp_code"] == pytest.approx(0.20 / 0.13625, rel=0.01)
+    assert loop["narrow"]["kp_code"] / loop["narrow"]["ki_code"] == pytest.approx(96, rel=0.02)
     assert loop["wide"]["kp_code"] / loop["wide"]["ki_code"] == pytest.approx(32, rel=0.02)
     parameters = cosim.gain_parameters(loop, skip_wide=True)
     assert parameters["SKIP_WIDE"] == 1
@@ -121,15 +141,14 @@ def lock_cycle(folder, *plusargs):
     return int(found.group(1))
 
 
-def test_lock_excuses_one_and_a_half_steps_after_a_modulator_step(tmp_path):
+def test_lock_counts_64_cycles_within_one_step(tmp_path):
     clean = lock_cycle(tmp_path, "+bad=1")
     assert clean == 65
-    # three readings excused: they neither count nor restart the count
-    assert lock_cycle(tmp_path, "+bad=3", "+strobe") == clean + 3
-    assert lock_cycle(tmp_path, "+bad=-3", "+strobe") == clean + 3
-    # without the strobe, or two and a half steps, the count starts again after cycle 32
-    assert lock_cycle(tmp_path, "+bad=3") > 32 + 64
-    assert lock_cycle(tmp_path, "+bad=5", "+strobe") > 32 + 64
+    assert lock_cycle(tmp_path, "+bad=-2") == clean
+    assert lock_cycle(tmp_path, "+bad=2") == clean
+    # a reading of one and a half steps at cycles 30 to 32 starts the count again, either sign
+    assert lock_cycle(tmp_path, "+bad=3") == clean + 32
+    assert lock_cycle(tmp_path, "+bad=-3") == clean + 32
 
 
 def test_lock_bench_needs_its_reading(tmp_path):

@@ -45,8 +45,8 @@ def test_trim_follows_the_slope_both_ways(tmp_path):
 
 
 def test_band_search_keeps_the_nearer_of_two_bands(tmp_path):
-    # window counts 8 (band + 17) against 256: band 14 counts 248 and band 15 counts 256, so the
-    # search's own result is 14 and the extra count keeps 15
+    # the last window counts 16 (band + 17) / 4 against 8 N = 128: band 14 counts 124 and band 15
+    # counts 128, so the search's own result is 14 and the extra count keeps 15
     result = run_trim(tmp_path, "+ideal=20.5", "+cm=0", "+linear")
     assert result["band"] == 15
     assert result["done"] == 1 and result["fail"] == 0

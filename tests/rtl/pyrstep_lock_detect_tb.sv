@@ -1,20 +1,18 @@
 `timescale 1ps/1fs
 
-// lock detection around a slow step of the modulator: +bad=R puts readings of R half steps at cycles 30
-// to 32, +strobe a modulator step strobe at cycle 31; prints the cycle on which lock rises
+// lock detection's count: +bad=R puts readings of R half steps at cycles 30 to 32; prints the cycle on which
+// lock rises
 module lock_detect_tb;
   logic              ckr = 1'b0;
   logic              rst_n = 1'b0;
-  logic              step = 1'b0;
   logic signed [5:0] err = -6'sd1;
   logic              lock;
   logic              lost;
   int                cycle = 0;
   int                bad = 1;
-  bit                strobe;
 
   pyrstep_lock_detect dut (
-    .ckr(ckr), .rst_n(rst_n), .enable(1'b1), .moving(1'b0), .masked(1'b0), .modulator_step(step),
+    .ckr(ckr), .rst_n(rst_n), .enable(1'b1), .moving(1'b0), .masked(1'b0),
     .err(err), .lock(lock), .lost(lost)
   );
 
@@ -24,14 +22,12 @@ module lock_detect_tb;
   always @(posedge ckr) begin
     #1000;
     cycle++;
-    err  = cycle >= 30 && cycle <= 32 ? 6'(bad) : cycle % 2 == 0 ? 6'sd1 : -6'sd1;
-    step = strobe && cycle == 31;
+    err = cycle >= 30 && cycle <= 32 ? 6'(bad) : cycle % 2 == 0 ? 6'sd1 : -6'sd1;
   end
 
   initial begin
     if (!$value$plusargs("bad=%d", bad))
       $fatal(1, "no reading given");
-    strobe = $test$plusargs("strobe");
     #5000 rst_n = 1'b1;
     while (!lock && cycle < 400)
       @(posedge ckr);

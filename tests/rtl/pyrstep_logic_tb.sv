@@ -126,10 +126,10 @@ module pyrstep_logic_tb;
     end
   end
 
-  // ckd, DCO divided by 4
+  // ckd, DCO divided by 2
   always @(posedge dco) begin
     dco_count++;
-    if (dco_count == 2) begin
+    if (dco_count == 1) begin
       dco_count = 0;
       ckd = !ckd;
     end
@@ -222,7 +222,8 @@ module pyrstep_logic_tb;
 
   function automatic real target_g(input int ratio);
     real d = 2.25 - 0.5 * (ratio - 8) / 8.0;
-    return d <= 1.75 ? 0.130 + (0.125 - 0.130) * (d - 1.5) / 0.25 : 0.125 + (0.116 - 0.125) * (d - 1.75) / 0.5;
+    // the 8.5 MHz targets of Ki/Kp = 1/48 raised 9% for the zero at 1/96
+    return 1.09 * (d <= 1.75 ? 0.130 + (0.125 - 0.130) * (d - 1.5) / 0.25 : 0.125 + (0.116 - 0.125) * (d - 1.75) / 0.5);
   endfunction
 
   // cold start to lock, with the calibration results against the plant's true values
@@ -421,15 +422,15 @@ module pyrstep_logic_tb;
       fail_check($sformatf("no lock after a reset in mid-calibration (%0d cycles)", cycle));
     $display("reset in mid-calibration: lock %0d cycles after the release", cycle);
 
-    // reference stopped: lock drops and loss_of_lock sets within 64 ckd edges
+    // reference stopped: lock drops and loss_of_lock sets within 128 ckd edges
     wait_cycles(20);
     @(negedge ckr);
     ref_on = 1'b0;
     last_ckr_edges = ckd_edges;
-    while (lock && ckd_edges - last_ckr_edges < 200)
+    while (lock && ckd_edges - last_ckr_edges < 400)
       @(posedge ckd);
     $display("reference stopped: lock low after %0d ckd edges", ckd_edges - last_ckr_edges);
-    if (lock || !loss_of_lock || ckd_edges - last_ckr_edges > 68)
+    if (lock || !loss_of_lock || ckd_edges - last_ckr_edges > 132)
       fail_check($sformatf("stopped reference: lock %b, loss_of_lock %b after %0d ckd edges",
                            lock, loss_of_lock, ckd_edges - last_ckr_edges));
     #400000.0;

@@ -22,12 +22,13 @@ module trim_tb;
   logic [19:0] kp_narrow_cal, ki_narrow_cal, kp_wide_cal, ki_wide_cal;
   logic [1:0] seen [2];
   real ideal, code_ps, step_ps, cm_ps, drift_ps, x;
+  real counted = 0.0;
   int cycle = 0;
   int ones;
   bit invert;
   bit linear;
 
-  pyrstep_sequencer #(.START_CYCLES(4), .BAND_WINDOW(8), .KDCO_WINDOW(8), .SETTLED_CYCLES(4)) dut (
+  pyrstep_sequencer #(.START_CYCLES(4), .BAND_WINDOW(8), .LAST_WINDOW(16), .KDCO_WINDOW(8), .SETTLED_CYCLES(4)) dut (
     .ckr(ckr), .rst_n(rst_n), .n(5'd16), .restart_cal(1'b0), .ref_lost(1'b0), .count(count), .err(err),
     .closed(closed), .bank_end(1'b0), .wide(1'b0), .manual_gains(1'b0), .md_done(md_done),
     .md_result(md_result), .md_start(md_start), .md_a(md_a), .md_b(md_b), .md_d(md_d), .run(run), .hold(hold),
@@ -48,11 +49,13 @@ module trim_tb;
     #1;
     cycle++;
     closed = run;
-    // +linear: one more count a cycle for each band code, so bands 14 and 15 bracket 16 N and 15 meets it
-    if (linear)
-      count = count + 13'(band) + 13'd1 + 13'(fine_preset[12:8]);
-    else
-      count = count + (band > 6'd40 ? 13'd256 : 13'd0) + 13'(fine_preset[12:8]);
+    // +linear: a quarter count more a cycle for each band code, so bands 14 and 15 bracket N / 2 a
+    // cycle and 15 meets it
+    if (linear) begin
+      counted = counted + (real'(band) + 1.0 + real'(fine_preset[12:8])) / 4.0;
+      count   = 13'($rtoi(counted) % 8192);
+    end else
+      count = count + (band > 6'd40 ? 13'd64 : 13'd0) + 13'(fine_preset[12:10]);
     x = cm_ps + drift_ps * real'(cycle % 64) + 7.8 * (real'(cycle) * 0.29 - $floor(real'(cycle) * 0.29)) - 3.9
         + (seen[1] == 2'd2 ? 0.5 : -0.5) * (real'(trim) - ideal) * code_ps;
     if (dut.state != 4'd5)

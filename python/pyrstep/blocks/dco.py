@@ -14,19 +14,16 @@ SETTLE_PERIODS = 6
 MEASURE_PERIODS = 8
 STEPS_PER_PERIOD = 50
 
-# estimated loads in the IP: phase_mux input on every phase, divide-by-4 on p0, outbuf on p0 and p3
+# estimated loads in the IP: phase_mux input on every phase, divide-by-2 on p0, outbuf on p0 and p3
 MUX_LOAD = 2.0e-15
 DIVIDER_LOAD = 1.0e-15
 OUTBUF_LOAD = 1.0e-15
 
 # rough typical-corner law f = top / (1 + band_share * (63 - band) + fine_share * (32 - fine)),
-# used only to size each transient; the first run of a corner assumes the slow side
+# used only to size each transient
 TOP_HZ = 7.6e9
 BAND_SHARE = 0.100
 FINE_SHARE = 0.0091
-FIRST_SPEED = 0.6
-
-_speed = {}
 
 RAMP = 100e-12
 START = 250e-12
@@ -93,12 +90,17 @@ def typical_hz(band, fine_ones):
     return TOP_HZ / (1 + BAND_SHARE * (63 - band) + FINE_SHARE * (FINE_UNITS - fine_ones))
 
 
+def sizing_hz(band):
+    """The frequency a run's step is sized for. It follows the band alone, never an earlier run, so every code of a
+    band shares one step in any order: the step moves the period by a share of a fine code."""
+    return 0.9 * typical_hz(band, FINE_UNITS // 2)
+
+
 def measure(folder, header, netlist, band, fine_ones, loads=None):
     """One transient at a code: frequency, supply power and phase spacing of p0..p5."""
     folder = pathlib.Path(folder)
     spice.prepare(folder, header, netlist)
-    speed = _speed.get(str(header), FIRST_SPEED)
-    expected = 0.9 * speed * typical_hz(band, fine_ones)
+    expected = sizing_hz(band)
     for _ in range(3):
         name = f"dco_b{band}_f{fine_ones}"
         found = spice.run(folder, name + ".sp", text=deck(band, fine_ones, loads, expected, name + ".dat"))
@@ -120,7 +122,6 @@ def measure(folder, header, netlist, band, fine_ones, loads=None):
 
     window = edges[-MEASURE_PERIODS - 1:]
     period = (window[-1] - window[0]) / MEASURE_PERIODS
-    _speed[str(header)] = 1.0 / period / typical_hz(band, fine_ones)
     inside = (time >= window[0]) & (time <= window[-1])
     current = np.trapezoid(data[inside, 7], time[inside]) / (window[-1] - window[0])
 
@@ -144,7 +145,8 @@ def frequency(folder, header, netlist, band, fine_ones, loads=None):
 
 
 def preset(folder, header, netlist, target_hz=4.0e9, loads=None):
-    """Band search at mid-scale fine code, then Kdco from fine codes 2 and 30."""
+    """Band search at mid-scale fine code, keeping the nearer of its result and the band above, then Kdco
+    from fine codes 2 and 30."""
     mid = FINE_UNITS // 2
     measured = {}
 
@@ -158,6 +160,9 @@ def preset(folder, header, netlist, target_hz=4.0e9, loads=None):
         trial = band | 1 << bit
         if at(trial, mid) < target_hz:
             band = trial
+    # the logic counts the band above too and keeps the nearer, so the preset stays within codes 4 to 28
+    if band < 2**BANDS - 1 and abs(at(band + 1, mid) - target_hz) < abs(at(band, mid) - target_hz):
+        band += 1
 
     f_mid = at(band, mid)
     f_fine2 = at(band, 2)

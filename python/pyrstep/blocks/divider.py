@@ -1,10 +1,10 @@
-"""Divider runs: the count, fb high time, restart latency, fb delay, divide-by-4, highest frequency and power."""
+"""Divider runs: the count, fb high time, restart latency, fb delay, ckd ratio, highest frequency and power."""
 
 import pathlib
 
 import numpy as np
 
-from pyrstep import spice
+from pyrstep import cosim, spice
 
 BENCH = pathlib.Path(__file__).resolve().parents[3] / "benches" / "divider_tb.sp"
 
@@ -234,12 +234,12 @@ def high_share(rises, high):
 
 
 def working(result, n):
-    """A run works when every count, high time, first edge and the divide-by-4 are right."""
+    """A run works when every count, high time, first edge and the ckd ratio are right."""
     return bool(
         result["count_ok"]
         and result["high_ok"]
         and result["first_edges"] == n
-        and result["ckd_ratio"] == 4
+        and result["ckd_ratio"] == cosim.CKD_RATIO
     )
 
 
