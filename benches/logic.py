@@ -490,6 +490,17 @@ def case_line(row):
             + (f" ({'; '.join(missed)})" if missed else ""))
 
 
+def print_cases(name, cases):
+    """A listed-miss bench's rows, its misses and its counts, as name_ok, name_run and name_cpu_seconds."""
+    for row in cases["rows"]:
+        print(case_line(row), flush=True)
+    misses = [f"{row['corner']} {row['name']}" for row in cases["rows"] if row["failures"]]
+    print(f"# {name.replace('_', '-')} misses: " + (", ".join(misses) or "none"), flush=True)
+    print(f"{name}_ok = {cases['ok']}", flush=True)
+    print(f"{name}_run = {cases['run']}", flush=True)
+    print(f"{name}_cpu_seconds = {cases['cpu_s']:.1f}", flush=True)
+
+
 def main(argv):
     reset_only = "--reset-only" in argv
     jobs = next((int(arg.split("=", 1)[1]) for arg in argv if arg.startswith("--jobs=")), min(4, os.cpu_count() or 1))
@@ -508,22 +519,8 @@ def main(argv):
             if bench["cold_starts_locked"]:
                 print(f"model_lock_time_max_us = {bench['lock_time_max_s'] * 1e6:.3f}", flush=True)
             print(f"model_bench_cpu_seconds = {bench['cpu_s']:.1f}", flush=True)
-            robust = robust_bench(folder / "robust", bench["binary"], jobs=jobs)
-            for row in robust["rows"]:
-                print(case_line(row), flush=True)
-            misses = [f"{row['corner']} {row['name']}" for row in robust["rows"] if row["failures"]]
-            print("# robust misses: " + (", ".join(misses) or "none"), flush=True)
-            print(f"robust_ok = {robust['ok']}", flush=True)
-            print(f"robust_run = {robust['run']}", flush=True)
-            print(f"robust_cpu_seconds = {robust['cpu_s']:.1f}", flush=True)
-            edges = band_edge_bench(folder / "band_edge", bench["binary"], jobs=jobs)
-            for row in edges["rows"]:
-                print(case_line(row), flush=True)
-            misses = [f"{row['corner']} {row['name']}" for row in edges["rows"] if row["failures"]]
-            print("# band-edge misses: " + (", ".join(misses) or "none"), flush=True)
-            print(f"band_edge_ok = {edges['ok']}", flush=True)
-            print(f"band_edge_run = {edges['run']}", flush=True)
-            print(f"band_edge_cpu_seconds = {edges['cpu_s']:.1f}", flush=True)
+            print_cases("robust", robust_bench(folder / "robust", bench["binary"], jobs=jobs))
+            print_cases("band_edge", band_edge_bench(folder / "band_edge", bench["binary"], jobs=jobs))
             first = first_gear_bench(folder / "first_gear", bench["binary"], jobs=jobs)
             print(case_line(first["exact"]), flush=True)
             print(case_line(first["row"]), flush=True)
