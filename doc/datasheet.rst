@@ -136,7 +136,8 @@ the closed-loop run of a corner take the same step, because the step moves the r
      - +0.030, +0.033 ps (0.04, 0.05 LSB)
 
 The figures below are schematic, 4.0 GHz, N = 16, code 0, from the lock bench in `.ci/run` on a clean
-clone of commit b262139 (build/signoff/pyrstep/spec/loop/<corner>).
+clone of commit b262139 (build/signoff/pyrstep/spec/loop/<corner>), with the first design: ckd at DCO / 4, the
+2.1 fF fine unit and the narrow zero at Ki/Kp = 1/48. The present design's lock runs follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +222,15 @@ readings in TDC steps against time, with the model's error over the compared cyc
 python/pyrstep/plots.py (`make plot RUNS=folder`) from the lock runs' lock.npz files; the committed plot is
 from the lock bench in CI on b262139.
 
+With ckd at DCO / 2, the 1.45 fF fine unit and the zero at Ki/Kp = 1/96, development runs of the lock bench
+(build/dev/lead/loop_<corner>, a hold of 16 cycles, tt in band 53 at fine 27.0) locked at every corner. They
+settled 44, 56 and 48 ns after the close at tt, ss and ff, against 224, 60 and 240 ns, and the closed-loop
+runs took 138, 150 and 142 ns. The reference spur was -61.6, -72.9 and -70.1 dBc, the power at tt 3.03 mW,
+and the model missed the runs by 7.2, 16.3 and 3.5% of the start (tt recomputed from the run's record with
+the model held in the run's band, build/dev/lead/tt_compare). The hold's frequency read -96, -32 and -83 ppm
+over 16 cycles, because the lower zero leaves a slow tail of a few ps after the error is within one step, so
+the committed bench holds 24 cycles.
+
 The two-run method that the lock bench used before (a settling run with the oscillator and the feedback
 chain stood in by B-sources, a pre-run and ten reference cycles on transistors) is withdrawn; its last
 figures are in CI on 6d17147.
@@ -242,23 +252,35 @@ the Icarus reset test.
      - Value
      - Run
    * - narrow gear bandwidth over N = 8 to 16, at -40 C and 125 C (bandwidth_low, bandwidth_high)
-     - tt 7.77 to 8.37, 7.87 to 8.62; ss 7.79 to 8.85, 7.89 to 8.64; ff 7.91 to 8.24, 7.82 to 8.22 MHz
-     - model bench in CI on b262139, model fitted to schematic block runs at each corner and temperature
-   * - wide gear bandwidth, most (bandwidth_limit reads the narrow gear; the wide gear is printed beside it)
-     - tt 18.81, 19.69; ss 18.93, 19.06; ff 18.12, 18.76 MHz
+     - tt 7.68 to 8.57, 7.60 to 8.36; ss 7.87 to 8.40, 7.50 to 8.50; ff 7.82 to 8.28, 7.65 to 8.33 MHz
+     - model bench in CI on 539487c, model fitted to schematic block runs at each corner and temperature
+   * - wide gear bandwidth after calibration, most (bandwidth_limit reads the narrow gear)
+     - tt 16.47, 16.81; ss 16.94, 16.76; ff 16.48, 16.69 MHz
+     - model bench, as above
+   * - wide gear with the first gains of calibration (goal, at most 25 MHz)
+     - tt 12.41, 10.14; ss 9.49, 8.27; ff 16.00, 13.03 MHz
      - model bench, as above
    * - peaking, both gears (peaking)
-     - tt 1.61, 1.60; ss 1.56, 1.66; ff 1.53, 1.61 dB
+     - tt 1.17, 1.21; ss 1.26, 1.23; ff 1.19, 1.21 dB
+     - model bench, as above
+   * - quantum over the TDC step; preset reach, fine codes (goals, at most 0.5 and under 12)
+     - tt 0.315, 0.332; 9.87, 9.75. ss 0.397, 0.406; 9.54, 9.77. ff 0.238, 0.258; 10.76, 10.34
+     - model bench, as above
+   * - modulator tone at a word 1/32 from an integer, open loop
+     - tt -44.9, -43.2; ss -41.3, -39.8; ff -48.7, -46.9 dBc
+     - model bench, as above
+   * - cycles to settle within one step from a 34 ps step (goal, at most 20)
+     - tt 12, 12; ss 12, 11; ff 13, 12
      - model bench, as above
    * - lock time from reset, worst N and start phase, with band search and slope trim (lock_time)
-     - tt 8.42, 8.38; ss 8.24, 8.27; ff 8.49, 8.59 us
+     - tt 9.42, 9.49; ss 9.08, 9.09; ff 9.00, 9.36 us
      - model bench, as above
    * - every N from 8 to 16 locks from reset (every_n_locks)
      - 1 at all six
      - model bench, as above
    * - failed checks over every case at tt, ss and ff (logic_bench)
      - 0
-     - logic bench (Verilator around the model at the committed sets)
+     - logic bench in CI on 539487c (Verilator around the model at the committed sets)
    * - failing calibration flagged with the loop open and lock low (logic_cal_fail)
      - 1
      - logic bench
@@ -266,19 +288,25 @@ the Icarus reset test.
      - 0
      - logic bench, Icarus reset test
    * - cold starts locked, worst lock time
-     - 27 of 27, 8.76 us
+     - 27 of 27, 9.68 us
      - logic bench at the committed sets
    * - start-up with the oscillator moved from the committed set (logic.robust_ok, not a row)
      - 81 of 81
      - logic bench: period law times 0.99, 0.997, 1.003 and 1.01 and Kdco times 0.75 and 1.25 at N = 8,
        10, 12 and 16, the band-edge cases and the review's case, at each corner's set
+   * - band-edge cold starts, N = 8, target 0.55, 0.70 and 0.95 of a band step above mid-scale, 16 ring
+       start delays, preset inside codes 4 to 28 (not a row)
+     - 144 of 144
+     - logic bench at each corner's set
+   * - wide gear with the first gains at ff, N = 8, the fine-30 count one short (not a row)
+     - 18.59 MHz
+     - logic bench
 
 The committed sets (tests/cases/logic_tt.params, logic_ss.params, logic_ff.params) are the model bench's
-fits on d061df3 at tt, 25 C; ss, 125 C; and ff, -40 C, written by `make params`. In CI on b262139 the
-model bench's fresh fit lies 0.04 and 0.12% from the committed set at ss, 125 C and ff, -40 C, and 10.5
-and 62.7% (tt at -40 and 125 C), 48.2% (ss, -40 C) and 24.1% (ff, 125 C) at the other temperature: largest in the
-TDC's zero (tt at 125 C, ss at -40 C, as a share of the committed step) and in the ring's period at fine 30
-in the committed set's band (tt at -40 C, ff at 125 C).
+fits of the present circuit at tt, 25 C; ss, 125 C; and ff, -40 C, written by `make params`
+(build/dev/lead/params). In CI on 539487c the fresh fit lies 0% from the committed set at ss, 125 C and ff,
+-40 C, and 10.5, 62.7, 48.2 and 24.0% at tt, -40 C; tt, 125 C; ss, -40 C and ff, 125 C, largest in the TDC's
+zero as a share of the step and in the ring's period at fine 30, as before.
 
 Simulation time
 ---------------

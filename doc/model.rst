@@ -696,35 +696,62 @@ which a bench's figure becomes through a row, so each figure stands in a stretch
 modulator_tone, first_gear, settling) that is printed at every corner and temperature and gates nothing, and
 a goal on that row's worst value (spec.quantum and so on) gates.
 
-At tt, 25 C, with two workers, the bench gave the figures below (model, fitted to schematic block runs of the
-circuit as it stood, with the fine unit already reduced, in build/dev/modelfigures/tt). The same bench without
-them took 811 CPU seconds in build/dev/modelfigures/tt_before on the same machine under other load.
+The table gives the five figures at every corner and temperature from the model bench in `.ci/run` on a clean
+clone of 539487c (build/signoff/pyrstep/spec/model/<corner>_temp_<temp>), model fitted to schematic block runs.
+Every goal is met with margin. The first gear reads G from the first gains against the corner's own TDC step,
+so it is widest at ff, where the step is nearest Tref / 1080.
 
-.. list-table:: New model bench figures at tt, 25 C
+.. list-table:: Quantum, preset reach, tone, first gear and settling by corner and temperature
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 22 13 13 13 13 13 13
 
    * - Figure
-     - Value
-     - Worst N and detail
-   * - quantum_ratio
-     - 0.331
-     - 1.580 ps against a 4.77 ps step, every N
-   * - preset_codes
-     - 9.64
-     - N = 8, band 34 (8.41 codes of half a band step, 1.24 of a count)
+     - tt, -40 C
+     - tt, 125 C
+     - ss, -40 C
+     - ss, 125 C
+     - ff, -40 C
+     - ff, 125 C
+   * - quantum_ratio (at most 0.5)
+     - 0.315
+     - 0.332
+     - 0.397
+     - 0.406
+     - 0.238
+     - 0.258
+   * - preset_codes (under 12)
+     - 9.87
+     - 9.75
+     - 9.54
+     - 9.77
+     - 10.76
+     - 10.34
    * - tone_dbc
-     - -43.97 dBc
-     - 62.7 MHz, word 30 + 248/256
-   * - first_gear_bw_mhz
-     - 11.93
-     - N = 8, G 0.163, 1.19 dB of peaking
-   * - settle_cycles
+     - -44.9
+     - -43.2
+     - -41.3
+     - -39.8
+     - -48.7
+     - -46.9
+   * - first_gear_bw_mhz (at most 25)
+     - 12.41
+     - 10.14
+     - 9.49
+     - 8.27
+     - 16.00
+     - 13.03
+   * - settle_cycles (at most 20)
      - 12
-     - N = 8, 9, 12, 14 and 16 (11 at the others)
-   * - CPU seconds, first gear and settling
-     - 49.6 and 0.4
-     - of 805 in all
+     - 12
+     - 12
+     - 11
+     - 13
+     - 12
+
+The quantum uses the fitted law's fine step, which is the step of the band that 4.0 GHz needs. The step grows
+toward low bands by up to 7% at ss (the band law's fine slope), so at N = 8 the quantum is up to 7% above the
+figure. The first-order tone at a fraction of 1/32 lies at 62.5 MHz, inside the jitter band, and is 9 to 10 dB
+below the first design's at every corner.
 
 Oscillator quantum
 ------------------

@@ -29,10 +29,11 @@ SETTLE_RECORD = 128
 SETTLE_HOLD = 32
 SETTLE_TOLERANCE_STEPS = 1.0
 
-# today's design, the modulator at DCO/2, and both with the unit at 2/3: name, ckd ratio, unit, window
+# the first design, the modulator at DCO/2, and both with the unit at 2/3 of the fit's: name, ckd ratio, unit,
+# window
 OPTIONS = (
-    ("ckd at DCO/4, today's unit", 4, 1.0, 64),
-    ("ckd at DCO/2, today's unit", 2, 1.0, LAST_WINDOW_CYCLES),
+    ("ckd at DCO/4, the fit's unit", 4, 1.0, 64),
+    ("ckd at DCO/2, the fit's unit", 2, 1.0, LAST_WINDOW_CYCLES),
     ("ckd at DCO/2, unit x 2/3", 2, 2 / 3, LAST_WINDOW_CYCLES),
 )
 

@@ -200,11 +200,11 @@ def test_grid_deviation():
 
 def test_options_from_one_fit(tt):
     table = quantum.options(tt)
-    today, half, both = table
-    assert (today["ckd_ratio"], half["ckd_ratio"], both["ckd_ratio"]) == (4, 2, 2)
-    assert today["quantum_ratio"] == pytest.approx(2 * half["quantum_ratio"], rel=1e-9)
+    first, half, both = table
+    assert (first["ckd_ratio"], half["ckd_ratio"], both["ckd_ratio"]) == (4, 2, 2)
+    assert first["quantum_ratio"] == pytest.approx(2 * half["quantum_ratio"], rel=1e-9)
     assert both["quantum_ratio"] == pytest.approx(2 / 3 * half["quantum_ratio"], rel=1e-6)
-    assert today["tone_dbc"] - half["tone_dbc"] == pytest.approx(6.02, abs=0.1)
+    assert first["tone_dbc"] - half["tone_dbc"] == pytest.approx(6.02, abs=0.1)
     assert half["tone_dbc"] - both["tone_dbc"] == pytest.approx(-20 * math.log10(2 / 3), abs=0.1)
     assert both["preset_codes"] > half["preset_codes"]
 

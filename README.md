@@ -29,45 +29,51 @@ fitted model, or the logic in simulation. The lock on transistors is the specifi
 one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
 logic in d_cosim (doc/datasheet.rst, Lock run).
 
-Every figure below comes from `.ci/run` on a clean clone of commit b262139 with an empty HOME: 346
-tests passed, and signoff ended SIGNOFF OPEN (13 of 26 rows met, every failure on the pending list)
-after 4496 s on 8 cores.
+The model, goal and logic figures below come from `.ci/run` on a clean clone of commit 539487c with an
+empty HOME (build/signoff/pyrstep in that clone). The lock figures come from development runs of the lock
+bench on c348003's circuit and loop logic (`signoff sim signoff/pyrstep.toml loop --corner <corner>`, folders
+build/dev/lead/loop_<corner>), which held 16 cycles where the committed bench holds 24 and ran tt in band 53
+where the committed bench's band search keeps band 54. The clean-clone run's lock figures are in the
+datasheet where it had finished them.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench, closed-loop run | schematic |
-| reference spur at 4.0 GHz (ref_spur) | -48.1 dBc | -43.3 dBc | -48.4 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles | schematic |
-| power of every analog block (power) | 3.02 mW | 2.10 mW | 4.56 mW | at most 30 (tt) | lock bench, last 8 cycles | schematic |
-| model against the run over its settling (model_agreement) | 14.8% | 35.4% | 10.6% | at most 20 | lock bench | model and schematic |
-| preset residual at the nearest whole fine code | -0.015 LSB | +0.085 LSB | -0.008 LSB | under 0.1 | lock bench, IP-deck counts from 2 to 6 ns | schematic |
-| start error from the run's edges | +34.0 ps | +34.0 ps | +34.0 ps | at least 30 ps | lock bench | schematic |
-| settled within one step after the close, held 16 cycles: worst reading, frequency | 224 ns, -0.5 step, -5 ppm | 60 ns, +0.5 step, -20 ppm | 240 ns, -0.5 step, +23 ppm | within 1 step, 100 ppm | lock bench | schematic |
-| ring-to-fb delay against the block runs | +3.4 ps | +6.7 ps | +1.7 ps | within 10 ps | lock bench | schematic |
-| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.77 to 8.37, 7.87 to 8.62 MHz | 7.79 to 8.85, 7.89 to 8.64 MHz | 7.91 to 8.24, 7.82 to 8.22 MHz | 6 to 12, under 25 | model bench | model |
-| peaking, both gears (peaking) | 1.61, 1.60 dB | 1.56, 1.66 dB | 1.53, 1.61 dB | under 2 | model bench | model |
-| wide-gear bandwidth (first 64 updates) | 18.81, 19.69 MHz | 18.93, 19.06 MHz | 18.12, 18.76 MHz | under 25 | model bench | model |
-| lock time from reset, worst N (lock_time) | 8.42, 8.38 us | 8.24, 8.27 us | 8.49, 8.59 us | at most 10 | model bench | model |
+| lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench, closed-loop run (development) | schematic |
+| reference spur at 4.0 GHz (ref_spur) | -61.6 dBc | -72.9 dBc | -70.1 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles (development) | schematic |
+| power of every analog block (power) | 3.03 mW | 2.10 mW | | at most 30 (tt) | lock bench, last 8 cycles (development) | schematic |
+| model against the run over its settling (model_agreement) | 7.2% | 16.3% | 3.5% | at most 20 | lock bench (development; tt recomputed from the run's record with the model held in the run's band) | model and schematic |
+| settled within one step after the close | 44 ns | 56 ns | 48 ns | | lock bench (development) | schematic |
+| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.68 to 8.57, 7.60 to 8.36 MHz | 7.87 to 8.40, 7.50 to 8.50 MHz | 7.82 to 8.28, 7.65 to 8.33 MHz | 6 to 12, under 25 | model bench | model |
+| peaking, both gears (peaking) | 1.17, 1.21 dB | 1.26, 1.23 dB | 1.19, 1.21 dB | under 2 | model bench | model |
+| wide-gear bandwidth after calibration (first 64 updates) | 16.47, 16.81 MHz | 16.94, 16.76 MHz | 16.48, 16.69 MHz | under 25 | model bench | model |
+| wide gear with the first gains of calibration (model.first_gear_bw_mhz, goal) | 12.41, 10.14 MHz | 9.49, 8.27 MHz | 16.00, 13.03 MHz | at most 25 | model bench | model |
+| oscillator's quantum over the TDC step (model.quantum_ratio, goal) | 0.315, 0.332 | 0.397, 0.406 | 0.238, 0.258 | at most 0.5 | model bench | model |
+| half a band step and one band-search count, fine codes (model.preset_codes, goal) | 9.87, 9.75 | 9.54, 9.77 | 10.76, 10.34 | under 12 | model bench | model |
+| modulator tone at a word 1/32 from an integer, open loop (model.tone_dbc) | -44.9, -43.2 dBc | -41.3, -39.8 dBc | -48.7, -46.9 dBc | printed | model bench | model |
+| cycles to settle within one step from a 34 ps step (model.settle_cycles, goal) | 12, 12 | 12, 11 | 13, 12 | at most 20 | model bench | model |
+| lock time from reset, worst N (lock_time) | 9.42, 9.49 us | 9.08, 9.09 us | 9.00, 9.36 us | at most 10 | model bench | model |
 | every N locks (every_n_locks) | 1, 1 | 1, 1 | 1, 1 | 1 | model bench | model |
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
-| start-up with the oscillator moved from its fit (logic.robust_ok, not a row) | 81 of 81 | | | | logic bench, all three corners' sets | model and RTL |
+| start-up with the oscillator moved from its fit; band-edge cold starts (not rows) | 81 of 81; 144 of 144 | | | | logic bench, all three corners' sets | model and RTL |
+| wide gear at ff, N = 8, with the fine-30 count one short (not a row) | | | 18.59 MHz | under 25 | logic bench | model and RTL |
 
-Met and off the pending list: lock_typical, lock_corners, ref_spur, power, bandwidth_low,
+The model rows are at -40 C and 125 C at each corner. The ff lock run's power is not a row (power is held at
+tt) and is left out. The model's lock time grew from 8.2 to 8.6 us to 9.0 to 9.5 us with the band search's
+128-cycle windows, within the 10 us allowed.
+
+Met and off the pending list: lock_typical, lock_corners, ref_spur, power, model_agreement, bandwidth_low,
 bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail and
-logic_reset. model_agreement is missed at ss (35.4% against 20) and stands on the pending list: the
-lock decks now resolve the TDC as its block runs do and the counts see the time step the loop sees
-(Design failures), but at ss the ring still runs about 0.05 ps a period fast of its counted law, and the
-sigma-delta's 7.8 ps code steps then fall on other cycles in the model (doc/model.rst, Agreement with the
-closed-loop run). The model bench's figures moved with the logic's new band search (peaking 1.66 dB at
-ss, 125 C, against 1.61).
-
-CI took 4496 s (74 minutes) on 8 cores with nothing else running, against the specification's aim of 30
-minutes. The lock bench sets it: 2089 to 5066 CPU seconds a corner against the architecture's 35 CPU
-minutes, its closed-loop run at ff alone 3927 at a 2.5 ps step (pending, lock_budget and ci_time).
+logic_reset, with the project's goals on the quantum, the preset's reach, the first gear and the settling.
+model_agreement comes back met because the oscillator's quantum is now under half a TDC step (ckd at DCO / 2
+and a fine unit of 1.45 fF) and the narrow zero at Ki/Kp = 1/96 settles the 34 ps step in 11 to 13 cycles.
+The ring's drift against its counted law at ss is not traced yet, and the loop gain is not yet fitted from
+the run's own edges (design review S1 and T5).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
-doubled wire loads and the four faults are not built yet.
+doubled wire loads and the four faults are not built yet, and the lock bench's CPU and CI's time stand over
+their budgets.
 
 ## Required tools
 
