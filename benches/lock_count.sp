@@ -33,6 +33,8 @@ Creceiver spine_end 0 {20f*cfac}
 * logic input loads and bridges, as the loop's logic presents them
 @LOADS@
 
+* only the phase that the count reads
+.save v(xip.p0)
 .options method=trap klu
 .tran 1p @STOP@ 0 @MAX_STEP@ uic
 

@@ -37,6 +37,8 @@ Creceiver spine_end 0 {20f*cfac}
 
 @LOGIC@
 
+* only what the control block and the analysis read: every node of the whole IP took 6.5 GB at ff
+.save @SAVE@
 .options method=trap klu
 .tran 1p @STOP@ 0 @MAX_STEP@ uic
 

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-from pyrstep import modelfit  # noqa: E402
+from pyrstep import modelfit, spice  # noqa: E402
 
 
 def main():
@@ -14,6 +14,8 @@ def main():
     parser.add_argument("--workers", type=int, default=modelfit.WORKERS,
                         help="ngspice and model runs at once (default %(default)s)")
     options = parser.parse_args()
+    # no run waits for this bench, so it yields the cores to the lock bench's chain
+    os.nice(spice.BACKGROUND_NICE)
     figures = modelfit.run(os.environ, workers=options.workers, log=lambda text: print(text, flush=True))
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")

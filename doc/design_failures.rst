@@ -258,3 +258,12 @@ that block's page under doc/blocks/.
      - Band search counts the neighbour across 16 N of its last band and keeps the nearer count, and an
        integral path below 1 or above 31 LSB after the loop closes sets the fail bit and drops lock
        (logic bench: robust edge cases and bank_end).
+   * - The lock decks at ff still abort above a 2.5 ps step (attempts on the decks of 539487c)
+     - The count deck at ff, band 42, fine 2 (the CI run of 539487c's deck) at a 4 ps step stopped on
+       'timestep too small' at 0.187 ns, inside the supply ramp. With the ramp given a corner every 1 ps
+       (and every 0.5 ps) the run passed the ramp and stopped at 1.017 ns, where the phase mux's hold
+       flop failed before. rshunt 1e9 ohm stopped at 0.191 ns in the ramp; with the 1 ps corners,
+       rshunt 1e10 stopped at 1.017 ns and 1e8 at 3.068 ns. A shunt of 1e8 ohm leaks 7 nA from a
+       dynamic node of 0.2 fF, 35 mV a picosecond, so it would be a change of the circuit had it run.
+     - Not fixed: the lock decks step at 2.5 ps at ff and none of these aids is used (pending,
+       lock_budget). Each attempt ran alone on a quiet machine from the deck of that CI run.

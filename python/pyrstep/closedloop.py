@@ -10,16 +10,16 @@ import numpy as np
 
 from pyrstep import cosim, measure, spice, waveform
 from pyrstep.lockrun import (
-    CLOSE_EDGE, COUNT_CODES, BAND_TRIES, DELAY_TOLERANCE_S, FIRST_EDGE_S, HOLD_RISE_S, N_DIV, RESET_RELEASE_S,
+    CASE_FOLDERS, CLOSE_EDGE, COUNT_CODES, BAND_TRIES, DELAY_TOLERANCE_S, FIRST_EDGE_S, HOLD_RISE_S, N_DIV, RESET_RELEASE_S,
     RESIDUAL_LIMIT_LSB, ROOT, SPUR_CYCLES, TARGET_HZ, TDC_HALF_STEPS_HIGH, TDC_HALF_STEPS_LOW, TREF, Presets,
     _ip_folder, bench_corner, bench_start, counted_law, fine_in_period, logic_block, model_comparison, monitor_nets, monitors,
     parallel,
     held_levels, held_sources, logic_inputs, preset_figures, preset_values, reference_edges, residual_lsb, ring_period, sample_times, wrapped,
 )
 
-# the narrow zero at Ki/Kp = 1/96 leaves a slow tail of a few ps after the step has settled within one TDC
-# step, so the hold's frequency is taken over 24 cycles, where 16 read the tail near 100 ppm at tt
-HOLD_CYCLES = 24
+# held within one TDC step for 16 cycles and no longer (Closed-loop run); the hold's frequency reads the
+# zero's slow tail, -54 ppm at tt and -32 at ss over 16 cycles of the 539487c CI runs
+HOLD_CYCLES = 16
 
 # ref's closing edge is placed this far after the TDC's zero from fb's first rise
 START_ERROR_S = 34e-12
@@ -238,9 +238,6 @@ def loop_deck(presets, model_card, max_step_s, start_error_s=START_ERROR_S, held
         "MAX_CYCLES": str(max_cycles),
         "SAVE": " ".join(LOOP_SAVE + tuple(f"v({net})" for net in monitor_nets() + BAND_WATCH)),
     })
-
-
-CASE_FOLDERS = ("interp_reset", "arbiter", "tdc_range")
 
 
 def cpu_parts(work):
@@ -544,6 +541,7 @@ def run(environment, log=print):
         clk_phase_deg=closed["clk_phase_s"] * TARGET_HZ * 360,
         loop_ns=simulated_ns,
         loop_cpu_s_per_ns=found[spice.CPU] / simulated_ns,
+        loop_peak_mb=found[spice.PEAK_MB],
         fine_fit=fitted.fine,
         **preset_figures(presets, loop),
     )

@@ -238,16 +238,22 @@ def parallel(*calls):
         return [future.result() for future in futures]
 
 
+# the block cases' run folders: they feed nothing, so their runs yield the cores to the chain
+CASE_FOLDERS = ("interp_reset", "arbiter", "tdc_range")
+
+
 def block_cases(work, header, netlist, log=print):
     """The TDC's range, the arbiter's memory and the interpolator's reset at this corner, one ngspice
     each, side by side; they feed nothing, so the lock run starts them first. Returns figures to print."""
     from pyrstep.blocks import arbiter, interpolator, tdc
 
     work = pathlib.Path(work)
+    reset_folder, memory_folder, range_folder = (work / name for name in CASE_FOLDERS)
+    spice.in_background(reset_folder, memory_folder, range_folder)
     reset, memory, span = parallel(
-        lambda: interpolator.reset_case(work / "interp_reset", header, netlist, TARGET_HZ, workers=1),
-        lambda: arbiter.memory(work / "arbiter", header, netlist),
-        lambda: tdc.range_check(work / "tdc_range", header, netlist),
+        lambda: interpolator.reset_case(reset_folder, header, netlist, TARGET_HZ, workers=1),
+        lambda: arbiter.memory(memory_folder, header, netlist),
+        lambda: tdc.range_check(range_folder, header, netlist),
     )
     log(f"interpolator reset case: {'half-cell A first at all six releases' if reset['pass'] else 'FAILED'}, "
         f"steady phase spread {reset['phase_spread_s'] * 1e12:.3f} ps")

@@ -36,7 +36,7 @@ OTHER_PLOT = re.compile(r"^\s*(setplot|destroy|linearize|fft|psd|spec|op|dc|ac|n
                         re.IGNORECASE)
 
 FIELDS = (
-    "deck", "cpu_s", "wall_s", "simulated_ns", "accepted_points", "rejected_points", "max_step_ps",
+    "deck", "cpu_s", "wall_s", "peak_mb", "simulated_ns", "accepted_points", "rejected_points", "max_step_ps",
     "stored_points", "stored_from_ns", "equations", "devices", "transistors", "nodes", "event_nodes",
     "count_error", "failure",
 )
@@ -334,11 +334,12 @@ def count(deck):
 
 # one run
 
-def record(folder, deck, log_text, cpu_s, wall_s, failure=None):
-    """The profile of one run; every figure the log or the netlist does not give is None."""
+def record(folder, deck, log_text, cpu_s, wall_s, failure=None, peak_mb=None):
+    """The profile of one run; every figure the log or the netlist does not give is None. peak_mb is
+    the run's largest resident memory (rusage)."""
     folder = pathlib.Path(folder)
     entry = {field: None for field in FIELDS}
-    entry.update(deck=deck, cpu_s=cpu_s, wall_s=wall_s, failure=failure)
+    entry.update(deck=deck, cpu_s=cpu_s, wall_s=wall_s, peak_mb=peak_mb, failure=failure)
     entry.update(statistics(log_text))
     try:
         entry.update(count(folder / deck))

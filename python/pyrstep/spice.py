@@ -26,6 +26,26 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+(?:[-+]?\d+)?)\s*$
 
 
 CPU = "ngspice.cpu_s"
+PEAK_MB = "ngspice.peak_mb"
+
+# runs that no later run waits for start at this niceness, so the lock bench's chain of block runs,
+# counts and closed-loop run, which sets CI's time, has the cores first (Simulation time)
+BACKGROUND_NICE = 10
+_background = set()
+
+
+def in_background(*folders):
+    """Runs in these folders and below start at BACKGROUND_NICE."""
+    _background.update(pathlib.Path(folder).resolve() for folder in folders)
+
+
+def command(folder, deck_name):
+    """ngspice's command line for a run in this folder."""
+    folder = pathlib.Path(folder).resolve()
+    line = ["ngspice", "-b", deck_name]
+    if any(folder == root or root in folder.parents for root in _background):
+        return ["nice", "-n", str(BACKGROUND_NICE)] + line
+    return line
 
 
 class SimulationError(RuntimeError):
@@ -71,10 +91,12 @@ def run(folder, deck, text=None):
     log = folder / (deck.stem + ".log")
     started = time.monotonic()
     with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command(folder, deck.name), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     wall = time.monotonic() - started
     cpu = usage.ru_utime + usage.ru_stime
+    # ru_maxrss is in kilobytes on Linux
+    peak_mb = usage.ru_maxrss / 1024
     returncode = os.waitstatus_to_exitcode(status)
     body = log.read_text(errors="replace")
     bad = [line for line in body.splitlines() if _is_failure(line)]
@@ -82,7 +104,7 @@ def run(folder, deck, text=None):
     if returncode != 0 or bad:
         failure = "; ".join(bad[:3]) or f"exit {returncode}"
     try:
-        entry = profile.record(folder, deck.name, body, cpu, wall, failure)
+        entry = profile.record(folder, deck.name, body, cpu, wall, failure, peak_mb=peak_mb)
     except ValueError as error:
         raise SimulationError(f"{deck.name}: run statistics: {error} (log {log})") from None
     profile.write(folder, deck.name, entry)
@@ -90,6 +112,7 @@ def run(folder, deck, text=None):
         raise SimulationError(f"{deck.name}: {failure} (log {log})")
     found = {name: value for name, value in figures(body).items() if not name.startswith("profile.")}
     found[CPU] = cpu
+    found[PEAK_MB] = peak_mb
     return found
 
 

@@ -88,45 +88,45 @@ def test_loop_decision_garbled_input_fails():
 
 
 def test_settling_known_answer():
-    assert closedloop.HOLD_CYCLES == 24
-    times = 20e-9 + 4e-9 * np.arange(38)
-    err = np.array([6.5, 4.5, 2.5, 1.5, 0.5, 1.5, 0.5] + [0.5, -0.5] * 15 + [0.5])
-    fb = 20e-9 + 4e-9 * np.arange(39)
+    assert closedloop.HOLD_CYCLES == 16
+    times = 20e-9 + 4e-9 * np.arange(30)
+    err = np.array([6.5, 4.5, 2.5, 1.5, 0.5, 1.5, 0.5] + [0.5, -0.5] * 11 + [0.5])
+    fb = 20e-9 + 4e-9 * np.arange(31)
     settled = closedloop.settling(times, err, fb)
     assert settled["settled"] == 1
     assert settled["settled_s"] == pytest.approx(times[6])
-    assert settled["hold_cycles"] == 31
+    assert settled["hold_cycles"] == 23
     assert settled["hold_ppm"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_settling_refuses_a_short_hold_and_a_late_reading():
-    times = 20e-9 + 4e-9 * np.arange(28)
-    fb = 20e-9 + 4e-9 * np.arange(29)
-    short = np.array([6.5, 4.5, 2.5, 1.5, 0.5] + [0.5, -0.5] * 11 + [0.5])
+    times = 20e-9 + 4e-9 * np.arange(20)
+    fb = 20e-9 + 4e-9 * np.arange(21)
+    short = np.array([6.5, 4.5, 2.5, 1.5, 0.5] + [0.5, -0.5] * 7 + [0.5])
     assert closedloop.settling(times[:len(short)], short, fb)["settled"] == 0
-    late = np.array([0.5, -0.5] * 13 + [1.5, 0.5])
+    late = np.array([0.5, -0.5] * 9 + [1.5, 0.5])
     assert closedloop.settling(times, late, fb)["settled"] == 0
 
 
-def test_settling_takes_the_hold_with_edge_jitter_and_not_one_cycle_less():
-    times = 20e-9 + 4e-9 * np.arange(29)
+def test_settling_takes_sixteen_cycles_with_edge_jitter_and_not_fifteen():
+    times = 20e-9 + 4e-9 * np.arange(21)
     times[-1] -= 1e-12
-    fb = 20e-9 + 4e-9 * np.arange(30)
-    whole = np.array([6.5, 4.5, 2.5, 1.5] + [0.5, -0.5] * 12 + [0.5])
-    assert len(whole) == len(times)
-    assert closedloop.settling(times, whole, fb)["settled"] == 1
-    assert closedloop.settling(times, whole, fb)["hold_cycles"] == 24
-    short = np.array([6.5, 4.5, 2.5, 2.5, 1.5] + [0.5, -0.5] * 12)
-    assert len(short) == len(times)
-    assert closedloop.settling(times, short, fb)["settled"] == 0
+    fb = 20e-9 + 4e-9 * np.arange(22)
+    sixteen = np.array([6.5, 4.5, 2.5, 1.5] + [0.5, -0.5] * 8 + [0.5])
+    assert len(sixteen) == len(times)
+    assert closedloop.settling(times, sixteen, fb)["settled"] == 1
+    assert closedloop.settling(times, sixteen, fb)["hold_cycles"] == 16
+    fifteen = np.array([6.5, 4.5, 2.5, 2.5, 1.5] + [0.5, -0.5] * 8)
+    assert len(fifteen) == len(times)
+    assert closedloop.settling(times, fifteen, fb)["settled"] == 0
 
 
 def test_settling_refuses_a_hold_off_frequency():
-    times = 20e-9 + 4e-9 * np.arange(30)
-    err = np.array([0.5, -0.5] * 15)
-    fb = 20e-9 + 4e-9 * np.arange(31)
+    times = 20e-9 + 4e-9 * np.arange(20)
+    err = np.array([0.5, -0.5] * 10)
+    fb = 20e-9 + 4e-9 * np.arange(21)
     assert closedloop.settling(times, err, fb)["settled"] == 1
-    fb = 20e-9 + 4e-9 * (1 + 200e-6) * np.arange(31)
+    fb = 20e-9 + 4e-9 * (1 + 200e-6) * np.arange(21)
     assert closedloop.settling(times, err, fb)["settled"] == 0
 
 
