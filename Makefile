@@ -1,12 +1,18 @@
-PYTHON ?= python3
+# the packages go into a virtual environment under build/, which a Python marked externally managed
+# allows, and every recipe and bench finds its python3 first
+BASE_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/build/venv
+PYTHON ?= $(VENV)/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pyrstep.toml
 export PYTHONPATH := $(CURDIR)/python
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: setup lock lock-corners frequency-step params test signoff plot clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+	test -x $(VENV)/bin/python3 || $(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 lock:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(or $(CORNER),tt)

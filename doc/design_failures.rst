@@ -264,6 +264,28 @@ that block's page under doc/blocks/.
        (and every 0.5 ps) the run passed the ramp and stopped at 1.017 ns, where the phase mux's hold
        flop failed before. rshunt 1e9 ohm stopped at 0.191 ns in the ramp; with the 1 ps corners,
        rshunt 1e10 stopped at 1.017 ns and 1e8 at 3.068 ns. A shunt of 1e8 ohm leaks 7 nA from a
-       dynamic node of 0.2 fF, 35 mV a picosecond, so it would be a change of the circuit had it run.
+       dynamic node of 0.2 fF, 35 mV a picosecond, so it would be a change of the circuit had it run. A
+       start at 4 ps from the node voltages that wrnodev wrote at 2.0 ns of the same deck at 2.5 ps, with
+       every source moved on by 2 ns, stopped 0.08 ns in. With KLU ngspice stops on any .ic line before
+       the first step ('out of memory', even for one line), so that run used the sparse solver.
      - Not fixed: the lock decks step at 2.5 ps at ff and none of these aids is used (pending,
        lock_budget). Each attempt ran alone on a quiet machine from the deck of that CI run.
+   * - The closed-loop run's gain, fitted from its own edges and words, reads 0.95, 1.15 and 0.97 of the
+       model's at tt, ss and ff (the records of the CI run of 539487c at tt and ss, the development run
+       at ff)
+     - The fit itself reads 1.013 and 1.009 of the law's gain on the model's own closed loop from the
+       same start at tt and ss (40 cycles), so the difference lies in the run. In the IP's count deck at
+       ss, band 61, 10 ns at a 5 ps step, one fine unit (code 12 to 13) switched in patterns of a
+       first-order modulator at 2 GHz runs the ring faster than the line between the two static codes:
+       by 0.005, 0.014 and 0.022 ps at fractions 0.125, 0.25 and 0.375, so between 0.125 and 0.375 the
+       period falls 1.326 ps a code against the static 1.258 (5.4% more gain); the static step at code 12
+       is 0.6% above the counted law's. Each switching of a unit advances the ring a little (toggling at
+       2 and 4 transitions a nanosecond at fraction 0.5: 0.023 and 0.041 ps a period faster), and a
+       first-order modulator switches more often as the fraction rises to 0.5 and less above it, so the
+       loop's gain stands above the static step below 0.5 (ss locks at 0.30) and below it above 0.5 (tt
+       at 0.62, ff at 0.59). Dead corners at 8 and 16 a nanosecond alone ran the static ring 0.022 and
+       0.055 ps faster, so part of it is the simulator's step. The patterns were not synchronous with the
+       ring, as the logic's are, and they account for about 6 of the 15% at ss.
+     - Not mended. The lock bench prints loop.gain_ratio against the project's goal of 10% (pending,
+       loop_gain); carrying a kick per switching into the model's ring law, or a modulator or bank whose
+       switching does not follow the fraction, is the next step.

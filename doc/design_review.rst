@@ -497,7 +497,8 @@ built and stand on the pending list with their rows (model_agreement, lock_budge
        one (1.45 fF with 2-fin switches), chosen on the model (Oscillator quantum in the model's page).
      - Built. The model bench prints model.quantum_ratio and model.tone_dbc at every corner and
        temperature against the project's goal of 0.5 (goal spec.quantum). Lock detection's excuse for a
-       reading of 1.5 steps after a slow step of the modulator is kept (Phase ramp and lock, logic page).
+       reading of 1.5 steps after a slow step of the modulator is removed with the modulator's strobe
+       (Phase ramp and lock, logic page).
    * - S4
      - The closed-loop run's length was a loop figure that nobody designed: from a 34 ps start the narrow
        loop returned through its 48-cycle zero and settled only 224 to 240 ns after the close at tt and ff.

@@ -458,6 +458,19 @@ def analyse_loop(folder, presets, found):
     }
 
 
+def loop_gain(closed, presets):
+    """The loop's gain fitted from the closed-loop run's own edges and words (measure.loop_gain), and
+    the model's, N times the counted law's period step per LSB, which is Tref^2 Kdco / N."""
+    gain_s, rms_s = measure.loop_gain(closed["ref_times"], closed["analog_error"], closed["times"], closed["word"])
+    model_s = N_DIV * -presets.period_slope_s
+    return {
+        "gain_ps_per_lsb": gain_s * 1e12,
+        "model_gain_ps_per_lsb": model_s * 1e12,
+        "gain_ratio": gain_s / model_s,
+        "gain_fit_rms_ps": rms_s * 1e12,
+    }
+
+
 def compared_cycles(loop):
     """Reference cycles of the settling that the model is compared over: from the closing edge to
     the settled instant, and at least ten."""
@@ -525,6 +538,16 @@ def run(environment, log=print):
                                 closed["analog_error"][:compared_cycles(closed)], loop, log, residual)
     figures["cpu_model_s"] = compared["cpu_model_s"] if compared else 0.0
 
+    try:
+        gain = loop_gain(closed, presets)
+        log(f"loop gain from the run's edges and words {gain['gain_ps_per_lsb']:.3f} ps a cycle per lsb, the "
+            f"model's {gain['model_gain_ps_per_lsb']:.3f}, ratio {gain['gain_ratio']:.3f} (fit rms "
+            f"{gain['gain_fit_rms_ps']:.3f} ps)")
+    except ValueError as error:
+        # a missing gain_ratio then fails its goal alone
+        log(f"loop gain fit failed, so no gain_ratio: {error}")
+        gain = {}
+
     preset_ok = int(abs(residual) < RESIDUAL_LIMIT_LSB)
     checks = ("count_ok", "sign_ok", "range_ok", "start_ok", "settle_ok", "delay_ok")
     figures.update(
@@ -544,6 +567,7 @@ def run(environment, log=print):
         loop_peak_mb=found[spice.PEAK_MB],
         fine_fit=fitted.fine,
         **preset_figures(presets, loop),
+        **gain,
     )
     if compared:
         figures["model_error_pct"] = compared["model_error_pct"]

@@ -147,6 +147,47 @@ def lock_decision(tdc_errors_steps, freq_hz, target_hz, ppm=100, steps=1):
     return errors_held and frequency_held, detail
 
 
+def loop_gain(ref_times, errors, word_times, words, lags=2):
+    """The loop's gain from a run's own edges and words: the step of e[k+1] - e[k] per word LSB.
+
+    errors are t_ref - t_fb at ref_times (phase_error), words the filter's word at word_times. Each
+    interval from ref edge k to k+1 takes the word read inside it and the lags - 1 read before, and
+    a least-squares fit of the error's step on them with a constant (the ring's offset from the
+    target) gives the gain as the sum of their coefficients, whatever the latency inside those
+    lags. Positive when a larger word makes fb earlier. Returns the gain in seconds a cycle per
+    LSB and the fit's rms residual in seconds.
+    """
+    ref_times, errors, word_times, words = (np.asarray(x, dtype=float) for x in (ref_times, errors, word_times, words))
+    for name, values in (("ref times", ref_times), ("errors", errors), ("word times", word_times), ("words", words)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} must be a 1-D list of finite values")
+    if len(ref_times) != len(errors) or len(word_times) != len(words):
+        raise ValueError("ref times and errors, and word times and words, must pair")
+    for name, times in (("ref", ref_times), ("word", word_times)):
+        if np.any(np.diff(times) <= 0):
+            raise ValueError(f"{name} times must increase")
+    if lags < 1:
+        raise ValueError(f"need at least one word a cycle, got {lags}")
+    rows, steps = [], []
+    for k in range(len(ref_times) - 1):
+        inside = np.flatnonzero((word_times > ref_times[k]) & (word_times <= ref_times[k + 1]))
+        if len(inside) != 1 or inside[0] < lags - 1:
+            continue
+        j = inside[0]
+        rows.append([1.0] + [words[j - lag] for lag in range(lags)])
+        steps.append(errors[k + 1] - errors[k])
+    if len(rows) < 3 * (lags + 1):
+        raise ValueError(f"{len(rows)} intervals with their words, need {3 * (lags + 1)}")
+    design, steps = np.array(rows), np.array(steps)
+    if np.ptp(design[:, 1]) <= 0:
+        raise ValueError("the word never moved, so it gives no gain")
+    coefficients, _, rank, _ = np.linalg.lstsq(design, steps, rcond=None)
+    if rank < design.shape[1]:
+        raise ValueError("the words do not separate the lags")
+    residual = steps - design @ coefficients
+    return float(np.sum(coefficients[1:])), float(np.sqrt(np.mean(residual ** 2)))
+
+
 def _lobe(spectrum, centre, search, width):
     low = max(centre - search, 0)
     peak = low + int(np.argmax(spectrum[low:centre + search + 1]))

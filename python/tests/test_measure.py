@@ -306,3 +306,77 @@ def test_edge_spur_short_or_garbled_fails():
     garbled[10] = np.nan
     with pytest.raises(ValueError):
         measure.edge_spur_dbc(garbled, 4.0e9, 250e6, 8)
+
+
+GAIN_S = 12.6e-12
+
+
+def open_loop_gain_case(gain_s=GAIN_S, cycles=40, seed=3):
+    """Edges of a ring whose word steps at random: each word read inside an interval acts 3/4 on it
+    and 1/4 on the next, as the filter's handover places it, with an offset of 0.3 ps a cycle."""
+    rng = np.random.default_rng(seed)
+    words = 10.0 + rng.integers(-64, 65, cycles) / 256
+    errors = [30e-12]
+    for k in range(cycles):
+        before = words[k - 1] if k else words[0]
+        errors.append(errors[-1] + 0.3e-12 + gain_s * (0.75 * (words[k] - 10.0) + 0.25 * (before - 10.0)))
+    ref = 21.4e-9 + 4e-9 * np.arange(cycles + 1)
+    return ref, np.array(errors), ref[:-1] + 3.54e-9, words
+
+
+def closed_loop_gain_case(seed, gain_s=GAIN_S, cycles=40, step_s=4.77e-12, quantum_s=1.6e-12):
+    """A narrow loop from 34 ps whose word reads the error a cycle old, with white phase noise of one
+    quantum at the fb edges."""
+    rng = np.random.default_rng(seed)
+    noise = quantum_s * rng.uniform(-0.5, 0.5, cycles + 1)
+    phase, integral = 34e-12, 0.0
+    errors, words = [phase + noise[0]], []
+    for k in range(cycles):
+        reading = np.floor(errors[k - 1 if k else 0] / step_s) + 0.5
+        integral += reading
+        words.append(10.0 - 0.12 * reading - 0.12 / 96 * integral)
+        before = words[k - 1] if k else 10.0
+        phase += gain_s * (0.75 * (words[k] - 10.0) + 0.25 * (before - 10.0))
+        errors.append(phase + noise[k + 1])
+    ref = 21.4e-9 + 4e-9 * np.arange(cycles + 1)
+    return ref, np.array(errors), ref[:-1] + 3.54e-9, np.array(words)
+
+
+def test_loop_gain_known_answer():
+    gain, rms = measure.loop_gain(*open_loop_gain_case())
+    assert gain == pytest.approx(GAIN_S, rel=1e-9)
+    assert rms < 1e-18
+
+
+def test_loop_gain_doubles_and_turns_with_the_ring():
+    assert measure.loop_gain(*open_loop_gain_case(2 * GAIN_S))[0] == pytest.approx(2 * GAIN_S, rel=1e-9)
+    assert measure.loop_gain(*open_loop_gain_case(-GAIN_S))[0] == pytest.approx(-GAIN_S, rel=1e-9)
+
+
+def test_loop_gain_of_a_word_read_a_cycle_late_is_wrong():
+    ref, errors, word_times, words = open_loop_gain_case()
+    late = measure.loop_gain(ref, errors, word_times + 4e-9, words)[0]
+    assert abs(late / GAIN_S - 1) > 0.1
+
+
+@pytest.mark.parametrize("seed", range(8))
+def test_loop_gain_in_a_closed_loop_with_phase_noise(seed):
+    gain, rms = measure.loop_gain(*closed_loop_gain_case(seed))
+    assert gain == pytest.approx(GAIN_S, rel=0.1)
+    assert 0.2e-12 < rms < 1.6e-12
+
+
+def test_loop_gain_garbled_input_fails():
+    ref, errors, word_times, words = open_loop_gain_case()
+    with pytest.raises(ValueError):
+        measure.loop_gain(ref, np.where(np.arange(len(errors)) == 5, np.nan, errors), word_times, words)
+    with pytest.raises(ValueError):
+        measure.loop_gain(ref, errors[:-1], word_times, words)
+    with pytest.raises(ValueError):
+        measure.loop_gain(ref, errors, word_times[::-1], words)
+    with pytest.raises(ValueError):
+        measure.loop_gain(ref, errors, word_times, np.full(len(words), 10.0))
+    with pytest.raises(ValueError):
+        measure.loop_gain(ref[:6], errors[:6], word_times[:5], words[:5])
+    with pytest.raises(ValueError):
+        measure.loop_gain(ref, errors, word_times, words, lags=0)

@@ -16,7 +16,7 @@ around the real logic. Python with numpy makes the measurements and the fits.
         |     +--------^----------------------|    calibrations, filter,   |
         |              | fb                   |    lock, registers         |
         |          divider /N <--- interpolator <--- phase_mux <--- p0..p5 |
-        |          and /4 --ckd-->   ^    ^ vstart        ^ sel    |       |
+        |          and /2 --ckd-->   ^    ^ vstart        ^ sel    |       |
         |              ^ n, restart  trim  start_reg <-- tap        dco <--+ band, fine
         +-- ckr clocks the logic        logic (ckd): sigma-delta,  |
                                         counter, watchdog          +--> outbuf --> clk_out
