@@ -475,8 +475,9 @@ The revised plan, reviewed once more
 Review of the closed-loop lock
 ------------------------------
 
-Findings S1, S3 and S5 to S8 of this review, and T3 and T5 of the plan's review that followed it, are not yet
-built and stand on the pending list with their rows (model_agreement, lock_budget, ci_time, frequency_step).
+Each finding of this review (S1 to S8) and of the plan's review that followed it (T1 to T5) stands below
+with the test or run that covers it, and whether that exists yet. Figures marked CI come from `.ci/run` on
+a clean clone of @CI@ (Simulation time in the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -530,3 +531,64 @@ built and stand on the pending list with their rows (model_agreement, lock_budge
      - The zero of S4, and the goal of 20 cycles.
      - Built. model.settle_cycles (goal spec.settling); the lock bench's settle_ns and CPU seconds at tt,
        ss and ff.
+   * - S1
+     - model_agreement, once met, read 35.4% at ss from the closed-loop run and went back on the pending
+       list; the ring ran about 0.05 ps a period fast of its counted law in the loop, not traced.
+     - high
+     - S2's smaller quantum; the loop's gain fitted from the run's own edges and words (T5). The drift is
+       traced to the fine bank's switching: each switching of a unit advances the ring, and the
+       first-order modulator switches more often as the fraction nears 0.5, which moves the loop's gain
+       from the static law's by the fraction's side of 0.5 (Design failures). Not mended: carrying a kick
+       per switching into the model's ring law is the next step.
+     - Built in part. model_agreement met at every corner and off the pending list (lock bench, CI:
+       @AGREE@); the gain at ss stands on the pending list (goal spec.loop_gain_high).
+   * - S3
+     - CI had no room for the benches still to come: 4496 s on a quiet 8-core machine and 6537 s on
+       another; the closed-loop run at ff stepped at 2.5 ps.
+     - high
+     - The closed-loop run holds 16 cycles and no longer; the block cases, the model bench and the tests
+       start niced so the lock bench's chain has the cores first. ff at 4 ps: a supply ramp with a
+       corner every 1 ps, rshunt 1e10, 1e9 and 1e8 ohm, and a start from saved node voltages all still
+       abort (Design failures).
+     - Built in part. CI prints its elapsed time and CPU seconds (CI: @CITIME@); lock_budget and ci_time
+       stay on the pending list with their figures and attempts. The run of .ci/run on four cores is not
+       made yet (pending, ci_four_cores).
+   * - S5
+     - The frequency-step comparison was built and never run.
+     - medium
+     - Run at tt; the figure is in the model's page.
+     - Run (make frequency-step, development run, schematic and model): @FSTEP@.
+   * - S6
+     - Slope trim and the preset lose accuracy as the oscillator's period moves away from the fit.
+     - low
+     - Cases further out in the logic bench.
+     - Not built; it comes with a later change and stands here until then.
+   * - S7
+     - The lock decks kept every node of the whole IP in memory (6.5 GB at ff about 260 ns in).
+     - medium
+     - The lock decks and the counts save only the vectors they read (.save), and every ngspice run's
+       profile carries its peak memory (rusage).
+     - Built. loop.loop_peak_mb in the lock bench, and the simulation-time table (CI: @PEAK@).
+   * - S8
+     - make setup installed with pip into the system Python, which PEP 668 refuses.
+     - medium
+     - make setup makes a virtual environment under build/venv and installs into it; the Makefile and
+       .ci/run put its bin first on the path.
+     - Built. make setup and the measurement tests ran with PATH=/usr/local/bin:/usr/bin:/bin and an
+       empty HOME (Python 3.13 of the system, a clone of this commit).
+   * - T3
+     - The budget table did not add up and could not land on a slower machine.
+     - high
+     - The architecture's budgets: CI at most 350 CPU minutes and 55 minutes on a quiet 8-core machine,
+       the closed-loop run at most 27 CPU minutes a corner; the README says CI needs 8 cores.
+     - Built in part. .ci/run prints its elapsed time and CPU seconds; the budgets are not met yet
+       (pending, lock_budget and ci_time) and the four-core run is not made (pending, ci_four_cores).
+   * - T5
+     - The comparison could not tell a wrong gain from the drift.
+     - medium
+     - The lock bench fits the loop's gain from the run's own edges and words and holds it within 10% of
+       the model's (goals spec.loop_gain_low and spec.loop_gain_high).
+     - Built. python/tests/test_gaincase.py on the recorded tt table finds the fitted model inside the
+       goal and the models with Kdco at 0.75 and 1.25 outside it (1/0.75 and 1/1.25 of the ratio); the
+       fit reads the model's own loop at 1.013 and 1.009 (tt, ss). The run's gain at ss misses the goal
+       (CI: @GAIN@; pending).

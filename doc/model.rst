@@ -306,9 +306,47 @@ and the model itself was not changed for any of them.
      - The logic's bridges shorten the step and the period moves with the step; the counts now carry
        the bridges and the loop's breakpoints. The rest is not traced.
    * - Sigma-delta sequence
-     - code steps of one ckd period, 7.8 ps of fb at ss and 4.7 ps at tt
-     - Not a fault. A drift of 0.8 ps a cycle puts a step one cycle apart in the two, 22% of the
-       34 ps start at ss, so the figure at ss stays above the project's goal of 10%.
+     - code steps of one ckd period, 7.8 ps of fb at ss and 4.7 ps at tt with ckd at DCO / 4; with ckd at
+       DCO / 2 and the 1.45 fF unit, at most 0.41 of a TDC step (Oscillator quantum)
+     - Not a fault. A drift of 0.8 ps a cycle put a step one cycle apart in the two, 22% of the 34 ps
+       start at ss with the first quantum.
+   * - Loop gain
+     - the run's gain, fitted from its edges and words, 0.95, 1.15 and 0.97 of the model's at tt, ss
+       and ff (below)
+     - Each switching of a fine unit advances the ring, and the first-order modulator switches more
+       often as the fraction nears 0.5 (Design failures). Not mended.
+
+The lock bench also fits the loop's gain from the closed-loop run's own edges and words (measure.loop_gain):
+each interval from ref edge k to k + 1 takes the word read inside it (sampled half a nanosecond before the
+next ckr edge, so the word that the filter wrote on the ckr edge after ref k, which acts from about a
+nanosecond later through the modulator's handover) and the word before it, and a least-squares fit of
+e[k+1] - e[k] on the two with a constant gives the gain, the sum of their coefficients, whatever the
+latency's split between them. The model's gain is N times the counted law's period step per LSB,
+Tref^2 Kdco / N, and loop.gain_ratio is the run's over the model's, against the project's goal of 0.9 to
+1.1. A model whose Kdco is 25% off reads 1/0.75 or 1/1.25 of the fitted one's ratio, outside the goal
+(python/tests/test_gaincase.py, on the recorded table tests/cases/loop_gain_tt.csv of the tt run in the
+CI run of 539487c).
+
+.. list-table:: The gain fit on the model's own closed loop and on the closed-loop runs
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - model from a 34 ps start, 40 cycles, at the corner's presets (from the CI run of 539487c)
+     - 1.013
+     - 1.009
+     -
+   * - closed-loop run, records of the CI run of 539487c (tt, ss) and the development run (ff), cut to a
+       hold of 16 cycles
+     - 0.939
+     - 1.106
+     - 0.968
+
+The fit reads the model's own loop within 1.3%, so the difference lies in the run; its cause is in Design
+failures (each switching of a fine unit advances the ring, and a first-order modulator switches more
+often as the fraction nears 0.5).
 
 The same comparison on a frequency step is ``make frequency-step`` (benches/frequency_step.toml): from fb
 at the TDC's zero, the word moves by 1/8 LSB 8 ckr cycles after the loop closes, in the run through the cosim

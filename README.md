@@ -80,7 +80,8 @@ their budgets.
 `signoff` is a tool this project needs: it is the project's sign-off, and only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means every failure is on the pending list
 (signoff/pending). ngspice 45 with OSDI and d_cosim, Icarus Verilog, Verilator, the ASAP7 kit under
-$PDK_ROOT and Python 3 with numpy, pytest and (for the plot) matplotlib are needed as well.
+$PDK_ROOT and Python 3 with its venv module are needed as well; `make setup` installs numpy, pytest and
+(for the plot) matplotlib into build/venv.
 
 ## Commands
 
@@ -88,11 +89,15 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make setup lock` | installs the Python packages, then runs the main job: the lock bench at tt (`signoff sim signoff/pyrstep.toml loop --corner tt`) |
-| `make setup test` | installs the Python packages, then passes the tests (`python3 -m pytest python/tests`) |
+| `make setup lock` | installs the Python packages into a virtual environment under build/venv, then runs the main job: the lock bench at tt (`signoff sim signoff/pyrstep.toml loop --corner tt`) |
+| `make setup test` | installs the Python packages into build/venv, then passes the tests (`python3 -m pytest python/tests`) |
+
+The Makefile puts build/venv/bin first on the path of every recipe, so the benches that signoff starts run
+that environment's python3; a system Python marked externally managed is used only to make it.
 
 `.ci/run` runs the tests beside `signoff run` on every configuration in signoff/, and prints its
-elapsed time. Longer jobs are make targets: `make signoff` (the whole sign-off), `make lock CORNER=ss`
+elapsed time and the CPU seconds of all it ran. CI needs 8 cores: its three closed-loop runs and their
+block runs are budgeted for them (doc/datasheet.rst, Simulation time). Longer jobs are make targets: `make signoff` (the whole sign-off), `make lock CORNER=ss`
 (the lock bench at one corner), `make lock-corners` (the lock bench at tt, ss and ff), `make plot`
 (doc/lock_transient.png from the three corners' lock runs) and `make params` (the logic bench's
 parameter sets, from the model bench's fits). Every ngspice run leaves a profile beside its deck, and
