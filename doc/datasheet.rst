@@ -101,6 +101,11 @@ method at tt, ss and ff, one closed-loop run of the whole IP on transistors from
 * The model, fitted to the same block runs and the same counted law, runs the same start from the same
   fine word with the run's own gain codes. Its fb-to-ref error of each cycle from the closing edge to the
   settled instant is compared with the run's edges (model_error_pct).
+* The loop's gain is fitted from the closed-loop run's own edges and words, the step of e[k+1] - e[k] per
+  word LSB (measure.loop_gain), and printed over the model's Tref^2 Kdco / N as loop.gain_ratio against
+  the project's goal of 0.9 to 1.1 (doc/model.rst, Agreement with the closed-loop run).
+* The lock decks save only the vectors that they read (.save), and every run's profile carries its peak
+  memory (loop.loop_peak_mb for the closed-loop run).
 
 loop.locked is 1 only when the residual is under 0.1 LSB and the run counts 16 ring periods in every fb
 period, starts at least 30 ps from the TDC's zero by its own edges with a first reading of that sign,
@@ -136,8 +141,8 @@ the closed-loop run of a corner take the same step, because the step moves the r
      - +0.030, +0.033 ps (0.04, 0.05 LSB)
 
 The figures below are schematic, 4.0 GHz, N = 16, code 0, from the lock bench in `.ci/run` on a clean
-clone of commit b262139 (build/signoff/pyrstep/spec/loop/<corner>), with the first design: ckd at DCO / 4, the
-2.1 fF fine unit and the narrow zero at Ki/Kp = 1/48. The present design's lock runs follow the table.
+clone of commit 6d5fbcb (build/signoff/pyrstep/spec/loop/<corner>), with ckd at DCO / 2, the 1.45 fF fine
+unit and the narrow zero at Ki/Kp = 1/96.
 
 .. list-table::
    :header-rows: 1
@@ -152,84 +157,81 @@ clone of commit b262139 (build/signoff/pyrstep/spec/loop/<corner>), with the fir
      - 1
      - 1
    * - band; IP-deck counts at fine 2 and 30, 2 to 6 ns
-     - 54; 3.72086, 4.23985 GHz
-     - 61; 3.54179, 4.35513 GHz
-     - 42; 3.79729, 4.09783 GHz
-   * - fitted preset; residual at the nearest code (under 0.1 LSB); start word
-     - 17.963; -0.015 LSB; 17.978
-     - 19.175; +0.085 LSB; 19.090
-     - 21.347; -0.008 LSB; 21.355
+     - 54; 3.89450, 4.25949 GHz
+     - 61; 3.80272, 4.38692 GHz
+     - 42; 3.90232, 4.10914 GHz
+   * - residual at the nearest code (under 0.1 LSB); start word
+     - -0.004 LSB; 10.622
+     - +0.070 LSB; 12.300
+     - -0.004 LSB; 15.589
    * - Kdco at the start word; slope trim; TDC step, zero
-     - 18.80 MHz per LSB; 10; 4.77 ps, -4.08 ps
-     - 30.09 MHz per LSB; 9; 6.25 ps, -1.15 ps
-     - 11.04 MHz per LSB; 13; 3.86 ps, -3.99 ps
+     - 12.57 MHz per LSB; 10; 4.77 ps, -4.08 ps
+     - 20.00 MHz per LSB; 9; 6.25 ps, -1.15 ps
+     - 7.37 MHz per LSB; 13; 3.86 ps, -3.99 ps
    * - narrow gains Kp, Ki (codes, 2^-17 LSB a step)
-     - 4153, 87
-     - 3401, 71
-     - 5730, 119
+     - 6770, 71
+     - 5579, 58
+     - 9354, 97
    * - TDC range case, reset case, arbiter memory
      - pass, pass, -0.12 ps
      - pass, pass, -0.00 ps
      - pass, pass, -0.03 ps
    * - start error from the edges; first reading; first move of the fine word
-     - +34.0 ps; +5.5 steps; -0.176 LSB
-     - +34.0 ps; +3.5 steps; -0.094 LSB
-     - +34.0 ps; +6.5 steps; -0.285 LSB
+     - +34.0 ps; +5.5 steps; -0.285 LSB
+     - +34.0 ps; +3.5 steps; -0.152 LSB
+     - +34.0 ps; +6.5 steps; -0.465 LSB
    * - TDC readings from the closing edge, half steps
-     - 11 13 13 13 11 9 7 5 5 5 5 3 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -1 -1 -1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -3 -1 -1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
-     - 7 11 11 9 9 7 5 5 5 3 3 3 1 3 3 1 1 1 -1 1 1 1 -1 -1 1 1 -1 -1 1 1 -1 1 1
-     - 13 15 15 15 13 11 9 7 7 5 3 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -3 -1 -1 -1 -1 -3 -3 -3 -3 -3 -3 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -3 -3 -3 -3 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
+     - 11 13 13 11 9 7 7 5 5 5 3 3 3 3 1 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
+     - 7 9 9 9 7 7 5 5 3 3 3 3 3 3 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+     - 13 15 15 13 11 9 9 7 5 5 3 3 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1
    * - settled after the close; hold: cycles, worst reading, frequency
-     - 224 ns; 17, -0.5 step, -4.9 ppm
-     - 60 ns; 17, +0.5 step, -20.4 ppm
-     - 240 ns; 17, -0.5 step, +22.7 ppm
+     - 56 ns; 17, +0.5 step, -54.1 ppm
+     - 56 ns; 17, +0.5 step, -31.8 ppm
+     - 48 ns; 17, +0.5 step, -83.5 ppm
    * - ring periods in each fb period; ring-to-fb delay against the block runs
-     - 16 in every one; +3.4 ps
-     - 16 in every one; +6.7 ps
+     - 16 in every one; +3.3 ps
+     - 16 in every one; +5.8 ps
      - 16 in every one; +1.7 ps
    * - reference spur, clk_out at the spine's end, last 8 cycles
-     - -48.1 dBc
-     - -43.3 dBc
-     - -48.4 dBc
+     - -62.2 dBc
+     - -72.9 dBc
+     - -70.1 dBc
    * - supply power of every analog block, last 8 cycles
      - 3.02 mW
      - 2.10 mW
      - 4.56 mW
    * - clk_out after ref at code 0
-     - 163.7 ps (235.7 degrees)
-     - 140.4 ps (202.2 degrees)
-     - 182.5 ps (262.8 degrees)
+     - 164.2 ps (236.4 degrees)
+     - 140.9 ps (202.9 degrees)
+     - 183.8 ps (264.7 degrees)
    * - model against the run over its settling (at most 20%)
-     - 14.8% over 57 cycles
-     - 35.4% over 16 cycles
-     - 10.6% over 61 cycles
-   * - simulated; CPU of the closed-loop run
-     - 317.9 ns; 2769 s (8.7 s a ns)
-     - 154.0 ns; 1087 s (7.1 s a ns)
-     - 333.9 ns; 3927 s (11.8 s a ns)
+     - 10.6% over 15 cycles
+     - 16.3% over 15 cycles
+     - 3.5% over 13 cycles
+   * - loop's gain from the run's edges and words: run, model, ratio (goal 0.9 to 1.1)
+     - 11.80, 12.57 ps a cycle per LSB, 0.939
+     - 22.13, 20.01 ps a cycle per LSB, 1.106
+     - 7.13, 7.37 ps a cycle per LSB, 0.968
+   * - simulated; CPU of the closed-loop run; peak memory
+     - 149.9 ns; 2868 s (19.1 s a ns); 78 MB
+     - 150.0 ns; 2365 s (15.8 s a ns); 71 MB
+     - 141.8 ns; 3770 s (26.6 s a ns); 92 MB
 
-From a 34 ps start at the narrow gain the run settles 224, 60 and 240 ns after the
-close at tt, ss and ff. At ff the start is 8.8 steps of 3.86 ps, past the chain's end at +7.5, so a
-reading saturates with the error's sign during the pull-in. At ss the run settles within 16 cycles,
-against 47 before the TDC's breakpoints, and the model misses it by 35.4% (pending,
-model_agreement): the ring still runs about 0.05 ps a period fast of its counted law, which at the narrow
-gain moves fb by 0.8 ps a cycle, and the sigma-delta's code steps of 7.8 ps then fall on other cycles in
-the model (doc/model.rst, Agreement with the closed-loop run). The model runs at the run's own gain
-codes.
+From a 34 ps start at the narrow gain the run settles 56, 56 and 48 ns after the close at tt, ss and ff,
+against 224, 60 and 240 ns with the first design (CI on b262139), and the runs stop once 18 readings in a
+row lie within one step. At ff the start is 8.8 steps of 3.86 ps, past the chain's end at +7.5, so a
+reading saturates with the error's sign during the pull-in. The hold's frequency over 16 cycles reads the
+lower zero's slow tail of a few ps after the error is within one step (-54 ppm at tt; the run of 539487c,
+which held 24 cycles, read -27 ppm), inside the 100 ppm that lock asks. The run's gain departs from the
+model's by the side of 0.5 on which the word's fraction lies (Design failures); at ss it misses the
+project's goal (pending). The model runs at the run's own gain codes. On a frequency step at tt (the word
+moved by 1/8 LSB, `make frequency-step`, development run build/dev/s22/fstep) the model misses the run by
+28.4% of its 12.1 ps swing (doc/model.rst); that comparison is not a row.
 
 doc/lock_transient.png shows the run at each corner: the fb-to-ref error from the edges and the TDC's
 readings in TDC steps against time, with the model's error over the compared cycles. It is generated by
 python/pyrstep/plots.py (`make plot RUNS=folder`) from the lock runs' lock.npz files; the committed plot is
-from the lock bench in CI on b262139.
-
-With ckd at DCO / 2, the 1.45 fF fine unit and the zero at Ki/Kp = 1/96, development runs of the lock bench
-(build/dev/lead/loop_<corner>, a hold of 16 cycles, tt in band 53 at fine 27.0) locked at every corner. They
-settled 44, 56 and 48 ns after the close at tt, ss and ff, against 224, 60 and 240 ns, and the closed-loop
-runs took 138, 150 and 142 ns. The reference spur was -61.6, -72.9 and -70.1 dBc, the power at tt 3.03 mW,
-and the model missed the runs by 7.2, 16.3 and 3.5% of the start (tt recomputed from the run's record with
-the model held in the run's band, build/dev/lead/tt_compare). The hold's frequency read -96, -32 and -83 ppm
-over 16 cycles, because the lower zero leaves a slow tail of a few ps after the error is within one step, so
-the committed bench holds 24 cycles.
+from the lock bench in CI on 6d5fbcb.
 
 The two-run method that the lock bench used before (a settling run with the oscillator and the feedback
 chain stood in by B-sources, a pre-run and ten reference cycles on transistors) is withdrawn; its last
@@ -253,7 +255,7 @@ the Icarus reset test.
      - Run
    * - narrow gear bandwidth over N = 8 to 16, at -40 C and 125 C (bandwidth_low, bandwidth_high)
      - tt 7.68 to 8.57, 7.60 to 8.36; ss 7.87 to 8.40, 7.50 to 8.50; ff 7.82 to 8.28, 7.65 to 8.33 MHz
-     - model bench in CI on 539487c, model fitted to schematic block runs at each corner and temperature
+     - model bench in CI on 539487c and again, the same, on 6d5fbcb, model fitted to schematic block runs at each corner and temperature
    * - wide gear bandwidth after calibration, most (bandwidth_limit reads the narrow gear)
      - tt 16.47, 16.81; ss 16.94, 16.76; ff 16.48, 16.69 MHz
      - model bench, as above
@@ -280,7 +282,7 @@ the Icarus reset test.
      - model bench, as above
    * - failed checks over every case at tt, ss and ff (logic_bench)
      - 0
-     - logic bench in CI on 539487c (Verilator around the model at the committed sets)
+     - logic bench in CI on 539487c and 6d5fbcb (Verilator around the model at the committed sets)
    * - failing calibration flagged with the loop open and lock low (logic_cal_fail)
      - 1
      - logic bench
@@ -351,6 +353,57 @@ three runs, most of them on a B-source stand-in. From a start of at least 30 ps 
 needs 60 to 80 reference cycles to settle and hold (Design failures), at 8 to 15 CPU seconds a nanosecond
 (pending, lock_budget).
 
+In `.ci/run` on a clean clone of 6d5fbcb, with nothing else on the 8 cores, CI took 4559 s (76 minutes) and
+21,833 CPU seconds (364 CPU minutes, from the shell's own accounting of all it ran). The lock bench's chain of
+block runs and counts runs at normal priority and everything else niced (the block cases, the model bench and
+the tests), so the three closed-loop runs started 9.5, 10.2 and 11.3 minutes in at ss, tt and ff, where
+they started 20 minutes in on 539487c. The parts took these CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - block runs and slope trim
+     - 896 s
+     - 861 s
+     - 937 s
+   * - block cases (niced)
+     - 986 s
+     - 1015 s
+     - 996 s
+   * - IP-deck counts
+     - 382 s
+     - 301 s
+     - 506 s
+   * - closed-loop run (step; simulated; peak memory)
+     - 2868 s (4 ps; 149.9 ns; 78 MB)
+     - 2365 s (5 ps; 150.0 ns; 71 MB)
+     - 3770 s (2.5 ps; 141.8 ns; 92 MB)
+   * - model comparison
+     - 25 s
+     - 20 s
+     - 17 s
+   * - lock bench in all
+     - 5157 s
+     - 4562 s
+     - 6226 s
+
+The model bench took 782 to 1173 CPU seconds a corner and temperature, the logic bench 137, and the tests
+636 s of wall time beside the sign-off. Against the architecture's budgets (45 CPU minutes a lock bench, 27
+for its closed-loop run, 350 CPU minutes and 55 minutes for CI) the lock benches and CI stand over (pending,
+lock_budget and ci_time). The run of 539487c, which held 24 cycles and ran everything at one priority, did
+not finish within the landing limit of 7200 s; on this machine its closed-loop run at tt took 3688 CPU s for
+181.9 ns. The CPU second itself differs between machines and with load: the same count deck at tt (band 54,
+fine 2, 6 ns, 4 ps) took 118 CPU s alone on this machine and 397 s in that CI run beside the other benches,
+and b262139's counts took 63 s each on the machine of its run. A run of .ci/run on four cores is not made yet
+(pending, ci_four_cores).
+
+The closed-loop runs used to keep every node at every time point (6.5 GB at ff about 260 ns in); with .save
+they hold 71 to 92 MB.
+
 In `.ci/run` on a clean clone of b262139, with nothing else running, the parts took these CPU seconds
 (`cpu_s` counts the block cases, which run beside the bench):
 
@@ -409,8 +462,8 @@ not built yet.
      - Run
    * - dco
      - 1.009 to 7.71 GHz over the bands at tt; band step 208 MHz near 4 GHz; 2.15 mW near 4 GHz. In the
-       IP's own deck at band 54, tt: 3.721 GHz at fine 2 and 4.240 GHz at fine 30 (2 to 6 ns, 4 ps)
-     - benches/dco_tb.sp (range table, estimated loads); the tt lock bench's IP-deck counts in CI on b262139
+       IP's own deck at band 54, tt: 3.895 GHz at fine 2 and 4.259 GHz at fine 30 (2 to 6 ns, 4 ps)
+     - benches/dco_tb.sp (range table, estimated loads); the tt lock bench's IP-deck counts in CI on 6d5fbcb
    * - outbuf
      - duty 49.92% at the receiver at 4.0 GHz, tt; 0.60 mW with the dummy last stage loaded like the
        stage it copies; 28 transistors
@@ -479,7 +532,7 @@ Budgets
    * - every analog block together
      - 6.7
      - 3.02
-     - closed-loop run of the lock bench, last 8 cycles, CI on b262139
+     - closed-loop run of the lock bench, last 8 cycles, CI on 6d5fbcb
    * - logic, from its flow
      - 0.6
      - not measured

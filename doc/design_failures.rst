@@ -269,10 +269,10 @@ that block's page under doc/blocks/.
        every source moved on by 2 ns, stopped 0.08 ns in. With KLU ngspice stops on any .ic line before
        the first step ('out of memory', even for one line), so that run used the sparse solver.
      - Not fixed: the lock decks step at 2.5 ps at ff and none of these aids is used (pending,
-       lock_budget). Each attempt ran alone on a quiet machine from the deck of that CI run.
-   * - The closed-loop run's gain, fitted from its own edges and words, reads 0.95, 1.15 and 0.97 of the
-       model's at tt, ss and ff (the records of the CI run of 539487c at tt and ss, the development run
-       at ff)
+       lock_budget). Each attempt ran from the deck of that CI run.
+   * - The closed-loop run's gain, fitted from its own edges and words, reads 0.939, 1.106 and 0.968 of
+       the model's at tt, ss and ff (lock bench in CI on 6d5fbcb; 0.95 and 1.15 at tt and ss on the
+       records of the CI run of 539487c, which held 24 cycles)
      - The fit itself reads 1.013 and 1.009 of the law's gain on the model's own closed loop from the
        same start at tt and ss (40 cycles), so the difference lies in the run. In the IP's count deck at
        ss, band 61, 10 ns at a 5 ps step, one fine unit (code 12 to 13) switched in patterns of a
@@ -285,7 +285,16 @@ that block's page under doc/blocks/.
        loop's gain stands above the static step below 0.5 (ss locks at 0.30) and below it above 0.5 (tt
        at 0.62, ff at 0.59). Dead corners at 8 and 16 a nanosecond alone ran the static ring 0.022 and
        0.055 ps faster, so part of it is the simulator's step. The patterns were not synchronous with the
-       ring, as the logic's are, and they account for about 6 of the 15% at ss.
+       ring, as the logic's are, and they account for about 6 of the 11% at ss.
      - Not mended. The lock bench prints loop.gain_ratio against the project's goal of 10% (pending,
        loop_gain); carrying a kick per switching into the model's ring law, or a modulator or bank whose
        switching does not follow the fraction, is the next step.
+   * - CI on 539487c did not finish within the landing limit of 7200 s
+     - The closed-loop runs held 24 cycles (182 ns at tt, 3688 CPU s), against 16 in the architecture, and
+       every run of CI ran at one priority, so with 20 to 30 runs on the 8 cores the closed-loop runs
+       started 20 minutes in; the count deck at tt took 397 CPU s there against 118 s alone on the same
+       machine. On this machine that CI would have taken about 6600 s.
+     - The closed-loop run holds 16 cycles and no longer (150 ns at tt); the block cases, the model bench
+       and the tests start niced (spice.in_background, benches/model.py, .ci/run), so the closed-loop
+       runs start 9.5 to 11.3 minutes in; the lock decks save only what they read. CI on 6d5fbcb took
+       4559 s (pending, ci_time).

@@ -477,7 +477,7 @@ Review of the closed-loop lock
 
 Each finding of this review (S1 to S8) and of the plan's review that followed it (T1 to T5) stands below
 with the test or run that covers it, and whether that exists yet. Figures marked CI come from `.ci/run` on
-a clean clone of @CI@ (Simulation time in the datasheet).
+a clean clone of 6d5fbcb (Simulation time in the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +541,7 @@ a clean clone of @CI@ (Simulation time in the datasheet).
        from the static law's by the fraction's side of 0.5 (Design failures). Not mended: carrying a kick
        per switching into the model's ring law is the next step.
      - Built in part. model_agreement met at every corner and off the pending list (lock bench, CI:
-       @AGREE@); the gain at ss stands on the pending list (goal spec.loop_gain_high).
+       10.6, 16.3 and 3.5% at tt, ss and ff); the gain at ss stands on the pending list (goal spec.loop_gain_high).
    * - S3
      - CI had no room for the benches still to come: 4496 s on a quiet 8-core machine and 6537 s on
        another; the closed-loop run at ff stepped at 2.5 ps.
@@ -550,14 +550,14 @@ a clean clone of @CI@ (Simulation time in the datasheet).
        start niced so the lock bench's chain has the cores first. ff at 4 ps: a supply ramp with a
        corner every 1 ps, rshunt 1e10, 1e9 and 1e8 ohm, and a start from saved node voltages all still
        abort (Design failures).
-     - Built in part. CI prints its elapsed time and CPU seconds (CI: @CITIME@); lock_budget and ci_time
+     - Built in part. CI prints its elapsed time and CPU seconds (CI: 4559 s and 21,833 CPU s); lock_budget and ci_time
        stay on the pending list with their figures and attempts. The run of .ci/run on four cores is not
        made yet (pending, ci_four_cores).
    * - S5
      - The frequency-step comparison was built and never run.
      - medium
      - Run at tt; the figure is in the model's page.
-     - Run (make frequency-step, development run, schematic and model): @FSTEP@.
+     - Run (make frequency-step, development run, schematic and model): step_model_error_pct 28.4% of the run's 12.1 ps swing at tt (build/dev/s22/fstep).
    * - S6
      - Slope trim and the preset lose accuracy as the oscillator's period moves away from the fit.
      - low
@@ -568,7 +568,7 @@ a clean clone of @CI@ (Simulation time in the datasheet).
      - medium
      - The lock decks and the counts save only the vectors they read (.save), and every ngspice run's
        profile carries its peak memory (rusage).
-     - Built. loop.loop_peak_mb in the lock bench, and the simulation-time table (CI: @PEAK@).
+     - Built. loop.loop_peak_mb in the lock bench, and the simulation-time table (CI: 78, 71 and 92 MB at tt, ss and ff).
    * - S8
      - make setup installed with pip into the system Python, which PEP 668 refuses.
      - medium
@@ -591,4 +591,4 @@ a clean clone of @CI@ (Simulation time in the datasheet).
      - Built. python/tests/test_gaincase.py on the recorded tt table finds the fitted model inside the
        goal and the models with Kdco at 0.75 and 1.25 outside it (1/0.75 and 1/1.25 of the ratio); the
        fit reads the model's own loop at 1.013 and 1.009 (tt, ss). The run's gain at ss misses the goal
-       (CI: @GAIN@; pending).
+       (CI: 0.939, 1.106 and 0.968 at tt, ss and ff; pending).

@@ -311,7 +311,7 @@ and the model itself was not changed for any of them.
      - Not a fault. A drift of 0.8 ps a cycle put a step one cycle apart in the two, 22% of the 34 ps
        start at ss with the first quantum.
    * - Loop gain
-     - the run's gain, fitted from its edges and words, 0.95, 1.15 and 0.97 of the model's at tt, ss
+     - the run's gain, fitted from its edges and words, 0.939, 1.106 and 0.968 of the model's at tt, ss
        and ff (below)
      - Each switching of a fine unit advances the ring, and the first-order modulator switches more
        often as the fraction nears 0.5 (Design failures). Not mended.
@@ -338,8 +338,7 @@ CI run of 539487c).
      - 1.013
      - 1.009
      -
-   * - closed-loop run, records of the CI run of 539487c (tt, ss) and the development run (ff), cut to a
-       hold of 16 cycles
+   * - closed-loop run, lock bench in CI on 6d5fbcb (schematic)
      - 0.939
      - 1.106
      - 0.968
@@ -352,7 +351,11 @@ The same comparison on a frequency step is ``make frequency-step`` (benches/freq
 at the TDC's zero, the word moves by 1/8 LSB 8 ckr cycles after the loop closes, in the run through the cosim
 wrapper's STEP_AFTER and STEP_WORD and in the model through the plusargs step_after and step_word, and the
 largest per-cycle difference over 56 readings is taken as a share of the run's swing (step_model_error_pct).
-On the model at the tt set the move swings the error by about 20 ps. The run has not been made yet.
+At tt (development run of `signoff sim benches/frequency_step.toml frequency_step --corner tt` on the code
+of 6d01dde, build/dev/s22/fstep, schematic and model) the move swings the run's error by 12.13 ps over the
+57 readings and the model's by 10.16 ps; the largest difference is 3.45 ps, at the 56th reading, so
+step_model_error_pct is 28.4% of the run's swing. It is not a row; the phase-step figure that the
+specification's 20% holds is model_agreement. The closed-loop run took 245.9 ns and 5090 CPU seconds.
 
 Hold hunt
 ---------

@@ -29,20 +29,20 @@ fitted model, or the logic in simulation. The lock on transistors is the specifi
 one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
 logic in d_cosim (doc/datasheet.rst, Lock run).
 
-The model, goal and logic figures below come from `.ci/run` on a clean clone of commit 539487c with an
-empty HOME (build/signoff/pyrstep in that clone). The lock figures come from development runs of the lock
-bench on c348003's circuit and loop logic (`signoff sim signoff/pyrstep.toml loop --corner <corner>`, folders
-build/dev/lead/loop_<corner>), which held 16 cycles where the committed bench holds 24 and ran tt in band 53
-where the committed bench's band search keeps band 54. The clean-clone run's lock figures are in the
-datasheet where it had finished them.
+Every figure below comes from `.ci/run` on a clean clone of commit 6d5fbcb with an empty HOME and nothing
+else on the 8 cores (build/signoff/pyrstep in that clone), which ended SIGNOFF OPEN with 14 of the specification's 26
+rows met, in 4559 s (21,833 CPU seconds). Its model and logic figures are the same as in the clean-clone run of
+539487c.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
-| lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench, closed-loop run (development) | schematic |
-| reference spur at 4.0 GHz (ref_spur) | -61.6 dBc | -72.9 dBc | -70.1 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles (development) | schematic |
-| power of every analog block (power) | 3.03 mW | 2.10 mW | | at most 30 (tt) | lock bench, last 8 cycles (development) | schematic |
-| model against the run over its settling (model_agreement) | 7.2% | 16.3% | 3.5% | at most 20 | lock bench (development; tt recomputed from the run's record with the model held in the run's band) | model and schematic |
-| settled within one step after the close | 44 ns | 56 ns | 48 ns | | lock bench (development) | schematic |
+| lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench, closed-loop run | schematic |
+| reference spur at 4.0 GHz (ref_spur) | -62.2 dBc | -72.9 dBc | -70.1 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles | schematic |
+| power of every analog block (power) | 3.02 mW | 2.10 mW | | at most 30 (tt) | lock bench, last 8 cycles | schematic |
+| model against the run over its settling (model_agreement) | 10.6% | 16.3% | 3.5% | at most 20 | lock bench | model and schematic |
+| settled within one step after the close; hold of 16 cycles, frequency | 56 ns; -54 ppm | 56 ns; -32 ppm | 48 ns; -83 ppm | within 100 ppm | lock bench | schematic |
+| loop's gain from the run's edges and words over the model's (loop.gain_ratio, goal) | 0.939 | 1.106 | 0.968 | 0.9 to 1.1 | lock bench | schematic and model |
+| closed-loop run: simulated, CPU, peak memory | 149.9 ns, 2868 s, 78 MB | 150.0 ns, 2365 s, 71 MB | 141.8 ns, 3770 s, 92 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
 | narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.68 to 8.57, 7.60 to 8.36 MHz | 7.87 to 8.40, 7.50 to 8.50 MHz | 7.82 to 8.28, 7.65 to 8.33 MHz | 6 to 12, under 25 | model bench | model |
 | peaking, both gears (peaking) | 1.17, 1.21 dB | 1.26, 1.23 dB | 1.19, 1.21 dB | under 2 | model bench | model |
 | wide-gear bandwidth after calibration (first 64 updates) | 16.47, 16.81 MHz | 16.94, 16.76 MHz | 16.48, 16.69 MHz | under 25 | model bench | model |
@@ -60,20 +60,21 @@ datasheet where it had finished them.
 
 The model rows are at -40 C and 125 C at each corner. The ff lock run's power is not a row (power is held at
 tt) and is left out. The model's lock time grew from 8.2 to 8.6 us to 9.0 to 9.5 us with the band search's
-128-cycle windows, within the 10 us allowed.
+128-cycle windows, within the 10 us allowed. The frequency-step comparison at tt (`make frequency-step`,
+development run) reads 28.4% of the run's 12.1 ps swing (doc/model.rst); it is not a row.
 
 Met and off the pending list: lock_typical, lock_corners, ref_spur, power, model_agreement, bandwidth_low,
 bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail and
-logic_reset, with the project's goals on the quantum, the preset's reach, the first gear and the settling.
-model_agreement comes back met because the oscillator's quantum is now under half a TDC step (ckd at DCO / 2
-and a fine unit of 1.45 fF) and the narrow zero at Ki/Kp = 1/96 settles the 34 ps step in 11 to 13 cycles.
-The ring's drift against its counted law at ss is not traced yet, and the loop gain is not yet fitted from
-the run's own edges (design review S1 and T5).
+logic_reset, with the project's goals on the quantum, the preset's reach, the first gear, the settling and
+the loop gain's low side. The loop gain's high side misses at ss (1.106 against 1.1): each switching of a
+fine unit advances the ring, and the first-order modulator switches more often as the word's fraction nears
+0.5, so the loop's gain departs from the static law that the model takes (doc/design_failures.rst; pending).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
 doubled wire loads and the four faults are not built yet, and the lock bench's CPU and CI's time stand over
-their budgets.
+their budgets (CI 76 minutes and 364 CPU minutes against 55 and 350; ff's closed-loop run still steps at 2.5
+ps).
 
 ## Required tools
 
