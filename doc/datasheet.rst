@@ -225,7 +225,7 @@ lower zero's slow tail of a few ps after the error is within one step (-54 ppm a
 which held 24 cycles, read -27 ppm), inside the 100 ppm that lock asks. The run's gain departs from the
 model's by the side of 0.5 on which the word's fraction lies (Design failures); at ss it misses the
 project's goal (pending). The model runs at the run's own gain codes. On a frequency step at tt (the word
-moved by 1/8 LSB, `make frequency-step`, development run build/dev/s22/fstep) the model misses the run by
+moved by 1/8 LSB, `make frequency-step`, development run build/dev/fstep_tt) the model misses the run by
 28.4% of its 12.1 ps swing (doc/model.rst); that comparison is not a row.
 
 doc/lock_transient.png shows the run at each corner: the fb-to-ref error from the edges and the TDC's

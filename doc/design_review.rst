@@ -557,7 +557,7 @@ a clean clone of 6d5fbcb (Simulation time in the datasheet).
      - The frequency-step comparison was built and never run.
      - medium
      - Run at tt; the figure is in the model's page.
-     - Run (make frequency-step, development run, schematic and model): step_model_error_pct 28.4% of the run's 12.1 ps swing at tt (build/dev/s22/fstep).
+     - Run (make frequency-step, development run, schematic and model): step_model_error_pct 28.4% of the run's 12.1 ps swing at tt (build/dev/fstep_tt).
    * - S6
      - Slope trim and the preset lose accuracy as the oscillator's period moves away from the fit.
      - low

@@ -352,7 +352,7 @@ at the TDC's zero, the word moves by 1/8 LSB 8 ckr cycles after the loop closes,
 wrapper's STEP_AFTER and STEP_WORD and in the model through the plusargs step_after and step_word, and the
 largest per-cycle difference over 56 readings is taken as a share of the run's swing (step_model_error_pct).
 At tt (development run of `signoff sim benches/frequency_step.toml frequency_step --corner tt` on the code
-of 6d01dde, build/dev/s22/fstep, schematic and model) the move swings the run's error by 12.13 ps over the
+of 6d01dde, build/dev/fstep_tt, schematic and model) the move swings the run's error by 12.13 ps over the
 57 readings and the model's by 10.16 ps; the largest difference is 3.45 ps, at the 56th reading, so
 step_model_error_pct is 28.4% of the run's swing. It is not a row; the phase-step figure that the
 specification's 20% holds is model_agreement. The closed-loop run took 245.9 ns and 5090 CPU seconds.
