@@ -575,7 +575,7 @@ a clean clone of 6d5fbcb (Simulation time in the datasheet).
      - make setup makes a virtual environment under build/venv and installs into it; the Makefile and
        .ci/run put its bin first on the path.
      - Built. make setup and the measurement tests ran with PATH=/usr/local/bin:/usr/bin:/bin and an
-       empty HOME (Python 3.13 of the system, a clone of this commit).
+       empty HOME (Python 3.13 of the system, a copy of the tree with this change).
    * - T3
      - The budget table did not add up and could not land on a slower machine.
      - high
