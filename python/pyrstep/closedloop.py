@@ -12,7 +12,7 @@ from pyrstep import cosim, measure, spice, waveform
 from pyrstep.lockrun import (
     CASE_FOLDERS, CLOSE_EDGE, COUNT_CODES, BAND_TRIES, DELAY_TOLERANCE_S, FIRST_EDGE_S, HOLD_RISE_S, N_DIV, RESET_RELEASE_S,
     RESIDUAL_LIMIT_LSB, ROOT, SPUR_CYCLES, TARGET_HZ, TDC_HALF_STEPS_HIGH, TDC_HALF_STEPS_LOW, TREF, Presets,
-    _ip_folder, bench_corner, bench_start, counted_law, fine_in_period, logic_block, model_comparison, monitor_nets, monitors,
+    _ip_folder, bench_corner, bench_start, counted_law, fine_in_period, law_loop_gain_s, logic_block, model_comparison, monitor_nets, monitors,
     parallel,
     held_levels, held_sources, logic_inputs, preset_figures, preset_values, reference_edges, residual_lsb, ring_period, sample_times, wrapped,
 )
@@ -462,7 +462,7 @@ def loop_gain(closed, presets):
     """The loop's gain fitted from the closed-loop run's own edges and words (measure.loop_gain), and
     the model's, N times the counted law's period step per LSB, which is Tref^2 Kdco / N."""
     gain_s, rms_s = measure.loop_gain(closed["ref_times"], closed["analog_error"], closed["times"], closed["word"])
-    model_s = N_DIV * -presets.period_slope_s
+    model_s = law_loop_gain_s(presets.period_fine2_s, presets.period_fine30_s)
     return {
         "gain_ps_per_lsb": gain_s * 1e12,
         "model_gain_ps_per_lsb": model_s * 1e12,

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from pyrstep.lockrun import N_DIV
+from pyrstep.lockrun import law_loop_gain_s
 
 COUNTS = re.compile(r"ip deck band (\d+): ([0-9.]+) GHz at fine 2, ([0-9.]+) GHz at fine 30")
 HEADER = "kind,time_s,value"
@@ -24,7 +24,7 @@ def model_gain_s(command_log):
     if not found:
         raise ValueError(f"{command_log}: no count line")
     _, f2_ghz, f30_ghz = found[-1]
-    return N_DIV * -(1 / float(f30_ghz) - 1 / float(f2_ghz)) * 1e-9 / 28
+    return law_loop_gain_s(1e-9 / float(f2_ghz), 1e-9 / float(f30_ghz))
 
 
 def write(lock_npz, command_log, out, run):

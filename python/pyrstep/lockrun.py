@@ -42,6 +42,12 @@ IP_PORTS = {"fine", "band", "trim", "tap", "sel", "n", "restart", "en"}
 PRESETS = {"band", "fine_preset", "trim", "phase_code", "n_div", "crossing"}
 
 
+def law_loop_gain_s(period_fine2_s, period_fine30_s):
+    """The loop's gain that the counted law gives, the step of e[k+1] - e[k] per word LSB: N times the
+    period step per LSB, which is Tref^2 Kdco / N."""
+    return N_DIV * -(period_fine30_s - period_fine2_s) / 28
+
+
 @dataclasses.dataclass
 class Presets:
     """Codes and fitted figures that the block runs and the IP's own deck give at one corner."""
