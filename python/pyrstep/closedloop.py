@@ -180,6 +180,8 @@ def checked_deck(text):
 
 BAND_WATCH = [f"mon_band{i}" for i in range(6)]
 LOOP_SAVE = ("v(ref)", "v(xip.fb)", "v(ckr)", "v(xip.p0)", "v(spine_end)", "i(vdd)", "v(restart)")
+# the fine bank's bits, whose held code the loop-gain fit reads
+FINE_SAVE = tuple(f"v(fine{i})" for i in range(32))
 
 
 def tail_start():
@@ -236,7 +238,7 @@ def loop_deck(presets, model_card, max_step_s, start_error_s=START_ERROR_S, held
         "TAIL_FROM_FB": f"{start_error_s - presets.tdc_zero_s:.6e}",
         "HELD_READINGS": str(held_readings),
         "MAX_CYCLES": str(max_cycles),
-        "SAVE": " ".join(LOOP_SAVE + tuple(f"v({net})" for net in monitor_nets() + BAND_WATCH)),
+        "SAVE": " ".join(LOOP_SAVE + FINE_SAVE + tuple(f"v({net})" for net in monitor_nets() + BAND_WATCH)),
     })
 
 
@@ -407,6 +409,13 @@ def analyse_loop(folder, presets, found):
     if abs(ref_times[0] - tail[0]) > 1e-12:
         raise spice.SimulationError("no fb edge within half a period of the closing edge")
     edge_steps = (analog_error + presets.tdc_zero_s) / presets.tdc_step_s
+    try:
+        code_times, codes = held_codes(t, columns, vdd, ref_times, analog_error, presets.code0_delay_s)
+        codes_missing = None
+    except (KeyError, ValueError, spice.SimulationError) as error:
+        # only the gain fit needs them, so its figures alone go
+        code_times = codes = None
+        codes_missing = f"no held codes: {error}"
     start_error = float(analog_error[0] + presets.tdc_zero_s)
 
     times = sample_times(t, columns["v(ckr)"], vdd)
@@ -455,19 +464,43 @@ def analyse_loop(folder, presets, found):
         "word": word,
         "ref_times": ref_times,
         "analog_error": analog_error,
+        "code_times": code_times,
+        "codes": codes,
+        "codes_missing": codes_missing,
     }
 
 
+def held_codes(t, columns, vdd, ref_times, errors, delay_s):
+    """The fine code the bank held between each pair of consecutive fb edges, as the mean count of
+    its set bits over the ring edges that make up the interval (each fb edge less the delay from
+    the ring's edge to fb). Returns the intervals' start times and the codes."""
+    fb = ref_times - errors
+    consecutive = np.abs(np.diff(ref_times) - TREF) < 0.01 * TREF
+    if not np.all(consecutive):
+        raise spice.SimulationError("a reference cycle has no fb edge, so the held codes have gaps")
+    starts, stops = fb[:-1] - delay_s, fb[1:] - delay_s
+    codes = sum(measure.share_high(t, columns[name], vdd / 2, starts, stops) for name in FINE_SAVE)
+    return starts, codes
+
+
 def loop_gain(closed, presets):
-    """The loop's gain fitted from the closed-loop run's own edges and words (measure.loop_gain), and
-    the model's, N times the counted law's period step per LSB, which is Tref^2 Kdco / N."""
-    gain_s, rms_s = measure.loop_gain(closed["ref_times"], closed["analog_error"], closed["times"], closed["word"])
+    """The loop's gain fitted from the closed-loop run's own edges and the code its bank held
+    (measure.code_gain), and the model's, N times the counted law's period step per LSB, which is
+    Tref^2 Kdco / N. The fit on the filter's word (measure.loop_gain) is printed beside it: the
+    modulator's quantization stays in its residual."""
+    if closed.get("codes") is None:
+        raise ValueError(closed.get("codes_missing") or "no held codes")
+    gain_s, rms_s = measure.code_gain(closed["analog_error"], closed["codes"])
+    word_s, word_rms_s = measure.loop_gain(closed["ref_times"], closed["analog_error"], closed["times"],
+                                           closed["word"])
     model_s = law_loop_gain_s(presets.period_fine2_s, presets.period_fine30_s)
     return {
         "gain_ps_per_lsb": gain_s * 1e12,
         "model_gain_ps_per_lsb": model_s * 1e12,
         "gain_ratio": gain_s / model_s,
         "gain_fit_rms_ps": rms_s * 1e12,
+        "word_gain_ratio": word_s / model_s,
+        "word_fit_rms_ps": word_rms_s * 1e12,
     }
 
 
@@ -540,9 +573,10 @@ def run(environment, log=print):
 
     try:
         gain = loop_gain(closed, presets)
-        log(f"loop gain from the run's edges and words {gain['gain_ps_per_lsb']:.3f} ps a cycle per lsb, the "
-            f"model's {gain['model_gain_ps_per_lsb']:.3f}, ratio {gain['gain_ratio']:.3f} (fit rms "
-            f"{gain['gain_fit_rms_ps']:.3f} ps)")
+        log(f"loop gain from the run's edges and the bank's held code {gain['gain_ps_per_lsb']:.3f} ps a cycle "
+            f"per lsb, the model's {gain['model_gain_ps_per_lsb']:.3f}, ratio {gain['gain_ratio']:.3f} (fit rms "
+            f"{gain['gain_fit_rms_ps']:.3f} ps); on the filter's word, ratio {gain['word_gain_ratio']:.3f} (fit rms "
+            f"{gain['word_fit_rms_ps']:.3f} ps)")
     except ValueError as error:
         # a missing gain_ratio then fails its goal alone
         log(f"loop gain fit failed, so no gain_ratio: {error}")

@@ -188,6 +188,62 @@ def loop_gain(ref_times, errors, word_times, words, lags=2):
     return float(np.sum(coefficients[1:])), float(np.sqrt(np.mean(residual ** 2)))
 
 
+def _time_above(ta, va, tb, vb, level):
+    """Time a straight segment from (ta, va) to (tb, vb) spends at or above level."""
+    span = tb - ta
+    rising = (va < level) & (vb >= level)
+    falling = (va >= level) & (vb < level)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        cut_rise = np.where(rising, (vb - level) / (vb - va), 0.0)
+        cut_fall = np.where(falling, (va - level) / (va - vb), 0.0)
+    both = (va >= level) & (vb >= level)
+    return span * np.where(both, 1.0, np.where(rising, cut_rise, np.where(falling, cut_fall, 0.0)))
+
+
+def share_high(t, v, level, starts, stops):
+    """Share of each window from starts[i] to stops[i] in which v lies at or above level, with the
+    record taken as straight between its samples."""
+    t, v = _trace(t, v)
+    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
+    if starts.ndim != 1 or starts.shape != stops.shape or not len(starts):
+        raise ValueError("windows need starts and stops of one length, one or more")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(stops)) and np.all(stops > starts)):
+        raise ValueError("each window must end after it starts")
+    if np.min(starts) < t[0] or np.max(stops) > t[-1]:
+        raise ValueError("a window lies outside the record")
+    above = np.concatenate([[0.0], np.cumsum(_time_above(t[:-1], v[:-1], t[1:], v[1:], level))])
+
+    def up_to(x):
+        i = np.clip(np.searchsorted(t, x, side="right") - 1, 0, len(t) - 2)
+        vx = v[i] + (v[i + 1] - v[i]) * (x - t[i]) / (t[i + 1] - t[i])
+        return above[i] + _time_above(t[i], v[i], x, vx, level)
+
+    return (up_to(stops) - up_to(starts)) / (stops - starts)
+
+
+def code_gain(errors, codes):
+    """The loop's gain from a run's own edges and the code its bank held: a least-squares fit of
+    e[k+1] - e[k] on the code held over that interval (its mean over time) and a constant. errors
+    are t_ref - t_fb of consecutive reference cycles, codes one fewer. Unlike a fit on the filter's
+    word, the modulator's quantization is in the code, so it leaves no residual. Returns the gain in
+    seconds a cycle per LSB and the fit's rms residual in seconds."""
+    errors, codes = np.asarray(errors, dtype=float), np.asarray(codes, dtype=float)
+    for name, values in (("errors", errors), ("codes", codes)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} must be a 1-D list of finite values")
+    if len(codes) != len(errors) - 1:
+        raise ValueError(f"{len(errors)} errors need {len(errors) - 1} codes, got {len(codes)}")
+    if len(codes) < 6:
+        raise ValueError(f"{len(codes)} intervals, need 6")
+    if np.ptp(codes) <= 0:
+        raise ValueError("the code never moved, so it gives no gain")
+    design = np.column_stack([np.ones(len(codes)), codes])
+    steps = np.diff(errors)
+    coefficients, _, _, _ = np.linalg.lstsq(design, steps, rcond=None)
+    residual = steps - design @ coefficients
+    return float(coefficients[1]), float(np.sqrt(np.mean(residual ** 2)))
+
+
 def _lobe(spectrum, centre, search, width):
     low = max(centre - search, 0)
     peak = low + int(np.argmax(spectrum[low:centre + search + 1]))

@@ -146,3 +146,37 @@ def test_cpu_parts_sort_runs_by_folder(tmp_path):
 def test_cpu_parts_without_runs_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         closedloop.cpu_parts(tmp_path / "missing")
+
+
+def bank_record(ref_times, errors, delay_s, extra):
+    """Fine bits of a bank at code 10, with bit 10 also set over the given (start, stop) spans."""
+    t = np.linspace(ref_times[0] - 1e-9, ref_times[-1] + 1e-9, 200001)
+    columns = {f"v(fine{i})": np.full(len(t), 0.7 if i < 10 else 0.0) for i in range(32)}
+    for start, stop in extra:
+        columns["v(fine10)"] = np.where((t >= start) & (t < stop), 0.7, columns["v(fine10)"])
+    return t, columns
+
+
+def test_held_codes_known_answer():
+    ref = 21.4e-9 + 4e-9 * np.arange(4)
+    errors = np.array([30e-12, 20e-12, 10e-12, 5e-12])
+    delay = 158e-12
+    fb = ref - errors
+    # bit 10 set over all of the first interval and a quarter of the third
+    t, columns = bank_record(ref, errors, delay, [(fb[0] - delay, fb[1] - delay),
+                                                  (fb[2] - delay, fb[2] - delay + (fb[3] - fb[2]) / 4)])
+    starts, codes = closedloop.held_codes(t, columns, 0.7, ref, errors, delay)
+    assert starts == pytest.approx(fb[:-1] - delay)
+    assert codes == pytest.approx([11.0, 10.0, 10.25], abs=1e-3)
+
+
+def test_held_codes_refuse_a_missing_cycle_or_bit():
+    ref = 21.4e-9 + 4e-9 * np.array([0, 1, 3])
+    errors = np.zeros(3)
+    t, columns = bank_record(ref, errors, 0.0, [])
+    with pytest.raises(spice.SimulationError):
+        closedloop.held_codes(t, columns, 0.7, ref, errors, 0.0)
+    ref = ref[:2]
+    del columns["v(fine31)"]
+    with pytest.raises(KeyError):
+        closedloop.held_codes(t, columns, 0.7, ref, errors[:2], 0.0)

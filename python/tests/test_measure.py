@@ -380,3 +380,93 @@ def test_loop_gain_garbled_input_fails():
         measure.loop_gain(ref[:6], errors[:6], word_times[:5], words[:5])
     with pytest.raises(ValueError):
         measure.loop_gain(ref, errors, word_times, words, lags=0)
+
+
+def test_share_high_known_answer():
+    t = np.linspace(0.0, 10.0, 11)
+    v = np.array([0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0], dtype=float)
+    shares = measure.share_high(t, v, 0.5, [0.0, 0.5, 2.2, 5.0], [10.0, 2.5, 4.1, 6.0])
+    assert shares == pytest.approx([0.5, 0.5, 1.0, 0.0], abs=1e-12)
+    # the level cuts the ramps where it crosses them
+    assert measure.share_high(t, v, 0.25, [0.0], [10.0])[0] == pytest.approx(0.6, abs=1e-12)
+    assert measure.share_high(t, 1 - v, 0.5, [0.0, 0.5], [10.0, 2.5]) == pytest.approx([0.5, 0.5], abs=1e-12)
+
+
+def test_share_high_of_a_square_wave_follows_its_duty():
+    t = np.linspace(0.0, 8e-9, 8001)
+    for duty in (0.25, 0.5):
+        v = np.where(np.mod(t, 1e-9) < duty * 1e-9, 0.7, 0.0)
+        assert measure.share_high(t, v, 0.35, [1e-9, 3e-9], [5e-9, 4e-9]) == pytest.approx([duty, duty], abs=2e-3)
+
+
+def test_share_high_garbled_input_fails():
+    t = np.linspace(0.0, 10.0, 11)
+    v = np.ones(11)
+    with pytest.raises(ValueError):
+        measure.share_high(t, v, 0.5, [1.0], [11.0])
+    with pytest.raises(ValueError):
+        measure.share_high(t, v, 0.5, [3.0], [3.0])
+    with pytest.raises(ValueError):
+        measure.share_high(t, v, 0.5, [1.0, 2.0], [3.0])
+    with pytest.raises(ValueError):
+        measure.share_high(t, v[:-1], 0.5, [1.0], [3.0])
+    with pytest.raises(ValueError):
+        measure.share_high(t, np.where(t == 4.0, np.nan, v), 0.5, [1.0], [3.0])
+
+
+def modulated_gain_case(gain_s=GAIN_S, cycles=40, ckd_per_cycle=8):
+    """A narrow loop from 34 ps through a first-order modulator: each reference cycle's word is
+    quantized to whole codes over ckd_per_cycle ckd cycles, and the error steps by the gain times the
+    mean code held. Returns the edges, the filter's words and the codes held."""
+    step_s = 4.77e-12
+    phase, integral, residue = 34e-12, 0.0, 0.0
+    errors, words, codes = [phase], [], []
+    for k in range(cycles):
+        reading = np.floor(errors[k - 1 if k else 0] / step_s) + 0.5
+        integral += reading
+        word = 10.3 - 0.12 * reading - 0.12 / 96 * integral
+        held = []
+        for _ in range(ckd_per_cycle):
+            residue += word - np.floor(word)
+            carry = np.floor(residue)
+            residue -= carry
+            held.append(np.floor(word) + carry)
+        words.append(word)
+        codes.append(np.mean(held))
+        phase += gain_s * (codes[-1] - 10.3)
+        errors.append(phase)
+    ref = 21.4e-9 + 4e-9 * np.arange(cycles + 1)
+    return ref, np.array(errors), ref[:-1] + 3.54e-9, np.array(words), np.array(codes)
+
+
+def test_code_gain_known_answer_through_the_modulator():
+    ref, errors, word_times, words, codes = modulated_gain_case()
+    gain, rms = measure.code_gain(errors, codes)
+    assert gain == pytest.approx(GAIN_S, rel=1e-9)
+    assert rms < 1e-18
+    # the same run fitted on the filter's word keeps the quantization in its residual
+    assert measure.loop_gain(ref, errors, word_times, words)[1] > 0.1e-12
+
+
+def test_code_gain_doubles_and_turns_with_the_ring():
+    for gain_s in (2 * GAIN_S, -GAIN_S):
+        _, errors, _, _, codes = modulated_gain_case(gain_s)
+        assert measure.code_gain(errors, codes)[0] == pytest.approx(gain_s, rel=1e-9)
+
+
+def test_code_gain_of_a_code_a_cycle_late_is_wrong():
+    _, errors, _, _, codes = modulated_gain_case()
+    late = measure.code_gain(errors[1:], codes[:-1])[0]
+    assert abs(late / GAIN_S - 1) > 0.1
+
+
+def test_code_gain_garbled_input_fails():
+    _, errors, _, _, codes = modulated_gain_case()
+    with pytest.raises(ValueError):
+        measure.code_gain(errors, codes[:-1])
+    with pytest.raises(ValueError):
+        measure.code_gain(np.where(np.arange(len(errors)) == 5, np.nan, errors), codes)
+    with pytest.raises(ValueError):
+        measure.code_gain(errors, np.full(len(codes), 10.0))
+    with pytest.raises(ValueError):
+        measure.code_gain(errors[:5], codes[:4])
