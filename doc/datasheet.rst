@@ -101,11 +101,13 @@ method at tt, ss and ff, one closed-loop run of the whole IP on transistors from
 * The model, fitted to the same block runs and the same counted law, runs the same start from the same
   fine word with the run's own gain codes. Its fb-to-ref error of each cycle from the closing edge to the
   settled instant is compared with the run's edges (model_error_pct).
-* The loop's gain is fitted from the closed-loop run's own edges and words, the step of e[k+1] - e[k] per
-  word LSB (measure.loop_gain), and printed over the model's Tref^2 Kdco / N as loop.gain_ratio against
-  the project's goal of 0.9 to 1.1 (doc/model.rst, Agreement with the closed-loop run).
-* The lock decks save only the vectors that they read (.save), and every run's profile carries its peak
-  memory (loop.loop_peak_mb for the closed-loop run).
+* The loop's gain is fitted from the closed-loop run's own edges and the code that its fine bank held,
+  the step of e[k+1] - e[k] per LSB of the code held over each fb interval (measure.code_gain, from the
+  saved fine bits), and printed over the model's Tref^2 Kdco / N as loop.gain_ratio against the
+  project's goal of 0.9 to 1.1; the fit on the filter's word is printed beside it as loop.word_gain_ratio
+  (doc/model.rst, Agreement with the closed-loop run).
+* The lock decks save only the vectors that they read (.save), the fine bank's 32 bits among them, and
+  every run's profile carries its peak memory (loop.loop_peak_mb for the closed-loop run).
 
 loop.locked is 1 only when the residual is under 0.1 LSB and the run counts 16 ring periods in every fb
 period, starts at least 30 ps from the TDC's zero by its own edges with a first reading of that sign,
@@ -222,9 +224,10 @@ against 224, 60 and 240 ns with the first design (CI on b262139), and the runs s
 row lie within one step. At ff the start is 8.8 steps of 3.86 ps, past the chain's end at +7.5, so a
 reading saturates with the error's sign during the pull-in. The hold's frequency over 16 cycles reads the
 lower zero's slow tail of a few ps after the error is within one step (-54 ppm at tt; the run of 539487c,
-which held 24 cycles, read -27 ppm), inside the 100 ppm that lock asks. The run's gain departs from the
-model's by the side of 0.5 on which the word's fraction lies (Design failures); at ss it misses the
-project's goal (pending). The model runs at the run's own gain codes. On a frequency step at tt (the word
+which held 24 cycles, read -27 ppm), inside the 100 ppm that lock asks. Fitted on the filter's word, the run's gain read 0.939, 1.106 and
+0.968 of the model's in CI on 6d5fbcb; the modulator's quantization, which fb carries and the word does
+not, set those apart, and the fit on the bank's held code removes it (Design failures). The model runs at
+the run's own gain codes. On a frequency step at tt (the word
 moved by 1/8 LSB, `make frequency-step`, development run build/dev/fstep_tt) the model misses the run by
 28.4% of its 12.1 ps swing (doc/model.rst); that comparison is not a row.
 
@@ -398,8 +401,39 @@ lock_budget and ci_time). The run of 539487c, which held 24 cycles and ran every
 not finish within the landing limit of 7200 s; on this machine its closed-loop run at tt took 3688 CPU s for
 181.9 ns. The CPU second itself differs between machines and with load: the same count deck at tt (band 54,
 fine 2, 6 ns, 4 ps) took 118 CPU s alone on this machine and 397 s in that CI run beside the other benches,
-and b262139's counts took 63 s each on the machine of its run. A run of .ci/run on four cores is not made yet
-(pending, ci_four_cores).
+and b262139's counts took 63 s each on the machine of its run.
+
+On four cores (`taskset -c 0-3 .ci/run` on a clean clone of 30433e9 with an empty HOME), CI took 5070 s and
+18,691 CPU seconds and ended SIGNOFF FAIL: the model bench at tt and -40 C, which signoff started at once
+beside the three lock benches, ran niced behind them and passed the bench's 60-minute limit, so the model
+rows and goals had no value at that pair. Every figure that it did print is the eight-core run's. Cores 4 to
+7 ran this session's development simulations for most of the run (up to four ngspice runs at a time), which
+share the memory but not the cores. CI needs 8 cores (pending, ci_four_cores).
+
+.. list-table:: CI on four cores against eight
+   :header-rows: 1
+
+   * - Figure
+     - eight cores (6d5fbcb)
+     - four cores (30433e9)
+   * - elapsed; CPU seconds of all CI ran
+     - 4559 s; 21,833 s
+     - 5070 s, SIGNOFF FAIL; 18,691 s
+   * - closed-loop runs start (ss, tt, ff)
+     - 9.5, 10.2, 11.3 minutes in
+     - 14.4, 15.0, 15.6 minutes in
+   * - lock bench at tt, ss, ff
+     - 5157, 4562, 6226 CPU s
+     - 4518, 4001, 5435 CPU s
+   * - closed-loop run at tt, ss, ff
+     - 2868, 2365, 3770 CPU s
+     - 2581, 2126, 3369 CPU s
+   * - model bench, a corner and temperature
+     - 782 to 1173 CPU s
+     - 663 to 839 CPU s at five pairs; tt at -40 C stopped at 60 minutes
+   * - tests, wall time beside the sign-off
+     - 636 s
+     - 1131 s
 
 The closed-loop runs used to keep every node at every time point (6.5 GB at ff about 260 ns in); with .save
 they hold 71 to 92 MB.

@@ -270,25 +270,27 @@ that block's page under doc/blocks/.
        the first step ('out of memory', even for one line), so that run used the sparse solver.
      - Not fixed: the lock decks step at 2.5 ps at ff and none of these aids is used (pending,
        lock_budget). Each attempt ran from the deck of that CI run.
-   * - The closed-loop run's gain, fitted from its own edges and words, reads 0.939, 1.106 and 0.968 of
-       the model's at tt, ss and ff (lock bench in CI on 6d5fbcb; 0.95 and 1.15 at tt and ss on the
-       records of the CI run of 539487c, which held 24 cycles)
-     - The fit itself reads 1.013 and 1.009 of the law's gain on the model's own closed loop from the
-       same start at tt and ss (40 cycles), so the difference lies in the run. In the IP's count deck at
-       ss, band 61, 10 ns at a 5 ps step, one fine unit (code 12 to 13) switched in patterns of a
-       first-order modulator at 2 GHz runs the ring faster than the line between the two static codes:
-       by 0.005, 0.014 and 0.022 ps at fractions 0.125, 0.25 and 0.375, so between 0.125 and 0.375 the
-       period falls 1.326 ps a code against the static 1.258 (5.4% more gain); the static step at code 12
-       is 0.6% above the counted law's. Each switching of a unit advances the ring a little (toggling at
-       2 and 4 transitions a nanosecond at fraction 0.5: 0.023 and 0.041 ps a period faster), and a
-       first-order modulator switches more often as the fraction rises to 0.5 and less above it, so the
-       loop's gain stands above the static step below 0.5 (ss locks at 0.30) and below it above 0.5 (tt
-       at 0.62, ff at 0.59). Dead corners at 8 and 16 a nanosecond alone ran the static ring 0.022 and
-       0.055 ps faster, so part of it is the simulator's step. The patterns were not synchronous with the
-       ring, as the logic's are, and they account for about 6 of the 11% at ss.
-     - Not mended. The lock bench prints loop.gain_ratio against the project's goal of 10% (pending,
-       loop_gain); carrying a kick per switching into the model's ring law, or a modulator or bank whose
-       switching does not follow the fraction, is the next step.
+   * - The closed-loop run's gain, fitted from its own edges and the filter's word, read 0.939, 1.106 and
+       0.968 of the model's at tt, ss and ff (lock bench in CI on 6d5fbcb), against the project's goal of
+       0.9 to 1.1
+     - Not the ring. The first trace switched one fine unit (ss, band 61, code 12 to 13) in patterns not
+       synchronous with the ring and read 5.4% more gain. Switched on every edge of the IP's own ckd
+       through a flip-flop and a bridge, as the logic switches it (the same count deck, 10 ns at 5 ps),
+       the ring runs 0.006 ps a period slower than the mean of the two static codes, and the same bridge
+       switching a dead node moves it by 0.001 ps. In the loop's own deck with the logic holding the word
+       (gains of zero, 58 ns a run, development runs at ss), the period falls 1.228 ps a code from word
+       12.0 to 12.5 and 1.250 ps from 12 to 13, against the counted law's 1.251, so the loop's gain lies
+       within 2% of the model's. The fit was wrong: the modulator holds whole codes for one ckd period,
+       so the fb edges carry its quantization (up to one quantum, about 2.5 ps at ss) and the word does
+       not, and over 32 cycles in which the word moves by 0.2 LSB that leaves the fit about 10% apart.
+       Three recorded attempts on the same records: three lags of the word read 1.059 at ss and 0.890
+       at tt; a fit of the error itself on the running sum of words read 1.151 at ss, 0.914 at tt.
+     - The fit reads the code that the bank held over each fb interval: the mean count of its set bits
+       over the ring edges that make up the interval, from the fine bits, which the loop deck now saves
+       (measure.code_gain, closedloop.held_codes). The quantization is then in the code and leaves the
+       fit: 1.017 at ss with a residual of 0.41 ps against 0.75 on the word (development run on a2a3038,
+       build/dev/gain_ss; 1.004 to 1.044 with the interval's start moved 40 ps either way). The word's
+       fit stays printed as loop.word_gain_ratio.
    * - CI on 539487c did not finish within the landing limit of 7200 s
      - The closed-loop runs held 24 cycles (182 ns at tt, 3688 CPU s), against 16 in the architecture, and
        every run of CI ran at one priority, so with 20 to 30 runs on the 8 cores the closed-loop runs
@@ -298,3 +300,9 @@ that block's page under doc/blocks/.
        and the tests start niced (spice.in_background, benches/model.py, .ci/run), so the closed-loop
        runs start 9.5 to 11.3 minutes in; the lock decks save only what they read. CI on 6d5fbcb took
        4559 s (pending, ci_time).
+   * - CI on four cores (taskset -c 0-3, 30433e9) ended SIGNOFF FAIL in 5070 s
+     - signoff ran four bench commands at once there: the model bench at tt and -40 C started beside the
+       three lock benches, niced behind their block runs, counts and closed-loop runs, and passed the
+       bench's 60-minute limit with its block runs unfinished. Every figure that CI printed equals the
+       eight-core run's.
+     - Not mended: CI needs 8 cores (README; pending, ci_four_cores).

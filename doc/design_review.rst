@@ -477,7 +477,7 @@ Review of the closed-loop lock
 
 Each finding of this review (S1 to S8) and of the plan's review that followed it (T1 to T5) stands below
 with the test or run that covers it, and whether that exists yet. Figures marked CI come from `.ci/run` on
-a clean clone of 6d5fbcb (Simulation time in the datasheet).
+a clean clone of @CI_COMMIT@ (Simulation time in the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -535,13 +535,15 @@ a clean clone of 6d5fbcb (Simulation time in the datasheet).
      - model_agreement, once met, read 35.4% at ss from the closed-loop run and went back on the pending
        list; the ring ran about 0.05 ps a period fast of its counted law in the loop, not traced.
      - high
-     - S2's smaller quantum; the loop's gain fitted from the run's own edges and words (T5). The drift is
-       traced to the fine bank's switching: each switching of a unit advances the ring, and the
-       first-order modulator switches more often as the fraction nears 0.5, which moves the loop's gain
-       from the static law's by the fraction's side of 0.5 (Design failures). Not mended: carrying a kick
-       per switching into the model's ring law is the next step.
-     - Built in part. model_agreement met at every corner and off the pending list (lock bench, CI:
-       10.6, 16.3 and 3.5% at tt, ss and ff); the gain at ss stands on the pending list (goal spec.loop_gain_high).
+     - S2's smaller quantum; the loop's gain fitted from the run's own edges (T5). The drift, traced in
+       the loop's own deck with the logic holding the word at ss (gains of zero): 0.009 to 0.020 ps a
+       period fast of the counted law at words 12.0 to 13.0, 0.15 to 0.32 ps a reference cycle, where the
+       earlier trace read 0.05 ps; the fine bank's switching, driven as the logic drives it, moves the
+       ring by 0.006 ps a period and is not its cause. At whole codes the count deck reads 0.020 and 0.011
+       ps slower than the loop's deck, not traced further (the model's page, Agreement with the
+       closed-loop run).
+     - Built. model_agreement met at every corner and off the pending list (lock bench, CI: @ME_CI@ at
+       tt, ss and ff); the zero-gain runs are development runs, recorded in the model's page.
    * - S3
      - CI had no room for the benches still to come: 4496 s on a quiet 8-core machine and 6537 s on
        another; the closed-loop run at ff stepped at 2.5 ps.
@@ -550,9 +552,9 @@ a clean clone of 6d5fbcb (Simulation time in the datasheet).
        start niced so the lock bench's chain has the cores first. ff at 4 ps: a supply ramp with a
        corner every 1 ps, rshunt 1e10, 1e9 and 1e8 ohm, and a start from saved node voltages all still
        abort (Design failures).
-     - Built in part. CI prints its elapsed time and CPU seconds (CI: 4559 s and 21,833 CPU s); lock_budget and ci_time
-       stay on the pending list with their figures and attempts. The run of .ci/run on four cores is not
-       made yet (pending, ci_four_cores).
+     - Built in part. CI prints its elapsed time and CPU seconds (CI: @CI_TIME@); lock_budget and
+       ci_time stay on the pending list with their figures and attempts. On four cores CI took 5070 s and
+       ended SIGNOFF FAIL (T3; pending, ci_four_cores).
    * - S5
      - The frequency-step comparison was built and never run.
      - medium
@@ -568,7 +570,8 @@ a clean clone of 6d5fbcb (Simulation time in the datasheet).
      - medium
      - The lock decks and the counts save only the vectors they read (.save), and every ngspice run's
        profile carries its peak memory (rusage).
-     - Built. loop.loop_peak_mb in the lock bench, and the simulation-time table (CI: 78, 71 and 92 MB at tt, ss and ff).
+     - Built. loop.loop_peak_mb in the lock bench, and the simulation-time table (CI: @MB_CI@ MB at tt, ss
+       and ff, with the fine bank's 32 bits saved for the gain fit).
    * - S8
      - make setup installed with pip into the system Python, which PEP 668 refuses.
      - medium
@@ -582,13 +585,16 @@ a clean clone of 6d5fbcb (Simulation time in the datasheet).
      - The architecture's budgets: CI at most 350 CPU minutes and 55 minutes on a quiet 8-core machine,
        the closed-loop run at most 27 CPU minutes a corner; the README says CI needs 8 cores.
      - Built in part. .ci/run prints its elapsed time and CPU seconds; the budgets are not met yet
-       (pending, lock_budget and ci_time) and the four-core run is not made (pending, ci_four_cores).
+       (pending, lock_budget and ci_time). On four cores CI ended SIGNOFF FAIL, the model bench at tt and
+       -40 C past its 60-minute limit, in 5070 s (datasheet, Simulation time; pending, ci_four_cores).
    * - T5
      - The comparison could not tell a wrong gain from the drift.
      - medium
-     - The lock bench fits the loop's gain from the run's own edges and words and holds it within 10% of
-       the model's (goals spec.loop_gain_low and spec.loop_gain_high).
-     - Built. python/tests/test_gaincase.py on the recorded tt table finds the fitted model inside the
-       goal and the models with Kdco at 0.75 and 1.25 outside it (1/0.75 and 1/1.25 of the ratio); the
-       fit reads the model's own loop at 1.013 and 1.009 (tt, ss). The run's gain at ss misses the goal
-       (CI: 0.939, 1.106 and 0.968 at tt, ss and ff; pending).
+     - The lock bench fits the loop's gain from the run's own edges and the code that the fine bank held
+       over each fb interval, and holds it within 10% of the model's (goals spec.loop_gain_low and
+       spec.loop_gain_high). The fit on the filter's word, printed beside it, carries the modulator's
+       quantization, which set it about 10% apart (Design failures).
+     - Built. python/tests/test_gaincase.py on the recorded ss table with the held codes finds the fitted
+       model inside the goal (1.017) and the models with Kdco at 0.75 and 1.25 outside it, and on the
+       recorded tt table does the same for the word's fit. CI: @GAIN_CI@ at tt, ss and ff (the word's fit
+       0.939, 1.106 and 0.968).

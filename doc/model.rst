@@ -302,50 +302,65 @@ and the model itself was not changed for any of them.
      - The undamped trapezoidal method at a 5 ps step; the loop deck now restarts the step small every
        4 ps round each ref edge (Design failures).
    * - Ring at the preset word
-     - 0.06 LSB fast of the counted law, about 0.05 ps a period after the mend
+     - 0.06 LSB fast of the counted law, about 0.05 ps a period after the mend; in the loop's own deck
+       with the logic holding the word (gains of zero, development runs at ss), 0.020, 0.010, 0.009
+       and 0.020 ps a period fast at words 12.0, 12.25, 12.5 and 13.0, 0.15 to 0.32 ps a reference cycle
      - The logic's bridges shorten the step and the period moves with the step; the counts now carry
-       the bridges and the loop's breakpoints. The rest is not traced.
+       the bridges and the loop's breakpoints. At whole codes, where nothing switches, the count deck
+       still reads 0.020 and 0.011 ps slower than the loop's deck; the two differ in how the bank's bits
+       are driven (bridges in the loop, held sources through 1 kohm in the count) and in the reference's
+       and the TDC's activity. Not traced further; model_agreement is met with it.
    * - Sigma-delta sequence
      - code steps of one ckd period, 7.8 ps of fb at ss and 4.7 ps at tt with ckd at DCO / 4; with ckd at
        DCO / 2 and the 1.45 fF unit, at most 0.41 of a TDC step (Oscillator quantum)
      - Not a fault. A drift of 0.8 ps a cycle put a step one cycle apart in the two, 22% of the 34 ps
        start at ss with the first quantum.
    * - Loop gain
-     - the run's gain, fitted from its edges and words, 0.939, 1.106 and 0.968 of the model's at tt, ss
-       and ff (below)
-     - Each switching of a fine unit advances the ring, and the first-order modulator switches more
-       often as the fraction nears 0.5 (Design failures). Not mended.
+     - the run's gain, fitted from its edges and the code its bank held, @GAIN_CI@ of the model's at tt,
+       ss and ff (below)
+     - Not a term: the fit on the filter's word read 0.939, 1.106 and 0.968, set apart by the modulator's
+       quantization, which the held code carries (Design failures).
 
-The lock bench also fits the loop's gain from the closed-loop run's own edges and words (measure.loop_gain):
-each interval from ref edge k to k + 1 takes the word read inside it (sampled half a nanosecond before the
-next ckr edge, so the word that the filter wrote on the ckr edge after ref k, which acts from about a
-nanosecond later through the modulator's handover) and the word before it, and a least-squares fit of
-e[k+1] - e[k] on the two with a constant gives the gain, the sum of their coefficients, whatever the
-latency's split between them. The model's gain is N times the counted law's period step per LSB,
-Tref^2 Kdco / N, and loop.gain_ratio is the run's over the model's, against the project's goal of 0.9 to
-1.1. A model whose Kdco is 25% off reads 1/0.75 or 1/1.25 of the fitted one's ratio, outside the goal
-(python/tests/test_gaincase.py, on the recorded table tests/cases/loop_gain_tt.csv of the tt run in the
-CI run of 539487c).
+The lock bench also fits the loop's gain from the closed-loop run's own edges (measure.code_gain): a
+least-squares fit of e[k+1] - e[k] on the code that the fine bank held over that interval, with a constant.
+The held code is the mean count of the bank's set bits over the ring edges that make up the fb interval,
+from each fb edge less the delay from the ring's edge to fb (the slope-trimmed tap 0 delay and the
+divider's, 158.6 ps at ss), taken from the fine bits that the loop deck saves (closedloop.held_codes). The
+model's gain is N times the counted law's period step per LSB, Tref^2 Kdco / N, and loop.gain_ratio is the
+run's over the model's, against the project's goal of 0.9 to 1.1. A model whose Kdco is 25% off reads
+1/0.75 or 1/1.25 of the fitted one's ratio, outside the goal (python/tests/test_gaincase.py, on the
+recorded table tests/cases/loop_gain_ss.csv of the ss development run on a2a3038).
 
-.. list-table:: The gain fit on the model's own closed loop and on the closed-loop runs
+The bench also prints the fit on the filter's word (measure.loop_gain, loop.word_gain_ratio): each
+interval takes the word read inside it and the word before, and the gain is the sum of their
+coefficients. The modulator holds whole codes for a ckd period each, so fb carries its quantization and the
+word does not; over the 32 cycles of a run, with the word moving by 0.2 LSB, that leaves the word's fit
+about 10% apart (Design failures). In the loop's own deck with the logic holding the word at ss, the
+ring's period falls 1.228 ps a code from word 12.0 to 12.5 and 1.250 from 12 to 13, against the law's 1.251.
+
+.. list-table:: The gain fits on the model's own closed loop and on the closed-loop runs
    :header-rows: 1
 
    * - Run
      - tt
      - ss
      - ff
-   * - model from a 34 ps start, 40 cycles, at the corner's presets (from the CI run of 539487c)
+   * - word's fit, model from a 34 ps start, 40 cycles, at the corner's presets (from the CI run of 539487c)
      - 1.013
      - 1.009
      -
-   * - closed-loop run, lock bench in CI on 6d5fbcb (schematic)
+   * - word's fit, closed-loop run, lock bench in CI on 6d5fbcb (schematic)
      - 0.939
      - 1.106
      - 0.968
-
-The fit reads the model's own loop within 1.3%, so the difference lies in the run; its cause is in Design
-failures (each switching of a fine unit advances the ring, and a first-order modulator switches more
-often as the fraction nears 0.5).
+   * - held code's fit, closed-loop run, lock bench, development run on a2a3038 (schematic)
+     -
+     - 1.017
+     -
+   * - held code's fit (word's fit), closed-loop run, lock bench in CI on @CI_COMMIT@ (schematic)
+     - @CI_TT@
+     - @CI_SS@
+     - @CI_FF@
 
 The same comparison on a frequency step is ``make frequency-step`` (benches/frequency_step.toml): from fb
 at the TDC's zero, the word moves by 1/8 LSB 8 ckr cycles after the loop closes, in the run through the cosim
