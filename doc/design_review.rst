@@ -477,7 +477,7 @@ Review of the closed-loop lock
 
 Each finding of this review (S1 to S8) and of the plan's review that followed it (T1 to T5) stands below
 with the test or run that covers it, and whether that exists yet. Figures marked CI come from `.ci/run` on
-a clean clone of @CI_COMMIT@ (Simulation time in the datasheet).
+a clean clone of 27dec1b (Simulation time in the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +542,7 @@ a clean clone of @CI_COMMIT@ (Simulation time in the datasheet).
        ring by 0.006 ps a period and is not its cause. At whole codes the count deck reads 0.020 and 0.011
        ps slower than the loop's deck, not traced further (the model's page, Agreement with the
        closed-loop run).
-     - Built. model_agreement met at every corner and off the pending list (lock bench, CI: @ME_CI@ at
+     - Built. model_agreement met at every corner and off the pending list (lock bench, CI: 10.6, 16.3 and 3.5% at
        tt, ss and ff); the zero-gain runs are development runs, recorded in the model's page.
    * - S3
      - CI had no room for the benches still to come: 4496 s on a quiet 8-core machine and 6537 s on
@@ -552,7 +552,7 @@ a clean clone of @CI_COMMIT@ (Simulation time in the datasheet).
        start niced so the lock bench's chain has the cores first. ff at 4 ps: a supply ramp with a
        corner every 1 ps, rshunt 1e10, 1e9 and 1e8 ohm, and a start from saved node voltages all still
        abort (Design failures).
-     - Built in part. CI prints its elapsed time and CPU seconds (CI: @CI_TIME@); lock_budget and
+     - Built in part. CI prints its elapsed time and CPU seconds (CI: 4854 s and 22,750 CPU s); lock_budget and
        ci_time stay on the pending list with their figures and attempts. On four cores CI took 5070 s and
        ended SIGNOFF FAIL (T3; pending, ci_four_cores).
    * - S5
@@ -570,7 +570,7 @@ a clean clone of @CI_COMMIT@ (Simulation time in the datasheet).
      - medium
      - The lock decks and the counts save only the vectors they read (.save), and every ngspice run's
        profile carries its peak memory (rusage).
-     - Built. loop.loop_peak_mb in the lock bench, and the simulation-time table (CI: @MB_CI@ MB at tt, ss
+     - Built. loop.loop_peak_mb in the lock bench, and the simulation-time table (CI: 114, 101 and 141 MB at tt, ss
        and ff, with the fine bank's 32 bits saved for the gain fit).
    * - S8
      - make setup installed with pip into the system Python, which PEP 668 refuses.
@@ -596,5 +596,5 @@ a clean clone of @CI_COMMIT@ (Simulation time in the datasheet).
        quantization, which set it about 10% apart (Design failures).
      - Built. python/tests/test_gaincase.py on the recorded ss table with the held codes finds the fitted
        model inside the goal (1.017) and the models with Kdco at 0.75 and 1.25 outside it, and on the
-       recorded tt table does the same for the word's fit. CI: @GAIN_CI@ at tt, ss and ff (the word's fit
+       recorded tt table does the same for the word's fit. CI: 0.931, 1.017 and 0.960 at tt, ss and ff (the word's fit
        0.939, 1.106 and 0.968).

@@ -316,7 +316,7 @@ and the model itself was not changed for any of them.
      - Not a fault. A drift of 0.8 ps a cycle put a step one cycle apart in the two, 22% of the 34 ps
        start at ss with the first quantum.
    * - Loop gain
-     - the run's gain, fitted from its edges and the code its bank held, @GAIN_CI@ of the model's at tt,
+     - the run's gain, fitted from its edges and the code its bank held, 0.931, 1.017 and 0.960 of the model's at tt,
        ss and ff (below)
      - Not a term: the fit on the filter's word read 0.939, 1.106 and 0.968, set apart by the modulator's
        quantization, which the held code carries (Design failures).
@@ -353,14 +353,14 @@ ring's period falls 1.228 ps a code from word 12.0 to 12.5 and 1.250 from 12 to 
      - 0.939
      - 1.106
      - 0.968
-   * - held code's fit, closed-loop run, lock bench, development run on a2a3038 (schematic)
-     -
+   * - held code's fit, closed-loop run, lock bench, development runs on a2a3038 (schematic)
+     - 0.931
      - 1.017
-     -
-   * - held code's fit (word's fit), closed-loop run, lock bench in CI on @CI_COMMIT@ (schematic)
-     - @CI_TT@
-     - @CI_SS@
-     - @CI_FF@
+     - 0.960
+   * - held code's fit (word's fit), closed-loop run, lock bench in CI on 27dec1b (schematic)
+     - 0.931 (0.939)
+     - 1.017 (1.106)
+     - 0.960 (0.968)
 
 The same comparison on a frequency step is ``make frequency-step`` (benches/frequency_step.toml): from fb
 at the TDC's zero, the word moves by 1/8 LSB 8 ckr cycles after the loop closes, in the run through the cosim

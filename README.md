@@ -29,10 +29,10 @@ fitted model, or the logic in simulation. The lock on transistors is the specifi
 one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
 logic in d_cosim (doc/datasheet.rst, Lock run).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 6d5fbcb with an empty HOME and nothing
+Every figure below comes from `.ci/run` on a clean clone of commit 27dec1b with an empty HOME and nothing
 else on the 8 cores (build/signoff/pyrstep in that clone), which ended SIGNOFF OPEN with 14 of the specification's 26
-rows met, in 4559 s (21,833 CPU seconds). Its model and logic figures are the same as in the clean-clone run of
-539487c.
+rows met and every goal met, in 4854 s (22,750 CPU seconds). Its model and logic figures are the same as in the
+clean-clone runs of 539487c and 6d5fbcb.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ rows met, in 4559 s (21,833 CPU seconds). Its model and logic figures are the sa
 | power of every analog block (power) | 3.02 mW | 2.10 mW | | at most 30 (tt) | lock bench, last 8 cycles | schematic |
 | model against the run over its settling (model_agreement) | 10.6% | 16.3% | 3.5% | at most 20 | lock bench | model and schematic |
 | settled within one step after the close; hold of 16 cycles, frequency | 56 ns; -54 ppm | 56 ns; -32 ppm | 48 ns; -83 ppm | within 100 ppm | lock bench | schematic |
-| loop's gain from the run's edges and the bank's held code over the model's (loop.gain_ratio, goal); fit on the filter's word | @G_TT@; 0.939 | @G_SS@; 1.106 | @G_FF@; 0.968 | 0.9 to 1.1 | lock bench | schematic and model |
-| closed-loop run: simulated, CPU, peak memory | 149.9 ns, 2868 s, 78 MB | 150.0 ns, 2365 s, 71 MB | 141.8 ns, 3770 s, 92 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
+| loop's gain from the run's edges and the bank's held code over the model's (loop.gain_ratio, goal); fit on the filter's word | 0.931; 0.939 | 1.017; 1.106 | 0.960; 0.968 | 0.9 to 1.1 | lock bench | schematic and model |
+| closed-loop run: simulated, CPU, peak memory | 149.9 ns, 3132 s, 114 MB | 150.0 ns, 2407 s, 101 MB | 141.8 ns, 4041 s, 141 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
 | narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.68 to 8.57, 7.60 to 8.36 MHz | 7.87 to 8.40, 7.50 to 8.50 MHz | 7.82 to 8.28, 7.65 to 8.33 MHz | 6 to 12, under 25 | model bench | model |
 | peaking, both gears (peaking) | 1.17, 1.21 dB | 1.26, 1.23 dB | 1.19, 1.21 dB | under 2 | model bench | model |
 | wide-gear bandwidth after calibration (first 64 updates) | 16.47, 16.81 MHz | 16.94, 16.76 MHz | 16.48, 16.69 MHz | under 25 | model bench | model |
@@ -73,8 +73,9 @@ does not (doc/design_failures.rst).
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
 oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
 doubled wire loads and the four faults are not built yet, and the lock bench's CPU and CI's time stand over
-their budgets (CI 76 minutes and 364 CPU minutes against 55 and 350; ff's closed-loop run still steps at 2.5
-ps).
+their budgets (CI 81 minutes and 379 CPU minutes against 55 and 350; ff's closed-loop run still steps at 2.5
+ps). On four cores CI ended SIGNOFF FAIL (the model bench at tt and -40 C past its 60-minute limit; pending,
+ci_four_cores).
 
 ## Required tools
 
