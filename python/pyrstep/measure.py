@@ -225,8 +225,8 @@ def code_gain(errors, codes):
     """The loop's gain from a run's own edges and the code its bank held: a least-squares fit of
     e[k+1] - e[k] on the code held over that interval (its mean over time) and a constant. errors
     are t_ref - t_fb of consecutive reference cycles, codes one fewer. Unlike a fit on the filter's
-    word, the modulator's quantization is in the code, so it leaves no residual. Returns the gain in
-    seconds a cycle per LSB and the fit's rms residual in seconds."""
+    word, the modulator's quantization is in the code, so it does not enter the residual. Returns the
+    gain in seconds a cycle per LSB and the fit's rms residual in seconds."""
     errors, codes = np.asarray(errors, dtype=float), np.asarray(codes, dtype=float)
     for name, values in (("errors", errors), ("codes", codes)):
         if values.ndim != 1 or not np.all(np.isfinite(values)):
