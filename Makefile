@@ -8,7 +8,7 @@ CONFIG := signoff/pyrstep.toml
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup lock lock-corners frequency-step params test signoff plot clean
+.PHONY: setup lock lock-corners frequency-step params test signoff plot dco-sweep buffer-seeds clean
 
 setup:
 	test -x $(VENV)/bin/python3 || $(BASE_PYTHON) -m venv $(VENV)
@@ -32,6 +32,17 @@ lock-corners:
 # the closed-loop run on a frequency step at tt, against the model
 frequency-step:
 	$(SIGNOFF) sim benches/frequency_step.toml frequency_step --corner tt
+
+# the oscillator bench over all 64 bands at every corner, -40 and 125 C: tuning curves and their table
+dco-sweep:
+	$(SIGNOFF) sim benches/dco_sweep.toml dco_sweep --at temp=-40,125 --out build/dco_sweep
+	$(PYTHON) -m pyrstep.sweeps plot doc/dco_tuning.png build/dco_sweep/spec/dco_sweep
+	$(PYTHON) -m pyrstep.sweeps dco-table doc/dco_sweep_runs.rst build/dco_sweep/spec/dco_sweep
+
+# the buffer bench over 20 mismatch seeds at tt, and its table
+buffer-seeds:
+	$(SIGNOFF) sim benches/buffer_seeds.toml buffer_seeds --corner tt --out build/buffer_seeds
+	$(PYTHON) -m pyrstep.sweeps seeds-table doc/buffer_seeds_runs.rst build/buffer_seeds/spec/buffer_seeds
 
 # the logic bench's parameter sets, from the model bench at each corner
 params:

@@ -306,3 +306,23 @@ that block's page under doc/blocks/.
        bench's 60-minute limit with its block runs unfinished. Every figure that CI printed equals the
        eight-core run's.
      - Not mended: CI needs 8 cores (README; pending, ci_four_cores).
+   * - The oscillator bench's deck aborted with 'timestep too small' within 2 ns at every step tried
+       (tt, band 31, 4 to 8 ps), naming the node en
+     - With the interpolator left out, the phase mux's outputs a, ar, b and br carried no capacitance at
+       all, and Newton failed at those nodes; en is only the node that ngspice names.
+     - The bench's deck gives each of them cwire, as the IP's deck does (benches/ring_sweep.sp through
+       ringbench.MUX_LOADS). The interpolator behind the mux leaves the ring's period unchanged: 245.484 ps
+       with and without it (tt, 25 C, band 54, fine 16, 4 ps, development runs of that deck).
+   * - The oscillator bench at tt and -40 C aborted at 4 ps after 21 and 29 ns of its two runs
+     - As in the lock decks, Newton diverges at nodes that float inside a step; the same deck ran 6 ns at
+       25 C. At ff it aborts at 4 ps within 1 ns; adding 0.1 fF on every node (cshunt) lets it run, but
+       moves the ring's period by far more than 0.01 ps, so it is not used.
+     - Steps of 3 ps at tt, 4 ps at ss and 2.5 ps at ff (ringbench.STEP_CAP), with 0.75 and 0.5 of that
+       tried in turn on an abort. The aborted runs cost about 500 CPU seconds. In the 64-band sweep on this
+       code (`make dco-sweep`) three of the twelve runs at ss and one at tt, 125 C still aborted 33 to 44 ns
+       in, and ran through at 0.75 of the step.
+   * - The 64-band sweep at tt, 125 C and at ss printed every figure and was still judged failed
+     - The bench's line on an abort quoted ngspice's message, which holds the word Error, and signoff
+       reads such a line from a bench as its failure.
+     - The bench says only that ngspice stopped and at which step; the message stays in the run's log and
+       profile.
