@@ -314,6 +314,173 @@ fits of the present circuit at tt, 25 C; ss, 125 C; and ff, -40 C, written by `m
 -40 C, and 10.5, 62.7, 48.2 and 24.0% at tt, -40 C; tt, 125 C; ss, -40 C and ff, 125 C, largest in the TDC's
 zero as a share of the step and in the ring's period at fine 30, as before.
 
+Oscillator and buffer benches
+-----------------------------
+
+**Oscillator bench** (bench dco: benches/dco.py, python/pyrstep/ringbench.py, deck benches/ring_sweep.sp).
+The ring runs in its loads as in the IP's deck: the phase mux at code 0, the divider (its counter
+standing, its p0 stage running) and the output buffer into the clock spine (50 fF, 40 ohm, 50 fF and a
+20 fF receiver). The interpolator behind the mux is left out and the mux's outputs carry cwire: with it the
+ring's period is the same (Design failures). Band and fine bits come from 1 kohm, as from a logic cell. At
+each corner, at -40 and 125 C, the bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Step
+     - What runs
+   * - anchors
+     - one transient over band 63 at fine 32, band 63 at fine 0 and band 0 at fine 0: the range's two ends,
+       and a law of the period linear in the removed band and fine units
+   * - window
+     - both fine ends of every band from one below the band search's decision for 2.0 GHz to one above its
+       decision for 4.0 GHz by that law, in two transients side by side; the bands in a snake, so that each
+       change moves band or fine bits alone
+   * - hold
+     - after a change, 1.5 predicted periods (2.0 after band bit 4 moves, 2.5 after bit 5), then the period
+       from the rising edges of whichever of the six phases has two in the next 1.25 periods; every period
+       within 12% of the law's
+   * - band search
+     - the largest band whose mid-code frequency (the period linear in the fine code between the ends) is
+       under the target, or the band above where that is nearer; a decision at the window's edge widens it
+       by two bands a side and runs again
+   * - figures
+     - fmin_ghz (band 0, fine 0), fmax_ghz (band 63, fine 32), overlap_min_pct, the least of
+       (f(b, 32) - f(b + 1, 0)) / (f(b + 1, 0) - f(b, 0)) over adjacent selectable bands, with
+       overlap_min_band (b), band_2g and band_4g (the selectable bands' ends) and cpu_s
+   * - step
+     - 3 ps at tt, 4 ps at ss, 2.5 ps at ff (the deck aborts above them), 0.75 and 0.5 of it on an abort
+
+.. list-table:: Oscillator bench in CI on 962ab4d (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, band 0 at fine 0 (range_low, at most 2.0 GHz)
+     - Highest, band 63 at fine 32 (range_high, at least 4.0 GHz)
+     - Selectable bands
+     - Least overlap (band_overlap, at least 20%)
+     - Bands run
+     - CPU (s)
+   * - tt, -40 C
+     - 1.138 GHz
+     - 8.777 GHz
+     - 31 to 51
+     - 74.8% (31 and 32)
+     - 25
+     - 548
+   * - tt, 125 C
+     - 0.924 GHz
+     - 6.971 GHz
+     - 38 to 56
+     - 83.6% (47 and 48)
+     - 21
+     - 468
+   * - ss, -40 C
+     - 0.753 GHz
+     - 6.569 GHz
+     - 44 to 58
+     - 89.0% (47 and 48)
+     - 18
+     - 369
+   * - ss, 125 C
+     - 0.617 GHz
+     - 5.255 GHz
+     - 49 to 61
+     - 98.4% (55 and 56)
+     - 16
+     - 308
+   * - ff, -40 C
+     - 1.705 GHz
+     - 11.231 GHz
+     - 10 to 42
+     - 73.7% (31 and 32)
+     - 36
+     - 858
+   * - ff, 125 C
+     - 1.378 GHz
+     - 8.913 GHz
+     - 22 to 48
+     - 72.5% (31 and 32)
+     - 31
+     - 729
+
+Every row holds with margin: the least overlap is 72.5% against 20%, always at a carry of the binary
+bank: 31 to 32 (into bit 5), 47 to 48 (bit 4) or 55 to 56 (bit 3). The bench took 3280 CPU seconds in all, 308 to
+858 a corner and temperature, against a budget of 5 CPU minutes each (pending, dco_budget): the ring in its
+loads costs about 9 CPU seconds a simulated nanosecond at 3 ps, and ff selects 27 to 33 bands. The least
+overlap of bands 31 and 32 at tt, -40 C read 76.9% with 2.5 periods of settle after a fine change and 3.5
+after a band change (development run), 74.8% with the bench's 1.5 and 2.5, and 78.5% in the 64-band sweep,
+whose runs hold the pair in another order: about 2% of a band step is the reading's spread, against 52
+points of margin.
+
+**Buffer bench** (bench buffer: benches/buffer.py, the same deck). The ring and the output buffer into the
+spine, as the architecture's verification table sets it (DCO and outbuf); the phase mux and divider are
+not in this deck. In development decks of the ring in its loads at tt, 25 C, band 54, fine 16, 4 ps, the duty
+at clk_out read 49.93% with and without them. The bench finds 4.0 GHz itself: anchors at band 63
+(fine 32 and 0) and band 40 (fine 0), both ends of the four bands around the decision, band search as
+above and the fine code by the period linear in the code. It then runs that code for the nominal circuit
+and seeds 1, 2 and 3, side by side, at 100 steps a period, and reads the duty at the spine's receiver at
+half the supply over 8 whole periods from 1 ns after the ring starts. Mismatch (python/pyrstep/mismatch.py)
+gives every device of dco and outbuf, the kit's inverters inside them included, delvtrand =
+Z sigma_vt / sqrt(nfin), with Z drawn by numpy's generator from the seed and one copy of each cell an
+instance; each seed's draws are kept in its run folder (delvtrand.csv). duty_min_pct and duty_max_pct are
+over the nominal circuit and the seeds; a run off 4.0 GHz by more than 3% fails the bench.
+
+.. list-table:: Buffer bench in CI on 962ab4d (schematic, duty at the spine's receiver)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Nominal
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - duty_low, duty_high (47 to 53%)
+     - Frequency (GHz)
+     - CPU (s)
+   * - tt, 25 C
+     - band 53, fine 24
+     - 49.93%
+     - 49.62%
+     - 49.70%
+     - 50.38%
+     - 49.62 to 50.38%
+     - 3.994 to 4.004
+     - 87
+   * - ss, 125 C
+     - band 61, fine 10
+     - 49.43%
+     - 49.09%
+     - 49.16%
+     - 50.03%
+     - 49.09 to 50.03%
+     - 4.002 to 4.012
+     - 88
+   * - ff, -40 C
+     - band 42, fine 11
+     - 50.12%
+     - 49.85%
+     - 49.92%
+     - 50.49%
+     - 49.85 to 50.49%
+     - 3.986 to 3.996
+     - 79
+
+The 20-seed sweep at tt (`make buffer-seeds`, on 962ab4d) reads 49.25 to 50.79% over seeds 1 to 20, with
+no run outside 47 to 53% (table below), in 331 CPU seconds.
+
+**Longer sweeps** (make targets, results recorded). `make dco-sweep` runs the oscillator bench over all 64
+bands at every corner, -40 and 125 C (benches/dco_sweep.toml) and writes the tuning curves
+(doc/dco_tuning.png) and the table below; `make buffer-seeds` runs the buffer bench over seeds 1 to 20 at tt
+(benches/buffer_seeds.toml). Both tables are written by python/pyrstep/sweeps.py.
+
+.. image:: dco_tuning.png
+
+.. include:: dco_sweep_runs.rst
+
+.. include:: buffer_seeds_runs.rst
+
 Simulation time
 ---------------
 
@@ -356,6 +523,15 @@ seconds, and the closed-loop run on transistors spends 2671 where the two-run me
 three runs, most of them on a B-source stand-in. From a start of at least 30 ps at the narrow gain the run
 needs 60 to 80 reference cycles to settle and hold (Design failures), at 8 to 15 CPU seconds a nanosecond
 (pending, lock_budget).
+
+In `.ci/run` on a clean clone of 962ab4d, with nothing else on the 8 cores, CI took 4669 s (78 minutes) and
+22,817 CPU seconds with the oscillator and buffer benches added (3280 and 255 CPU seconds, niced, started at
+once beside the lock benches). Every lock, model and logic figure is 27dec1b's. The lock benches took 4461, 3964
+and 5575 CPU seconds at tt, ss and ff (block runs 648, 667 and 757; cases 845, 871 and 890; counts 304, 256 and
+414; closed-loop runs 2647, 2152 and 3497 for the same accepted and rejected points), and the model bench 666
+to 1074 a corner and temperature: the machine's CPU second moved again. The closed-loop runs started 6.6, 8.7
+and 18.1 minutes in at tt, ss and ff; the ff run, which sets CI's time, started about 6 minutes later than on
+27dec1b, with the oscillator bench's runs beside its chain.
 
 In `.ci/run` on a clean clone of 27dec1b, with nothing else on the 8 cores, CI took 4854 s (81 minutes) and
 22,750 CPU seconds (379 CPU minutes, from the shell's own accounting of all it ran); on 6d5fbcb it took 4559 s
@@ -489,8 +665,8 @@ Blocks
 ------
 
 Figures from each block's own runs (schematic, no mismatch), as reported on the block pages under
-doc/blocks/. These runs are not the specification's oscillator, buffer and interpolator benches, which are
-not built yet.
+doc/blocks/. These runs are not the specification's oscillator and buffer benches (Oscillator and buffer
+benches) nor its interpolator bench, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -580,5 +756,5 @@ Budgets
 Margins with doubled wire load
 ------------------------------
 
-The margins with cwire doubled are not yet reported. They come with the block benches of the oscillator,
-buffer and interpolator, which are not built yet.
+The margins with cwire doubled are not yet reported (pending, cwire_doubled). The oscillator and buffer
+benches are built; the interpolator bench is not.

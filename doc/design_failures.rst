@@ -312,7 +312,7 @@ that block's page under doc/blocks/.
        all, and Newton failed at those nodes; en is only the node that ngspice names.
      - The bench's deck gives each of them cwire, as the IP's deck does (benches/ring_sweep.sp through
        ringbench.MUX_LOADS). The interpolator behind the mux leaves the ring's period unchanged: 245.484 ps
-       with and without it (tt, 25 C, band 54, fine 16, 4 ps, development runs of that deck).
+       with and without it (tt, 25 C, band 54, fine 16, 4 ps, development decks of the ring in these loads).
    * - The oscillator bench at tt and -40 C aborted at 4 ps after 21 and 29 ns of its two runs
      - As in the lock decks, Newton diverges at nodes that float inside a step; the same deck ran 6 ns at
        25 C. At ff it aborts at 4 ps within 1 ns; adding 0.1 fF on every node (cshunt) lets it run, but

@@ -477,7 +477,7 @@ Review of the closed-loop lock
 
 Each finding of this review (S1 to S8) and of the plan's review that followed it (T1 to T5) stands below
 with the test or run that covers it, and whether that exists yet. Figures marked CI come from `.ci/run` on
-a clean clone of 27dec1b (Simulation time in the datasheet).
+a clean clone of 27dec1b, whose lock figures the run of 962ab4d repeats (Simulation time in the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -552,7 +552,7 @@ a clean clone of 27dec1b (Simulation time in the datasheet).
        start niced so the lock bench's chain has the cores first. ff at 4 ps: a supply ramp with a
        corner every 1 ps, rshunt 1e10, 1e9 and 1e8 ohm, and a start from saved node voltages all still
        abort (Design failures).
-     - Built in part. CI prints its elapsed time and CPU seconds (CI: 4854 s and 22,750 CPU s); lock_budget and
+     - Built in part. CI prints its elapsed time and CPU seconds (CI: 4854 s and 22,750 CPU s on 27dec1b, 4669 s and 22,817 CPU s on 962ab4d with the oscillator and buffer benches added); lock_budget and
        ci_time stay on the pending list with their figures and attempts. On four cores CI took 5070 s and
        ended SIGNOFF FAIL (T3; pending, ci_four_cores).
    * - S5

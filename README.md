@@ -29,10 +29,10 @@ fitted model, or the logic in simulation. The lock on transistors is the specifi
 one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
 logic in d_cosim (doc/datasheet.rst, Lock run).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 27dec1b with an empty HOME and nothing
-else on the 8 cores (build/signoff/pyrstep in that clone), which ended SIGNOFF OPEN with 14 of the specification's 26
-rows met and every goal met, in 4854 s (22,750 CPU seconds). Its model and logic figures are the same as in the
-clean-clone runs of 539487c and 6d5fbcb.
+Every figure below comes from `.ci/run` on a clean clone of commit 962ab4d with an empty HOME and nothing
+else on the 8 cores (build/signoff/pyrstep in that clone), which ended SIGNOFF OPEN with 19 of the specification's 26
+rows met and every goal met, in 4669 s (22,817 CPU seconds). Its lock, model and logic figures are the same as in
+the clean-clone runs of 27dec1b and 6d5fbcb; only the CPU seconds moved.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ clean-clone runs of 539487c and 6d5fbcb.
 | model against the run over its settling (model_agreement) | 10.6% | 16.3% | 3.5% | at most 20 | lock bench | model and schematic |
 | settled within one step after the close; hold of 16 cycles, frequency | 56 ns; -54 ppm | 56 ns; -32 ppm | 48 ns; -83 ppm | within 100 ppm | lock bench | schematic |
 | loop's gain from the run's edges and the bank's held code over the model's (loop.gain_ratio, goal); fit on the filter's word | 0.931; 0.939 | 1.017; 1.106 | 0.960; 0.968 | 0.9 to 1.1 | lock bench | schematic and model |
-| closed-loop run: simulated, CPU, peak memory | 149.9 ns, 3132 s, 114 MB | 150.0 ns, 2407 s, 101 MB | 141.8 ns, 4041 s, 141 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
+| closed-loop run: simulated, CPU, peak memory | 149.9 ns, 2647 s, 114 MB | 150.0 ns, 2152 s, 101 MB | 141.8 ns, 3497 s, 141 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
 | narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.68 to 8.57, 7.60 to 8.36 MHz | 7.87 to 8.40, 7.50 to 8.50 MHz | 7.82 to 8.28, 7.65 to 8.33 MHz | 6 to 12, under 25 | model bench | model |
 | peaking, both gears (peaking) | 1.17, 1.21 dB | 1.26, 1.23 dB | 1.19, 1.21 dB | under 2 | model bench | model |
 | wide-gear bandwidth after calibration (first 64 updates) | 16.47, 16.81 MHz | 16.94, 16.76 MHz | 16.48, 16.69 MHz | under 25 | model bench | model |
@@ -53,6 +53,9 @@ clean-clone runs of 539487c and 6d5fbcb.
 | cycles to settle within one step from a 34 ps step (model.settle_cycles, goal) | 12, 12 | 12, 11 | 13, 12 | at most 20 | model bench | model |
 | lock time from reset, worst N (lock_time) | 9.42, 9.49 us | 9.08, 9.09 us | 9.00, 9.36 us | at most 10 | model bench | model |
 | every N locks (every_n_locks) | 1, 1 | 1, 1 | 1, 1 | 1 | model bench | model |
+| oscillator range, band 0 at fine 0 to band 63 at fine 32, at -40 and 125 C (range_low, range_high) | 1.138 to 8.777, 0.924 to 6.971 GHz | 0.753 to 6.569, 0.617 to 5.255 GHz | 1.705 to 11.231, 1.378 to 8.913 GHz | at most 2.0, at least 4.0 | oscillator bench, the ring in its real loads | schematic |
+| least overlap of adjacent selectable bands, at -40 and 125 C (band_overlap) | 74.8%, 83.6% (bands 31 to 51, 38 to 56) | 89.0%, 98.4% (44 to 58, 49 to 61) | 73.7%, 72.5% (10 to 42, 22 to 48) | at least 20% of a band step | oscillator bench | schematic |
+| duty at the spine's receiver at 4.0 GHz, nominal and seeds 1 to 3 (duty_low, duty_high) | 49.62 to 50.38% | 49.09 to 50.03% | 49.85 to 50.49% | 47 to 53% | buffer bench, ring and outbuf with threshold mismatch | schematic |
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
 | start-up with the oscillator moved from its fit; band-edge cold starts (not rows) | 81 of 81; 144 of 144 | | | | logic bench, all three corners' sets | model and RTL |
@@ -64,16 +67,15 @@ tt) and is left out. The model's lock time grew from 8.2 to 8.6 us to 9.0 to 9.5
 development run) reads 28.4% of the run's 12.1 ps swing (doc/model.rst); it is not a row.
 
 Met and off the pending list: lock_typical, lock_corners, ref_spur, power, model_agreement, bandwidth_low,
-bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail and
-logic_reset, with the project's goals on the quantum, the preset's reach, the first gear, the settling and
+bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail,
+logic_reset, range_low, range_high, band_overlap, duty_low and duty_high, with the project's goals on the quantum, the preset's reach, the first gear, the settling and
 the loop's gain. The gain is fitted on the code that the fine bank held over each fb interval; fitted on the
 filter's word it read 1.106 at ss, set apart by the modulator's quantization, which fb carries and the word
 does not (doc/design_failures.rst).
 
 Every other row of the specification is on the pending list (signoff/pending) with its reason: the
-oscillator, buffer and interpolator benches, the jitter row's noise budget, the flow, mismatch seeds,
-doubled wire loads and the four faults are not built yet, and the lock bench's CPU and CI's time stand over
-their budgets (CI 81 minutes and 379 CPU minutes against 55 and 350; ff's closed-loop run still steps at 2.5
+interpolator bench, the jitter row's noise budget, the flow, doubled wire loads and the four faults are not
+built yet, and the lock bench's and the oscillator bench's CPU and CI's time stand over their budgets (CI 78 minutes and 380 CPU minutes against 55 and 350; ff's closed-loop run still steps at 2.5
 ps). On four cores CI ended SIGNOFF FAIL (the model bench at tt and -40 C past its 60-minute limit; pending,
 ci_four_cores).
 
@@ -101,8 +103,10 @@ that environment's python3; a system Python marked externally managed is used on
 elapsed time and the CPU seconds of all it ran. CI needs 8 cores: its three closed-loop runs and their
 block runs are budgeted for them (doc/datasheet.rst, Simulation time). Longer jobs are make targets: `make signoff` (the whole sign-off), `make lock CORNER=ss`
 (the lock bench at one corner), `make lock-corners` (the lock bench at tt, ss and ff), `make plot`
-(doc/lock_transient.png from the three corners' lock runs) and `make params` (the logic bench's
-parameter sets, from the model bench's fits). Every ngspice run leaves a profile beside its deck, and
+(doc/lock_transient.png from the three corners' lock runs), `make params` (the logic bench's
+parameter sets, from the model bench's fits), `make dco-sweep` (the oscillator bench over all 64 bands at
+every corner, -40 and 125 C: doc/dco_tuning.png and its table) and `make buffer-seeds` (the buffer bench
+over 20 mismatch seeds at tt). Every ngspice run leaves a profile beside its deck, and
 `python3 -m pyrstep.profile DIR` tabulates a run folder (PYTHONPATH=python).
 
 ## Layout
