@@ -8,7 +8,8 @@ CONFIG := signoff/pyrstep.toml
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup lock lock-corners frequency-step params test signoff plot dco-sweep buffer-seeds clean
+.PHONY: setup lock lock-corners frequency-step params test signoff plot dco-sweep buffer-seeds interpolator-full \
+	interpolator-seeds interpolator-plot clean
 
 setup:
 	test -x $(VENV)/bin/python3 || $(BASE_PYTHON) -m venv $(VENV)
@@ -43,6 +44,20 @@ dco-sweep:
 buffer-seeds:
 	$(SIGNOFF) sim benches/buffer_seeds.toml buffer_seeds --corner tt --out build/buffer_seeds
 	$(PYTHON) -m pyrstep.sweeps seeds-table doc/buffer_seeds_runs.rst build/buffer_seeds/spec/buffer_seeds
+
+# the interpolator bench as its rows ask it: nominal and seeds 1 and 2 at 2.0 and 4.0 GHz, every corner, -40 and 125 C
+interpolator-full:
+	$(SIGNOFF) sim benches/interpolator_full.toml interpolator --at temp=-40,125 --out build/interpolator_full
+	$(PYTHON) -m pyrstep.inlplot plot doc/interpolator_inl.png build/interpolator_full/spec/interpolator
+
+# the interpolator bench over 20 mismatch seeds at tt and 4.0 GHz, and its table
+interpolator-seeds:
+	$(SIGNOFF) sim benches/interpolator_seeds.toml interpolator_seeds --corner tt --out build/interpolator_seeds
+	$(PYTHON) -m pyrstep.inlplot seeds-table doc/interpolator_seeds_runs.rst build/interpolator_seeds/spec/interpolator_seeds
+
+# INL by code at every corner and temperature from the interpolator bench's run folders
+interpolator-plot:
+	$(PYTHON) -m pyrstep.inlplot plot doc/interpolator_inl.png $(or $(RUNS),build/signoff/pyrstep/spec/interpolator)
 
 # the logic bench's parameter sets, from the model bench at each corner
 params:

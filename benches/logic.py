@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the Icarus reset test, the self-checking Verilator bench of pyrstep_logic around the
-model at every corner's committed parameter set, with its robust, band-edge and first-gain cases, and the
-Icarus bench around its behavioural plant.
+model at every corner's committed parameter set, with its robust, band-edge, slope-trim edge and first-gain
+cases, and the Icarus bench around its behavioural plant.
 
 Usage: benches/logic.py [folder] [--reset-only] [--jobs=N]
 
@@ -135,6 +135,13 @@ def check(result):
     return result
 
 
+# the slope law's crossing a share of a bank step above a code: at N = 16 with 0.9 in the model bench, where
+# calibration must end on the code above, and at 0.1 and 0.9 over every N in the listed-miss cases
+TRIM_CASE_N = 16
+TRIM_CASE_SHARE = 0.9
+TRIM_EDGE_SHARES = (0.1, 0.9)
+TRIM_EDGE_RATIOS = tuple(range(8, 17))
+
 # the model bench's cases: name, bench case, N, phase code, variant of the parameters
 MODEL_CASES = tuple(
     [(f"cold_n{n}", "cold_start", n, (7 * n) % 32, None) for n in range(8, 17)]
@@ -142,7 +149,8 @@ MODEL_CASES = tuple(
        ("ndiv_change", "ndiv_change", 12, 9, None), ("ndiv_refused", "ndiv_refused", 12, 0, None),
        ("reset_mid", "reset_mid", 16, 3, None), ("band_fail", "band_fail", 16, 0, "ring_too_slow"),
        ("trim_fail", "trim_fail", 16, 0, "slope_too_slow"), ("reference_stop", "reference_stop", 12, 5, None),
-       ("registers", "registers", 10, 0, None), ("bank_end", "bank_end", 8, 0, None)]
+       ("registers", "registers", 10, 0, None), ("bank_end", "bank_end", 8, 0, None),
+       ("trim_above", "trim_nearest", TRIM_CASE_N, 0, "crossing_above")]
 )
 
 
@@ -163,7 +171,19 @@ def variant(parameters, name):
     if name == "slope_too_slow":
         # the least slope capacitance already spans 1.5 sextants at 4.0 GHz
         return parameters.replace(interp_span_trim0_s=1.5 * 250e-12 / 6)
+    if name == "crossing_above":
+        return crossing_above(parameters, TRIM_CASE_N, TRIM_CASE_SHARE)
     raise BenchError(f"no parameter variant {name}")
+
+
+def crossing_above(parameters, n, share):
+    """The slope law shifted so that the code whose span is one sextant at N lies share of a bank step above
+    the code below the set's own crossing."""
+    if not 0.0 < share < 1.0:
+        raise BenchError(f"crossing share {share} outside 0 to 1 of a bank step")
+    sextant = TREF_S / n / 6
+    code = math.floor((sextant - parameters.interp_span_trim0_s) / parameters.interp_span_code_s)
+    return parameters.replace(interp_span_trim0_s=sextant - (code + share) * parameters.interp_span_code_s)
 
 
 # start-up with the oscillator moved from the committed set: period law scaled, Kdco scaled about
@@ -358,13 +378,40 @@ def band_edge_bench(folder, binary, corners=CORNERS, jobs=4, case_folder=CASES, 
         row["failures"] += int(not check["ok"])
         return dict(row, corner=corner)
 
+    return pooled(one, runs, jobs, "the band-edge cases")
+
+
+def trim_edge_cases(parameters, shares=TRIM_EDGE_SHARES, ratios=TRIM_EDGE_RATIOS):
+    """Name, law and N of every slope-trim edge cold start at a corner's set."""
+    return [(f"trim_{round(share * 100):02d}_n{n}", crossing_above(parameters, n, share), n)
+            for share in shares for n in ratios]
+
+
+def trim_edge_bench(folder, binary, corners=CORNERS, jobs=4, case_folder=CASES, names=None):
+    """Every slope-trim edge cold start at every corner's set (or those named); a case ends as it should when it
+    passes the cold start's checks and its trim lies within half a bank step of the model's crossing."""
+    folder = pathlib.Path(folder).resolve()
+    runs = [(corner, case) for corner in corners for case in trim_edge_cases(corner_set(corner, case_folder))
+            if names is None or case[0] in names]
+
+    def one(run):
+        corner, (name, law, n) = run
+        row = model.run_case(binary, law, "trim_nearest", folder / corner, name=name, n=n, phase_code=0,
+                             start_phase_s=start_phase(n))
+        return dict(model_agrees(row, n), corner=corner)
+
+    return pooled(one, runs, jobs, "the slope-trim edge cases")
+
+
+def pooled(one, runs, jobs, what):
+    """Cold starts run side by side; their rows, counts of run and passed, and CPU seconds."""
     try:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             rows = list(pool.map(one, runs))
     except model.ModelError as error:
         raise BenchError(str(error)) from error
     if not rows or not all(row["checks"] or row["assertion"] for row in rows):
-        raise BenchError("the band-edge cases did not all run")
+        raise BenchError(f"{what} did not all run")
     return {"rows": rows, "run": len(rows), "ok": sum(row["failures"] == 0 for row in rows),
             "cpu_s": sum(row["cpu_s"] for row in rows)}
 
@@ -521,6 +568,7 @@ def main(argv):
             print(f"model_bench_cpu_seconds = {bench['cpu_s']:.1f}", flush=True)
             print_cases("robust", robust_bench(folder / "robust", bench["binary"], jobs=jobs))
             print_cases("band_edge", band_edge_bench(folder / "band_edge", bench["binary"], jobs=jobs))
+            print_cases("trim_edge", trim_edge_bench(folder / "trim_edge", bench["binary"], jobs=jobs))
             first = first_gear_bench(folder / "first_gear", bench["binary"], jobs=jobs)
             print(case_line(first["exact"]), flush=True)
             print(case_line(first["row"]), flush=True)

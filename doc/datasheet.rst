@@ -481,6 +481,55 @@ bands at every corner, -40 and 125 C (benches/dco_sweep.toml) and writes the tun
 
 .. include:: buffer_seeds_runs.rst
 
+Interpolator bench
+------------------
+
+The interpolator bench (bench interpolator: benches/interpolator.py, python/pyrstep/interpbench.py, deck
+benches/interpolator_codes.sp; cells dco, phase_mux, interpolator, start_reg, divider and outbuf) holds
+inl_2g, inl_4g and monotonic at every corner at -40 and 125 C, for the nominal circuit and mismatch seeds 1
+and 2.
+
+**Phases.** The bench finds 2.0 and 4.0 GHz on the ring in its real loads as the buffer bench finds 4.0 GHz
+(anchors, the bands around each decision, band search and the fine code by the period), then runs the ring at
+both points once for each circuit with that circuit's draws. Six periodic sources replay each phase's rise and
+fall crossings and 20 to 80% edge times from that run, each through 300 ohm, into the phase mux; the
+interpolator, the regulator and the mux run on transistors with the same draws, and out drives the divider's
+clock pins (the nine flops' clock devices and its input inverter). Replayed phases cost the codes nothing of
+the ring's own 9 CPU seconds a nanosecond, and carry the ring's spacing, its complementary phases' skew and its
+edge rates with the seed's offsets. Mismatch is python/pyrstep/mismatch.py over every cell in one order, so the
+ring's run and the interpolator's runs give each device the same draw.
+
+**Settled reads.** Every run starts from all nodes at 0 V and steps its select, tap and trim words from 1 kohm,
+with rst_n released as the IP releases it. A code is read as the mean delay from phase 0's replayed rise to
+out's last two rises of its hold (an even count, since the toggle's two directions differ by about 1 ps), and
+only where vstart's mean over the two periods before the first of them has moved less than 0.1 mV in the last
+period; a read that misses fails the circuit, and vstart and its move are printed at every read. The holds are
+measured, not set: the first run at each frequency (the line, nominal circuit) holds every state long and
+steps one tap down and up and the full window down besides, and the trim and code runs hold 1.3 times the
+settles it measured (Design failures).
+
+**Slope trim.** The line measures tap 16 on phase 0 against tap 0 on phase 1 at trim codes 4 and 12 at
+4.0 GHz, and at 2.0 GHz at four codes either side of the crossing that the 4.0 GHz line predicts there. For
+each circuit and frequency three consecutive codes around the predicted crossing are then measured, and the
+sequencer's decisions are replayed on those differences: the successive approximation (a bit stays while tap
+16 comes no later) and its last decision between the result and the code above it, by the sign of the two
+differences' sum (doc/blocks/logic.rst, Slope trim). A trial within a step of the crossing must be measured,
+else three more codes run around the crossing that the measured ones give. The bench prints the search's code,
+the logic's code, the nearest code, the residual in bank steps and the distance from the bank's ends, and the
+INL is judged at the logic's code.
+
+**Codes.** One run for each circuit and frequency reads all 32 codes at the logic's trim, taps rising from 0 to
+15 with the two codes of each tap (phase k and k + 3) read in turn. On the nominal circuit code 0 is read
+again after a return from tap 15, a start state a sextant away, and must agree within 0.05% of the period.
+At 4.0 GHz the select then moves round the ring and back at tap 0 (0 to 1 to 2 ... to 0, then 0 to 5 ... to 0),
+through the mux's own retiming, and every move must count its edges (every spacing one period, or one period
+and the move's sextant) and land on the new phase; the farthest of any rise from both the old and the new
+state's grid (same toggle parity) is the select overlap. INL is each code's delay against the ideal step of
+T/32 with only the mean offset removed, as a share of the period, peak over the 32 codes and worst over the
+circuits; monotonic is 1 when every code lies later than the one before over all 32 and back to code 0 at both
+frequencies and every move counted right. A circuit that cannot be judged (vstart unsettled, an aborted run)
+leaves inl_2g, inl_4g and monotonic without a figure at that corner, so they fail.
+
 Simulation time
 ---------------
 

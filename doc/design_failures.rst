@@ -326,3 +326,46 @@ that block's page under doc/blocks/.
        reads such a line from a bench as its failure.
      - The bench says only that ngspice stopped and at which step; the message stays in the run's log and
        profile.
+   * - The interpolator's block deck rejected up to one point in six at tt and -40 C (343 of 2064 at
+       trim 12 in the model bench, 88 of 1388 when run again here at tap 0 = 0.302 V)
+     - Not the interpolator: the divider behind out powers up from 0 V with the phases still at rest, and
+       at -40 C two of its flops' internal nodes rose slowly through the switching region 90 to 100 ps
+       after the supply; 224 steps under 0.3 ps fell in the 6 ps before the phases started.
+     - The interpolator bench loads out with the divider's clock pins alone (the nine flops' clock devices and
+       its input inverter), so the counter's own switching is left out of the run; the same deck ran 3 ns in
+       16.7 CPU s against 37.2 with the whole divider, with no rejected point. The model bench's and lock
+       bench's interpolator runs still carry the whole divider.
+   * - The interpolator bench's six replayed phases cost a quarter of its points
+     - A pulse source sets a breakpoint at each of its corners, 24 a period for six phases, and ngspice
+       shortens the step after each one.
+     - Each phase is a tanh of time with the ring's own 20 to 80% edge times (interpbench.replay_sources),
+       smooth, so it sets no breakpoint: 1188 points and 19.7 CPU s against 2464 and 26.6 for 3.5 ns of the
+       same deck at tt and -40 C. A 4 ps step read the edges 0.7 to 1.4 ps late of a 2 ps run with a spread
+       of 0.7 ps, against 0.48 to 0.55 ps at 3 ps, so the bench keeps 3 ps (2.5 ps at ff, which aborts at 3).
+   * - The start-voltage regulator does not regulate with mismatch seed 1 at tt and -40 C: vstart stays
+       at 0.08 V for tap 0 and drifts near 0.2 V for tap 16
+     - The loop saturates with all its tail current on the reference side, and the pass device cannot reach
+       the load. Its largest current is the fold diode's current mirrored through the 1-fin Nfold and Nsink
+       and the 2-fin Ngate into the 32-fin Npass, all in weak inversion, so each threshold offset scales it
+       exponentially. With the seed's draws on start_reg alone removed vstart regulates (0.295 V), and with
+       those on Nfold, Nsink and Nmirror_ref alone removed it regulates too (0.325 V, 30 mV high from the
+       input pair's offset).
+     - Not mended (pending, start_reg_mismatch). Two attempts in development decks of that seed: Nfold and Nsink
+       of 2 fins over 7.5 kohm each, which lifted vstart to 0.176 V; and Nbleed halved to 8 fins besides,
+       0.228 V. The bench marks such a circuit not judged and leaves the INL rows without a figure.
+   * - Code reads after a select change missed the new phase
+     - A select change is sampled on phase 0, retimed into its window and passed through the ramp before out
+       follows it, up to two and a half periods; a read one period after the change took an old rise.
+     - Every select change holds three periods before its two reads (interpbench.LAND_PERIODS).
+   * - Fixed settles for vstart failed at one corner or another: 4.5 ns from power-up was enough at tt and
+       -40 C and not at ss and 125 C, and a trim change of eight codes at 2.0 GHz needed more than 3 ns
+     - The regulator's settling under the switched load moves with the corner, the frequency and the step.
+     - The first line of each frequency runs with long holds and one tap step down and up and a full window
+       step down besides, and measures every settle (interpbench.settle_time); the trim and code runs hold
+       1.3 times those (interpbench.holds_from). Every read of those runs must still pass the 0.1 mV check.
+   * - Code reads after a select change at taps above 0 failed the 0.1 mV check with the line's select
+       settle (1.0 ns at tt and -40 C)
+     - A select change of half a period moves the precharge kicks' timing; at tap 0, where the line
+       measures it, vstart moved less than 1 mV, and at the higher taps of the code run up to 1.4 mV,
+       settling over about 1.5 ns.
+     - Every code read after a select change holds the tap's settle and the select's together.

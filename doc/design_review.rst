@@ -26,10 +26,11 @@ Review of the plan
      - high
      - 6-bit bank from 4.0 GHz at ss (least) to 2.0 GHz at ff (most), at least 3.3:1 with the fixed
        parasitics inside the minimum.
-     - Partly built. The lock bench's slope trim at 4.0 GHz gives codes 10, 8 and 13 of 0 to 63 at tt, ss
-       and ff (doc/blocks/interpolator.rst), so the bank holds margin at both ends there. The interpolator
-       bench over 2.0 and 4.0 GHz, corners and temperatures (inl_2g, inl_4g, monotonic) is not built yet
-       (pending, interpolator_bench).
+     - Built. The interpolator bench replays the logic's trim at every corner at -40 and 125 C and prints
+       the code and its distance from either end of the bank (Interpolator bench in the datasheet): in
+       development runs on the nominal circuit 9, 8 and 14 at 4.0 GHz and 21, 16 and 31 at 2.0 GHz at tt
+       -40 C, ss 125 C and ff -40 C, at least 8 codes from either end. CI runs the nominal circuit at
+       4.0 GHz; the seeds and 2.0 GHz are `make interpolator-full` (pending, inl_2g, inl_4g).
    * - R2
      - With the divider free-running through band search, the loop closes with fb anywhere within 2 ns
        of ref, the TDC saturates and acquisition takes 450 to 680 cycles, past the lock time.
@@ -68,8 +69,10 @@ Review of the plan
      - Built. The phase mux lands every move 249 to 292 degrees after the earlier phase at every corner
        (phase_mux.window); the interpolator's reset case releases rst_n at six points and half-cell A acts
        first at every corner (interp_reset_ok in the lock bench); the transistor run checks the ring-to-fb
-       delay against the block runs within 10 ps (delay_ok). The interpolator bench that steps every code
-       both ways is not built yet.
+       delay against the block runs within 10 ps (delay_ok). The interpolator bench moves the select round
+       the ring and back through every sextant crossing at 4.0 GHz, counts out's edges and checks that each
+       move lands on the new phase, not half a period off (interpolator.monotonic_nominal in CI; the rows'
+       seeds in `make interpolator-full`).
    * - R6
      - One step every 4 cycles at 2.0 GHz makes the loop lag 4 to 8 TDC steps, so the sticky
        loss-of-lock flag sets on a legal phase write at N = 8.
@@ -136,8 +139,8 @@ Second review of the plan
        phase moving up, after the new phase moving down.
      - Built. The phase mux times both bits of a move from the same ring edge after the earlier of the old
        and new phase, with its own flip-flops: every move lands 249 to 292 degrees after it at 2.0 and
-       4.0 GHz at every corner (doc/blocks/phase_mux.rst). In one or two of twelve moves both phases drive
-       the trees for one period (pending, mux_overlap).
+       4.0 GHz at every corner (doc/blocks/phase_mux.rst). The interpolator bench steps every crossing's
+       select move both ways through the mux's own retiming and counts out's edges (monotonic_nominal).
 
 Review of the first loop
 ------------------------
@@ -216,8 +219,8 @@ runs in CI unless it says otherwise.
      - medium
      - The phase mux retimes with its own flip-flops from the earlier of the old and new phase.
      - Built. Upward moves land 262 to 292 degrees and downward moves 262 to 291 at 4.0 GHz at tt, ss and
-       ff (phase_mux.window, doc/blocks/phase_mux.rst). The interpolator bench that steps every code both
-       ways is not built (pending, interpolator_bench).
+       ff (phase_mux.window, doc/blocks/phase_mux.rst). The interpolator bench steps every crossing's select
+       move both ways and counts out's edges at every corner and temperature (monotonic_nominal in CI).
    * - L8
      - At the narrow gain the settling run hunted by one TDC step, the lock threshold.
      - medium
@@ -398,7 +401,12 @@ moved from the fitted set.
      - medium
      - Break before make in the select move, or show from the interpolator bench's edges that no output
        edge moves by more than 0.1% of the period.
-     - Not built (pending, mux_overlap and interpolator_bench).
+     - Measured from the interpolator bench's edges, with the select moved round the ring and back at
+       4.0 GHz: the farthest of any rise from both the old and the new phase's grid (interpolator.overlap_pct)
+       is 8.1% and 7.8% of the period at tt -40 C and ff -40 C in development runs, against 0.1%. Every
+       move counts its edges right and lands on the new phase. Not mended (pending, mux_overlap): the
+       measure does not tell the overlap from the half-cell's own transition, and the break-before-make
+       move is not built.
    * - N6
      - Slope trim no longer decides by the arbiter's sign (B1), and the sequencer keeps an unread arbiter
        input.
@@ -445,7 +453,9 @@ The revised plan, reviewed once more
      - high
      - Each code from a settled point; the phases from the ring or from sources replaying a short ring
        run; a probe of one pair sets the bench's plan.
-     - Not built (pending, interpolator_bench).
+     - Built with replayed phases: each phase's crossings and edge times from a ring run in its real loads
+       with the circuit's own draws (python/pyrstep/interpbench.py). The probe's cost is far over the
+       budget (pending, interpolator_budget).
    * - P3
      - CI's time was set for the wrong machine, and the fault budget was short.
      - high
@@ -598,3 +608,78 @@ a clean clone of 27dec1b, whose lock figures the run of 962ab4d repeats (Simulat
        model inside the goal (1.017) and the models with Kdco at 0.75 and 1.25 outside it, and on the
        recorded tt table does the same for the word's fit. CI: 0.931, 1.017 and 0.960 at tt, ss and ff (the word's fit
        0.939, 1.106 and 0.968).
+
+Review of the block benches
+---------------------------
+
+Each finding of the review of the oscillator and buffer benches (U1 to U5) and of the plan's review that
+followed it (V1 to V4) stands below with the test or run that covers it, and whether that exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U1
+     - CI's longest chain, the closed-loop run at ff, started 18.1 minutes in behind the oscillator's runs.
+     - high
+     - The locked limits list the closed-loop rows first; no change may take CI past 80 minutes on a quiet
+       machine.
+     - Built: the limits copied again. `.ci/run` prints the minute each closed-loop run starts and when
+       the sign-off ends (Simulation time in the datasheet).
+   * - U2
+     - The faults still to come would run CI past the landing limit.
+     - high
+     - The model bench within 200 CPU seconds a pair, every fault aimed at a short bench.
+     - Not built (pending, noise_budget and the faults).
+   * - U3
+     - The interpolator bench as planned costs up to twenty times its budget; the cold block deck rejected
+       one point in six.
+     - medium
+     - Find the rejections' cause, probe one pair, each frequency and seed's codes in one ngspice process.
+     - Built. The rejections came from the divider load's power-up at -40 C, not the interpolator (Design
+       failures); the bench loads out with the divider's clock pins. The bench prints its CPU seconds by
+       part and a code; the probe and CI put it far over 15 CPU minutes a pair (pending, interpolator_budget).
+   * - U4
+     - ckd was to be timed at 2 GHz, but its counter must count at 3.
+     - medium
+     - The flow times the ckd domain at 333 ps.
+     - Not built (pending, flow).
+   * - U5
+     - The model is compared with the transistors at one operating point only.
+     - medium
+     - A make target runs the lock bench at ss at 3.0 GHz, N = 12 and at 2.0 GHz, N = 8.
+     - Not built.
+   * - V1
+     - The noise budget alone can cost more than the model bench's 200 CPU seconds.
+     - high
+     - Probe the budget's parts at tt, -40 C before building it.
+     - Not built (pending, noise_budget).
+   * - V2
+     - Code runs started from the regulator's unloaded DC point read every edge on a sagging vstart.
+     - high
+     - Every read waits until vstart's two-period mean moved less than 0.1 mV in the last period, else the
+       circuit fails; code 0 read from a second start state must agree within 0.05% of the period.
+     - Built (interpbench.settled_vstart, settle_time and holds_from, with tests). Every read prints vstart
+       and its move; the holds come from settles measured in each frequency's first run. Code 0 read again
+       at the end of the nominal circuit's run, from code 16's state: interpolator.start_state_pct.
+   * - V3
+     - With the lock rows first, three lock chains contend for the cores.
+     - high
+     - The tt and ss chains and the tests yield the cores to ff's chain until its closed-loop run starts.
+     - Built: the lock bench at tt and ss starts its block runs and counts niced and its closed-loop run
+       at the bench's own niceness (closedloop.LONGEST_CHAIN, spice.in_foreground); the tests start niced.
+       `.ci/run` prints the minute each closed-loop run starts.
+   * - V4
+     - Slope trim lands up to a whole bank step off, and the plan had no INL budget.
+     - medium
+     - The bench replays the logic's decisions; a last decision between the search's result and its
+       neighbour closes the residual.
+     - Built in the logic and the bench: the sequencer's last decision by the sign of the two sums' total
+       (doc/blocks/logic.rst), the logic bench's trim_above case at 0.9 of a step and its trim_edge sweep,
+       and the bench's search code, logic's code, nearest code, residual and distance from the bank's ends.
+       The residual lies within half a step by construction, not a quarter (pending, trim_quarter_step).

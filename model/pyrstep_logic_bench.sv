@@ -92,6 +92,16 @@ module pyrstep_logic_bench;
       $display("trace %0.0f ps cycle %0d: bit %0d trim %0d score %0d", $realtime, cycle - release_cycle,
                ip.logic_top.sequencer.bit_index, ip.logic_top.sequencer.trim, ip.logic_top.sequencer.score);
 
+  always @(posedge ip.logic_top.sequencer.trim_extra)
+    if ($test$plusargs("trace"))
+      $display("trace %0.0f ps cycle %0d: last trial %0d score %0d, neighbour %0d", $realtime, cycle - release_cycle,
+               ip.logic_top.sequencer.trim_last, ip.logic_top.sequencer.score_last, ip.logic_top.sequencer.trim);
+
+  always @(posedge ip.logic_top.sequencer.trim_done)
+    if ($test$plusargs("trace"))
+      $display("trace %0.0f ps cycle %0d: neighbour score %0d, trim %0d", $realtime, cycle - release_cycle,
+               ip.logic_top.sequencer.score, ip.logic_top.sequencer.trim);
+
   task automatic check(input bit ok, input string name, input string detail);
     checks++;
     if (!ok)
@@ -262,6 +272,15 @@ module pyrstep_logic_bench;
     reset_ip();
     wait_lock(release_cycle, CYCLE_LIMIT);
     calibrated_checks(ratio, code, tag, release_ps);
+  endtask
+
+  // the slope law puts the crossing between two bank codes: calibration must end on the nearer one
+  task automatic trim_nearest(input int ratio);
+    automatic real trim_true;
+    cold_start(ratio, 5'd0, "cold");
+    trim_true = ideal_trim(ratio);
+    check(magnitude(real'(ip.logic_top.trim) - trim_true) <= 0.5, "trim_nearest",
+          $sformatf("trim %0d against the model's %.2f", ip.logic_top.trim, trim_true));
   endtask
 
   // loss of lock and lock through a move of the applied code
@@ -595,6 +614,8 @@ module pyrstep_logic_bench;
       cannot_calibrate(4'b0101, "trim_fail");
     else if (case_name == "reference_stop")
       reference_stop(parameter_int("n_div", 8, 16));
+    else if (case_name == "trim_nearest")
+      trim_nearest(parameter_int("n_div", 8, 16));
     else if (case_name == "bank_end")
       bank_end(parameter_int("n_div", 8, 16));
     else if (case_name == "robust_start")

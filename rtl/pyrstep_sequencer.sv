@@ -96,6 +96,11 @@ module pyrstep_sequencer #(
   logic        centring;
   logic signed [9:0] score;
   logic signed [9:0] score_next;
+  logic signed [9:0] score_last;
+  logic signed [10:0] score_sum;
+  logic        trim_extra;
+  logic [5:0]  trim_last;
+  logic [5:0]  trim_nearer;
   logic [3:0]  ramp;
   logic        started;
   logic        stopped;
@@ -163,6 +168,13 @@ module pyrstep_sequencer #(
   assign band_nearer   = band_gap < band_gap_last || band_gap == band_gap_last && window_count < count_low
                          ? band : band_last;
   assign trim_final = score_next < 10'sd0 ? {trim[5:1], 1'b0} : trim;
+
+  // slope trim's last alternation: the sign of the two scores' sum picks the upper or the lower code. Across
+  // the crossing that keeps the code scoring nearer zero; when both scores share a sign it keeps the code on
+  // their side, and a zero sum keeps the lower code, which is the search's own result.
+  assign score_sum   = 11'(score_next) + 11'(score_last);
+  assign trim_nearer = score_sum > 11'sd0 ? (trim > trim_last ? trim : trim_last)
+                                          : (trim < trim_last ? trim : trim_last);
 
   // alternation: outputs follow position one edge later, the sample of a position is read 3 and 4 edges after that
   assign sample_tap16 = timer[2:0] == 3'd7 || timer[2:0] == 3'd0;
@@ -287,6 +299,9 @@ module pyrstep_sequencer #(
       settled       <= 6'd0;
       centring      <= 1'b1;
       score         <= 10'sd0;
+      score_last    <= 10'sd0;
+      trim_extra    <= 1'b0;
+      trim_last     <= 6'd0;
       band_extra    <= 1'b0;
       ramp          <= 4'd0;
       started       <= 1'b0;
@@ -440,10 +455,11 @@ module pyrstep_sequencer #(
               if (reacquire)
                 state <= ST_RUN;
               else begin
-                state     <= ST_TRIM;
-                bit_index <= 3'd5;
-                trim      <= 6'd32;
-                score     <= 10'sd0;
+                state      <= ST_TRIM;
+                bit_index  <= 3'd5;
+                trim       <= 6'd32;
+                score      <= 10'sd0;
+                trim_extra <= 1'b0;
               end
             end else if (timer == 12'(ACQ_LIMIT)) begin
               state <= ST_FAIL;
@@ -451,7 +467,8 @@ module pyrstep_sequencer #(
             end
           end
 
-          // successive approximation over the slope bank
+          // successive approximation over the slope bank, then one more alternation at the neighbour
+          // across the crossing of the last trial
           ST_TRIM:
             if (centring) begin
               if (timer == 12'(CENTRE_CYCLES - 1)) begin
@@ -465,17 +482,9 @@ module pyrstep_sequencer #(
               if (timer == 12'(ALT_CYCLES - 1)) begin
                 timer    <= 12'd0;
                 centring <= 1'b1;
-                // tap 16 early: the slope is fast, keep the capacitance
-                if (score_next < 10'sd0)
-                  trim[bit_index] <= 1'b0;
-                if (bit_index != 3'd0) begin
-                  trim[bit_index - 3'd1] <= 1'b1;
-                  bit_index <= bit_index - 3'd1;
-                end else if (trim_final == 6'd0 || trim_final == 6'd63) begin
-                  state <= ST_FAIL;
-                  run   <= 1'b0;
-                end else begin
+                if (trim_extra) begin
                   state       <= ST_GAIN;
+                  trim        <= trim_nearer;
                   trim_done   <= 1'b1;
                   ramp        <= 4'd0;
                   ramp_total  <= 11'd0;
@@ -483,6 +492,23 @@ module pyrstep_sequencer #(
                   stopped     <= 1'b0;
                   returning   <= 1'b0;
                   going_low   <= 1'b0;
+                end else begin
+                  // tap 16 early: the slope is fast, keep the capacitance
+                  if (score_next < 10'sd0)
+                    trim[bit_index] <= 1'b0;
+                  if (bit_index != 3'd0) begin
+                    trim[bit_index - 3'd1] <= 1'b1;
+                    bit_index <= bit_index - 3'd1;
+                  end else if (trim_final == 6'd0 || trim_final == 6'd63) begin
+                    // a result at either end of the bank made no decision, so no neighbour is tried
+                    state <= ST_FAIL;
+                    run   <= 1'b0;
+                  end else begin
+                    trim_extra <= 1'b1;
+                    trim_last  <= trim;
+                    score_last <= score_next;
+                    trim       <= score_next < 10'sd0 ? trim - 6'd1 : trim + 6'd1;
+                  end
                 end
               end
             end

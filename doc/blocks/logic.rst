@@ -518,9 +518,9 @@ phase codes 0, 9 and 21.
      - 174, 102, 145
      - 250
    * - 5 slope trim
-     - Six decisions of 16 centring and 48 scoring cycles
-     - 384
-     - 416
+     - Six decisions and the last one at the neighbour, each of 16 centring and 48 scoring cycles
+     - 448
+     - 480
    * - 6 loop gain
      - 32 centring cycles, 8 ramps with the filter held, return to zero
      - 259, 299, 245
@@ -535,8 +535,8 @@ phase codes 0, 9 and 21.
      - 228
    * - total
      - reset release to lock
-     - 2105, 2045, 2123 (8.2 to 8.5 us)
-     - 2054 (10 us allowed)
+     - 2169, 2109, 2187 (8.4 to 8.7 us)
+     - 2118 (10 us allowed)
 
 The budget's band search has no row for the extra count, which adds 68 cycles.
 
@@ -623,6 +623,17 @@ The two positions' readings have the same mean time, so a drift of the loop's ce
 cancels, and a multi-bit reading still tells the positions apart when both lie on one side of the riser. A sum of
 zero or more means tap 16 lands early, the slope is fast, and the bank bit is kept. A result of 0 or 63 sets the
 fail bit and opens the loop.
+
+The search keeps its last sign, so it can stop a whole bank step below the crossing. One more alternation runs
+at the neighbour across the crossing of the last trial (the code below it when its sum was negative, else the
+code above), and the sign of the two sums' total picks the code: a positive total keeps the upper code, any
+other the lower. Where the two codes bracket the crossing this keeps the code whose sum lies nearer zero; where
+noise puts both sums on one side it keeps the code on their side. A search that ended at 0 or 63 tries no
+neighbour. Over the 90 distinct calibrations of the logic bench's model runs at the committed sets, the trim
+lies 0.23 codes from the model's crossing on average against 0.48 for the search alone, and 10 of them lie more
+than half a step off against 38; the worst, 1.59 codes at ss, N = 15, is set by the scores' noise there. The
+logic bench case trim_above puts the crossing 0.9 of a step above a code at every corner's set and checks that
+calibration ends on the code above; trim_edge sweeps 0.1 and 0.9 at every N and corner and lists its misses.
 
 The specification's slope trim steps the bank until the arbiter's sign flips, and this one decides by the
 TDC's summed error. With the arbiter's signs summed in its place (alternation sign applied, the same 12 readings) the

@@ -515,6 +515,9 @@ def compared_cycles(loop):
     return min(max(cycles, 10), len(ref_times))
 
 
+LONGEST_CHAIN = "ff"
+
+
 def corner_step(environment, log):
     corner = environment["SIGNOFF_CORNER"]
     if corner not in MAX_STEP_S:
@@ -550,6 +553,11 @@ def run_presets(work, header, netlist, vdd, max_step_s, log):
 def run(environment, log=print):
     """The whole lock run at one corner; returns the figures to print."""
     work, header, netlist, vdd, checked = bench_start(environment, log)
+    # the chain at ff is CI's longest, so the other corners' block runs and counts yield it the cores; their
+    # own closed-loop runs do not
+    if environment["SIGNOFF_CORNER"] != LONGEST_CHAIN:
+        spice.in_background(work)
+        spice.in_foreground(work / "loop")
     figures = {}
     max_step_s = corner_step(environment, log)
     blocks_found, fitted, presets, residual, loop = run_presets(work, header, netlist, vdd, max_step_s, log)

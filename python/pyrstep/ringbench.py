@@ -204,12 +204,7 @@ def deck(rows, stop, step, loads, data_name):
         "STOP": f"{stop:.6g}",
         "DATA": data_name,
     }
-    text = DECK.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text:
-        raise spice.SimulationError(f"{DECK.name} has an unfilled field")
-    return text
+    return spice.fill(DECK, fields)
 
 
 def point_periods(t, phases, vdd, rows):

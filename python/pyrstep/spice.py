@@ -32,6 +32,7 @@ PEAK_MB = "ngspice.peak_mb"
 # counts and closed-loop run, which sets CI's time, has the cores first (Simulation time)
 BACKGROUND_NICE = 10
 _background = set()
+_foreground = set()
 
 
 def in_background(*folders):
@@ -39,11 +40,20 @@ def in_background(*folders):
     _background.update(pathlib.Path(folder).resolve() for folder in folders)
 
 
+def in_foreground(*folders):
+    """Runs in these folders and below start at the bench's own niceness, inside a background folder too."""
+    _foreground.update(pathlib.Path(folder).resolve() for folder in folders)
+
+
+def _below(folder, roots):
+    return any(folder == root or root in folder.parents for root in roots)
+
+
 def command(folder, deck_name):
     """ngspice's command line for a run in this folder."""
     folder = pathlib.Path(folder).resolve()
     line = ["ngspice", "-b", deck_name]
-    if any(folder == root or root in folder.parents for root in _background):
+    if _below(folder, _background) and not _below(folder, _foreground):
         return ["nice", "-n", str(BACKGROUND_NICE)] + line
     return line
 
@@ -58,6 +68,17 @@ def osdi_path():
     if not path.is_file():
         raise SimulationError(f"BSIM-CMG model library not found at {path}")
     return path
+
+
+def fill(deck, fields):
+    """A deck template's text with every @KEY@ slot filled; a slot left over raises."""
+    deck = pathlib.Path(deck)
+    text = deck.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if "@" in text:
+        raise SimulationError(f"{deck.name} has an unfilled field")
+    return text
 
 
 def prepare(folder, header, netlist, extra_init=()):

@@ -321,3 +321,48 @@ def test_band_edge_cases_at_tt(ip_binary, tmp_path):
     assert bench["run"] == 2
     for row in bench["rows"]:
         assert {check["name"] for check in row["checks"]} >= {"robust_lock", "band_edge_preset"}
+
+
+# slope trim's crossing between two bank codes
+
+@pytest.mark.parametrize("corner", logic.CORNERS)
+@pytest.mark.parametrize("share", logic.TRIM_EDGE_SHARES)
+def test_crossing_above_puts_the_crossing_its_share_above_a_code(corner, share):
+    parameters = logic.corner_set(corner)
+    for n in (8, 16):
+        sextant = model.TREF / n / 6
+        before = (sextant - parameters.interp_span_trim0_s) / parameters.interp_span_code_s
+        law = logic.crossing_above(parameters, n, share)
+        assert (sextant - law.interp_span_trim0_s) / law.interp_span_code_s == \
+            pytest.approx(math.floor(before) + share, abs=1e-9)
+        assert law.interp_span_code_s == parameters.interp_span_code_s
+    for wrong in (0.0, 1.0, -0.1):
+        with pytest.raises(logic.BenchError, match="outside 0 to 1"):
+            logic.crossing_above(parameters, 16, wrong)
+
+
+def test_trim_above_ends_on_the_code_above(ip_binary, tmp_path):
+    bench = logic.model_bench(tmp_path, corners=("tt",), cases=cases("trim_above"), binary=ip_binary)
+    assert bench["failures"] == 0, [c for row in bench["rows"] for c in row["checks"] if not c["ok"]]
+    row = bench["rows"][0]
+    assert {check["name"] for check in row["checks"]} >= {"cold_lock", "cold_trim", "trim_nearest"}
+    results = row["results"]
+    assert results["trim_ideal"] % 1 == pytest.approx(logic.TRIM_CASE_SHARE, abs=1e-4)
+    assert results["trim"] == math.floor(results["trim_ideal"]) + 1
+
+
+def test_trim_nearest_counts_a_calibration_that_never_trims(ip_binary, tmp_path):
+    bench = logic.model_bench(tmp_path, corners=("tt",), cases=cases("trim_above"), binary=ip_binary,
+                              faults={"fault_tdc_inverted": 1})
+    checks = {check["name"]: check for check in bench["rows"][0]["checks"]}
+    assert not checks["trim_nearest"]["ok"]
+
+
+def test_trim_edge_cases_at_tt(ip_binary, tmp_path):
+    edge = logic.trim_edge_cases(logic.corner_set("tt"))
+    assert len(edge) == len(logic.TRIM_EDGE_SHARES) * len(logic.TRIM_EDGE_RATIOS)
+    assert len({name for name, _, _ in edge}) == len(edge)
+    bench = logic.trim_edge_bench(tmp_path, ip_binary, corners=("tt",), jobs=2, names={"trim_10_n16", "trim_90_n8"})
+    assert bench["run"] == 2
+    for row in bench["rows"]:
+        assert {check["name"] for check in row["checks"]} >= {"cold_lock", "trim_nearest"}

@@ -3,7 +3,8 @@
 // Slope trim of pyrstep_sequencer alone. Plant: fb at tap 16 against fb at tap 0 of phase k + 1
 // moves (trim - ideal) code_ps; a common offset cm_ps (positive late) with a linear drift and a
 // sigma-delta-like sawtooth of 7.8 ps; TDC of step_ps with its riser at zero. Plusargs: ideal, cm,
-// invert (every reading's sign inverted).
+// code_ps (2.4 unless given), invert (every reading's sign inverted). Prints the last decision's two
+// codes and their scores.
 module trim_tb;
   logic ckr = 1'b0;
   logic rst_n = 1'b0;
@@ -25,6 +26,7 @@ module trim_tb;
   real counted = 0.0;
   int cycle = 0;
   int ones;
+  int neighbour = -1;
   bit invert;
   bit linear;
 
@@ -67,12 +69,15 @@ module trim_tb;
       err = -err;
     seen[1] = seen[0];
     seen[0] = position;
+    if (dut.trim_extra && !trim_done)
+      neighbour = int'(trim);
   end
 
   initial begin
     if (!$value$plusargs("ideal=%f", ideal))
       $fatal(1, "no ideal trim");
-    code_ps  = 2.4;
+    if (!$value$plusargs("code_ps=%f", code_ps))
+      code_ps = 2.4;
     step_ps  = 6.25;
     if (!$value$plusargs("cm=%f", cm_ps))
       $fatal(1, "no common offset");
@@ -85,6 +90,9 @@ module trim_tb;
     while (!trim_done && !fail && cycle < 4000)
       @(posedge ckr);
     $display("band %0d", band);
+    if (trim_done)
+      $display("last trial %0d score %0d neighbour %0d score %0d", dut.trim_last, dut.score_last, neighbour,
+               dut.score);
     $display("trim %0d trim_done %0d fail %0d cycle %0d", trim, trim_done, fail, cycle);
     $finish;
   end

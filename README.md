@@ -106,7 +106,9 @@ block runs are budgeted for them (doc/datasheet.rst, Simulation time). Longer jo
 (doc/lock_transient.png from the three corners' lock runs), `make params` (the logic bench's
 parameter sets, from the model bench's fits), `make dco-sweep` (the oscillator bench over all 64 bands at
 every corner, -40 and 125 C: doc/dco_tuning.png and its table) and `make buffer-seeds` (the buffer bench
-over 20 mismatch seeds at tt). Every ngspice run leaves a profile beside its deck, and
+over 20 mismatch seeds at tt), `make interpolator-full` (the interpolator bench with seeds 1 and 2 at 2.0 and
+4.0 GHz at every corner, -40 and 125 C, and doc/interpolator_inl.png), `make interpolator-seeds` (20 seeds
+at tt and 4.0 GHz) and `make interpolator-plot RUNS=folder` (the INL plot from a run's folders). Every ngspice run leaves a profile beside its deck, and
 `python3 -m pyrstep.profile DIR` tabulates a run folder (PYTHONPATH=python).
 
 ## Layout
