@@ -258,16 +258,16 @@ the Icarus reset test.
      - Value
      - Run
    * - narrow gear bandwidth over N = 8 to 16, at -40 C and 125 C (bandwidth_low, bandwidth_high)
-     - tt 7.68 to 8.57, 7.60 to 8.36; ss 7.87 to 8.40, 7.50 to 8.50; ff 7.82 to 8.28, 7.65 to 8.33 MHz
-     - model bench in CI on 539487c and again, the same, on 6d5fbcb and 27dec1b, model fitted to schematic block runs at each corner and temperature
+     - tt 7.81 to 8.44, 7.81 to 8.36; ss 7.53 to 8.48, 7.51 to 8.50; ff 7.83 to 8.38, 7.80 to 8.33 MHz
+     - model bench in CI on 9a5e902, model fitted to schematic block runs at each corner and temperature, with the slope trim's last decision
    * - wide gear bandwidth after calibration, most (bandwidth_limit reads the narrow gear)
-     - tt 16.47, 16.81; ss 16.94, 16.76; ff 16.48, 16.69 MHz
+     - tt 16.62, 16.97; ss 16.66, 16.76; ff 16.56, 16.72 MHz
      - model bench, as above
    * - wide gear with the first gains of calibration (goal, at most 25 MHz)
      - tt 12.41, 10.14; ss 9.49, 8.27; ff 16.00, 13.03 MHz
      - model bench, as above
    * - peaking, both gears (peaking)
-     - tt 1.17, 1.21; ss 1.26, 1.23; ff 1.19, 1.21 dB
+     - tt 1.25, 1.17; ss 1.26, 1.17; ff 1.19, 1.18 dB
      - model bench, as above
    * - quantum over the TDC step; preset reach, fine codes (goals, at most 0.5 and under 12)
      - tt 0.315, 0.332; 9.87, 9.75. ss 0.397, 0.406; 9.54, 9.77. ff 0.238, 0.258; 10.76, 10.34
@@ -276,17 +276,17 @@ the Icarus reset test.
      - tt -44.9, -43.2; ss -41.3, -39.8; ff -48.7, -46.9 dBc
      - model bench, as above
    * - cycles to settle within one step from a 34 ps step (goal, at most 20)
-     - tt 12, 12; ss 12, 11; ff 13, 12
+     - tt 12, 12; ss 12, 11; ff 13, 13
      - model bench, as above
    * - lock time from reset, worst N and start phase, with band search and slope trim (lock_time)
-     - tt 9.42, 9.49; ss 9.08, 9.09; ff 9.00, 9.36 us
+     - tt 9.66, 9.73; ss 9.33, 9.36; ff 9.24, 9.65 us
      - model bench, as above
    * - every N from 8 to 16 locks from reset (every_n_locks)
      - 1 at all six
      - model bench, as above
    * - failed checks over every case at tt, ss and ff (logic_bench)
      - 0
-     - logic bench in CI on 539487c, 6d5fbcb and 27dec1b (Verilator around the model at the committed sets)
+     - logic bench in CI on 9a5e902 (Verilator around the model at the committed sets)
    * - failing calibration flagged with the loop open and lock low (logic_cal_fail)
      - 1
      - logic bench
@@ -294,10 +294,11 @@ the Icarus reset test.
      - 0
      - logic bench, Icarus reset test
    * - cold starts locked, worst lock time
-     - 27 of 27, 9.68 us
+     - 27 of 27, 9.94 us
      - logic bench at the committed sets
    * - start-up with the oscillator moved from the committed set (logic.robust_ok, not a row)
-     - 81 of 81
+     - 80 of 81: ff with the period 1% short at N = 8 locks in 10.195 us, past 10 us, since the slope trim's
+       last decision (9.939 before; pending, trim_lock_time)
      - logic bench: period law times 0.99, 0.997, 1.003 and 1.01 and Kdco times 0.75 and 1.25 at N = 8,
        10, 12 and 16, the band-edge cases and the review's case, at each corner's set
    * - band-edge cold starts, N = 8, target 0.55, 0.70 and 0.95 of a band step above mid-scale, 16 ring
@@ -306,6 +307,10 @@ the Icarus reset test.
      - logic bench at each corner's set
    * - wide gear with the first gains at ff, N = 8, the fine-30 count one short (not a row)
      - 18.59 MHz
+     - logic bench
+   * - slope trim with the model's crossing 0.9 of a step above a code (case trim_above, counted in failures);
+       crossings 0.1 and 0.9 above a code at every N within half a step (trim_edge, not a row)
+     - on the code above at every corner's set; 50 of 54
      - logic bench
 
 The committed sets (tests/cases/logic_tt.params, logic_ss.params, logic_ff.params) are the model bench's
@@ -519,16 +524,100 @@ the logic's code, the nearest code, the residual in bank steps and the distance 
 INL is judged at the logic's code.
 
 **Codes.** One run for each circuit and frequency reads all 32 codes at the logic's trim, taps rising from 0 to
-15 with the two codes of each tap (phase k and k + 3) read in turn. On the nominal circuit code 0 is read
-again after a return from tap 15, a start state a sextant away, and must agree within 0.05% of the period.
-At 4.0 GHz the select then moves round the ring and back at tap 0 (0 to 1 to 2 ... to 0, then 0 to 5 ... to 0),
+15 with the two codes of each tap (phase k and k + 3) read in turn; a read after a tap step or a select change
+holds the tap's and the select's settles together, since a select change at the higher taps moves vstart by
+up to 1.4 mV (Design failures). On the nominal circuit code 0 is read again at the end, from code 16's state,
+and must agree with its first read within 0.05% of the period (interpolator.start_state_pct). At 4.0 GHz the
+select moves round the ring and back at tap 0 right after code 0 (0 to 1 to 2 ... to 0, then 0 to 5 ... to 0),
 through the mux's own retiming, and every move must count its edges (every spacing one period, or one period
 and the move's sextant) and land on the new phase; the farthest of any rise from both the old and the new
-state's grid (same toggle parity) is the select overlap. INL is each code's delay against the ideal step of
+state's grid (same toggle parity) is the select overlap (interpolator.overlap_pct). INL is each code's delay against the ideal step of
 T/32 with only the mean offset removed, as a share of the period, peak over the 32 codes and worst over the
 circuits; monotonic is 1 when every code lies later than the one before over all 32 and back to code 0 at both
 frequencies and every move counted right. A circuit that cannot be judged (vstart unsettled, an aborted run)
 leaves inl_2g, inl_4g and monotonic without a figure at that corner, so they fail.
+
+**In CI** the bench runs the nominal circuit at 4.0 GHz alone (`--seeds 0 --target 4e9`) and prints
+inl_4g_nominal_pct and monotonic_nominal; the rows, over seeds at both frequencies, get no figure there
+(pending). `make interpolator-full` runs the bench as the rows ask it, and `make interpolator-seeds` 20 seeds at
+tt and 4.0 GHz; neither has been run. The bench's cost is the regulator's settling: with every read held until
+vstart stops moving, 32 codes take 100 to 200 simulated ns a circuit and frequency at about 4.5 CPU seconds a
+nanosecond (pending, interpolator_budget).
+
+.. list-table:: Interpolator bench in CI on 9a5e902, nominal circuit at 4.0 GHz (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Ring point
+     - Trim: search, logic's, residual (steps)
+     - Peak INL (inl_4g_nominal_pct)
+     - Codes in order; moves counted (monotonic_nominal)
+     - Code 0 from the second start
+     - Farthest rise from both grids in a move
+     - CPU (s): ring, trim, codes
+   * - tt, -40 C
+     - band 51, fine 23
+     - 9, 9, -0.44
+     - 0.296%
+     - 1; right (1)
+     - 0.027%
+     - 7.95%
+     - 131, 384, 574
+   * - tt, 125 C
+     - band 56, fine 10
+     - 11, 11, -0.28
+     - 0.397%
+     - 1; right (1)
+     - 0.029%
+     - 7.14%
+     - 116, 384, 753
+   * - ss, -40 C
+     - band 58, fine 13
+     - 7, 7, -0.01
+     - 0.390%
+     - 1; right (1)
+     - 0.015%
+     - 7.18%
+     - 110, 467, 792
+   * - ss, 125 C
+     - band 61, fine 12
+     - 8, 8, -0.43
+     - 0.459%
+     - 1; one lost edge in the move from phase 4 to 3 (0)
+     - 0.038%
+     - 6.38%
+     - 104, 480, 980
+   * - ff, -40 C
+     - band 42, fine 15
+     - 14, 14, 0.00
+     - 0.258%
+     - 1; right (1)
+     - 0.005%
+     - 7.79%
+     - 112, 325, 627
+   * - ff, 125 C
+     - band 48, fine 21
+     - 15, 15, -0.44
+     - 0.307%
+     - 1; right (1)
+     - 0.033%
+     - 8.01%
+     - 95, 335, 649
+
+On the nominal circuit the peak INL at 4.0 GHz is 0.26 to 0.46% of the period at every corner and temperature,
+under the stretch row's 0.75%, and the trim lies 7 to 15 codes from either end of the bank. The INL repeats by
+sextant (doc/interpolator_inl.png, generated by python/pyrstep/inlplot.py from this run's folders; its 2.0 GHz
+panel is empty because CI runs 4.0 GHz alone): the last tap of each sextant lies low, as a residual slope error
+of up to 0.44 of a bank step makes it. Code 0 read from a second start state agrees with its first read within
+0.038% of the period. Two figures miss. At ss, 125 C the select move from phase 4 to phase 3 lost one rise of
+out, a spacing of 457 ps where 208 were due (pending, select_move_edge); every other move at every corner
+counted its edges and landed on the new phase. And in every move a rise lies 6.4 to 8.0% of the period from both
+the old and the new phase's grid, against 0.1% (pending, mux_overlap). Every read's vstart moved at most
+0.037 mV in its last period. The ring at seed 1 and 2 and the 2.0 GHz runs ran in development decks only: at
+tt, -40 C the nominal circuit's trim at 2.0 GHz was 21 (residual -0.43), seed 2's 14 at 4.0 GHz and 29 at
+2.0 GHz, 4 and 8 codes from the nominal's, and seed 1 could not be judged (start_reg_mismatch).
+
+.. image:: interpolator_inl.png
 
 Simulation time
 ---------------
@@ -572,6 +661,15 @@ seconds, and the closed-loop run on transistors spends 2671 where the two-run me
 three runs, most of them on a B-source stand-in. From a start of at least 30 ps at the narrow gain the run
 needs 60 to 80 reference cycles to settle and hold (Design failures), at 8 to 15 CPU seconds a nanosecond
 (pending, lock_budget).
+
+In `.ci/run` on a clean clone of 9a5e902, with an empty HOME and nothing else on the 8 cores, CI took 3513 s
+(58.5 minutes) and 25,212 CPU seconds, the interpolator bench (1065 to 1564 CPU seconds a corner and
+temperature, 7418 in all) included. The lock bench at tt and ss starts its block runs and counts niced, so ff's
+chain had the cores: the closed-loop runs started 4.1, 11.1 and 12.6 minutes in at ff, ss and tt (18.1, 8.7 and
+6.6 on 962ab4d), and the sign-off ended 58.5 minutes in. The lock benches took 3708, 3254 and 4140 CPU seconds
+at tt, ss and ff (closed-loop runs 2215, 1832 and 2735), the model bench 551 to 876 a corner and temperature.
+Every lock figure equals 962ab4d's; the model's bandwidths and lock times moved with the slope trim's last
+decision (lock time 9.24 to 9.73 us against 9.00 to 9.49).
 
 In `.ci/run` on a clean clone of 962ab4d, with nothing else on the 8 cores, CI took 4669 s (78 minutes) and
 22,817 CPU seconds with the oscillator and buffer benches added (3280 and 255 CPU seconds, niced, started at
@@ -714,8 +812,8 @@ Blocks
 ------
 
 Figures from each block's own runs (schematic, no mismatch), as reported on the block pages under
-doc/blocks/. These runs are not the specification's oscillator and buffer benches (Oscillator and buffer
-benches) nor its interpolator bench, which is not built yet.
+doc/blocks/. These runs are not the specification's oscillator, buffer and interpolator benches (Oscillator
+and buffer benches, Interpolator bench).
 
 .. list-table::
    :header-rows: 1
@@ -805,5 +903,4 @@ Budgets
 Margins with doubled wire load
 ------------------------------
 
-The margins with cwire doubled are not yet reported (pending, cwire_doubled). The oscillator and buffer
-benches are built; the interpolator bench is not.
+The margins with cwire doubled are not yet reported (pending, cwire_doubled).

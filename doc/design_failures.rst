@@ -369,3 +369,8 @@ that block's page under doc/blocks/.
        measures it, vstart moved less than 1 mV, and at the higher taps of the code run up to 1.4 mV,
        settling over about 1.5 ns.
      - Every code read after a select change holds the tap's settle and the select's together.
+   * - At ss and 125 C the select move from phase 4 to phase 3 lost one rise of out (interpolator bench,
+       CI on 9a5e902)
+     - Not traced. The move is downward, retimed from the new phase; the other eleven moves there and all
+       twelve at every other corner and temperature counted right.
+     - Not mended (pending, select_move_edge).

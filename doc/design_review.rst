@@ -27,10 +27,10 @@ Review of the plan
      - 6-bit bank from 4.0 GHz at ss (least) to 2.0 GHz at ff (most), at least 3.3:1 with the fixed
        parasitics inside the minimum.
      - Built. The interpolator bench replays the logic's trim at every corner at -40 and 125 C and prints
-       the code and its distance from either end of the bank (Interpolator bench in the datasheet): in
-       development runs on the nominal circuit 9, 8 and 14 at 4.0 GHz and 21, 16 and 31 at 2.0 GHz at tt
-       -40 C, ss 125 C and ff -40 C, at least 8 codes from either end. CI runs the nominal circuit at
-       4.0 GHz; the seeds and 2.0 GHz are `make interpolator-full` (pending, inl_2g, inl_4g).
+       the code and its distance from either end of the bank (Interpolator bench in the datasheet). CI on
+       9a5e902, nominal circuit at 4.0 GHz: codes 9, 11, 7, 8, 14 and 15 at tt, ss and ff, -40 and 125 C,
+       7 to 15 codes from either end; development runs at 2.0 GHz gave 21, 16 and 31 at tt -40 C, ss 125 C
+       and ff -40 C. The seeds and 2.0 GHz are `make interpolator-full`, not run (pending, inl_2g, inl_4g).
    * - R2
      - With the divider free-running through band search, the loop closes with fb anywhere within 2 ns
        of ref, the TDC saturates and acquisition takes 450 to 680 cycles, past the lock time.
@@ -71,8 +71,9 @@ Review of the plan
        first at every corner (interp_reset_ok in the lock bench); the transistor run checks the ring-to-fb
        delay against the block runs within 10 ps (delay_ok). The interpolator bench moves the select round
        the ring and back through every sextant crossing at 4.0 GHz, counts out's edges and checks that each
-       move lands on the new phase, not half a period off (interpolator.monotonic_nominal in CI; the rows'
-       seeds in `make interpolator-full`).
+       move lands on the new phase, not half a period off (interpolator.monotonic_nominal): in CI on
+       9a5e902 every move landed on its phase at every corner and temperature, and at ss, 125 C the move
+       from phase 4 to 3 lost one rise of out (pending, select_move_edge).
    * - R6
      - One step every 4 cycles at 2.0 GHz makes the loop lag 4 to 8 TDC steps, so the sticky
        loss-of-lock flag sets on a legal phase write at N = 8.
@@ -403,8 +404,8 @@ moved from the fitted set.
        edge moves by more than 0.1% of the period.
      - Measured from the interpolator bench's edges, with the select moved round the ring and back at
        4.0 GHz: the farthest of any rise from both the old and the new phase's grid (interpolator.overlap_pct)
-       is 8.1% and 7.8% of the period at tt -40 C and ff -40 C in development runs, against 0.1%. Every
-       move counts its edges right and lands on the new phase. Not mended (pending, mux_overlap): the
+       is 6.4 to 8.0% of the period at every corner and temperature in CI on 9a5e902, against 0.1%. Every
+       move lands on the new phase. Not mended (pending, mux_overlap): the
        measure does not tell the overlap from the half-cell's own transition, and the break-before-make
        move is not built.
    * - N6
@@ -630,7 +631,8 @@ followed it (V1 to V4) stands below with the test or run that covers it, and whe
      - The locked limits list the closed-loop rows first; no change may take CI past 80 minutes on a quiet
        machine.
      - Built: the limits copied again. `.ci/run` prints the minute each closed-loop run starts and when
-       the sign-off ends (Simulation time in the datasheet).
+       the sign-off ends: in CI on 9a5e902 ff's closed-loop run started 4.1 minutes in and CI took 58.5
+       minutes (Simulation time in the datasheet).
    * - U2
      - The faults still to come would run CI past the landing limit.
      - high
@@ -666,14 +668,16 @@ followed it (V1 to V4) stands below with the test or run that covers it, and whe
        circuit fails; code 0 read from a second start state must agree within 0.05% of the period.
      - Built (interpbench.settled_vstart, settle_time and holds_from, with tests). Every read prints vstart
        and its move; the holds come from settles measured in each frequency's first run. Code 0 read again
-       at the end of the nominal circuit's run, from code 16's state: interpolator.start_state_pct.
+       at the end of the nominal circuit's run, from code 16's state, agrees within 0.005 to 0.038% of the
+       period at every corner and temperature (interpolator.start_state_pct, CI on 9a5e902).
    * - V3
      - With the lock rows first, three lock chains contend for the cores.
      - high
      - The tt and ss chains and the tests yield the cores to ff's chain until its closed-loop run starts.
      - Built: the lock bench at tt and ss starts its block runs and counts niced and its closed-loop run
        at the bench's own niceness (closedloop.LONGEST_CHAIN, spice.in_foreground); the tests start niced.
-       `.ci/run` prints the minute each closed-loop run starts.
+       `.ci/run` prints the minute each closed-loop run starts: 4.1, 11.1 and 12.6 at ff, ss and tt in CI
+       on 9a5e902.
    * - V4
      - Slope trim lands up to a whole bank step off, and the plan had no INL budget.
      - medium
@@ -682,4 +686,5 @@ followed it (V1 to V4) stands below with the test or run that covers it, and whe
      - Built in the logic and the bench: the sequencer's last decision by the sign of the two sums' total
        (doc/blocks/logic.rst), the logic bench's trim_above case at 0.9 of a step and its trim_edge sweep,
        and the bench's search code, logic's code, nearest code, residual and distance from the bank's ends.
-       The residual lies within half a step by construction, not a quarter (pending, trim_quarter_step).
+       The residual lies within half a step by construction, not a quarter: 0.00 to 0.44 steps in CI on
+       9a5e902 (pending, trim_quarter_step).
