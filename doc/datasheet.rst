@@ -617,6 +617,13 @@ the old and the new phase's grid, against 0.1% (pending, mux_overlap). Every rea
 tt, -40 C the nominal circuit's trim at 2.0 GHz was 21 (residual -0.43), seed 2's 14 at 4.0 GHz and 29 at
 2.0 GHz, 4 and 8 codes from the nominal's, and seed 1 could not be judged (start_reg_mismatch).
 
+The 20-seed sweep at tt, 25 C, 4.0 GHz (`make interpolator-seeds` on 8785472) was stopped before it ended and
+wrote no table. Its nominal circuit read a peak INL of 0.44% (trim 10, residual +0.10 step). Eight of the 20
+seeds could not be judged, vstart still moving at a trim read (seeds 1 and 7 by 5.9 and 6.5 mV, out of
+regulation; the others by 0.11 to 3.3 mV, over holds measured on the nominal circuit). Of the seven seeds whose
+codes had run, the peak INL read 0.94 to 2.47% (seeds 10, 9, 12, 6, 2, 13 and 3: 0.94, 1.05, 1.11, 1.20, 1.46,
+1.68 and 2.47%), every move counting right. So with mismatch inl_4g misses at tt (pending, interpolator_seeds).
+
 .. image:: interpolator_inl.png
 
 Simulation time

@@ -81,7 +81,9 @@ Every other row of the specification is on the pending list (signoff/pending) wi
 interpolator bench runs in CI on the nominal circuit at 4.0 GHz alone, because reading every code from a
 settled regulator costs 1065 to 1564 CPU seconds a corner and temperature even so; inl_2g, inl_4g and
 monotonic, which are over mismatch seeds at both frequencies, stay pending, with `make interpolator-full` not yet
-run. The start-voltage regulator does not regulate with mismatch seed 1 (development runs), one select move lost
+run. An unfinished 20-seed sweep at tt read 0.94 to 2.47% on the seven seeds whose codes ran, two of them past
+1.5%, and could not judge eight seeds whose vstart was still moving. The start-voltage regulator does not
+regulate with mismatch seed 1 (development runs), one select move lost
 an edge at ss, 125 C, and a rise during a select move lies up to 8% of the period off both phases' grids. The
 jitter row's noise budget, the flow, doubled wire loads and the four faults are not built yet. CI took 58.5
 minutes, the ff closed-loop run starting 4.1 minutes in; on four cores CI ended SIGNOFF FAIL before
