@@ -13,7 +13,7 @@ circuit's nominal/codes4g/inl.csv and nominal/codes2g/inl.csv (build/signoff/pyr
 import pathlib
 import sys
 
-from pyrstep.sweeps import CORNERS, TEMPS, _list_table, _number, _rows, _temp, run_folders
+from pyrstep.sweeps import CORNERS, TEMPS, _list_table, _number, _rows, _temp, folders_holding, run_folders
 
 COLOURS = {"tt": "C0", "ss": "C1", "ff": "C2"}
 STYLES = {-40.0: "-", 125.0: "--"}
@@ -102,13 +102,7 @@ def read_circuits(folder):
 
 
 def _circuit_folders(seeds_folder):
-    seeds_folder = pathlib.Path(seeds_folder)
-    if (seeds_folder / CIRCUITS).is_file():
-        return [seeds_folder]
-    found = sorted(path.parent for path in seeds_folder.glob(f"*/{CIRCUITS}"))
-    if not found:
-        raise FileNotFoundError(f"no {CIRCUITS} in or under {seeds_folder}: run `make interpolator-seeds` first")
-    return found
+    return folders_holding(seeds_folder, CIRCUITS, "interpolator-seeds")
 
 
 def seeds_table(seeds_folder, out="OUT.rst"):

@@ -824,13 +824,24 @@ def bench(environment, seeds=SEEDS, targets=TARGETS_HZ, workers=None, log=print)
     if moved:
         figures["vstart_moved_mv"] = max(moved) * 1e3
     figures["seeds"] = len(seeds)
-    figures["monotonic_nominal"] = int(all(good[job]["monotonic"] for job in good if job[0] == "nominal"))
+    ordered = nominal_monotonic(results, targets)
+    if ordered is not None:
+        figures["monotonic_nominal"] = ordered
     figures["cpu_s"] = total
     figures["cpu_ring_s"] = cpu["ring"]
     figures["cpu_trim_s"] = cpu["trim"]
     figures["cpu_codes_s"] = cpu["codes"]
     figures["cpu_s_per_code"] = cpu["codes"] / (CODES * max(len(good), 1))
     return figures
+
+
+def nominal_monotonic(results, targets):
+    """1 when the nominal circuit's codes are in order and its moves counted right at every target, 0 when
+    not, None when it was not judged at one of them."""
+    runs = [results.get(("nominal", target), {"failed": "not run"}) for target in targets]
+    if not runs or any("failed" in run for run in runs):
+        return None
+    return int(all(run["monotonic"] for run in runs))
 
 
 def judged(call, name, target, log):

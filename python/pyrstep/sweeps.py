@@ -210,14 +210,19 @@ def read_duty(folder):
     return runs
 
 
-def _duty_folders(seeds_folder):
-    seeds_folder = pathlib.Path(seeds_folder)
-    if (seeds_folder / DUTY).is_file():
-        return [seeds_folder]
-    found = sorted(path.parent for path in seeds_folder.glob(f"*/{DUTY}"))
+def folders_holding(folder, name, target):
+    """The folder if it holds the file, else its run folders that do; none raises, naming the make target."""
+    folder = pathlib.Path(folder)
+    if (folder / name).is_file():
+        return [folder]
+    found = sorted(path.parent for path in folder.glob(f"*/{name}"))
     if not found:
-        raise FileNotFoundError(f"no {DUTY} in or under {seeds_folder}: run `make buffer-seeds` first")
+        raise FileNotFoundError(f"no {name} in or under {folder}: run `make {target}` first")
     return found
+
+
+def _duty_folders(seeds_folder):
+    return folders_holding(seeds_folder, DUTY, "buffer-seeds")
 
 
 def seeds_table(seeds_folder, out="OUT.rst"):

@@ -288,3 +288,12 @@ def test_holds_take_the_slowest_settle_with_margin_and_fail_on_none():
     assert holds.select == pytest.approx(1.3 * 2.5e-9 - reads)
     with pytest.raises(bench.spice.SimulationError):
         bench.holds_from({**settles, "probe tap 16": None}, PERIOD)
+
+
+def test_nominal_monotonic_needs_the_nominal_circuit_judged_at_every_target():
+    good, bad = {"monotonic": True}, {"monotonic": False}
+    assert bench.nominal_monotonic({("nominal", 4e9): good, ("nominal", 2e9): good}, (4e9, 2e9)) == 1
+    assert bench.nominal_monotonic({("nominal", 4e9): good, ("nominal", 2e9): bad}, (4e9, 2e9)) == 0
+    assert bench.nominal_monotonic({("nominal", 4e9): bad, ("nominal", 2e9): good}, (4e9, 2e9)) == 0
+    assert bench.nominal_monotonic({("nominal", 4e9): {"failed": "x"}, ("seed1", 4e9): good}, (4e9,)) is None
+    assert bench.nominal_monotonic({("nominal", 4e9): good}, (4e9, 2e9)) is None
