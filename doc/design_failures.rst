@@ -342,17 +342,22 @@ that block's page under doc/blocks/.
        smooth, so it sets no breakpoint: 1188 points and 19.7 CPU s against 2464 and 26.6 for 3.5 ns of the
        same deck at tt and -40 C. A 4 ps step read the edges 0.7 to 1.4 ps late of a 2 ps run with a spread
        of 0.7 ps, against 0.48 to 0.55 ps at 3 ps, so the bench keeps 3 ps (2.5 ps at ff, which aborts at 3).
-   * - The start-voltage regulator does not regulate with mismatch seed 1 at tt and -40 C: vstart stays
-       at 0.08 V for tap 0 and drifts near 0.2 V for tap 16
+   * - The start-voltage regulator did not regulate with mismatch seed 1 at tt and -40 C: vstart stayed
+       at 0.08 V for tap 0 and drifted near 0.2 V for tap 16
      - The loop saturates with all its tail current on the reference side, and the pass device cannot reach
        the load. Its largest current is the fold diode's current mirrored through the 1-fin Nfold and Nsink
        and the 2-fin Ngate into the 32-fin Npass, all in weak inversion, so each threshold offset scales it
        exponentially. With the seed's draws on start_reg alone removed vstart regulates (0.295 V), and with
        those on Nfold, Nsink and Nmirror_ref alone removed it regulates too (0.325 V, 30 mV high from the
        input pair's offset).
-     - Not mended (pending, start_reg_mismatch). Two attempts in development decks of that seed: Nfold and Nsink
-       of 2 fins over 7.5 kohm each, which lifted vstart to 0.176 V; and Nbleed halved to 8 fins besides,
-       0.228 V. The bench marks such a circuit not judged and leaves the INL rows without a figure.
+     - Mended by the third attempt: every mirror of the amplifier's drive is 8 to 24 fins (the fold pair 12
+       fins over 5 and 6 kohm), the diode branch carries three times the first stage's load current against
+       twice its other side, and the pass device is 128 fins behind an 8-fin gate diode (doc/blocks/start_reg.rst,
+       Circuit and Mismatch). Over 20 seeds of the cell alone and that seed's own draws, at tt and ss, -40 C,
+       under the heaviest precharge load, every tap regulates (offsets -27 to +20 mV, a reserve of at least 52
+       uA); the nominal taps moved by -1.5 to +6.0 mV and the cell's power rose 15 to 24%. The two earlier
+       attempts in development decks of that seed: Nfold and Nsink of 2 fins over 7.5 kohm each, which lifted
+       vstart to 0.176 V; and Nbleed halved to 8 fins besides, 0.228 V.
    * - Code reads after a select change missed the new phase
      - A select change is sampled on phase 0, retimed into its window and passed through the ramp before out
        follows it, up to two and a half periods; a read one period after the change took an old rise.
@@ -374,3 +379,35 @@ that block's page under doc/blocks/.
      - Not traced. The move is downward, retimed from the new phase; the other eleven moves there and all
        twelve at every other corner and temperature counted right.
      - Not mended (pending, select_move_edge).
+   * - Eight of the 20 seeds of the interpolator bench's sweep could not be judged, vstart still moving 0.11
+       to 6.5 mV at a trim read (tt, 25 C, 4.0 GHz, on 8785472)
+     - Two of them were the regulator's failure above. The others settle more slowly than the nominal circuit,
+       whose line run sets every circuit's holds.
+     - A read that finds vstart moving runs the circuit's list again with that read's settle twice as long,
+       at most twice (interpbench.run_segments, stretched), and only a third miss leaves the circuit not
+       judged.
+   * - A trim read at seed 2 (tt, 25 C, 4.0 GHz, development run) found one rise of out in the last two periods
+       and stopped the circuit
+     - The read took the rises inside exactly two periods before its end; with out's delay drifting by a
+       fraction of a picosecond a period after a trim change, two rises spanned a little more than two
+       periods and one fell outside.
+     - The read takes the last two rises before its end, and requires the last within a period of the end
+       and each a period after the one before, both to a tenth of a period (interpbench.read_delay), so a
+       lost or extra edge still fails it.
+   * - With mismatch the interpolator's peak INL at 4.0 GHz read up to 2.47% of the period (seed 3) and 1.68%
+       (seed 13), against 0.44% for the nominal circuit (tt, 25 C, 20-seed sweep on 8785472)
+     - Each phase reaches the interpolator through its own input inverter in the phase mux (3 and 2 fins),
+       whose draws move its switching threshold, and the ring's edges take 37 ps from 20 to 80%, so a
+       threshold moved by 30 mV moves that phase's rise by about 2.5 ps. Seed 3 drew 3.3 sigma (59 mV) on
+       the nmos of phase 4's inverter: its codes came 4.5 ps early. The slope trim reads the boundary of
+       phases 0 and 1 alone, so the difference of those two phases' offsets also scales every sextant's span.
+       With ideal phases and vstart (development deck build/dev/muxmm, the mux's draws of the bench's seeds,
+       tt, 25 C, 4.0 GHz, 35 to 38 CPU s a seed) the offsets of the six phases reproduced seed 3's codes
+       within 0.2% and read 0.56% of the period at one sigma over 13 seeds; transmission gates of 4 fins in
+       place of 2 changed nothing (0.239 against 0.241% with 12- and 8-fin inverters).
+     - The phase inputs are 24 and 16 fins, eight times the area. In the same deck over seeds 1 to 16 (1 to
+       13 at one times, where seed 14's run stopped at the 0.1 mV check) the offsets' sigma reads 0.56, 0.36, 0.24, 0.20 and 0.17% of the period at one, two, four, six and eight
+       times, their peak over the six phases at most 1.81, 1.17, 0.74, 0.59 and 0.51%, and the peak INL
+       computed from those offsets with the trim's boundary folded into the spans at most 2.50, 1.60, 1.07,
+       0.84 and 0.73%; at four times and -40 C the
+       sigma reads 0.25%. Each ring phase carries 35 more fins of gate.

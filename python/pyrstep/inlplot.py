@@ -81,21 +81,30 @@ def inl_plot(bench_folder, out_png):
 
 
 def read_circuits(folder):
-    """The folder's circuits.csv as rows of (circuit, GHz, search, trim, residual, INL %, ordered, moves)."""
+    """The folder's circuits.csv as rows of (circuit, GHz, search, trim, residual, INL %, ordered, moves, failed);
+    a circuit that the bench could not judge has None in every figure and its reason in failed."""
     path = pathlib.Path(folder) / CIRCUITS
     rows = []
-    columns = ("circuit", "frequency_ghz", "search", "trim", "residual_steps", "inl_pct", "codes_ordered", "moves_ok")
+    columns = ("circuit", "frequency_ghz", "search", "trim", "residual_steps", "inl_pct", "codes_ordered", "moves_ok",
+               "failed")
     for line, row in _rows(path, columns):
         name = row["circuit"].strip()
         if not name:
             raise ValueError(f"{path}, line {line}: no circuit name")
+        ghz = _number(path, line, "frequency_ghz", row["frequency_ghz"])
+        failed = row["failed"].strip()
+        if failed:
+            if any(row[key].strip() for key in columns[2:-1]):
+                raise ValueError(f"{path}, line {line}: {name} is marked not judged but has figures")
+            rows.append((name, ghz, None, None, None, None, None, None, failed))
+            continue
         moves = row["moves_ok"].strip()
-        rows.append((name, _number(path, line, "frequency_ghz", row["frequency_ghz"]),
+        rows.append((name, ghz,
                      _number(path, line, "search", row["search"], int), _number(path, line, "trim", row["trim"], int),
                      _number(path, line, "residual_steps", row["residual_steps"]),
                      _number(path, line, "inl_pct", row["inl_pct"]),
                      _number(path, line, "codes_ordered", row["codes_ordered"], int),
-                     None if not moves else _number(path, line, "moves_ok", moves, int)))
+                     None if not moves else _number(path, line, "moves_ok", moves, int), ""))
     if not any(name != "nominal" for name, *_ in rows):
         raise ValueError(f"{path}: no seed")
     return rows
@@ -113,16 +122,21 @@ def seeds_table(seeds_folder, out="OUT.rst"):
         body = [["Circuit", "Frequency (GHz)", "Search, logic's trim", "Residual (steps)", "Peak INL (% of T)",
                  "Codes in order, moves", f"At most {LIMIT_PCT:g}%"]]
         misses = []
-        for name, ghz, search, trim, residual, peak, ordered, moves in rows:
+        for name, ghz, search, trim, residual, peak, ordered, moves, failed in rows:
+            if failed:
+                misses.append(f"{name} at {ghz:g} GHz")
+                body.append([name, f"{ghz:.1f}", "", "", "", "", f"not judged: {failed}"])
+                continue
             met = peak <= LIMIT_PCT and ordered and moves != 0
             if not met:
                 misses.append(f"{name} at {ghz:g} GHz")
             body.append([name, f"{ghz:.1f}", f"{search}, {trim}", f"{residual:+.2f}", f"{peak:.3f}",
                          f"{ordered}, {'not run' if moves is None else moves}", "met" if met else "missed"])
-        peaks = [peak for name, _, _, _, _, peak, _, _ in rows if name != "nominal"]
-        worst = max(abs(residual) for _, _, _, _, residual, _, _, _ in rows)
-        body.append([f"Over {len(peaks)} seeds", "", "", f"at most {worst:.2f}",
-                     f"{min(peaks):.3f} to {max(peaks):.3f}", "",
+        judged = [row for row in rows if not row[-1]]
+        peaks = [row[5] for row in judged if row[0] != "nominal"]
+        worst = max((abs(row[4]) for row in judged), default=None)
+        body.append([f"Over {len(peaks)} judged seeds", "", "", "" if worst is None else f"at most {worst:.2f}",
+                     f"{min(peaks):.3f} to {max(peaks):.3f}" if peaks else "", "",
                      f"{len(misses)} of {len(rows)} missed" + (": " + ", ".join(misses) if misses else "")])
         lines.append("")
         lines += _list_table(f"Interpolator INL after slope trim over mismatch seeds, ``{folder.name}`` (schematic, "

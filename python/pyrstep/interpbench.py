@@ -5,7 +5,8 @@ The six phases are periodic sources that replay the crossings and edge times of 
 loads (the phase mux and the divider) with the same seed, each through 300 ohm. They drive the phase mux,
 the interpolator and the start-voltage regulator on transistors, with the divider's clock pins as out's load.
 Every run starts from all nodes at 0 V and steps its select, tap and trim words from 1 kohm; an edge is read
-only once vstart's mean over the two periods before it has moved less than VSTART_MOVED_V in the last period.
+only once vstart's mean over the two periods before it has moved less than VSTART_MOVED_V in the last period,
+and a read that finds it moving runs again with that settle doubled, twice at most.
 
 Slope trim replays the sequencer: a successive approximation over the bank on the sign of tap 16 on phase 0
 against tap 0 on phase 1, then the last decision between the result and the code above it, the nearer to
@@ -84,6 +85,9 @@ CANDIDATES = 3
 TRIM_ATTEMPTS = 3
 
 VSTART_MOVED_V = 1e-4
+# a read with vstart still moving runs again with its settle this many times longer, at most this many times
+SETTLE_STRETCH = 2.0
+SETTLE_RERUNS = 2
 # steps per period, the largest step at each process (ff aborts above 2.5 ps, as the ring's decks do), and
 # the ladder below it on an abort
 STEPS_PER_PERIOD = 80
@@ -263,12 +267,18 @@ def settled_vstart(t, vstart, edge, period):
 def read_delay(rises, end, count, grid, period):
     """Delay of the last count rises before end from the rise of phase 0 (grid + k period), their mean.
 
-    Exactly count rises must lie within the last count periods, and they must agree within a tenth of a
-    period; an even count weighs both directions of the toggle alike."""
+    The last of them must lie within a period of end and each a period after the one before, both to a
+    tenth of a period, so a lost or extra edge fails while a delay that drifts by a fraction of a picosecond a
+    period does not drop a rise out of a window of whole periods; they must agree within a tenth of a period.
+    An even count weighs both directions of the toggle alike."""
     rises = np.asarray(rises, dtype=float)
-    inside = rises[(rises > end - count * period) & (rises <= end)]
-    if len(inside) != count:
-        raise ValueError(f"{len(inside)} rises of out in the last {count} periods before {end * 1e9:.3f} ns")
+    inside = rises[rises <= end][-count:]
+    if len(inside) != count or end - inside[-1] > 1.1 * period:
+        raise ValueError(f"out does not rise {count} times in the last {count} periods before {end * 1e9:.3f} ns")
+    spacing = np.diff(inside)
+    if np.any(np.abs(spacing - period) > period / 10):
+        raise ValueError("out's rises before the read are not a period apart: " + " ".join(
+            f"{x * 1e12:.2f}" for x in spacing) + " ps")
     offsets = (inside - grid) % period
     spread = wrap(offsets - offsets[0], period)
     if np.ptp(spread) > period / 10:
@@ -484,9 +494,48 @@ def code_segments(trim, period, holds, again=True, moves=True):
     return segments
 
 
+def stretched(segments, labels, period, factor=SETTLE_STRETCH):
+    """The segments with the settle of each one named (its hold before the reads) made factor times longer."""
+    named = {segment.label for segment in segments}
+    missing = sorted(set(labels) - named)
+    if missing:
+        raise ValueError("no segment " + ", ".join(missing))
+    if not factor > 1:
+        raise ValueError(f"a stretch of {factor} does not lengthen a hold")
+    def longer(segment):
+        reads = segment.reads * period
+        return segment._replace(hold=reads + factor * (segment.hold - reads))
+
+    return [longer(segment) if segment.label in labels else segment for segment in segments]
+
+
 def run_segments(folder, header, netlist, segments, period, phases, process, log=print, line=False):
-    """One run over the segments; returns the reads, the rises of out and the CPU seconds. A line run also
-    returns each segment's settle (settle_time) and leaves an unsettled read to them."""
+    """Runs over the segments until every settled read finds vstart settled; returns the reads, the rises of out
+    and the CPU seconds of every run. A read that finds vstart still moving runs the whole list again with that
+    segment's settle doubled, in FOLDER_hold1 and FOLDER_hold2, and a third miss fails. A line run is a single
+    run: it also returns each segment's settle (settle_time) and leaves an unsettled read to them."""
+    folder = pathlib.Path(folder)
+    if line:
+        return _run_once(folder, header, netlist, segments, period, phases, process, log, line=True)
+    spent = 0.0
+    for attempt in range(SETTLE_RERUNS + 1):
+        here = folder if attempt == 0 else folder.with_name(f"{folder.name}_hold{attempt}")
+        reads, rises, cpu = _run_once(here, header, netlist, segments, period, phases, process, log)
+        spent += cpu
+        unsettled = [(read.segment.label, read.moved) for read in reads
+                     if read.segment.settled and read.moved >= VSTART_MOVED_V]
+        if not unsettled:
+            return reads, rises, spent
+        text = ", ".join(f"{label} {moved * 1e3:.3f} mV" for label, moved in unsettled)
+        if attempt == SETTLE_RERUNS:
+            raise spice.SimulationError(f"{here.name}: vstart still moving at a read: {text}")
+        log(f"{here.parent.name}/{here.name}: vstart still moving at a read ({text}); again with those settles "
+            f"{SETTLE_STRETCH:g} times longer")
+        segments = stretched(segments, [label for label, _ in unsettled], period)
+
+
+def _run_once(folder, header, netlist, segments, period, phases, process, log=print, line=False):
+    """One run over the segments: the reads, the rises of out and the CPU seconds, and with line the settles."""
     rows, stop = schedule(segments, period)
     if process not in STEP_CAP:
         raise spice.SimulationError(f"process {process!r} has no step cap")
@@ -532,11 +581,6 @@ def run_segments(folder, header, netlist, segments, period, phases, process, log
         settles = {segment.label: settle_time(t, columns["v(vstart)"], change, end, period)
                    for segment, change, end in rows}
         return reads, rises, found[spice.CPU] + spent, settles
-    unsettled = [(read.segment.label, read.moved) for read in reads
-                 if read.segment.settled and read.moved >= VSTART_MOVED_V]
-    if unsettled:
-        raise spice.SimulationError(f"{folder.name}: vstart still moving at a read: " + ", ".join(
-            f"{label} {moved * 1e3:.3f} mV" for label, moved in unsettled))
     return reads, rises, found[spice.CPU] + spent
 
 

@@ -172,4 +172,73 @@ def test_stretches_with_no_bit_and_two_bits():
     result = phase_mux.analyse(t, columns, PERIOD, requests(), out=False)
     assert result["no_bit_s"] == pytest.approx(40 / 360 * PERIOD, abs=3e-12)
     assert result["two_bits_s"] == pytest.approx(40 / 360 * PERIOD, abs=3e-12)
-    assert result["pass"]
+    # the float fits the window, the overlap drives the trees from both phases
+    assert result["none_on_periods"] == 0
+    assert result["two_on_periods"] == 1
+    assert not result["pass"]
+
+
+def test_bit_periods_known_answer():
+    # one bit on, then two on for 5 ps, none for 60 ps (more than a sextant), none for 20 ps
+    # (a float inside the window), two on for 1.5 periods
+    t = np.arange(0, 8 * PERIOD, STEP)
+    count = np.ones(len(t), dtype=int)
+    count[(t >= 1.3 * PERIOD) & (t < 1.3 * PERIOD + 5e-12)] = 2
+    count[(t >= 3.2 * PERIOD) & (t < 3.2 * PERIOD + 60e-12)] = 0
+    count[(t >= 2.7 * PERIOD) & (t < 2.7 * PERIOD + 20e-12)] = 0
+    count[(t >= 5.1 * PERIOD) & (t < 6.6 * PERIOD)] = 2
+    assert phase_mux.bit_periods(t, count, PERIOD) == {"two_on": 3, "none_on": 1}
+    assert phase_mux.bit_periods(t, np.ones(len(t), dtype=int), PERIOD) == {"two_on": 0, "none_on": 0}
+
+
+def test_bit_periods_reject_swapped_and_garbled_input():
+    t = np.arange(0, 3 * PERIOD, STEP)
+    count = np.ones(len(t), dtype=int)
+    swapped = t.copy()
+    swapped[[100, 101]] = swapped[[101, 100]]
+    with pytest.raises(ValueError, match="rising"):
+        phase_mux.bit_periods(swapped, count, PERIOD)
+    with pytest.raises(ValueError, match="whole number"):
+        phase_mux.bit_periods(t, np.where(t > PERIOD, 7, 1), PERIOD)
+    garbled = t.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        phase_mux.bit_periods(garbled, count, PERIOD)
+    with pytest.raises(ValueError, match="one length"):
+        phase_mux.bit_periods(t, count[:-1], PERIOD)
+    with pytest.raises(ValueError, match="period"):
+        phase_mux.bit_periods(t, count, 0.0)
+
+
+def test_old_bit_clearing_a_period_late_is_two_on():
+    # move 3 to 4: the new bit sets at 270 degrees, the old one a period later
+    t, columns = record({3: (630.0, 270.0)})
+    result = phase_mux.analyse(t, columns, PERIOD, requests(), out=False)
+    assert result["two_on_periods"] == 1
+    assert result["none_on_periods"] == 0
+    assert not result["pass"]
+
+
+def test_new_bit_setting_a_period_late_is_none_on():
+    t, columns = record({8: (270.0, 630.0)})
+    result = phase_mux.analyse(t, columns, PERIOD, requests(), out=False)
+    assert result["none_on_periods"] == 1
+    assert result["two_on_periods"] == 0
+    assert not result["pass"]
+
+
+def test_clean_moves_have_no_bad_periods():
+    t, columns = record({2: (255.0, 285.0)})
+    result = phase_mux.analyse(t, columns, PERIOD, requests(), out=False)
+    assert result["two_on_periods"] == 0 and result["none_on_periods"] == 0
+    # the request angle is read from the rise of p0, half an edge after its start
+    assert result["moves"][0]["request_deg"] == pytest.approx(0.07 * 360 - EDGE / 2 / PERIOD * 360, abs=1)
+
+
+def test_deck_sets_the_request_offset():
+    text = phase_mux.deck(4e9, 4e-12, interpolator=False, offset=0.25)
+    assert " offset=0.25" in text
+    first = phase_mux.requests(text, 4e9)[0]
+    assert first == pytest.approx(200e-12 + 6.25 * PERIOD)
+    with pytest.raises(Exception, match="offset"):
+        phase_mux.deck(4e9, offset=1.5)

@@ -11,8 +11,8 @@ def write_inl(path, values):
 
 def write_circuits(folder, rows):
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["circuit,frequency_ghz,search,trim,residual_steps,inl_pct,codes_ordered,moves_ok,overlap_pct"]
-    lines += [",".join(str(x) for x in row) for row in rows]
+    lines = ["circuit,frequency_ghz,search,trim,residual_steps,inl_pct,codes_ordered,moves_ok,overlap_pct,failed"]
+    lines += [",".join(str(x) for x in (tuple(row) + ("",) * (10 - len(row)))) for row in rows]
     (folder / "circuits.csv").write_text("\n".join(lines) + "\n")
 
 
@@ -40,6 +40,23 @@ def test_seeds_table_counts_a_miss_whichever_seed_holds_it(tmp_path):
         assert "1 of 3 missed" in text
         assert "0.900 to 1.700" in text
         assert "at most 0.40" in text
+
+
+def test_seeds_table_lists_a_seed_not_judged_as_a_miss(tmp_path):
+    write_circuits(tmp_path, [("nominal", 4.0, 9, 10, "+0.10", 0.5, 1, 1, 0.01),
+                              ("seed1", 4.0, "", "", "", "", "", "", "", "trim4g_0: vstart still moving"),
+                              ("seed2", 4.0, 8, 9, "+0.30", 1.2, 1, 1, 0.02)])
+    text = inlplot.seeds_table(tmp_path)
+    assert "not judged: trim4g_0: vstart still moving" in text
+    assert "1 of 3 missed: seed1 at 4 GHz" in text
+    assert "Over 1 judged seeds" in text and "1.200 to 1.200" in text
+
+
+def test_seeds_table_refuses_a_seed_not_judged_with_figures(tmp_path):
+    write_circuits(tmp_path, [("nominal", 4.0, 9, 10, "+0.10", 0.5, 1, 1, 0.01),
+                              ("seed1", 4.0, 9, 9, "-0.40", 0.9, 1, 1, 0.02, "its run stopped")])
+    with pytest.raises(ValueError):
+        inlplot.seeds_table(tmp_path)
 
 
 def test_seeds_table_needs_a_seed_and_its_file(tmp_path):

@@ -297,3 +297,71 @@ def test_nominal_monotonic_needs_the_nominal_circuit_judged_at_every_target():
     assert bench.nominal_monotonic({("nominal", 4e9): bad, ("nominal", 2e9): good}, (4e9, 2e9)) == 0
     assert bench.nominal_monotonic({("nominal", 4e9): {"failed": "x"}, ("seed1", 4e9): good}, (4e9,)) is None
     assert bench.nominal_monotonic({("nominal", 4e9): good}, (4e9, 2e9)) is None
+
+
+def test_read_delay_keeps_both_rises_of_a_slowly_drifting_delay():
+    grid = 0.0
+    # out's delay grows 0.05 ps a period, so two rises span a little more than two periods
+    rises = 37e-12 + np.arange(10) * (PERIOD + 0.05e-12)
+    end = rises[9] - 0.01e-12
+    delay, inside = bench.read_delay(rises, end, 2, grid, PERIOD)
+    assert list(inside) == list(rises[7:9])
+    assert delay == pytest.approx(37e-12 + 7.5 * 0.05e-12, abs=1e-15)
+
+
+def test_read_delay_fails_when_the_last_rise_is_missing_at_the_end():
+    rises = 37e-12 + np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        bench.read_delay(rises[:8], rises[8] + 0.3 * PERIOD, 2, 0.0, PERIOD)
+
+
+def _segments(period):
+    return [bench.Segment(1, 0, 9, 3e-9 + 2 * period, 2, "first"),
+            bench.Segment(1, 0, 10, 1e-9 + 2 * period, 2, "second")]
+
+
+def test_stretched_doubles_only_the_named_settle_and_keeps_the_reads():
+    period = PERIOD
+    first, second = bench.stretched(_segments(period), ["second"], period)
+    assert first.hold == pytest.approx(3e-9 + 2 * period)
+    assert second.hold == pytest.approx(2e-9 + 2 * period)
+    assert second.reads == 2 and second.label == "second"
+    with pytest.raises(ValueError):
+        bench.stretched(_segments(period), ["third"], period)
+    with pytest.raises(ValueError):
+        bench.stretched(_segments(period), ["first"], period, factor=1.0)
+
+
+def _read(segment, moved):
+    return bench.Read(segment, 0.0, 1e-9, 40e-12, 0.3, moved, np.array([1e-9]))
+
+
+def test_run_segments_runs_again_with_the_moving_settle_longer(monkeypatch, tmp_path):
+    calls = []
+
+    def once(folder, header, netlist, segments, period, phases, process, log=print, line=False):
+        calls.append((folder.name, [segment.hold for segment in segments]))
+        moved = 0.5e-3 if len(calls) == 1 else 0.02e-3
+        return [_read(segments[0], 0.0), _read(segments[1], moved)], np.array([]), 10.0
+
+    monkeypatch.setattr(bench, "_run_once", once)
+    reads, _, cpu = bench.run_segments(tmp_path / "trim", "h", "n", _segments(PERIOD), PERIOD, "", "tt",
+                                       log=lambda text: None)
+    assert [name for name, _ in calls] == ["trim", "trim_hold1"]
+    assert calls[1][1][0] == pytest.approx(calls[0][1][0])
+    assert calls[1][1][1] == pytest.approx(2e-9 + 2 * PERIOD)
+    assert cpu == pytest.approx(20.0)
+    assert reads[1].moved < bench.VSTART_MOVED_V
+
+
+def test_run_segments_fails_when_vstart_never_settles(monkeypatch, tmp_path):
+    calls = []
+
+    def once(folder, header, netlist, segments, period, phases, process, log=print, line=False):
+        calls.append(folder.name)
+        return [_read(segments[0], 0.3e-3), _read(segments[1], 0.0)], np.array([]), 10.0
+
+    monkeypatch.setattr(bench, "_run_once", once)
+    with pytest.raises(bench.spice.SimulationError, match="still moving"):
+        bench.run_segments(tmp_path / "codes", "h", "n", _segments(PERIOD), PERIOD, "", "tt", log=lambda text: None)
+    assert calls == ["codes", "codes_hold1", "codes_hold2"]
