@@ -32,7 +32,7 @@ Rring5 ring5 p5 300
 
 * select word: phase 0, up one step at m1 to m6 (0 1 2 3 4 5 0), down one step at m7 to m12 (5 4 3 2 1 0)
 * each request falls 150 degrees later in the ring's cycle than the one before, so the twelve
-* requests fall at twelve points 30 degrees apart; offset moves all twelve in the cycle
+* requests fall at twelve points 30 degrees apart
 Vsel0 sel0 0 pwl(0 {vdd} {m1} {vdd} {m1+sel_edge} 0 {m6} 0 {m6+sel_edge} {vdd} {m7} {vdd} {m7+sel_edge} 0 {m12} 0 {m12+sel_edge} {vdd})
 Vsel1 sel1 0 pwl(0 0 {m1} 0 {m1+sel_edge} {vdd} {m2} {vdd} {m2+sel_edge} 0 {m11} 0 {m11+sel_edge} {vdd} {m12} {vdd} {m12+sel_edge} 0)
 Vsel2 sel2 0 pwl(0 0 {m2} 0 {m2+sel_edge} {vdd} {m3} {vdd} {m3+sel_edge} 0 {m10} 0 {m10+sel_edge} {vdd} {m11} {vdd} {m11+sel_edge} 0)

@@ -512,7 +512,8 @@ period, and vstart and its move are printed at every read. The holds are measure
 each frequency (the line, nominal circuit) holds every state long and steps one tap down and up and the full
 window down besides, and the trim and code runs hold 1.3 times the settles it measured. A circuit that settles
 more slowly than the nominal one runs its list again with each unsettled read's settle doubled, twice at most,
-and a third miss fails the circuit (Design failures).
+and a third miss fails the circuit (Design failures). A read takes the last two rises before its end, each a
+period after the one before to a tenth of a period.
 
 **Slope trim.** The line measures tap 16 on phase 0 against tap 0 on phase 1 at trim codes 4 and 12 at
 4.0 GHz, and at 2.0 GHz at four codes either side of the crossing that the 4.0 GHz line predicts there. For
@@ -532,9 +533,7 @@ and must agree with its first read within 0.05% of the period (interpolator.star
 select moves round the ring and back at tap 0 right after code 0 (0 to 1 to 2 ... to 0, then 0 to 5 ... to 0),
 through the mux's own retiming, and every move must count its edges (every spacing one period, or one period
 and the move's sextant) and land on the new phase; the farthest of any rise from both the old and the new
-state's grid (same toggle parity) is printed as interpolator.overlap_pct. The mux breaks before it makes, with
-no period of two bits on in any of its bench's moves (doc/blocks/phase_mux.rst), so this figure is the move's
-disturbance of the cell, not an overlap of phases. INL is each code's delay against the ideal step of
+state's grid (same toggle parity) is the select overlap (interpolator.overlap_pct). INL is each code's delay against the ideal step of
 T/32 with only the mean offset removed, as a share of the period, peak over the 32 codes and worst over the
 circuits; monotonic is 1 when every code lies later than the one before over all 32 and back to code 0 at both
 frequencies and every move counted right. A circuit that cannot be judged (vstart unsettled, an aborted run)
@@ -626,6 +625,10 @@ seeds could not be judged, vstart still moving at a trim read (seeds 1 and 7 by 
 regulation; the others by 0.11 to 3.3 mV, over holds measured on the nominal circuit). Of the seven seeds whose
 codes had run, the peak INL read 0.94 to 2.47% (seeds 10, 9, 12, 6, 2, 13 and 3: 0.94, 1.05, 1.11, 1.20, 1.46,
 1.68 and 2.47%), every move counting right. So with mismatch inl_4g misses at tt (pending, interpolator_seeds).
+The misses come from the phase mux's input inverters (Design failures). With larger phase inputs, a
+break-before-make select path and a third regulator design (9df15ce) the sweep judged all 21 circuits at 0.26
+to 1.01% and the nominal at 0.47%, but CI on 9df15ce failed at tt and ff and those circuits were taken out
+again; the figures here are of the circuits in the tree.
 
 .. image:: interpolator_inl.png
 
@@ -841,15 +844,13 @@ and buffer benches, Interpolator bench).
        stage it copies; 28 transistors
      - benches/outbuf_tb.sp, no mismatch
    * - start_reg
-     - tap 0 0.3040 V, tap 16 0.5489 V at tt; full-window step settles to 1 mV in 3.25 ns; 115 uW; with
-       mismatch every tap regulates over 20 seeds at tt and ss, -40 C (offsets -27 to +20 mV)
-     - benches/start_reg_tb.sp; the mismatch study (doc/blocks/start_reg.rst, Mismatch)
+     - tap 0 0.3045 V, tap 16 0.5476 V at tt; full-window step settles to 1 mV in 3.55 ns; 98 uW
+     - benches/start_reg_tb.sp
    * - phase_mux
-     - own flip-flops; the old bit clears as the new one sets, with no period of two bits or none in 144
-       swept moves at each of tt and ss, 4.0 GHz; every move lands 263 to 281 degrees (tt), 269 to 292 (ss),
-       259 to 274 (ff) after the earlier phase at 4.0 GHz, 250 to 267 at 2.0 GHz; no lost or extra edge;
-       phase offsets from threshold mismatch 0.17% of the period at one sigma (24- and 16-fin phase inputs)
-     - phase_mux.window (doc/blocks/phase_mux.rst, Timing, Request sweep); the mismatch study (Mismatch)
+     - own flip-flops; every select move lands 262 to 281 degrees (tt), 267.5 to 292 (ss), 258 to 273 (ff)
+       after the earlier phase at 4.0 GHz, 249 to 266 at 2.0 GHz; no lost or extra edge; 0.9 fF on every
+       phase; 8.2 CPU s a ns at a 4 ps step against 24.7 before
+     - phase_mux.window (doc/blocks/phase_mux.rst)
    * - interpolator
      - own flip-flops and gates; trim 10, 8, 13 and code-0 delay 105.5, 132.2, 83.9 ps at tt, ss, ff,
        4.0 GHz; half-cell A first at all six reset releases at every corner, 4.0 and 2.0 GHz
@@ -889,7 +890,7 @@ Budgets
      - benches/interpolator_tb.sp
    * - start_reg
      - 0.2
-     - 0.115
+     - 0.10
      - benches/start_reg_tb.sp
    * - divider and divide-by-2
      - 0.5

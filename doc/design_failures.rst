@@ -350,14 +350,15 @@ that block's page under doc/blocks/.
        exponentially. With the seed's draws on start_reg alone removed vstart regulates (0.295 V), and with
        those on Nfold, Nsink and Nmirror_ref alone removed it regulates too (0.325 V, 30 mV high from the
        input pair's offset).
-     - Mended by the third attempt: every mirror of the amplifier's drive is 8 to 24 fins (the fold pair 12
-       fins over 5 and 6 kohm), the diode branch carries three times the first stage's load current against
-       twice its other side, and the pass device is 128 fins behind an 8-fin gate diode (doc/blocks/start_reg.rst,
-       Circuit and Mismatch). Over 20 seeds of the cell alone and that seed's own draws, at tt and ss, -40 C,
-       under the heaviest precharge load, every tap regulates (offsets -27 to +20 mV, a reserve of at least 52
-       uA); the nominal taps moved by -1.5 to +6.0 mV and the cell's power rose 15 to 24%. The two earlier
-       attempts in development decks of that seed: Nfold and Nsink of 2 fins over 7.5 kohm each, which lifted
-       vstart to 0.176 V; and Nbleed halved to 8 fins besides, 0.228 V.
+     - Not mended (pending, start_reg_mismatch). Two attempts in development decks of that seed: Nfold and Nsink
+       of 2 fins over 7.5 kohm each, which lifted vstart to 0.176 V; and Nbleed halved to 8 fins besides,
+       0.228 V. The third, on 9df15ce, made every mirror of the amplifier's drive 8 to 24 fins (the fold pair 12
+       fins over 5 and 6 kohm, a 3:2 diode branch, a 128-fin pass device behind an 8-fin gate diode): over 20
+       seeds of the cell alone and that seed's own draws, at tt and ss, -40 C, under the heaviest precharge load,
+       every tap regulated (offsets -27 to +20 mV, a reserve of at least 52 uA), the nominal taps moved -1.5 to
+       +6.0 mV and the cell's power rose 15 to 24%. It went into CI together with the phase mux's changes
+       below, CI failed, and both were taken out again (the row on CI on 9df15ce). The bench marks a circuit that
+       cannot be judged and leaves the INL rows without a figure.
    * - Code reads after a select change missed the new phase
      - A select change is sampled on phase 0, retimed into its window and passed through the ramp before out
        follows it, up to two and a half periods; a read one period after the change took an old rise.
@@ -405,9 +406,23 @@ that block's page under doc/blocks/.
        tt, 25 C, 4.0 GHz, 35 to 38 CPU s a seed) the offsets of the six phases reproduced seed 3's codes
        within 0.2% and read 0.56% of the period at one sigma over 13 seeds; transmission gates of 4 fins in
        place of 2 changed nothing (0.239 against 0.241% with 12- and 8-fin inverters).
-     - The phase inputs are 24 and 16 fins, eight times the area. In the same deck over seeds 1 to 16 (1 to
-       13 at one times, where seed 14's run stopped at the 0.1 mV check) the offsets' sigma reads 0.56, 0.36, 0.24, 0.20 and 0.17% of the period at one, two, four, six and eight
-       times, their peak over the six phases at most 1.81, 1.17, 0.74, 0.59 and 0.51%, and the peak INL
-       computed from those offsets with the trim's boundary folded into the spans at most 2.50, 1.60, 1.07,
-       0.84 and 0.73%; at four times and -40 C the
-       sigma reads 0.25%. Each ring phase carries 35 more fins of gate.
+     - Not mended (pending, interpolator_seeds). Phase inputs of 24 and 16 fins, eight times the area, were tried
+       on 9df15ce. In the same deck over seeds 1 to 16 (1 to 13 at one times, where seed 14's run stopped at the
+       0.1 mV check) the offsets' sigma reads 0.56, 0.36, 0.24, 0.20 and 0.17% of the period at one, two, four,
+       six and eight times, their peak over the six phases at most 1.81, 1.17, 0.74, 0.59 and 0.51%, and the peak
+       INL computed from those offsets with the trim's boundary folded into the spans at most 2.50, 1.60, 1.07,
+       0.84 and 0.73%; at four times and -40 C the sigma reads 0.25%. With them, the regulator's third attempt
+       and the mux's break-before-make select path, the 20-seed sweep (`make interpolator-seeds` on 9df15ce's
+       circuits) judged all 21 circuits at 0.26 to 1.01% (seed 19 the worst) and 0.47% nominal, every code in
+       order and every move counted right. They were taken out with the rest (the next row).
+   * - CI on a clean clone of 9df15ce ended SIGNOFF FAIL in 3116 s: the tt closed-loop run did not settle
+       within one step (locked 0, reference spur -55.4 dBc against -62.2), and at ff the interpolator's block
+       deck (interpolator_tb.sp, lock and model benches) stopped at 0.21 ns with 'timestep too small' at node p0
+     - Not traced. 9df15ce changed three circuits at once: the phase mux's select path (each bit sampled on
+       p(j+3) and again on p(j), a bit that is on clearing only when another bit is wanted), its phase inputs
+       (24 and 16 fins in place of 3 and 2, 35 more fins of gate on each ring phase and on each replayed or
+       pulsed phase source) and the start-voltage regulator. The ff abort is at a phase input, where the larger
+       inverters load the deck's phase source.
+     - The three circuits and their block pages went back to their state before (the commit after 9df15ce); the
+       bench's changes (read_delay, the reruns of an unsettled read, the seed table) stay. The designs are in
+       9df15ce for the next attempt, which must change one circuit at a time and run the lock benches first.

@@ -24,18 +24,18 @@ Cw_c c vss {cwire}
 .subckt phase_mux p0 p1 p2 p3 p4 p5 sel0 sel1 sel2 sel3 sel4 sel5 a ar b br vdd vss
 
 * phase inputs, one inverter on every phase
-Nphase_p0 phase_n0 p0 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
-Nphase_n0 phase_n0 p0 vss vss nmos_lvt l=20n nfin=16 $ 16 fins: threshold spread over slow ring edges
-Nphase_p1 phase_n1 p1 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
-Nphase_n1 phase_n1 p1 vss vss nmos_lvt l=20n nfin=16 $ 16 fins: threshold spread over slow ring edges
-Nphase_p2 phase_n2 p2 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
-Nphase_n2 phase_n2 p2 vss vss nmos_lvt l=20n nfin=16 $ 16 fins: threshold spread over slow ring edges
-Nphase_p3 phase_n3 p3 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
-Nphase_n3 phase_n3 p3 vss vss nmos_lvt l=20n nfin=16 $ 16 fins: threshold spread over slow ring edges
-Nphase_p4 phase_n4 p4 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
-Nphase_n4 phase_n4 p4 vss vss nmos_lvt l=20n nfin=16 $ 16 fins: threshold spread over slow ring edges
-Nphase_p5 phase_n5 p5 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
-Nphase_n5 phase_n5 p5 vss vss nmos_lvt l=20n nfin=16 $ 16 fins: threshold spread over slow ring edges
+Nphase_p0 phase_n0 p0 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
+Nphase_n0 phase_n0 p0 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
+Nphase_p1 phase_n1 p1 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
+Nphase_n1 phase_n1 p1 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
+Nphase_p2 phase_n2 p2 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
+Nphase_n2 phase_n2 p2 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
+Nphase_p3 phase_n3 p3 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
+Nphase_n3 phase_n3 p3 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
+Nphase_p4 phase_n4 p4 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
+Nphase_n4 phase_n4 p4 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
+Nphase_p5 phase_n5 p5 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
+Nphase_n5 phase_n5 p5 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
 Cw_phase_n0 phase_n0 vss {cwire}
 Cw_phase_n1 phase_n1 vss {cwire}
 Cw_phase_n2 phase_n2 vss {cwire}
@@ -46,28 +46,28 @@ Cw_phase_n5 phase_n5 vss {cwire}
 * sample clock, a tap and a driver on every phase so that all six carry one load
 Ntap_p0 tap0 p0 vdd vdd pmos_lvt l=20n nfin=2 $ one tap a phase, drives the 10 fins of a driver
 Ntap_n0 tap0 p0 vss vss nmos_lvt l=20n nfin=2 $ one tap a phase
-Ndrive_p0 sample tap0 vdd vdd pmos_lvt l=20n nfin=6 $ sample flops 0 and 3, 1.6 fF, as on every phase
-Ndrive_n0 sample tap0 vss vss nmos_lvt l=20n nfin=4 $ sample flops 0 and 3, 1.6 fF
+Ndrive_p0 sample tap0 vdd vdd pmos_lvt l=20n nfin=6 $ six sample flop clocks, 36 fins, samples 10 ps after a retiming clock
+Ndrive_n0 sample tap0 vss vss nmos_lvt l=20n nfin=4 $ six sample flop clocks, 36 fins
 Ntap_p1 tap1 p1 vdd vdd pmos_lvt l=20n nfin=2 $ one tap a phase, drives the 10 fins of a driver
 Ntap_n1 tap1 p1 vss vss nmos_lvt l=20n nfin=2 $ one tap a phase
-Ndrive_p1 spare1 tap1 vdd vdd pmos_lvt l=20n nfin=6 $ sample flops 1 and 4, as on p0
-Ndrive_n1 spare1 tap1 vss vss nmos_lvt l=20n nfin=4 $ sample flops 1 and 4, as on p0
+Ndrive_p1 spare1 tap1 vdd vdd pmos_lvt l=20n nfin=6 $ as the sample driver, same tap load
+Ndrive_n1 spare1 tap1 vss vss nmos_lvt l=20n nfin=4 $ as the sample driver
 Ntap_p2 tap2 p2 vdd vdd pmos_lvt l=20n nfin=2 $ one tap a phase, drives the 10 fins of a driver
 Ntap_n2 tap2 p2 vss vss nmos_lvt l=20n nfin=2 $ one tap a phase
-Ndrive_p2 spare2 tap2 vdd vdd pmos_lvt l=20n nfin=6 $ sample flops 2 and 5, as on p0
-Ndrive_n2 spare2 tap2 vss vss nmos_lvt l=20n nfin=4 $ sample flops 2 and 5, as on p0
+Ndrive_p2 spare2 tap2 vdd vdd pmos_lvt l=20n nfin=6 $ as the sample driver, same tap load
+Ndrive_n2 spare2 tap2 vss vss nmos_lvt l=20n nfin=4 $ as the sample driver
 Ntap_p3 tap3 p3 vdd vdd pmos_lvt l=20n nfin=2 $ one tap a phase, drives the 10 fins of a driver
 Ntap_n3 tap3 p3 vss vss nmos_lvt l=20n nfin=2 $ one tap a phase
-Ndrive_p3 spare3 tap3 vdd vdd pmos_lvt l=20n nfin=6 $ sample flops 3 and 0, as on p0
-Ndrive_n3 spare3 tap3 vss vss nmos_lvt l=20n nfin=4 $ sample flops 3 and 0, as on p0
+Ndrive_p3 spare3 tap3 vdd vdd pmos_lvt l=20n nfin=6 $ as the sample driver, same tap load
+Ndrive_n3 spare3 tap3 vss vss nmos_lvt l=20n nfin=4 $ as the sample driver
 Ntap_p4 tap4 p4 vdd vdd pmos_lvt l=20n nfin=2 $ one tap a phase, drives the 10 fins of a driver
 Ntap_n4 tap4 p4 vss vss nmos_lvt l=20n nfin=2 $ one tap a phase
-Ndrive_p4 spare4 tap4 vdd vdd pmos_lvt l=20n nfin=6 $ sample flops 4 and 1, as on p0
-Ndrive_n4 spare4 tap4 vss vss nmos_lvt l=20n nfin=4 $ sample flops 4 and 1, as on p0
+Ndrive_p4 spare4 tap4 vdd vdd pmos_lvt l=20n nfin=6 $ as the sample driver, same tap load
+Ndrive_n4 spare4 tap4 vss vss nmos_lvt l=20n nfin=4 $ as the sample driver
 Ntap_p5 tap5 p5 vdd vdd pmos_lvt l=20n nfin=2 $ one tap a phase, drives the 10 fins of a driver
 Ntap_n5 tap5 p5 vss vss nmos_lvt l=20n nfin=2 $ one tap a phase
-Ndrive_p5 spare5 tap5 vdd vdd pmos_lvt l=20n nfin=6 $ sample flops 5 and 2, as on p0
-Ndrive_n5 spare5 tap5 vss vss nmos_lvt l=20n nfin=4 $ sample flops 5 and 2, as on p0
+Ndrive_p5 spare5 tap5 vdd vdd pmos_lvt l=20n nfin=6 $ as the sample driver, same tap load
+Ndrive_n5 spare5 tap5 vss vss nmos_lvt l=20n nfin=4 $ as the sample driver
 Cw_tap0 tap0 vss {cwire}
 Cw_tap1 tap1 vss {cwire}
 Cw_tap2 tap2 vss {cwire}
@@ -76,253 +76,69 @@ Cw_tap4 tap4 vss {cwire}
 Cw_tap5 tap5 vss {cwire}
 Cw_sample sample vss {cwire}
 Cw_spare1 spare1 vss {cwire}
-Cload_spare1 spare1 vss {1.6f*cfac} $ as on every sample clock
+Cload_spare1 spare1 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 Cw_spare2 spare2 vss {cwire}
-Cload_spare2 spare2 vss {1.6f*cfac} $ as on every sample clock
+Cload_spare2 spare2 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 Cw_spare3 spare3 vss {cwire}
-Cload_spare3 spare3 vss {1.6f*cfac} $ as on every sample clock
+Cload_spare3 spare3 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 Cw_spare4 spare4 vss {cwire}
-Cload_spare4 spare4 vss {1.6f*cfac} $ as on every sample clock
+Cload_spare4 spare4 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 Cw_spare5 spare5 vss {cwire}
-Cload_spare5 spare5 vss {1.6f*cfac} $ as on every sample clock
+Cload_spare5 spare5 vss {1.6f*cfac} $ 36 fins of sample clock, so the spare switches as the sample driver does
 
-* select inputs, bit j sampled on the rise of p(j+3), then of p(j), 120 degrees or more
-* before any edge that reads it; the word may read two bits or none for part of a period
-Cload_sample sample vss {1.6f*cfac} $ as on the other five sample clocks
+* select inputs, sampled together on the rise of p0; a clearing bit has the longer setup, so a
+* request on the sampling edge can give two bits for a period but never none
 Xsel0 vss vdd sel0 sel_n0 INVx1_ASAP7_75t_R $ input buffer
 Nrequest_p0 request0 sel_n0 vdd vdd pmos_lvt l=20n nfin=1 $ true select into one flop
 Nrequest_n0 request0 sel_n0 vss vss nmos_lvt l=20n nfin=1 $ true select into one flop
-Xearly0 request0 spare3 early_n0 early0 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p3, half a period to settle
-Xsample0 early0 sample want_n0 want0 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p0
+Xsample0 request0 sample want_n0 want0 vdd vss phase_mux_flop nev=2 npre=1 $ 6 fins of clock
 Xsel1 vss vdd sel1 sel_n1 INVx1_ASAP7_75t_R $ input buffer
 Nrequest_p1 request1 sel_n1 vdd vdd pmos_lvt l=20n nfin=1 $ true select into one flop
 Nrequest_n1 request1 sel_n1 vss vss nmos_lvt l=20n nfin=1 $ true select into one flop
-Xearly1 request1 spare4 early_n1 early1 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p4, half a period to settle
-Xsample1 early1 spare1 want_n1 want1 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p1
+Xsample1 request1 sample want_n1 want1 vdd vss phase_mux_flop nev=2 npre=1 $ 6 fins of clock
 Xsel2 vss vdd sel2 sel_n2 INVx1_ASAP7_75t_R $ input buffer
 Nrequest_p2 request2 sel_n2 vdd vdd pmos_lvt l=20n nfin=1 $ true select into one flop
 Nrequest_n2 request2 sel_n2 vss vss nmos_lvt l=20n nfin=1 $ true select into one flop
-Xearly2 request2 spare5 early_n2 early2 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p5, half a period to settle
-Xsample2 early2 spare2 want_n2 want2 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p2
+Xsample2 request2 sample want_n2 want2 vdd vss phase_mux_flop nev=2 npre=1 $ 6 fins of clock
 Xsel3 vss vdd sel3 sel_n3 INVx1_ASAP7_75t_R $ input buffer
 Nrequest_p3 request3 sel_n3 vdd vdd pmos_lvt l=20n nfin=1 $ true select into one flop
 Nrequest_n3 request3 sel_n3 vss vss nmos_lvt l=20n nfin=1 $ true select into one flop
-Xearly3 request3 sample early_n3 early3 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p0, half a period to settle
-Xsample3 early3 spare3 want_n3 want3 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p3
+Xsample3 request3 sample want_n3 want3 vdd vss phase_mux_flop nev=2 npre=1 $ 6 fins of clock
 Xsel4 vss vdd sel4 sel_n4 INVx1_ASAP7_75t_R $ input buffer
 Nrequest_p4 request4 sel_n4 vdd vdd pmos_lvt l=20n nfin=1 $ true select into one flop
 Nrequest_n4 request4 sel_n4 vss vss nmos_lvt l=20n nfin=1 $ true select into one flop
-Xearly4 request4 spare1 early_n4 early4 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p1, half a period to settle
-Xsample4 early4 spare4 want_n4 want4 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p4
+Xsample4 request4 sample want_n4 want4 vdd vss phase_mux_flop nev=2 npre=1 $ 6 fins of clock
 Xsel5 vss vdd sel5 sel_n5 INVx1_ASAP7_75t_R $ input buffer
 Nrequest_p5 request5 sel_n5 vdd vdd pmos_lvt l=20n nfin=1 $ true select into one flop
 Nrequest_n5 request5 sel_n5 vss vss nmos_lvt l=20n nfin=1 $ true select into one flop
-Xearly5 request5 spare2 early_n5 early5 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p2, half a period to settle
-Xsample5 early5 spare5 want_n5 want5 vdd vss phase_mux_flop nev=2 npre=1 $ on the driver of p5
+Xsample5 request5 sample want_n5 want5 vdd vss phase_mux_flop nev=2 npre=1 $ 6 fins of clock
 Cw_sel_n0 sel_n0 vss {cwire}
 Cw_request0 request0 vss {cwire}
-Cw_early0 early0 vss {cwire}
-Cw_early_n0 early_n0 vss {cwire}
 Cw_want0 want0 vss {cwire}
 Cw_want_n0 want_n0 vss {cwire}
 Cw_sel_n1 sel_n1 vss {cwire}
 Cw_request1 request1 vss {cwire}
-Cw_early1 early1 vss {cwire}
-Cw_early_n1 early_n1 vss {cwire}
 Cw_want1 want1 vss {cwire}
 Cw_want_n1 want_n1 vss {cwire}
 Cw_sel_n2 sel_n2 vss {cwire}
 Cw_request2 request2 vss {cwire}
-Cw_early2 early2 vss {cwire}
-Cw_early_n2 early_n2 vss {cwire}
 Cw_want2 want2 vss {cwire}
 Cw_want_n2 want_n2 vss {cwire}
 Cw_sel_n3 sel_n3 vss {cwire}
 Cw_request3 request3 vss {cwire}
-Cw_early3 early3 vss {cwire}
-Cw_early_n3 early_n3 vss {cwire}
 Cw_want3 want3 vss {cwire}
 Cw_want_n3 want_n3 vss {cwire}
 Cw_sel_n4 sel_n4 vss {cwire}
 Cw_request4 request4 vss {cwire}
-Cw_early4 early4 vss {cwire}
-Cw_early_n4 early_n4 vss {cwire}
 Cw_want4 want4 vss {cwire}
 Cw_want_n4 want_n4 vss {cwire}
 Cw_sel_n5 sel_n5 vss {cwire}
 Cw_request5 request5 vss {cwire}
-Cw_early5 early5 vss {cwire}
-Cw_early_n5 early_n5 vss {cwire}
 Cw_want5 want5 vss {cwire}
 Cw_want_n5 want_n5 vss {cwire}
 
-* next state: on stays on while no other bit is wanted, off follows want j; both bits of a
-* move read the new want bit on one retiming edge
-Nothers0_p1 others_u0_1 want1 vdd vdd pmos_lvt l=20n nfin=2 $ nor5 of the other wants, 2 fins for the 5-stack rise
-Nothers0_p2 others_u0_2 want2 others_u0_1 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers0_p3 others_u0_3 want3 others_u0_2 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers0_p4 others_u0_4 want4 others_u0_3 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers0_p5 others_n0 want5 others_u0_4 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers0_n1 others_n0 want1 vss vss nmos_lvt l=20n nfin=1 $ one fin, the fall is the timed edge
-Nothers0_n2 others_n0 want2 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers0_n3 others_n0 want3 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers0_n4 others_n0 want4 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers0_n5 others_n0 want5 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nnext0_p1 next_u0 on0 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22 into 2 fins of flop input
-Nnext0_p2 next_u0 others_n0 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext0_p3 next_n0 off0 next_u0 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext0_p4 next_n0 want0 next_u0 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext0_n1 next_n0 on0 next_m0 vss nmos_lvt l=20n nfin=1 $ on: stay while no other want
-Nnext0_n2 next_m0 others_n0 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nnext0_n3 next_n0 off0 next_w0 vss nmos_lvt l=20n nfin=1 $ off: follow want j
-Nnext0_n4 next_w0 want0 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nothers1_p1 others_u1_1 want2 vdd vdd pmos_lvt l=20n nfin=2 $ nor5 of the other wants, 2 fins for the 5-stack rise
-Nothers1_p2 others_u1_2 want3 others_u1_1 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers1_p3 others_u1_3 want4 others_u1_2 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers1_p4 others_u1_4 want5 others_u1_3 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers1_p5 others_n1 want0 others_u1_4 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers1_n1 others_n1 want2 vss vss nmos_lvt l=20n nfin=1 $ one fin, the fall is the timed edge
-Nothers1_n2 others_n1 want3 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers1_n3 others_n1 want4 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers1_n4 others_n1 want5 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers1_n5 others_n1 want0 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nnext1_p1 next_u1 on1 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22 into 2 fins of flop input
-Nnext1_p2 next_u1 others_n1 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext1_p3 next_n1 off1 next_u1 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext1_p4 next_n1 want1 next_u1 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext1_n1 next_n1 on1 next_m1 vss nmos_lvt l=20n nfin=1 $ on: stay while no other want
-Nnext1_n2 next_m1 others_n1 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nnext1_n3 next_n1 off1 next_w1 vss nmos_lvt l=20n nfin=1 $ off: follow want j
-Nnext1_n4 next_w1 want1 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nothers2_p1 others_u2_1 want3 vdd vdd pmos_lvt l=20n nfin=2 $ nor5 of the other wants, 2 fins for the 5-stack rise
-Nothers2_p2 others_u2_2 want4 others_u2_1 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers2_p3 others_u2_3 want5 others_u2_2 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers2_p4 others_u2_4 want0 others_u2_3 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers2_p5 others_n2 want1 others_u2_4 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers2_n1 others_n2 want3 vss vss nmos_lvt l=20n nfin=1 $ one fin, the fall is the timed edge
-Nothers2_n2 others_n2 want4 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers2_n3 others_n2 want5 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers2_n4 others_n2 want0 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers2_n5 others_n2 want1 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nnext2_p1 next_u2 on2 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22 into 2 fins of flop input
-Nnext2_p2 next_u2 others_n2 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext2_p3 next_n2 off2 next_u2 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext2_p4 next_n2 want2 next_u2 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext2_n1 next_n2 on2 next_m2 vss nmos_lvt l=20n nfin=1 $ on: stay while no other want
-Nnext2_n2 next_m2 others_n2 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nnext2_n3 next_n2 off2 next_w2 vss nmos_lvt l=20n nfin=1 $ off: follow want j
-Nnext2_n4 next_w2 want2 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nothers3_p1 others_u3_1 want4 vdd vdd pmos_lvt l=20n nfin=2 $ nor5 of the other wants, 2 fins for the 5-stack rise
-Nothers3_p2 others_u3_2 want5 others_u3_1 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers3_p3 others_u3_3 want0 others_u3_2 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers3_p4 others_u3_4 want1 others_u3_3 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers3_p5 others_n3 want2 others_u3_4 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers3_n1 others_n3 want4 vss vss nmos_lvt l=20n nfin=1 $ one fin, the fall is the timed edge
-Nothers3_n2 others_n3 want5 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers3_n3 others_n3 want0 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers3_n4 others_n3 want1 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers3_n5 others_n3 want2 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nnext3_p1 next_u3 on3 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22 into 2 fins of flop input
-Nnext3_p2 next_u3 others_n3 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext3_p3 next_n3 off3 next_u3 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext3_p4 next_n3 want3 next_u3 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext3_n1 next_n3 on3 next_m3 vss nmos_lvt l=20n nfin=1 $ on: stay while no other want
-Nnext3_n2 next_m3 others_n3 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nnext3_n3 next_n3 off3 next_w3 vss nmos_lvt l=20n nfin=1 $ off: follow want j
-Nnext3_n4 next_w3 want3 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nothers4_p1 others_u4_1 want5 vdd vdd pmos_lvt l=20n nfin=2 $ nor5 of the other wants, 2 fins for the 5-stack rise
-Nothers4_p2 others_u4_2 want0 others_u4_1 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers4_p3 others_u4_3 want1 others_u4_2 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers4_p4 others_u4_4 want2 others_u4_3 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers4_p5 others_n4 want3 others_u4_4 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers4_n1 others_n4 want5 vss vss nmos_lvt l=20n nfin=1 $ one fin, the fall is the timed edge
-Nothers4_n2 others_n4 want0 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers4_n3 others_n4 want1 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers4_n4 others_n4 want2 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers4_n5 others_n4 want3 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nnext4_p1 next_u4 on4 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22 into 2 fins of flop input
-Nnext4_p2 next_u4 others_n4 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext4_p3 next_n4 off4 next_u4 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext4_p4 next_n4 want4 next_u4 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext4_n1 next_n4 on4 next_m4 vss nmos_lvt l=20n nfin=1 $ on: stay while no other want
-Nnext4_n2 next_m4 others_n4 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nnext4_n3 next_n4 off4 next_w4 vss nmos_lvt l=20n nfin=1 $ off: follow want j
-Nnext4_n4 next_w4 want4 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nothers5_p1 others_u5_1 want0 vdd vdd pmos_lvt l=20n nfin=2 $ nor5 of the other wants, 2 fins for the 5-stack rise
-Nothers5_p2 others_u5_2 want1 others_u5_1 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers5_p3 others_u5_3 want2 others_u5_2 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers5_p4 others_u5_4 want3 others_u5_3 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers5_p5 others_n5 want4 others_u5_4 vdd pmos_lvt l=20n nfin=2 $ series
-Nothers5_n1 others_n5 want0 vss vss nmos_lvt l=20n nfin=1 $ one fin, the fall is the timed edge
-Nothers5_n2 others_n5 want1 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers5_n3 others_n5 want2 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers5_n4 others_n5 want3 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nothers5_n5 others_n5 want4 vss vss nmos_lvt l=20n nfin=1 $ parallel
-Nnext5_p1 next_u5 on5 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22 into 2 fins of flop input
-Nnext5_p2 next_u5 others_n5 vdd vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext5_p3 next_n5 off5 next_u5 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext5_p4 next_n5 want5 next_u5 vdd pmos_lvt l=20n nfin=1 $ aoi22
-Nnext5_n1 next_n5 on5 next_m5 vss nmos_lvt l=20n nfin=1 $ on: stay while no other want
-Nnext5_n2 next_m5 others_n5 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Nnext5_n3 next_n5 off5 next_w5 vss nmos_lvt l=20n nfin=1 $ off: follow want j
-Nnext5_n4 next_w5 want5 vss vss nmos_lvt l=20n nfin=1 $ series pair
-Cw_others_u0_1 others_u0_1 vss {cwire}
-Cw_others_u0_2 others_u0_2 vss {cwire}
-Cw_others_u0_3 others_u0_3 vss {cwire}
-Cw_others_u0_4 others_u0_4 vss {cwire}
-Cw_others_n0 others_n0 vss {cwire}
-Cw_next_u0 next_u0 vss {cwire}
-Cw_next_m0 next_m0 vss {cwire}
-Cw_next_w0 next_w0 vss {cwire}
-Cw_next_n0 next_n0 vss {cwire}
-Cw_others_u1_1 others_u1_1 vss {cwire}
-Cw_others_u1_2 others_u1_2 vss {cwire}
-Cw_others_u1_3 others_u1_3 vss {cwire}
-Cw_others_u1_4 others_u1_4 vss {cwire}
-Cw_others_n1 others_n1 vss {cwire}
-Cw_next_u1 next_u1 vss {cwire}
-Cw_next_m1 next_m1 vss {cwire}
-Cw_next_w1 next_w1 vss {cwire}
-Cw_next_n1 next_n1 vss {cwire}
-Cw_others_u2_1 others_u2_1 vss {cwire}
-Cw_others_u2_2 others_u2_2 vss {cwire}
-Cw_others_u2_3 others_u2_3 vss {cwire}
-Cw_others_u2_4 others_u2_4 vss {cwire}
-Cw_others_n2 others_n2 vss {cwire}
-Cw_next_u2 next_u2 vss {cwire}
-Cw_next_m2 next_m2 vss {cwire}
-Cw_next_w2 next_w2 vss {cwire}
-Cw_next_n2 next_n2 vss {cwire}
-Cw_others_u3_1 others_u3_1 vss {cwire}
-Cw_others_u3_2 others_u3_2 vss {cwire}
-Cw_others_u3_3 others_u3_3 vss {cwire}
-Cw_others_u3_4 others_u3_4 vss {cwire}
-Cw_others_n3 others_n3 vss {cwire}
-Cw_next_u3 next_u3 vss {cwire}
-Cw_next_m3 next_m3 vss {cwire}
-Cw_next_w3 next_w3 vss {cwire}
-Cw_next_n3 next_n3 vss {cwire}
-Cw_others_u4_1 others_u4_1 vss {cwire}
-Cw_others_u4_2 others_u4_2 vss {cwire}
-Cw_others_u4_3 others_u4_3 vss {cwire}
-Cw_others_u4_4 others_u4_4 vss {cwire}
-Cw_others_n4 others_n4 vss {cwire}
-Cw_next_u4 next_u4 vss {cwire}
-Cw_next_m4 next_m4 vss {cwire}
-Cw_next_w4 next_w4 vss {cwire}
-Cw_next_n4 next_n4 vss {cwire}
-Cw_others_u5_1 others_u5_1 vss {cwire}
-Cw_others_u5_2 others_u5_2 vss {cwire}
-Cw_others_u5_3 others_u5_3 vss {cwire}
-Cw_others_u5_4 others_u5_4 vss {cwire}
-Cw_others_n5 others_n5 vss {cwire}
-Cw_next_u5 next_u5 vss {cwire}
-Cw_next_m5 next_m5 vss {cwire}
-Cw_next_w5 next_w5 vss {cwire}
-Cw_next_n5 next_n5 vss {cwire}
-
 * retiming clocks from the ring itself: the rise of p(j+3) while bit j+1 is neither on nor
-* wanted, else of p(j+4); the choice never changes between those two edges
+* wanted, else of p(j+4); a change of the choice can only remove a rising edge, never add one
 Nchoose0_p1 choose0 want_n1 vdd vdd pmos_lvt l=20n nfin=1 $ nand, high while bit j+1 is on or wanted
 Nchoose0_p2 choose0 off1 vdd vdd pmos_lvt l=20n nfin=1 $ nand
 Nchoose0_n1 choose0 want_n1 choose_m0 vss nmos_lvt l=20n nfin=2 $ series pair
@@ -333,7 +149,7 @@ Ngate_c_p0 clock0 choose0 gate_u0 vdd pmos_lvt l=20n nfin=3 $ earlier phase alon
 Ngate_a_n0 clock0 p0 vss vss nmos_lvt l=20n nfin=2 $ resets the clock
 Ngate_b_n0 clock0 p1 gate_m0 vss nmos_lvt l=20n nfin=2 $ series pair, a clean low pulse when the choice changes
 Ngate_c_n0 gate_m0 choose0 vss vss nmos_lvt l=20n nfin=2 $ series pair
-Xhold0 next_n0 clock0 on0 off0 vdd vss phase_mux_flop $ 10 fins of clock
+Xhold0 want_n0 clock0 on0 off0 vdd vss phase_mux_flop $ 10 fins of clock
 Nchoose1_p1 choose1 want_n2 vdd vdd pmos_lvt l=20n nfin=1 $ nand, high while bit j+1 is on or wanted
 Nchoose1_p2 choose1 off2 vdd vdd pmos_lvt l=20n nfin=1 $ nand
 Nchoose1_n1 choose1 want_n2 choose_m1 vss nmos_lvt l=20n nfin=2 $ series pair
@@ -344,7 +160,7 @@ Ngate_c_p1 clock1 choose1 gate_u1 vdd pmos_lvt l=20n nfin=3 $ earlier phase alon
 Ngate_a_n1 clock1 p1 vss vss nmos_lvt l=20n nfin=2 $ resets the clock
 Ngate_b_n1 clock1 p2 gate_m1 vss nmos_lvt l=20n nfin=2 $ series pair, a clean low pulse when the choice changes
 Ngate_c_n1 gate_m1 choose1 vss vss nmos_lvt l=20n nfin=2 $ series pair
-Xhold1 next_n1 clock1 on1 off1 vdd vss phase_mux_flop $ 10 fins of clock
+Xhold1 want_n1 clock1 on1 off1 vdd vss phase_mux_flop $ 10 fins of clock
 Nchoose2_p1 choose2 want_n3 vdd vdd pmos_lvt l=20n nfin=1 $ nand, high while bit j+1 is on or wanted
 Nchoose2_p2 choose2 off3 vdd vdd pmos_lvt l=20n nfin=1 $ nand
 Nchoose2_n1 choose2 want_n3 choose_m2 vss nmos_lvt l=20n nfin=2 $ series pair
@@ -355,7 +171,7 @@ Ngate_c_p2 clock2 choose2 gate_u2 vdd pmos_lvt l=20n nfin=3 $ earlier phase alon
 Ngate_a_n2 clock2 p2 vss vss nmos_lvt l=20n nfin=2 $ resets the clock
 Ngate_b_n2 clock2 p3 gate_m2 vss nmos_lvt l=20n nfin=2 $ series pair, a clean low pulse when the choice changes
 Ngate_c_n2 gate_m2 choose2 vss vss nmos_lvt l=20n nfin=2 $ series pair
-Xhold2 next_n2 clock2 on2 off2 vdd vss phase_mux_flop $ 10 fins of clock
+Xhold2 want_n2 clock2 on2 off2 vdd vss phase_mux_flop $ 10 fins of clock
 Nchoose3_p1 choose3 want_n4 vdd vdd pmos_lvt l=20n nfin=1 $ nand, high while bit j+1 is on or wanted
 Nchoose3_p2 choose3 off4 vdd vdd pmos_lvt l=20n nfin=1 $ nand
 Nchoose3_n1 choose3 want_n4 choose_m3 vss nmos_lvt l=20n nfin=2 $ series pair
@@ -366,7 +182,7 @@ Ngate_c_p3 clock3 choose3 gate_u3 vdd pmos_lvt l=20n nfin=3 $ earlier phase alon
 Ngate_a_n3 clock3 p3 vss vss nmos_lvt l=20n nfin=2 $ resets the clock
 Ngate_b_n3 clock3 p4 gate_m3 vss nmos_lvt l=20n nfin=2 $ series pair, a clean low pulse when the choice changes
 Ngate_c_n3 gate_m3 choose3 vss vss nmos_lvt l=20n nfin=2 $ series pair
-Xhold3 next_n3 clock3 on3 off3 vdd vss phase_mux_flop $ 10 fins of clock
+Xhold3 want_n3 clock3 on3 off3 vdd vss phase_mux_flop $ 10 fins of clock
 Nchoose4_p1 choose4 want_n5 vdd vdd pmos_lvt l=20n nfin=1 $ nand, high while bit j+1 is on or wanted
 Nchoose4_p2 choose4 off5 vdd vdd pmos_lvt l=20n nfin=1 $ nand
 Nchoose4_n1 choose4 want_n5 choose_m4 vss nmos_lvt l=20n nfin=2 $ series pair
@@ -377,7 +193,7 @@ Ngate_c_p4 clock4 choose4 gate_u4 vdd pmos_lvt l=20n nfin=3 $ earlier phase alon
 Ngate_a_n4 clock4 p4 vss vss nmos_lvt l=20n nfin=2 $ resets the clock
 Ngate_b_n4 clock4 p5 gate_m4 vss nmos_lvt l=20n nfin=2 $ series pair, a clean low pulse when the choice changes
 Ngate_c_n4 gate_m4 choose4 vss vss nmos_lvt l=20n nfin=2 $ series pair
-Xhold4 next_n4 clock4 on4 off4 vdd vss phase_mux_flop $ 10 fins of clock
+Xhold4 want_n4 clock4 on4 off4 vdd vss phase_mux_flop $ 10 fins of clock
 Nchoose5_p1 choose5 want_n0 vdd vdd pmos_lvt l=20n nfin=1 $ nand, high while bit j+1 is on or wanted
 Nchoose5_p2 choose5 off0 vdd vdd pmos_lvt l=20n nfin=1 $ nand
 Nchoose5_n1 choose5 want_n0 choose_m5 vss nmos_lvt l=20n nfin=2 $ series pair
@@ -388,7 +204,7 @@ Ngate_c_p5 clock5 choose5 gate_u5 vdd pmos_lvt l=20n nfin=3 $ earlier phase alon
 Ngate_a_n5 clock5 p5 vss vss nmos_lvt l=20n nfin=2 $ resets the clock
 Ngate_b_n5 clock5 p0 gate_m5 vss nmos_lvt l=20n nfin=2 $ series pair, a clean low pulse when the choice changes
 Ngate_c_n5 gate_m5 choose5 vss vss nmos_lvt l=20n nfin=2 $ series pair
-Xhold5 next_n5 clock5 on5 off5 vdd vss phase_mux_flop $ 10 fins of clock
+Xhold5 want_n5 clock5 on5 off5 vdd vss phase_mux_flop $ 10 fins of clock
 Cw_choose_m0 choose_m0 vss {cwire}
 Cw_choose0 choose0 vss {cwire}
 Cw_gate_m0 gate_m0 vss {cwire}

@@ -57,35 +57,6 @@ def landing_deg(change, rises, period):
     return float(gap / period * 360.0) % 360.0
 
 
-def bit_periods(t, count, period):
-    """Periods with two or more hold bits on, and with none on, from the number on at each time.
-
-    Each stretch with two or more bits on counts as many periods as it spans,
-    rounded up, so an overlap of one step counts one: the old and the new phase
-    both drive the trees. A stretch with none on counts the same way when it
-    lasts more than a sextant, longer than the select window can hold; a
-    shorter one is the float between break and make.
-    """
-    t = np.asarray(t, dtype=float)
-    count = np.asarray(count)
-    if not period > 0:
-        raise ValueError(f"period must be positive, got {period}")
-    if t.ndim != 1 or count.shape != t.shape or len(t) < 2:
-        raise ValueError("bit count and times must be 1-D and of one length")
-    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
-        raise ValueError("times must be finite and rising")
-    if not np.all(np.isin(count, np.arange(PHASES + 1))):
-        raise ValueError(f"bit count must be a whole number 0 to {PHASES}")
-    found = {}
-    for name, wrong, shortest in (("two_on", count >= 2, 0.0), ("none_on", count == 0, period / 6)):
-        edges_of = np.diff(np.concatenate([[0], wrong.astype(int), [0]]))
-        starts, stops = np.flatnonzero(edges_of == 1), np.flatnonzero(edges_of == -1)
-        lengths = t[np.minimum(stops, len(t) - 1)] - t[starts]
-        lengths = lengths[lengths > shortest]
-        found[name] = int(np.sum(np.maximum(1, np.ceil(lengths / period - 1e-9))))
-    return found
-
-
 def _pulses(rises, falls):
     """Widths of every high and low pulse between the first and last edge."""
     edges = sorted([(time, 1) for time in rises] + [(time, -1) for time in falls])
@@ -103,10 +74,8 @@ def analyse(t, columns, period, requests, moves=MOVES, settled=None, out=True):
 
     columns holds v(p0)..v(p5), v(xmux.on0)..v(xmux.on5), v(a), v(ar), v(b),
     v(br) and, when out is set, the interpolator's v(out). requests are the
-    times the select word changed, one for each move. A pass needs every
-    landing inside the window, no edge lost or added, no pulse under a
-    quarter period, and no period with two hold bits on or with none (see
-    bit_periods). Every check that cannot be made raises.
+    times the select word changed, one for each move. Every check that
+    cannot be made raises.
     """
     t = np.asarray(t, dtype=float)
     if not period > 0:
@@ -150,7 +119,6 @@ def analyse(t, columns, period, requests, moves=MOVES, settled=None, out=True):
             landing[bit] = landing_deg(after[0], rises[first], period)
         inside = all(WINDOW_DEG[0] <= value <= WINDOW_DEG[1] for value in landing.values())
         moves_out.append({"old": old, "new": new, "earlier": first, "request_s": float(request),
-                          "request_deg": landing_deg(request, rises[0], period),
                           "old_deg": landing[old], "new_deg": landing[new], "inside": inside})
 
     # one bit on at a time, apart from the moment of a move: the longest stretch with none and with two
@@ -163,7 +131,6 @@ def analyse(t, columns, period, requests, moves=MOVES, settled=None, out=True):
         times = t[mask]
         ends = times[np.minimum(stops, len(times) - 1)]
         stretch[name] = float(np.max(ends - times[starts])) if len(starts) else 0.0
-    periods = bit_periods(t[mask], count, period)
 
     # every output keeps one rise a period, a sextant more or less across a move
     edges = {}
@@ -184,8 +151,7 @@ def analyse(t, columns, period, requests, moves=MOVES, settled=None, out=True):
     thin = any(value < period / 4 for value in narrowest.values())
 
     landings = [value for move in moves_out for value in (move["old_deg"], move["new_deg"])]
-    ok = (all(move["inside"] for move in moves_out) and not lost_or_added and not thin
-          and periods["two_on"] == 0 and periods["none_on"] == 0)
+    ok = all(move["inside"] for move in moves_out) and not lost_or_added and not thin
     return {
         "moves": moves_out,
         "earliest_deg": float(min(landings)),
@@ -194,8 +160,6 @@ def analyse(t, columns, period, requests, moves=MOVES, settled=None, out=True):
         "narrowest_pulse_s": narrowest,
         "no_bit_s": stretch["no_bit_s"],
         "two_bits_s": stretch["two_bits_s"],
-        "two_on_periods": periods["two_on"],
-        "none_on_periods": periods["none_on"],
         "edges_lost_or_added": bool(lost_or_added or thin),
         "pass": bool(ok),
     }
@@ -208,22 +172,15 @@ def _param(text, name):
     return float(found.group(1)) * (1e-12 if found.group(2) else 1.0)
 
 
-def deck(frequency_hz, max_step=4e-12, interpolator=True, offset=None):
-    """The bench's text at one frequency and maximum time step, with the interpolator or its input gates.
-
-    offset, in periods, moves every request in the ring's cycle (the bench's own value when None).
-    """
+def deck(frequency_hz, max_step=4e-12, interpolator=True):
+    """The bench's text at one frequency and maximum time step, with the interpolator or its input gates."""
     if not 1e9 <= frequency_hz <= 8e9:
         raise spice.SimulationError(f"frequency {frequency_hz:.4g} Hz is outside 1 to 8 GHz")
     if not 0 < max_step <= 20e-12:
         raise spice.SimulationError(f"maximum step {max_step:.4g} s is not above 0 and at most 20 ps")
     text = BENCH.read_text()
-    values = [("freq", f"{frequency_hz:.6g}"), ("tmax", f"{max_step * 1e12:.6g}p"),
-              ("full_load", str(int(bool(interpolator))))]
-    if offset is not None:
-        if not 0 <= offset < 1:
-            raise spice.SimulationError(f"request offset {offset} is not 0 to 1 period")
-        values.append(("offset", f"{offset:.6g}"))
+    values = (("freq", f"{frequency_hz:.6g}"), ("tmax", f"{max_step * 1e12:.6g}p"),
+              ("full_load", str(int(bool(interpolator)))))
     for name, value in values:
         text, count = re.subn(rf"(^\.param\b.*?\s){name}=\S+", rf"\g<1>{name}={value}", text, flags=re.M)
         if count != 1:
@@ -245,15 +202,14 @@ def requests(text, frequency_hz):
     return first + spacing * period * np.arange(len(MOVES))
 
 
-def window(folder, header, netlist, frequency_hz, max_step=4e-12, interpolator=True, offset=None):
+def window(folder, header, netlist, frequency_hz, max_step=4e-12, interpolator=True):
     """Run the bench and return every move's landing angle, the edge checks, a pass flag and the CPU time.
 
     With interpolator false the mux drives the interpolator's input gates
-    alone, and out is not judged. offset moves the requests in the ring's
-    cycle, in periods.
+    alone, and out is not judged.
     """
     folder = spice.prepare(folder, header, netlist)
-    text = deck(frequency_hz, max_step, interpolator, offset)
+    text = deck(frequency_hz, max_step, interpolator)
     found = spice.run(folder, BENCH.name, text=text)
     try:
         t, columns = waveform.read_wrdata(folder / DATA)
@@ -264,5 +220,4 @@ def window(folder, header, netlist, frequency_hz, max_step=4e-12, interpolator=T
     result["simulated_s"] = float(t[-1])
     result["cpu_s_per_ns"] = found[spice.CPU] / (t[-1] * 1e9)
     result["max_step_s"] = max_step
-    result["offset"] = _param(text, "offset")
     return result
