@@ -24,18 +24,18 @@ Cw_c c vss {cwire}
 .subckt phase_mux p0 p1 p2 p3 p4 p5 sel0 sel1 sel2 sel3 sel4 sel5 a ar b br vdd vss
 
 * phase inputs, one inverter on every phase
-Nphase_p0 phase_n0 p0 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
-Nphase_n0 phase_n0 p0 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
-Nphase_p1 phase_n1 p1 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
-Nphase_n1 phase_n1 p1 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
-Nphase_p2 phase_n2 p2 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
-Nphase_n2 phase_n2 p2 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
-Nphase_p3 phase_n3 p3 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
-Nphase_n3 phase_n3 p3 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
-Nphase_p4 phase_n4 p4 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
-Nphase_n4 phase_n4 p4 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
-Nphase_p5 phase_n5 p5 vdd vdd pmos_lvt l=20n nfin=3 $ drives two gates, two clock gates, a tap
-Nphase_n5 phase_n5 p5 vss vss nmos_lvt l=20n nfin=2 $ drives two gates, two clock gates, a tap
+Nphase_p0 phase_n0 p0 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
+Nphase_n0 phase_n0 p0 vss vss nmos_lvt l=20n nfin=16 $ 24 fins: threshold spread over slow ring edges
+Nphase_p1 phase_n1 p1 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
+Nphase_n1 phase_n1 p1 vss vss nmos_lvt l=20n nfin=16 $ 24 fins: threshold spread over slow ring edges
+Nphase_p2 phase_n2 p2 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
+Nphase_n2 phase_n2 p2 vss vss nmos_lvt l=20n nfin=16 $ 24 fins: threshold spread over slow ring edges
+Nphase_p3 phase_n3 p3 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
+Nphase_n3 phase_n3 p3 vss vss nmos_lvt l=20n nfin=16 $ 24 fins: threshold spread over slow ring edges
+Nphase_p4 phase_n4 p4 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
+Nphase_n4 phase_n4 p4 vss vss nmos_lvt l=20n nfin=16 $ 24 fins: threshold spread over slow ring edges
+Nphase_p5 phase_n5 p5 vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: threshold spread over slow ring edges
+Nphase_n5 phase_n5 p5 vss vss nmos_lvt l=20n nfin=16 $ 24 fins: threshold spread over slow ring edges
 Cw_phase_n0 phase_n0 vss {cwire}
 Cw_phase_n1 phase_n1 vss {cwire}
 Cw_phase_n2 phase_n2 vss {cwire}

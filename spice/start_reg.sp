@@ -70,28 +70,30 @@ Nmux5_1 level16 code4_n reference vdd pmos_slvt l=20n nfin=1 $ 1 fin, codes 16 t
 
 * bias
 Nbias_switch bias_top enable_n vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins, small drop at 5 ua
-Rbias bias_top bias {86k*rfac} $ 5 ua bias current
-Nbias bias bias vss vss nmos_slvt l=20n nfin=1 $ 1 fin, unit of every nmos source
+Rbias bias_top bias {106k*rfac} $ 5 ua bias current
+Nbias bias bias vss vss nmos_slvt l=20n nfin=8 $ 8 fins, unit of every nmos source
 Nbias_off bias enable_n vss vss nmos_slvt l=20n nfin=1 $ 1 fin, holds the sources off
 
 * first stage
-Ntail tail bias vss vss nmos_slvt l=20n nfin=2 $ twice the bias, 10 ua
-Ninput_ref left reference tail vss nmos_slvt l=20n nfin=8 $ 8 fins in weak inversion leave the tail 0.1 v at tap 0
-Ninput_fb right vstart tail vss nmos_slvt l=20n nfin=8 $ matches the reference side
-Nload_ref left left vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins, low drop keeps the pair saturated at tap 16
-Nload_fb right right vdd vdd pmos_slvt l=20n nfin=4 $ matches the reference side
+Ntail tail bias vss vss nmos_slvt l=20n nfin=16 $ twice the bias, 10 ua
+Ninput_ref left reference tail vss nmos_slvt l=20n nfin=16 $ 16 fins, 8.8 mv offset sigma
+Ninput_fb right vstart tail vss nmos_slvt l=20n nfin=16 $ matches the reference side
+Nload_ref left left vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins, low drop at tap 16
+Nload_fb right right vdd vdd pmos_slvt l=20n nfin=8 $ matches the reference side
 
 * second stage
-Nmirror_ref fold left vdd vdd pmos_slvt l=20n nfin=8 $ twice the load, 10 ua
-Nfold fold fold vss vss nmos_slvt l=20n nfin=1 $ 1 fin diode, fast node
-Nsink gate fold vss vss nmos_slvt l=20n nfin=1 $ equal to the diode, 10 ua
-Nsource gate right vdd vdd pmos_slvt l=20n nfin=4 $ equal to the load, 5 ua
-Ngate gate gate vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins, 5 ua sets the pass current
+Nmirror_ref fold left vdd vdd pmos_slvt l=20n nfin=24 $ three times the load, 15 ua
+Nfold fold fold fold_low vss nmos_slvt l=20n nfin=12 $ 12 fin diode, 15 ua
+Rfold fold_low vss {5k*rfac} $ 75 mv degeneration
+Nsink gate fold sink_low vss nmos_slvt l=20n nfin=12 $ equal to the diode
+Rsink sink_low vss {6.0k*rfac} $ offsets the higher drain
+Nsource gate right vdd vdd pmos_slvt l=20n nfin=16 $ twice the load, 10 ua
+Ngate gate gate vdd vdd pmos_slvt l=20n nfin=8 $ 8 fins, 5 ua sets the pass current
 Ngate_off gate enable vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin, pull-up only
 
 * output
-Npass vstart gate vdd vdd pmos_slvt l=20n nfin=32 $ 16 times the mirror, weak inversion holds 0.15 v dropout at tap 16
-Nbleed vstart bias vss vss nmos_slvt l=20n nfin=16 $ 16 fins, 80 ua slews a falling step in 3 ns
+Npass vstart gate vdd vdd pmos_slvt l=20n nfin=128 $ 16 times the gate diode, 80 ua
+Nbleed vstart bias vss vss nmos_slvt l=20n nfin=128 $ 16 times the bias, 80 ua
 Nout_off vstart enable_n vss vss nmos_slvt l=20n nfin=2 $ 2 fins, vstart low when off
 Cdecouple vstart vss {1p*cfac} $ a 1 fc precharge kick moves vstart 1 mv
 
@@ -147,5 +149,7 @@ Cw_tail tail vss {cwire}
 Cw_left left vss {cwire}
 Cw_right right vss {cwire}
 Cw_fold fold vss {cwire}
+Cw_fold_low fold_low vss {cwire}
+Cw_sink_low sink_low vss {cwire}
 Cw_gate gate vss {cwire}
 .ends start_reg

@@ -199,6 +199,9 @@ def build(out_dir, parameters=None, name="pyrstep_logic"):
     if missing:
         raise BuildError("gain registers not given: " + ", ".join(missing))
     out_dir = pathlib.Path(out_dir).resolve()
+    if str(out_dir) != str(out_dir).lower():
+        # ngspice lower-cases the deck, sim_args too, so the model would not load and the logic stay dead
+        raise BuildError(f"the co-simulation model's folder must be lower case for ngspice: {out_dir}")
     out_dir.mkdir(parents=True, exist_ok=True)
     for library in ("ivlng.so", "ivlng.vpi"):
         if not (pathlib.Path("/usr/local/lib/ngspice") / library).is_file():

@@ -186,3 +186,12 @@ def test_model_over_moves_the_word_on_a_frequency_step(monkeypatch, tmp_path):
     assert seen["word_step"] == (8, 32)
     assert seen["start_error_s"] == pytest.approx(0.0)
     assert compared["model_error_pct"] == pytest.approx(5.0)
+
+
+def test_cosim_folder_with_capitals_fails(tmp_path):
+    """ngspice lower-cases the deck, the model's path too: a folder with capitals is refused at the build."""
+    from pyrstep import cosim
+
+    with pytest.raises(cosim.BuildError, match="lower case"):
+        cosim.build(tmp_path / "Loop", parameters=cosim.gain_parameters(cosim.loop_gains(**cosim.SMOKE_GAINS)))
+    assert not (tmp_path / "Loop").exists()
