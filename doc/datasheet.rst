@@ -617,7 +617,7 @@ counted its edges and landed on the new phase. And in every move a rise lies 6.4
 the old and the new phase's grid, against 0.1% (pending, mux_overlap). Every read's vstart moved at most
 0.037 mV in its last period. The ring at seed 1 and 2 and the 2.0 GHz runs ran in development decks only: at
 tt, -40 C the nominal circuit's trim at 2.0 GHz was 21 (residual -0.43), seed 2's 14 at 4.0 GHz and 29 at
-2.0 GHz, 4 and 8 codes from the nominal's, and seed 1 could not be judged (start_reg_mismatch).
+2.0 GHz, 4 and 8 codes from the nominal's, and seed 1 could not be judged: the regulator of that run lost regulation with its draws, which the third design, now in the circuit, holds (Design failures).
 
 The 20-seed sweep at tt, 25 C, 4.0 GHz (`make interpolator-seeds` on 8785472) was stopped before it ended and
 wrote no table. Its nominal circuit read a peak INL of 0.44% (trim 10, residual +0.10 step). Eight of the 20

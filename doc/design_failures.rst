@@ -350,15 +350,16 @@ that block's page under doc/blocks/.
        exponentially. With the seed's draws on start_reg alone removed vstart regulates (0.295 V), and with
        those on Nfold, Nsink and Nmirror_ref alone removed it regulates too (0.325 V, 30 mV high from the
        input pair's offset).
-     - Not mended (pending, start_reg_mismatch). Two attempts in development decks of that seed: Nfold and Nsink
+     - Mended by the third design. Two attempts in development decks of that seed: Nfold and Nsink
        of 2 fins over 7.5 kohm each, which lifted vstart to 0.176 V; and Nbleed halved to 8 fins besides,
        0.228 V. The third, on 9df15ce, made every mirror of the amplifier's drive 8 to 24 fins (the fold pair 12
        fins over 5 and 6 kohm, a 3:2 diode branch, a 128-fin pass device behind an 8-fin gate diode): over 20
        seeds of the cell alone and that seed's own draws, at tt and ss, -40 C, under the heaviest precharge load,
        every tap regulated (offsets -27 to +20 mV, a reserve of at least 52 uA), the nominal taps moved -1.5 to
        +6.0 mV and the cell's power rose 15 to 24%. It went into CI together with the phase mux's changes
-       below, CI failed, and both were taken out again (the row on CI on 9df15ce). The bench marks a circuit that
-       cannot be judged and leaves the INL rows without a figure.
+       below, CI failed, and both were taken out again (the row on CI on 9df15ce); it came back with the phase
+       inputs alone (the row on the combination, below). The bench marks a circuit that cannot be judged and
+       leaves the INL rows without a figure.
    * - Code reads after a select change missed the new phase
      - A select change is sampled on phase 0, retimed into its window and passed through the ramp before out
        follows it, up to two and a half periods; a read one period after the change took an old rise.
@@ -426,3 +427,21 @@ that block's page under doc/blocks/.
      - The three circuits and their block pages went back to their state before (the commit after 9df15ce); the
        bench's changes (read_delay, the reruns of an unsettled read, the seed table) stay. The designs are in
        9df15ce for the next attempt, which must change one circuit at a time and run the lock benches first.
+   * - Traced: with the phase inputs of 24 and 16 fins and the regulator's third design alone, the lock bench
+       locked at tt and ff (spur -53.6 and -60.5 dBc, model error 6.9% at tt, gain ratio 1.020); with the
+       break-before-make select path and the regulator, of 3 and 2 fins, it locked at tt and ff too (-60.4 and
+       -67.3 dBc; ff's run 237.8 ns long, 19.9 CPU s a ns); all three together did not settle at tt again
+       (locked 0, -55.4 dBc, as in CI). The ff block deck stopped at p0 (3 ps step) with the select path beside
+       inputs of 24 and 16 or 12 and 8 fins, not with either alone, and ran at a 2 ps step.
+       Development runs: `signoff sim signoff/pyrstep.toml loop --corner tt` and `--corner ff` on copies of the
+       tree, and the six interpolator decks of CI's ff lock bench with the mux swapped (build/dev/split)
+     - Why the combination does not settle at tt is not traced. At ss, 125 C the select path and the
+       regulator (inputs of 3 and 2 fins) read every move right in the interpolator bench (monotonic 1,
+       farthest rise from both grids 0.22%, peak INL 0.58%, 1699 CPU s).
+     - The phase inputs and the regulator are in the design; the select path is not (pending, mux_overlap
+       and select_move_edge).
+   * - The first lock bench runs of those copies stopped with 'fb was high when the restart was done': the ring
+       never ran, because ngspice lower-cases the deck, the co-simulation model's path in sim_args too, and the
+       copies' run folders had capitals, so the logic did not load and held en low
+     - ngspice lower-cases every line of the deck; only the log's 'Unable to open input file' told
+     - The co-simulation build refuses a folder with capitals, with a test.

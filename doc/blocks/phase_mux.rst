@@ -52,7 +52,7 @@ Circuit
      - Devices
      - Function
    * - Phase inputs
-     - one inverter a phase (3 and 2 fins)
+     - one inverter a phase (24 and 16 fins, see Mismatch)
      - Drive the transmission gates. Every phase sees the same inverter, two
        retiming-clock gate inputs and one tap, whichever phase is selected.
    * - Select inputs
@@ -201,6 +201,78 @@ its own flop would remove the second case.
 
 Only moves of one phase are timed. A jump of two or more phases clocks the
 two bits on different edges and can leave no bit on for part of a period.
+
+Mismatch
+--------
+
+Each phase reaches a (and, through the other tree, ar) through its own
+input inverter and transmission gate, so a threshold offset on that
+inverter moves that phase's switching point on the ring's slow edges, 37 ps
+from 20 to 80% at 4.0 GHz, tt, and gives every code on that phase the same
+offset. The study ran the mux with its draws (delvtrand with sigma_vt =
+25 mV over sqrt(nfin), the project's mismatch module, the same draws as the
+interpolator bench's seeds give the mux), six ideal phases with those edge
+times through 300 ohm, vstart held at 0.3045 V, the interpolator behind it
+at trim 10 and the divider's clock pins as the load, and read out's rise
+with each phase selected at tap 0: schematic, development deck
+build/dev/muxmm (the interpolator bench's deck with the regulator replaced
+by the voltage), tt, 4.0 GHz, 3 ps, 35 to 38 CPU seconds a seed. The offsets are the six phases' delays less k T/6, with their
+mean removed, as a share of the period. The last column folds the offset
+difference of phases 0 and 1, which the slope trim reads, into every
+sextant's span, computed from the offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase input, fins (p and n)
+     - Seeds, temperature
+     - Offset, one sigma
+     - Peak over six phases, mean and largest
+     - Peak INL with the trim's fold, largest
+   * - 3 and 2
+     - 1 to 13, 25 C
+     - 0.56%
+     - 0.96, 1.81% (seed 3)
+     - 2.50% (seed 13)
+   * - 6 and 4
+     - 1 to 16, 25 C
+     - 0.36%
+     - 0.59, 1.17%
+     - 1.60%
+   * - 12 and 8
+     - 1 to 16, 25 C
+     - 0.24%
+     - 0.39, 0.74%
+     - 1.07%
+   * - 12 and 8, transmission gates of 4 fins
+     - 1 to 16, 25 C
+     - 0.24%
+     - 0.40, 0.77%
+     - 1.07%
+   * - 12 and 8
+     - 1 to 16, -40 C
+     - 0.25%
+     - 0.41, 0.83%
+     - 1.08%
+   * - 18 and 12
+     - 1 to 16, 25 C
+     - 0.20%
+     - 0.32, 0.59%
+     - 0.84%
+   * - 24 and 16 (the design)
+     - 1 to 16, 25 C
+     - 0.17%
+     - 0.28, 0.51%
+     - 0.73%
+
+Seed 3's offsets at 3 and 2 fins, +1.59, +0.23, -0.16, -0.12, -1.81 and
++0.27% for phases 0 to 5, match its codes in the interpolator bench's
+20-seed sweep within 0.2%: it drew 3.3 sigma (59 mV) on the nmos of phase
+4's inverter. Seed 14's run at 3 and 2 fins stopped at the 0.1 mV check and
+is left out. Larger transmission gates change nothing, so the inverter's
+threshold is the term. The 24- and 16-fin inputs put 35 more fins of gate
+on each ring phase.
+
 
 Convergence and cost
 --------------------

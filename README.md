@@ -59,10 +59,10 @@ same as in the clean-clone run of 962ab4d; the model's moved with the slope trim
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
 | start-up with the oscillator moved from its fit; band-edge cold starts (not rows) | 80 of 81 (one lock at 10.195 us); 144 of 144 | | | | logic bench, all three corners' sets | model and RTL |
-| wide gear at ff, N = 8, with the fine-30 count one short (not a row) | | | 18.59 MHz |
+| wide gear at ff, N = 8, with the fine-30 count one short (not a row) | | | 18.59 MHz | under 25 | logic bench | model and RTL |
 | interpolator, nominal circuit at 4.0 GHz: peak INL after the logic's slope trim, at -40 and 125 C (interpolator.inl_4g_nominal_pct; inl_4g is over seeds) | 0.296, 0.397% | 0.390, 0.459% | 0.258, 0.307% | at most 1.5 (stretch 0.75) | interpolator bench, replayed ring phases | schematic |
 | interpolator: logic's trim code, residual in bank steps | 9, -0.44; 11, -0.28 | 7, -0.01; 8, -0.43 | 14, 0.00; 15, -0.44 | within half a step | interpolator bench | schematic |
-| interpolator: codes in order, select moves counted right (interpolator.monotonic_nominal) | 1, 1 | 1, 0 (one lost edge, 125 C) | 1, 1 | 1 | interpolator bench | schematic | under 25 | logic bench | model and RTL |
+| interpolator: codes in order, select moves counted right (interpolator.monotonic_nominal) | 1, 1 | 1, 0 (one lost edge, 125 C) | 1, 1 | 1 | interpolator bench | schematic |
 
 The model rows are at -40 C and 125 C at each corner. The ff lock run's power is not a row (power is held at
 tt) and is left out. The model's lock time grew from 8.2 to 8.6 us to 9.0 to 9.5 us with the band search's
