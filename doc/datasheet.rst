@@ -546,6 +546,70 @@ tt and 4.0 GHz; neither has been run. The bench's cost is the regulator's settli
 vstart stops moving, 32 codes take 100 to 200 simulated ns a circuit and frequency at about 4.5 CPU seconds a
 nanosecond (pending, interpolator_budget).
 
+.. list-table:: Interpolator bench in CI on c935f6a, nominal circuit at 4.0 GHz (schematic; phase inputs of 24 and 16 fins, the regulator's third design)
+   :header-rows: 1
+
+   * - Corner
+     - Ring point
+     - Trim: search, logic's, residual (steps)
+     - Peak INL (inl_4g_nominal_pct)
+     - Codes in order; moves counted (monotonic_nominal)
+     - Code 0 from the second start
+     - Farthest rise from both grids in a move
+     - CPU (s): ring, trim, codes
+   * - tt, -40 C
+     - band 52, fine 12
+     - 9, 9, +0.30
+     - 0.192%
+     - 1; right (1)
+     - 0.007%
+     - 5.24%
+     - 85, 242, 487
+   * - tt, 125 C
+     - band 56, fine 16
+     - 10, 11, +0.44
+     - 0.551%
+     - 1; right (1)
+     - 0.042%
+     - 5.25%
+     - 78, 239, 551
+   * - ss, -40 C
+     - band 58, fine 17
+     - 6, 7, +0.11
+     - 0.322%
+     - 1; right (1)
+     - 0.044%
+     - 7.31%
+     - 75, 266, 567
+   * - ss, 125 C
+     - band 61, fine 16
+     - 7, 8, +0.10
+     - 0.637%
+     - 1; a lost edge in a move (0)
+     - 0.033%
+     - 7.97%
+     - 66, 265, 598
+   * - ff, -40 C
+     - band 42, fine 22
+     - 13, 14, +0.29
+     - 0.331%
+     - 1; right (1)
+     - 0.096%
+     - 3.99%
+     - 99, 270, 561
+   * - ff, 125 C
+     - band 49, fine 12
+     - 14, 15, +0.35
+     - 0.260%
+     - 1; right (1)
+     - 0.057%
+     - 7.95%
+     - 98, 330, 765
+
+On c935f6a the nominal circuit's peak INL at 4.0 GHz is 0.19 to 0.64% of the period, under the stretch row's
+0.75%; at ss, 125 C a select move again lost an edge (pending, select_move_edge), and a rise in a move lies 4.0
+to 8.0% from both grids (pending, mux_overlap). The run's table below is the one before, on 9a5e902.
+
 .. list-table:: Interpolator bench in CI on 9a5e902, nominal circuit at 4.0 GHz (schematic)
    :header-rows: 1
 
@@ -674,6 +738,14 @@ seconds, and the closed-loop run on transistors spends 2671 where the two-run me
 three runs, most of them on a B-source stand-in. From a start of at least 30 ps at the narrow gain the run
 needs 60 to 80 reference cycles to settle and hold (Design failures), at 8 to 15 CPU seconds a nanosecond
 (pending, lock_budget).
+
+In `.ci/run` on a clean clone of c935f6a, with an empty HOME and nothing else on the 8 cores, CI took 3007 s
+(50.1 minutes) and 20,060 CPU seconds and ended SIGNOFF OPEN, 19 of 26 rows and every goal met. The closed-loop
+runs started 3.6, 8.8 and 8.8 minutes in at ff, ss and tt and took 2403, 1396 and 1680 CPU seconds for 145.9,
+146.0 and 137.9 ns; the lock benches took 2769, 2477 and 3524 CPU seconds at tt, ss and ff, the interpolator
+bench 814 to 1192 a corner and temperature. With the 24- and 16-fin phase inputs on the ring the reference spur
+reads -53.6, -54.0 and -60.5 dBc at tt, ss and ff (-62.2, -72.9 and -70.1 on 9a5e902), the model error 6.9, 15.7
+and 7.7%, the gain ratio 1.020, 1.020 and 1.024, and power 3.07 mW at tt (schematic, lock bench).
 
 In `.ci/run` on a clean clone of 9a5e902, with an empty HOME and nothing else on the 8 cores, CI took 3513 s
 (58.5 minutes) and 25,212 CPU seconds, the interpolator bench (1065 to 1564 CPU seconds a corner and

@@ -505,7 +505,7 @@ Design failures
 Open points
 -----------
 
-The block bench runs without mismatch; the mismatch study covers the cell alone at tt and ss, -40 C, and the
-interpolator bench has not been rerun with this design. An input offset moves every tap by about the same amount,
+The block bench runs without mismatch; the mismatch study covers the cell alone at tt and ss, -40 C. The
+interpolator bench has run this design on the nominal circuit alone (CI on c935f6a); its seeds have not. An input offset moves every tap by about the same amount,
 so the slope trim and the loop calibration absorb it. The load is an estimate until the interpolator's half-cell
 capacitor and precharge swing are final.

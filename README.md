@@ -29,39 +29,40 @@ fitted model, or the logic in simulation. The lock on transistors is the specifi
 one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
 logic in d_cosim (doc/datasheet.rst, Lock run).
 
-Every figure below comes from `.ci/run` on a clean clone of commit 9a5e902 with an empty HOME and nothing
+Every figure below comes from `.ci/run` on a clean clone of commit c935f6a with an empty HOME and nothing
 else on the 8 cores (build/signoff/pyrstep in that clone), which ended SIGNOFF OPEN with 19 of the specification's 26
-rows met and every goal met, in 3513 s (25,212 CPU seconds). Its lock, oscillator and buffer figures are the
-same as in the clean-clone run of 962ab4d; the model's moved with the slope trim's last decision.
+rows met and every goal met, in 3007 s (20,060 CPU seconds). c935f6a put phase inputs of 24 and 16 fins in the
+phase mux and the start-voltage regulator's third design in; the ring's extra load moved the oscillator's curves
+and the lock figures, and the reference spur rose by 6.5 to 18.9 dB, still 18.6 dB or more inside its limit.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
 | lock on transistors (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | lock bench, closed-loop run | schematic |
-| reference spur at 4.0 GHz (ref_spur) | -62.2 dBc | -72.9 dBc | -70.1 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles | schematic |
-| power of every analog block (power) | 3.02 mW | 2.10 mW | | at most 30 (tt) | lock bench, last 8 cycles | schematic |
-| model against the run over its settling (model_agreement) | 10.6% | 16.3% | 3.5% | at most 20 | lock bench | model and schematic |
-| settled within one step after the close; hold of 16 cycles, frequency | 56 ns; -54 ppm | 56 ns; -32 ppm | 48 ns; -83 ppm | within 100 ppm | lock bench | schematic |
-| loop's gain from the run's edges and the bank's held code over the model's (loop.gain_ratio, goal); fit on the filter's word | 0.931; 0.939 | 1.017; 1.106 | 0.960; 0.968 | 0.9 to 1.1 | lock bench | schematic and model |
-| closed-loop run: simulated, CPU, peak memory | 149.9 ns, 2647 s, 114 MB | 150.0 ns, 2152 s, 101 MB | 141.8 ns, 3497 s, 141 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
-| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.81 to 8.44, 7.81 to 8.36 MHz | 7.53 to 8.48, 7.51 to 8.50 MHz | 7.83 to 8.38, 7.80 to 8.33 MHz | 6 to 12, under 25 | model bench | model |
-| peaking, both gears (peaking) | 1.25, 1.17 dB | 1.26, 1.17 dB | 1.19, 1.18 dB | under 2 | model bench | model |
-| wide-gear bandwidth after calibration (first 64 updates) | 16.62, 16.97 MHz | 16.66, 16.76 MHz | 16.56, 16.72 MHz | under 25 | model bench | model |
-| wide gear with the first gains of calibration (model.first_gear_bw_mhz, goal) | 12.41, 10.14 MHz | 9.49, 8.27 MHz | 16.00, 13.03 MHz | at most 25 | model bench | model |
+| reference spur at 4.0 GHz (ref_spur) | -53.6 dBc | -54.0 dBc | -60.5 dBc | at most -35 | lock bench, clk_out at the spine's end, last 8 cycles | schematic |
+| power of every analog block (power) | 3.07 mW | 2.14 mW | | at most 30 (tt) | lock bench, last 8 cycles | schematic |
+| model against the run over its settling (model_agreement) | 6.9% | 15.7% | 7.7% | at most 20 | lock bench | model and schematic |
+| settled within one step after the close; hold of 16 cycles, frequency | 44 ns; -69 ppm | 52 ns; -35 ppm | 52 ns; -37 ppm | within 100 ppm | lock bench | schematic |
+| loop's gain from the run's edges and the bank's held code over the model's (loop.gain_ratio, goal); fit on the filter's word | 1.020; 1.005 | 1.020; 1.154 | 1.024; 1.020 | 0.9 to 1.1 | lock bench | schematic and model |
+| closed-loop run: simulated, CPU, peak memory | 137.9 ns, 1680 s, 107 MB | 146.0 ns, 1396 s, 100 MB | 145.9 ns, 2403 s, 143 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
+| narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.75 to 8.34, 7.60 to 8.36 MHz | 7.53 to 8.30, 7.50 to 8.50 MHz | 7.84 to 8.29, 8.10 to 8.61 MHz | 6 to 12, under 25 | model bench | model |
+| peaking, both gears (peaking) | 1.19, 1.17 dB | 1.26, 1.17 dB | 1.20, 1.16 dB | under 2 | model bench | model |
+| wide-gear bandwidth after calibration (first 64 updates) | 16.79, 16.81 MHz | 16.46, 16.76 MHz | 16.49, 16.92 MHz | under 25 | model bench | model |
+| wide gear with the first gains of calibration (model.first_gear_bw_mhz, goal) | 12.41, 10.14 MHz | 9.49, 8.27 MHz | 16.08, 13.03 MHz | at most 25 | model bench | model |
 | oscillator's quantum over the TDC step (model.quantum_ratio, goal) | 0.315, 0.332 | 0.397, 0.406 | 0.238, 0.258 | at most 0.5 | model bench | model |
 | half a band step and one band-search count, fine codes (model.preset_codes, goal) | 9.87, 9.75 | 9.54, 9.77 | 10.76, 10.34 | under 12 | model bench | model |
 | modulator tone at a word 1/32 from an integer, open loop (model.tone_dbc) | -44.9, -43.2 dBc | -41.3, -39.8 dBc | -48.7, -46.9 dBc | printed | model bench | model |
 | cycles to settle within one step from a 34 ps step (model.settle_cycles, goal) | 12, 12 | 12, 11 | 13, 13 | at most 20 | model bench | model |
-| lock time from reset, worst N (lock_time) | 9.66, 9.73 us | 9.33, 9.36 us | 9.24, 9.65 us | at most 10 | model bench | model |
+| lock time from reset, worst N (lock_time) | 9.73, 9.68 us | 9.28, 9.39 us | 9.27, 9.58 us | at most 10 | model bench | model |
 | every N locks (every_n_locks) | 1, 1 | 1, 1 | 1, 1 | 1 | model bench | model |
-| oscillator range, band 0 at fine 0 to band 63 at fine 32, at -40 and 125 C (range_low, range_high) | 1.138 to 8.777, 0.924 to 6.971 GHz | 0.753 to 6.569, 0.617 to 5.255 GHz | 1.705 to 11.231, 1.378 to 8.913 GHz | at most 2.0, at least 4.0 | oscillator bench, the ring in its real loads | schematic |
-| least overlap of adjacent selectable bands, at -40 and 125 C (band_overlap) | 74.8%, 83.6% (bands 31 to 51, 38 to 56) | 89.0%, 98.4% (44 to 58, 49 to 61) | 73.7%, 72.5% (10 to 42, 22 to 48) | at least 20% of a band step | oscillator bench | schematic |
+| oscillator range, band 0 at fine 0 to band 63 at fine 32, at -40 and 125 C (range_low, range_high) | 1.133 to 8.531, 0.920 to 6.771 GHz | 0.751 to 6.403, 0.615 to 5.118 GHz | 1.696 to 10.887, 1.371 to 8.633 GHz | at most 2.0, at least 4.0 | oscillator bench, the ring in its real loads | schematic |
+| least overlap of adjacent selectable bands, at -40 and 125 C (band_overlap) | 74.7%, 83.6% (bands 31 to 52, 39 to 56) | 88.9%, 100.0% (44 to 58, 49 to 61) | 73.3%, 69.6% (10 to 42, 23 to 49) | at least 20% of a band step | oscillator bench | schematic |
 | duty at the spine's receiver at 4.0 GHz, nominal and seeds 1 to 3 (duty_low, duty_high) | 49.62 to 50.38% | 49.09 to 50.03% | 49.85 to 50.49% | 47 to 53% | buffer bench, ring and outbuf with threshold mismatch | schematic |
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
 | start-up with the oscillator moved from its fit; band-edge cold starts (not rows) | 80 of 81 (one lock at 10.195 us); 144 of 144 | | | | logic bench, all three corners' sets | model and RTL |
 | wide gear at ff, N = 8, with the fine-30 count one short (not a row) | | | 18.59 MHz | under 25 | logic bench | model and RTL |
-| interpolator, nominal circuit at 4.0 GHz: peak INL after the logic's slope trim, at -40 and 125 C (interpolator.inl_4g_nominal_pct; inl_4g is over seeds) | 0.296, 0.397% | 0.390, 0.459% | 0.258, 0.307% | at most 1.5 (stretch 0.75) | interpolator bench, replayed ring phases | schematic |
-| interpolator: logic's trim code, residual in bank steps | 9, -0.44; 11, -0.28 | 7, -0.01; 8, -0.43 | 14, 0.00; 15, -0.44 | within half a step | interpolator bench | schematic |
+| interpolator, nominal circuit at 4.0 GHz: peak INL after the logic's slope trim, at -40 and 125 C (interpolator.inl_4g_nominal_pct; inl_4g is over seeds) | 0.192, 0.551% | 0.322, 0.637% | 0.331, 0.260% | at most 1.5 (stretch 0.75) | interpolator bench, replayed ring phases | schematic |
+| interpolator: logic's trim code, residual in bank steps | 9, +0.30; 11, +0.44 | 7, +0.11; 8, +0.10 | 14, +0.29; 15, +0.35 | within half a step | interpolator bench | schematic |
 | interpolator: codes in order, select moves counted right (interpolator.monotonic_nominal) | 1, 1 | 1, 0 (one lost edge, 125 C) | 1, 1 | 1 | interpolator bench | schematic |
 
 The model rows are at -40 C and 125 C at each corner. The ff lock run's power is not a row (power is held at
