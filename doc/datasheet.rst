@@ -60,8 +60,8 @@ last, keeps the nearer of its result and the band above after one more 128-cycle
 2 and 30 over 256 cycles each and presets the fine code interpolated in period, restarts the divider on a reference
 edge and closes the loop at the wide gear (G = 0.20, Ki/Kp = 1/32) for 64 updates, trims the slope bank on
 the arbiter's sign, measures the loop gain from TDC ramps with the filter held, loads Kp and Ki for the
-narrow target (G = 0.126 at N = 8 to 0.136 at N = 16, Ki/Kp = 1/96), ramps to phase_code one step every 8
-cycles and asserts lock. The TDC's code reads the middle of each step (2 ones - 17 half steps), so a held
+narrow target (G = 0.126 at N = 8 to 0.136 at N = 16, Ki/Kp = 1/96), ramps to phase_code one step every 4
+cycles and asserts lock. A later phase_code is reached one step every 8 cycles. The TDC's code reads the middle of each step (2 ones - 17 half steps), so a held
 loop reads plus or minus half a step against the one-step lock threshold. doc/blocks/logic.rst gives each
 step, its cycle count and its checks.
 
@@ -247,7 +247,7 @@ Model and logic bench
 The model (doc/model.rst) is real-number SystemVerilog of every analog block around the real logic, run in
 Verilator with assertions. The model bench fits it at the corner and temperature from block runs and prints
 the bandwidth and peaking after calibration at every N in both gears, and the lock time from reset at every
-N. The logic bench runs the Verilator bench around the model at each corner's committed parameter set and
+N, at four reference start phases and at phase codes 0 and 22 (the longest ramp, 16 steps from code 6). The logic bench runs the Verilator bench around the model at each corner's committed parameter set and
 the Icarus reset test.
 
 .. list-table::

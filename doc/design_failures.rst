@@ -445,3 +445,16 @@ that block's page under doc/blocks/.
        copies' run folders had capitals, so the logic did not load and held en low
      - ngspice lower-cases every line of the deck; only the log's 'Unable to open input file' told
      - The co-simulation build refuses a folder with capitals, with a test.
+   * - Lock from reset took over 10 us at phase codes 21 to 23: the model bench's own fits at tt read
+       10.031 us at -40 C and 10.023 us at 125 C at code 22, N = 8, against 9.727 and 9.683 at code 0
+       (`signoff sim signoff/pyrstep.toml model --corner tt` on a copy of c0cab24 with the cold starts at codes
+       0 and 22); the logic bench's robust case at ff with the period 1% short, N = 8, code 24, locked in
+       10.195 us
+     - The ramp starts at code 6 and stepped every 8 cycles, so code 22, 16 steps away, took 128 cycles against
+       48 at code 0, after a start-up of up to about 9.2 us. The model bench's cold starts ran at code 0 alone,
+       and the logic bench's at 7N mod 32, whose farthest code (24) is 14 steps from 6
+     - The ramp after calibration steps every 4 cycles until it first reaches phase_code, and later moves
+       every 8. The model bench's cold starts run at codes 0 and 22 (lock_time is the worst of both, the
+       project's row lock_time_far_code holds code 22); on the tt fits code 22 reads 9.791 us at worst, the
+       worst of all 32 codes at N = 8, -40 C (9.535 to 9.791 us), and the robust case at ff 9.975 us
+       (development runs on the fits of that run, build/dev/fast4_fits and build/dev/allcodes)

@@ -324,6 +324,12 @@ document's section named in the row) and says why.
      - Each dummy stage drives the load of the stage it copies: 120 fF on the buffer's, 1 fF on the TDC's.
      - Built. The lock bench at ff runs its counts, pre-run and transistor run at a 2 ps step and locks
        (CI on e40064a: spur -53.6 dBc, model within 16.4%); Design failures.
+   * - B3
+     - Lock from reset took 10.03 us at phase code 22 (tt fits, N = 8): the ramp from code 6 stepped every 8
+       cycles.
+     - medium
+     - The ramp after calibration steps every 4 cycles.
+     - Built. Model bench cold starts at codes 0 and 22 (lock_time, lock_time_far_code).
 
 Review of the lock at three corners
 -----------------------------------

@@ -81,6 +81,18 @@ module pyrstep_logic_bench;
       preset_seen   = 1'b1;
     end
 
+  // cycle from the release at which the sequencer first enters each state, and at which the ramp arrives
+  int entered[10];
+  int arrived = -1;
+
+  always @(ip.logic_top.sequencer.state)
+    if (entered[int'(ip.logic_top.sequencer.state)] < 0)
+      entered[int'(ip.logic_top.sequencer.state)] = cycle - release_cycle;
+
+  always @(posedge ckr)
+    if (rst_n && arrived < 0 && ip.logic_top.ramp_en && !ip.logic_top.moving)
+      arrived = cycle - release_cycle;
+
   // +trace prints the sequencer's steps and slope-trim decisions
   always @(ip.logic_top.sequencer.state)
     if ($test$plusargs("trace"))
@@ -132,6 +144,9 @@ module pyrstep_logic_bench;
     release_cycle = cycle;
     lock_ps       = -1.0;
     preset_seen   = 1'b0;
+    arrived       = -1;
+    foreach (entered[i])
+      entered[i] = -1;
   endtask
 
   task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
@@ -231,6 +246,16 @@ module pyrstep_logic_bench;
     result("g", g);
     result("g_target_n", real'(ratio));
     result("g_target", target_g(ratio));
+    result("entered_band", real'(entered[1]));
+    result("entered_kdco", real'(entered[2]));
+    result("entered_preset", real'(entered[3]));
+    result("entered_acquisition", real'(entered[4]));
+    result("entered_trim", real'(entered[5]));
+    result("entered_gain", real'(entered[6]));
+    result("entered_gains", real'(entered[7]));
+    result("entered_ramp", real'(entered[8]));
+    result("ramp_arrived", real'(arrived));
+    result("lock_cycles", lock ? real'(int'((lock_ps - from_ps) / TREF_PS + 0.5)) : -1.0);
     check(lock && lock_time <= real'(LOCK_LIMIT) * TREF_PS, {tag, "_lock"},
           lock ? $sformatf("lock after %.3f us, cal_status %b", lock_time * 1.0e-6, cal_status)
                : $sformatf("no lock after %0d cycles, cal_status %b", cycle - release_cycle, cal_status));

@@ -1,5 +1,6 @@
 module pyrstep_ramp #(
   parameter int STEP_CYCLES = 8,
+  parameter int START_STEP_CYCLES = 4,
   parameter int MASK_CYCLES = 64,
   parameter logic [4:0] START_CODE = 5'd6
 ) (
@@ -21,7 +22,9 @@ module pyrstep_ramp #(
   logic [2:0] sextant;
   logic [2:0] sextant_next;
   logic [3:0] timer;
+  logic [3:0] timer_end;
   logic [6:0] mask;
+  logic       arrived;
 
   function automatic logic [2:0] sextant_of(input logic [4:0] c);
     logic [2:0] k;
@@ -43,6 +46,9 @@ module pyrstep_ramp #(
   assign moving       = code != target;
   assign masked       = moving || mask != 7'd0;
 
+  // the ramp after calibration steps at the slope trim's alternation rate, since lock is low until it arrives
+  assign timer_end    = arrived ? 4'(STEP_CYCLES - 1) : 4'(START_STEP_CYCLES - 1);
+
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       code        <= START_CODE;
@@ -50,17 +56,21 @@ module pyrstep_ramp #(
       kick_offset <= 14'sd0;
       timer       <= 4'd0;
       mask        <= 7'd0;
+      arrived     <= 1'b0;
     end else begin
       crossing    <= 1'b0;
       kick_offset <= 14'sd0;
       if (!enable) begin
-        code  <= START_CODE;
-        timer <= 4'd0;
-        mask  <= 7'd0;
+        code    <= START_CODE;
+        timer   <= 4'd0;
+        mask    <= 7'd0;
+        arrived <= 1'b0;
       end else begin
+        if (!moving)
+          arrived <= 1'b1;
         if (mask != 7'd0)
           mask <= mask - 7'd1;
-        if (timer != 4'(STEP_CYCLES - 1))
+        if (timer < timer_end)
           timer <= timer + 4'd1;
         else if (moving) begin
           // one step, its sextant crossing and a one-cycle kick worth T/32

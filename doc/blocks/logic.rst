@@ -62,7 +62,8 @@ Modules
      - Register block: control, status, the four gains, band and trim read-back.
    * - pyrstep_ramp
      - ckr
-     - Steps the applied phase code to phase_code, one step every 8 cycles, with crossing strobe, kick and mask.
+     - Steps the applied phase code to phase_code, one step every 4 cycles after calibration and every 8 after
+       that, with crossing strobe, kick and mask.
    * - pyrstep_lock_detect
      - ckr
      - Lock after 64 cycles within one step. Loss after 4 cycles at 4 steps or more outside the mask.
@@ -486,59 +487,76 @@ manual_gains set before calibration loads its own.
 Start-up sequence
 ~~~~~~~~~~~~~~~~~
 
-Cycles are ckr cycles from the reset release, from the self-checking bench (Verification) at N = 8, 12 and 16 with
-phase codes 0, 9 and 21.
+Cycles are ckr cycles from the reset release, counted at each step's entry by the Verilator bench around the
+model (Verification), cold start at phase code 22, the longest ramp from code 6, with the reference starting
+1.5 ns after the release (run build/dev/startup_table, RTL and model at the committed sets). At phase code 0
+the ramp takes 25 cycles and start-up 40 cycles less. The budget is the architecture's lock-time budget.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Action
-     - Cycles at N = 8, 12, 16
+     - Cycles, tt set, N = 8, 12, 16
+     - Cycles, ss and ff sets, N = 8, 12, 16
      - Budget
    * - 1 start
      - Reset synchronisers, en, interp_rst_n; 32 cycles for the ring and regulator. Tap 0 on phase 1, trim 0
        (least slope capacitance), fine at 16.0, band 32, loop open.
      - 37, 37, 34
+     - 37, 37, 34
      - 32
    * - 2 band search
-     - Six decisions and the extra count, each of 4 settling and 64 counting cycles
-     - 476
-     - 408
+     - Five decisions of 4 settling and 64 counting cycles, the last decision and the extra count of 4 and 128
+     - 604
+     - 604
+     - 444
    * - 3 Kdco
      - Counts at fine 2.0 and 30.0, 4 plus 256 cycles each
      - 520
      - 520
+     - 470, with the arithmetic
    * - 3 arithmetic
      - Fine preset, kick and four gains by N and Kdco, 13 cycles each
+     - 78
      - 78
      - in Kdco
    * - 4 acquisition
      - Restart on a ckr edge, 64 wide cycles, then 32 successive cycles within one step at the narrow gains
-     - 174, 102, 145
-     - 250
+     - 342, 255, 102
+     - ss 160, 258, 102; ff 102, 102, 102
+     - 150
    * - 5 slope trim
      - Six decisions and the last one at the neighbour, each of 16 centring and 48 scoring cycles
      - 448
-     - 480
+     - 448
+     - 512
    * - 6 loop gain
      - 32 centring cycles, 8 ramps with the filter held, return to zero
-     - 259, 299, 245
-     - 200
+     - 220, 256, 213
+     - ss 195, 227, 195; ff 266, 317, 262
+     - 250, with the arithmetic
    * - 6 arithmetic
      - Four gains from the ramps
      - 52
+     - 52
      - in loop gain
-   * - 7, 8 ramp and lock
-     - From code 6 to phase_code, then 64 cycles within one step
-     - 125, 97, 189
-     - 228
+   * - 7 ramp
+     - From code 6 to code 22, 16 steps of 4 cycles
+     - 65
+     - 65
+     - 240, with lock
+   * - 8 lock
+     - 64 successive cycles within one step
+     - 72, 71, 66
+     - ss 67, 63, 63; ff 75, 69, 66
+     - in the ramp
    * - total
      - reset release to lock
-     - 2169, 2109, 2187 (8.4 to 8.7 us)
-     - 2118 (10 us allowed)
+     - 2438, 2386, 2182 (9.75, 9.54 and 8.73 us)
+     - ss 2226, 2352, 2161; ff 2247, 2292, 2231 (8.64 to 9.41 us)
+     - 2098 (8.4 us); 10 us allowed
 
-The budget's band search has no row for the extra count, which adds 68 cycles.
 
 Band search
 ~~~~~~~~~~~
@@ -685,7 +703,10 @@ Phase ramp and lock
 ~~~~~~~~~~~~~~~~~~~
 
 pyrstep_ramp starts at code 6 (tap 2 on phase 1, next to the calibration position) and steps the applied code
-towards phase_code, the shorter way round the 32 codes, one step every 8 cycles. Each step lands with a
+towards phase_code, the shorter way round the 32 codes. Until it first reaches phase_code after calibration it
+steps every 4 cycles, the slope trim's alternation period, which the regulator already settles within, so the
+farthest code (22, 16 steps) takes 64 cycles. Lock is low until then. Every later move, made with lock high,
+steps every 8 cycles. Each step lands with a
 one-cycle fine-word kick of the step's sign, and a step that changes the ring phase raises the crossing strobe,
 so the filter ignores the TDC for 3 updates. Loss detection is masked while the code moves and for 64 cycles
 after its last step.
@@ -1233,8 +1254,10 @@ with pyrstep.cosim, the first-gain bandwidth at G = 0.20 (18.38 MHz at N = 8) an
 gains gave at ff on a 5.0 ps step
 (over 25 MHz), two band-edge cases at tt, and the first-gain case at ff with its dropped pulse.
 python/tests/test_rtl.py runs tests/rtl/pyrstep_lock_detect_tb.sv: lock after 65
-cycles of readings within a step, three cycles later with three readings of 1.5 steps after a slow-step strobe,
-and a fresh count of 64 when the strobe is missing or the readings reach 2.5 steps.
+cycles of readings within a step, the same with three readings of one step of either sign, and a fresh count of
+64 after three readings of 1.5 steps of either sign. It also runs tests/rtl/pyrstep_ramp_tb.sv: from code 6 to
+22, 16 rising steps 4 cycles apart with rising kicks, then a move to 26 in steps 8 cycles apart; from code 6 down
+to 1 and then to 30 through 0, falling steps and kicks, 4 and then 8 cycles apart.
 python/tests/test_sequencer_trim.py checks that band search keeps band 15, whose count meets 16 N, where the
 six decisions alone give 14.
 

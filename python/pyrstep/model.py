@@ -1032,6 +1032,26 @@ def run_case(binary, parameters, case, folder, name=None, **options):
             "assertion": assertion, "cpu_s": usage.ru_utime + usage.ru_stime}
 
 
+# cycle from the reset release at which the sequencer enters each step, and at which the ramp arrives
+STEP_RESULTS = ("entered_band", "entered_kdco", "entered_preset", "entered_acquisition", "entered_trim",
+                "entered_gain", "entered_gains", "entered_ramp", "ramp_arrived", "lock_cycles")
+STEP_NAMES = ("start", "band search", "Kdco", "preset arithmetic", "acquisition", "slope trim", "loop gain",
+              "gain arithmetic", "ramp", "lock detection")
+
+
+def step_cycles(steps):
+    """Cycles of each start-up step from a cold start's entry cycles, in STEP_NAMES' order.
+
+    A step that was never entered, or entries out of order, raise ModelError."""
+    marks = [0.0] + [steps.get(key, math.nan) for key in STEP_RESULTS]
+    if not all(math.isfinite(mark) and mark >= 0 for mark in marks):
+        raise ModelError(f"a start-up step was not reached: {steps}")
+    cycles = [later - earlier for earlier, later in zip(marks, marks[1:])]
+    if any(count < 0 for count in cycles):
+        raise ModelError(f"start-up steps out of order: {steps}")
+    return dict(zip(STEP_NAMES, cycles))
+
+
 def cold_start(parameters, n, start_phase_s, folder, binary=None, phase_code=0, faults=None):
     """Cold start of the IP's logic on the model at N: reset, band search, Kdco, acquisition, slope trim,
     loop gain, ramp and lock, with the logic bench's checks.
@@ -1051,8 +1071,10 @@ def cold_start(parameters, n, start_phase_s, folder, binary=None, phase_code=0, 
     summary = {key: results.get(key, float("nan")) for key in (
         "lock_time_s", "band", "trim", "trim_ideal", "fine_preset", "fine_true", "kp_narrow", "ki_narrow",
         "kp_wide", "ki_wide", "g", "g_target", "hold_worst_steps")}
+    summary["steps"] = {key: results[key] for key in STEP_RESULTS if key in results}
     summary.update(
         n=n,
+        phase_code=phase_code,
         lock=bool(results["lock"]),
         cal_status=int(results.get("cal_status", -1)),
         checks=outcome["checks"],

@@ -21,6 +21,8 @@ PROBE_FINE = 16
 BANDS = 64
 WORKERS = 4
 START_PHASES = 4
+# cold starts at code 0 and at the code farthest round from the ramp's start at code 6
+COLD_CODES = (0, 22)
 
 # slope codes of the interpolator's runs, near the answer at every corner (interpolator.trim_fit's)
 TRIM_CODES = (4, 12)
@@ -351,8 +353,10 @@ def committed_set(corner, cases=CASES):
 
 # cold starts of the IP's logic on the model
 
-def cold_starts(parameters, folder, workers=WORKERS, ns=range(8, 17), phases=START_PHASES, log=print):
-    """The logic's cold start at every N and start phase; a run that gives no verdict counts as no lock.
+def cold_starts(parameters, folder, workers=WORKERS, ns=range(8, 17), phases=START_PHASES, codes=COLD_CODES,
+                log=print):
+    """The logic's cold start at every N, start phase and phase code; a run that gives no verdict counts as
+    no lock.
 
     Returns the results and the CPU seconds of the build and the runs.
     """
@@ -361,24 +365,28 @@ def cold_starts(parameters, folder, workers=WORKERS, ns=range(8, 17), phases=STA
     binary = model.build_ip(folder / "build", jobs=workers)["binary"]
     build_cpu = cpu_seconds() - start
 
-    def one(n, phase):
+    def one(n, phase, code):
         start_s = model.REFERENCE_START_S + phase * model.TREF / phases
         try:
-            result = model.cold_start(parameters, n, start_s, folder / f"n{n}_p{phase}", binary=binary)
+            result = model.cold_start(parameters, n, start_s, folder / f"n{n}_p{phase}_c{code}", binary=binary,
+                                      phase_code=code)
         except model.ModelError as error:
-            log(f"cold start N {n} phase {phase}: no verdict: {error}")
-            return {"n": n, "phase": phase, "lock": False, "lock_time_s": float("nan"), "error": str(error)}
+            log(f"cold start N {n} phase {phase} code {code}: no verdict: {error}")
+            return {"n": n, "phase": phase, "phase_code": code, "lock": False, "lock_time_s": float("nan"),
+                    "error": str(error)}
         result["phase"] = phase
         return result
 
+    cases = [(n, phase, code) for code in codes for n in ns for phase in range(phases)]
     start = cpu_seconds()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda case: one(*case), [(n, phase) for n in ns for phase in range(phases)]))
+        results = list(pool.map(lambda case: one(*case), cases))
     return results, build_cpu, cpu_seconds() - start
 
 
 def lock_summary(results):
-    """locked_all_n, and the worst lock time over N and start phase when every run locked (else None)."""
+    """locked_all_n, the worst lock time over N, start phase and phase code and the worst at each phase code,
+    when every run locked (else None)."""
     results = list(results)
     if not results:
         raise FitError("no cold start ran")
@@ -386,8 +394,13 @@ def lock_summary(results):
     if not locked:
         return {"locked_all_n": 0, "lock_time_us": None}
     slowest = model.worst(results, "lock_time_s")
-    return {"locked_all_n": 1, "lock_time_us": slowest["lock_time_s"] * 1e6, "slowest_n": slowest["n"],
-            "slowest_phase": slowest["phase"]}
+    by_code = {}
+    for code in sorted({result["phase_code"] for result in results}):
+        worst = model.worst([result for result in results if result["phase_code"] == code], "lock_time_s")
+        by_code[code] = worst["lock_time_s"] * 1e6
+    return {"locked_all_n": 1, "lock_time_us": slowest["lock_time_s"] * 1e6, "slowest": slowest,
+            "slowest_n": slowest["n"], "slowest_phase": slowest["phase"], "slowest_code": slowest["phase_code"],
+            "by_code_us": by_code}
 
 
 GAIN_NAMES = ("kp_narrow", "ki_narrow", "kp_wide", "ki_wide")
@@ -567,12 +580,13 @@ def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print, source=
         figures["cpu_build_ip_s"], figures["cpu_cold_s"] = cpu_build_ip, cpu_cold
         for result in results:
             if result["lock"]:
-                log(f"cold start N {result['n']:2d} phase {result['phase']}: lock at "
+                log(f"cold start N {result['n']:2d} phase {result['phase']} code {result['phase_code']:2d}: lock at "
                     f"{result['lock_time_s'] * 1e6:.2f} us, band {result['band']:.0f}, trim {result['trim']:.0f} "
                     f"(ideal {result['trim_ideal']:.2f}), kp {result['kp_narrow']:.0f}/{result['kp_wide']:.0f}, "
                     f"G {result['g']:.4f} for {result['g_target']:.4f}")
             elif "error" not in result:
-                log(f"cold start N {result['n']:2d} phase {result['phase']}: no lock, cal_status "
+                log(f"cold start N {result['n']:2d} phase {result['phase']} code {result['phase_code']:2d}: no lock, "
+                    f"cal_status "
                     f"{result['cal_status']}, {result['failures']} failed checks")
         locking = lock_summary(results)
         figures["locked_all_n"] = locking["locked_all_n"]
@@ -580,6 +594,13 @@ def model_runs(blocks, binary, work, corner, workers=WORKERS, log=print, source=
             log("lock_time_us is not printed: not every cold start locked")
         else:
             figures["lock_time_us"] = locking["lock_time_us"]
+            for code, worst in locking["by_code_us"].items():
+                figures[f"lock_time_code{code}_us"] = worst
+            slowest = locking["slowest"]
+            steps = model.step_cycles(slowest["steps"])
+            log(f"slowest cold start, N {slowest['n']} phase {slowest['phase']} code {slowest['phase_code']}, "
+                f"cycles by step: " + ", ".join(f"{name} {count:.0f}" for name, count in steps.items())
+                + f"; {sum(steps.values()):.0f} in all")
         for n in range(8, 17):
             loaded = [result for result in results if result["n"] == n and result["lock"]]
             if not loaded:

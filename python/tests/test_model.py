@@ -209,3 +209,25 @@ def test_loop_codes_put_each_gear_on_the_ports():
     assert model.loop_codes(loop, "start")["skip_wide"] == 0
     with pytest.raises(model.ModelError):
         model.loop_codes(loop, "fast")
+
+
+STEPS = {"entered_band": 37, "entered_kdco": 641, "entered_preset": 1161, "entered_acquisition": 1239,
+         "entered_trim": 1581, "entered_gain": 2029, "entered_gains": 2249, "entered_ramp": 2301,
+         "ramp_arrived": 2366, "lock_cycles": 2438}
+
+
+def test_step_cycles_known_answer():
+    steps = model.step_cycles(STEPS)
+    assert list(steps) == list(model.STEP_NAMES)
+    assert steps["start"] == 37 and steps["band search"] == 604 and steps["Kdco"] == 520
+    assert steps["acquisition"] == 342 and steps["ramp"] == 65 and steps["lock detection"] == 72
+    assert sum(steps.values()) == 2438
+
+
+def test_step_cycles_refuse_a_missing_or_unreached_or_reordered_step():
+    with pytest.raises(model.ModelError, match="not reached"):
+        model.step_cycles({key: value for key, value in STEPS.items() if key != "entered_trim"})
+    with pytest.raises(model.ModelError, match="not reached"):
+        model.step_cycles(dict(STEPS, entered_ramp=-1))
+    with pytest.raises(model.ModelError, match="out of order"):
+        model.step_cycles(dict(STEPS, entered_gain=STEPS["entered_gains"], entered_gains=STEPS["entered_gain"]))

@@ -264,8 +264,8 @@ def test_fit_distance_bad_committed_set_fails(tmp_path):
         model.read_parameters(tmp_path / "logic_tt.params")
 
 
-def cold(n, phase, lock, time_us):
-    return {"n": n, "phase": phase, "lock": lock, "lock_time_s": time_us * 1e-6}
+def cold(n, phase, lock, time_us, code=0):
+    return {"n": n, "phase": phase, "phase_code": code, "lock": lock, "lock_time_s": time_us * 1e-6}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -275,6 +275,19 @@ def test_lock_summary_worst_in_either_order(order):
     assert summary["locked_all_n"] == 1
     assert summary["lock_time_us"] == pytest.approx(9.2)
     assert (summary["slowest_n"], summary["slowest_phase"]) == (8, 1)
+    assert summary["by_code_us"] == {0: pytest.approx(9.2)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_summary_worst_over_phase_codes_and_at_each(order):
+    results = [cold(8, 0, True, 9.7, 0), cold(8, 0, True, 10.0, 22), cold(16, 1, True, 9.1, 0),
+               cold(16, 1, True, 9.4, 22)]
+    summary = modelfit.lock_summary(results[::order])
+    assert summary["lock_time_us"] == pytest.approx(10.0)
+    assert (summary["slowest_n"], summary["slowest_code"]) == (8, 22)
+    assert summary["by_code_us"] == {0: pytest.approx(9.7), 22: pytest.approx(10.0)}
+    # a code whose only miss is at another N still fails the whole summary
+    assert modelfit.lock_summary(results[::order] + [cold(12, 2, False, float("nan"), 22)])["locked_all_n"] == 0
 
 
 def test_lock_summary_one_miss_fails():

@@ -127,17 +127,22 @@ def test_smoke_deck_in_ngspice(tmp_path):
 LOCK_BENCH = cosim.TESTS / "pyrstep_lock_detect_tb.sv"
 
 
-def lock_cycle(folder, *plusargs):
-    """Cycle on which pyrstep_lock_detect raises lock in its bench, or -1."""
-    model = pathlib.Path(folder) / "lock_detect.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "lock_detect_tb", "-o",
-                            str(model), str(LOCK_BENCH), str(cosim.RTL / "pyrstep_lock_detect.sv")],
-                           capture_output=True, text=True)
+def unit_bench(folder, top, bench, module, *plusargs):
+    """Standard output of an Icarus bench of one RTL module; the build must be clean."""
+    model = pathlib.Path(folder) / f"{top}.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o",
+                            str(model), str(bench), str(cosim.RTL / module)], capture_output=True, text=True)
     assert built.returncode == 0 and not built.stderr, built.stdout + built.stderr
     ran = subprocess.run(["vvp", "-n", str(model), *plusargs], capture_output=True, text=True)
-    found = re.search(r"^lock_cycle (-?\d+) lost 0$", ran.stdout, flags=re.MULTILINE)
+    return ran.stdout + ran.stderr
+
+
+def lock_cycle(folder, *plusargs):
+    """Cycle on which pyrstep_lock_detect raises lock in its bench, or -1."""
+    output = unit_bench(folder, "lock_detect_tb", LOCK_BENCH, "pyrstep_lock_detect.sv", *plusargs)
+    found = re.search(r"^lock_cycle (-?\d+) lost 0$", output, flags=re.MULTILINE)
     if found is None:
-        raise RuntimeError("lock bench ended without a result: " + (ran.stdout + ran.stderr)[-300:])
+        raise RuntimeError("lock bench ended without a result: " + output[-300:])
     return int(found.group(1))
 
 
@@ -154,3 +159,44 @@ def test_lock_counts_64_cycles_within_one_step(tmp_path):
 def test_lock_bench_needs_its_reading(tmp_path):
     with pytest.raises(RuntimeError, match="without a result"):
         lock_cycle(tmp_path)
+
+
+RAMP_BENCH = cosim.TESTS / "pyrstep_ramp_tb.sv"
+
+
+def ramp_steps(folder, *plusargs):
+    """Cycle, code and kick sign of every step of pyrstep_ramp in its bench, and its last code."""
+    output = unit_bench(folder, "ramp_tb", RAMP_BENCH, "pyrstep_ramp.sv", *plusargs)
+    done = re.search(r"^done code (\d+)$", output, flags=re.MULTILINE)
+    if done is None:
+        raise RuntimeError("ramp bench ended without a result: " + output[-300:])
+    steps = [tuple(int(x) for x in found) for found in
+             re.findall(r"^step (\d+) code (\d+) kick (-?1) crossing \d$", output, flags=re.MULTILINE)]
+    return steps, int(done.group(1))
+
+
+def test_ramp_after_calibration_steps_every_4_cycles_then_moves_every_8(tmp_path):
+    steps, last = ramp_steps(tmp_path, "+target=22", "+later=26")
+    assert last == 26
+    codes = [code for _, code, _ in steps]
+    assert codes == list(range(7, 23)) + [23, 24, 25, 26]
+    gaps = [b[0] - a[0] for a, b in zip(steps, steps[1:])]
+    assert gaps[:15] == [4] * 15
+    assert gaps[16:] == [8] * 3
+    assert all(sign == 1 for _, _, sign in steps)
+
+
+def test_ramp_goes_down_the_shorter_way_with_falling_kicks(tmp_path):
+    steps, last = ramp_steps(tmp_path, "+target=1", "+later=30")
+    assert last == 30
+    codes = [code for _, code, _ in steps]
+    assert codes == [5, 4, 3, 2, 1, 0, 31, 30]
+    assert [sign for _, _, sign in steps] == [-1] * 8
+    gaps = [b[0] - a[0] for a, b in zip(steps, steps[1:])]
+    assert gaps == [4] * 4 + [gaps[4]] + [8, 8]
+    assert gaps[4] > 8
+
+
+def test_ramp_bench_needs_its_target(tmp_path):
+    with pytest.raises(RuntimeError, match="without a result"):
+        ramp_steps(tmp_path)
