@@ -43,7 +43,8 @@ Ports
      - the register at wr_addr
    * - lock, loss_of_lock
      - out
-     - lock after 64 cycles within one TDC step; loss_of_lock is sticky until cleared by a register write
+     - lock after 64 cycles within one TDC step; loss_of_lock is sticky until cleared by a register write.
+       loss_of_lock is not raised when the fail bit opens the loop; cal_status bit 0 reports that.
    * - cal_status[3:0]
      - out
      - busy, band done, trim done, fail
@@ -61,7 +62,16 @@ last, keeps the nearer of its result and the band above after one more 128-cycle
 edge and closes the loop at the wide gear (G = 0.20, Ki/Kp = 1/32) for 64 updates, trims the slope bank on
 the arbiter's sign, measures the loop gain from TDC ramps with the filter held, loads Kp and Ki for the
 narrow target (G = 0.126 at N = 8 to 0.136 at N = 16, Ki/Kp = 1/96), ramps to phase_code one step every 4
-cycles and asserts lock. A later phase_code is reached one step every 8 cycles. The TDC's code reads the middle of each step (2 ones - 17 half steps), so a held
+cycles (a later phase_code one step every 8) and asserts lock. The band and slope trim are held from
+calibration, and only the fine bank follows a later change, over about 30 to 40 C from the calibration's
+temperature at tt (45 to 60 C at ss, 20 to 30 C at ff) with the preset at mid-scale; past the bank's end the fail
+bit sets, lock falls and the loop opens until a recal write or reset. The preset can lie up to about 11 codes from
+mid-scale (the preset's reach, model.preset_codes), which leaves as little as a quarter of that range towards
+the nearer end. The range is 15 fine codes over the ring's drift at the bands that 4.0 GHz selects, from the ring
+laws of the model bench's fits at -40 and 125 C (schematic; development runs at ss and ff on 3e6da63 and at tt on
+c0cab24, whose circuits are the same). How
+far the supply may move is not given, because no run of the project moves the supply alone (pending,
+tracking_supply). The TDC's code reads the middle of each step (2 ones - 17 half steps), so a held
 loop reads plus or minus half a step against the one-step lock threshold. doc/blocks/logic.rst gives each
 step, its cycle count and its checks.
 

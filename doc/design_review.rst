@@ -330,6 +330,12 @@ document's section named in the row) and says why.
      - medium
      - The ramp after calibration steps every 4 cycles.
      - Built. Model bench cold starts at codes 0 and 22 (lock_time, lock_time_far_code).
+   * - B4
+     - The datasheet gave no tracking range after calibration and did not say that loss_of_lock stays low when
+       the fail bit opens the loop.
+     - low
+     - Both stated in the datasheet and the logic page.
+     - Documents; ring laws of the model bench's fits at -40 and 125 C.
 
 Review of the lock at three corners
 -----------------------------------

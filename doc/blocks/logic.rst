@@ -766,6 +766,9 @@ bank (below 1 LSB or above 31) while the loop is closed, from acquisition on. Th
 proportional term and the offset input, so the one-cycle kick of a phase move, T/32 or about 1.7 LSB at N = 8,
 takes no part. The margin of one code leaves the proportional term (0.3 LSB at a saturated reading) and the
 modulator's carry room below the bank's end. It clears with a new n_div, a recal write or reset.
+Since the band and slope trim are held from calibration, a temperature or supply drift after lock that takes
+the fine code past the bank's end sets the fail bit and opens the loop, with lock low and loss_of_lock left
+low, until a recal write or reset (the tracking range is in the datasheet, Operation).
 
 Synthesis
 ~~~~~~~~~
