@@ -288,9 +288,10 @@ the Icarus reset test.
    * - cycles to settle within one step from a 34 ps step (goal, at most 20)
      - tt 12, 12; ss 12, 11; ff 13, 13
      - model bench, as above
-   * - lock time from reset, worst N and start phase, with band search and slope trim (lock_time)
-     - tt 9.66, 9.73; ss 9.33, 9.36; ff 9.24, 9.65 us
-     - model bench, as above
+   * - lock time from reset, worst N, start phase and phase codes 0 and 22, with band search and slope trim
+       (lock_time; lock_time_far_code holds code 22 alone, and code 22 is the slowest at every pair)
+     - tt 9.79, 9.78; ss 9.32, 9.44; ff 9.36, 9.64 us; at code 0 tt 9.64, 9.60; ss 9.18, 9.30; ff 9.18, 9.50 us
+     - model bench in CI on fc4066c (the other rows of this table: CI on 9a5e902)
    * - every N from 8 to 16 locks from reset (every_n_locks)
      - 1 at all six
      - model bench, as above
@@ -303,12 +304,12 @@ the Icarus reset test.
    * - outputs unknown after reset (logic_reset)
      - 0
      - logic bench, Icarus reset test
-   * - cold starts locked, worst lock time
-     - 27 of 27, 9.94 us
-     - logic bench at the committed sets
+   * - cold starts locked, worst lock time (phase code 7N mod 32)
+     - 27 of 27, 9.73 us
+     - logic bench in CI on fc4066c, at the committed sets
    * - start-up with the oscillator moved from the committed set (logic.robust_ok, not a row)
-     - 80 of 81: ff with the period 1% short at N = 8 locks in 10.195 us, past 10 us, since the slope trim's
-       last decision (9.939 before; pending, trim_lock_time)
+     - 81 of 81; the slowest, ff with the period 1% short at N = 8 (code 24), locks in 9.975 us (10.195 us
+       while the ramp after calibration stepped every 8 cycles)
      - logic bench: period law times 0.99, 0.997, 1.003 and 1.01 and Kdco times 0.75 and 1.25 at N = 8,
        10, 12 and 16, the band-edge cases and the review's case, at each corner's set
    * - band-edge cold starts, N = 8, target 0.55, 0.70 and 0.95 of a band step above mid-scale, 16 ring
@@ -748,6 +749,16 @@ seconds, and the closed-loop run on transistors spends 2671 where the two-run me
 three runs, most of them on a B-source stand-in. From a start of at least 30 ps at the narrow gain the run
 needs 60 to 80 reference cycles to settle and hold (Design failures), at 8 to 15 CPU seconds a nanosecond
 (pending, lock_budget).
+
+In `.ci/run` on a clean clone of fc4066c, with an empty HOME and nothing else on the 8 cores, CI took 6276 s
+(104.6 minutes) and 42,928 CPU seconds and ended SIGNOFF OPEN, 19 of 26 rows, the project's lock_time_far_code
+and every goal met. The machine of that run took about twice the CPU seconds of c935f6a's for the same decks:
+the closed-loop runs took 3342, 2789 and 4511 CPU seconds at tt, ss and ff for the same 137.9, 146.0 and
+145.9 ns (24.2, 19.1 and 30.9 CPU seconds a ns against 12.2, 9.6 and 16.5), and started 20.8, 21.2 and 8.7
+minutes in; the lock benches took 5909, 5363 and 7215 CPU seconds, the model bench 1039 to 1194 a corner and
+temperature (its 72 cold starts 27 to 44) and the interpolator bench 1886 to 2157. Every figure of the lock,
+oscillator, buffer and interpolator benches equals c935f6a's. The sign-off ended 104.6 minutes in, 87% of the
+landing limit of 7200 s (pending, ci_time).
 
 In `.ci/run` on a clean clone of c935f6a, with an empty HOME and nothing else on the 8 cores, CI took 3007 s
 (50.1 minutes) and 20,060 CPU seconds and ended SIGNOFF OPEN, 19 of 26 rows and every goal met. The closed-loop

@@ -29,11 +29,13 @@ fitted model, or the logic in simulation. The lock on transistors is the specifi
 one closed-loop run of the whole IP on transistors at each corner from the in-situ presets, with the
 logic in d_cosim (doc/datasheet.rst, Lock run).
 
-Every figure below comes from `.ci/run` on a clean clone of commit c935f6a with an empty HOME and nothing
+Every figure below comes from `.ci/run` on a clean clone of commit fc4066c with an empty HOME and nothing
 else on the 8 cores (build/signoff/pyrstep in that clone), which ended SIGNOFF OPEN with 19 of the specification's 26
-rows met and every goal met, in 3007 s (20,060 CPU seconds). c935f6a put phase inputs of 24 and 16 fins in the
-phase mux and the start-voltage regulator's third design in; the ring's extra load moved the oscillator's curves
-and the lock figures, and the reference spur rose by 6.5 to 18.9 dB, still 18.6 dB or more inside its limit.
+rows met, the project's row lock_time_far_code met and every goal met, in 6276 s (42,928 CPU seconds). That
+machine ran the same decks at about twice the CPU seconds of the run of c935f6a (3007 s, 20,060 CPU seconds):
+the closed-loop run at tt took 24.2 CPU seconds a simulated ns against 12.2. Every figure equals that run's
+but the model's lock times, which now take the worst over phase codes 0 and 22, the logic bench's robust
+cases and the CPU seconds.
 
 | Figure | tt | ss | ff | Limit | Run | From |
 |---|---|---|---|---|---|---|
@@ -43,7 +45,7 @@ and the lock figures, and the reference spur rose by 6.5 to 18.9 dB, still 18.6 
 | model against the run over its settling (model_agreement) | 6.9% | 15.7% | 7.7% | at most 20 | lock bench | model and schematic |
 | settled within one step after the close; hold of 16 cycles, frequency | 44 ns; -69 ppm | 52 ns; -35 ppm | 52 ns; -37 ppm | within 100 ppm | lock bench | schematic |
 | loop's gain from the run's edges and the bank's held code over the model's (loop.gain_ratio, goal); fit on the filter's word | 1.020; 1.005 | 1.020; 1.154 | 1.024; 1.020 | 0.9 to 1.1 | lock bench | schematic and model |
-| closed-loop run: simulated, CPU, peak memory | 137.9 ns, 1680 s, 107 MB | 146.0 ns, 1396 s, 100 MB | 145.9 ns, 2403 s, 143 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
+| closed-loop run: simulated, CPU, peak memory | 137.9 ns, 3342 s, 108 MB | 146.0 ns, 2789 s, 100 MB | 145.9 ns, 4511 s, 144 MB | at most 27 CPU minutes | lock bench (ff at a 2.5 ps step) | schematic |
 | narrow-gear bandwidth after calibration, N = 8 to 16, at -40 and 125 C (bandwidth_low, bandwidth_high, bandwidth_limit) | 7.75 to 8.34, 7.60 to 8.36 MHz | 7.53 to 8.30, 7.50 to 8.50 MHz | 7.84 to 8.29, 8.10 to 8.61 MHz | 6 to 12, under 25 | model bench | model |
 | peaking, both gears (peaking) | 1.19, 1.17 dB | 1.26, 1.17 dB | 1.20, 1.16 dB | under 2 | model bench | model |
 | wide-gear bandwidth after calibration (first 64 updates) | 16.79, 16.81 MHz | 16.46, 16.76 MHz | 16.49, 16.92 MHz | under 25 | model bench | model |
@@ -52,14 +54,14 @@ and the lock figures, and the reference spur rose by 6.5 to 18.9 dB, still 18.6 
 | half a band step and one band-search count, fine codes (model.preset_codes, goal) | 9.87, 9.75 | 9.54, 9.77 | 10.76, 10.34 | under 12 | model bench | model |
 | modulator tone at a word 1/32 from an integer, open loop (model.tone_dbc) | -44.9, -43.2 dBc | -41.3, -39.8 dBc | -48.7, -46.9 dBc | printed | model bench | model |
 | cycles to settle within one step from a 34 ps step (model.settle_cycles, goal) | 12, 12 | 12, 11 | 13, 13 | at most 20 | model bench | model |
-| lock time from reset, worst N (lock_time) | 9.73, 9.68 us | 9.28, 9.39 us | 9.27, 9.58 us | at most 10 | model bench | model |
+| lock time from reset, worst N, start phase and phase codes 0 and 22 (lock_time; lock_time_far_code at code 22) | 9.79, 9.78 us | 9.32, 9.44 us | 9.36, 9.64 us | at most 10 | model bench | model |
 | every N locks (every_n_locks) | 1, 1 | 1, 1 | 1, 1 | 1 | model bench | model |
 | oscillator range, band 0 at fine 0 to band 63 at fine 32, at -40 and 125 C (range_low, range_high) | 1.133 to 8.531, 0.920 to 6.771 GHz | 0.751 to 6.403, 0.615 to 5.118 GHz | 1.696 to 10.887, 1.371 to 8.633 GHz | at most 2.0, at least 4.0 | oscillator bench, the ring in its real loads | schematic |
 | least overlap of adjacent selectable bands, at -40 and 125 C (band_overlap) | 74.7%, 83.6% (bands 31 to 52, 39 to 56) | 88.9%, 100.0% (44 to 58, 49 to 61) | 73.3%, 69.6% (10 to 42, 23 to 49) | at least 20% of a band step | oscillator bench | schematic |
 | duty at the spine's receiver at 4.0 GHz, nominal and seeds 1 to 3 (duty_low, duty_high) | 49.62 to 50.38% | 49.09 to 50.03% | 49.85 to 50.49% | 47 to 53% | buffer bench, ring and outbuf with threshold mismatch | schematic |
 | logic bench: failed checks, failing calibration flagged (logic_bench, logic_cal_fail) | 0, 1 | | | 0, 1 | logic bench, Verilator around the model at each corner's committed set | model and RTL |
 | outputs unknown after reset (logic_reset) | 0 | | | 0 | logic bench, Icarus | RTL |
-| start-up with the oscillator moved from its fit; band-edge cold starts (not rows) | 80 of 81 (one lock at 10.195 us); 144 of 144 | | | | logic bench, all three corners' sets | model and RTL |
+| start-up with the oscillator moved from its fit; band-edge cold starts (not rows) | 81 of 81 (slowest 9.975 us); 144 of 144 | | | | logic bench, all three corners' sets | model and RTL |
 | wide gear at ff, N = 8, with the fine-30 count one short (not a row) | | | 18.59 MHz | under 25 | logic bench | model and RTL |
 | interpolator, nominal circuit at 4.0 GHz: peak INL after the logic's slope trim, at -40 and 125 C (interpolator.inl_4g_nominal_pct; inl_4g is over seeds) | 0.192, 0.551% | 0.322, 0.637% | 0.331, 0.260% | at most 1.5 (stretch 0.75) | interpolator bench, replayed ring phases | schematic |
 | interpolator: logic's trim code, residual in bank steps | 9, +0.30; 11, +0.44 | 7, +0.11; 8, +0.10 | 14, +0.29; 15, +0.35 | within half a step | interpolator bench | schematic |
@@ -67,12 +69,14 @@ and the lock figures, and the reference spur rose by 6.5 to 18.9 dB, still 18.6 
 
 The model rows are at -40 C and 125 C at each corner. The ff lock run's power is not a row (power is held at
 tt) and is left out. The model's lock time grew from 8.2 to 8.6 us to 9.0 to 9.5 us with the band search's
-128-cycle windows, and to 9.2 to 9.7 us with the slope trim's last decision (64 cycles), within the 10 us
-allowed. The frequency-step comparison at tt (`make frequency-step`,
+128-cycle windows, and to 9.2 to 9.7 us with the slope trim's last decision (64 cycles), at phase code 0. At
+phase code 22, 16 steps from the ramp's start at code 6, it read 10.02 and 10.03 us at tt (development run)
+while the ramp stepped every 8 cycles; the ramp after calibration now steps every 4 cycles, so code 22 is the
+slowest at 9.32 to 9.79 us, within the 10 us allowed. The frequency-step comparison at tt (`make frequency-step`,
 development run) reads 28.4% of the run's 12.1 ps swing (doc/model.rst); it is not a row.
 
 Met and off the pending list: lock_typical, lock_corners, ref_spur, power, model_agreement, bandwidth_low,
-bandwidth_high, bandwidth_limit, peaking, lock_time, every_n_locks, logic_bench, logic_cal_fail,
+bandwidth_high, bandwidth_limit, peaking, lock_time, lock_time_far_code (the project's row), every_n_locks, logic_bench, logic_cal_fail,
 logic_reset, range_low, range_high, band_overlap, duty_low and duty_high, with the project's goals on the quantum, the preset's reach, the first gear, the settling and
 the loop's gain. The gain is fitted on the code that the fine bank held over each fb interval; fitted on the
 filter's word it read 1.106 at ss, set apart by the modulator's quantization, which fb carries and the word
@@ -86,9 +90,9 @@ run. An unfinished 20-seed sweep at tt read 0.94 to 2.47% on the seven seeds who
 1.5%, and could not judge eight seeds whose vstart was still moving. The start-voltage regulator does not
 regulate with mismatch seed 1 (development runs), one select move lost
 an edge at ss, 125 C, and a rise during a select move lies up to 8% of the period off both phases' grids. The
-jitter row's noise budget, the flow, doubled wire loads and the four faults are not built yet. CI took 58.5
-minutes, the ff closed-loop run starting 4.1 minutes in; on four cores CI ended SIGNOFF FAIL before
-(ci_four_cores).
+jitter row's noise budget, the flow, doubled wire loads and the four faults are not built yet. CI took 104.6
+minutes, the ff closed-loop run starting 8.7 minutes in, 87% of the 7200 s that a landing allows (ci_time); on
+four cores CI ended SIGNOFF FAIL before (ci_four_cores).
 
 ## Required tools
 
