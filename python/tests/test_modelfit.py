@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from pyrstep import cosim, model, modelfit, quantum
@@ -470,3 +472,11 @@ def test_loop_figures_take_the_loaded_narrow_scale_and_fail_on_a_record_that_nev
     bad["n"] = 9
     with pytest.raises(quantum.QuantumError, match="never settles"):
         modelfit.loop_figures(parameters, "binary", tmp_path, scales, workers=1, log=lambda text: None)
+
+
+def test_cold_codes_hold_code_0_and_the_farthest_from_the_ramp_start():
+    text = (cosim.RTL / "pyrstep_ramp.sv").read_text()
+    found = re.search(r"START_CODE = 5'd(\d+)", text)
+    assert found, "pyrstep_ramp has no START_CODE"
+    start = int(found.group(1))
+    assert modelfit.COLD_CODES == (0, (start + 16) % 32)

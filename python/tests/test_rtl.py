@@ -179,7 +179,7 @@ def test_ramp_after_calibration_steps_every_4_cycles_then_moves_every_8(tmp_path
     steps, last = ramp_steps(tmp_path, "+target=22", "+later=26")
     assert last == 26
     codes = [code for _, code, _ in steps]
-    assert codes == list(range(7, 23)) + [23, 24, 25, 26]
+    assert codes == list(range(7, 27))
     gaps = [b[0] - a[0] for a, b in zip(steps, steps[1:])]
     assert gaps[:15] == [4] * 15
     assert gaps[16:] == [8] * 3
